@@ -1,0 +1,53 @@
+# amity-rx build and benches
+
+SHELL := /bin/bash
+CXX ?= g++
+CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
+SIGNOFF ?= signoff
+CORNER ?= tt_027C_1v80
+BIN := build/bin
+
+TOOLS := rxmeasure channel
+TOOL_BINS := $(addprefix $(BIN)/,$(TOOLS))
+TEST_BINS := $(addprefix $(BIN)/test_,$(TOOLS))
+
+.PHONY: all tools tables channels test lane lane_short benches clean \
+        term ctle op slicer slicer_offset pi
+
+all: tools channels tables
+
+# C++ tools, each from tools/NAME with its main in main.cpp
+tools: $(TOOL_BINS)
+
+$(BIN)/%: tools/%/*.cpp $(wildcard tools/%/*.h)
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -Itools/$* -o $@ $(wildcard tools/$*/*.cpp)
+
+# unit tests link every source of the tool but its main
+.SECONDEXPANSION:
+$(BIN)/test_%: tests/test_%.cpp $$(wildcard tools/$$*/*.cpp) $$(wildcard tools/$$*/*.h)
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -Itools/$* -o $@ $< $(filter-out tools/$*/main.cpp,$(wildcard tools/$*/*.cpp))
+
+# kit tables: gm/ID and FO4 delay swept from the PDK
+tables: build/tables/.done
+build/tables/.done: tables/sweep.sh $(wildcard tables/*.sp)
+	bash tables/sweep.sh build/tables
+	@touch $@
+
+# channel subcircuits and responses
+channels: build/channel/.done
+build/channel/.done: $(BIN)/channel
+	$(BIN)/channel build/channel
+	@touch $@
+
+# project tests, then nothing else
+test: tools channels $(TEST_BINS)
+	bash tests/run_all.sh
+
+# one bench at one corner while designing
+term ctle op slicer slicer_offset pi lane lane_short: tools channels
+	$(SIGNOFF) sim signoff/rx.toml $@ --corner $(CORNER)
+
+clean:
+	rm -rf build
