@@ -31,7 +31,7 @@ $(BIN)/test_%: tests/test_%.cpp $$(wildcard tools/$$*/*.cpp) $$(wildcard tools/$
 
 # kit tables: gm/ID and FO4 delay swept from the PDK
 tables: build/tables/.done
-build/tables/.done: tables/sweep.sh $(wildcard tables/*.sp)
+build/tables/.done: $(wildcard tables/*)
 	bash tables/sweep.sh build/tables
 	@touch $@
 
@@ -51,3 +51,12 @@ term ctle op slicer slicer_offset pi lane lane_short: tools channels
 
 clean:
 	rm -rf build
+
+# the README's test command: project tests, then the whole sign-off run
+.PHONY: check signoff
+check: test signoff
+
+signoff: all
+	@echo "== pending rows"
+	@grep -vE '^\s*(#|$$)' signoff/pending
+	$(SIGNOFF) run signoff/rx.toml

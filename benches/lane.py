@@ -1,0 +1,245 @@
+#!/usr/bin/env python3
+"""Whole-lane transistor bench"""
+import argparse
+import csv
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import codes  # noqa: E402
+
+ROOT = codes.ROOT
+UI = 500e-12
+TX_START = 2e-9
+BITS = 340
+CELLS = ["rx_pad", "rx_term", "bias", "ctle_stage", "slicer", "clk_in", "pi", "clkbuf", "divider", "demux"]
+MEASURE = os.path.join(ROOT, "build", "bin", "rxmeasure")
+
+
+def say(text):
+    print(f"lane: {text}", file=sys.stderr, flush=True)
+
+
+def fail(text):
+    print(f"lane: {text}", file=sys.stderr, flush=True)
+    sys.exit(1)
+
+
+def channel_delay(name):
+    """Absolute delay of a channel from the channel tool's summary"""
+    path = os.path.join(ROOT, "build", "channel", "channels.txt")
+    if not os.path.exists(path):
+        fail(f"{path} is missing; run make channels")
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if fields and fields[0] == name:
+                return float(fields[2]) * 1e-9
+    fail(f"no channel {name} in {path}")
+
+
+def chosen_codes(mode):
+    """Boost and PI code for a mode, from the recorded typical sweep"""
+    path = os.path.join(ROOT, "benches", "lane_codes.csv")
+    with open(path) as handle:
+        rows = [line for line in handle if line.strip() and not line.startswith("#")]
+    for row in csv.DictReader(rows):
+        if row["mode"] == mode:
+            return int(row["boost"]), int(row["code"])
+    fail(f"no codes for mode {mode} in {path}")
+
+
+def lane_ports():
+    """Port list of rx_lane, read from its subcircuit line"""
+    text = open(os.path.join(ROOT, "spice", "rx_lane.sp")).read().replace("\n+", " ")
+    match = re.search(r"^\.subckt\s+rx_lane\s+(.*)$", text, re.M | re.I)
+    if not match:
+        fail("spice/rx_lane.sp has no .subckt rx_lane line")
+    return match.group(1).split()
+
+
+def control_levels(boost, code):
+    """Static control levels for every control port of the lane"""
+    levels = {}
+    therm, sign_i, sign_q = codes.pi_decode(code)
+    levels.update({f"t_{j}": bit for j, bit in enumerate(therm)})
+    levels["si"], levels["sq"] = sign_i, sign_q
+    row = codes.ctle_bits(boost)
+    levels["long"] = int(row["long"])
+    return levels, row
+
+
+def write_deck(path, args, ports, levels, row, channel, corner_vdd):
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        fail("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run through signoff)")
+
+    # bank ports are named rs1_0, cs2_1 and so on
+    for port in ports:
+        match = re.fullmatch(r"(rs1|cs1|rs2|cs2)_(\d+)", port)
+        if match:
+            width = 1 + max(int(re.fullmatch(r".*_(\d+)", other).group(1))
+                            for other in ports if other.startswith(match.group(1) + "_"))
+            levels.update(codes.bank_levels(match.group(1), row[match.group(1)], width))
+
+    stop = TX_START + BITS * UI
+    pwl = {}
+    for side, invert in (("p", False), ("n", True)):
+        command = [MEASURE, "pwl", "--bits", str(BITS), "--ui", str(UI), "--edge", "20e-12",
+                   "--one", "1.3", "--zero", "0.5", "--idle", "0.9", "--start", str(TX_START)]
+        if invert:
+            command.append("--invert")
+        points = subprocess.run(command, check=True, capture_output=True, text=True).stdout.split()
+        pwl[side] = " ".join(points)
+
+    lines = [f"amity-rx lane, {args.mode} mode, boost {args.boost}, PI code {args.code}",
+             f".include {header}",
+             f".include {netlist}",
+             f".include {ROOT}/spice/ctle.sp",
+             f".include {ROOT}/spice/rx_lane.sp",
+             f".include {ROOT}/build/channel/{channel}.sp",
+             "",
+             "* supply and reference",
+             "Vdd vdd 0 {vdd}",
+             "Iref vdd iref 50u",
+             "",
+             "* transmitter behind 50 ohm, line idle at zero differential before the data",
+             f"Vtxp txp 0 pwl({pwl['p']})",
+             f"Vtxn txn 0 pwl({pwl['n']})",
+             "Rtxp txp chp 50",
+             "Rtxn txn chn 50",
+             f"Xchannel chp chn padp padn 0 {channel}",
+             "",
+             "* bench clock phases through 50 ohm"]
+    for phase in (0, 90, 180, 270):
+        delay = phase / 360 * 1e-9
+        lines.append(f"Vi{phase} src{phase} 0 pulse(0 {{vdd}} {delay:.4g} 20p 20p 480p 1n)")
+        lines.append(f"Ri{phase} src{phase} i{phase} 50")
+
+    lines += ["", "* static control levels"]
+    nets = []
+    for port in ports:
+        if port in levels:
+            lines.append(f"Vc_{port} {port} 0 {corner_vdd if levels[port] else 0}")
+        nets.append("0" if port == "vss" else port)
+    lines += ["", "Xlane " + " ".join(nets) + " rx_lane", ""]
+
+    observed = ["slp", "sln", "dck", "dckb", "eck", "eckb", "ck4"]
+    outputs = [f"d{k}" for k in range(8)] + [f"e{k}" for k in range(8)]
+    lets = [f"let {name} = v(xlane.{name})" for name in observed if name not in ports]
+    lets += [f"let {name} = v({name})" for name in observed + outputs if name in ports]
+    lines += [".options method=gear",
+              f".tran 2p {stop:.6g}",
+              ".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "run",
+              "linearize",
+              *lets,
+              "let ivdd = -i(vdd)",
+              "wrdata lane.txt " + " ".join(observed + outputs) + " ivdd",
+              "quit",
+              ".endc",
+              ".end"]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return stop
+
+
+def measure(subcommand, options):
+    result = subprocess.run([MEASURE, subcommand, *options], capture_output=True, text=True)
+    sys.stderr.write(result.stderr)
+    if result.returncode != 0:
+        fail(f"rxmeasure {subcommand} failed with exit {result.returncode}")
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition("=")
+        if _:
+            figures[name.strip()] = value.strip()
+    return figures
+
+
+def standalone(corner, workdir):
+    """Header and cell netlist for a design run outside signoff"""
+    os.makedirs(workdir, exist_ok=True)
+    header = os.path.join(workdir, "header.spice")
+    with open(header, "w") as handle:
+        subprocess.run([os.path.join(ROOT, "tools", "corner_header.sh"), corner], check=True, stdout=handle)
+    netlist = os.path.join(workdir, "cells.spice")
+    with open(netlist, "w") as handle:
+        for cell in CELLS:
+            handle.write(open(os.path.join(ROOT, "spice", f"{cell}.sp")).read() + "\n")
+    vdd = re.search(r"\.param vdd=([0-9.]+)", open(header).read()).group(1)
+    os.environ.update(SIGNOFF_HEADER=os.path.abspath(header), SIGNOFF_NETLIST=os.path.abspath(netlist),
+                      SIGNOFF_DIR=os.path.abspath(workdir), SIGNOFF_VDD=vdd, SIGNOFF_CORNER=corner)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("mode", choices=["long", "short"])
+    parser.add_argument("--boost", type=int)
+    parser.add_argument("--code", type=int)
+    parser.add_argument("--corner", help="run outside signoff at this corner, for design sweeps")
+    parser.add_argument("--workdir", help="run folder outside signoff")
+    args = parser.parse_args()
+    if args.corner:
+        standalone(args.corner, args.workdir or f"build/sweep/{args.corner}")
+
+    # pick codes, from the recorded sweep unless given
+    boost, code = chosen_codes(args.mode)
+    args.boost = boost if args.boost is None else args.boost
+    args.code = code if args.code is None else args.code
+    channel = "chan_long" if args.mode == "long" else "chan_short"
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    workdir = os.environ.get("SIGNOFF_DIR", os.getcwd())
+    say(f"{os.environ.get('SIGNOFF_CORNER', 'no corner')}: {args.mode} mode, boost {args.boost}, PI code {args.code}")
+
+    # write and run the deck
+    ports = lane_ports()
+    levels, row = control_levels(args.boost, args.code)
+    if int(row["long"]) != (args.mode == "long"):
+        fail(f"boost {args.boost} is not a {args.mode}-mode setting")
+    deck = os.path.join(workdir, "lane.sp")
+    stop = write_deck(deck, args, ports, levels, row, channel, vdd)
+    say(f"simulating {BITS} UI in ngspice")
+    run = subprocess.run(["ngspice", "-b", "-o", "ngspice.log", "lane.sp"], cwd=workdir)
+    wave = os.path.join(workdir, "lane.txt")
+    if run.returncode != 0 or not os.path.exists(wave):
+        fail(f"ngspice failed (exit {run.returncode}); see {workdir}/ngspice.log")
+
+    # measure from the end of the channel flight and settling
+    flight = channel_delay(channel)
+    settle = TX_START + flight + 10e-9
+    say(f"channel delay {flight * 1e9:.2f} ns, measuring from {settle * 1e9:.1f} ns")
+    bits = measure("bits", ["--wave", wave, "--clock", "ck4", "--delay", "2e-9", "--threshold", str(vdd / 2),
+                            "--data", ",".join(f"d{k}" for k in range(8)),
+                            "--edge", ",".join(f"e{k}" for k in range(8)),
+                            "--from", str(settle + 4e-9)])
+    eye = measure("eye", ["--wave", wave, "--pos", "slp", "--neg", "sln", "--ui", str(UI),
+                          "--start", str(TX_START), "--from", str(settle), "--to", str(stop),
+                          "--clock", "dck", "--clock", "dckb", "--threshold", str(vdd / 2)])
+    energy = measure("energy", ["--wave", wave, "--current", "ivdd", "--vdd", str(vdd),
+                                "--from", str(settle), "--to", str(stop), "--bitrate", "2e9"])
+
+    # print the figures
+    for name in ("bit_errors", "bits_checked", "data_errors", "edge_errors", "edge_checked", "latency_bits"):
+        print(f"{name} = {bits[name]}")
+    if bits.get("aligned", "1") != "1":
+        say("the demultiplexed stream could not be aligned to the PRBS7 that was sent")
+    # the extracted-CTLE rows take these names only once the CTLE is drawn
+    print(f"eye_height_schematic_mv = {eye['eye_height_mv']}")
+    print(f"eye_width_schematic_ui = {eye['eye_width_ui']}")
+    for name in ("eye_centre_ui", "delay_ui", "sample_offset_ui_dck", "sample_offset_ui_dckb"):
+        print(f"{name} = {eye[name]}")
+    print(f"energy_pj_per_bit = {energy['energy_pj_per_bit']}")
+    print(f"supply_current_ma = {energy['current_ma']}")
+    print(f"boost_setting = {args.boost}")
+    print(f"pi_code = {args.code}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the
+specification and the plan. Each finding below was worked as a concrete failing case at the worst corner.
+A second review of the plan added S1 to S3. "Pending" means that the test or run which covers the finding
+is not built yet, and the matching row or part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Two stages of 7 dB peaking lose about 2.1 dB each to output poles that fall to 1.26 GHz at ss and
+       100 °C, which leaves about 9.8 dB against the 12 dB boost row.
+     - high
+     - Each stage gives 8.5 dB or more of zero-pole peaking at ss, keeps RD·Cp at or below 80 ps with its
+       real load, and keeps each Cs switch below a tenth of 2/gm.
+     - ``ctle`` bench at ss on the schematic, printing each stage's hand-calculated zero, poles and peaking
+       beside the AC result. The extracted-CTLE rows are pending until the layout exists.
+   * - R2
+     - A fixed tail current into poly loads moves each stage's output common mode from 0.94 V to 1.35 V over
+       corners, and stage 1's pair leaves saturation on the peaks of 800 mVppd.
+     - high
+     - A V/R bias makes I·RD follow vdd, and vcm comes from an input-device replica. Slicer benches are
+       driven from a CTLE stage at the same corner.
+     - ``op`` bench rows on each stage's output common mode and every pair's and tail's saturation margin,
+       at the three corners and at -40 °C on the slow corner.
+   * - R3
+     - The model's phase table left out clkbuf, the slicer aperture and the channel delay, so a code trained
+       on the model samples at the edge of the transistor eye.
+     - high
+     - The model uses the measured sampling instant of each slicer from bench phase i0, and its channel has
+       the ngspice channel's absolute delay.
+     - The lane bench prints the data slicers' sampling instant against the transistor eye's centre. The
+       channel test compares the ngspice pulse response with the inverse FFT of S21 without re-aligning
+       them. The model itself is pending.
+   * - R4
+     - At ±200 ppm the PI code wraps every 625 words, and a model that cuts words on a fixed grid drops or
+       repeats two bits at each wrap, so training times out on a good channel.
+     - high
+     - The model cuts words on the recovered clock with the PI phase unwrapped.
+     - Pending: logic bench cases at +200 and -200 ppm over at least three PI turns.
+   * - R5
+     - Training starts in short mode, times out on the long channel and gives up before trying long mode.
+     - high
+     - A lock time-out only disqualifies a setting. The flag is raised only when no setting qualifies or
+       the final check times out.
+     - Pending: logic bench case on the long channel from reset, and the unreachable channel.
+   * - R6
+     - A loop latency of 3 to 4 words makes the bang-bang dither 0.11 to 0.14 UI against 0.06 UI budgeted.
+     - high
+     - Latency of 2 words or less and a proportional step of half a code, which holds the dither to 0.08 UI.
+     - Pending: model and logic at 200 ppm with 0.2 UIpp of jitter, printing the code's peak-to-peak.
+   * - R7
+     - A 120 mV, 0.45 UI eye sampled 0.08 UI off centre with a 36 mV offset leaves about 15 mV of margin,
+       an estimated rate near 3e-7.
+     - high
+     - The eye is budgeted jointly at the worst sampling point, with a design target of 170 mV and 0.55 UI
+       at ss.
+     - Pending: the model at ss with forced phase offsets of up to ±0.1 UI.
+   * - R8
+     - Quadrature error appears twice in the data-to-edge spacing, so a PI inside the 15° row can leave
+       30° of spacing error.
+     - medium
+     - clk_in holds its I-to-Q error within 4°, and the pi bench holds the spacing error to 9°.
+     - ``pi`` bench at the three corners, with the project row ``pi_spacing`` on ``spacing_error_deg``.
+       The mismatch samples for the datasheet are not run yet.
+   * - R9
+     - 300 UI less warm-up, channel flight and demux latency left about 244 compared bits on the long line.
+     - medium
+     - About 340 UI a run, with the compare window computed from the channel delay and settling.
+     - ``prbs_typical_bits``, ``prbs_long_bits`` and ``prbs_short_bits`` rows (254 bits or more).
+   * - R10
+     - The plan placed the edge clock before the data clock, though pi_edge lags pi_data by 0.5 UI at
+       every code.
+     - medium
+     - The lag is stated, and the phase detector and the model use both PIs' measured phases.
+     - ``pi`` bench prints pi_edge minus pi_data at every code. The logic bench is pending.
+   * - S1
+     - The demux launches on ck4's rising edge, and a gearbox that captures on the same edge behind a
+       routed clock tree can take the new word. No row checks the crossing.
+     - high
+     - The gearbox captures the demux outputs on the falling edge of ck4, and the flow constrains those
+       inputs with the demux's simulated delays from ck4 over the corners.
+     - Pending with the logic and its flow.
+   * - S2
+     - A one-cycle slip of the edge retiming, swapped edge streams or a dead edge slicer pass a lane bench
+       that compares only data bits, although the CDR could never lock.
+     - high
+     - Wherever two neighbouring data bits are equal, the demultiplexed edge bit between them must match
+       them, and each mismatch counts in bit_errors.
+     - ``lane`` and ``lane_short`` benches through ``rxmeasure bits``, whose tests include an edge stream
+       one bit late.
+   * - S3
+     - The boost and eye rows call for the extracted CTLE, but a schematic CTLE in the models configuration
+       can meet them.
+     - high
+     - The ctle and lane benches print those figures under the rows' names only from the extracted CTLE.
+       From the schematic they print ``*_schematic`` figures for the datasheet.
+     - The rows stay pending until the CTLE layout, its own analog configuration and the extraction into
+       the lane exist.
