@@ -93,7 +93,8 @@ def write_deck(path, args, ports, levels, row, channel, corner_vdd):
         if invert:
             command.append("--invert")
         points = subprocess.run(command, check=True, capture_output=True, text=True).stdout.split()
-        pwl[side] = " ".join(points)
+        pairs = [" ".join(points[index:index + 16]) for index in range(0, len(points), 16)]
+        pwl[side] = "\n+ ".join(pairs)
 
     lines = [f"amity-rx lane, {args.mode} mode, boost {args.boost}, PI code {args.code}",
              f".include {header}",
@@ -107,8 +108,8 @@ def write_deck(path, args, ports, levels, row, channel, corner_vdd):
              "Iref vdd iref 50u",
              "",
              "* transmitter behind 50 ohm, line idle at zero differential before the data",
-             f"Vtxp txp 0 pwl({pwl['p']})",
-             f"Vtxn txn 0 pwl({pwl['n']})",
+             f"Vtxp txp 0 pwl(\n+ {pwl['p']})",
+             f"Vtxn txn 0 pwl(\n+ {pwl['n']})",
              "Rtxp txp chp 50",
              "Rtxn txn chn 50",
              f"Xchannel chp chn padp padn 0 {channel}",
