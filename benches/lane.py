@@ -35,7 +35,7 @@ def channel_delay(name):
     with open(path) as handle:
         for line in handle:
             fields = line.split()
-            if fields and fields[0] == name:
+            if fields and fields[0] == name.removeprefix("chan_"):
                 return float(fields[2]) * 1e-9
     fail(f"no channel {name} in {path}")
 
@@ -206,6 +206,9 @@ def main():
         fail(f"boost {args.boost} is not a {args.mode}-mode setting")
     deck = os.path.join(workdir, "lane.sp")
     stop = write_deck(deck, args, ports, levels, row, channel, vdd)
+    # match signoff's ngspice settings, since the kit's models need hsa compatibility
+    with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
     say(f"simulating {BITS} UI in ngspice")
     run = subprocess.run(["ngspice", "-b", "-o", "ngspice.log", "lane.sp"], cwd=workdir)
     wave = os.path.join(workdir, "lane.txt")
