@@ -36,8 +36,10 @@ def ctle_bits(boost, path=os.path.join(ROOT, "spice", "ctle_map.csv")):
 
 
 def bank_levels(prefix, value, width):
-    """Bank code as named port levels, bit 0 first"""
-    number = int(value, 2) if set(value) <= {"0", "1"} and len(value) > 1 else int(value)
+    """Bank code, an integer as the map writes it, as named port levels, bit 0 first"""
+    number = int(value)
+    if not 0 <= number < 1 << width:
+        raise ValueError(f"bank code {value} does not fit {width} bits of {prefix}")
     return {f"{prefix}_{bit}": (number >> bit) & 1 for bit in range(width)}
 
 

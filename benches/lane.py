@@ -13,7 +13,7 @@ import codes  # noqa: E402
 ROOT = codes.ROOT
 UI = 500e-12
 TX_START = 2e-9
-BITS = 340
+BITS = 320
 CELLS = ["rx_pad", "rx_term", "bias", "ctle_stage", "slicer", "clk_in", "pi", "clkbuf", "divider", "demux"]
 MEASURE = os.path.join(ROOT, "build", "bin", "rxmeasure")
 
@@ -132,8 +132,9 @@ def write_deck(path, args, ports, levels, row, channel, corner_vdd):
     outputs = [f"d{k}" for k in range(8)] + [f"e{k}" for k in range(8)]
     lets = [f"let {name} = v(xlane.{name})" for name in observed if name not in ports]
     lets += [f"let {name} = v({name})" for name in observed + outputs if name in ports]
-    lines += [".options method=gear",
-              f".tran 2p {stop:.6g}",
+    # cap the step at 10 ps and leave edges to the error control, since a 2 ps cap took twice as long
+    lines += [".options method=gear klu",
+              f".tran 10p {stop:.6g}",
               ".control",
               "set num_threads=1",
               "set wr_singlescale",
@@ -217,7 +218,7 @@ def main():
 
     # measure from the end of the channel flight and settling
     flight = channel_delay(channel)
-    settle = TX_START + flight + 10e-9
+    settle = TX_START + flight + 5e-9
     say(f"channel delay {flight * 1e9:.2f} ns, measuring from {settle * 1e9:.1f} ns")
     bits = measure("bits", ["--wave", wave, "--clock", "ck4", "--delay", "2e-9", "--threshold", str(vdd / 2),
                             "--data", ",".join(f"d{k}" for k in range(8)),

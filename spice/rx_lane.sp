@@ -1,0 +1,48 @@
+* Receive lane top
+
+.subckt rx_lane padp padn i0 i90 i180 i270 iref long
++ rs1_0 rs1_1 cs1_0 cs1_1 cs1_2 cs1_3 rs2_0 rs2_1 cs2_0 cs2_1 cs2_2 cs2_3
++ t_0 t_1 t_2 t_3 t_4 t_5 t_6 t_7 t_8 t_9 t_10 t_11 t_12 t_13 t_14 t_15 si sq
++ d0 d1 d2 d3 d4 d5 d6 d7 e0 e1 e2 e3 e4 e5 e6 e7 ck4 ck8 vdd vss
+
+* pads, termination and bias
+Xpadp padp padp_core vdd vss rx_pad
+Xpadn padn padn_core vdd vss rx_pad
+Xterm padp_core padn_core inp inn vcm vdd vss rx_term
+Xbias iref vcm ib_ctle1 ib_ctle2 ib_pid ib_pie ib_clkin ib_cbd ib_cbe vdd vss bias
+
+* equaliser into the slicer inputs
+Xctle inp inn slp sln long rs1_0 rs1_1 cs1_0 cs1_1 cs1_2 cs1_3 rs2_0 rs2_1 cs2_0 cs2_1 cs2_2 cs2_3
++ ib_ctle1 ib_ctle2 vdd vss ctle
+* wire estimate, slicer input bus across four slicers
+CWSLP slp vss 15f
+* wire estimate
+CWSLN sln vss 15f
+
+* quadrature clocks and both interpolators on one code
+Xclkin i0 i90 i180 i270 ip in qp qn ib_clkin vdd vss clk_in
+Xpid ip in qp qn t_0 t_1 t_2 t_3 t_4 t_5 t_6 t_7 t_8 t_9 t_10 t_11 t_12 t_13 t_14 t_15 si sq
++ pdp pdn ib_pid vdd vss pi
+Xpie qp qn in ip t_0 t_1 t_2 t_3 t_4 t_5 t_6 t_7 t_8 t_9 t_10 t_11 t_12 t_13 t_14 t_15 si sq
++ pep pen ib_pie vdd vss pi
+
+* CMOS data and edge clocks
+Xcbd pdp pdn dck dckb vdd vss clkbuf
+Xcbe pep pen eck eckb vdd vss clkbuf
+
+* slicers, data on dck and dckb, edges 0.5 UI later
+Xsd0 slp sln dck qd0 qd0b vdd vss slicer
+Xsd1 slp sln dckb qd1 qd1b vdd vss slicer
+Xse0 slp sln eck qe0 qe0b vdd vss slicer
+Xse1 slp sln eckb qe1 qe1b vdd vss slicer
+
+* dividers, the edge one only as a matching load
+Xdivd dck dckb ck2 ck4 ck8 ck1 ck1b vdd vss divider
+Xdive eck eckb ck2e ck4e ck8e ck1e ck1be vdd vss divider
+
+* demultiplexers retimed onto the data clock
+Xdmd0 qd0 ck1 ck1 ck4 d0 d2 d4 d6 vdd vss demux
+Xdmd1 qd1 ck1b ck1 ck4 d1 d3 d5 d7 vdd vss demux
+Xdme0 qe0 ck1 ck1 ck4 e0 e2 e4 e6 vdd vss demux
+Xdme1 qe1 ck1b ck1 ck4 e1 e3 e5 e7 vdd vss demux
+.ends rx_lane
