@@ -60,3 +60,8 @@ signoff: all
 	@echo "== pending rows"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 	$(SIGNOFF) run signoff/rx.toml
+
+# typical-corner choice of boost and PI code for the transistor lane (about 10 lane runs)
+.PHONY: lane-sweep
+lane-sweep: tools channels
+	bash benches/lane_sweep.sh
