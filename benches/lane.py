@@ -140,7 +140,6 @@ def write_deck(path, args, ports, levels, row, channel, corner_vdd):
               "set wr_singlescale",
               "set wr_vecnames",
               "run",
-              "linearize",
               *lets,
               "let ivdd = -i(vdd)",
               "wrdata lane.txt " + " ".join(observed + outputs) + " ivdd",
@@ -209,7 +208,7 @@ def main():
     stop = write_deck(deck, args, ports, levels, row, channel, vdd)
     # match signoff's ngspice settings, since the kit's models need hsa compatibility
     with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
+        handle.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     say(f"simulating {BITS} UI in ngspice")
     run = subprocess.run(["ngspice", "-b", "-o", "ngspice.log", "lane.sp"], cwd=workdir)
     wave = os.path.join(workdir, "lane.txt")
@@ -225,10 +224,10 @@ def main():
                             "--edge", ",".join(f"e{k}" for k in range(8)),
                             "--from", str(settle + 4e-9)])
     eye = measure("eye", ["--wave", wave, "--pos", "slp", "--neg", "sln", "--ui", str(UI),
-                          "--start", str(TX_START), "--from", str(settle), "--to", str(stop),
+                          "--start", str(TX_START), "--from", str(settle), "--to", str(stop - UI),
                           "--clock", "dck", "--clock", "dckb", "--threshold", str(vdd / 2)])
     energy = measure("energy", ["--wave", wave, "--current", "ivdd", "--vdd", str(vdd),
-                                "--from", str(settle), "--to", str(stop), "--bitrate", "2e9"])
+                                "--from", str(settle), "--to", str(stop - UI), "--bitrate", "2e9"])
 
     # print the figures
     for name in ("bit_errors", "bits_checked", "data_errors", "edge_errors", "edge_checked", "latency_bits"):

@@ -2,6 +2,15 @@
 
 Each slicer stream is brought down to 250 MHz by its own `demux`, and all four are retimed onto the data clock. The divider counts on ck1, a copy of dck made by one inverter from dckb, and makes ck2, ck4 and ck8 from it. Every demultiplexer samples its slicer's output on one data-clock phase, shifts the bit through a four-stage register on ck1, and loads the four bits into its output flops on the rising edge of ck4. The outputs q_0 to q_3 then change shortly after that edge and hold for 4 ns.
 
+The flops are true single-phase clocked (TSPC) flops with no local clock inverters. A shift flop has nine transistors and inverts, so two of the four register taps carry complement data and are inverted once before the word flops. Each word flop adds an output inverter, so q_0 to q_3 are driven statically while the flop's own nodes float. The sampling flop (`demux_sample`) has an input inverter and is skewed to sample early, as described under Timing. A demultiplexer holds 95 transistors and the four in the lane hold 380.
+
+| Cell | Transistors | Gate width on its clock (um) |
+|---|---|---|
+| demux_sample | 11 | 2.52 |
+| demux_flop | 9 | 1.68 |
+| demux_word | 11 | 1.68 |
+| demux (one sampler, four shift flops, two inverters, four word flops) | 95 | 6.72 on ckr, 2.52 on ck, 6.72 on ck4 |
+
 ## Ports
 
 | Cell | Port | Meaning |
@@ -35,40 +44,44 @@ A slicer output is valid from its clock's rising edge plus its resolution time u
 
 The data streams are sampled one period after their own slicer clock edge, as in any flop-to-flop path, and the edge streams three quarters of a period after theirs. A data stream sampled on the opposite phase, 500 ps after its edge, would meet the 450 ps resolution with no room for setup at ss, and an edge stream has no other data-clock edge inside its window.
 
-The shift registers run on ck1, so their outputs change one ck1 delay and one flop delay after each rising edge of dck and then hold for 1 ns. ck4 rises 390 to 700 ps after the dck edge, inside that window, so the word load has no race with the shift. A sampling flop on ck1b hands its bit to the ck1 shift register half a period later.
+The sampling flop of sd0 and se0 is clocked by ck1, one inverter after dck, and a 100 ps slicer changes its output only 30 to 45 ps after ck1 rises. That hold is the tightest path in the demultiplexer. In a plain TSPC flop a falling input that arrives just after the edge pulls the first-stage node low while the precharged node is still discharging, so the flop can resolve the new bit. The sampling flop therefore delays a falling d (weak pull-up in its input inverter) and speeds a rising one (strong pull-down and a wide first-stage pull-up), and its discharge path is twice the minimum width. This moves its aperture ahead of the clock edge, where the setup side has room to spare.
+
+The shift registers run on ck1, so their outputs change one ck1 delay and one flop delay after each rising edge of dck and then hold for 1 ns. ck4 rises 415 to 736 ps after the dck edge, inside that window, so the word load has no race with the shift. A sampling flop on ck1b hands its bit to the ck1 shift register half a period later.
 
 ## Margins
 
-The margins below come from benches/demux_timing.sp, run at each corner with the launch of every stream moved in steps (tres of 0, 50, 100, 450, 650, 850 and 1000 ps for the data streams, and −200, −100, 100, 450, 650, 750 and 850 ps for the edge streams). The d pin changes 21 to 28 ps after tres, because of the source edge and the stand-in latch inverter, and the table is given at the d pin. Setup margin is the latest passing change less 450 ps, and hold margin is 100 ps less the earliest passing change. The true margin lies between the value shown and the next step that failed, which is given in parentheses. A hold margin with no bound did not fail at the earliest launch tried.
+The margins below come from benches/demux_timing.sp, run at each corner with the launch of every stream moved in steps. The data streams were launched at tres of 0, 10, 20, 30, 50, 100, 450, 650, 850, 900, 950 and 1000 ps, and the edge streams at −300, −250, −225, −200, −100, 100, 450, 650, 675, 700, 750 and 850 ps. The d pin changes 25 ps (tt), 29 ps (ss) and 21 ps (ff) after tres, because of the source edge and the stand-in latch inverter, and the table is given at the d pin. Setup margin is the latest passing change less 450 ps, and hold margin is 100 ps less the earliest passing change. The true margin lies between the value shown and the next step that failed, which is given in parentheses. A hold margin with no bound did not fail at the earliest launch tried.
 
 | Corner | Stream | Sampling instant, demux ck after slicer clock (ps) | d changes that passed (ps) | Setup margin (ps) | Hold margin (ps) |
 |---|---|---|---|---|---|
-| tt_027C_1v80 | sd0 | 1051 | 74 to 1024 | at least 574 | 26 (76) |
-| tt_027C_1v80 | sd1 | 1019 | 24 to 874 | 424 (574) | at least 76 |
-| tt_027C_1v80 | se0 | 801 | −176 to 774 | 324 (424) | at least 276 |
-| tt_027C_1v80 | se1 | 769 | −176 to 674 | 224 (324) | at least 276 |
-| ss_100C_1v71 | sd0 | 1059 | 78 to 878 | 428 (578) | 22 (72) |
-| ss_100C_1v71 | sd1 | 1023 | 28 to 878 | 428 (578) | at least 72 |
-| ss_100C_1v71 | se0 | 809 | −172 to 678 | 228 (328) | at least 272 |
-| ss_100C_1v71 | se1 | 773 | −172 to 678 | 228 (328) | at least 272 |
-| ff_n40C_1v89 | sd0 | 1043 | 71 to 1021 | at least 571 | 29 (79) |
-| ff_n40C_1v89 | sd1 | 1015 | 21 to 871 | 421 (571) | at least 79 |
-| ff_n40C_1v89 | se0 | 793 | −179 to 771 | 321 (421) | at least 279 |
-| ff_n40C_1v89 | se1 | 765 | −179 to 671 | 221 (321) | at least 279 |
+| tt_027C_1v80 | sd0 | 1063 | 55 to 975 | 525 (575) | 45 (55) |
+| tt_027C_1v80 | sd1 | 1022 | 25 to 975 | 525 (575) | at least 75 |
+| tt_027C_1v80 | se0 | 813 | −175 to 725 | 275 (325) | 275 (300) |
+| tt_027C_1v80 | se1 | 772 | −225 to 725 | 275 (325) | 325 (375) |
+| ss_100C_1v71 | sd0 | 1073 | 59 to 979 | 529 (579) | 41 (51) |
+| ss_100C_1v71 | sd1 | 1027 | 29 to 929 | 479 (529) | at least 71 |
+| ss_100C_1v71 | se0 | 823 | −196 to 729 | 279 (329) | 296 (321) |
+| ss_100C_1v71 | se1 | 777 | −221 to 704 | 254 (279) | 321 (371) |
+| ff_n40C_1v89 | sd0 | 1054 | 51 to 971 | 521 (571) | 49 (59) |
+| ff_n40C_1v89 | sd1 | 1018 | 21 to 971 | 521 (571) | at least 79 |
+| ff_n40C_1v89 | se0 | 804 | −179 to 721 | 271 (321) | 279 (304) |
+| ff_n40C_1v89 | se1 | 768 | −229 to 721 | 271 (321) | 329 (379) |
 
-The thinnest margin is the hold of sd0 against a 100 ps slicer. Its sampling flop is clocked by ck1, one inverter after dck, so the sample comes 43 to 59 ps after the slicer's own edge. At ff a change 71 ps after the edge passed and one 21 ps after it failed, so you should check the slicer's least resolution time at ff against this. The edge streams have the least setup margin, about 220 ps, and every stream met the 450 ps and 100 ps launches with no error at all three corners.
+The thinnest margin is still the hold of sd0 against a 100 ps slicer, at 41 ps or more at ss. Its sample comes 54 to 73 ps after the slicer's own edge. At ff a change 51 ps after the edge passed and one 41 ps after it failed, so you should check the slicer's least resolution time at ff against this. The edge streams have the least setup margin, 254 ps or more, and every stream met the 450 ps and 100 ps launches with no error at all three corners.
 
 | Corner | ck1 after dck rises (ps) | ck1b after dck falls (ps) | ck4 after dck rises (ps) | Divider and four demultiplexers (uA) |
 |---|---|---|---|---|
-| tt_027C_1v80 | 51 | 19 | 517 | 846 |
-| ss_100C_1v71 | 59 | 23 | 694 | 820 |
-| ff_n40C_1v89 | 43 | 15 | 389 | 872 |
+| tt_027C_1v80 | 63 | 22 | 552 | 499 |
+| ss_100C_1v71 | 73 | 27 | 736 | 481 |
+| ff_n40C_1v89 | 54 | 18 | 415 | 514 |
 
-ck4 was loaded only by the 16 word flops in these runs, with no wire estimate. With 60 fF on ck4 it rises 833 ps after dck at ss. By estimate (59 ps of ck1 delay and about 120 ps of flop delay) that is still some 350 ps before the next shift, but this load was not run through the deck.
+The TSPC flops put more gate on ck1 and ck4 than flops with a local clock inverter, so ck1 and ck4 rise later than the divider's own load estimate would give. ck4 was loaded only by the 16 word flops in these runs, with no wire estimate, and the case with 60 fF on ck4 was not run with these flops.
 
 ## Power-up
 
 The divider has no reset. Every state of its three bits is part of the count, so it counts correctly from whatever state the supply leaves it in. It was started from 0 V with supply ramps of 1 ns and 100 ns at each corner, and in the last 10 ns of each run ck2 and ck4 had their 2 ns and 4 ns periods and ck8 was counting.
+
+The demultiplexers have no reset either. Every node of a TSPC flop is driven once in each clock period, so each output is defined after the first ck4 edge that follows a full shift of the register. With a 1 ns supply ramp from 0 V and the clocks running, q_0 to q_3 of every demultiplexer were at a rail from 6 ns on except while switching, and every word compared after the third ck4 edge was correct at all three corners. The 100 ns ramp was not run with these flops.
 
 ## Checking the timing
 
