@@ -305,6 +305,32 @@ void test_eye() {
            {{"delay_ui", 4, 0}, {"eye_centre_ui", 0.2, 0.006}, {"eye_height_mv", 400, 1}, {"eye_width_ui", 0.8, 0.01},
             {"sample_offset_ui_dck", 0.1, 0.006}});
 
+    // A first-order eye with a 0.1 V offset keeps rising to the end of each bit, so its tallest phase sits at the
+    // bit's end. A zero after a one crosses zero tau*ln4 after its boundary, and a zero before a one crosses it
+    // tau*ln(4/3) after the next boundary, so the opening is UI - tau*ln3 wide with its middle between the two.
+    const double tau = 50e-12, arrival = start + 3.0 * ui;
+    static const std::vector<int> rc_bits = prbs7(400);
+    std::vector<double> boundary_value(rc_bits.size() + 1, 0.0);
+    for (size_t k = 0; k < rc_bits.size(); ++k) {
+        double level = rc_bits[k] ? 0.2 : -0.2;
+        boundary_value[k + 1] = level + (boundary_value[k] - level) * std::exp(-ui / tau);
+    }
+    auto rc = [=](double t) {
+        if (t < arrival)
+            return 0.0;
+        size_t k = static_cast<size_t>((t - arrival) / ui);
+        double level = rc_bits[k] ? 0.2 : -0.2;
+        return level + (boundary_value[k] - level) * std::exp(-(t - arrival - static_cast<double>(k) * ui) / tau);
+    };
+    write_wave("eye_rc.txt", {"slp", "sln"}, times,
+               {[=](double t) { return 1.05 + rc(t) / 2; }, [=](double t) { return 0.95 - rc(t) / 2; }});
+    const double rc_centre = (tau * std::log(4.0) + ui + tau * std::log(4.0 / 3.0)) / 2;
+    Result c = eye("eye_rc.txt", {});
+    expect("eye_centre_is_middle_of_opening", c,
+           {{"delay_ui", 3, 0}, {"eye_centre_ui", rc_centre / ui, 0.006},
+            {"eye_width_ui", (ui - tau * std::log(3.0)) / ui, 0.01},
+            {"eye_height_mv", (0.4 - 0.8 * std::exp(-rc_centre / tau)) * 1e3, 1}});
+
     // An inverted signal must read as closed, never be flipped back
     std::vector<std::string> swapped = common;
     swapped[1] = "sln";

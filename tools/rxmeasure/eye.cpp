@@ -154,16 +154,22 @@ void command_eye(const std::vector<std::string>& args, std::ostream& out, std::o
     if (tallest < 0)
         throw InputError("eye not measurable: no phase has both ones and zeros in the window");
     double best_height = stats[static_cast<size_t>(wrap_index(tallest, offsets))].height();
-    long centre = wrap_index(plateau_middle(tallest, window_first, window_last, offsets, [&](long g) {
+    long peak = wrap_index(plateau_middle(tallest, window_first, window_last, offsets, [&](long g) {
         const PhaseStats& s = stats[static_cast<size_t>(g)];
         return s.measurable() && s.height() >= best_height - plateau_tolerance;
     }), offsets);
-    const PhaseStats& at_centre = stats[static_cast<size_t>(centre)];
 
-    // Measure the width at zero around the centre
+    // Centre the eye on the middle of its opening at zero, as a flat top gives no firm tallest phase
     double width = 0;
-    if (at_centre.margin() > 0)
-        width = std::min(1.0, (open_span(stats, centre, 1) + open_span(stats, centre, -1)) / bins_per_ui);
+    double centre_bins = static_cast<double>(peak);
+    if (stats[static_cast<size_t>(peak)].margin() > 0) {
+        double right = open_span(stats, peak, 1);
+        double left = open_span(stats, peak, -1);
+        width = std::min(1.0, (left + right) / bins_per_ui);
+        centre_bins += (right - left) / 2;
+    }
+    long centre = wrap_index(std::lround(centre_bins), offsets);
+    const PhaseStats& at_centre = stats[static_cast<size_t>(centre)];
 
     long delay = centre / bins_per_ui;
     double centre_phase = static_cast<double>(centre % bins_per_ui) / bins_per_ui;
