@@ -40,12 +40,12 @@ rxmeasure eye --wave F --pos slp --neg sln --ui 500e-12 --start T0 --from T1 --t
               [--seed S] [--clock NAME ...] [--threshold VT]
 ```
 
-The eye is v(pos) − v(neg), or v(pos) alone without `--neg`. Only samples in [T1, T2] are used, and the window must lie inside the file. The waveform is resampled at 200 points a UI on a grid that starts at T0. For every latency of 0 to 126 UI and every grid phase, sample k of that phase is labelled with sent bit k. The latency and phase whose signs best agree with the labels are kept. Only positive polarity is scored, so an inverted eye reads as closed. The centre is then the phase within half a UI of that point where min(ones) − max(zeros) is largest, taking the middle of a flat top.
+The eye is v(pos) − v(neg), or v(pos) alone without `--neg`. Only samples in [T1, T2] are used, and the window must lie inside the file. The waveform is resampled at 200 points a UI on a grid that starts at T0. For every latency of 0 to 126 UI and every grid phase, sample k of that phase is labelled with sent bit k. The latency and phase whose signs best agree with the labels are kept. Only positive polarity is scored, so an inverted eye reads as closed. The eye is then found at the phase within half a UI of that point where min(ones) − max(zeros) is largest (the middle of a flat top), and the centre is the middle of its opening at zero around that phase. The tallest phase alone is no centre, because an open eye that is still settling is tallest near the end of its bit.
 
 | Figure | Meaning |
 |---|---|
 | `eye_height_mv` | min(ones) − max(zeros) at the centre, negative for a closed eye |
-| `eye_width_ui` | Span around the centre where min(ones) > 0 > max(zeros), interpolated between grid points |
+| `eye_width_ui` | Span where min(ones) > 0 > max(zeros), interpolated between grid points; the centre is its middle |
 | `eye_centre_ui` | Phase of the centre, 0 to 1, from T0 + `delay_ui`·UI |
 | `delay_ui` | Whole UIs from T0 to the UI that holds the centre, modulo 127 |
 | `eye_ones`, `eye_zeros` | Labelled UIs at the centre |
@@ -91,4 +91,4 @@ At every rising crossing of the clock after T1 (and before T2), as long as the c
 
 ## Tests
 
-`build/bin/test_rxmeasure` writes its synthetic waveforms and tables to a temporary folder and prints `PASS name` or `FAIL name: detail` for each case. Each measurement has a case with a hand-computed answer. The eye case uses trapezoid bits of +0.3 V and −0.1 V with 200 ps edges, which gives a 400 mV, 0.8 UI eye, placed 3.3 and 3.7 UI after T0 so that the centre falls on both sides of a UI boundary. Other cases cover a falling clock edge, an inverted eye, one flipped data bit, an edge stream one bit late, two swapped data columns, a square-wave current sampled at an uneven step, and PI tables whose worse INL or falling step is placed in each PI in turn. Missing files, missing columns and garbled lines must each exit with code 2.
+`build/bin/test_rxmeasure` writes its synthetic waveforms and tables to a temporary folder and prints `PASS name` or `FAIL name: detail` for each case. Each measurement has a case with a hand-computed answer. The eye case uses trapezoid bits of +0.3 V and −0.1 V with 200 ps edges, which gives a 400 mV, 0.8 UI eye, placed 3.3 and 3.7 UI after T0 so that the centre falls on both sides of a UI boundary. A first-order (RC) eye with an offset checks that the centre is the middle of the opening and not the tallest phase. Other cases cover a falling clock edge, an inverted eye, one flipped data bit, an edge stream one bit late, two swapped data columns, a square-wave current sampled at an uneven step, and PI tables whose worse INL or falling step is placed in each PI in turn. Missing files, missing columns and garbled lines must each exit with code 2.
