@@ -7,6 +7,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from PIL import Image  # noqa: E402
 
 
 def main():
@@ -34,15 +35,19 @@ def main():
     span = 2 * args.ui
     phase = (time - args.start) % span
     breaks = np.where(np.diff(phase) < 0)[0] + 1
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=90)
     for segment_time, segment_value in zip(np.split(phase, breaks), np.split(diff, breaks)):
-        axes.plot(segment_time * 1e12, segment_value, color="tab:blue", alpha=0.15, linewidth=0.6)
+        axes.plot(segment_time * 1e12, segment_value, color="tab:blue", linewidth=0.5)
     axes.set_xlabel("time in two UI (ps)")
     axes.set_ylabel("slicer input, differential (mV)")
     axes.set_title(args.title, fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(args.png)
+
+    # reduce to a small palette to keep the committed file small
+    image = Image.open(args.png).convert("RGB").quantize(colors=32)
+    image.save(args.png, optimize=True)
 
 
 if __name__ == "__main__":
