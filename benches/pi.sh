@@ -13,7 +13,7 @@ corner=${SIGNOFF_CORNER:-unknown}
 for file in "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST"; do
     [ -s "$file" ] || { echo "pi.sh: $file is missing or empty" >&2; exit 1; }
 done
-for cell in bias clk_in pi clkbuf slicer divider ctle_stage; do
+for cell in bias clk_in pi clkbuf; do
     grep -qi "^\.subckt  *$cell " "$SIGNOFF_NETLIST" \
         || { echo "pi.sh: cell $cell is not in $SIGNOFF_NETLIST" >&2; exit 1; }
 done
@@ -25,14 +25,33 @@ log=pi_sweep.log
 table=pi_phases.txt
 buffer_table=clkbuf_phases.txt
 
-# Timing in ps. Code 0 holds for the first 6 ns while the bias and clk_in settle.
-# Code c then holds from settle + c*step, and its window opens on the first i0 edge
-# at least 810 ps after the change and closes 170 ps before the next one.
+# Timing in ps. Code 0 holds through the start-up of the bias and clk_in, and each code
+# then holds for one step. Its window is one period long and opens lead ps after the
+# change. Phases are taken from the i0 edge at 510 ps modulo 1 ns, so a window need not
+# start on an i0 edge.
 codes=64
-step=2000
-settle=5700
-lead=810
-tstop=$((settle + codes * step))
+step=1550
+settle=5000
+lead=500
+reference=510
+
+# Hold the first code of each quadrant longer, because flipping a sign select moves the
+# interpolator output by up to 5 ps for about 600 ps.
+quadrant_extra=500
+
+# find when each code starts and when its window opens
+begin=()
+window=()
+t=$settle
+for ((c = 0; c <= codes; c++)); do
+    extra=$((c % 16 == 0 ? quadrant_extra : 0))
+    begin[c]=$t
+    window[c]=$((t + extra + lead))
+    t=$((t + step + extra))
+done
+
+# run on past the last code, because its buffer edges lag by up to 600 ps
+tstop=$((begin[codes] + 1100))
 
 # count the cells on Q and find the two signs of code c
 q_cells() {
@@ -60,7 +79,7 @@ control_source() {
     for ((c = 1; c < codes; c++)); do
         now=$(level "$pin" "$c")
         if [ "$now" != "$before" ]; then
-            local t=$((settle + c * step))
+            local t=${begin[c]}
             points+=" ${t}p {vdd*$before} $((t + 50))p {vdd*$now}"
             before=$now
         fi
@@ -106,55 +125,47 @@ thermometer=$(for j in $(seq 0 15); do printf 't_%d ' "$j"; done)
     echo "Xpidata ip in qp qn $thermometer si sq pdp pdn ib_pid vdd_pid vss pi"
     echo "Xpiedge qp qn in ip $thermometer si sq pep pen ib_pie vdd_pie vss pi"
     echo
-    echo "* clock buffers, each loaded by two slicers and a divider"
-    echo "Xcbdata pdp pdn dck dckb vdd vss clkbuf"
-    echo "Xcbedge pep pen eck eckb vdd vss clkbuf"
-    echo "Xdivdata dck dckb dck2 dck4 dck8 dck1 dck1b vdd vss divider"
-    echo "Xdivedge eck eckb eck2 eck4 eck8 eck1 eck1b vdd vss divider"
-    echo "Xsd0 sp sn dck qd0 qbd0 vdd vss slicer"
-    echo "Xsd1 sp sn dckb qd1 qbd1 vdd vss slicer"
-    echo "Xse0 sp sn eck qe0 qbe0 vdd vss slicer"
-    echo "Xse1 sp sn eckb qe1 qbe1 vdd vss slicer"
+    echo "* clock buffers, each its own supply branch"
+    echo "Vcbdata vdd vdd_cbd 0"
+    echo "Vcbedge vdd vdd_cbe 0"
+    echo "Xcbdata pdp pdn dck dckb vdd_cbd vss clkbuf"
+    echo "Xcbedge pep pen eck eckb vdd_cbe vss clkbuf"
     echo
-    echo "* slicer inputs from a CTLE stage, 50 mV held across its input"
-    echo "Vstimp stimp vcm 25m"
-    echo "Vstimn stimn vcm -25m"
-    echo "Rstimp stimp ctlep 50"
-    echo "Rstimn stimn ctlen 50"
-    echo "Xctle ctlep ctlen sp sn vdd 0 0 0 0 0 0 ib_ctle vdd vss ctle_stage"
-    echo
-    echo "* wire estimate"
-    for node in qd0 qbd0 qd1 qbd1 qe0 qbe0 qe1 qbe1; do echo "Cw$node $node vss 3f"; done
-    echo
-    echo "* crossing of each clock after the i0 edge, per code"
-    echo "* The rows take the interpolator outputs. The clock buffer outputs are listed"
-    echo "* apart, because the buffer's delay follows the interpolator swing."
-    for ((c = 0; c < codes; c++)); do
-        from=$((settle + c * step + lead))
-        to=$((from + 1020))
-        for pair in "dt:pdp:pdn" "et:pep:pen"; do
-            IFS=: read -r name plus minus <<< "$pair"
-            echo ".meas tran $name$c when v($plus)=v($minus) rise=1 from=${from}p to=${to}p"
-        done
-        echo ".meas tran bdt$c when v(dck)='vdd/2' rise=1 from=${from}p to=${to}p"
-        echo ".meas tran bet$c when v(eck)='vdd/2' rise=1 from=${from}p to=${to}p"
-        for name in dt et bdt bet; do
-            echo ".meas tran ${name/t/p}$c param='($name$c-${from}p)*1e12-1000*floor(($name$c-${from}p)*1e9)'"
-        done
-    done
+    echo "* lumped load of two slicer clk inputs and one divider input on each phase"
+    echo "* The real cells draw 31 to 32 fF of charge per volt on a rising edge at all three"
+    echo "* corners, and the buffer delay with this load is within 2 ps of theirs."
+    for node in dck dckb eck eckb; do echo "Cl$node $node vss 32f"; done
     echo
     echo "* supply currents over the sweep, swing at full and half steering"
     echo ".meas tran data_supply avg i(Vpidata) from=${settle}p to=${tstop}p"
     echo ".meas tran edge_supply avg i(Vpiedge) from=${settle}p to=${tstop}p"
     echo ".meas tran clkin_supply avg i(Vclkin) from=${settle}p to=${tstop}p"
-    echo ".meas tran swing_full pp v(pdp) from=$((settle + lead))p to=$((settle + lead + 1000))p"
-    echo ".meas tran swing_half pp v(pdp) from=$((settle + 8 * step + lead))p to=$((settle + 8 * step + lead + 1000))p"
-    echo ".meas tran out_cm avg v(pdp) from=$((settle + lead))p to=$((settle + lead + 1000))p"
-    echo ".meas tran clkin_swing pp v(ip) from=$((settle + lead))p to=$((settle + lead + 1000))p"
-    echo ".meas tran clkin_cm avg v(ip) from=$((settle + lead))p to=$((settle + lead + 1000))p"
+    echo ".meas tran cbdata_supply avg i(Vcbdata) from=${settle}p to=${tstop}p"
+    echo ".meas tran cbedge_supply avg i(Vcbedge) from=${settle}p to=${tstop}p"
+    full=${window[0]}
+    middle=${window[8]}
+    echo ".meas tran swing_full pp v(pdp) from=${full}p to=$((full + 1000))p"
+    echo ".meas tran swing_half pp v(pdp) from=${middle}p to=$((middle + 1000))p"
+    echo ".meas tran out_cm avg v(pdp) from=${full}p to=$((full + 1000))p"
+    echo ".meas tran clkin_swing pp v(ip) from=${full}p to=$((full + 1000))p"
+    echo ".meas tran clkin_cm avg v(ip) from=${full}p to=$((full + 1000))p"
     echo
     echo ".option method=trap"
     echo ".tran 5p ${tstop}p"
+    echo
+    echo "* crossings of each clock per code"
+    echo "* A buffer edge lags its interpolator crossing by the buffer delay, so the first two"
+    echo "* edges after the window opens are kept and the one after that crossing is used."
+    for ((c = 0; c < codes; c++)); do
+        from=${window[c]}
+        to=$((from + 1010))
+        echo ".meas tran dt$c when v(pdp)=v(pdn) rise=1 from=${from}p to=${to}p"
+        echo ".meas tran et$c when v(pep)=v(pen) rise=1 from=${from}p to=${to}p"
+        for edge in 1 2; do
+            echo ".meas tran bdt${c}_$edge when v(dck)='vdd/2' rise=$edge from=${from}p to=$((from + 2100))p"
+            echo ".meas tran bet${c}_$edge when v(eck)='vdd/2' rise=$edge from=${from}p to=$((from + 2100))p"
+        done
+    done
     echo ".end"
 } > "$deck"
 
@@ -168,37 +179,54 @@ fi
 # read one measure, empty if it failed
 value() { awk -v name="$1" '$1 == name && $2 == "=" { print $3; exit }' "$log"; }
 
+# read one crossing time, and stop the bench if it is missing
+crossing() {
+    local figure
+    figure=$(value "$1")
+    [[ "$figure" =~ ^-?[0-9.]+(e[-+]?[0-9]+)?$ ]] \
+        || { echo "pi.sh: measure $1 found no crossing" >&2; return 1; }
+    echo "$figure"
+}
+
+# give the phase of time t (s) after the reference edge, in ps
+phase() { awk -v t="$1" -v r="$reference" 'BEGIN { p = (t * 1e12 - r) % 1000; printf "%.3f\n", p < 0 ? p + 1000 : p }'; }
+
+# take the first buffer edge after time t (s)
+after() { awk -v t="$1" -v a="$2" -v b="$3" 'BEGIN { print (a > t ? a : b) }'; }
+
 echo "pi.sh: collecting the phase tables" >&2
 : > "$table"
 : > "$buffer_table"
 for ((c = 0; c < codes; c++)); do
-    row=()
-    for name in dp ep bdp bep; do
-        figure=$(value "$name$c")
-        if ! [[ "$figure" =~ ^-?[0-9.]+(e[-+]?[0-9]+)?$ ]]; then
-            echo "pi.sh: measure $name$c found no crossing" >&2
-            exit 1
-        fi
-        row+=("$figure")
-    done
-    echo "$c ${row[0]} ${row[1]}" >> "$table"
-    echo "$c ${row[2]} ${row[3]}" >> "$buffer_table"
+    data=$(crossing "dt$c")
+    edge=$(crossing "et$c")
+    first=$(crossing "bdt${c}_1")
+    second=$(crossing "bdt${c}_2")
+    data_buffer=$(after "$data" "$first" "$second")
+    first=$(crossing "bet${c}_1")
+    second=$(crossing "bet${c}_2")
+    edge_buffer=$(after "$edge" "$first" "$second")
+    echo "$c $(phase "$data") $(phase "$edge")" >> "$table"
+    echo "$c $(phase "$data_buffer") $(phase "$edge_buffer")" >> "$buffer_table"
 done
 paste "$table" "$buffer_table" >&2
 
 # print the figures of the sweep
-for name in data_supply edge_supply clkin_supply swing_full swing_half out_cm clkin_swing clkin_cm; do
+for name in data_supply edge_supply clkin_supply cbdata_supply cbedge_supply swing_full swing_half out_cm clkin_swing clkin_cm; do
     figure=$(value "$name")
     [[ "$figure" =~ ^-?[0-9.]+(e[-+]?[0-9]+)?$ ]] \
         || { echo "pi.sh: measure $name failed" >&2; exit 1; }
     declare "m_$name=$figure"
 done
 awk -v d="$m_data_supply" -v e="$m_edge_supply" -v c="$m_clkin_supply" \
+    -v bd="$m_cbdata_supply" -v be="$m_cbedge_supply" \
     -v f="$m_swing_full" -v h="$m_swing_half" -v m="$m_out_cm" -v s="$m_clkin_swing" \
     -v k="$m_clkin_cm" 'BEGIN {
     printf "pi_data_ma = %.3f\n", d * 1e3
     printf "pi_edge_ma = %.3f\n", e * 1e3
     printf "clk_in_ma = %.3f\n", c * 1e3
+    printf "clkbuf_data_ma = %.3f\n", bd * 1e3
+    printf "clkbuf_edge_ma = %.3f\n", be * 1e3
     printf "swing_full_mv = %.1f\n", f * 1e3
     printf "swing_half_mv = %.1f\n", h * 1e3
     printf "output_cm_v = %.3f\n", m

@@ -2,14 +2,41 @@
 
 .subckt clkbuf inp inn ck ckb vdd vss
 
-* couple the CML input
-XCP inp gp sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; 128 fF, over 10x the inverter input with Miller
-XCN inn gn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* bias the tails from vdd
+* The tail current follows (vdd - Vgs)/R of the load's own resistor type, so the swing of
+* each stage stays near 0.65 V at every corner without a port from the bias block.
+XRREF vdd nref vss sky130_fd_pr__res_high_po w=0.35 l=25 ; 26 kohm, 33 uA at tt
+XMREF nref nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* limit in the first stage
+XMT1 t1 nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=6 m=6 ; 190 uA at tt, 150 at ss, 245 at ff
+XMA1 o1n inp t1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; gm/ID 11 at 12 uA/um (build/tables/gmid_nfet_01v8_lvt.txt)
+XMB1 o1p inn t1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XRP1 vdd o1p vss sky130_fd_pr__res_high_po w=0.35 l=2.5 ; 3.4 kohm, gain about 3.5 a stage
+XRN1 vdd o1n vss sky130_fd_pr__res_high_po w=0.35 l=2.5
+
+* limit in the second stage
+XMT2 t2 nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=6 m=6
+XMA2 o2n o1p t2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMB2 o2p o1n t2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XRP2 vdd o2p vss sky130_fd_pr__res_high_po w=0.35 l=2.5
+XRN2 vdd o2n vss sky130_fd_pr__res_high_po w=0.35 l=2.5
+
+* limit in the third stage
+XMT3 t3 nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=6 m=6
+XMA3 o3n o2p t3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMB3 o3p o2n t3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XRP3 vdd o3p vss sky130_fd_pr__res_high_po w=0.35 l=2.5
+XRN3 vdd o3n vss sky130_fd_pr__res_high_po w=0.35 l=2.5
+
+* couple the limited swing
+XCP o3p gp sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; 128 fF, over 10x the inverter input with Miller
+XCN o3n gn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * bias both inputs at the threshold of a shorted replica
 * The replica holds the input mean at the switching point. Feedback around each inverter
 * does not, because its clipped output shifts the mean and with it the duty cycle.
-XRP gp vb vss sky130_fd_pr__res_xhigh_po w=0.35 l=3 ; 22 kohm, settles the coupling in 3 ns (55 MHz corner)
+XRP gp vb vss sky130_fd_pr__res_xhigh_po w=0.35 l=3 ; 22 kohm, settles the coupling in 3 ns
 XRN gn vb vss sky130_fd_pr__res_xhigh_po w=0.35 l=3
 XMN0 vb vb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; the input inverter scaled by 0.42
 XMP0 vb vb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
