@@ -188,11 +188,8 @@ crossing() {
     echo "$figure"
 }
 
-# give the phase of time t (s) after the reference edge, in ps
-phase() { awk -v t="$1" -v r="$reference" 'BEGIN { p = (t * 1e12 - r) % 1000; printf "%.3f\n", p < 0 ? p + 1000 : p }'; }
-
-# take the first buffer edge after time t (s)
-after() { awk -v t="$1" -v a="$2" -v b="$3" 'BEGIN { print (a > t ? a : b) }'; }
+# phase and edge-pick helpers
+source "$root/benches/pi_phase.sh"
 
 echo "pi.sh: collecting the phase tables" >&2
 : > "$table"
@@ -202,12 +199,14 @@ for ((c = 0; c < codes; c++)); do
     edge=$(crossing "et$c")
     first=$(crossing "bdt${c}_1")
     second=$(crossing "bdt${c}_2")
-    data_buffer=$(after "$data" "$first" "$second")
+    data_buffer=$(after "$data" "$first" "$second") \
+        || { echo "pi.sh: no data buffer edge follows code $c's crossing" >&2; exit 1; }
     first=$(crossing "bet${c}_1")
     second=$(crossing "bet${c}_2")
-    edge_buffer=$(after "$edge" "$first" "$second")
-    echo "$c $(phase "$data") $(phase "$edge")" >> "$table"
-    echo "$c $(phase "$data_buffer") $(phase "$edge_buffer")" >> "$buffer_table"
+    edge_buffer=$(after "$edge" "$first" "$second") \
+        || { echo "pi.sh: no edge buffer edge follows code $c's crossing" >&2; exit 1; }
+    echo "$c $(phase "$data" "$reference") $(phase "$edge" "$reference")" >> "$table"
+    echo "$c $(phase "$data_buffer" "$reference") $(phase "$edge_buffer" "$reference")" >> "$buffer_table"
 done
 paste "$table" "$buffer_table" >&2
 
