@@ -37,9 +37,11 @@ is not built yet, and the matching row or part stands in ``signoff/pending``.
      - high
      - The model uses the measured sampling instant of each slicer from bench phase i0, and its channel has
        the ngspice channel's absolute delay.
-     - The lane bench prints the data slicers' sampling instant against the transistor eye's centre. The
-       channel test compares the ngspice pulse response with the inverse FFT of S21 without re-aligning
-       them. The model itself is pending.
+     - The lane bench prints the data slicers' sampling instant against the centre of the transistor eye
+       (``sample_offset_ui_dck``, ``sample_offset_ui_dckb``), and the pi bench measures the sampling clock at
+       the clock buffers' outputs with project rows on its INL, monotonicity and spacing. The channel test
+       compares the ngspice pulse response with the inverse FFT of S21 without re-aligning them. The model
+       itself is pending.
    * - R4
      - At ±200 ppm the PI code wraps every 625 words, and a model that cuts words on a fixed grid drops or
        repeats two bits at each wrap, so training times out on a good channel.
@@ -69,8 +71,9 @@ is not built yet, and the matching row or part stands in ``signoff/pending``.
        30° of spacing error.
      - medium
      - clk_in holds its I-to-Q error within 4°, and the pi bench holds the spacing error to 9°.
-     - ``pi`` bench at the three corners, with the project row ``pi_spacing`` on ``spacing_error_deg``.
-       The mismatch samples for the datasheet are not run yet.
+     - ``pi`` bench at the three corners, with the project rows ``pi_spacing`` and ``clkbuf_spacing`` on the
+       spacing error at the PI and clock buffer outputs. The mismatch samples for the datasheet are not run
+       yet.
    * - R9
      - 300 UI less warm-up, channel flight and demux latency left about 244 compared bits on the long line.
      - medium
