@@ -65,3 +65,11 @@ signoff: all
 .PHONY: lane-sweep
 lane-sweep: tools channels
 	bash benches/lane_sweep.sh
+
+# committed plots: channel loss, and the typical long-channel eye of the sweep's confirmation run
+.PHONY: plots
+plots: channels
+	python3 tools/plot_channel.py
+	python3 tools/plot_eye.py build/sweep/$$(awk -F, '$$1 == "long" { print "long_b" $$2 "_c" $$3 }' benches/lane_codes.csv)/lane.txt \
+	  doc/plots/eye_long_tt.png \
+	  --from 20e-9 --title "Slicer input, long channel, long mode, tt_027C_1v80 (schematic, make lane-sweep)"
