@@ -72,4 +72,4 @@ plots: channels
 	python3 tools/plot_channel.py
 	python3 tools/plot_eye.py build/sweep/$$(awk -F, '$$1 == "long" { print "long_b" $$2 "_c" $$3 }' benches/lane_codes.csv)/lane.txt \
 	  doc/plots/eye_long_tt.png \
-	  --from 20e-9 --title "Slicer input, long channel, long mode, tt_027C_1v80 (schematic, make lane-sweep)"
+	  --from 20e-9 --title "Long channel, long mode, tt_027C_1v80, schematic"
