@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and were given only the
-specification and the plan. Each finding below was worked as a concrete failing case at the worst corner.
-A second review of the plan added S1 to S3. "Pending" means that the test or run which covers the finding
-is not built yet, and the matching row or part stands in ``signoff/pending``.
+Each finding below comes from a review of the plan, made before design work from the specification and the
+plan alone, and was worked as a concrete failing case at the worst corner. A second review of the plan added
+S1 to S3. "Pending" means that the test or run which covers the finding is not built yet, and the matching row
+or part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

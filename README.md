@@ -33,9 +33,9 @@ Rows that are not met, and parts not built yet, are listed with their reasons in
 | slicer | `spice/slicer.sp` | StrongARM with nfet_01v8_lvt and an SR latch of NAND gates |
 | clk_in | `spice/clk_in.sp` | CML buffers and RC poles that slow the bench phases to quadrature clocks with quarter-period edges |
 | pi | `spice/pi.sp` | Sixteen current-steering unit cells with sign swaps and resistive loads |
-| clkbuf | `spice/clkbuf.sp` | CML-to-CMOS converter driving two slicers and the divider |
+| clkbuf | `spice/clkbuf.sp` | Three limiting CML stages and a CMOS converter, driving two slicers and the divider |
 | divider | `spice/divider.sp` | Synchronous divide by 2, 4 and 8 from the data clock |
-| demux | `spice/demux.sp` | 1:4 per slicer stream, retimed onto the data clock (`doc/demux_timing.md`) |
+| demux | `spice/demux.sp` | 1:4 per slicer stream in single-phase clocked flops, retimed onto the data clock (`doc/demux_timing.md`) |
 | rx_lane | `spice/rx_lane.sp` | The whole lane |
 
 The boost setting b (0 to 31) maps to the bank codes of both stages through `spice/ctle_map.csv`. Settings 0 to 15 are short mode, with stage 2 powered down and bypassed, and 16 to 31 are long mode. The PI code c (0 to 63) selects quadrant c[5:4] and step c[3:0], one step being 1/32 UI.
@@ -50,7 +50,7 @@ The channels are the project's own models of a stripline pair (εr 4.8, tan δ 0
 
 You need the tools of this machine: ngspice, g++, make, Python 3 and the SKY130 kit under `$PDK_ROOT`. The project also needs `signoff`, the sign-off command that judges its figures against the specification's rows. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-On a fresh machine, this runs the whole lane at the typical corner (long channel, long mode) and prints its results, in about half an hour of one core:
+On a fresh machine, this runs the whole lane at the typical corner (long channel, long mode) and prints its results, in 15 to 25 minutes of one core:
 
 ```
 make lane
