@@ -25,7 +25,7 @@ $(BIN)/%: tools/%/*.cpp $(wildcard tools/%/*.h)
 
 # unit tests link every source of the tool but its main
 .SECONDEXPANSION:
-$(BIN)/test_%: tests/test_%.cpp $$(wildcard tools/$$*/*.cpp) $$(wildcard tools/$$*/*.h)
+$(BIN)/test_%: tests/test_%.cpp tests/check.h $$(wildcard tools/$$*/*.cpp) $$(wildcard tools/$$*/*.h)
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -Itools/$* -o $@ $< $(filter-out tools/$*/main.cpp,$(wildcard tools/$*/*.cpp))
 

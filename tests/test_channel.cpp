@@ -18,23 +18,15 @@
 #include "response.h"
 #include "stripline.h"
 #include "tool.h"
+#include "check.h"
 
 using namespace channel;
 namespace fs = std::filesystem;
 
 namespace {
 
-int failures = 0;
 
-void report(const std::string& name, bool passed, const std::string& detail) {
-    if (passed) {
-        std::printf("PASS %s\n", name.c_str());
-    } else {
-        std::printf("FAIL %s: %s\n", name.c_str(), detail.c_str());
-        ++failures;
-    }
-    std::fflush(stdout);
-}
+using check::report;
 
 void check_near(const std::string& name, double got, double want, double tolerance) {
     char detail[160];
@@ -409,6 +401,6 @@ int main() {
         report("unexpected_error", false, error.what());
     }
     fs::remove_all(scratch());
-    std::printf("%d failed\n", failures);
-    return failures == 0 ? 0 : 1;
+    std::printf("%d failed\n", check::failures);
+    return check::failures == 0 ? 0 : 1;
 }

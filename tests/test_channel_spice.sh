@@ -8,28 +8,13 @@ tool=build/bin/channel
 loss_tolerance_db=0.3
 peak_tolerance_pct=3
 shift_tolerance_ps=5
-failures=0
-
-pass() { echo "PASS $1"; }
-fail() { echo "FAIL $1: $2"; failures=$((failures + 1)); }
+source tests/lib.sh
 
 # check the inputs
-missing=""
-command -v ngspice >/dev/null || missing="$missing ngspice"
-[ -x "$tool" ] || missing="$missing $tool"
-for name in short long; do
-  for file in chan_$name.sp pulse_$name.txt; do
-    [ -s "$channels/$file" ] || missing="$missing $channels/$file"
-  done
-done
-[ -s "$channels/channels.txt" ] || missing="$missing $channels/channels.txt"
-if [ -n "$missing" ]; then
-  fail spice_inputs "missing$missing (run make channels)"
-  exit 1
-fi
+require_inputs spice_inputs "$tool" "$channels/channels.txt" \
+  "$channels/chan_short.sp" "$channels/pulse_short.txt" "$channels/chan_long.sp" "$channels/pulse_long.txt"
 
-work=$(mktemp -d)
-trap 'rm -rf "$work"' EXIT
+spice_workdir spice_inputs
 
 for name in short long; do
   case $name in short) target=4 ;; long) target=14 ;; esac

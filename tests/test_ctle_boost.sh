@@ -5,24 +5,11 @@ cd "$(dirname "$0")/.."
 
 deck=benches/ctle.sp
 boost_tolerance_db=0.1
-failures=0
-
-pass() { echo "PASS $1"; }
-fail() { echo "FAIL $1: $2"; failures=$((failures + 1)); }
+source tests/lib.sh
 
 # check the inputs
-if ! command -v ngspice > /dev/null; then
-  fail boost_inputs "ngspice not found"
-  exit 1
-fi
-if [ ! -s "$deck" ]; then
-  fail boost_inputs "$deck is missing"
-  exit 1
-fi
-
-work=$(mktemp -d)
-trap 'rm -rf "$work"' EXIT
-printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n' > "$work/.spiceinit"
+require_inputs boost_inputs "$deck"
+spice_workdir boost_inputs
 
 # copy the stimulus, the control sources and the sweep
 grep -E '^(VDD|VSIG[PN]|RSIG[PN]|VLONG|VRS[12][0-9]|VCS[12][0-9]) ' "$deck" > "$work/sources.sp"

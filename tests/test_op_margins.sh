@@ -9,34 +9,16 @@ standin=tests/cases/ctle_standin.sp
 margin_tolerance_mv=0.5
 level_tolerance_v=0.001
 separation_mv=20
-failures=0
-
-pass() { echo "PASS $1"; }
-fail() { echo "FAIL $1: $2"; failures=$((failures + 1)); }
+source tests/lib.sh
 
 # check the inputs
-missing=""
-command -v ngspice > /dev/null || missing="$missing ngspice"
-[ -x tools/corner_header.sh ] || missing="$missing tools/corner_header.sh"
-for file in "$deck" "$standin" spice/bias.sp spice/slicer.sp spice/ctle_stage.sp; do
-  [ -s "$file" ] || missing="$missing $file"
-done
-if [ -n "$missing" ]; then
-  fail margin_inputs "missing$missing"
-  exit 1
-fi
+require_inputs margin_inputs tools/corner_header.sh "$deck" "$standin" spice/bias.sp spice/slicer.sp spice/ctle_stage.sp
 if ! grep -q '^\.include spice/ctle.sp' "$deck"; then
   fail margin_inputs "$deck does not include spice/ctle.sp, so the stand-in has no place"
   exit 1
 fi
 
-work=$(mktemp -d)
-trap 'rm -rf "$work"' EXIT
-printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n' > "$work/.spiceinit"
-if ! tools/corner_header.sh "$corner" > "$work/header.sp"; then
-  fail margin_inputs "tools/corner_header.sh $corner failed"
-  exit 1
-fi
+spice_workdir margin_inputs "$corner"
 
 # place the stage's own pair and tail devices in the stand-in
 # They sit on the stand-in's ideal nodes, so they read the true vdsat there

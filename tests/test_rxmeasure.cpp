@@ -1,6 +1,7 @@
 // rxmeasure tests
 #include "commands.h"
 #include "prbs.h"
+#include "check.h"
 
 #include <cmath>
 #include <cstdio>
@@ -19,7 +20,6 @@ using rxmeasure::run_rxmeasure;
 
 namespace {
 
-int failures = 0;
 std::string folder;
 
 struct Result {
@@ -50,15 +50,7 @@ Result run(const std::vector<std::string>& args) {
     return result;
 }
 
-void report(const std::string& name, bool passed, const std::string& detail) {
-    if (passed) {
-        std::printf("PASS %s\n", name.c_str());
-    } else {
-        std::printf("FAIL %s: %s\n", name.c_str(), detail.c_str());
-        ++failures;
-    }
-    std::fflush(stdout);
-}
+using check::report;
 
 // Checks each figure against its expected value and tolerance
 void expect(const std::string& name, const Result& result,
@@ -681,6 +673,6 @@ int main() {
     test_command_line();
 
     std::filesystem::remove_all(folder);
-    std::printf("%d failed\n", failures);
-    return failures ? 1 : 0;
+    std::printf("%d failed\n", check::failures);
+    return check::failures == 0 ? 0 : 1;
 }

@@ -10,31 +10,11 @@ shift_inn_mv=10
 shift_inp_mv=30
 out_of_range_mv=150
 tolerance_mv=1.5
-failures=0
-
-pass() { echo "PASS $1"; }
-fail() { echo "FAIL $1: $2"; failures=$((failures + 1)); }
+source tests/lib.sh
 
 # check the inputs
-missing=""
-command -v ngspice > /dev/null || missing="$missing ngspice"
-[ -x tools/corner_header.sh ] || missing="$missing tools/corner_header.sh"
-[ -s "$deck" ] || missing="$missing $deck"
-for cell in $cells; do
-  [ -s "spice/$cell.sp" ] || missing="$missing spice/$cell.sp"
-done
-if [ -n "$missing" ]; then
-  fail offset_inputs "missing$missing"
-  exit 1
-fi
-
-work=$(mktemp -d)
-trap 'rm -rf "$work"' EXIT
-printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n' > "$work/.spiceinit"
-if ! tools/corner_header.sh "$corner" > "$work/header.sp"; then
-  fail offset_inputs "tools/corner_header.sh $corner failed"
-  exit 1
-fi
+require_inputs offset_inputs tools/corner_header.sh "$deck" $(printf 'spice/%s.sp ' $cells)
+spice_workdir offset_inputs "$corner"
 for cell in $cells; do
   cp "spice/$cell.sp" "$work/$cell.sp"
 done
