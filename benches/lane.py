@@ -9,6 +9,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import codes  # noqa: E402
+import netlist_guard  # noqa: E402
 
 ROOT = codes.ROOT
 UI = 500e-12
@@ -151,6 +152,18 @@ def write_deck(path, args, ports, levels, row, channel, corner_vdd):
     return stop
 
 
+def check_transistors():
+    """Every element of the lane must be a kit device or a marked wire estimate"""
+    paths = [os.environ["SIGNOFF_NETLIST"], os.path.join(ROOT, "spice", "ctle.sp"),
+             os.path.join(ROOT, "spice", "rx_lane.sp")]
+    text = "\n".join(open(path).read() for path in paths)
+    found = netlist_guard.problems(text)
+    for line in found:
+        say(f"not a kit device or marked wire estimate: {line}")
+    if found:
+        fail("the lane netlist holds elements that are not transistors or kit parts")
+
+
 def measure(subcommand, options):
     result = subprocess.run([MEASURE, subcommand, *options], capture_output=True, text=True)
     sys.stderr.write(result.stderr)
@@ -198,6 +211,9 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     workdir = os.environ.get("SIGNOFF_DIR", os.getcwd())
     say(f"{os.environ.get('SIGNOFF_CORNER', 'no corner')}: {args.mode} mode, boost {args.boost}, PI code {args.code}")
+
+    # refuse any stand-in in the blocks or the top
+    check_transistors()
 
     # write and run the deck
     ports = lane_ports()

@@ -1,0 +1,68 @@
+#!/usr/bin/env python3
+"""Transistor-only check of the lane's netlist"""
+import re
+import sys
+
+KIT = re.compile(r"^sky130_fd_pr__\w+$")
+
+
+def logical_lines(text):
+    """Join continuation lines, keeping the comment above each line's group"""
+    lines, comment = [], ""
+    for raw in text.splitlines():
+        stripped = raw.strip()
+        if not stripped:
+            comment = ""
+        elif stripped.startswith("+") and lines:
+            lines[-1] = (lines[-1][0] + " " + stripped[1:], lines[-1][1])
+        elif stripped.startswith("*"):
+            comment = stripped
+        else:
+            lines.append((stripped, comment))
+    return lines
+
+
+def problems(text):
+    """Elements that are not kit devices, subcircuits or marked wire estimates"""
+    found, subckts, instances = [], set(), []
+    for line, comment in logical_lines(text):
+        words = line.split(";")[0].split()
+        head = words[0].lower()
+        if head == ".subckt":
+            subckts.add(words[1].lower())
+            continue
+        if head.startswith("."):
+            continue
+        kind = head[0]
+        if kind == "x":
+            model = next((word for word in reversed(words[1:]) if "=" not in word), "")
+            instances.append((line, model.lower()))
+        elif kind == "r" and len(words) >= 4 and KIT.match(words[3]):
+            continue
+        elif kind == "c" and "wire" in (line + " " + comment).lower() and len(words) == 4:
+            continue
+        else:
+            found.append(line)
+    for line, model in instances:
+        if model not in subckts and not KIT.match(model):
+            found.append(line)
+    if not subckts:
+        found.append("(no .subckt in the netlist)")
+    return found
+
+
+def main():
+    if len(sys.argv) < 2:
+        sys.exit("usage: netlist_guard.py NETLIST ...")
+    text = ""
+    for path in sys.argv[1:]:
+        with open(path) as handle:
+            text += handle.read() + "\n"
+    found = problems(text)
+    for line in found:
+        print(f"netlist_guard: not a kit device or marked wire estimate: {line}", file=sys.stderr)
+    sys.exit(1 if found else 0)
+
+
+if __name__ == "__main__":
+    main()
