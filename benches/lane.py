@@ -153,13 +153,13 @@ def write_deck(path, args, ports, levels, row, channel, corner_vdd):
 
 
 def check_transistors():
-    """Every element of the lane must be a kit device or a marked wire estimate"""
+    """Every element of the lane must be a kit device, a subcircuit or a wire estimate named CW"""
     paths = [os.environ["SIGNOFF_NETLIST"], os.path.join(ROOT, "spice", "ctle.sp"),
              os.path.join(ROOT, "spice", "rx_lane.sp")]
     text = "\n".join(open(path).read() for path in paths)
     found = netlist_guard.problems(text)
     for line in found:
-        say(f"not a kit device or marked wire estimate: {line}")
+        say(f"not a kit device or wire estimate: {line}")
     if found:
         fail("the lane netlist holds elements that are not transistors or kit parts")
 

@@ -7,25 +7,21 @@ KIT = re.compile(r"^sky130_fd_pr__\w+$")
 
 
 def logical_lines(text):
-    """Join continuation lines, keeping the comment above each line's group"""
-    lines, comment = [], ""
+    """Join continuation lines and drop comments"""
+    lines = []
     for raw in text.splitlines():
         stripped = raw.strip()
-        if not stripped:
-            comment = ""
-        elif stripped.startswith("+") and lines:
-            lines[-1] = (lines[-1][0] + " " + stripped[1:], lines[-1][1])
-        elif stripped.startswith("*"):
-            comment = stripped
-        else:
-            lines.append((stripped, comment))
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:]
+        elif stripped and not stripped.startswith("*"):
+            lines.append(stripped)
     return lines
 
 
 def problems(text):
-    """Elements that are not kit devices, subcircuits or marked wire estimates"""
+    """Elements that are not kit devices, subcircuits or wire estimates named CW"""
     found, subckts, instances = [], set(), []
-    for line, comment in logical_lines(text):
+    for line in logical_lines(text):
         words = line.split(";")[0].split()
         head = words[0].lower()
         if head == ".subckt":
@@ -39,7 +35,8 @@ def problems(text):
             instances.append((line, model.lower()))
         elif kind == "r" and len(words) >= 4 and KIT.match(words[3]):
             continue
-        elif kind == "c" and "wire" in (line + " " + comment).lower() and len(words) == 4:
+        elif head.startswith("cw") and len(words) == 4:
+            # wire estimates are named CW, because signoff's netlist keeps no comments
             continue
         else:
             found.append(line)
@@ -60,7 +57,7 @@ def main():
             text += handle.read() + "\n"
     found = problems(text)
     for line in found:
-        print(f"netlist_guard: not a kit device or marked wire estimate: {line}", file=sys.stderr)
+        print(f"netlist_guard: not a kit device or wire estimate: {line}", file=sys.stderr)
     sys.exit(1 if found else 0)
 
 

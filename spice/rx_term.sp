@@ -18,8 +18,8 @@ XCT tap vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; 3.2 pF, 25 ohm at 2 GHz
 * couple into the CTLE, top plate on its side
 XCCP outp padp sky130_fd_pr__cap_mim_m3_1 w=35.5 l=35.5 ; 2.5 pF, corner 0.8 MHz with 80 kohm
 XCCN outn padn sky130_fd_pr__cap_mim_m3_1 w=35.5 l=35.5 ; 2.5 pF
-CBP padp vss 20f ; wire estimate, met3 plate and route to substrate
-CBN padn vss 20f ; wire estimate, met3 plate and route to substrate
+CWBP padp vss 20f ; wire estimate, met3 plate and route to substrate
+CWBN padn vss 20f ; wire estimate, met3 plate and route to substrate
 
 * bias the CTLE inputs from vcm
 XRBP outp vcm vss sky130_fd_pr__res_high_po w=0.35 l=80 ; 80 kohm at tt, 69 kohm at ff

@@ -41,6 +41,10 @@ expect controlled_source 1 "$good
 .subckt bad a y vdd vss
 E1 y 0 a 0 10
 .ends"
+expect wire_estimate_without_comments 0 ".subckt cell a y vdd vss
+XM1 y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+CW1 y vss 5f
+.ends"
 expect unmarked_capacitor 1 "$good
 .subckt bad a y vdd vss
 XM1 y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
