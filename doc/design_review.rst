@@ -77,7 +77,8 @@ or part stands in ``signoff/pending``.
    * - R9
      - 300 UI less warm-up, channel flight and demux latency left about 244 compared bits on the long line.
      - medium
-     - About 340 UI a run, with the compare window computed from the channel delay and settling.
+     - 320 UI a run, with the compare window starting after the channel delay (12.2 ns on the long line,
+       which needs 1.67 m for 14 dB), 5 ns of settling and one word, which leaves 272 compared bits.
      - ``prbs_typical_bits``, ``prbs_long_bits`` and ``prbs_short_bits`` rows (254 bits or more).
    * - R10
      - The plan placed the edge clock before the data clock, though pi_edge lags pi_data by 0.5 UI at

@@ -11,7 +11,9 @@ amity-rx is the host-side receive lane of a CDR chip for the electrical side of 
                                           data clock ── divider ── 500, 250, 125 MHz
 ```
 
-The bench supplies the 50 µA reference current, the four 1 GHz clock phases and the transmitter. The SystemVerilog logic (gearbox, PRBS7, registers, training and the bang-bang CDR) and the link model are not written yet, so the lane's boost setting and PI code come from a recorded sweep at the typical corner (`make lane-sweep`, written to `doc/records/lane_sweep.md`).
+The bench supplies the 50 µA reference current, the four 1 GHz clock phases and the transmitter. The SystemVerilog logic (gearbox, PRBS7, registers, training and the bang-bang CDR) and the link model are not written yet. Until they are, the lane's boost setting and PI code come from a recorded sweep at the typical corner (`make lane-sweep`, written to `doc/records/lane_sweep.md`), and the same codes are applied at the slow and fast corners. The sweep chose boost 20 and code 56 in long mode and boost 8 and code 10 in short mode, which put the data clock within 0.04 UI of the transistor eye's centre at typical.
+
+The lane benches compare the demultiplexed bits with the PRBS7 that was sent, and also require every edge bit between two equal data bits to match them, so a slipped or dead edge path counts as bit errors. A run is 320 UI, of which 272 (long) or 288 (short) bits are compared after the channel flight and settling. ngspice's devices are silent in transient, so a run with no errors proves no low error rate.
 
 ## Results
 
