@@ -17,9 +17,70 @@ The lane benches compare the demultiplexed bits with the PRBS7 that was sent, an
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the rows that the specification sets on the extracted CTLE stay open. The run that made each figure is named beside it.
+Every figure below comes from the schematic with estimated wire loads, in the sign-off run of `make check` on a clean clone of commit 66c8878. No block is drawn yet, so no figure comes from an extracted layout, and the rows that the specification sets on the extracted CTLE stay open. The first table is signoff's own (`spec/table.md` of that run), with the worst figure over the corners. A row that is not measured belongs to a part not built yet, and `signoff/pending` gives its reason.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| Differential return loss at the pads, 1 MHz to 1 GHz (transistors) | at least 12 dB | 17.03 dB | ss_100C_1v71 | met on the schematic |
+| Least CTLE boost at 1 GHz over DC gain, extracted CTLE, slow corner | at most 3 dB | not measured | - | not measured |
+| Greatest CTLE boost at 1 GHz over DC gain, extracted CTLE, slow corner | at least 12 dB | not measured | - | not measured |
+| Data slicer loaded by its latch resolves 20 mV (transistors) | at most 400 ps | 270.2 ps | ss_100C_1v71 | met on the schematic |
+| Untrimmed slicer input offset, mean plus and minus 3 sigma (transistors, mismatch) | at least -36, at most 36 mV | 19.006 mV | tt_027C_1v80, 3sigma of 40 samples | met on the schematic |
+| Interpolator INL over 64 codes of a 1 GHz period, worse of the two (transistors) | at most 15 degrees | 6.3843 degrees | ff_n40C_1v89 | met on the schematic |
+| Code steps that advance the phase, of 64 around the period, worse of the two (transistors) | at least 64 steps | 64 steps | tt_027C_1v80 | met on the schematic |
+| PRBS errors through pads, long channel and lane, long mode, typical (transistors) | at most 0 bits | 0 bits | tt_027C_1v80 | met on the schematic |
+| Bits compared in the typical long-mode transistor run | at least 254 bits | 272 bits | tt_027C_1v80 | met on the schematic |
+| PRBS errors through pads, long channel and lane, long mode, every corner (transistors) | at most 0 bits | 0 bits | tt_027C_1v80 | met on the schematic |
+| Bits compared in each long-mode transistor run | at least 254 bits | 272 bits | tt_027C_1v80 | met on the schematic |
+| Slicer-input eye height at its centre, long channel, extracted CTLE, slow corner | at least 120 mV | not measured | - | not measured |
+| Slicer-input eye width at zero, long channel, extracted CTLE, slow corner | at least 0.45 UI | not measured | - | not measured |
+| Energy per bit, long mode, clock buffers included, typical (transistors) | at most 24 pJ/bit | 11.689 pJ/bit | tt_027C_1v80 | met on the schematic |
+| Energy per bit, long mode, typical (transistors), stretch | at most 12 pJ/bit | 11.689 pJ/bit | tt_027C_1v80 | met on the schematic (stretch) |
+| Model against transistors, slicer-input eye height, long channel | at most 20 % | not measured | - | not measured |
+| Model against transistors, slicer-input eye width, long channel | at most 20 % | not measured | - | not measured |
+| PRBS errors through pads, short channel and lane, short mode, every corner (transistors) | at most 0 bits | 0 bits | tt_027C_1v80 | met on the schematic |
+| Bits compared in each short-mode transistor run | at least 254 bits | 288 bits | tt_027C_1v80 | met on the schematic |
+| Model against transistors, slicer-input eye height, short channel | at most 20 % | not measured | - | not measured |
+| Model against transistors, slicer-input eye width, short channel | at most 20 % | not measured | - | not measured |
+| Energy per bit, short mode, typical (transistors), recorded for the datasheet | no limit pJ/bit | 9.9241 pJ/bit | tt_027C_1v80 | measured on the schematic (stretch) |
+| Model: -log10 of the estimated error rate tracking +-200 ppm with 0.2 UIpp at 2 MHz, 5 ps rms RJ, 2 mV rms noise, worse of both channels and both offsets | at least 12 decades | not measured | - | not measured |
+| Model: eye SNR on the long channel, stretch | at least 17 | not measured | - | not measured (stretch) |
+| Self-checking logic bench around the link model: failed checks | at most 0 checks | not measured | - | not measured |
+| Logic bench cases run to their end | at least 4 cases | not measured | - | not measured |
+| The channel beyond the CTLE's reach ends in the time-out flag | at least 1 | not measured | - | not measured |
+| Icarus reset test: outputs unknown after reset | at most 0 outputs | not measured | - | not measured |
+| Icarus reset test: output bits checked | at least 1 outputs | not measured | - | not measured |
+| Stock OpenROAD flow: detailed-route violations | at most 0 violations | not measured | - | not measured |
+| Stock OpenROAD flow: antenna violations | at most 0 violations | not measured | - | not measured |
+| Setup slack, slow library corner, 5% derate | at least 0 ns | not measured | - | not measured |
+| Hold slack, slow library corner, 5% derate | at least 0 ns | not measured | - | not measured |
+| Setup slack, fast library corner, 5% derate | at least 0 ns | not measured | - | not measured |
+| Hold slack, fast library corner, 5% derate | at least 0 ns | not measured | - | not measured |
+| Second CTLE stage output common mode, the slicer input (schematic) | at least 1.2, at most 1.4 V | 1.367 V | ff_n40C_1v89 | met on the schematic |
+| Worst Vds - Vdsat of the CTLE input pairs at the input's peak (schematic) | at least 0 mV | 303.45 mV | ss_100C_1v71 | met on the schematic |
+| Worst Vds - Vdsat of the CTLE tails (schematic) | at least 150 mV | 170.13 mV | ss_100C_1v71 | met on the schematic |
+| Second CTLE stage output common mode, slow corner at -40 C (schematic) | at least 1.2, at most 1.4 V | 1.2703 V | ss_100C_1v71 temp=-40 | met on the schematic |
+| CTLE input pair margin, slow corner at -40 C (schematic) | at least 0 mV | 384.4 mV | ss_100C_1v71 temp=-40 | met on the schematic |
+| CTLE tail margin, slow corner at -40 C (schematic) | at least 150 mV | 200.96 mV | ss_100C_1v71 temp=-40 | met on the schematic |
+| Data-to-edge spacing error from 90 degrees over 64 codes, PI outputs (schematic) | at most 9 degrees | 1.008 degrees | ss_100C_1v71 | met on the schematic |
+| INL of the sampling clock at the clock buffers' outputs, worse of the two (schematic) | at most 15 degrees | 5.6252 degrees | ff_n40C_1v89 | met on the schematic |
+| Code steps that advance the sampling clock at the clock buffers' outputs, worse of the two (schematic) | at least 64 steps | 64 steps | tt_027C_1v80 | met on the schematic |
+| Data-to-edge spacing error at the clock buffers' outputs (schematic) | at most 9 degrees | 0.9612 degrees | ss_100C_1v71 | met on the schematic |
+
+The lane benches of the same run, at every corner, with the codes trained at typical (schematic):
+
+| Bench | Corner | Bit errors | Bits | Edge checks | Eye height (mV) | Eye width (UI) | dck from centre (UI) | pJ/bit |
+|---|---|---|---|---|---|---|---|---|
+| lane | tt_027C_1v80 | 0 | 272 | 136 | 719 | 0.90 | 0.01 | 11.69 |
+| lane | ss_100C_1v71 | 0 | 272 | 136 | 855 | 0.83 | 0.25 | 9.27 |
+| lane | ff_n40C_1v89 | 0 | 272 | 136 | 583 | 0.91 | -0.19 | 14.95 |
+| lane_short | tt_027C_1v80 | 0 | 288 | 141 | 807 | 0.94 | 0.04 | 9.92 |
+| lane_short | ss_100C_1v71 | 0 | 296 | 146 | 772 | 0.89 | 0.26 | 7.92 |
+| lane_short | ff_n40C_1v89 | 0 | 288 | 142 | 699 | 0.97 | -0.15 | 12.62 |
+
+The eye is measured differentially at the slicer inputs against the PRBS7 that was sent, its height at the middle of its opening and its width at zero. The data clock's offset from the eye centre grows to about a quarter UI at the slow and fast corners, because the codes were trained at typical and the clock path's delay moves with the corner. The link model will train each corner's own code. The schematic CTLE spans -3.75 to 19.34 dB of boost at 1 GHz at ss (`ctle` bench), which the extracted-CTLE rows will judge once the CTLE is drawn.
+
+![Long-channel eye at typical](doc/plots/eye_long_tt.png)
 
 Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
