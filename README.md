@@ -119,11 +119,13 @@ On a fresh machine, this runs the whole lane at the typical corner (long channel
 make lane
 ```
 
-This runs the project's tests and then the whole sign-off run, and is what CI calls:
+This runs the project's tests and then the whole sign-off run, and is what CI calls. Its sign-off run took about 24 minutes on 8 cores, most of it in the six transistor lane runs:
 
 ```
 make check
 ```
+
+`make lane-sweep` repeats the typical-corner choice of boost and PI code (ten lane runs) and rewrites `doc/records/lane_sweep.md` and `benches/lane_codes.csv`, and `make plots` redraws the two plots from it.
 
 `make tables` writes the kit's gm/ID and FO4 tables that the sizes cite (`doc/kit_tables.md`). `make term`, `make ctle`, `make op`, `make slicer`, `make slicer_offset`, `make pi` and `make lane_short` each run one bench at `CORNER` (default `tt_027C_1v80`). The plot scripts in `tools/` need matplotlib, which CI does not install.
 
