@@ -122,6 +122,11 @@ def write_deck(path, args, ports, levels, row, channel, corner_vdd):
         lines.append(f"Ri{phase} src{phase} i{phase} 50")
 
     lines += ["", "* static control levels"]
+    driven = {"padp", "padn", "i0", "i90", "i180", "i270", "iref", "vdd", "vss", "ck4", "ck8"}
+    driven |= {f"{stream}{k}" for stream in "de" for k in range(8)}
+    floating = [port for port in ports if port not in levels and port not in driven]
+    if floating:
+        fail(f"rx_lane ports with no bench connection: {' '.join(floating)}")
     nets = []
     for port in ports:
         if port in levels:
