@@ -44,5 +44,11 @@ def bank_levels(prefix, value, width):
 
 
 if __name__ == "__main__":
-    therm, sign_i, sign_q = pi_decode(int(sys.argv[1]))
-    print("t =", "".join(str(bit) for bit in therm), "si =", sign_i, "sq =", sign_q)
+    # print one code's controls, or with --table the levels of t_0..t_15, si and sq for every code
+    if sys.argv[1:] == ["--table"]:
+        for code in range(64):
+            therm, sign_i, sign_q = pi_decode(code)
+            print(code, *therm, sign_i, sign_q)
+    else:
+        therm, sign_i, sign_q = pi_decode(int(sys.argv[1]))
+        print("t =", "".join(str(bit) for bit in therm), "si =", sign_i, "sq =", sign_q)

@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import codes  # noqa: E402
@@ -15,7 +16,6 @@ ROOT = codes.ROOT
 UI = 500e-12
 TX_START = 2e-9
 BITS = 320
-CELLS = ["rx_pad", "rx_term", "bias", "ctle_stage", "slicer", "clk_in", "pi", "clkbuf", "divider", "demux"]
 MEASURE = os.path.join(ROOT, "build", "bin", "rxmeasure")
 
 
@@ -188,9 +188,13 @@ def standalone(corner, workdir):
     header = os.path.join(workdir, "header.spice")
     with open(header, "w") as handle:
         subprocess.run([os.path.join(ROOT, "tools", "corner_header.sh"), corner], check=True, stdout=handle)
+    # take the cells of the lane bench from the sign-off configuration
+    with open(os.path.join(ROOT, "signoff", "rx.toml"), "rb") as handle:
+        benches = tomllib.load(handle)["bench"]
+    cells = next(bench["cell"] for bench in benches if bench["name"] == "lane")
     netlist = os.path.join(workdir, "cells.spice")
     with open(netlist, "w") as handle:
-        for cell in CELLS:
+        for cell in cells:
             handle.write(open(os.path.join(ROOT, "spice", f"{cell}.sp")).read() + "\n")
     vdd = re.search(r"\.param vdd=([0-9.]+)", open(header).read()).group(1)
     os.environ.update(SIGNOFF_HEADER=os.path.abspath(header), SIGNOFF_NETLIST=os.path.abspath(netlist),

@@ -53,21 +53,18 @@ done
 # run on past the last code, because its buffer edges lag by up to 600 ps
 tstop=$((begin[codes] + 1100))
 
-# count the cells on Q and find the two signs of code c
-q_cells() {
-    local q=$(($1 >> 4)) k=$(($1 & 15))
-    if [ $((q % 2)) -eq 0 ]; then echo "$k"; else echo $((16 - k)); fi
-}
-sign_i() { local q=$(($1 >> 4)); [ "$q" -eq 1 ] || [ "$q" -eq 2 ] && echo 1 || echo 0; }
-sign_q() { local q=$(($1 >> 4)); [ "$q" -ge 2 ] && echo 1 || echo 0; }
+# read every code's control levels from the lane's own decode
+mapfile -t decode < <(python3 "$root/benches/codes.py" --table)
+[ "${#decode[@]}" -eq 64 ] || { echo "pi.sh: benches/codes.py gave ${#decode[@]} codes, not 64" >&2; exit 1; }
 
 # give the level of one control pin at code c
 level() {
-    local pin=$1 c=$2
+    local pin=$1 c=$2 fields
+    read -r -a fields <<< "${decode[c]}"
     case "$pin" in
-        si) sign_i "$c" ;;
-        sq) sign_q "$c" ;;
-        t_*) [ "${pin#t_}" -lt "$(q_cells "$c")" ] && echo 1 || echo 0 ;;
+        t_*) echo "${fields[$((1 + ${pin#t_}))]}" ;;
+        si) echo "${fields[17]}" ;;
+        sq) echo "${fields[18]}" ;;
     esac
 }
 
