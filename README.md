@@ -17,7 +17,7 @@ The lane benches compare the demultiplexed bits with the PRBS7 that was sent, an
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, in the sign-off run of `make check` on a clean clone of commit 66c8878. No block is drawn yet, so no figure comes from an extracted layout, and the rows that the specification sets on the extracted CTLE stay open. The first table is signoff's own (`spec/table.md` of that run), with the worst figure over the corners. A row that is not measured belongs to a part not built yet, and `signoff/pending` gives its reason.
+Every figure below comes from the schematic with estimated wire loads, in the sign-off run of `make check` on a clean clone of commit cd32f26. No block is drawn yet, so no figure comes from an extracted layout, and the rows that the specification sets on the extracted CTLE stay open. The first table is signoff's own (`spec/table.md` of that run), with the worst figure over the corners. A row that is not measured belongs to a part not built yet, and `signoff/pending` gives its reason.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -26,7 +26,7 @@ Every figure below comes from the schematic with estimated wire loads, in the si
 | Greatest CTLE boost at 1 GHz over DC gain, extracted CTLE, slow corner | at least 12 dB | not measured | - | not measured |
 | Data slicer loaded by its latch resolves 20 mV (transistors) | at most 400 ps | 270.2 ps | ss_100C_1v71 | met on the schematic |
 | Untrimmed slicer input offset, mean plus and minus 3 sigma (transistors, mismatch) | at least -36, at most 36 mV | 19.006 mV | tt_027C_1v80, 3sigma of 40 samples | met on the schematic |
-| Interpolator INL over 64 codes of a 1 GHz period, worse of the two (transistors) | at most 15 degrees | 6.3843 degrees | ff_n40C_1v89 | met on the schematic |
+| Interpolator INL over 64 codes of a 1 GHz period, worse of the two (transistors) | at most 15 degrees | 6.4198 degrees | ff_n40C_1v89 | met on the schematic |
 | Code steps that advance the phase, of 64 around the period, worse of the two (transistors) | at least 64 steps | 64 steps | tt_027C_1v80 | met on the schematic |
 | PRBS errors through pads, long channel and lane, long mode, typical (transistors) | at most 0 bits | 0 bits | tt_027C_1v80 | met on the schematic |
 | Bits compared in the typical long-mode transistor run | at least 254 bits | 272 bits | tt_027C_1v80 | met on the schematic |
@@ -63,7 +63,7 @@ Every figure below comes from the schematic with estimated wire loads, in the si
 | CTLE input pair margin, slow corner at -40 C (schematic) | at least 0 mV | 384.4 mV | ss_100C_1v71 temp=-40 | met on the schematic |
 | CTLE tail margin, slow corner at -40 C (schematic) | at least 150 mV | 200.96 mV | ss_100C_1v71 temp=-40 | met on the schematic |
 | Data-to-edge spacing error from 90 degrees over 64 codes, PI outputs (schematic) | at most 9 degrees | 1.008 degrees | ss_100C_1v71 | met on the schematic |
-| INL of the sampling clock at the clock buffers' outputs, worse of the two (schematic) | at most 15 degrees | 5.6252 degrees | ff_n40C_1v89 | met on the schematic |
+| INL of the sampling clock at the clock buffers' outputs, worse of the two (schematic) | at most 15 degrees | 5.6719 degrees | ff_n40C_1v89 | met on the schematic |
 | Code steps that advance the sampling clock at the clock buffers' outputs, worse of the two (schematic) | at least 64 steps | 64 steps | tt_027C_1v80 | met on the schematic |
 | Data-to-edge spacing error at the clock buffers' outputs (schematic) | at most 9 degrees | 0.9612 degrees | ss_100C_1v71 | met on the schematic |
 
@@ -119,7 +119,7 @@ On a fresh machine, this runs the whole lane at the typical corner (long channel
 make lane
 ```
 
-This runs the project's tests and then the whole sign-off run, and is what CI calls. Its sign-off run took about 24 minutes on 8 cores, most of it in the six transistor lane runs:
+This runs the project's tests and then the whole sign-off run, and is what CI calls. Its sign-off run took about 24 minutes on 8 cores (1408 s), most of it in the six transistor lane runs:
 
 ```
 make check
