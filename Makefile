@@ -19,15 +19,15 @@ all: tools channels tables
 # C++ tools, each from tools/NAME with its main in main.cpp
 tools: $(TOOL_BINS)
 
-$(BIN)/%: tools/%/*.cpp $(wildcard tools/%/*.h)
+$(BIN)/%: tools/%/*.cpp $(wildcard tools/%/*.h) build/gen/word_layout.h
 	@mkdir -p $(BIN)
-	$(CXX) $(CXXFLAGS) -Itools/$* -o $@ $(wildcard tools/$*/*.cpp)
+	$(CXX) $(CXXFLAGS) -Itools/$* -Ibuild/gen -o $@ $(wildcard tools/$*/*.cpp)
 
 # unit tests link every source of the tool but its main
 .SECONDEXPANSION:
-$(BIN)/test_%: tests/test_%.cpp tests/check.h $$(wildcard tools/$$*/*.cpp) $$(wildcard tools/$$*/*.h)
+$(BIN)/test_%: tests/test_%.cpp tests/check.h $$(wildcard tools/$$*/*.cpp) $$(wildcard tools/$$*/*.h) build/gen/word_layout.h
 	@mkdir -p $(BIN)
-	$(CXX) $(CXXFLAGS) -Itools/$* -o $@ $< $(filter-out tools/$*/main.cpp,$(wildcard tools/$*/*.cpp))
+	$(CXX) $(CXXFLAGS) -Itools/$* -Ibuild/gen -o $@ $< $(filter-out tools/$*/main.cpp,$(wildcard tools/$*/*.cpp))
 
 # kit tables: gm/ID and FO4 delay swept from the PDK
 tables: build/tables/.done
@@ -60,6 +60,9 @@ signoff: all
 	@echo "== pending rows"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 	$(SIGNOFF) run signoff/rx.toml
+
+# logic, characterisation and link model
+include $(wildcard mk/*.mk)
 
 # typical-corner choice of boost and PI code for the transistor lane (about 10 lane runs)
 .PHONY: lane-sweep

@@ -4,6 +4,7 @@
 #include "input_error.h"
 #include "prbs.h"
 #include "waveform.h"
+#include "word_layout.h"
 
 #include <algorithm>
 
@@ -64,13 +65,18 @@ void command_bits(const std::vector<std::string>& args, std::ostream& out, std::
         }
     }
 
-    // Score edge samples between equal, correct data bits
+    // Score edge samples between equal, correct data bits, paired as the word layout places them
     long edge_errors = 0;
     long edge_checked = 0;
-    for (long n = 0; n + 1 < static_cast<long>(edge_stream.size()); ++n) {
-        int here = stream[static_cast<size_t>(n)];
-        int next = stream[static_cast<size_t>(n + 1)];
-        if (here != next || here != expected(n, latency) || next != expected(n + 1, latency))
+    for (long n = 0; n < static_cast<long>(edge_stream.size()); ++n) {
+        long slot = n % word_layout::word_bits;
+        long before = n + word_layout::edge_before[slot] - slot;
+        long after = n + word_layout::edge_after[slot] - slot;
+        if (before < 0 || after >= checked)
+            continue;
+        int here = stream[static_cast<size_t>(before)];
+        int next = stream[static_cast<size_t>(after)];
+        if (here != next || here != expected(before, latency) || next != expected(after, latency))
             continue;
         ++edge_checked;
         edge_errors += edge_stream[static_cast<size_t>(n)] != here;

@@ -1,0 +1,130 @@
+// Self-synchronising PRBS7 checker
+module prbs7_chk #(
+    parameter int WIDTH        = 16,
+    parameter int LOCK_WORDS   = 8,
+    parameter int UNLOCK_WORDS = 4
+) (
+    input  logic             clk,
+    input  logic             rst_n,
+    input  logic [WIDTH-1:0] word,
+    input  logic             clear_count,
+    output logic             locked,
+    output logic             word_error,
+    output logic [15:0]      error_count
+);
+
+  localparam int RUN_LIMIT = LOCK_WORDS > UNLOCK_WORDS ? LOCK_WORDS : UNLOCK_WORDS;
+  localparam int RUN_BITS  = $clog2(RUN_LIMIT + 1);
+
+  logic [6:0]          received;
+  logic [6:0]          mismatch_history;
+  logic [6:0]          flip_history;
+  logic [WIDTH-1:0]    mismatch;
+  logic [WIDTH-1:0]    flipped;
+  logic [4:0]          flip_count;
+  logic [RUN_BITS-1:0] clean_run;
+  logic [RUN_BITS-1:0] errored_run;
+  logic [6:0]          received_next;
+  logic [6:0]          mismatch_next;
+  logic [6:0]          flip_next;
+
+  // Predict each bit from the seven received before it. A flipped bit then mismatches
+  // itself and the two bits it predicts 6 and 7 bits later, so the flips are recovered
+  // from the mismatches and each flipped bit is counted once. The recursion stops after
+  // seven clean bits, since the checker has then resynchronised to whatever it receives.
+  typedef struct packed {
+    logic [WIDTH-1:0] mismatch;
+    logic [WIDTH-1:0] flipped;
+    logic [6:0]       received;
+    logic [6:0]       mismatch_history;
+    logic [6:0]       flip_history;
+  } check_t;
+
+  function automatic check_t check_word(input logic [WIDTH-1:0] bits, input logic [6:0] received_before,
+                                        input logic [6:0] mismatch_before, input logic [6:0] flip_before);
+    logic [WIDTH-1:0] mismatch_bits;
+    logic [WIDTH-1:0] flipped_bits;
+    logic [6:0]       received_run;
+    logic [6:0]       mismatch_run;
+    logic [6:0]       flip_run;
+    received_run = received_before;
+    mismatch_run = mismatch_before;
+    flip_run     = flip_before;
+    for (int bit_index = 0; bit_index < WIDTH; bit_index++) begin
+      mismatch_bits[bit_index] = bits[bit_index] ^ received_run[6] ^ received_run[5];
+      flipped_bits[bit_index]  = mismatch_bits[bit_index] ^ ((|mismatch_run) & (flip_run[6] ^ flip_run[5]));
+      received_run = {received_run[5:0], bits[bit_index]};
+      mismatch_run = {mismatch_run[5:0], mismatch_bits[bit_index]};
+      flip_run     = {flip_run[5:0], flipped_bits[bit_index]};
+    end
+    return '{mismatch_bits, flipped_bits, received_run, mismatch_run, flip_run};
+  endfunction
+
+  check_t checked;
+
+  assign checked       = check_word(word, received, mismatch_history, flip_history);
+  assign mismatch      = checked.mismatch;
+  assign flipped       = checked.flipped;
+  assign received_next = checked.received;
+  assign mismatch_next = checked.mismatch_history;
+  assign flip_next     = checked.flip_history;
+
+  // Count flipped bits
+  always_comb begin
+    flip_count = '0;
+    for (int bit_index = 0; bit_index < WIDTH; bit_index++)
+      flip_count = flip_count + 5'(flipped[bit_index]);
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      received         <= '0;
+      mismatch_history <= '0;
+      flip_history     <= '0;
+      word_error       <= 1'b1;
+    end else begin
+      received         <= received_next;
+      mismatch_history <= mismatch_next;
+      flip_history     <= flip_next;
+      word_error       <= |mismatch;
+    end
+  end
+
+  // Lock after LOCK_WORDS clean words, unlock after UNLOCK_WORDS errored words in a row
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      locked      <= 1'b0;
+      clean_run   <= '0;
+      errored_run <= '0;
+    end else if (|mismatch) begin
+      clean_run <= '0;
+      if (locked) begin
+        errored_run <= errored_run + 1'b1;
+        if (errored_run == RUN_BITS'(UNLOCK_WORDS - 1)) begin
+          locked      <= 1'b0;
+          errored_run <= '0;
+        end
+      end
+    end else begin
+      errored_run <= '0;
+      if (!locked) begin
+        clean_run <= clean_run + 1'b1;
+        if (clean_run == RUN_BITS'(LOCK_WORDS - 1)) begin
+          locked    <= 1'b1;
+          clean_run <= '0;
+        end
+      end
+    end
+  end
+
+  // Count errors while locked, saturating
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      error_count <= '0;
+    else if (clear_count)
+      error_count <= '0;
+    else if (locked)
+      error_count <= (error_count > 16'hffff - 16'(flip_count)) ? 16'hffff : error_count + 16'(flip_count);
+  end
+
+endmodule

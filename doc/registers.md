@@ -1,0 +1,46 @@
+# Lane logic registers
+
+The lane logic (`rx_logic`) is controlled and observed through twelve 16-bit registers on a synchronous bus clocked by ck8, with 4-bit addresses. A write takes effect at the rising edge of ck8 at which `reg_write` is high, and `reg_rdata` shows the register at `reg_addr` without a clock. Unused addresses and unused bits read as 0. After reset the lane trains with no bus write, so you need the bus only to change the defaults, to observe the lane or to force its settings.
+
+| Address | Name | Bits | Reset value | Meaning |
+|---|---|---|---|---|
+| 0x0 | CONTROL | 0 | 1 | Training enable. While it is 0 the training sequencer stops where it is and keeps its boost and flags. |
+| | | 1 | 0 | Manual mode. The lane applies MANUAL_BOOST and MANUAL_CODE, and the sequencer stops as above. |
+| | | 2 | 1 | CDR enable. While it is 0 (and manual mode is off) the PI code holds. |
+| | | 3 | 0 | Restart. Writing 1 restarts training from boost setting 0 and clears the flags and the qualified settings. Reads 0. |
+| 0x1 | MANUAL_BOOST | 4:0 | 0 | Boost setting applied in manual mode |
+| 0x2 | MANUAL_CODE | 5:0 | 0 | PI code applied in manual mode |
+| 0x3 | STATUS | 0 | 0 | Trained (read only) |
+| | | 1 | 0 | Time-out (read only) |
+| | | 2 | 0 | PRBS7 checker locked (read only) |
+| | | 3 | 0 | CDR locked (read only) |
+| | | 8:4 | 0 | Boost setting applied to the CTLE (read only) |
+| | | 14:9 | 0 | PI code applied to the interpolators (read only) |
+| 0x4 | ERROR_COUNT | 15:0 | 0 | Bit errors counted by the PRBS7 checker, saturating at 65535. Any write clears it. |
+| 0x5 | PROP_GAIN | 15:0 | 2048 | CDR proportional step in 1/4096 code (2048 is half a code) |
+| 0x6 | INT_GAIN | 15:0 | 128 | CDR integral step in 2^-20 code a word |
+| 0x7 | LOCK_TIMEOUT | 15:0 | 1024 | Words that the sequencer waits for both locks at one setting |
+| 0x8 | CHECK_TIMEOUT | 15:0 | 4096 | Words allowed for the final error-free run |
+| 0x9 | SETTLE_WORDS | 15:0 | 256 | Words that the CDR is given to settle after each boost change |
+| 0xA | QUALIFIED_SHORT | 15:0 | 0 | Bit b is set when setting b (0 to 15) qualified (read only) |
+| 0xB | QUALIFIED_LONG | 15:0 | 0 | Bit b − 16 is set when setting b (16 to 31) qualified (read only) |
+
+Every flop of the logic has an asynchronous active-low reset (`rst_n`), so every output is defined while the reset is asserted and after it.
+
+## Training
+
+The sequencer steps the boost setting b upward from 0. At each setting it waits SETTLE_WORDS words, then waits up to LOCK_TIMEOUT words for the CDR and the PRBS7 checker to lock together. A setting that does not lock in time is left unqualified and the sequencer moves to the next one. A setting that locks is qualified, and for the next 256 words the sequencer counts the crossings that the edge samples see, split into those that follow a run of two or more equal bits and those that follow a single bit. A crossing comes late when its edge sample still holds the earlier bit. The sequencer keeps the first qualified setting at which the fraction of late crossings after a run is no larger than the fraction after a single bit. If no setting reaches that, it keeps the highest qualified setting.
+
+With the kept setting applied, the sequencer waits SETTLE_WORDS words again and then needs 1,024 words in a row with the checker locked and no error. It then raises trained. It raises time-out instead when no setting up to 31 qualifies, or when the error-free run has not been completed within CHECK_TIMEOUT words. With S, L and C the three time-out registers, training always ends within 32 (S + L + 260) + S + C words, which is about 54,000 words (0.43 ms) with the reset values.
+
+## CDR loop
+
+Edge bit k of a word is sampled between data bits k and k + 1, as `rtl/word_layout.txt` defines. Edge 15 lies between data 15 and bit 0 of the next word, so it is scored one word later. At each transition the edge sample votes early when it equals the earlier bit and late when it equals the later bit. An early clock moves the PI code up (later) and a late clock moves it down. The majority of the word's votes moves the phase by PROP_GAIN and the frequency by INT_GAIN, and a tie moves neither. The frequency is added to the phase every word, and the PI code is the integer part of the phase, wrapping modulo 64. A frequency offset of 200 ppm needs about 0.1 code a word, which is 104,858 in the frequency's units.
+
+The code register takes the word at the same ck8 edge at which the gearbox hands it over, so the loop latency is one word.
+
+The CDR counts as locked over each window of 64 words when at least 16 words voted and the net vote (early less late) lies within ±32. Random data also gives balanced votes, so training always requires the PRBS7 checker's lock as well.
+
+## PRBS7 checker
+
+The checker predicts each bit from the 7 bits received before it (b[n] = b[n−7] xor b[n−6]), so it needs no seed and locks to any phase of the pattern. It locks after 8 words without a mismatch and loses lock after 4 words in a row with mismatches. A single flipped bit mismatches three predictions (its own and those 6 and 7 bits later). The checker recovers the flipped bits from the mismatches, so ERROR_COUNT counts each flipped bit once. Errors are counted only while the checker is locked.
