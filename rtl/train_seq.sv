@@ -1,7 +1,8 @@
 // CTLE training sequencer
 module train_seq #(
     parameter int MEASURE_WORDS = 256,
-    parameter int CHECK_WORDS   = 1024
+    parameter int CHECK_WORDS   = 1024,
+    parameter int MARGIN_SHIFT  = 5
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -43,15 +44,24 @@ module train_seq #(
   logic [SUM_BITS-1:0]   run_sum;
   logic [SUM_BITS-1:0]   single_late_sum;
   logic [SUM_BITS-1:0]   single_sum;
-  logic [2*SUM_BITS-1:0] run_late_share;
-  logic [2*SUM_BITS-1:0] single_late_share;
+  localparam int SCALED_BITS = SUM_BITS + MARGIN_SHIFT + 1;
+
+  logic [SCALED_BITS-1:0]          run_late_scaled;
+  logic [SCALED_BITS-1:0]          single_late_scaled;
+  logic [SCALED_BITS+SUM_BITS-1:0] run_late_share;
+  logic [SCALED_BITS+SUM_BITS-1:0] single_late_share;
   logic                  run_not_late;
   logic                  last_setting;
 
-  // Compare the late fractions after a run and after a single bit by cross products
-  assign run_late_share    = run_late_sum * single_sum;
-  assign single_late_share = single_late_sum * run_sum;
-  assign run_not_late      = run_late_share <= single_late_share;
+  // Compare the late fractions after a run and after a single bit by cross products.
+  // Runs must come earlier by 2^-MARGIN_SHIFT of their crossings, because near the
+  // balance point the two fractions differ by less than their noise over 256 words
+  // and a plain comparison picks the setting by chance.
+  assign run_late_scaled    = (SCALED_BITS'(run_late_sum) << MARGIN_SHIFT) + SCALED_BITS'(run_sum);
+  assign single_late_scaled = SCALED_BITS'(single_late_sum) << MARGIN_SHIFT;
+  assign run_late_share     = run_late_scaled * single_sum;
+  assign single_late_share  = single_late_scaled * run_sum;
+  assign run_not_late       = run_late_share <= single_late_share;
   assign last_setting      = boost == 5'd31;
 
   always_ff @(posedge clk or negedge rst_n) begin

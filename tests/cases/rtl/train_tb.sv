@@ -30,7 +30,8 @@ module train_tb;
   always #4 clk = ~clk;
 
   // The scripted channel: which settings lock, where runs stop crossing late, and
-  // whether the checker sees errors once locked
+  // whether the checker sees errors once locked. The setting just below flat_from
+  // is balanced, runs as late as single bits, which must not stop the search.
   logic [31:0] locks_at;
   int          flat_from;
   bit          errors_after_lock;
@@ -43,7 +44,7 @@ module train_tb;
     run_total    = 5'd8;
     single_total = 5'd8;
     single_late  = 5'd4;
-    run_late     = int'(boost) >= flat_from ? 5'd3 : 5'd6;
+    run_late     = int'(boost) >= flat_from ? 5'd3 : int'(boost) == flat_from - 1 ? 5'd4 : 5'd6;
     word_count++;
   end
 

@@ -29,7 +29,7 @@ Every flop of the logic has an asynchronous active-low reset (`rst_n`), so every
 
 ## Training
 
-The sequencer steps the boost setting b upward from 0. At each setting it waits SETTLE_WORDS words, then waits up to LOCK_TIMEOUT words for the CDR and the PRBS7 checker to lock together. A setting that does not lock in time is left unqualified and the sequencer moves to the next one. A setting that locks is qualified, and for the next 256 words the sequencer counts the crossings that the edge samples see, split into those that follow a run of two or more equal bits and those that follow a single bit. A crossing comes late when its edge sample still holds the earlier bit. The sequencer keeps the first qualified setting at which the fraction of late crossings after a run is no larger than the fraction after a single bit. If no setting reaches that, it keeps the highest qualified setting.
+The sequencer steps the boost setting b upward from 0. At each setting it waits SETTLE_WORDS words, then waits up to LOCK_TIMEOUT words for the CDR and the PRBS7 checker to lock together. A setting that does not lock in time is left unqualified and the sequencer moves to the next one. A setting that locks is qualified, and for the next 256 words the sequencer counts the crossings that the edge samples see, split into those that follow a run of two or more equal bits and those that follow a single bit. A crossing comes late when its edge sample still holds the earlier bit. The sequencer keeps the first qualified setting at which the fraction of late crossings after a run is smaller than the fraction after a single bit by at least 1/32. The margin keeps the choice out of the counting noise where the two fractions are nearly equal, as they are on the long channel at the top short-mode setting. If no setting reaches that, it keeps the highest qualified setting.
 
 With the kept setting applied, the sequencer waits SETTLE_WORDS words again and then needs 1,024 words in a row with the checker locked and no error. It then raises trained. It raises time-out instead when no setting up to 31 qualifies, or when the error-free run has not been completed within CHECK_TIMEOUT words. With S, L and C the three time-out registers, training always ends within 32 (S + L + 260) + S + C words, which is about 54,000 words (0.43 ms) with the reset values.
 
