@@ -1,0 +1,370 @@
+// Model bench
+
+#include "model_bench.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <ctime>
+#include <filesystem>
+#include <fstream>
+#include <memory>
+
+#include "channel_path.h"
+#include "error_rate.h"
+#include "estimate.h"
+#include "link.h"
+#include "sampling.h"
+#include "tables.h"
+
+namespace rxmodel {
+
+namespace {
+
+namespace fs = std::filesystem;
+
+constexpr long kResetWords = 4;
+constexpr long kTrainingLimit = 120000;     // words, beyond the sequencer's own worst case
+constexpr long kSettledWords = 512;
+constexpr long kTrackingWords = 65536;      // 1,048,576 data bits
+constexpr double kOffsetBound = 36e-3;      // untrimmed 3 sigma
+constexpr double kPpm = 200;
+constexpr double kSjAmplitude = 0.1;        // 0.2 UIpp
+const std::vector<double> kScanUi = {-0.15, -0.10, -0.05, 0.0, 0.05, 0.10, 0.15};
+
+const char* kUsage =
+    "usage: rxmodel model --char DIR [--out DIR] [--words N] [--prop-gain N] [--int-gain N]\n";
+
+struct TraceRow {
+    long word;
+    int boost;
+    int code;
+    bool prbs_lock, trained, timeout;
+};
+
+struct Training {
+    bool trained = false;
+    bool timed_out = false;
+    long words = 0;
+    int boost = 0;
+    int code = 0;
+};
+
+struct Tracking {
+    std::string name;
+    std::string channel;
+    Training training;
+    bool lost_lock = false;
+    long lost_word = -1;
+    std::unique_ptr<TrackingEstimate> estimate;
+    double seconds = 0;
+};
+
+double cpu_seconds() {
+    return static_cast<double>(std::clock()) / CLOCKS_PER_SEC;
+}
+
+std::string format(const char* pattern, double value) {
+    char text[64];
+    std::snprintf(text, sizeof text, pattern, value);
+    return text;
+}
+
+std::string scan_name(double offset) {
+    if (offset == 0) return "scan_0.00_decades";
+    return (offset < 0 ? "scan_m" : "scan_p") + format("%.2f", std::fabs(offset)) + "_decades";
+}
+
+// Loop gains written after reset, or the logic's own defaults when negative
+struct Gains {
+    long proportional = -1;
+    long integral = -1;
+};
+
+// Hold reset for a few words with the clocks running, then release it
+void reset_link(Link& link, const Gains& gains) {
+    link.logic().set_reset(true);
+    link.run_words(kResetWords);
+    link.logic().set_reset(false);
+    if (gains.proportional >= 0) {
+        link.logic().queue_write(kProportionalGain, static_cast<std::uint16_t>(gains.proportional));
+    }
+    if (gains.integral >= 0) {
+        link.logic().queue_write(kIntegralGain, static_cast<std::uint16_t>(gains.integral));
+    }
+}
+
+// Run from reset until the sequencer ends, then take the median code of the settled loop
+Training train(Link& link, const Gains& gains, std::vector<TraceRow>* trace) {
+    Training result;
+    reset_link(link, gains);
+    const long start = link.words();
+    auto record = [&](const WordReport& report) {
+        const LogicOutputs& logic = report.logic;
+        if (trace) {
+            trace->push_back({report.word - start, logic.boost, logic.pi_code, logic.prbs_lock,
+                              logic.trained, logic.timeout});
+        }
+        result.trained = logic.trained;
+        result.timed_out = logic.timeout;
+        result.boost = logic.boost;
+    };
+    while (!result.trained && !result.timed_out && link.words() - start < kTrainingLimit) {
+        link.run_words(1, record);
+    }
+    result.words = link.words() - start;
+    if (!result.trained) return result;
+
+    // unwrap the dithering code so a median across 63 and 0 stays whole
+    std::vector<long> codes;
+    long unwrapped = -1;
+    link.run_words(kSettledWords, [&](const WordReport& report) {
+        record(report);
+        unwrapped = unwrapped < 0 ? report.logic.pi_code : unwrap_code(unwrapped, report.logic.pi_code);
+        codes.push_back(unwrapped);
+    });
+    std::nth_element(codes.begin(), codes.begin() + codes.size() / 2, codes.end());
+    result.code = wrap_code(codes[codes.size() / 2]);
+    return result;
+}
+
+Tracking track(const Characterisation& data, std::shared_ptr<ChannelResponses> responses, double offset,
+               double ppm, long words, const Gains& gains, unsigned long seed, std::ostream& log) {
+    const std::string& channel = responses->path().name;
+    Tracking run;
+    run.channel = channel;
+    run.name = channel + (offset > 0 ? " +" : " ") + format("%.0f mV", offset * 1e3)
+             + (ppm > 0 ? " +" : " ") + format("%.0f ppm", ppm);
+    const double start = cpu_seconds();
+
+    LinkOptions options;
+    options.stimulus.ppm = ppm;
+    options.stimulus.sj_amplitude_ui = kSjAmplitude;
+    options.receiver.extra_offset = offset;
+    options.receiver.seed = seed;
+    Link link(data, responses, options);
+
+    // train under the tracking stimulus
+    run.training = train(link, gains, nullptr);
+    if (!run.training.trained) {
+        run.seconds = cpu_seconds() - start;
+        log << "rxmodel: " << run.name << ": training ended without lock after " << run.training.words
+            << " words\n";
+        return run;
+    }
+
+    // score every data decision while the loop tracks
+    run.estimate = std::make_unique<TrackingEstimate>(link, options.receiver, kScanUi);
+    link.set_data_observer([&](const DataObservation& observation) { run.estimate->observe(observation); });
+    link.run_words(words, [&](const WordReport& report) {
+        if (!run.lost_lock && !(report.logic.prbs_lock && report.logic.trained)) {
+            run.lost_lock = true;
+            run.lost_word = report.word;
+        }
+    });
+    run.seconds = cpu_seconds() - start;
+
+    const TrackingEstimate& e = *run.estimate;
+    char text[280];
+    std::snprintf(text, sizeof text,
+                  "rxmodel: %s: boost %d, %ld bits, %.2f decades, eye SNR %.2f, deviation %+.3f to %+.3f UI, "
+                  "%ld decision errors%s (%.1f s)\n",
+                  run.name.c_str(), run.training.boost, e.bits(), e.decades(), e.eye_snr(), e.earliest_ui(),
+                  e.latest_ui(), e.decision_errors(),
+                  run.lost_lock ? (", lost lock at word " + std::to_string(run.lost_word)).c_str() : "",
+                  run.seconds);
+    log << text;
+    return run;
+}
+
+void write_trace(const fs::path& path, const std::vector<TraceRow>& trace) {
+    std::ofstream file(path);
+    file << "word,boost,pi_code,prbs_lock,trained,timeout\n";
+    for (const TraceRow& row : trace) {
+        file << row.word << ',' << row.boost << ',' << row.code << ',' << row.prbs_lock << ','
+             << row.trained << ',' << row.timeout << '\n';
+    }
+    if (!file) throw std::runtime_error("cannot write " + path.string());
+}
+
+void print(std::ostream& out, const std::string& name, double value, const char* pattern = "%.4g") {
+    out << name << " = " << format(pattern, value) << "\n";
+}
+
+}  // namespace
+
+int run_model_bench(const std::vector<std::string>& args, std::ostream& out, std::ostream& log) {
+    const double start = cpu_seconds();
+
+    // read the options
+    std::string char_folder, out_folder = ".";
+    long words = kTrackingWords;
+    Gains gains;
+    auto whole = [&](const std::string& text, long low, long high, long& value) {
+        char* end = nullptr;
+        value = std::strtol(text.c_str(), &end, 10);
+        return !text.empty() && !*end && value >= low && value <= high;
+    };
+    for (std::size_t i = 0; i < args.size(); ++i) {
+        const bool has_value = i + 1 < args.size();
+        if (args[i] == "--char" && has_value) {
+            char_folder = args[++i];
+        } else if (args[i] == "--out" && has_value) {
+            out_folder = args[++i];
+        } else if (args[i] == "--words" && has_value) {
+            if (!whole(args[++i], 1, 1L << 30, words)) {
+                log << "rxmodel: --words must be a positive whole number\n";
+                return 2;
+            }
+        } else if ((args[i] == "--prop-gain" || args[i] == "--int-gain") && has_value) {
+            long& gain = args[i] == "--prop-gain" ? gains.proportional : gains.integral;
+            if (!whole(args[i + 1], 0, 65535, gain)) {
+                log << "rxmodel: " << args[i] << " must be a register value from 0 to 65535\n";
+                return 2;
+            }
+            ++i;
+        } else {
+            log << kUsage;
+            return 2;
+        }
+    }
+    if (char_folder.empty()) {
+        log << kUsage;
+        return 2;
+    }
+
+    // read the corner's tables
+    std::unique_ptr<Characterisation> data;
+    try {
+        data = std::make_unique<Characterisation>(read_characterisation(char_folder));
+    } catch (const TableError& error) {
+        log << "rxmodel: " << error.what() << "\n";
+        return 2;
+    }
+    log << "rxmodel: tables from " << char_folder << "\n";
+
+    int status = 0;
+    std::vector<Tracking> runs;
+    std::vector<TraceRow> trace;
+    std::vector<std::pair<std::string, double>> figures;
+    unsigned long seed = 1;
+    try {
+        fs::create_directories(out_folder);
+        for (const std::string name : {"long", "short"}) {
+            auto responses = std::make_shared<ChannelResponses>(*data, project_channel(name));
+
+            // train from reset with no frequency offset or jitter
+            log << "rxmodel: " << name << ": training from reset\n";
+            const double training_start = cpu_seconds();
+            LinkOptions options;
+            options.receiver.seed = seed++;
+            Link link(*data, responses, options);
+            const Training training = train(link, gains, name == "long" ? &trace : nullptr);
+            figures.push_back({"trained_" + name, training.trained ? 1.0 : 0.0});
+            if (!training.trained) {
+                log << "rxmodel: " << name << ": training "
+                    << (training.timed_out ? "timed out" : "did not end") << " after " << training.words
+                    << " words\n";
+            }
+            if (!training.trained) {
+                for (double offset : {kOffsetBound, -kOffsetBound}) {
+                    for (double ppm : {kPpm, -kPpm}) {
+                        runs.push_back(track(*data, responses, offset, ppm, words, gains, seed++, log));
+                    }
+                }
+                continue;
+            }
+            const StaticEye eye = responses->eye(training.boost);
+            char text[200];
+            std::snprintf(text, sizeof text,
+                          "rxmodel: %s: trained in %ld words, boost %d, code %d, static eye %.0f mV "
+                          "and %.2f UI (%.1f s)\n",
+                          name.c_str(), training.words, training.boost, training.code, eye.height * 1e3,
+                          eye.width / kUnitInterval, cpu_seconds() - training_start);
+            log << text;
+            figures.push_back({"trained_boost_" + name, training.boost});
+            figures.push_back({"trained_code_" + name, training.code});
+            figures.push_back({"train_words_" + name, static_cast<double>(training.words)});
+            figures.push_back({"eye_height_" + name + "_mv", eye.height * 1e3});
+            figures.push_back({"eye_width_" + name + "_ui", eye.width / kUnitInterval});
+
+            // track both frequency offsets with each offset direction
+            for (double offset : {kOffsetBound, -kOffsetBound}) {
+                for (double ppm : {kPpm, -kPpm}) {
+                    runs.push_back(track(*data, responses, offset, ppm, words, gains, seed++, log));
+                }
+            }
+        }
+        if (!trace.empty()) write_trace(fs::path(out_folder) / "training_long.csv", trace);
+    } catch (const TableError& error) {
+        log << "rxmodel: " << error.what() << "\n";
+        return 2;
+    }
+
+    // gather the worst of every run
+    std::vector<Figure> all, per_channel[2];
+    std::vector<std::vector<Figure>> scan(kScanUi.size());
+    double deviation = 0, snr_long = INFINITY;
+    long fewest_bits = -1, decision_errors = 0;
+    long failed_runs = 0;
+    for (const Tracking& run : runs) {
+        // A lane that does not train, or that loses lock while tracking, carries no data, so
+        // its run counts as an error rate of 1 (0 decades) whatever the sampled eye shows.
+        if (!run.training.trained || run.lost_lock || !run.estimate || run.estimate->bits() == 0) {
+            log << "rxmodel: " << run.name << ": counted as 0 decades, since it "
+                << (run.training.trained ? "lost lock" : "did not train") << "\n";
+            const Figure failed{run.name, 0.0};
+            all.push_back(failed);
+            per_channel[run.channel == "long" ? 0 : 1].push_back(failed);
+            for (std::size_t i = 0; i < kScanUi.size(); ++i) scan[i].push_back(failed);
+            ++failed_runs;
+            continue;
+        }
+        const TrackingEstimate& e = *run.estimate;
+        const Figure figure{run.name, e.decades()};
+        all.push_back(figure);
+        per_channel[run.channel == "long" ? 0 : 1].push_back(figure);
+        for (std::size_t i = 0; i < kScanUi.size(); ++i) scan[i].push_back({run.name, e.scan_decades(i)});
+        deviation = std::max(deviation, e.peak_deviation_ui());
+        if (run.channel == "long") snr_long = std::min(snr_long, e.eye_snr());
+        fewest_bits = fewest_bits < 0 ? e.bits() : std::min(fewest_bits, e.bits());
+        decision_errors += e.decision_errors();
+    }
+
+    // print the figures
+    for (const auto& [name, value] : figures) print(out, name, value, "%.6g");
+    if (runs.size() != 8 || all.size() != runs.size()) {
+        log << "rxmodel: " << all.size() << " of 8 tracking runs gave a figure\n";
+        status = 1;
+    }
+    print(out, "failed_runs", static_cast<double>(failed_runs), "%.0f");
+    if (!all.empty()) {
+        const Figure worst = worst_of(all);
+        log << "rxmodel: worst run " << worst.name << "\n";
+        print(out, "ber_decades", worst.value);
+        if (!per_channel[0].empty()) print(out, "ber_decades_long", worst_of(per_channel[0]).value);
+        if (!per_channel[1].empty()) print(out, "ber_decades_short", worst_of(per_channel[1]).value);
+        if (std::isfinite(snr_long)) print(out, "eye_snr_long", snr_long);
+        if (fewest_bits >= 0) {
+            print(out, "deviation_ui", deviation);
+            print(out, "tracking_bits", static_cast<double>(fewest_bits), "%.0f");
+            print(out, "decision_errors", static_cast<double>(decision_errors), "%.0f");
+        }
+
+        std::ofstream table(fs::path(out_folder) / "margin_scan.csv");
+        table << "offset_ui,decades\n";
+        for (std::size_t i = 0; i < kScanUi.size(); ++i) {
+            const double value = worst_of(scan[i]).value;
+            print(out, scan_name(kScanUi[i]), value);
+            table << format("%.2f", kScanUi[i]) << ',' << format("%.4g", value) << '\n';
+        }
+        if (!table) {
+            log << "rxmodel: cannot write the margin scan\n";
+            status = 1;
+        }
+    }
+    print(out, "model_cpu_s", cpu_seconds() - start, "%.1f");
+    return status;
+}
+
+}  // namespace rxmodel

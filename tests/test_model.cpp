@@ -1,0 +1,419 @@
+// Link model tests
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <sstream>
+#include <string>
+#include <sys/wait.h>
+#include <vector>
+
+#include "channel_path.h"
+#include "compare.h"
+#include "ctle.h"
+#include "error_rate.h"
+#include "prbs.h"
+#include "pulse.h"
+#include "receiver.h"
+#include "response.h"
+#include "sampling.h"
+#include "stimulus.h"
+#include "tables.h"
+#include "check.h"
+
+using namespace rxmodel;
+namespace fs = std::filesystem;
+
+namespace {
+
+using check::report;
+
+const fs::path kSynthetic = "build/model/synthetic";
+const fs::path kChannels = "build/channel";
+const char* kCommand = "build/bin/rxmodel";
+
+void check_near(const std::string& name, double got, double want, double tolerance) {
+    char detail[160];
+    std::snprintf(detail, sizeof detail, "got %.9g, want %.9g within %.3g", got, want, tolerance);
+    report(name, std::fabs(got - want) <= tolerance, detail);
+}
+
+// Runs a case that must throw a table error
+void check_table_error(const std::string& name, const std::function<void()>& body) {
+    try {
+        body();
+        report(name, false, "no error raised");
+    } catch (const TableError&) {
+        report(name, true, "");
+    } catch (const std::exception& error) {
+        report(name, false, std::string("wrong error: ") + error.what());
+    }
+}
+
+fs::path scratch() {
+    static const fs::path folder = [] {
+        std::string pattern = (fs::temp_directory_path() / "test_model_XXXXXX").string();
+        if (!mkdtemp(pattern.data())) throw std::runtime_error("cannot make a scratch folder");
+        return fs::path(pattern);
+    }();
+    return folder;
+}
+
+std::string read_text(const fs::path& path) {
+    std::ifstream file(path);
+    std::stringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+void write_text(const fs::path& path, const std::string& text) {
+    std::ofstream(path) << text;
+}
+
+// A copy of the synthetic tables with one file replaced or removed
+fs::path variant(const std::string& name, const std::string& file, const std::string* text) {
+    const fs::path folder = scratch() / name;
+    fs::create_directories(folder);
+    for (const auto& entry : fs::directory_iterator(kSynthetic)) {
+        fs::copy_file(entry.path(), folder / entry.path().filename(), fs::copy_options::overwrite_existing);
+    }
+    if (text) write_text(folder / file, *text);
+    else fs::remove(folder / file);
+    return folder;
+}
+
+// First time the sampled pulse crosses a level, rising or falling
+double crossing(const PulseResponse& pulse, double level, bool rising) {
+    for (std::size_t i = 1; i < pulse.value.size(); ++i) {
+        const double a = pulse.value[i - 1] - level;
+        const double b = pulse.value[i] - level;
+        if ((rising && a < 0 && b >= 0) || (!rising && a > 0 && b <= 0)) {
+            return pulse.start + pulse.step * (static_cast<double>(i - 1) + a / (a - b));
+        }
+    }
+    return NAN;
+}
+
+void test_pulse() {
+    std::printf("pulse responses\n");
+
+    // a flat transfer must give back the transmitter's bit
+    const std::vector<Complex> flat(kPulsePoints / 2 + 1, Complex(1.0, 0.0));
+    const PulseResponse bit = pulse_response(flat, kGridStep, 500e-12, 20e-12);
+    check_near("pulse_flat_top", bit.at(250e-12), 1.0, 1e-3);
+    check_near("pulse_flat_before", bit.at(-50e-12), 0.0, 1e-3);
+    check_near("pulse_flat_after", bit.at(560e-12), 0.0, 1e-3);
+    check_near("pulse_flat_rising_half", crossing(bit, 0.5, true), 0.0, 1e-12);
+    check_near("pulse_flat_falling_half", crossing(bit, 0.5, false), 500e-12, 1e-12);
+    check_near("pulse_flat_edge_10_90", crossing(bit, 0.9, true) - crossing(bit, 0.1, true), 16e-12, 1e-12);
+    double value, slope;
+    bit.at(0.0, value, slope);
+    check_near("pulse_flat_edge_slope", slope, 1.0 / 20e-12, 0.02 / 20e-12);
+
+    // a single pole at 1 GHz: 1 - exp(-t/tau) while the bit lasts, then its decay
+    const double tau = 1.0 / (2.0 * M_PI * 1e9);
+    std::vector<Complex> pole(kPulsePoints / 2 + 1);
+    for (std::size_t k = 0; k < pole.size(); ++k) pole[k] = 1.0 / Complex(1.0, k * kGridStep / 1e9);
+    const PulseResponse lowpass = pulse_response(pole, kGridStep, 500e-12, 20e-12);
+    const double top = 1.0 - std::exp(-490e-12 / tau);
+    check_near("pulse_pole_rise", lowpass.at(200e-12), 1.0 - std::exp(-200e-12 / tau), 2e-3);
+    check_near("pulse_pole_top", lowpass.at(490e-12), top, 2e-3);
+    check_near("pulse_pole_decay", lowpass.at(810e-12),
+               (1.0 - std::exp(-500e-12 / tau)) * std::exp(-310e-12 / tau), 2e-3);
+
+    // the output peaks where the falling input meets it, 1 ps into the falling edge
+    check_near("pulse_pole_peak_time", lowpass.peak_time, 491e-12, 2e-12);
+    check_near("pulse_pole_dc_gain", lowpass.dc_gain, 1.0, 1e-12);
+}
+
+void test_channel() {
+    std::printf("channels\n");
+    if (!fs::exists(kChannels / "channels.txt")) {
+        report("channel_table_present", false, "build/channel/channels.txt is missing; run make channels");
+        return;
+    }
+
+    // length and group delay at 1 GHz against the channel tool's table
+    std::ifstream table(kChannels / "channels.txt");
+    std::string line;
+    int found = 0;
+    while (std::getline(table, line)) {
+        if (line.empty() || line[0] == '#') continue;
+        std::istringstream fields(line);
+        std::string name;
+        double length, delay_ns, loss;
+        fields >> name >> length >> delay_ns >> loss;
+        const ChannelPath path = project_channel(name);
+        ++found;
+        check_near("channel_length_" + name, path.length, length, 1e-6);
+
+        // Into 100 ohm the pad voltage is S21 / 2 of one line. The ladder's group delay at
+        // 1 GHz sits within 5 ps of the line's, and its pulse edge is checked below.
+        const double f = 1e9, delta = 1e5;
+        const Complex ratio = pad_transfer(path, 100.0, f + delta) / pad_transfer(path, 100.0, f - delta);
+        const double group_delay = -std::arg(ratio) / (2.0 * M_PI * 2.0 * delta);
+        check_near("channel_delay_" + name, group_delay, delay_ns * 1e-9, 10e-12);
+        check_near("channel_loss_" + name,
+                   -20.0 * std::log10(2.0 * std::abs(pad_transfer(path, 100.0, f))), loss, 0.3);
+    }
+    report("channel_table_rows", found == 2, std::to_string(found) + " rows in channels.txt");
+
+    const ChannelPath beyond = project_channel("beyond");
+    check_near("channel_loss_beyond", -20.0 * std::log10(2.0 * std::abs(pad_transfer(beyond, 100.0, 1e9))),
+               kBeyondLossDb, 0.05);
+
+    // the long pulse into 50 ohm against the channel tool's, without re-aligning it
+    const ChannelPath path = project_channel("long");
+    std::vector<Complex> transfer(kGridPoints + 1);
+    for (int k = 0; k <= kGridPoints; ++k) transfer[k] = pad_transfer(path, 100.0, k * kGridStep);
+    PulseResponse pulse = pulse_response(transfer, kGridStep, 500e-12, 20e-12);
+    const channel::Waveform reference = channel::read_waveform((kChannels / "pulse_long.txt").string());
+    channel::Waveform model;
+    const channel::Bit tool_bit;
+    const double shift = tool_bit.start + 0.5 * tool_bit.edge;
+    for (std::size_t i = 0; i < pulse.value.size(); ++i) {
+        model.time.push_back(pulse.start + i * pulse.step + shift);
+        model.value.push_back(pulse.value[i]);
+    }
+    const channel::PulseDifference difference = channel::compare_pulses(reference, model);
+    check_near("channel_pulse_edge_long", difference.edge_shift, 0.0, 5e-12);
+    check_near("channel_pulse_peak_long", difference.peak_error, 0.0, 0.03);
+}
+
+void test_sampling() {
+    std::printf("sampling instants\n");
+    SampleInstants table;
+    for (int c = 0; c < kCodes; ++c) {
+        for (int s = 0; s < kSlicers; ++s) table.instant[c][s] = (100.0 + 15.625 * c + 250.0 * s) * 1e-12;
+    }
+    const PhaseTable phases(table);
+
+    // step the code up by one 128 times: two turns through 63 -> 0
+    long code = 0;
+    for (int i = 1; i <= 128; ++i) code = unwrap_code(code, (i % 64));
+    report("unwrap_two_turns_code", code == 128, "unwrapped code " + std::to_string(code));
+    check_near("unwrap_two_turns_moves_4_ui", phases.instant(kSd0, code, 0) - phases.instant(kSd0, 0, 0),
+               2000e-12, 1e-15);
+    check_near("unwrap_same_as_later_period", phases.instant(kSe1, 64 + 5, 3), phases.instant(kSe1, 5, 4), 1e-18);
+
+    // the shorter way round, either direction
+    report("unwrap_down_through_zero", unwrap_code(0, 63) == -1, std::to_string(unwrap_code(0, 63)));
+    report("unwrap_up_31", unwrap_code(10, 41) == 41, std::to_string(unwrap_code(10, 41)));
+    report("unwrap_down_32", unwrap_code(10, 42) == -22, std::to_string(unwrap_code(10, 42)));
+    report("wrap_negative", wrap_code(-1) == 63 && wrap_code(-64) == 0 && wrap_code(130) == 2, "");
+    check_near("instant_below_zero_code", phases.instant(kSd0, -1, 0), (10.0 + 100.0 + 15.625 * 63 - 1000.0) * 1e-12,
+               1e-18);
+    check_near("instant_from_bench_origin", phases.instant(kSe0, 0, 2), (10.0 + 100.0 + 250.0 * kSe0 + 2000.0) * 1e-12,
+               1e-18);
+}
+
+void test_error_rate() {
+    std::printf("error-rate estimate\n");
+    check_near("q_of_7", std::exp(log_q(7.0)), 1.279812543885835e-12, 1e-15);
+    check_near("q_of_0", log_q(0.0), std::log(0.5), 1e-12);
+    check_near("q_of_minus_3", log_q(-3.0), std::log(0.9986501019683699), 1e-12);
+    check_near("q_of_8", log_q(8.0), -35.0134371599145499, 1e-9);
+    check_near("q_of_12_series", log_q(12.0), -75.4106730015687959, 1e-7);
+    check_near("q_continuous_at_series", log_q(10.0) - log_q(9.9999999), -1.0098093184e-6, 2e-8);
+    check_near("q_of_30", log_q(30.0), -454.3212439563431, 1e-6);
+    check_near("q_of_40", log_q(40.0), -804.608442013753788, 1e-6);
+
+    // a mean of two rates far below 1e-300, in both orders
+    LogMean low;
+    low.add(-1000.0);
+    low.add(-1000.0 - std::log(3.0));
+    check_near("mean_far_below_1e-300", low.log_mean(), -1000.0 + std::log(2.0 / 3.0), 1e-9);
+    check_near("mean_decades", low.decades(), (1000.0 - std::log(2.0 / 3.0)) / std::log(10.0), 1e-9);
+    LogMean reversed;
+    reversed.add(-1000.0 - std::log(3.0));
+    reversed.add(-1000.0);
+    check_near("mean_either_order", reversed.log_mean(), low.log_mean(), 1e-12);
+
+    // one bad decision among a million dominates the mean
+    LogMean mixed;
+    for (int i = 0; i < 1000000; ++i) mixed.add(log_q(40.0));
+    mixed.add(log_q(7.0));
+    check_near("mean_one_in_a_million", mixed.decades(), -std::log10(1.279812543885835e-12 / 1000001.0), 1e-6);
+    LogMean tiny;
+    for (int i = 0; i < 10; ++i) tiny.add(log_q(40.0));
+    check_near("mean_stays_finite", tiny.decades(), 804.608442013753788 / std::log(10.0), 1e-6);
+
+    // eye SNR of a known two-level set: (1 - -1) / (0.1 + 0.2)
+    EyeStatistics eye;
+    for (int i = 0; i < 1000; ++i) {
+        eye.add(i % 2 ? 1.1 : 0.9, 1);
+        eye.add(i % 2 ? -0.8 : -1.2, 0);
+    }
+    check_near("eye_snr_two_levels", eye.snr(), 2.0 / 0.3, 1e-9);
+
+    // the worst is the lowest, in both orders
+    report("worst_of_first", worst_of({{"long", 12.0}, {"short", 14.0}}).name == "long", "");
+    report("worst_of_second", worst_of({{"short", 14.0}, {"long", 12.0}}).name == "long", "");
+    report("worst_of_equal", worst_of({{"a", 13.0}, {"b", 13.0}}).name == "a", "");
+}
+
+void test_tables() {
+    std::printf("tables\n");
+    if (!fs::exists(kSynthetic / "ctle_ac.txt")) {
+        report("synthetic_tables_present", false, "build/model/synthetic is missing; run make test");
+        return;
+    }
+    Characterisation data;
+    try {
+        data = read_characterisation(kSynthetic.string());
+        report("tables_read", true, "");
+    } catch (const std::exception& error) {
+        report("tables_read", false, error.what());
+        return;
+    }
+    check_near("slicer_offset_in_volts", data.slicers.offset[kSd1], -2.0e-3, 1e-12);
+    check_near("slicer_aperture_in_seconds", data.slicers.aperture[kSe0], 25e-12, 1e-18);
+    check_near("instant_in_seconds", data.instants.instant[0][kSe1], 927e-12, 1e-18);
+    check_near("ctle_dc_in_volts", data.ctle_dc.input_long.front(), -0.8, 1e-12);
+
+    // the coupling corner and DC gain of the synthetic CTLE (0.8 MHz, 2 x 0.9)
+    const Coupling coupling = fit_coupling(data.ctle_ac.response[0]);
+    check_near("coupling_corner", coupling.corner, 0.8e6, 0.008e6);
+    check_near("coupling_dc_gain", coupling.dc_gain.real(), 1.8, 0.01);
+    check_near("coupling_flat_at_grid", std::abs(flat_response(data.ctle_ac.response[0], coupling, 1)), 1.8, 0.01);
+
+    // missing and garbled files
+    const std::string ctle = read_text(kSynthetic / "ctle_ac.txt");
+    const std::string instants = read_text(kSynthetic / "sample_instants.txt");
+    check_table_error("missing_folder", [] { read_characterisation("build/model/no_such_folder"); });
+    for (const char* file : {"ctle_ac.txt", "term_zin.txt", "ctle_dc.txt", "slicers.txt", "sample_instants.txt"}) {
+        check_table_error(std::string("missing_") + file,
+                          [&] { read_characterisation(variant("missing", file, nullptr).string()); });
+    }
+    const std::string text_field = ctle.substr(0, ctle.size() / 2) + "\n3 1.5625e+07 nan 0\n";
+    check_table_error("ctle_ac_not_a_number", [&] { read_ctle_ac(variant("nan", "ctle_ac.txt", &text_field).string() + "/ctle_ac.txt"); });
+    const std::string short_table = ctle.substr(0, ctle.rfind("\n31 "));
+    check_table_error("ctle_ac_lacks_a_boost", [&] { read_ctle_ac(variant("cut", "ctle_ac.txt", &short_table).string() + "/ctle_ac.txt"); });
+    const std::string off_grid = "# boost freq_hz re im\n0 1.6e7 1 0\n";
+    check_table_error("ctle_ac_off_grid", [&] { read_ctle_ac(variant("grid", "ctle_ac.txt", &off_grid).string() + "/ctle_ac.txt"); });
+    const std::string extra_field = "0 1.5 25.0 7\n1 -2.0 25.0\n2 0.8 25.0\n3 -1.2 25.0\n";
+    check_table_error("slicers_extra_field", [&] { read_slicers(variant("field", "slicers.txt", &extra_field).string() + "/slicers.txt"); });
+    const std::string three_slicers = "0 1.5 25.0\n1 -2.0 25.0\n2 0.8 25.0\n";
+    check_table_error("slicers_lacks_one", [&] { read_slicers(variant("three", "slicers.txt", &three_slicers).string() + "/slicers.txt"); });
+    const std::string empty = "# corner synthetic\n";
+    check_table_error("term_zin_empty", [&] { read_term_zin(variant("empty", "term_zin.txt", &empty).string() + "/term_zin.txt"); });
+    const std::string falling = "1 -10 -5\n1 10 5\n1 0 0\n0 -10 -5\n0 0 0\n0 10 5\n";
+    check_table_error("ctle_dc_not_rising", [&] { read_ctle_dc(variant("dc", "ctle_dc.txt", &falling).string() + "/ctle_dc.txt"); });
+
+    // a table folded into one period must be refused
+    std::ostringstream folded;
+    for (int c = 0; c < kCodes; ++c) {
+        const double sd0 = std::fmod(700.0 + 15.625 * c, 1000.0);
+        folded << c << ' ' << sd0 << ' ' << sd0 + 500 << ' ' << sd0 + 250 << ' ' << sd0 + 750 << '\n';
+    }
+    const std::string folded_text = folded.str();
+    check_table_error("instants_folded", [&] { read_sample_instants(variant("fold", "sample_instants.txt", &folded_text).string() + "/sample_instants.txt"); });
+    const std::string repeated = instants + "5 240 757 491 1007\n";
+    check_table_error("instants_repeat_a_code", [&] { read_sample_instants(variant("repeat", "sample_instants.txt", &repeated).string() + "/sample_instants.txt"); });
+}
+
+void test_receiver() {
+    std::printf("receiver\n");
+    if (!fs::exists(kSynthetic / "ctle_ac.txt")) return;
+    const Characterisation data = read_characterisation(kSynthetic.string());
+
+    // a tanh limit keeps unit small-signal gain and clips at its swing
+    std::vector<double> input, output;
+    for (int i = -80; i <= 80; ++i) {
+        input.push_back(i * 0.01);
+        output.push_back(0.3 * std::tanh(0.5 * i * 0.01 / 0.3));
+    }
+    const Limiter limit(input, output);
+    check_near("limiter_small_signal", limit(0.002), 0.002, 2e-5);
+    check_near("limiter_slope_at_zero", limit.slope(0.0), 1.0, 0.01);
+    check_near("limiter_compresses", limit(0.3), 0.3 * std::tanh(1.0), 1e-4);
+    check_near("limiter_holds_beyond_table", limit(2.0), 0.3 * std::tanh(0.5 * 0.8 / 0.3), 1e-6);
+    check_near("limiter_odd", limit(-0.2), -limit(0.2), 1e-9);
+
+    // the eye of a bare bit: 1.6 V high, 1 UI wide, centred half a UI in
+    const std::vector<Complex> flat(kPulsePoints / 2 + 1, Complex(1.0, 0.0));
+    const PulseResponse bit = pulse_response(flat, kGridStep, kUnitInterval, kTxEdge);
+    const StaticEye eye = static_eye(bit, Limiter());
+    check_near("static_eye_height", eye.height, 2 * kTxLevel, 0.02);
+    check_near("static_eye_width", eye.width, kUnitInterval, 5e-12);
+    check_near("static_eye_centre", eye.centre, 0.5 * kUnitInterval, 5e-12);
+
+    // decisions at the short channel's eye centre follow the sent bits
+    ReceiverOptions options;
+    options.noise_rms = 0;
+    options.jitter_rms = 0;
+    auto responses = std::make_shared<ChannelResponses>(data, project_channel("short"));
+    Receiver receiver(data, responses, options);
+    receiver.set_boost(3);
+    const Transmitter transmitter(StimulusOptions{});
+    const double centre = responses->eye(3).centre;
+    int wrong = 0;
+    for (long k = 200; k < 200 + 254; ++k) {
+        const Sample sample = receiver.sample(transmitter, kSd0, transmitter.boundary(k) + centre);
+        wrong += sample.decision != transmitter.bit(k);
+    }
+    report("receiver_follows_sent_bits", wrong == 0, std::to_string(wrong) + " of 254 wrong");
+    report("receiver_eye_centre_after_flight", centre > 3e-9 && centre < 4.5e-9,
+           "centre " + std::to_string(centre * 1e12) + " ps");
+
+    // frequency offset and sinusoidal jitter on the transmitter
+    StimulusOptions fast;
+    fast.ppm = 200;
+    const Transmitter offset(fast);
+    check_near("transmitter_ppm", offset.boundary(100000) - offset.boundary(0), 100000 * 500e-12 / 1.0002, 1e-15);
+    StimulusOptions wobble;
+    wobble.sj_amplitude_ui = 0.1;
+    const Transmitter jittered(wobble);
+    double peak = 0;
+    for (long k = 0; k < 2000; ++k) {
+        peak = std::max(peak, std::fabs(jittered.boundary(k) - kTxStart - k * kUnitInterval));
+    }
+    check_near("transmitter_sj_peak", peak, 0.1 * kUnitInterval, 0.5e-12);
+    const std::vector<int> sent = rxmeasure::prbs7(300);
+    int differ = 0;
+    for (long k = 0; k < 300; ++k) differ += transmitter.bit(k) != sent[static_cast<std::size_t>(k)];
+    report("transmitter_prbs7_order", differ == 0, std::to_string(differ) + " bits differ from rxmeasure");
+}
+
+// The command must refuse missing or garbled tables with exit status 2
+void test_command() {
+    std::printf("command\n");
+    if (!fs::exists(kCommand)) {
+        report("command_present", false, std::string(kCommand) + " is missing; run make test");
+        return;
+    }
+    auto status = [](const std::string& arguments) {
+        const std::string command = std::string(kCommand) + " " + arguments + " > /dev/null 2>&1";
+        const int raw = std::system(command.c_str());
+        return WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
+    };
+    report("command_missing_folder", status("model --char build/model/no_such_folder") == 2, "");
+    const std::string garbled = "0 1.5 25.0\n1 -2.0 25.0\n2 0.8 x\n3 -1.2 25.0\n";
+    report("command_garbled_table",
+           status("model --char " + variant("command", "slicers.txt", &garbled).string()) == 2, "");
+    report("command_no_char_option", status("model") == 2, "");
+    report("command_bad_words", status("model --char " + kSynthetic.string() + " --words 0") == 2, "");
+}
+
+}  // namespace
+
+int main() {
+    std::printf("link model tests\n");
+    try {
+        test_pulse();
+        test_channel();
+        test_sampling();
+        test_error_rate();
+        test_tables();
+        test_receiver();
+        test_command();
+    } catch (const std::exception& error) {
+        report("unexpected_error", false, error.what());
+    }
+    fs::remove_all(scratch());
+    std::printf("%d failed\n", check::failures);
+    return check::failures == 0 ? 0 : 1;
+}

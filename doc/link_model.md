@@ -1,0 +1,119 @@
+# Link model
+
+The link model is a bit-by-bit C++ model of the lane that closes the training and CDR loops through the real logic. It superposes the pulse response of the transmitter, channel, pads and CTLE for every bit that was sent, samples it at the instants that the PI table gives for the code in force, decides each sample in one of the four slicers with its own offset, noise and jitter, and feeds the decisions to `rx_logic`, which Verilator compiles from `rtl/`. The boost setting and PI code that the logic sets then change the response and the sampling instants. Every figure it prints comes from the model, with block data simulated on the schematic at one corner.
+
+`build/bin/rxmodel model` trains the lane from reset on the long and the short channel, tracks a frequency offset with sinusoidal jitter, and estimates the error rate. The `model` bench runs it through `benches/link.py`, after `benches/characterise.py` has written the corner's tables.
+
+## Signal path
+
+| Part | Model | Source |
+|---|---|---|
+| Transmitter | PRBS7 in the order of `rxmeasure prbs`, ±0.8 V of differential EMF behind 2 × 50 Ω, 20 ps linear edges, bit k starting at 2 ns + k UI as in the lane bench | lane bench |
+| Channel | The ngspice subcircuit's own network (T line and RLGC ladder) for the short and long channels, so the absolute delay is the deck's. The channel beyond the CTLE's reach is the analytic stripline cut to 50 dB at 1 GHz. | `tools/channel` |
+| Pads and termination | The pads' differential input impedance loads the line | `term_zin.txt` |
+| CTLE | The pads-to-slicer response of the boost setting in force, then a static limit taken from the DC transfer of the same mode | `ctle_ac.txt`, `ctle_dc.txt` |
+| Slicers | A decision on the noiseless input plus the slope times the random jitter plus the input noise, against the slicer's offset | `slicers.txt` |
+| PI and clock path | The absolute instant at which each slicer samples for each code, measured from the bench phase i0 | `sample_instants.txt` |
+| Demultiplexer and gearbox | Half-words in the order of `build/gen/word_layout.h`, loaded on ck4 and handed to `rx_logic` on its own clocks | "Demultiplexer timing", section Connections and bit order |
+
+For each boost setting, the pulse response is one inverse FFT of the bit's spectrum times V(pad)/V(EMF) times the CTLE response, on the tables' 15.625 MHz grid up to 16 GHz with 0.98 ps steps. It is kept from its first to its last sample above 10⁻³ of its peak. The coupling capacitors put a high-pass at about 0.8 MHz, far below the grid's first point, so the model fits that corner from the phase of the three lowest points and applies it in time as a first-order low-pass of the sent levels that is taken from every sample. The large-signal limit maps each sample of the linear model through the DC transfer curve, scaled to unit small-signal gain, so compression shows only on large inputs.
+
+## Clocks and loop timing
+
+Time runs in periods of the recovered data clock. In period n the slicers sample data bit 2n (sd0), edge 2n (se0), data bit 2n + 1 (sd1) and edge 2n + 1 (se1) at t(code) + n ns, where t is the table's instant plus 10 ps for the bench's i0 crossing. The code is kept unwrapped: code c + 64 samples exactly one period after code c, so each turn of the code moves the word boundary by 2 UI and no bit is dropped or repeated at ±200 ppm.
+
+ck4 rises 552 ps after every fourth dck edge and falls two dck edges later, and ck8 toggles on every falling edge of ck4, as the divider makes them. The half-word loaded at a ck4 rising edge that follows dck edge m holds data D(2m − 10) to D(2m − 3) and the edges between them. A code or boost that the logic sets at a rising edge of ck8 takes effect for every sample after that edge plus 500 ps for the PI and clock buffer to settle. A change of boost switches the pulse response at once, so the CTLE's settling after a change is not modelled.
+
+## Error-rate estimate
+
+Each data decision is paired with the sent bit whose eye centre lies nearest its sampling instant, the centre being the middle of the static PRBS7 eye's opening at the boost in force. Its contribution is Q(m/σ), with m the noiseless sample's distance from the slicer's threshold on the side of the sent bit and σ = √((2 mV)² + (5 ps · slope)²). The mean over the run is formed in the log domain with an asymptotic form of ln Q above 10σ, so a rate far below 10⁻³⁰⁰ stays finite, and `ber_decades` is −log10 of that mean. The estimate assumes Gaussian noise and jitter and leaves out the slicers' resolution time and metastability.
+
+Every tracking run adds the specification's untrimmed 3σ offset of 36 mV to every slicer's own offset, once in each direction, and each direction is run at +200 and −200 ppm with 0.2 UIpp of sinusoidal jitter at 2 MHz on the transmitter's bit timing. A run trains from reset under its stimulus and then scores 65,536 words (1,048,576 data decisions) with the loop tracking. The margin scan scores every third decision again at data-sampling instants forced 0.05 to 0.15 UI early or late, while the loop keeps tracking on the real samples.
+
+## Running it
+
+Build it with `make model` (or `make`, which builds it too), which also runs Verilator on `rtl/`. Then give it a folder of characterisation tables:
+
+```
+build/bin/rxmodel model --char $SIGNOFF_DIR/char --out $SIGNOFF_DIR/model
+```
+
+| Option | Meaning |
+|---|---|
+| `--char DIR` | Tables written by `benches/characterise.py` (required) |
+| `--out DIR` | Folder for the CSV files (default: the current folder) |
+| `--words N` | Words scored in each tracking run (default 65,536). Fewer words give a shorter design run whose rates rest on fewer bits. |
+| `--prop-gain N`, `--int-gain N` | Loop gains written through the register bus after reset, in the units of `PROP_GAIN` and `INT_GAIN` |
+
+It prints progress on stderr and its figures as `name = value` lines on stdout. It exits with 2 on a missing or garbled table or option, and with 1 when it cannot write its results or a run gives no figure. A lane that does not train is a result, not a failure of the command: `trained_long` or `trained_short` is then 0, and every tracking run that does not train, or that loses the checker's lock while it tracks, counts as 0 decades (an error rate of 1), so `ber_decades` fails the tracking row. `failed_runs` gives how many runs were counted that way.
+
+| Figure | Meaning |
+|---|---|
+| `ber_decades` | −log10 of the estimated error rate, worst of the eight tracking runs |
+| `ber_decades_long`, `ber_decades_short` | The same, worst of each channel's four runs |
+| `eye_snr_long` | (μ1 − μ0)/(σ1 + σ0) of the noiseless data samples, worst of the long channel's runs |
+| `trained_boost_CHANNEL`, `trained_code_CHANNEL` | Boost setting and PI code found from reset with no frequency offset, jitter or added offset. The code is the median of the dithering code over the 512 words after `trained` rises. |
+| `train_words_CHANNEL` | Words from the release of reset until `trained` rises |
+| `eye_height_CHANNEL_mv`, `eye_width_CHANNEL_ui` | Static PRBS7 eye at the trained boost, height at its centre and width at zero |
+| `deviation_ui` | Peak distance of a data sample from the eye centre over every tracking run, lag and dither together |
+| `scan_m0.15_decades` to `scan_p0.15_decades` | The estimate against a forced offset of the data samples (m early, p late), worst of the eight runs |
+| `tracking_bits` | Data decisions scored in the shortest tracking run |
+| `decision_errors` | Data decisions that differed from the sent bit in all tracking runs |
+| `model_cpu_s` | CPU seconds of the whole command |
+
+It writes `training_long.csv` (word, boost, pi_code, prbs_lock, trained, timeout for every word from the release of reset on the long channel) and `margin_scan.csv` (offset_ui, decades) into the output folder. `make model-plots` characterises the blocks at `CORNER`, runs the model and draws `doc/plots/model_training_long.png` and `doc/plots/model_margin_scan.png`. It needs matplotlib, which CI does not install.
+
+## Results at the typical corner
+
+These figures come from the model, run on tables that `benches/characterise.py --corner tt_027C_1v80` wrote from the schematic blocks with estimated wire loads. The whole command took 18 CPU seconds.
+
+| Figure | Value |
+|---|---|
+| `ber_decades` (worst run: long channel, −36 mV, +200 ppm) | 643.9 |
+| `ber_decades_long`, `ber_decades_short` | 643.9, 1569 |
+| `eye_snr_long` | 14.19 |
+| `trained_boost_long`, `trained_code_long`, `train_words_long` | 17, 52, 12,085 |
+| `trained_boost_short`, `trained_code_short`, `train_words_short` | 5, 6, 4,371 |
+| `eye_height_long_mv`, `eye_width_long_ui` | 576, 0.937 |
+| `deviation_ui` | 0.106 |
+| Margin scan at −0.15, −0.10, −0.05, 0, 0.05, 0.10 and 0.15 UI (decades) | 140, 252, 426, 687, 711, 323, 155 |
+| `decision_errors` in 8 × 1,048,576 decisions | 0 |
+
+Every tracking run trained to the same setting as training from reset (17 on the long channel, 5 on the short one).
+
+![Training from reset on the long channel, tt, model](plots/model_training_long.png)
+
+![Margin scan, tt, model](plots/model_margin_scan.png)
+
+The loop gains are the logic's reset values (PROP_GAIN 2048, INT_GAIN 128). A sweep on the long channel with a 36 mV offset, 0.2 UIpp at 2 MHz and 16,384 scored words a run gave the peak deviations below, worse of +200 and −200 ppm. With PROP_GAIN 2048, an INT_GAIN of 256 or 512 changed the whole command's `deviation_ui` by less than 0.002 UI, so both reset values stay.
+
+| PROP_GAIN | 1024 | 1536 | 2048 | 2560 | 3072 |
+|---|---|---|---|---|---|
+| Peak deviation (UI), INT_GAIN 128 | 0.120 | 0.103 | 0.102 | 0.102 | 0.116 |
+
+Most of the deviation is the loop's own dither. Over 65,536 words on the long channel with the 36 mV offset, the peak deviation was 0.086 UI with no frequency offset or jitter, 0.084 UI at +200 ppm alone, 0.095 UI with the sinusoidal jitter alone, and 0.093 to 0.106 UI with both in the runs above. This is above the 0.09 UI that the eye budget first allowed, and the margin scan shows the estimate still above 10⁻¹⁴⁰ at 0.15 UI.
+
+## Agreement with the transistor lane
+
+The model's static eye at the settings of the recorded "Lane sweep at the typical corner" (schematic, 272 or 288 bits a run) agrees with the transistor eye within 11 % in height and 7 % in width.
+
+| Channel | Boost | Model height (mV) | Lane height (mV) | Model width (UI) | Lane width (UI) |
+|---|---|---|---|---|---|
+| long | 20 | 708 | 720 | 0.902 | 0.897 |
+| long | 24 | 629 | 642 | 0.897 | 0.888 |
+| long | 28 | 650 | 670 | 0.850 | 0.834 |
+| long | 31 | 672 | 696 | 0.736 | 0.709 |
+| short | 0 | 370 | 335 | 0.827 | 0.776 |
+| short | 4 | 681 | 616 | 0.980 | 0.961 |
+| short | 8 | 803 | 807 | 0.947 | 0.937 |
+| short | 12 | 814 | 810 | 0.899 | 0.881 |
+
+At the same code the model samples 0.034 to 0.051 UI later, relative to its eye centre, than the transistor lane does, taking the lane's sampling instant as its data clock crossing plus the slicer's 34 ps aperture (long channel at setting 20 with codes 0 and 56, short channel at setting 8 with codes 0 and 10). A code trained on the model and applied to the transistor lane therefore lands about 0.04 UI early in the transistor eye, which is within the 0.05 UI that the lane bench allows but uses most of it.
+
+## Using the link in a bench
+
+`model/link.h` describes the `Link` class that the command is built on. A bench builds one `Link` per run from the tables, a channel (`project_channel("long")`, `"short"` or `"beyond"`) and its options (stimulus, added offset, noise and jitter, the divider's power-up state and the order of coincident ck4 and ck8 edges). `run_words` advances it by whole words and reports each rising edge of ck8 with the logic's outputs, and `logic()` gives the register bus and the reset. Links on one channel can share one `ChannelResponses`, so each pulse response is computed once.
+
+## Tests
+
+`build/bin/test_model` checks the pulse responses of a flat and a single-pole transfer against their known shapes, the channels' length, loss, group delay and pulse edge against the channel tool, the unwrapping of the code through 63 and 0, ln Q against known values and its log-domain mean far below 10⁻³⁰⁰, the eye SNR of a known two-level set, the worst-of choice in both orders, the receiver's decisions against the sent bits, and the refusal of missing and garbled tables by the readers and by the command. The tables it reads are synthetic, written by `tests/cases/model/synthetic_tables.py` into `build/model/synthetic`.
