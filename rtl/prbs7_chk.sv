@@ -27,6 +27,8 @@ module prbs7_chk #(
   logic [6:0]          received_next;
   logic [6:0]          mismatch_next;
   logic [6:0]          flip_next;
+  logic                dead;
+  logic                errored;
 
   // Predict each bit from the seven received before it. A flipped bit then mismatches
   // itself and the two bits it predicts 6 and 7 bits later, so the flips are recovered
@@ -38,6 +40,7 @@ module prbs7_chk #(
     logic [6:0]       received;
     logic [6:0]       mismatch_history;
     logic [6:0]       flip_history;
+    logic             dead;
   } check_t;
 
   function automatic check_t check_word(input logic [WIDTH-1:0] bits, input logic [6:0] received_before,
@@ -47,6 +50,8 @@ module prbs7_chk #(
     logic [6:0]       received_run;
     logic [6:0]       mismatch_run;
     logic [6:0]       flip_run;
+    logic             dead_run;
+    dead_run     = 1'b0;
     received_run = received_before;
     mismatch_run = mismatch_before;
     flip_run     = flip_before;
@@ -56,8 +61,9 @@ module prbs7_chk #(
       received_run = {received_run[5:0], bits[bit_index]};
       mismatch_run = {mismatch_run[5:0], mismatch_bits[bit_index]};
       flip_run     = {flip_run[5:0], flipped_bits[bit_index]};
+      dead_run     = dead_run | (received_run == 7'd0);
     end
-    return '{mismatch_bits, flipped_bits, received_run, mismatch_run, flip_run};
+    return '{mismatch_bits, flipped_bits, received_run, mismatch_run, flip_run, dead_run};
   endfunction
 
   check_t checked;
@@ -68,6 +74,11 @@ module prbs7_chk #(
   assign received_next = checked.received;
   assign mismatch_next = checked.mismatch_history;
   assign flip_next     = checked.flip_history;
+
+  // Refuse seven zeros in a row. The predictor accepts a stream stuck at 0, but PRBS7
+  // never holds more than six zeros, so a dead lane must not lock.
+  assign dead          = checked.dead;
+  assign errored       = (|mismatch) | dead;
 
   // Count flipped bits
   always_comb begin
@@ -86,7 +97,7 @@ module prbs7_chk #(
       received         <= received_next;
       mismatch_history <= mismatch_next;
       flip_history     <= flip_next;
-      word_error       <= |mismatch;
+      word_error       <= errored;
     end
   end
 
@@ -96,7 +107,7 @@ module prbs7_chk #(
       locked      <= 1'b0;
       clean_run   <= '0;
       errored_run <= '0;
-    end else if (|mismatch) begin
+    end else if (errored) begin
       clean_run <= '0;
       if (locked) begin
         errored_run <= errored_run + 1'b1;

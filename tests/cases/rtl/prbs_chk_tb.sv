@@ -139,6 +139,16 @@ module prbs_chk_tb;
     send_clean(12);
     report("prbs_chk_relocks", locked, "no lock after 12 clean words");
 
+    $display("prbs_chk_tb: a lane stuck at zero");
+    use_noise = 1'b0;
+    force word = 16'h0000;
+    repeat (20) @(posedge clk) #1;
+    report("prbs_chk_stuck_zero_unlocked", !locked && word_error,
+           $sformatf("locked %0b, word error %0b on a stuck lane", locked, word_error));
+    release word;
+    send_clean(12);
+    report("prbs_chk_relocks_after_stuck", locked, "no lock after 12 clean words");
+
     $display("prbs_chk_tb finished, %0d failed", failures);
     $finish;
   end

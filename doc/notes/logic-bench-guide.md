@@ -1,0 +1,91 @@
+# Logic bench
+
+The logic bench closes the training and CDR loops of the Verilated `rx_logic` around the link model and checks each case against fixed pass criteria. It characterises the blocks itself at the typical corner that signoff gives it, so every figure comes from the model with block tables from the schematic. It also runs the Icarus reset test of the logic.
+
+## Running it
+
+Through signoff, the bench runs `benches/logic.sh`:
+
+```
+signoff sim signoff/rx.toml logic --corner tt_027C_1v80
+```
+
+The script runs three steps in turn: `bash benches/reset_test.sh`, `python3 benches/characterise.py --out $SIGNOFF_DIR/char` and `build/bin/rxmodel logic --char $SIGNOFF_DIR/char --out $SIGNOFF_DIR/logic`. It prints the figures of the reset test and of the cases as `name = number` lines. It exits non-zero only when a step cannot run (a missing variable, file or tool, a crash, or a figure that is missing or does not parse). A failed case is not such an error, because it is counted in `failures`.
+
+While you work on the logic or the model, you can run the cases alone on any folder of tables, for example the synthetic ones that `make test` writes:
+
+```
+build/bin/rxmodel logic --char build/model/synthetic --out build/logic_synthetic
+```
+
+Each case prints `PASS case` or one `FAIL case: reason` line for every failed check on stderr as it goes. The figures follow on stdout. The command writes `logic_cases.csv` (case, ended, failed checks, CPU seconds) and `logic_codes.csv` (the slicers' unwrapped code for every tracked word) into the `--out` folder. It exits with 2 on a missing or garbled table or option, and with 1 when a case crashes.
+
+## Common rules
+
+Every case starts from 4 words of reset with the clocks running. Every training run is bounded by the longest training that the registers allow, 32 (S + L + 260) + S + C words with S, L and C read back from SETTLE_WORDS, LOCK_TIMEOUT and CHECK_TIMEOUT (53,632 words at their reset values). A training that reaches this bound with neither flag fails, and so does one that raises both.
+
+Zero checker errors after training means three things over the words that follow the rise of `trained`:
+
+- The recovered words pass the bench's own PRBS7 check (each bit against b[n−7] xor b[n−6], bit 0 of a word earliest), which also counts a zero after seven zeros, so a lane stuck at zero fails.
+- ERROR_COUNT, cleared by a write as the words start, still reads 0 at the end.
+- `prbs_lock` and `trained` stay high and `timeout` stays low in every word.
+
+## Cases
+
+| Case | Channel and stimulus | Pass criteria |
+|---|---|---|
+| short_from_reset | Short channel | Trained, boost 0 to 15, zero checker errors over 8,192 words |
+| long_from_reset | Long channel | Trained, boost 16 or more, zero checker errors over 8,192 words |
+| ppm_plus_200, ppm_minus_200 | Long channel, ±200 ppm | Trained under the offset with boost 16 or more, zero checker errors over 6,250 words, the code moves at least 192 codes, and its slope is within 5% of −ppm × 512 × 10⁻⁶ codes a word (−0.1024 at +200 ppm, where a faster transmitter lowers the code) |
+| sj_ppm_plus_200, sj_ppm_minus_200 | Long channel, ±200 ppm and 0.2 UIpp at 2 MHz | As above, and the code's amplitude at 2 MHz is within 25% of 3.2 codes |
+| manual_mode | Long channel | See below |
+| reset_mid_training | Long channel | See below |
+| clock_skew | Short channel, every divider power-up state | See below |
+| beyond_reach | The model's channel beyond the CTLE's reach | The time-out flag within the bound. Trained, or the bound without a flag, fails. |
+
+The 6,250 tracked words are 100 cycles of the 2 MHz jitter and 640 codes (ten turns of the PI) at 200 ppm.
+
+In `manual_mode` the lane is put in manual mode 20 words after its first boost step, while the sequencer is settling. MANUAL_BOOST is written with 27, MANUAL_CODE with the loop's code plus 32 (modulo 64), and CONTROL with 0x7. From the fourth word on and for 2,000 words, the boost and PI code outputs, the settings at the CTLE and slicers, and STATUS bits 8:4 and 14:9 must equal the written values, `ctle_long` must be high, and neither flag may rise. The QUALIFIED registers must not change. When CONTROL is written with 0x5, the boost must return to the setting at which the sequencer stopped within 2 words, and training must then complete in long mode. A restart (CONTROL 0xD) must clear `trained`, the boost and the QUALIFIED registers within 4 words, and the lane must train again in long mode with zero checker errors.
+
+In `reset_mid_training` the reset is asserted when the boost reaches 4, after CHECK_TIMEOUT is written with 5000 and MANUAL_CODE with 17. During 4 words of reset the word, PI code, boost, locks and flags must read 0, the CTLE bank bits must be those of setting 0, and every register must read its reset value ("Lane logic registers"). Training must then complete in long mode with zero checker errors.
+
+In `clock_skew` each of the eight divider power-up states is run with coincident ck4 and ck8 edges until 256 words after `trained`. The state modulo 4 sets the phase of ck4 against the data clock, and states 4 to 7 start with ck8 high. The same state is then run with ck8 a little early and with ck8 a little late, with the same noise seed and for the same number of words. Every word must equal the word with coincident edges, and the lane must be trained at the end.
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| `failures` | Failed checks over every case, including a crash |
+| `cases` | Cases that ran to their last check. A case that stops at a failed training does not count. |
+| `timeout_flagged` | 1 when the beyond-reach case ended in the time-out flag |
+| `train_words_CASE`, `trained_boost_CASE`, `trained_code_CASE` | Words from the release of reset (or of manual mode, or of the restart) to `trained`, and the boost and code at that word |
+| `drift_codes_per_word_CASE`, `code_turns_CASE` | Fitted slope of the code, and its movement in turns of 64 codes |
+| `sj_code_amplitude_CASE` | Peak amplitude of the code at 2 MHz |
+| `train_words_skew_longest` | Longest training of the clock-skew reference runs |
+| `beyond_end_words`, `training_bound_words` | Words to the end of training on the beyond-reach channel, and the bound |
+| `reset_unknown_outputs`, `reset_outputs_checked` | Output bits of `rx_logic` left unknown after reset in Icarus, and the bits checked |
+| `logic_cpu_s`, `reset_test_cpu_s`, `characterise_cpu_s` | CPU seconds of each step |
+
+## What the bench catches
+
+Three altered copies of the logic were built outside the project and run through the cases on the synthetic tables. A gearbox that loads its pair at every falling edge of ck4 failed `clock_skew` in every divider state with ck8 late, and passed every other case, because its words were the right stream shifted by 8 bits. A sequencer that never raises the time-out flag failed `beyond_reach` at the bound of 53,632 words. A CDR with its votes swapped failed every case that trains.
+
+## Results at the typical corner
+
+The run `signoff sim signoff/rx.toml logic --corner tt_027C_1v80` (model, with block tables from the schematic) passed every case, with 0 failures, 10 cases and the time-out flag on the beyond-reach channel. The cases took 10.8 CPU seconds, the characterisation 474 and the reset test 0.3. The reset test left 0 of 77 output bits unknown.
+
+| Case | Words to train | Boost | Code |
+|---|---|---|---|
+| short_from_reset | 4,371 | 5 | 5 |
+| long_from_reset | 12,085 | 17 | 53 |
+| ppm_plus_200 | 12,085 | 17 | 31 |
+| ppm_minus_200 | 12,085 | 17 | 10 |
+| sj_ppm_plus_200 | 12,085 | 17 | 34 |
+| sj_ppm_minus_200 | 12,085 | 17 | 12 |
+| manual_mode, after leaving manual mode | 10,778 | 17 | 20 |
+| manual_mode, after the restart | 12,083 | 17 | 21 |
+| reset_mid_training, after the reset | 12,085 | 17 | 52 |
+| clock_skew, every divider state | 4,371 | | |
+| beyond_reach | time-out flag after 41,024 of 53,632 | | |
+
+The four tracking cases moved the code by ten turns at 0.1024 codes a word within 0.05%, and followed the jitter with 3.22 and 3.26 codes against 3.2.
