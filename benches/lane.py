@@ -4,6 +4,7 @@ import argparse
 import csv
 import os
 import re
+import resource
 import subprocess
 import sys
 import tomllib
@@ -15,7 +16,8 @@ import netlist_guard  # noqa: E402
 ROOT = codes.ROOT
 UI = 500e-12
 TX_START = 2e-9
-BITS = 320
+# 304 UI leaves at least 32 demux words (256 bits) after the long channel's warm-up
+BITS = 304
 MEASURE = os.path.join(ROOT, "build", "bin", "rxmeasure")
 
 
@@ -138,14 +140,21 @@ def write_deck(path, args, ports, levels, row, channel, corner_vdd):
     outputs = [f"d{k}" for k in range(8)] + [f"e{k}" for k in range(8)]
     lets = [f"let {name} = v(xlane.{name})" for name in observed if name not in ports]
     lets += [f"let {name} = v({name})" for name in observed + outputs if name in ports]
-    # cap the step at 10 ps and leave edges to the error control, since a 2 ps cap took twice as long
-    lines += [".options method=gear klu",
+    saved = [f"v(xlane.{name})" for name in observed if name not in ports]
+    saved += [name for name in observed + outputs if name in ports]
+
+    # Cap the step at 10 ps and leave edges to the error control, since a 2 ps cap took twice as long.
+    # Bypass skips transistors whose terminals have not moved, which cut the run by a third. A looser
+    # reltol was faster but once lost convergence at a pad diode.
+    lines += [".options method=gear klu bypass=1",
               f".tran 10p {stop:.6g}",
               ".control",
               "set num_threads=1",
               "set wr_singlescale",
               "set wr_vecnames",
+              "save " + " ".join(saved) + " vdd#branch",
               "run",
+              "rusage all",
               *lets,
               "let ivdd = -i(vdd)",
               "wrdata lane.txt " + " ".join(observed + outputs) + " ivdd",
@@ -167,6 +176,22 @@ def check_transistors():
         say(f"not a kit device or wire estimate: {line}")
     if found:
         fail("the lane netlist holds elements that are not transistors or kit parts")
+
+
+def last_time(wave):
+    """Time of the last row of a wrdata file"""
+    with open(wave, "rb") as handle:
+        handle.seek(0, os.SEEK_END)
+        handle.seek(max(0, handle.tell() - 4096))
+        rows = handle.read().decode(errors="replace").split("\n")
+    for row in reversed(rows):
+        fields = row.split()
+        if fields:
+            try:
+                return float(fields[0])
+            except ValueError:
+                break
+    fail(f"{wave} holds no time rows")
 
 
 def measure(subcommand, options):
@@ -235,10 +260,19 @@ def main():
     with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     say(f"simulating {BITS} UI in ngspice")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     run = subprocess.run(["ngspice", "-b", "-o", "ngspice.log", "lane.sp"], cwd=workdir)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    say(f"transient took {cpu:.0f} CPU s")
     wave = os.path.join(workdir, "lane.txt")
     if run.returncode != 0 or not os.path.exists(wave):
         fail(f"ngspice failed (exit {run.returncode}); see {workdir}/ngspice.log")
+
+    # refuse a transient that stopped early, since ngspice still exits 0 and writes what it has
+    end = last_time(wave)
+    if end < stop * (1 - 1e-6):
+        fail(f"the transient ended at {end * 1e9:.3f} ns of {stop * 1e9:.3f} ns; see {workdir}/ngspice.log")
 
     # measure from the end of the channel flight and settling
     flight = channel_delay(channel)
@@ -268,6 +302,7 @@ def main():
     print(f"supply_current_ma = {energy['current_ma']}")
     print(f"boost_setting = {args.boost}")
     print(f"pi_code = {args.code}")
+    print(f"transient_cpu_s = {cpu:.1f}")
 
 
 if __name__ == "__main__":
