@@ -1,0 +1,833 @@
+#!/usr/bin/env python3
+"""Block characterisation for the link model"""
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+
+# keep the run's only output in the folder it is given
+sys.dont_write_bytecode = True
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import char_measure as measure  # noqa: E402
+import codes  # noqa: E402
+from char_measure import MeasureError  # noqa: E402
+
+ROOT = codes.ROOT
+PERIOD = 1000.0
+CODES = 64
+CODE_STEP = PERIOD / CODES
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+SLICERS = (("sd0", "dck"), ("sd1", "dckb"), ("se0", "eck"), ("se1", "eckb"))
+AC_POINTS = 1024
+AC_STEP = 15.625e6
+SHORT_TOP, LONG_TOP = 15, 31
+CLOCK_LEAD = 300.0
+STEP_LOW, STEP_HIGH = 1.0, 28.0
+TURN_LIMIT = 12.0
+
+
+def say(text):
+    print(f"characterise: {text}", file=sys.stderr, flush=True)
+
+
+class Failure(Exception):
+    pass
+
+
+class Corner:
+    """Models, cells and supply of the corner under test"""
+
+    def __init__(self):
+        self.header = os.environ.get("SIGNOFF_HEADER", "")
+        self.netlist = os.environ.get("SIGNOFF_NETLIST", "")
+        for name, path in (("SIGNOFF_HEADER", self.header), ("SIGNOFF_NETLIST", self.netlist)):
+            if not path:
+                raise Failure(f"{name} is not set (run through signoff or give --corner)")
+            if not os.path.isfile(path) or os.path.getsize(path) == 0:
+                raise Failure(f"{name} names {path}, which is missing or empty")
+        header = open(self.header).read()
+        match = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", header, re.M | re.I)
+        if not match:
+            raise Failure(f"{self.header} sets no .param vdd")
+        self.vdd = float(match.group(1))
+        match = re.search(r"^\s*\.temp\s+([0-9.eE+-]+)", header, re.M | re.I)
+        self.temp = float(match.group(1)) if match else None
+        first = header.lstrip().splitlines()[0].lstrip("* ").strip() if header.strip() else ""
+        self.name = os.environ.get("SIGNOFF_CORNER") or first or "unknown"
+
+        # refuse a cell netlist that lacks a block the decks need
+        cells = set(re.findall(r"^\s*\.subckt\s+(\S+)", open(self.netlist).read(), re.M | re.I))
+        missing = [cell for cell in ("rx_pad", "rx_term", "bias", "ctle_stage", "slicer", "clk_in",
+                                     "pi", "clkbuf", "divider", "demux") if cell not in cells]
+        if missing:
+            raise Failure(f"{self.netlist} lacks the cells {' '.join(missing)}")
+
+    def includes(self):
+        return [f".include {self.header}", f".include {self.netlist}"]
+
+
+class Run:
+    """One ngspice batch run in its own folder"""
+
+    def __init__(self, folder, name, deck):
+        self.folder, self.name, self.deck = folder, name, deck
+        self.cpu = 0.0
+        self.process = None
+
+    def path(self, file):
+        return os.path.join(self.folder, file)
+
+    def start(self):
+        os.makedirs(self.folder, exist_ok=True)
+        with open(self.path(".spiceinit"), "w") as handle:
+            handle.write(SPICEINIT)
+        with open(self.path(f"{self.name}.sp"), "w") as handle:
+            handle.write(self.deck)
+        self.process = subprocess.Popen(["ngspice", "-b", "-o", f"{self.name}.log", f"{self.name}.sp"],
+                                        cwd=self.folder, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+
+
+def run_all(runs, jobs):
+    """Run every deck, at most jobs at once, and fail if any ngspice run fails"""
+    waiting = list(runs)
+    active = {}
+    failed = []
+    while waiting or active:
+        while waiting and len(active) < jobs:
+            run = waiting.pop(0)
+            say(f"simulating {run.name}")
+            run.start()
+            active[run.process.pid] = run
+        pid, status, usage = os.wait4(-1, 0)
+        run = active.pop(pid, None)
+        if run is None:
+            continue
+        run.process.returncode = os.waitstatus_to_exitcode(status)
+        run.cpu = usage.ru_utime + usage.ru_stime
+        say(f"{run.name} done in {run.cpu:.1f} s of CPU")
+        if run.process.returncode != 0:
+            failed.append(f"{run.name} (exit {run.process.returncode}, see {run.path(run.name + '.log')})")
+        else:
+            problem = spice_errors(run.path(f"{run.name}.log"))
+            if problem:
+                failed.append(f"{run.name}: {problem}")
+    if failed:
+        raise Failure("ngspice failed: " + "; ".join(failed))
+
+
+def spice_errors(log):
+    """First line of an ngspice log that reports an error, if any"""
+    if not os.path.exists(log):
+        return "no log"
+    for line in open(log, errors="replace"):
+        lowered = line.lower()
+        if lowered.startswith("error") or "no such vector" in lowered or "timestep too small" in lowered \
+                or "singular matrix" in lowered or "simulation(s) aborted" in lowered:
+            return line.strip()
+    return None
+
+
+# equaliser
+
+
+def ctle_ports():
+    """Port list of the two-stage CTLE, read from its subcircuit line"""
+    text = open(os.path.join(ROOT, "spice", "ctle.sp")).read().replace("\n+", " ")
+    match = re.search(r"^\.subckt\s+ctle\s+(.*)$", text, re.M | re.I)
+    if not match:
+        raise Failure("spice/ctle.sp has no .subckt ctle line")
+    return match.group(1).split()
+
+
+def ctle_levels(boost):
+    """Level (0 or 1) of every control port of the CTLE at one boost setting"""
+    row = codes.ctle_bits(boost)
+    ports = ctle_ports()
+    levels = {"long": int(row["long"])}
+    for bank in ("rs1", "cs1", "rs2", "cs2"):
+        width = sum(1 for port in ports if re.fullmatch(rf"{bank}_\d+", port))
+        if width == 0:
+            raise Failure(f"spice/ctle.sp has no {bank} bank ports")
+        levels.update(codes.bank_levels(bank, row[bank], width))
+    unknown = [port for port in ports if port not in levels and port not in
+               ("inp", "inn", "outp", "outn", "ibias1", "ibias2", "vdd", "vss")]
+    if unknown:
+        raise Failure(f"spice/ctle.sp ports with no bench connection: {' '.join(unknown)}")
+    return levels
+
+
+def bias_deck(corner):
+    ports = ctle_ports()
+    nets = {"inp": "vcm", "inn": "vcm", "outp": "slp", "outn": "sln",
+            "ibias1": "ib_load1", "ibias2": "ib_load2", "vdd": "vdd", "vss": "0"}
+    levels = ctle_levels(LONG_TOP)
+    lines = [f"Bias operating point, {corner.name}", *corner.includes(),
+             f".include {ROOT}/spice/ctle.sp", "",
+             "* supply and reference",
+             "Vdd vdd 0 {vdd}",
+             "Iref vdd iref 50u",
+             "Xbias iref vcm ib_ctle1 ib_ctle2 ib_pid ib_pie ib_clkin ib_cbd ib_cbe vdd 0 bias",
+             "",
+             "* the CTLE in long mode as the load, inputs at vcm",
+             "Vsense1 ib_ctle1 ib_load1 0",
+             "Vsense2 ib_ctle2 ib_load2 0",
+             "Xctle " + " ".join(nets.get(port, port) for port in ports) + " ctle",
+             *[f"Vc_{port} {port} 0 {corner.vdd * level:g}" for port, level in levels.items()],
+             "",
+             "* stand-ins for the bias diodes of the clock blocks, sized as theirs",
+             "XLPID ib_pid ib_pid 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2",
+             "XLPIE ib_pie ib_pie 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2",
+             "XLCLK ib_clkin ib_clkin 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+             "",
+             ".control",
+             "op",
+             "let bias_ctle1_ua = i(vsense1) * 1e6",
+             "let bias_ctle2_ua = i(vsense2) * 1e6",
+             "let bias_vcm_v = v(vcm)",
+             "let bias_cm_out_v = (v(slp) + v(sln)) / 2",
+             'echo "bias_ctle1_ua = $&bias_ctle1_ua"',
+             'echo "bias_ctle2_ua = $&bias_ctle2_ua"',
+             'echo "bias_vcm_v = $&bias_vcm_v"',
+             'echo "bias_cm_out_v = $&bias_cm_out_v"',
+             "quit",
+             ".endc",
+             ".end", ""]
+    return "\n".join(lines)
+
+
+BIAS_FIGURES = ("bias_ctle1_ua", "bias_ctle2_ua", "bias_vcm_v", "bias_cm_out_v")
+
+
+def bias_sources(bias):
+    # In hsa mode the bias block sends every operating point and sweep point into gmin
+    # stepping, which made the DC sweep 15 times slower, so its own operating point stands in.
+    return ["* bias block replaced by its operating point",
+            f"Ibias1 vdd ib_ctle1 {bias['bias_ctle1_ua']:.6g}u",
+            f"Ibias2 vdd ib_ctle2 {bias['bias_ctle2_ua']:.6g}u",
+            f"Vvcm vcm 0 {bias['bias_vcm_v']:.6g}"]
+
+
+def ctle_block(corner, boost, bias):
+    """CTLE with its bias, control sources and the four slicers as its load"""
+    ports = ctle_ports()
+    levels = ctle_levels(boost)
+    nets = {"inp": "inp", "inn": "inn", "outp": "slp", "outn": "sln",
+            "ibias1": "ib_ctle1", "ibias2": "ib_ctle2", "vdd": "vdd", "vss": "0"}
+    lines = [f".include {ROOT}/spice/ctle.sp", "",
+             "* supply",
+             "Vdd vdd 0 {vdd}",
+             *bias_sources(bias),
+             "",
+             "* equaliser",
+             "Xctle " + " ".join(nets.get(port, port) for port in ports) + " ctle",
+             "",
+             "* control levels of the first setting"]
+    lines += [f"Vc_{port} {port} 0 {corner.vdd * level:g}" for port, level in levels.items()]
+    lines += ["",
+              "* four slicers in precharge and the bus wire, as in the lane",
+              "Vclk clksrc 0 0",
+              "Rclk clksrc clk 50",
+              *[f"X{name} slp sln clk q{name} qb{name} vdd 0 slicer" for name, _ in SLICERS],
+              "CWSLP slp 0 15f",
+              "CWSLN sln 0 15f"]
+    return lines
+
+
+def alter_controls(corner, boost):
+    return [f"alter vc_{port} dc = {corner.vdd * level:g}" for port, level in ctle_levels(boost).items()]
+
+
+def ac_deck(corner, bias):
+    ports = list(ctle_levels(0))
+    lines = [f"CTLE and termination AC over every boost setting, {corner.name}", *corner.includes(),
+             *ctle_block(corner, 0, bias), "",
+             "* pads and termination, driven as the transmitter does",
+             "Xpadp padp padp_core vdd 0 rx_pad",
+             "Xpadn padn padn_core vdd 0 rx_pad",
+             "Xterm padp_core padn_core inp inn vcm vdd 0 rx_term",
+             "Vtxp txp 0 dc 0.9 ac 0.5",
+             "Vtxn txn 0 dc 0.9 ac 0.5 180",
+             "Rtxp txp padp 50",
+             "Rtxn txn padn 50",
+             "",
+             ".control",
+             "set wr_singlescale",
+             "set wr_vecnames"]
+    for boost in range(32):
+        lines += ["", f"* setting {boost}", *alter_controls(corner, boost), "op"]
+        lines += [f"let op_{port} = v({port})" for port in ports + ["slp", "sln"]]
+        lines += ["echo op_check " + str(boost) + " " + " ".join(f"$&op_{port}" for port in ports + ["slp", "sln"]),
+                  f"ac lin {AC_POINTS} {AC_STEP:g} {AC_POINTS * AC_STEP:g}",
+                  "let h = (v(slp) - v(sln)) / (v(padp) - v(padn))",
+                  "let z = (v(padp) - v(padn)) * 50 / (v(txp) - v(padp))",
+                  "let h_re = real(h)",
+                  "let h_im = imag(h)",
+                  "let z_re = real(z)",
+                  "let z_im = imag(z)",
+                  f"wrdata ac_{boost:02d}.txt h_re h_im z_re z_im",
+                  "destroy all"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+DC_LEVELS = 161
+DC_HOLD = 3000
+
+
+def dc_deck(corner, bias):
+    # A DC sweep failed plain Newton at every point at ff and -40 C and fell back to source
+    # stepping (435 s of CPU), so the input steps through its levels in a transient instead.
+    points = []
+    for level in range(DC_LEVELS):
+        volts = -0.8 + 0.01 * level
+        points += [f"{level * DC_HOLD + 50}p {volts:.3f}", f"{(level + 1) * DC_HOLD}p {volts:.3f}"]
+    lines = [f"CTLE large-signal DC transfer, {corner.name}", *corner.includes(),
+             *ctle_block(corner, SHORT_TOP, bias), "",
+             "* differential staircase around vcm behind the coupling capacitors",
+             f"Vdiff dif 0 pwl(0 -0.8 {' '.join(points)})",
+             "Ep inp vcm dif 0 0.5",
+             "En inn vcm dif 0 -0.5",
+             "",
+             ".control",
+             "set wr_singlescale",
+             "set wr_vecnames"]
+    for mode, boost in ((0, SHORT_TOP), (1, LONG_TOP)):
+        lines += ["", f"* mode {mode}, setting {boost}", *alter_controls(corner, boost),
+                  f"tran 100p {DC_LEVELS * DC_HOLD}p 0 500p",
+                  "let vin = v(inp) - v(inn)",
+                  "let vout = v(slp) - v(sln)",
+                  f"wrdata dc_{mode}.txt vin vout",
+                  "destroy all"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def dc_table(run):
+    """Output at the end of each level of the staircase"""
+    table = {}
+    for mode in (0, 1):
+        times, vin, vout = measure.read_columns(run.path(f"dc_{mode}.txt"), ["time", "vin", "vout"])
+        times = [t * 1e12 for t in times]
+        if times[-1] < DC_LEVELS * DC_HOLD - 1:
+            raise MeasureError(f"dc_{mode}.txt stops at {times[-1]:.0f} ps")
+        rows = []
+        for level in range(DC_LEVELS):
+            instant = (level + 1) * DC_HOLD - 1
+            rows.append((measure.sample(times, vin, instant), measure.sample(times, vout, instant)))
+            if abs(rows[-1][0] - (-0.8 + 0.01 * level)) > 1e-4:
+                raise MeasureError(f"dc_{mode}.txt: input {rows[-1][0]:.4f} V at level {level}")
+        table[mode] = rows
+    return table
+
+
+# clock path
+
+
+class Sweep:
+    """Timing of the 64-code sweep, in ps, after pi.sh"""
+    step = 1550
+    settle = 20000
+    lead = 500
+    quadrant_extra = 500
+    source_delay = 500
+    reference = 510
+
+    def __init__(self):
+        self.begin, self.window = [], []
+        t = self.settle
+        for code in range(CODES + 2):
+            extra = self.quadrant_extra if code % 16 == 0 else 0
+            self.begin.append(t)
+            self.window.append(t + extra + self.lead)
+            t += self.step + extra
+        self.stop = self.begin[CODES + 1] + 1100
+
+
+def sweep_deck(corner):
+    sweep = Sweep()
+    decode = [codes.pi_decode(code) for code in range(CODES)]
+    controls = [f"t_{j}" for j in range(16)] + ["si", "sq"]
+
+    def level(pin, code):
+        therm, sign_i, sign_q = decode[code]
+        return sign_i if pin == "si" else sign_q if pin == "sq" else therm[int(pin[2:])]
+
+    lines = [f"Clock path sweep over 64 codes, {corner.name}", *corner.includes(), "",
+             "* supply and reference",
+             "Vdd vdd 0 {vdd}",
+             "Vss vss 0 0",
+             "Iref vdd iref 50u",
+             "Xbias iref vcm ib_ctle ib_ctle2 ib_pid ib_pie ib_clkin ib_cbd ib_cbe vdd vss bias",
+             "",
+             "* bench phases through 50 ohm, all low at the operating point",
+             ]
+    for phase in (0, 90, 180, 270):
+        delay = sweep.source_delay + phase / 360 * PERIOD
+        lines.append(f"Vi{phase} s{phase} vss pulse(0 {{vdd}} {delay:g}p 20p 20p 480p 1n)")
+        lines.append(f"Ri{phase} s{phase} i{phase} 50")
+    lines += ["Xclkin i0 i90 i180 i270 ip in qp qn ib_clkin vdd vss clk_in", "",
+              "* code controls"]
+    for pin in controls:
+        before = level(pin, 0)
+        points = [f"0 {{vdd*{before}}}"]
+        for code in range(1, CODES + 1):
+            now = level(pin, code % CODES)
+            if now != before:
+                t = sweep.begin[code]
+                points.append(f"{t}p {{vdd*{before}}} {t + 50}p {{vdd*{now}}}")
+                before = now
+        lines.append(f"V{pin} {pin} vss pwl({' '.join(points)})")
+    therm = " ".join(f"t_{j}" for j in range(16))
+    lines += ["",
+              "* both interpolators and clock buffers",
+              f"Xpidata ip in qp qn {therm} si sq pdp pdn ib_pid vdd vss pi",
+              f"Xpiedge qp qn in ip {therm} si sq pep pen ib_pie vdd vss pi",
+              "Xcbdata pdp pdn dck dckb vdd vss clkbuf",
+              "Xcbedge pep pen eck eckb vdd vss clkbuf",
+              "",
+              "* slicer and divider loads lumped, as in the pi bench",
+              *[f"Cl{node} {node} vss 32f" for node in ("dck", "dckb", "eck", "eckb")],
+              "",
+              ".option method=trap",
+              ".save v(pdp) v(pdn) v(pep) v(pen) v(dck) v(dckb) v(eck) v(eckb)",
+              ".control",
+              f"tran 20p {sweep.stop}p",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "wrdata sweep.txt v(pdp) v(pdn) v(pep) v(pen) v(dck) v(dckb) v(eck) v(eckb)",
+              "quit",
+              ".endc",
+              ".end", ""]
+    return "\n".join(lines)
+
+
+CLOCK_WAVES = {"sd0": ("v(dck)", "pd", 1), "sd1": ("v(dckb)", "pd", -1),
+               "se0": ("v(eck)", "pe", 1), "se1": ("v(eckb)", "pe", -1)}
+
+
+def clock_path(run, corner, low, high):
+    """Rising crossing of each slicer clock at every code, absolute and unwrapped, in ps after i0"""
+    sweep = Sweep()
+    names = ["time", "v(pdp)", "v(pdn)", "v(pep)", "v(pen)", "v(dck)", "v(dckb)", "v(eck)", "v(eckb)"]
+    columns = dict(zip(names, measure.read_columns(run.path("sweep.txt"), names)))
+    times = [t * 1e12 for t in columns["time"]]
+    differences = {"pd": [p - n for p, n in zip(columns["v(pdp)"], columns["v(pdn)"])],
+                   "pe": [p - n for p, n in zip(columns["v(pep)"], columns["v(pen)"])]}
+    if times[-1] < sweep.stop - 1:
+        raise Failure(f"the sweep stopped at {times[-1]:.0f} ps, short of {sweep.stop} ps")
+
+    result = {"delay": {}, "pi": {}, "edge": {}, "raw": {}, "turn": {}}
+    for slicer, (clock, pair, direction) in CLOCK_WAVES.items():
+        interpolator = measure.crossings(times, differences[pair], 0.0, direction)
+        buffer = measure.crossings(times, columns[clock], corner.vdd / 2, 1)
+        pi_times, buffer_times = [], []
+        for code in range(CODES + 1):
+            try:
+                start = measure.first_after(interpolator, sweep.window[code], sweep.window[code] + 1010)
+                edge = measure.first_after(buffer, start, start + PERIOD)
+            except MeasureError as error:
+                raise Failure(f"{slicer} at code {code}: {error}") from None
+            pi_times.append(start)
+            buffer_times.append(edge)
+
+        # code 0 again after the turn, against the settled code 0 at the start
+        turn = (buffer_times.pop() - buffer_times[0] + PERIOD / 2) % PERIOD - PERIOD / 2
+        if abs(turn) > TURN_LIMIT:
+            raise Failure(f"{slicer}: code 0 came {turn:.1f} ps later after the turn than at the start")
+        result["turn"][slicer] = turn
+        pi_times.pop()
+        result["pi"][slicer] = pi_times
+        result["raw"][slicer] = buffer_times
+        result["delay"][slicer] = [edge - start for start, edge in zip(pi_times, buffer_times)]
+
+        # keep one period of the clock around its code-0 edge for the slicer runs
+        edge = buffer_times[0]
+        result["edge"][slicer] = [(step * 5.0, measure.sample(times, columns[clock], edge - CLOCK_LEAD + step * 5.0))
+                                  for step in range(int(PERIOD / 5) + 1)]
+
+    # place code 0 by the causal chain: i0 to each interpolator crossing, then the buffer's delay
+    def place(instant, floor):
+        return floor + (instant - floor) % PERIOD
+
+    reference = sweep.reference
+    start = {"sd0": place(result["pi"]["sd0"][0] - reference, 0.0)}
+    start["sd1"] = place(result["pi"]["sd1"][0] - reference, start["sd0"])
+    start["se0"] = place(result["pi"]["se0"][0] - reference, start["sd0"])
+    start["se1"] = place(result["pi"]["se1"][0] - reference, start["se0"])
+    tables = {}
+    for slicer in start:
+        phases = [(edge - reference) % PERIOD for edge in result["raw"][slicer]]
+        first = start[slicer] + result["delay"][slicer][0]
+        try:
+            tables[slicer] = measure.unwrap(phases, first, CODE_STEP, low, high, PERIOD)
+        except MeasureError as error:
+            raise Failure(f"clock of {slicer}: {error}") from None
+    result["tables"] = tables
+    return result
+
+
+class Aperture:
+    """Data-step schedule of the slicer runs, in ps"""
+    amplitude = 0.1
+    first_cycle = 2
+    earliest = -6.0
+    latest = 60.0
+    step = 2.0
+    edges = (CLOCK_LEAD, CLOCK_LEAD + PERIOD / 2)
+    search_span = 0.004
+    search_steps = 6
+
+    def __init__(self):
+        count = int(round((self.latest - self.earliest) / self.step)) + 1
+        self.offsets = [self.earliest + k * self.step for k in range(count)]
+        self.stop = (self.first_cycle + count + 1) * PERIOD
+
+
+def periodic_pwl(points, delay):
+    """One period of samples as a repeating source, moved later by delay ps"""
+    spacing = points[1][0] - points[0][0]
+    values = [value for _, value in points[:-1]]
+    shift = int(round(delay / spacing)) % len(values)
+    values = values[len(values) - shift:] + values[:len(values) - shift]
+    values.append(values[0])
+    text = " ".join(f"{k * spacing:g}p {value:.5g}" for k, value in enumerate(values))
+    return f"pwl({text}) r=0"
+
+
+def slicer_deck(corner, bias, pair, edges):
+    """Two slicers on one clock buffer's outputs, the offset search and then the data-step sweep"""
+    plan = Aperture()
+    first, second = pair
+
+    # step the data across each clock edge, later by one step a cycle
+    half = plan.amplitude / 2
+    points = [(0.0, 0.0), (plan.first_cycle * PERIOD - 400, 0.0), (plan.first_cycle * PERIOD - 380, -half)]
+    level = -half
+    for k, offset in enumerate(plan.offsets):
+        for edge in plan.edges:
+            instant = (plan.first_cycle + k) * PERIOD + edge + offset
+            points += [(instant - 10, level), (instant + 10, -level)]
+            level = -level
+    data = " ".join(f"{t:g}p {v:g}" for t, v in points)
+    negative = " ".join(f"{t:g}p {-v:g}" for t, v in points)
+
+    lines = [f"Slicer offset and aperture, {first} and {second}, {corner.name}", *corner.includes(),
+             "",
+             "* supply",
+             "Vdd vdd 0 {vdd}",
+             "Vss vss 0 0",
+             *bias_sources(bias),
+             "",
+             "* data around vcm through 50 ohm into a CTLE stage, with a static part for the search",
+             f"Vdatap datap offp pwl({data})",
+             f"Vdatan datan offn pwl({negative})",
+             "Voffp offp vcm dc 0",
+             "Voffn offn vcm dc 0",
+             "Rdatap datap ctlep 50",
+             "Rdatan datan ctlen 50",
+             "Xstage ctlep ctlen slp sln vdd vss vss vss vss vss vss ib_ctle1 vdd vss ctle_stage",
+             "CWSLP slp vss 15f",
+             "CWSLN sln vss 15f",
+             "",
+             "* clock buffer outputs as measured in the sweep, each held low while the other is searched",
+             f"Vwavea wavea vss {periodic_pwl(edges[first], plan.edges[0] - CLOCK_LEAD)}",
+             f"Vwaveb waveb vss {periodic_pwl(edges[second], plan.edges[1] - CLOCK_LEAD)}",
+             "Vena ena vss dc 1",
+             "Venb enb vss dc 1",
+             "Bclka clka vss v = v(wavea) * v(ena)",
+             "Bclkb clkb vss v = v(waveb) * v(enb)",
+             "",
+             "* slicers under test, and the other two held in precharge",
+             f"X{first} slp sln clka qa qba vdd vss slicer",
+             f"X{second} slp sln clkb qb qbb vdd vss slicer",
+             "Xidle1 slp sln vss qi1 qbi1 vdd vss slicer",
+             "Xidle2 slp sln vss qi2 qbi2 vdd vss slicer",
+             "",
+             "* demultiplexer sampling flops as the latch load, clocks held low",
+             "Xsamplea qa vss sa vdd vss demux_sample",
+             "Xsampleb qb vss sb vdd vss demux_sample",
+             "CWQA qa vss 3f",
+             "CWQB qb vss 3f",
+             "",
+             f".save v(slp) v(sln) v(clka) v(clkb) v(qa) v(qb) v(x{first}.outp) v(x{first}.outn) "
+             f"v(x{second}.outp) v(x{second}.outn)",
+             ".control",
+             "set wr_singlescale",
+             "set wr_vecnames",
+             "setplot const",
+             *[f"let {name} = 0" for name in ("low", "high", "middle", "sidep", "siden", "round")]]
+
+    # search each slicer's offset on a static input before the steps begin
+    for name, edge, other in zip(pair, plan.edges, ("enb", "ena")):
+        lines += ["", f"* offset of {name}",
+                  f"alter v{other} dc = 0",
+                  f"let const.low = {-plan.search_span}",
+                  f"let const.high = {plan.search_span}",
+                  "let const.round = 0",
+                  f"while const.round < {plan.search_steps}",
+                  "  let const.middle = (const.low + const.high) / 2",
+                  "  let const.sidep = const.middle / 2",
+                  "  let const.siden = -const.middle / 2",
+                  "  alter voffp dc = $&const.sidep",
+                  "  alter voffn dc = $&const.siden",
+                  f"  tran 2p {edge + 500:g}p",
+                  "  let pins = v(slp) - v(sln)",
+                  f"  let split = v(x{name}.outp) - v(x{name}.outn)",
+                  "  let pin = pins[0]",
+                  f"  meas tran decision find split at={edge + 450:g}p",
+                  f'  echo "search {name} $&const.round $&const.middle $&pin $&decision"',
+                  "  if decision > 0",
+                  "    let const.high = const.middle",
+                  "  else",
+                  "    let const.low = const.middle",
+                  "  end",
+                  "  let const.round = const.round + 1",
+                  "  destroy all",
+                  "end",
+                  f"alter v{other} dc = 1"]
+    lines += ["", "* sweep the data steps across both clock edges",
+              "alter voffp dc = 0",
+              "alter voffn dc = 0",
+              f"tran 2p {plan.stop:g}p 0 10p",
+              "let pins = v(slp) - v(sln)",
+              "wrdata aperture.txt pins v(clka) v(clkb) v(qa) v(qb)",
+              "quit",
+              ".endc",
+              ".end", ""]
+    return "\n".join(lines)
+
+
+def search_rows(log, name):
+    """Offset search steps of one slicer from the echo lines of the log"""
+    rows = []
+    for line in open(log, errors="replace"):
+        fields = line.split()
+        if len(fields) >= 2 and fields[0] == "search" and fields[1] == name:
+            if len(fields) != 6:
+                raise MeasureError(f"{log}: garbled search line '{line.strip()}'")
+            try:
+                rows.append([float(field) for field in fields[2:]])
+            except ValueError:
+                raise MeasureError(f"{log}: garbled search line '{line.strip()}'") from None
+    if [int(row[0]) for row in rows] != list(range(Aperture.search_steps)):
+        raise MeasureError(f"{log}: the offset search of {name} gave {len(rows)} of "
+                           f"{Aperture.search_steps} steps")
+    return rows
+
+
+def slicer_figures(run, pair, corner):
+    """Offset (mV at the pins) and aperture (ps after the clock's 50% rise) of both slicers of a run"""
+    plan = Aperture()
+    names = ["time", "pins", "v(clka)", "v(clkb)", "v(qa)", "v(qb)"]
+    columns = dict(zip(names, measure.read_columns(run.path("aperture.txt"), names)))
+    times = [t * 1e12 for t in columns["time"]]
+    half = corner.vdd / 2
+    figures = {}
+
+    # the first slicer sees rising steps and the second falling ones
+    for name, edge, clock, latch, direction in ((pair[0], plan.edges[0], "v(clka)", "v(qa)", 1),
+                                                 (pair[1], plan.edges[1], "v(clkb)", "v(qb)", -1)):
+        try:
+            rows = search_rows(run.path(f"{run.name}.log"), name)
+            offset, offset_bracket = measure.flip([row[2] for row in rows], [row[3] < 0 for row in rows])
+
+            rises = measure.crossings(times, columns[clock], half, 1)
+            steps = measure.crossings(times, columns["pins"], 0.0, direction)
+            delays, taken = [], []
+            for cycle, shift in enumerate(plan.offsets):
+                nominal = (plan.first_cycle + cycle) * PERIOD + edge
+                clock_edge = measure.first_after(rises, nominal - 100, nominal + 100)
+                step = measure.first_after(steps, nominal + shift - 50, nominal + shift + 150)
+                decision = measure.sample(times, columns[latch], clock_edge + 900) > half
+                delays.append(step - clock_edge)
+                taken.append(decision == (direction > 0))
+            aperture, aperture_bracket = measure.flip(delays, taken)
+        except MeasureError as error:
+            raise Failure(f"slicer {name}: {error}") from None
+        figures[name] = {"offset_mv": offset * 1e3, "offset_bracket_mv": offset_bracket * 1e3,
+                         "aperture_ps": aperture, "aperture_bracket_ps": aperture_bracket}
+    return figures
+
+
+def ac_tables(run, corner):
+    """H and Zin of every boost setting, after checking that each setting set up its own operating point"""
+    ports = list(ctle_levels(0))
+    checked = {}
+    for line in open(run.path(f"{run.name}.log"), errors="replace"):
+        fields = line.split()
+        if fields and fields[0] == "op_check":
+            try:
+                if len(fields) != len(ports) + 4:
+                    raise ValueError
+                checked[int(fields[1])] = [float(field) for field in fields[2:]]
+            except ValueError:
+                raise MeasureError(f"garbled operating point line '{line.strip()}'") from None
+    for boost in range(32):
+        if boost not in checked:
+            raise MeasureError(f"no operating point was reported for boost setting {boost}")
+        levels = ctle_levels(boost)
+        for port, value in zip(ports, checked[boost]):
+            if abs(value - corner.vdd * levels[port]) > 1e-3:
+                raise MeasureError(f"boost setting {boost}: {port} sat at {value} V in its operating point")
+
+    response, impedance = {}, {}
+    for boost in range(32):
+        columns = measure.read_columns(run.path(f"ac_{boost:02d}.txt"), ["frequency", "h_re", "h_im", "z_re", "z_im"])
+        frequencies = columns[0]
+        if len(frequencies) != AC_POINTS or any(abs(f - (k + 1) * AC_STEP) > 1.0 for k, f in enumerate(frequencies)):
+            raise MeasureError(f"ac_{boost:02d}.txt is not on the {AC_POINTS}-point grid of {AC_STEP:g} Hz")
+        response[boost] = list(zip(columns[1], columns[2]))
+        impedance[boost] = list(zip(columns[3], columns[4]))
+        if boost and response[boost] == response[boost - 1]:
+            raise MeasureError(f"boost settings {boost - 1} and {boost} gave the same response")
+    return response, impedance
+
+
+def decibels(pair):
+    return 20 * math.log10(math.hypot(*pair))
+
+
+def write_table(path, corner, lines, columns, rows):
+    with open(path, "w") as handle:
+        handle.write(f"# amity-rx characterisation, {corner.name}, schematic with estimated wire loads\n")
+        for line in lines:
+            handle.write(f"# {line}\n")
+        handle.write(f"# columns: {columns}\n")
+        for row in rows:
+            handle.write(" ".join(row) + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="characterise the lane's blocks for the link model")
+    parser.add_argument("--out", required=True, help="folder for the tables")
+    parser.add_argument("--corner", help="make the header and cells for this corner, outside signoff")
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once")
+    args = parser.parse_args()
+    out = os.path.abspath(args.out)
+    os.makedirs(out, exist_ok=True)
+    if args.corner:
+        import lane
+        try:
+            lane.standalone(args.corner, os.path.join(out, "corner"))
+        except subprocess.CalledProcessError:
+            raise Failure(f"no model header for corner {args.corner}") from None
+    corner = Corner()
+    say(f"{corner.name}: vdd {corner.vdd} V, writing into {out}")
+    work = os.path.join(out, "run")
+    cpu = {}
+    summary = [("corner", corner.name), ("vdd_v", f"{corner.vdd:g}"),
+               ("temp_c", f"{corner.temp:g}" if corner.temp is not None else "unknown"),
+               ("source", "schematic with estimated wire loads")]
+
+    # operating point of the bias block
+    started = time.process_time()
+    bias_run = Run(os.path.join(work, "bias"), "bias", bias_deck(corner))
+    run_all([bias_run], args.jobs)
+    bias = measure.read_figures(bias_run.path("bias.log"), BIAS_FIGURES)
+    cpu["bias"] = bias_run.cpu
+    summary += [(name, f"{value:.6g}") for name, value in bias.items()]
+
+    # equaliser and clock path
+    ac_run = Run(os.path.join(work, "ctle_ac"), "ctle_ac", ac_deck(corner, bias))
+    dc_run = Run(os.path.join(work, "ctle_dc"), "ctle_dc", dc_deck(corner, bias))
+    sweep_run = Run(os.path.join(work, "sweep"), "sweep", sweep_deck(corner))
+    run_all([sweep_run, ac_run, dc_run], args.jobs)
+    cpu.update(ctle_ac=ac_run.cpu, ctle_dc=dc_run.cpu, clock_path=sweep_run.cpu)
+
+    say("reading the AC responses")
+    response, impedance = ac_tables(ac_run, corner)
+    rows = [(str(boost), f"{(k + 1) * AC_STEP:.6e}", f"{re:.6e}", f"{im:.6e}")
+            for boost in range(32) for k, (re, im) in enumerate(response[boost])]
+    write_table(os.path.join(out, "ctle_ac.txt"), corner,
+                ["H = v(slp,sln) / v(padp,padn): pads, rx_term, both CTLE stages (bypass in short mode), "
+                 "four slicers in precharge",
+                 f"every boost setting 0..31 on f = k * {AC_STEP:g} Hz, k = 1..{AC_POINTS}"],
+                "boost freq_hz re im", rows)
+    spread = max(abs(complex(*impedance[boost][k]) - complex(*impedance[LONG_TOP][k]))
+                 for boost in range(32) for k in range(AC_POINTS))
+    rows = [(f"{(k + 1) * AC_STEP:.6e}", f"{re:.6e}", f"{im:.6e}") for k, (re, im) in enumerate(impedance[LONG_TOP])]
+    write_table(os.path.join(out, "term_zin.txt"), corner,
+                ["differential input impedance at the pads in ohm, pads, rx_term and the CTLE behind it",
+                 f"at boost setting {LONG_TOP}, within {spread:.3g} ohm of every other setting"],
+                "freq_hz re im", rows)
+    gigahertz = int(round(1e9 / AC_STEP)) - 1
+    for boost in (0, SHORT_TOP, SHORT_TOP + 1, LONG_TOP):
+        low = decibels(response[boost][0])
+        summary += [(f"gain_db_b{boost}", f"{low:.3f}"),
+                    (f"boost_db_b{boost}", f"{decibels(response[boost][gigahertz]) - low:.3f}")]
+    summary += [("zin_ohm_1ghz", f"{abs(complex(*impedance[LONG_TOP][gigahertz])):.2f}"),
+                ("zin_spread_ohm", f"{spread:.3g}")]
+
+    say("reading the DC transfer")
+    transfer = dc_table(dc_run)
+    rows = [(str(mode), f"{vin * 1e3:.1f}", f"{vout * 1e3:.3f}") for mode in (0, 1) for vin, vout in transfer[mode]]
+    write_table(os.path.join(out, "ctle_dc.txt"), corner,
+                ["differential DC transfer from the CTLE input, behind the coupling capacitors, to the slicer inputs",
+                 f"mode 0 short (setting {SHORT_TOP}), mode 1 long (setting {LONG_TOP})"],
+                "mode vin_mv vout_mv", rows)
+    for mode in (0, 1):
+        summary.append((f"dc_out_mv_at_800mv_mode{mode}", f"{transfer[mode][-1][1] * 1e3:.1f}"))
+
+    say("reading the clock path")
+    clocks = clock_path(sweep_run, corner, STEP_LOW, STEP_HIGH)
+
+    # offsets and apertures, data pair and edge pair
+    slicer_runs = [Run(os.path.join(work, f"slicer_{pair[0]}_{pair[1]}"), f"slicer_{pair[0]}_{pair[1]}",
+                       slicer_deck(corner, bias, pair, clocks["edge"])) for pair in (("sd0", "sd1"), ("se0", "se1"))]
+    run_all(slicer_runs, args.jobs)
+    cpu["slicers"] = sum(run.cpu for run in slicer_runs)
+    slicers = {}
+    for run, pair in zip(slicer_runs, (("sd0", "sd1"), ("se0", "se1"))):
+        slicers.update(slicer_figures(run, pair, corner))
+    rows = [(str(index), f"{slicers[name]['offset_mv']:.3f}", f"{slicers[name]['aperture_ps']:.2f}")
+            for index, (name, _) in enumerate(SLICERS)]
+    write_table(os.path.join(out, "slicers.txt"), corner,
+                ["0 sd0 (dck), 1 sd1 (dckb), 2 se0 (eck), 3 se1 (eckb)",
+                 "offset_mv: input at the slicer pins at which the decision flips, no mismatch",
+                 "aperture_ps: effective sampling instant after the 50% rising crossing of the slicer clock"],
+                "slicer offset_mv aperture_ps", rows)
+    for name, figures in slicers.items():
+        summary += [(f"offset_mv_{name}", f"{figures['offset_mv']:.3f}"),
+                    (f"aperture_ps_{name}", f"{figures['aperture_ps']:.2f}"),
+                    (f"aperture_bracket_ps_{name}", f"{figures['aperture_bracket_ps']:.2f}")]
+
+    # sampling instants
+    instants = {name: [t + slicers[name]["aperture_ps"] for t in clocks["tables"][name]] for name, _ in SLICERS}
+    rows = [(str(code), *[f"{instants[name][code]:.2f}" for name, _ in SLICERS]) for code in range(CODES)]
+    write_table(os.path.join(out, "sample_instants.txt"), corner,
+                ["ps after the 50% point of the rising edge of bench phase i0 (10 ps after t = 0 in the lane bench)",
+                 "through clk_in, both PIs, clkbuf with 32 fF on each clock and each slicer's aperture",
+                 "absolute and unwrapped, code c + 64 is code c plus 1000 ps"],
+                "code t_sd0 t_sd1 t_se0 t_se1", rows)
+    for name, _ in SLICERS:
+        steps = [b - a for a, b in zip(instants[name], instants[name][1:] + [instants[name][0] + PERIOD])]
+        summary += [(f"step_min_ps_{name}", f"{min(steps):.2f}"), (f"step_max_ps_{name}", f"{max(steps):.2f}"),
+                    (f"clkbuf_delay_ps_{name}", f"{sum(clocks['delay'][name]) / CODES:.1f}")]
+    for name in ("sd1", "se0", "se1"):
+        spacing = sum(b - a for a, b in zip(instants["sd0"], instants[name])) / CODES
+        summary.append((f"mean_{name}_minus_sd0_ps", f"{spacing:.2f}"))
+    summary += [(f"turn_error_ps_{name}", f"{clocks['turn'][name]:.2f}") for name, _ in SLICERS]
+    summary += [("t_sd0_code0_ps", f"{instants['sd0'][0]:.2f}"), ("step_bound_ps", f"{STEP_LOW:g} {STEP_HIGH:g}")]
+
+    # runtime of each step
+    cpu["python"] = time.process_time() - started
+    for name, seconds in cpu.items():
+        summary.append((f"cpu_s_{name}", f"{seconds:.1f}"))
+    summary.append(("cpu_s_total", f"{sum(cpu.values()):.1f}"))
+    with open(os.path.join(out, "summary.txt"), "w") as handle:
+        for name, value in summary:
+            handle.write(f"{name} = {value}\n")
+    for name, value in summary:
+        print(f"{name} = {value}")
+    say(f"tables written to {out}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (Failure, MeasureError) as error:
+        say(f"FAILED: {error}")
+        sys.exit(1)
