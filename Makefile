@@ -43,7 +43,8 @@ build/channel/.done: $(BIN)/channel
 
 # project tests, then nothing else
 test: tools channels $(TEST_BINS)
-	bash tests/run_all.sh
+	@mkdir -p build/cpu
+	/usr/bin/time -f '%U %S %e' -o build/cpu/test.txt bash tests/run_all.sh
 
 # one bench at one corner while designing
 term ctle op slicer slicer_offset pi lane lane_short: tools channels
@@ -59,7 +60,13 @@ check: test signoff
 signoff: all
 	@echo "== pending rows"
 	@grep -vE '^\s*(#|$$)' signoff/pending
-	$(SIGNOFF) run signoff/rx.toml
+	@mkdir -p build/cpu
+	/usr/bin/time -f '%U %S %e' -o build/cpu/signoff.txt $(SIGNOFF) run signoff/rx.toml
+
+# CPU time of the last test and sign-off run, by bench
+.PHONY: ledger
+ledger:
+	python3 tools/cpu_ledger.py
 
 # logic, characterisation and link model
 include $(wildcard mk/*.mk)

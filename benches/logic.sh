@@ -70,5 +70,7 @@ char_cpu=$cpu
 step rxmodel "$model" logic --char "$SIGNOFF_DIR/char" --out "$SIGNOFF_DIR/logic"
 require rxmodel failures cases timeout_flagged
 relay rxmodel
+model_cpu=$cpu
 echo "reset_test_cpu_s = $reset_cpu"
 echo "characterise_cpu_s = $char_cpu"
+awk -v a="$reset_cpu" -v b="$char_cpu" -v c="$model_cpu" 'BEGIN { printf "bench_cpu_s = %.1f\n", a + b + c }'

@@ -237,3 +237,14 @@ echo "pi.sh: rxmeasure pi --phases $table" >&2
 echo "pi.sh: rxmeasure pi --phases $buffer_table" >&2
 buffer_figures=$("$rxmeasure" pi --phases "$buffer_table")
 sed 's/^/clkbuf_/' <<< "$buffer_figures"
+
+# report the CPU time of the bench's own processes (times must run in this shell, not a pipe)
+times > pi_times.txt
+awk 'NR == 2 {
+    total = 0
+    for (field = 1; field <= 2; field++) {
+        split($field, part, "m")
+        total += part[1] * 60 + part[2]
+    }
+    printf "bench_cpu_s = %.1f\n", total
+}' pi_times.txt

@@ -1,0 +1,90 @@
+#!/usr/bin/env python3
+"""CPU ledger of a sign-off run"""
+import argparse
+import os
+import re
+import sys
+
+FIGURE = re.compile(r"^bench_cpu_s\s*=\s*(\S+)\s*$")
+
+
+class LedgerError(Exception):
+    pass
+
+
+def read_time(path):
+    """User plus system seconds and wall seconds from a /usr/bin/time -f '%U %S %e' file"""
+    if not os.path.exists(path):
+        raise LedgerError(f"{path} is missing")
+    lines = [line for line in open(path) if line.strip()]
+    if not lines:
+        raise LedgerError(f"{path} is empty")
+    fields = lines[-1].split()
+    try:
+        user, system, wall = (float(field) for field in fields)
+    except ValueError:
+        raise LedgerError(f"{path}: garbled line '{lines[-1].strip()}'") from None
+    return user + system, wall
+
+
+def bench_times(run_folder):
+    """bench_cpu_s of every command bench run under the folder, keyed by its path"""
+    if not os.path.isdir(run_folder):
+        raise LedgerError(f"{run_folder} is missing")
+    found = {}
+    for folder, _, files in os.walk(run_folder):
+        if "command.log" not in files:
+            continue
+        values = []
+        for line in open(os.path.join(folder, "command.log"), errors="replace"):
+            match = FIGURE.match(line.strip())
+            if match:
+                try:
+                    values.append(float(match.group(1)))
+                except ValueError:
+                    raise LedgerError(f"{folder}/command.log: garbled '{line.strip()}'") from None
+        if values:
+            found[os.path.relpath(folder, run_folder)] = values[-1]
+    return found
+
+
+def ledger(run_folder, test_time, signoff_time):
+    """Rows of (label, CPU seconds) and the run's totals"""
+    test_cpu, _ = read_time(test_time)
+    signoff_cpu, signoff_wall = read_time(signoff_time)
+    benches = bench_times(run_folder)
+    if not benches:
+        raise LedgerError(f"no command bench under {run_folder} printed bench_cpu_s")
+    counted = sum(benches.values())
+    if counted > signoff_cpu * 1.05:
+        raise LedgerError(f"the benches add up to {counted:.0f} s, more than the run's {signoff_cpu:.0f} s")
+    rows = sorted(benches.items())
+    rows.append(("decks, builds in faults and signoff itself (the rest of the run)", signoff_cpu - counted))
+    return rows, test_cpu, signoff_cpu, signoff_wall
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--run", default="build/signoff/rx")
+    parser.add_argument("--test-time", default="build/cpu/test.txt")
+    parser.add_argument("--signoff-time", default="build/cpu/signoff.txt")
+    args = parser.parse_args()
+    try:
+        rows, test_cpu, signoff_cpu, signoff_wall = ledger(args.run, args.test_time, args.signoff_time)
+    except LedgerError as error:
+        print(f"cpu_ledger: {error}", file=sys.stderr)
+        return 1
+
+    # print the ledger as a table
+    print("| Part | CPU minutes |")
+    print("|---|---|")
+    print(f"| project tests and their builds (`make test`) | {test_cpu / 60:.1f} |")
+    for label, seconds in rows:
+        print(f"| {label} | {seconds / 60:.1f} |")
+    print(f"| whole `signoff run` ({signoff_wall / 60:.1f} minutes of wall time) | {signoff_cpu / 60:.1f} |")
+    print(f"| tests and sign-off together | {(test_cpu + signoff_cpu) / 60:.1f} |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
