@@ -12,7 +12,7 @@ TOOL_BINS := $(addprefix $(BIN)/,$(TOOLS))
 TEST_BINS := $(addprefix $(BIN)/test_,$(TOOLS))
 
 .PHONY: all tools tables channels test lane lane_short benches clean \
-        term ctle op slicer slicer_offset pi
+        term ctle op slicer slicer_offset pi model logic
 
 all: tools channels tables
 
@@ -47,7 +47,7 @@ test: tools channels $(TEST_BINS)
 	/usr/bin/time -f '%U %S %e' -o build/cpu/test.txt bash tests/run_all.sh
 
 # one bench at one corner while designing
-term ctle op slicer slicer_offset pi lane lane_short: tools channels
+term ctle op slicer slicer_offset pi model logic lane lane_short: all
 	$(SIGNOFF) sim signoff/rx.toml $@ --corner $(CORNER)
 
 clean:

@@ -157,3 +157,29 @@ def sample(times, values, instant):
     span = times[high] - times[low]
     fraction = (instant - times[low]) / span if span > 0 else 0.0
     return values[low] + fraction * (values[high] - values[low])
+
+
+def thin(points, tolerance):
+    """Fewest of the (time, value) samples that rebuild every sample within tolerance by linear interpolation"""
+    if len(points) < 2:
+        raise MeasureError("a waveform needs at least two samples")
+    if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
+        raise MeasureError("sample times must rise")
+    if not tolerance > 0:
+        raise MeasureError(f"tolerance {tolerance} is not positive")
+
+    def close(first, last):
+        (t0, v0), (t1, v1) = points[first], points[last]
+        return all(abs(v0 + (v1 - v0) * (t - t0) / (t1 - t0) - v) <= tolerance for t, v in points[first + 1:last])
+
+    kept = [points[0]]
+    anchor = 0
+    while anchor < len(points) - 1:
+
+        # stretch each segment while the samples it skips stay within tolerance
+        end = anchor + 1
+        while end + 1 < len(points) and close(anchor, end + 1):
+            end += 1
+        kept.append(points[end])
+        anchor = end
+    return kept

@@ -25,6 +25,7 @@ AC_POINTS = 1024
 AC_STEP = 15.625e6
 SHORT_TOP, LONG_TOP = 15, 31
 CLOCK_LEAD = 300.0
+CLOCK_TOLERANCE = 0.0005
 STEP_LOW, STEP_HIGH = 1.0, 28.0
 TURN_LIMIT = 12.0
 
@@ -257,9 +258,12 @@ def ac_deck(corner, bias):
              "set wr_singlescale",
              "set wr_vecnames"]
     for boost in range(32):
-        lines += ["", f"* setting {boost}", *alter_controls(corner, boost), "op"]
-        lines += [f"let op_{port} = v({port})" for port in ports + ["slp", "sln"]]
-        lines += ["echo op_check " + str(boost) + " " + " ".join(f"$&op_{port}" for port in ports + ["slp", "sln"]),
+        lines += ["", f"* setting {boost}", *alter_controls(corner, boost)]
+
+        # Read the control sources back rather than running op, because ac solves its own
+        # operating point and a second one doubled the gmin stepping at ff.
+        lines += [f"let op_{port} = @vc_{port}[dc]" for port in ports]
+        lines += ["echo op_check " + str(boost) + " " + " ".join(f"$&op_{port}" for port in ports),
                   f"ac lin {AC_POINTS} {AC_STEP:g} {AC_POINTS * AC_STEP:g}",
                   "let h = (v(slp) - v(sln)) / (v(padp) - v(padn))",
                   "let z = (v(padp) - v(padn)) * 50 / (v(txp) - v(padp))",
@@ -391,7 +395,9 @@ def sweep_deck(corner):
               "* slicer and divider loads lumped, as in the pi bench",
               *[f"Cl{node} {node} vss 32f" for node in ("dck", "dckb", "eck", "eckb")],
               "",
-              ".option method=trap",
+              "* Bypass devices whose terminals did not move, which saves about 15% of the sweep and moves",
+              "* the crossings by up to 1.1 ps.",
+              ".option method=trap bypass=1",
               ".save v(pdp) v(pdn) v(pep) v(pen) v(dck) v(dckb) v(eck) v(eckb)",
               ".control",
               f"tran 20p {sweep.stop}p",
@@ -477,8 +483,8 @@ class Aperture:
     latest = 60.0
     step = 2.0
     edges = (CLOCK_LEAD, CLOCK_LEAD + PERIOD / 2)
-    search_span = 0.004
-    search_steps = 6
+    search_span = 0.5
+    search_steps = 13
 
     def __init__(self):
         count = int(round((self.latest - self.earliest) / self.step)) + 1
@@ -493,7 +499,11 @@ def periodic_pwl(points, delay):
     shift = int(round(delay / spacing)) % len(values)
     values = values[len(values) - shift:] + values[:len(values) - shift]
     values.append(values[0])
-    text = " ".join(f"{k * spacing:g}p {value:.5g}" for k, value in enumerate(values))
+
+    # A PWL corner is a breakpoint, and 5 ps corners held the step at 5 ps for the whole run,
+    # so only the corners needed to rebuild the wave within CLOCK_TOLERANCE are kept.
+    corners = measure.thin([(k * spacing, value) for k, value in enumerate(values)], CLOCK_TOLERANCE)
+    text = " ".join(f"{t:g}p {value:.5g}" for t, value in corners)
     return f"pwl({text}) r=0"
 
 
@@ -558,10 +568,11 @@ def slicer_deck(corner, bias, pair, edges):
              "set wr_singlescale",
              "set wr_vecnames",
              "setplot const",
-             *[f"let {name} = 0" for name in ("low", "high", "middle", "sidep", "siden", "round")]]
+             *[f"let {name} = 0" for name in ("low", "high", "middle", "sidep", "siden", "round",
+                                              "found0", "found1", "centre")]]
 
     # search each slicer's offset on a static input before the steps begin
-    for name, edge, other in zip(pair, plan.edges, ("enb", "ena")):
+    for index, (name, edge, other) in enumerate(zip(pair, plan.edges, ("enb", "ena"))):
         lines += ["", f"* offset of {name}",
                   f"alter v{other} dc = 0",
                   f"let const.low = {-plan.search_span}",
@@ -573,7 +584,7 @@ def slicer_deck(corner, bias, pair, edges):
                   "  let const.siden = -const.middle / 2",
                   "  alter voffp dc = $&const.sidep",
                   "  alter voffn dc = $&const.siden",
-                  f"  tran 2p {edge + 500:g}p",
+                  f"  tran 2p {edge + 500:g}p 0 10p",
                   "  let pins = v(slp) - v(sln)",
                   f"  let split = v(x{name}.outp) - v(x{name}.outn)",
                   "  let pin = pins[0]",
@@ -587,10 +598,18 @@ def slicer_deck(corner, bias, pair, edges):
                   "  let const.round = const.round + 1",
                   "  destroy all",
                   "end",
+                  f"let const.found{index} = const.middle",
                   f"alter v{other} dc = 1"]
-    lines += ["", "* sweep the data steps across both clock edges",
-              "alter voffp dc = 0",
-              "alter voffn dc = 0",
+
+    # Centre the steps on the pair's threshold, since a slicer with a large offset would
+    # otherwise never flip within the steps' swing.
+    lines += ["", "* sweep the data steps across both clock edges, about the pair's threshold",
+              "let const.centre = (const.found0 + const.found1) / 2",
+              "let const.sidep = const.centre / 2",
+              "let const.siden = -const.centre / 2",
+              "alter voffp dc = $&const.sidep",
+              "alter voffn dc = $&const.siden",
+              'echo "centre $&const.centre"',
               f"tran 2p {plan.stop:g}p 0 10p",
               "let pins = v(slp) - v(sln)",
               "wrdata aperture.txt pins v(clka) v(clkb) v(qa) v(qb)",
@@ -627,15 +646,27 @@ def slicer_figures(run, pair, corner):
     half = corner.vdd / 2
     figures = {}
 
+    # offsets of both slicers, whose mean the data steps were centred on
+    offsets = {}
+    for name in pair:
+        try:
+            rows = search_rows(run.path(f"{run.name}.log"), name)
+            offsets[name] = measure.flip([row[2] for row in rows], [row[3] < 0 for row in rows])
+        except MeasureError as error:
+            raise Failure(f"slicer {name}: {error}") from None
+    centre = (offsets[pair[0]][0] + offsets[pair[1]][0]) / 2
+    spread = abs(offsets[pair[0]][0] - offsets[pair[1]][0])
+    if spread > plan.amplitude / 4:
+        raise Failure(f"slicers {pair[0]} and {pair[1]}: offsets {spread * 1e3:.1f} mV apart, beyond the data "
+                      "steps' reach about their mean")
+
     # the first slicer sees rising steps and the second falling ones
     for name, edge, clock, latch, direction in ((pair[0], plan.edges[0], "v(clka)", "v(qa)", 1),
                                                  (pair[1], plan.edges[1], "v(clkb)", "v(qb)", -1)):
+        offset, offset_bracket = offsets[name]
         try:
-            rows = search_rows(run.path(f"{run.name}.log"), name)
-            offset, offset_bracket = measure.flip([row[2] for row in rows], [row[3] < 0 for row in rows])
-
             rises = measure.crossings(times, columns[clock], half, 1)
-            steps = measure.crossings(times, columns["pins"], 0.0, direction)
+            steps = measure.crossings(times, columns["pins"], centre, direction)
             delays, taken = [], []
             for cycle, shift in enumerate(plan.offsets):
                 nominal = (plan.first_cycle + cycle) * PERIOD + edge
@@ -653,14 +684,14 @@ def slicer_figures(run, pair, corner):
 
 
 def ac_tables(run, corner):
-    """H and Zin of every boost setting, after checking that each setting set up its own operating point"""
+    """H and Zin of every boost setting, after checking that each setting applied its own control levels"""
     ports = list(ctle_levels(0))
     checked = {}
     for line in open(run.path(f"{run.name}.log"), errors="replace"):
         fields = line.split()
         if fields and fields[0] == "op_check":
             try:
-                if len(fields) != len(ports) + 4:
+                if len(fields) != len(ports) + 2:
                     raise ValueError
                 checked[int(fields[1])] = [float(field) for field in fields[2:]]
             except ValueError:

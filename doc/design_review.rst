@@ -3,7 +3,7 @@ Design review
 
 Each finding below comes from a review of the plan, made before design work from the specification and the
 plan alone, and was worked as a concrete failing case at the worst corner. A second review of the plan added
-S1 to S3. "Pending" means that the test or run which covers the finding is not built yet, and the matching row
+S1 to S3, and a review of the logic and model plan added R11 to R14. "Pending" means that the test or run which covers the finding is not built yet, and the matching row
 or part stands in ``signoff/pending``.
 
 .. list-table::
@@ -41,31 +41,40 @@ or part stands in ``signoff/pending``.
        (``sample_offset_ui_dck``, ``sample_offset_ui_dckb``), and the pi bench measures the sampling clock at
        the clock buffers' outputs with project rows on its INL, monotonicity and spacing. The channel test
        compares the ngspice pulse response with the inverse FFT of S21 without re-aligning them. The model
-       itself is pending.
+       takes the channel from the same code with its absolute delay and the sampling instants from the
+       characterisation. Applying its codes to the transistor lane is pending.
    * - R4
      - At ±200 ppm the PI code wraps every 625 words, and a model that cuts words on a fixed grid drops or
        repeats two bits at each wrap, so training times out on a good channel.
      - high
      - The model cuts words on the recovered clock with the PI phase unwrapped.
-     - Pending: logic bench cases at +200 and -200 ppm over at least three PI turns.
+     - ``logic`` bench cases ``ppm_plus``, ``ppm_minus``, ``sj_plus`` and ``sj_minus`` (about ten PI turns
+       each, with zero checker errors after training), and ``test_model`` on the unwrapping across code 63
+       to 0.
    * - R5
      - Training starts in short mode, times out on the long channel and gives up before trying long mode.
      - high
      - A lock time-out only disqualifies a setting. The flag is raised only when no setting qualifies or
        the final check times out.
-     - Pending: logic bench case on the long channel from reset, and the unreachable channel.
+     - ``logic`` bench cases ``long_from_reset`` (boost 16 or more, no flag) and ``beyond_reach`` (the
+       stripline cut to 50 dB ends in the time-out flag within the sequencer's bound). The model found the
+       long channel kept at the top short-mode setting by counting noise, so training now needs crossings
+       after a run earlier by 1/32 (``train_tb`` in ``tests/test_rtl.sh``).
    * - R6
      - A loop latency of 3 to 4 words makes the bang-bang dither 0.11 to 0.14 UI against 0.06 UI budgeted.
      - high
      - Latency of 2 words or less and a proportional step of half a code, which holds the dither to 0.08 UI.
-     - Pending: model and logic at 200 ppm with 0.2 UIpp of jitter, printing the code's peak-to-peak.
+     - ``cdr_bb`` votes on the word that the gearbox hands over at the same ck8 edge, so the latency is one
+       word. The ``model`` bench prints ``deviation_ui`` under ±200 ppm and 0.2 UIpp at 2 MHz at every
+       corner, and the ``logic`` bench checks the code's drift and jitter amplitude.
    * - R7
      - A 120 mV, 0.45 UI eye sampled 0.08 UI off centre with a 36 mV offset leaves about 15 mV of margin,
        an estimated rate near 3e-7.
      - high
      - The eye is budgeted jointly at the worst sampling point, with a design target of 170 mV and 0.55 UI
        at ss.
-     - Pending: the model at ss with forced phase offsets of up to ±0.1 UI.
+     - The ``model`` bench's margin scan (``scan_m0.15_decades`` to ``scan_p0.15_decades``) at every corner,
+       with the tracking row on ``ber_decades``.
    * - R8
      - Quadrature error appears twice in the data-to-edge spacing, so a PI inside the 15° row can leave
        30° of spacing error.
@@ -85,14 +94,16 @@ or part stands in ``signoff/pending``.
        every code.
      - medium
      - The lag is stated, and the phase detector and the model use both PIs' measured phases.
-     - ``pi`` bench prints pi_edge minus pi_data at every code. The logic bench is pending.
+     - ``pi`` bench prints pi_edge minus pi_data at every code. The model takes all four slicers' measured
+       sampling instants from the characterisation, and the ``logic`` bench trains and tracks on them.
    * - S1
      - The demux launches on ck4's rising edge, and a gearbox that captures on the same edge behind a
        routed clock tree can take the new word. No row checks the crossing.
      - high
      - The gearbox captures the demux outputs on the falling edge of ck4, and the flow constrains those
        inputs with the demux's simulated delays from ck4 over the corners.
-     - Pending with the logic and its flow.
+     - ``rx_gearbox`` captures on the falling edge of ck4, checked in ``gearbox_tb`` (``tests/test_rtl.sh``).
+       The flow's input constraints are pending with the flow.
    * - S2
      - A one-cycle slip of the edge retiming, swapped edge streams or a dead edge slicer pass a lane bench
        that compares only data bits, although the CDR could never lock.
@@ -109,3 +120,35 @@ or part stands in ``signoff/pending``.
        From the schematic they print ``*_schematic`` figures for the datasheet.
      - The rows stay pending until the CTLE layout, its own analog configuration and the extraction into
        the lane exist.
+   * - R11
+     - Whole codes and a loop latency of two words let the sampling point wander ±0.09 to ±0.14 UI under
+       the tracking stimulus, beyond the 0.09 UI that the eye budget allows.
+     - high
+     - A latency of one word, a half-code proportional step with 20 fractional bits of phase, and the
+       margin scan widened to ±0.15 UI. The tracking row on ``ber_decades`` is the gate.
+     - ``model`` bench at the three corners, printing ``deviation_ui`` and the margin scan. At tt the
+       deviation is 0.106 UI, above the 0.09 UI budget, with 0.086 UI of it from the loop's dither alone,
+       and the tracking row is met with an estimate near 1e-644.
+   * - R12
+     - Nothing tied the model's word layout to the demultiplexer's, and a phase table taken modulo 1 ns
+       slips 2 UI at a different code for each slicer.
+     - high
+     - ``rtl/word_layout.txt`` is the one definition, from which ``cdr_bb``, the model and ``rxmeasure bits``
+       are built. The sampling instants are stored unwrapped.
+     - ``tests/test_characterise.sh`` on the unwrapping, and the step check of every code in the
+       characterisation. The transistor words through the Verilated gearbox and checker are pending with
+       the trained lane.
+   * - R13
+     - Every ck8 edge falls on a falling edge of ck4, so a gearbox that moves a half-word into the ck8
+       domain on the edge that captures it races the clock tree.
+     - high
+     - The gearbox loads its pair only on the falling edge of ck4 at which ck8 falls, and ck8's rising edge
+       takes a pair that has been stable for 4 ns.
+     - ``gearbox_tb`` with both orders of coincident edges and skews of ±1 ps to ±1 ns, and the ``logic``
+       bench case ``clock_skew`` in every divider power-up state. The flow's generated clock is pending.
+   * - R14
+     - Fourteen characterisations with the real slicer and divider loads would break the CPU budget.
+     - high
+     - The characterisation uses the capacitor-loaded clock sweep and one aperture run per slicer pair,
+       the lane transient was cut, and a ledger of each bench's CPU time is kept.
+     - ``make ledger`` after the sign-off run, quoted in the README.

@@ -11,11 +11,11 @@ MODEL_SHARED := tools/channel/stripline.cpp tools/channel/ladder.cpp tools/chann
 MODEL_INCLUDES := -Imodel -Itools/channel -Itools/rxmeasure
 MODEL_LIBS := $(MODEL_OBJ)/libVrx_logic.a $(MODEL_OBJ)/libverilated.a
 
-.PHONY: model model-plots
+.PHONY: rxmodel model-plots
 
 all: $(BIN)/rxmodel
 test: $(BIN)/test_model $(BIN)/rxmodel $(MODEL_SYNTHETIC)/.done
-model: $(BIN)/rxmodel
+rxmodel: $(BIN)/rxmodel
 
 # verilate the logic into a library
 $(MODEL_OBJ)/libVrx_logic.a: build/gen/.done $(wildcard rtl/*.sv)

@@ -174,7 +174,7 @@ levels = [characterise.ctle_levels(boost) for boost in range(32)]
 with open(run.path("ctle_ac.log"), "w") as handle:
     for boost in range(31):
         values = [f"{1.8 * level:g}" for level in levels[boost].values()]
-        handle.write(f"op_check {boost} {' '.join(values)} 1.3 1.3\n")
+        handle.write(f"op_check {boost} {' '.join(values)}\n")
 refused("ac_missing_operating_point", lambda: characterise.ac_tables(run, Typical()), "setting 31")
 
 # a setting whose control level was not applied
@@ -183,8 +183,15 @@ with open(run.path("ctle_ac.log"), "w") as handle:
         values = [f"{1.8 * level:g}" for level in levels[boost].values()]
         if boost == 12:
             values[0] = "1.8"
-        handle.write(f"op_check {boost} {' '.join(values)} 1.3 1.3\n")
+        handle.write(f"op_check {boost} {' '.join(values)}\n")
 refused("ac_stale_control", lambda: characterise.ac_tables(run, Typical()), "boost setting 12")
+
+# a control readback line with one field too many
+with open(run.path("ctle_ac.log"), "w") as handle:
+    for boost in range(32):
+        values = [f"{1.8 * level:g}" for level in levels[boost].values()]
+        handle.write(f"op_check {boost} {' '.join(values)}{' 1.3' if boost == 5 else ''}\n")
+refused("ac_garbled_readback", lambda: characterise.ac_tables(run, Typical()), "garbled")
 
 # a staircase whose output settles to 1.2 times the input on each level, and one cut short
 folder = os.path.join(work, "ctle_dc")
@@ -265,6 +272,43 @@ os.makedirs(short)
 write(os.path.join(short, "sweep.txt"), "\n".join(lines[:len(lines) - 1000]) + "\n")
 refused("clock_path_cut_short", lambda: characterise.clock_path(characterise.Run(short, "sweep", ""), Typical(),
                                                                  3.0, 28.0), "stopped")
+
+# ---------------------------------------------------------------- clock wave thinning
+print("measure_cases: clock wave thinning", flush=True)
+
+# a flat top, a 40 ps ramp and a flat bottom sampled every 5 ps keep only their four corners
+ramp = [(5.0 * k, min(max(1.8 - 0.045 * (5.0 * k - 100.0), 0.0), 1.8)) for k in range(61)]
+corners = measure.thin(ramp, 1e-4)
+want = [(0.0, 1.8), (100.0, 1.8), (140.0, 0.0), (300.0, 0.0)]
+report("thin_corners", len(corners) == 4 and all(a[0] == b[0] and abs(a[1] - b[1]) < 1e-9
+                                                 for a, b in zip(corners, want)), f"got {corners}")
+
+# a sine rebuilt from the kept samples stays within the tolerance everywhere, a falling one too
+for name, sign in (("thin_sine_rising", 1), ("thin_sine_falling", -1)):
+    wave = [(5.0 * k, 0.9 + sign * 0.9 * math.sin(2 * math.pi * k / 200)) for k in range(201)]
+    corners = measure.thin(wave, 5e-4)
+    times = [t for t, _ in corners]
+    error = max(abs(measure.sample(times, [v for _, v in corners], t) - v) for t, v in wave)
+    report(name, error <= 5e-4 and 10 < len(corners) < 150 and corners[-1] == wave[-1],
+           f"{len(corners)} corners, off by up to {error:.2g} V")
+
+# a step between two samples must survive thinning at any tolerance below its height
+step = [(0.0, 0.0), (5.0, 0.0), (10.0, 1.0), (15.0, 1.0)]
+expect("thin_keeps_step", measure.sample(*zip(*measure.thin(step, 0.4)), 5.0), 0.0, 1e-12)
+
+refused("thin_unsorted", lambda: measure.thin([(0.0, 0.0), (10.0, 1.0), (5.0, 0.5)], 1e-3), "must rise")
+refused("thin_one_sample", lambda: measure.thin([(0.0, 0.0)], 1e-3), "two samples")
+refused("thin_no_tolerance", lambda: measure.thin(step, 0.0), "not positive")
+
+# a clock that rises through 0.9 V at 300 ps and falls at 800 ps, moved 300 ps later
+clock = [(5.0 * k, 0.9 * (1 + math.tanh((abs(5.0 * k - 550.0) - 250.0) / -15.0))) for k in range(201)]
+text = characterise.periodic_pwl(clock, 300.0)
+values = [float(field.rstrip("p")) for field in text[len("pwl("):text.index(")")].split()]
+times, levels = values[0::2], values[1::2]
+expect("periodic_pwl_rise", measure.first_after(measure.crossings(times, levels, 0.9, 1), 0.0), 600.0, 0.1)
+expect("periodic_pwl_fall", measure.first_after(measure.crossings(times, levels, 0.9, -1), 0.0), 100.0, 0.1)
+report("periodic_pwl_thinned", len(times) < 120 and times[-1] == 1000.0 and levels[-1] == levels[0],
+       f"{len(times)} corners, last at {times[-1]} ps")
 
 # ---------------------------------------------------------------- simulator runs
 print("measure_cases: failed simulator runs", flush=True)

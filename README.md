@@ -4,16 +4,18 @@ amity-rx is the host-side receive lane of a CDR chip for the electrical side of 
 
 ```
  pads   rx_pad x2 ── rx_term ── ctle (stage 1 ─┬─ stage 2 ─┬─) ── slicer x4 ── demux x4 ── d[7:0], e[7:0] @250 MHz
- (100 Ω diff)        AC coupling                └─ bypass ──┘      ▲   ▲
-                                                                   │   │
- bench I/Q 1 GHz ── clk_in ── pi_data ── clkbuf ──────────────────┘   │
-                             pi_edge ── clkbuf ──────────────────────┘
-                                          data clock ── divider ── 500, 250, 125 MHz
+ (100 Ω diff)        AC coupling                └─ bypass ──┘      ▲   ▲                        │
+                                                                   │   │                   rx_logic (SystemVerilog)
+ bench I/Q 1 GHz ── clk_in ── pi_data ── clkbuf ──────────────────┘   │   gearbox, PRBS7, registers,
+                             pi_edge ── clkbuf ──────────────────────┘   training, bang-bang CDR
+                                          data clock ── divider ── 500, 250, 125 MHz   ── PI code, boost
 ```
 
-The bench supplies the 50 µA reference current, the four 1 GHz clock phases and the transmitter. The SystemVerilog logic (gearbox, PRBS7, registers, training and the bang-bang CDR) and the link model are not written yet. Until they are, the lane's boost setting and PI code come from a recorded sweep at the typical corner (`make lane-sweep`, written to `doc/records/lane_sweep.md`), and the same codes are applied at the slow and fast corners. The sweep chose boost 20 and code 56 in long mode and boost 8 and code 10 in short mode, which put the data clock within 0.04 UI of the transistor eye's centre at typical.
+The bench supplies the 50 µA reference current, the four 1 GHz clock phases and the transmitter. The SystemVerilog logic in `rtl/` gathers two 250 MHz half-words into one 125 MHz word, trains the CTLE's boost setting, checks PRBS7 and closes a second-order bang-bang loop on the PI code. A C++ link model in `model/` wraps the Verilated logic with the channel, the pads and termination, the CTLE, the slicers and the sampling instants of every PI code, all taken from block simulations at the same corner. The model trains and tracks the lane at every corner.
 
-The lane benches compare the demultiplexed bits with the PRBS7 that was sent, and also require every edge bit between two equal data bits to match them, so a slipped or dead edge path counts as bit errors. A run is 320 UI, of which 272 (long) or 288 (short) bits are compared after the channel flight and settling. ngspice's devices are silent in transient, so a run with no errors proves no low error rate.
+The transistor lane does not run the model's codes yet. Its boost setting and PI code still come from a recorded sweep at the typical corner (`make lane-sweep`, written to `doc/records/lane_sweep.md`), and the same codes are applied at the slow and fast corners. The sweep chose boost 20 and code 56 in long mode and boost 8 and code 10 in short mode, which put the data clock within 0.04 UI of the transistor eye's centre at typical.
+
+The lane benches compare the demultiplexed bits with the PRBS7 that was sent, and also require every edge bit between two equal data bits to match them, so a slipped or dead edge path counts as bit errors. A run is 304 UI, of which 256 (long) or 272 (short) bits are compared after the channel flight and settling. ngspice's devices are silent in transient, so a run with no errors proves no low error rate.
 
 ## Results
 
@@ -103,6 +105,28 @@ Rows that are not met, and parts not built yet, are listed with their reasons in
 
 The boost setting b (0 to 31) maps to the bank codes of both stages through `spice/ctle_map.csv`. Settings 0 to 15 are short mode, with stage 2 powered down and bypassed, and 16 to 31 are long mode. The PI code c (0 to 63) selects quadrant c[5:4] and step c[3:0], one step being 1/32 UI.
 
+## Logic
+
+The logic runs on ck4 (250 MHz) and ck8 (125 MHz) from the data divider. Every flop has an asynchronous active-low reset, and after reset the lane trains with no register write. The registers, the training sequence and the loop are described in `doc/registers.md`.
+
+| Module | File | Design |
+|---|---|---|
+| rx_gearbox | `rtl/rx_gearbox.sv` | Captures the demultiplexer outputs on the falling edge of ck4. It samples ck8 on the rising edge of ck4 and loads a pair of half-words only on the falling edge of ck4 at which ck8 falls, so ck8's rising edge takes a pair that has been stable for 4 ns. |
+| prbs7_gen, prbs7_chk | `rtl/prbs7_gen.sv`, `rtl/prbs7_chk.sv` | x⁷ + x⁶ + 1, 16 bits a cycle in the bit order of `rxmeasure`. The checker predicts each bit from the seven before it, counts each flipped bit once and refuses seven zeros in a row. |
+| rx_regs | `rtl/rx_regs.sv` | Twelve 16-bit registers on a bus clocked by ck8 |
+| train_seq | `rtl/train_seq.sv` | Steps b up from 0. A setting whose lock times out is skipped, and the first qualified setting at which crossings after a run come earlier than those after a single bit by 1/32 is kept. |
+| cdr_bb | `rtl/cdr_bb.sv` | Majority vote of the 16 edge decisions of a word, a half-code proportional step and an integral path on a phase with 20 fractional bits. The vote acts at the ck8 edge that hands over the word, so the loop latency is one word. |
+| pi_decode, ctle_map | generated | Written into `build/gen/` by `tools/gen_tables.py` from `benches/codes.py` and `spice/ctle_map.csv`, the same sources that the benches use |
+| rx_logic | `rtl/rx_logic.sv` | The top |
+
+The word layout (which edge bit lies between which data bits) is defined once, in `rtl/word_layout.txt`. The generator turns it into a SystemVerilog package for `cdr_bb` and a C++ header for the model and `rxmeasure bits`. `make synth` maps the logic to sky130hd with Yosys and fails on any latch or undriven net.
+
+## Link model
+
+The model (`doc/link_model.md`) superposes, bit by bit, the pulse response of the transmitter, the channel, the pads and termination and the CTLE at the current boost setting. It samples that waveform at the instants that the characterisation measured for each slicer and PI code, plus jitter, and cuts the decisions into words on the recovered clock with the PI phase unwrapped. Each slicer carries its measured offset plus the specification's untrimmed 3σ bound of 36 mV in the worse direction. The error rate is estimated for each data decision as Q(margin/σ), with σ from 2 mV rms of input noise and 5 ps rms of random jitter times the local slope, and averaged in the log domain. A rate from the model is an estimate with those assumptions, never a measured one.
+
+`benches/characterise.py` measures, at the corner that signoff gives it, the response of the pads, termination and CTLE from the pads to the slicer inputs at all 32 boost settings, the termination's input impedance, the CTLE's large-signal transfer, each slicer's offset and aperture, and the instant at which each slicer samples for every PI code. The clock path is swept with the 32 fF loads of the pi bench, which the pi bench measured within 2 ps of the real slicer and divider loads. The `model`, `lane` and `lane_short` benches run it through one script, `benches/link.py`, and the `logic` bench through `benches/logic.sh`.
+
 ## Channels
 
 The channels are the project's own models of a stripline pair (εr 4.8, tan δ 0.02, 360 µm between planes, 17 µm copper, 115 µm wide), cut to 4 dB and 14 dB of loss at 1 GHz. The channel tool writes them as ngspice subcircuits at build time, and `doc/notes/channel-model.md` describes the model. No compliance with a standard is claimed.
@@ -111,27 +135,29 @@ The channels are the project's own models of a stripline pair (εr 4.8, tan δ 0
 
 ## Running it
 
-You need the tools of this machine: ngspice, g++, make, Python 3 and the SKY130 kit under `$PDK_ROOT`. The project also needs `signoff`, the sign-off command that judges its figures against the specification's rows. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+You need the tools of this machine: ngspice, g++, make, Python 3, Verilator, Icarus Verilog, Yosys and the SKY130 kit under `$PDK_ROOT`. The project also needs `signoff`, the sign-off command that judges its figures against the specification's rows. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-On a fresh machine, this runs the whole lane at the typical corner (long channel, long mode) and prints its results, in 15 to 25 minutes of one core:
+This characterises the blocks at the typical corner, trains and tracks both channels on the model, and prints the model's figures, in about 7 minutes of one core:
 
 ```
-make lane
+make model
 ```
 
-This runs the project's tests and then the whole sign-off run, and is what CI calls. Its sign-off run took about 24 minutes on 8 cores (1408 s), most of it in the six transistor lane runs:
+This runs the project's tests and then the whole sign-off run, and is what CI calls:
 
 ```
 make check
 ```
 
-`make lane-sweep` repeats the typical-corner choice of boost and PI code (ten lane runs) and rewrites `doc/records/lane_sweep.md` and `benches/lane_codes.csv`, and `make plots` redraws the two plots from it.
+`make ledger` then prints the CPU time of each bench of that run. `make lane` and `make lane_short` run one transistor lane at `CORNER` (default `tt_027C_1v80`), in 20 to 30 minutes of one core, and `make logic` runs the logic bench. `make term`, `make ctle`, `make op`, `make slicer`, `make slicer_offset` and `make pi` each run one block bench at `CORNER`.
 
-`make tables` writes the kit's gm/ID and FO4 tables that the sizes cite (`doc/kit_tables.md`). `make term`, `make ctle`, `make op`, `make slicer`, `make slicer_offset`, `make pi` and `make lane_short` each run one bench at `CORNER` (default `tt_027C_1v80`). The plot scripts in `tools/` need matplotlib, which CI does not install.
+`make gen` writes the generated logic tables, `make lint` runs Verilator's lint on the logic, and `make synth` synthesises it. `make characterise CORNER=...` writes one corner's tables into `build/char/`, and `make model-plots` redraws the model's plots. `make lane-sweep` repeats the typical-corner choice of boost and PI code (ten lane runs) and rewrites `doc/records/lane_sweep.md` and `benches/lane_codes.csv`, and `make plots` redraws the channel and eye plots from it. `make tables` writes the kit's gm/ID and FO4 tables that the sizes cite (`doc/kit_tables.md`). The plot scripts in `tools/` need matplotlib, which CI does not install.
 
 ## Documents
 
 - `doc/design_review.rst` holds the design review of the plan, with the test or run that covers each finding.
 - `doc/notes/` keeps each design failure with its cause and fix.
 - `doc/demux_timing.md` gives the demultiplexer connections, the exact bit order and the timing margins.
+- `doc/registers.md` gives the logic's registers, training sequence and loop.
+- `doc/link_model.md` and `doc/logic_bench.md` describe the link model, its figures and the logic bench's cases.
 - The design equations follow "Continuous-Time Linear Equalizer (CTLE)", section Source-Degenerated CTLE.

@@ -32,7 +32,7 @@ Every tracking run adds the specification's untrimmed 3σ offset of 36 mV to eve
 
 ## Running it
 
-Build it with `make model` (or `make`, which builds it too), which also runs Verilator on `rtl/`. Then give it a folder of characterisation tables:
+Build it with `make rxmodel` (or `make`, which builds it too), which also runs Verilator on `rtl/`. Then give it a folder of characterisation tables:
 
 ```
 build/bin/rxmodel model --char $SIGNOFF_DIR/char --out $SIGNOFF_DIR/model
@@ -65,7 +65,7 @@ It writes `training_long.csv` (word, boost, pi_code, prbs_lock, trained, timeout
 
 ## Results at the typical corner
 
-These figures come from the model, run on tables that `benches/characterise.py --corner tt_027C_1v80` wrote from the schematic blocks with estimated wire loads. The whole command took 18 CPU seconds.
+These figures come from the model, run on tables that `benches/characterise.py --corner tt_027C_1v80` wrote from the schematic blocks with estimated wire loads. The model command (`rxmodel model`) took 18 CPU seconds, and the characterisation before it 360 to 480.
 
 | Figure | Value |
 |---|---|

@@ -19,3 +19,21 @@ A code held from its own operating point, as in the lane bench, sees none of thi
 ## Step bound
 
 Every step of every column, including the one from code 63 to code 64, must lie between 1 and 28 ps. Apart from that last step, the steps lay between 10.8 and 20.8 ps at the three corners, within 5.2 ps of 15.6 ps, in line with the pi bench's DNL of 2.55 degrees (7.1 ps) at the clock buffer outputs at tt. The last step is shorter by the turn error and came down to 3.5 ps at ff. The upper bound is 12.4 ps above 15.6 ps and the lower one just above zero, so a skipped code (31 ps), a repeated or backward code, or an edge taken from the wrong period or half period fails.
+
+## Run time
+
+The sweep is the largest step of the characterisation. Each candidate below was run at tt_027C_1v80 on the schematic, as a lone sweep deck beside other simulations on the loaded machine, and its table was compared with the one from the unchanged deck. The unchanged deck took 216.4 s, 230.7 s and 286.9 s in three runs at tt, so the number of time points is the better measure of a candidate, and CPU differences below about 30% are noise.
+
+| Run | Change to the sweep deck | CPU (s) | Time points | Largest change of an instant (ps) |
+|---|---|---|---|---|
+| reference | none | 230.7, 216.4, 286.9 | 10,246 | 0 |
+| bypass | `bypass=1` | 197.5, 180.6 | 10,259 | 1.07 |
+| klu | KLU instead of the sparse solver | 216.8 | 10,246 | 0.00 |
+| reltol | `reltol=2e-3` | 257.7 | 9,746 | 0.26 |
+| trtol | `trtol=12` | 232.0 | 9,760 | 0.38 |
+| tmax30 | step capped at 30 ps | 239.2 | 8,945 | 2.14 |
+| tmax40 | step capped at 40 ps | 249.3 | 8,690 | 4.90 |
+| schedule | 1300 ps a code, 250 ps lead, 250 ps more at each quadrant | 258.6 | 8,848 | 3.40 |
+| smooth | bench phases as tanh-shaped sines, with no breakpoints | 184.3 | 7,047 | 5.57 |
+
+You should keep the deck as it is. KLU gave the same table in the same time, because the transistors' evaluation and not the matrix sets the cost. The tolerances save at most 5% of the time points, and a longer step cap saves 13 to 15% of them but moves the instants by 2 to 5 ps. Device bypass saved about 17%, but it moved the instants by up to 1.07 ps, beyond the 1 ps allowed against the previous tables. The shorter schedule and the smooth phases change the history that the interpolator carries from code to code (see History of the interpolator), so every column moved by several ps, and the turn errors changed too.

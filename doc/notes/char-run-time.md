@@ -1,0 +1,34 @@
+# Run time of the characterisation
+
+The characterisation runs once for every corner of the `model`, `lane`, `lane_short` and `logic` benches and of the planted faults that rerun them, so its CPU time is paid about 14 times in a CI run. Each step reports its own CPU time in the summary (`cpu_s_bias`, `cpu_s_ctle_ac`, `cpu_s_ctle_dc`, `cpu_s_clock_path`, `cpu_s_slicers`, `cpu_s_python` and `cpu_s_total`).
+
+## Before and after
+
+Both columns of each corner come from `python3 benches/characterise.py --corner CORNER --out DIR --jobs 1` on the schematic. The three corners ran side by side on a machine that other simulations kept at a load of 4 to 7, and the same sweep deck took between 216 s and 303 s in different runs, so a figure can be off by 30% from one run to the next.
+
+| Step | tt before (s) | tt after (s) | ss before (s) | ss after (s) | ff before (s) | ff after (s) |
+|---|---|---|---|---|---|---|
+| bias | 0.8 | 0.6 | 0.7 | 0.5 | 1.2 | 1.3 |
+| ctle_ac | 16.1 | 14.0 | 16.3 | 14.9 | 74.8 | 43.2 |
+| ctle_dc | 11.3 | 11.5 | 15.1 | 14.4 | 19.5 | 16.6 |
+| clock_path | 230.7 | 286.9 | 217.4 | 286.2 | 238.7 | 302.9 |
+| slicers | 189.0 | 73.6 | 190.2 | 82.2 | 180.1 | 70.7 |
+| total | 449.3 | 387.5 | 441.0 | 399.2 | 515.4 | 435.4 |
+
+A second pair of runs at tt, with the old and new script side by side on a quieter machine (load below 3), gave 480.3 s and 359.1 s in total. Their clock path sweeps took 261.3 s and 248.4 s, the AC decks 26.1 s and 13.2 s and the slicers 175.7 s and 82.9 s.
+
+The slicer runs lost their 5 ps clock corners and two steps of the offset search (see Slicer offset and aperture runs), and the AC deck solves each operating point once (see Operating points of the CTLE AC deck). The clock path sweep is unchanged, because no candidate cut it within the tolerances below (see Clock path sweep of the characterisation, Run time). The sweep is now about 70% of the total, so the characterisation still takes about 360 to 440 s of CPU a corner.
+
+## Agreement with the previous tables
+
+A change was accepted only if its tables agreed with those of the unchanged script at all three corners within these limits: sampling instants within 1 ps, with the step and turn checks passing, apertures within 1 ps, offsets within 0.3 mV, H within 0.05 dB and 0.5 degree up to 4 GHz and the DC transfer within 2 mV.
+
+| Table | tt | ss | ff |
+|---|---|---|---|
+| Sampling instants, largest change (ps) | 0.05 | 0.05 | 0.04 |
+| Apertures, largest change (ps) | 0.04 | 0.05 | 0.04 |
+| Offsets, largest change (mV) | 0.14 | 0 | 0 |
+| H and Zin | same to 6 digits | same to 6 digits | same to 6 digits |
+| DC transfer | same | same | same |
+
+The smallest and largest steps and the turn errors came out the same to 0.01 ps at every corner. The offset at tt moved by one step of the search grid, as explained in Slicer offset and aperture runs.
