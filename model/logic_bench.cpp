@@ -557,14 +557,8 @@ int run_logic_bench(const std::vector<std::string>& args, std::ostream& out, std
     }
 
     // read the tables
-    std::unique_ptr<Characterisation> data;
-    try {
-        data = std::make_unique<Characterisation>(read_characterisation(char_folder));
-    } catch (const TableError& error) {
-        log << "rxmodel: " << error.what() << "\n";
-        return 2;
-    }
-    log << "logic: tables from " << char_folder << "\n";
+    std::unique_ptr<Characterisation> data = load_characterisation(char_folder, log);
+    if (!data) return 2;
 
     // run the cases
     Bench bench(*data, log);

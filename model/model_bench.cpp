@@ -234,14 +234,8 @@ int run_model_bench(const std::vector<std::string>& args, std::ostream& out, std
     }
 
     // read the corner's tables
-    std::unique_ptr<Characterisation> data;
-    try {
-        data = std::make_unique<Characterisation>(read_characterisation(char_folder));
-    } catch (const TableError& error) {
-        log << "rxmodel: " << error.what() << "\n";
-        return 2;
-    }
-    log << "rxmodel: tables from " << char_folder << "\n";
+    std::unique_ptr<Characterisation> data = load_characterisation(char_folder, log);
+    if (!data) return 2;
 
     int status = 0;
     std::vector<Tracking> runs;

@@ -227,4 +227,15 @@ Characterisation read_characterisation(const std::string& folder) {
     return data;
 }
 
+std::unique_ptr<Characterisation> load_characterisation(const std::string& folder, std::ostream& log) {
+    try {
+        auto data = std::make_unique<Characterisation>(read_characterisation(folder));
+        log << "rxmodel: tables from " << folder << "\n";
+        return data;
+    } catch (const TableError& error) {
+        log << "rxmodel: " << error.what() << "\n";
+        return nullptr;
+    }
+}
+
 }  // namespace rxmodel

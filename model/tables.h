@@ -3,6 +3,8 @@
 
 #include <array>
 #include <complex>
+#include <memory>
+#include <ostream>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -69,5 +71,8 @@ SlicerData read_slicers(const std::string& path);
 SampleInstants read_sample_instants(const std::string& path);
 
 Characterisation read_characterisation(const std::string& folder);
+
+// The tables of a folder, or null after logging why they could not be read
+std::unique_ptr<Characterisation> load_characterisation(const std::string& folder, std::ostream& log);
 
 }  // namespace rxmodel
