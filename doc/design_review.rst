@@ -126,9 +126,10 @@ or part stands in ``signoff/pending``.
      - high
      - A latency of one word, a half-code proportional step with 20 fractional bits of phase, and the
        margin scan widened to ±0.15 UI. The tracking row on ``ber_decades`` is the gate.
-     - ``model`` bench at the three corners, printing ``deviation_ui`` and the margin scan. At tt the
-       deviation is 0.106 UI, above the 0.09 UI budget, with 0.086 UI of it from the loop's dither alone,
-       and the tracking row is met with an estimate near 1e-644.
+     - ``model`` bench at the three corners, printing ``deviation_ui`` and the margin scan. In the
+       clean-clone sign-off run of commit eb6bebc the deviation was 0.104 to 0.106 UI, above the 0.09 UI
+       budget, most of it the loop's own dither, and the tracking row was met with 551 decades or more
+       and more than 100 decades left at a forced offset of ±0.15 UI (model, schematic block tables).
    * - R12
      - Nothing tied the model's word layout to the demultiplexer's, and a phase table taken modulo 1 ns
        slips 2 UI at a different code for each slicer.

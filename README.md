@@ -19,7 +19,7 @@ The lane benches compare the demultiplexed bits with the PRBS7 that was sent, an
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, in the sign-off run of `make check` on a clean clone of commit cd32f26. No block is drawn yet, so no figure comes from an extracted layout, and the rows that the specification sets on the extracted CTLE stay open. The first table is signoff's own (`spec/table.md` of that run), with the worst figure over the corners. A row that is not measured belongs to a part not built yet, and `signoff/pending` gives its reason.
+Every figure below comes from the sign-off run of `make check` on a clean clone of commit eb6bebc, with an empty HOME. No block is drawn yet, so no figure comes from an extracted layout, and the rows that the specification sets on the extracted CTLE stay open. The transistor figures come from the schematic with estimated wire loads. The model's figures come from the link model, run on block tables that the same bench characterised from the schematic at its corner. The first table is signoff's own (`spec/table.md` of that run), with the worst figure over the corners. signoff words every status as "on the schematic", so the statuses of the model, logic and reset rows here name their real source instead. A row that is not measured belongs to a part not built yet, and `signoff/pending` gives its reason. The run ended `SIGNOFF OPEN`, with 28 of 42 spec items passed and every failed one pending, and both planted faults were caught.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -31,27 +31,27 @@ Every figure below comes from the schematic with estimated wire loads, in the si
 | Interpolator INL over 64 codes of a 1 GHz period, worse of the two (transistors) | at most 15 degrees | 6.4198 degrees | ff_n40C_1v89 | met on the schematic |
 | Code steps that advance the phase, of 64 around the period, worse of the two (transistors) | at least 64 steps | 64 steps | tt_027C_1v80 | met on the schematic |
 | PRBS errors through pads, long channel and lane, long mode, typical (transistors) | at most 0 bits | 0 bits | tt_027C_1v80 | met on the schematic |
-| Bits compared in the typical long-mode transistor run | at least 254 bits | 272 bits | tt_027C_1v80 | met on the schematic |
+| Bits compared in the typical long-mode transistor run | at least 254 bits | 256 bits | tt_027C_1v80 | met on the schematic |
 | PRBS errors through pads, long channel and lane, long mode, every corner (transistors) | at most 0 bits | 0 bits | tt_027C_1v80 | met on the schematic |
-| Bits compared in each long-mode transistor run | at least 254 bits | 272 bits | tt_027C_1v80 | met on the schematic |
+| Bits compared in each long-mode transistor run | at least 254 bits | 256 bits | tt_027C_1v80 | met on the schematic |
 | Slicer-input eye height at its centre, long channel, extracted CTLE, slow corner | at least 120 mV | not measured | - | not measured |
 | Slicer-input eye width at zero, long channel, extracted CTLE, slow corner | at least 0.45 UI | not measured | - | not measured |
-| Energy per bit, long mode, clock buffers included, typical (transistors) | at most 24 pJ/bit | 11.689 pJ/bit | tt_027C_1v80 | met on the schematic |
-| Energy per bit, long mode, typical (transistors), stretch | at most 12 pJ/bit | 11.689 pJ/bit | tt_027C_1v80 | met on the schematic (stretch) |
+| Energy per bit, long mode, clock buffers included, typical (transistors) | at most 24 pJ/bit | 11.69 pJ/bit | tt_027C_1v80 | met on the schematic |
+| Energy per bit, long mode, typical (transistors), stretch | at most 12 pJ/bit | 11.69 pJ/bit | tt_027C_1v80 | met on the schematic (stretch) |
 | Model against transistors, slicer-input eye height, long channel | at most 20 % | not measured | - | not measured |
 | Model against transistors, slicer-input eye width, long channel | at most 20 % | not measured | - | not measured |
 | PRBS errors through pads, short channel and lane, short mode, every corner (transistors) | at most 0 bits | 0 bits | tt_027C_1v80 | met on the schematic |
-| Bits compared in each short-mode transistor run | at least 254 bits | 288 bits | tt_027C_1v80 | met on the schematic |
+| Bits compared in each short-mode transistor run | at least 254 bits | 272 bits | tt_027C_1v80 | met on the schematic |
 | Model against transistors, slicer-input eye height, short channel | at most 20 % | not measured | - | not measured |
 | Model against transistors, slicer-input eye width, short channel | at most 20 % | not measured | - | not measured |
-| Energy per bit, short mode, typical (transistors), recorded for the datasheet | no limit pJ/bit | 9.9241 pJ/bit | tt_027C_1v80 | measured on the schematic (stretch) |
-| Model: -log10 of the estimated error rate tracking +-200 ppm with 0.2 UIpp at 2 MHz, 5 ps rms RJ, 2 mV rms noise, worse of both channels and both offsets | at least 12 decades | not measured | - | not measured |
-| Model: eye SNR on the long channel, stretch | at least 17 | not measured | - | not measured (stretch) |
-| Self-checking logic bench around the link model: failed checks | at most 0 checks | not measured | - | not measured |
-| Logic bench cases run to their end | at least 4 cases | not measured | - | not measured |
-| The channel beyond the CTLE's reach ends in the time-out flag | at least 1 | not measured | - | not measured |
-| Icarus reset test: outputs unknown after reset | at most 0 outputs | not measured | - | not measured |
-| Icarus reset test: output bits checked | at least 1 outputs | not measured | - | not measured |
+| Energy per bit, short mode, typical (transistors), recorded for the datasheet | no limit (pJ/bit) | 9.9275 pJ/bit | tt_027C_1v80 | measured on the schematic (stretch) |
+| Model: -log10 of the estimated error rate tracking +-200 ppm with 0.2 UIpp at 2 MHz, 5 ps rms RJ, 2 mV rms noise, worse of both channels and both offsets | at least 12 decades | 551.2 decades | ff_n40C_1v89 | met by the model on schematic block tables |
+| Model: eye SNR on the long channel, stretch | at least 17 | 14.18 | tt_027C_1v80 | missed by the model on schematic block tables (stretch) |
+| Self-checking logic bench around the link model: failed checks | at most 0 checks | 0 checks | tt_027C_1v80 | met by the model on schematic block tables |
+| Logic bench cases run to their end | at least 4 cases | 10 cases | tt_027C_1v80 | met by the model on schematic block tables |
+| The channel beyond the CTLE's reach ends in the time-out flag | at least 1 | 1 | tt_027C_1v80 | met by the model on schematic block tables |
+| Icarus reset test: outputs unknown after reset | at most 0 outputs | 0 outputs | tt_027C_1v80 | met in the Icarus simulation |
+| Icarus reset test: output bits checked | at least 1 outputs | 77 outputs | tt_027C_1v80 | met in the Icarus simulation |
 | Stock OpenROAD flow: detailed-route violations | at most 0 violations | not measured | - | not measured |
 | Stock OpenROAD flow: antenna violations | at most 0 violations | not measured | - | not measured |
 | Setup slack, slow library corner, 5% derate | at least 0 ns | not measured | - | not measured |
@@ -69,22 +69,69 @@ Every figure below comes from the schematic with estimated wire loads, in the si
 | Code steps that advance the sampling clock at the clock buffers' outputs, worse of the two (schematic) | at least 64 steps | 64 steps | tt_027C_1v80 | met on the schematic |
 | Data-to-edge spacing error at the clock buffers' outputs (schematic) | at most 9 degrees | 0.9612 degrees | ss_100C_1v71 | met on the schematic |
 
-The lane benches of the same run, at every corner, with the codes trained at typical (schematic):
+### Transistor lane
 
-| Bench | Corner | Bit errors | Bits | Edge checks | Eye height (mV) | Eye width (UI) | dck from centre (UI) | pJ/bit |
-|---|---|---|---|---|---|---|---|---|
-| lane | tt_027C_1v80 | 0 | 272 | 136 | 719 | 0.90 | 0.01 | 11.69 |
-| lane | ss_100C_1v71 | 0 | 272 | 136 | 855 | 0.83 | 0.25 | 9.27 |
-| lane | ff_n40C_1v89 | 0 | 272 | 136 | 583 | 0.91 | -0.19 | 14.95 |
-| lane_short | tt_027C_1v80 | 0 | 288 | 141 | 807 | 0.94 | 0.04 | 9.92 |
-| lane_short | ss_100C_1v71 | 0 | 296 | 146 | 772 | 0.89 | 0.26 | 7.92 |
-| lane_short | ff_n40C_1v89 | 0 | 288 | 142 | 699 | 0.97 | -0.15 | 12.62 |
+The lane benches of the same run, at every corner, with the codes recorded at typical (schematic). The last two columns give the boost setting and PI code that the logic found on the model at the same corner, which the transistor lane does not run yet.
 
-The eye is measured differentially at the slicer inputs against the PRBS7 that was sent, its height at the middle of its opening and its width at zero. The data clock's offset from the eye centre grows to about a quarter UI at the slow and fast corners, because the codes were trained at typical and the clock path's delay moves with the corner. The link model will train each corner's own code. The schematic CTLE spans -3.75 to 19.34 dB of boost at 1 GHz at ss (`ctle` bench), which the extracted-CTLE rows will judge once the CTLE is drawn.
+| Bench | Corner | Bit errors | Bits | Edge checks | Eye height (mV) | Eye width (UI) | dck from centre (UI) | pJ/bit | Model boost | Model code |
+|---|---|---|---|---|---|---|---|---|---|---|
+| lane | tt_027C_1v80 | 0 | 256 | 127 | 720 | 0.89 | 0.01 | 11.69 | 17 | 52 |
+| lane | ss_100C_1v71 | 0 | 256 | 127 | 854 | 0.83 | 0.25 | 9.27 | 16 | 43 |
+| lane | ff_n40C_1v89 | 0 | 256 | 127 | 579 | 0.91 | -0.18 | 15.04 | 18 | 59 |
+| lane_short | tt_027C_1v80 | 0 | 272 | 135 | 807 | 0.94 | 0.04 | 9.93 | 5 | 6 |
+| lane_short | ss_100C_1v71 | 0 | 280 | 140 | 773 | 0.89 | 0.26 | 7.92 | 4 | 60 |
+| lane_short | ff_n40C_1v89 | 0 | 272 | 135 | 701 | 0.97 | -0.15 | 12.68 | 7 | 44 |
+
+The eye is measured differentially at the slicer inputs against the PRBS7 that was sent, its height at the middle of its opening and its width at zero. The data clock's offset from the eye centre grows to about a quarter UI at the slow and fast corners, because the codes were trained at typical and the clock path's delay moves with the corner. The schematic CTLE spans -3.75 to 19.34 dB of boost at 1 GHz at ss (`ctle` bench), which the extracted-CTLE rows will judge once the CTLE is drawn.
 
 ![Long-channel eye at typical](doc/plots/eye_long_tt.png)
 
-Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
+### Model
+
+The `model` bench of the same run trains each channel from reset with the Verilated logic, then tracks +200 and -200 ppm with 0.2 UIpp of sinusoidal jitter at 2 MHz over 1,048,576 bits on each channel with each offset direction (+36 and -36 mV added to every slicer's measured offset). The error rates are estimates that assume 2 mV rms of input noise and 5 ps rms of random jitter. The trained code is the median of the dithering code over the 512 words after training ends. No tracking run lost lock, and no data decision was wrong.
+
+| Corner | Long: boost, code, words to train | Long static eye (mV, UI) | Short: boost, code, words to train | Short static eye (mV, UI) | ber_decades (long, short) | Eye SNR, long | Deviation (UI) | Scan at -0.15 and +0.15 UI (decades) |
+|---|---|---|---|---|---|---|---|---|
+| tt_027C_1v80 | 17, 52, 12,085 | 576, 0.94 | 5, 6, 4,371 | 766, 0.98 | 649, 1556 | 14.2 | 0.104 | 149, 148 |
+| ss_100C_1v71 | 16, 43, 11,570 | 757, 0.93 | 4, 60, 3,856 | 812, 0.98 | 691, 978 | 18.2 | 0.105 | 150, 130 |
+| ff_n40C_1v89 | 18, 59, 12,600 | 533, 0.92 | 7, 44, 5,401 | 692, 0.98 | 551, 2664 | 16.7 | 0.106 | 112, 142 |
+
+The sampling point's peak deviation from the eye centre under the tracking stimulus, lag and dither together, is 0.104 to 0.106 UI, above the 0.09 UI that the plan's eye budget assumed. Most of it is the loop's own dither, which gave 0.086 UI with no stimulus in a separate model run at tt (`doc/link_model.md`). The margin scan still keeps more than 100 decades at a forced offset of 0.15 UI, so the tracking row holds with a wide margin. The eye SNR stretch row (17) is missed at tt and ff.
+
+![Training on the long channel from reset, model, tt](doc/plots/model_training_long.png)
+
+![Margin scan, model, tt](doc/plots/model_margin_scan.png)
+
+### Logic bench
+
+The `logic` bench of the same run (model with typical-corner tables from the schematic) ran its 10 cases with no failed check. The channel beyond the CTLE's reach (the stripline cut to 50 dB at 1 GHz) ended in the time-out flag after 41,024 words, inside the sequencer's bound of 53,632 words. The Icarus reset test found all 77 output bits of `rx_logic` known after reset, with the inputs at 0 and at 1. `doc/logic_bench.md` lists the cases and their pass criteria.
+
+### Faults
+
+| Fault | Patch | Row | Caught |
+|---|---|---|---|
+| Phase detector's early and late votes swapped | `tests/faults/cdr_vote_swapped.patch` | logic_failures | yes |
+| One device of the slicer input pair at half width, about 170 mV of offset at tt | `tests/faults/slicer_pair_width.patch` | tracking | yes |
+
+### CPU time
+
+The ledger below comes from the same clean-clone run (`make ledger`, CPU minutes as user plus system time on 8 cores busy side by side). A command bench reports its own CPU time, and the rest of the sign-off run is taken as the difference. The build before the tests (`make all` on a fresh clone) took 1.1 CPU minutes in a separate run, so the whole `.ci/run` came to about 197 CPU minutes. The signoff run took 33.9 minutes of wall time.
+
+| Part | CPU minutes |
+|---|---|
+| Build (`make all`, separate run) | 1.1 |
+| Project tests (`make test`) | 1.3 |
+| lane, tt / ss / ff (transient, characterisation and model) | 19.0 / 19.4 / 19.4 |
+| lane_short, tt / ss / ff | 22.7 / 23.5 / 19.5 |
+| model, tt / ss / ff | 5.0 / 5.2 / 5.7 |
+| logic | 5.0 |
+| pi, tt / ss / ff | 8.2 / 8.2 / 8.2 |
+| Fault cdr_vote_swapped (logic bench) | 4.9 |
+| Fault slicer_pair_width (model bench, tt / ss / ff) | 5.0 / 4.8 / 5.4 |
+| Deck benches, fault builds and signoff itself | 5.6 |
+| Whole `signoff run` | 194.6 |
+
+In a lane run the transient took 13.1 to 17.8 CPU minutes, the characterisation 5.4 to 5.9 and the model about 0.3. `doc/notes/lane-bench-run-time.md` and `doc/notes/char-run-time.md` record what was tried to cut them.
 
 ## Blocks
 
