@@ -98,6 +98,8 @@ The `model` bench of the same run trains each channel from reset with the Verila
 
 The sampling point's peak deviation from the eye centre under the tracking stimulus, lag and dither together, is 0.104 to 0.106 UI, above the 0.09 UI that the plan's eye budget assumed. Most of it is the loop's own dither, which gave 0.086 UI with no stimulus in a separate model run at tt (`doc/link_model.md`). The margin scan still keeps more than 100 decades at a forced offset of 0.15 UI, so the tracking row holds with a wide margin. The eye SNR stretch row (17) is missed at tt and ff.
 
+The two plots below come from a separate `make model-plots` run at tt (model, on tables characterised from the schematic), not from the sign-off run. Its training took the same path, and its scan lies within 10% of the sign-off run's figures at ±0.15 UI.
+
 ![Training on the long channel from reset, model, tt](doc/plots/model_training_long.png)
 
 ![Margin scan, model, tt](doc/plots/model_margin_scan.png)
