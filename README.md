@@ -15,7 +15,7 @@ The bench supplies the 50 µA reference current, the four 1 GHz clock phases and
 
 The transistor lane does not run the model's codes yet. Its boost setting and PI code still come from a recorded sweep at the typical corner (`make lane-sweep`, written to `doc/records/lane_sweep.md`), and the same codes are applied at the slow and fast corners. The sweep chose boost 20 and code 56 in long mode and boost 8 and code 10 in short mode, which put the data clock within 0.04 UI of the transistor eye's centre at typical.
 
-The lane benches compare the demultiplexed bits with the PRBS7 that was sent, and also require every edge bit between two equal data bits to match them, so a slipped or dead edge path counts as bit errors. A run is 304 UI, of which 256 (long) or 272 (short) bits are compared after the channel flight and settling. ngspice's devices are silent in transient, so a run with no errors proves no low error rate.
+The lane benches compare the demultiplexed bits with the PRBS7 that was sent, and also require every edge bit between two equal data bits to match them, so a slipped or dead edge path counts as bit errors. A run is 304 UI, of which 256 (long) or 272 to 280 (short) bits are compared after the channel flight and settling. ngspice's devices are silent in transient, so a run with no errors proves no low error rate.
 
 ## Results
 
@@ -186,7 +186,7 @@ The channels are the project's own models of a stripline pair (εr 4.8, tan δ 0
 
 You need the tools of this machine: ngspice, g++, make, Python 3, Verilator, Icarus Verilog, Yosys and the SKY130 kit under `$PDK_ROOT`. The project also needs `signoff`, the sign-off command that judges its figures against the specification's rows. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-This characterises the blocks at the typical corner, trains and tracks both channels on the model, and prints the model's figures, in about 7 minutes of one core:
+This characterises the blocks at the typical corner, trains and tracks both channels on the model, and prints the model's figures. In the clean-clone sign-off run the `model` bench took 5.0 to 5.7 CPU minutes a corner:
 
 ```
 make model
@@ -198,7 +198,7 @@ This runs the project's tests and then the whole sign-off run, and is what CI ca
 make check
 ```
 
-`make ledger` then prints the CPU time of each bench of that run. `make lane` and `make lane_short` run one transistor lane at `CORNER` (default `tt_027C_1v80`), in 20 to 30 minutes of one core, and `make logic` runs the logic bench. `make term`, `make ctle`, `make op`, `make slicer`, `make slicer_offset` and `make pi` each run one block bench at `CORNER`.
+`make ledger` then prints the CPU time of each bench of that run. `make lane` and `make lane_short` run one transistor lane at `CORNER` (default `tt_027C_1v80`), in 19 to 24 CPU minutes each in that run, and `make logic` runs the logic bench. `make term`, `make ctle`, `make op`, `make slicer`, `make slicer_offset` and `make pi` each run one block bench at `CORNER`.
 
 `make gen` writes the generated logic tables, `make lint` runs Verilator's lint on the logic, and `make synth` synthesises it. `make characterise CORNER=...` writes one corner's tables into `build/char/`, and `make model-plots` redraws the model's plots. `make lane-sweep` repeats the typical-corner choice of boost and PI code (ten lane runs) and rewrites `doc/records/lane_sweep.md` and `benches/lane_codes.csv`, and `make plots` redraws the channel and eye plots from it. `make tables` writes the kit's gm/ID and FO4 tables that the sizes cite (`doc/kit_tables.md`). The plot scripts in `tools/` need matplotlib, which CI does not install.
 
