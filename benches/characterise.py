@@ -170,7 +170,7 @@ def bias_deck(corner):
              "* supply and reference",
              "Vdd vdd 0 {vdd}",
              "Iref vdd iref 50u",
-             "Xbias iref vcm ib_ctle1 ib_ctle2 ib_pid ib_pie ib_clkin ib_cbd ib_cbe vdd 0 bias",
+             "Xbias iref vcm ib_ctle1 ib_ctle2 ib_pid ib_pie ib_clkin vdd 0 bias",
              "",
              "* the CTLE in long mode as the load, inputs at vcm",
              "Vsense1 ib_ctle1 ib_load1 0",
@@ -364,7 +364,7 @@ def sweep_deck(corner):
              "Vdd vdd 0 {vdd}",
              "Vss vss 0 0",
              "Iref vdd iref 50u",
-             "Xbias iref vcm ib_ctle ib_ctle2 ib_pid ib_pie ib_clkin ib_cbd ib_cbe vdd vss bias",
+             "Xbias iref vcm ib_ctle ib_ctle2 ib_pid ib_pie ib_clkin vdd vss bias",
              "",
              "* bench phases through 50 ohm, all low at the operating point",
              ]

@@ -4,14 +4,12 @@ VDD vdd 0 {vdd}
 
 * reference current and bias
 IREF vdd iref 50u
-XBIAS iref vcm ib1 ib2 ib_pid ib_pie ib_clkin ib_cbd ib_cbe vdd 0 bias
+XBIAS iref vcm ib1 ib2 ib_pid ib_pie ib_clkin vdd 0 bias
 
 * stand in for the bias inputs of the clock blocks
 XLPID ib_pid ib_pid 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XLPIE ib_pie ib_pie 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XLCLK ib_clkin ib_clkin 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XLCBD ib_cbd ib_cbd 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XLCBE ib_cbe ib_cbe 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * differential source at vcm behind 50 ohm a side
 VSIGP sigp vcm dc 0 ac 0.5
@@ -71,13 +69,11 @@ XGM2 d2 g2 s2 0 sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32
 .control
 set num_threads=1
 
-* boost table, one entry per setting
+* load the boost table, one entry per setting
+* The vectors are generated from spice/ctle_map.csv by make gen. The path is taken
+* from the project root, which is also where signoff looks for it.
 setplot const
-compose tab_long values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1
-compose tab_rs1 values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-compose tab_cs1 values 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 0 9 13 1 1 14 2 3 6 6 7 8 9 10 12 15
-compose tab_rs2 values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-compose tab_cs2 values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 7 0 0 11 13 1 12 10 6 7 7 7 9 10 12 15
+.include build/gen/ctle_map.inc
 let boost_min = 1e3
 let boost_max = -1e3
 let boost_last = -1e3

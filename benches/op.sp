@@ -4,14 +4,12 @@ VDD vdd 0 {vdd}
 
 * reference current and bias
 IREF vdd iref 50u
-XBIAS iref vcm ib1 ib2 ib_pid ib_pie ib_clkin ib_cbd ib_cbe vdd 0 bias
+XBIAS iref vcm ib1 ib2 ib_pid ib_pie ib_clkin vdd 0 bias
 
 * stand in for the bias inputs of the clock blocks
 XLPID ib_pid ib_pid 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XLPIE ib_pie ib_pie 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XLCLK ib_clkin ib_clkin 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XLCBD ib_cbd ib_cbd 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XLCBE ib_cbe ib_cbe 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * differential level at vcm behind 50 ohm a side
 VSIGP sigp vcm dc 0

@@ -100,7 +100,7 @@ thermometer=$(for j in $(seq 0 15); do printf 't_%d ' "$j"; done)
     echo
     echo "* reference current and bias"
     echo "Iref vdd iref 50u"
-    echo "Xbias iref vcm ib_ctle ib_ctle2 ib_pid ib_pie ib_clkin ib_cbd ib_cbe vdd vss bias"
+    echo "Xbias iref vcm ib_ctle ib_ctle2 ib_pid ib_pie ib_clkin vdd vss bias"
     echo
     echo "* bench phases, 1 GHz through 50 ohm"
     echo "* All four start low, so the operating point leaves both interpolator outputs at"

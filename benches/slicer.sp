@@ -4,7 +4,7 @@ Slicer resolution time at 20 mV
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Iref vdd iref 50u
-Xbias iref vcm ib_ctle vss vss vss vss vss vss vdd vss bias
+Xbias iref vcm ib_ctle vss vss vss vss vdd vss bias
 
 * drive the CTLE stage around vcm through 50 ohm
 * The input changes sign at every falling clock edge, so each decision

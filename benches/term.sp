@@ -16,7 +16,7 @@ XPADN padn coren vdd 0 rx_pad
 XTERM corep coren inp inn vcm vdd 0 rx_term
 
 * bias the CTLE, unused mirror outputs returned to ground
-XBIAS iref vcm ib1 ib2 0 0 0 0 0 vdd 0 bias
+XBIAS iref vcm ib1 ib2 0 0 0 vdd 0 bias
 
 * load with both CTLE stages at rs_0 and every cs bit on
 XCTLE1 inp inn mid1p mid1n vdd vdd 0 vdd vdd vdd vdd ib1 vdd 0 ctle_stage

@@ -1,5 +1,5 @@
 * V/R bias reference
-.subckt bias iref vcm ib_ctle1 ib_ctle2 ib_pid ib_pie ib_clkin ib_cbd ib_cbe vdd vss
+.subckt bias iref vcm ib_ctle1 ib_ctle2 ib_pid ib_pie ib_clkin vdd vss
 
 * reference input
 * 50 uA from the bench, mirrored 2:5 into the amplifier tail
@@ -67,8 +67,6 @@ XMOUTCTLE2 ib_ctle2 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4
 XMOUTPID ib_pid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 XMOUTPIE ib_pie pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 XMOUTCLKIN ib_clkin pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-XMOUTCBD ib_cbd pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-XMOUTCBE ib_cbe pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 * vcm from an input pair replica
 * 2.4 um at the pair's 21 uA/um, standing on 12 load units

@@ -9,7 +9,7 @@
 Xpadp padp padp_core vdd vss rx_pad
 Xpadn padn padn_core vdd vss rx_pad
 Xterm padp_core padn_core inp inn vcm vdd vss rx_term
-Xbias iref vcm ib_ctle1 ib_ctle2 ib_pid ib_pie ib_clkin ib_cbd ib_cbe vdd vss bias
+Xbias iref vcm ib_ctle1 ib_ctle2 ib_pid ib_pie ib_clkin vdd vss bias
 
 * equaliser into the slicer inputs
 Xctle inp inn slp sln long rs1_0 rs1_1 cs1_0 cs1_1 cs1_2 cs1_3 rs2_0 rs2_1 cs2_0 cs2_1 cs2_2 cs2_3
