@@ -4,16 +4,44 @@ set -uo pipefail
 cd "$(dirname "$0")/.."
 
 deck=benches/ctle.sp
+map=spice/ctle_map.csv
+table_file=build/gen/ctle_map.inc
 boost_tolerance_db=0.1
 source tests/lib.sh
 
 # check the inputs
-require_inputs boost_inputs "$deck"
+if [ ! -s "$table_file" ]; then
+  fail boost_inputs "missing $table_file (make gen writes it from $map)"
+  exit 1
+fi
+require_inputs boost_inputs "$deck" "$map" "$table_file"
 spice_workdir boost_inputs
 
-# copy the stimulus, the control sources and the sweep
+# check that the bench takes its table from the generated file alone
+table_includes=$(grep -c "^\.include $table_file\$" "$deck")
+if [ "$table_includes" -ne 1 ]; then
+  fail boost_table_source "expected one '.include $table_file' in $deck, found $table_includes"
+elif grep -q '^compose tab_' "$deck"; then
+  fail boost_table_source "$deck holds a copy of the boost table in compose lines"
+else
+  pass "boost_table_source: $deck reads $table_file"
+fi
+
+# compare the generated table with the map, column by column
+map_columns=$(awk -F, '/^[0-9]/ { for (k = 2; k <= 6; k++) column[k] = column[k] " " $k + 0 }
+  END { split("long rs1 cs1 rs2 cs2", names, " ")
+        for (k = 2; k <= 6; k++) print names[k - 1] column[k] }' "$map")
+table_columns=$(awk '$1 == "compose" && $3 == "values" { name = $2; sub("^tab_", "", name); line = name
+  for (i = 4; i <= NF; i++) line = line " " $i; print line }' "$table_file")
+if [ "$map_columns" = "$table_columns" ]; then
+  pass "boost_table_matches_map: $table_file holds the columns of $map"
+else
+  fail boost_table_matches_map "$table_file differs from $map; run make gen"
+fi
+
+# copy the stimulus, the control sources and the sweep, with the table at an absolute path
 grep -E '^(VDD|VSIG[PN]|RSIG[PN]|VLONG|VRS[12][0-9]|VCS[12][0-9]) ' "$deck" > "$work/sources.sp"
-sed -n '/^\.control/,/boost_order_faults =/p' "$deck" > "$work/sweep.sp"
+sed -n '/^\.control/,/boost_order_faults =/p' "$deck" | sed "s|^\.include $table_file\$|.include $PWD/$table_file|" > "$work/sweep.sp"
 source_count=$(wc -l < "$work/sources.sp")
 if [ "$source_count" -ne 18 ]; then
   fail boost_inputs "expected 18 stimulus and control lines in $deck, found $source_count"
@@ -25,7 +53,7 @@ if ! grep -q '^\.control' "$work/sweep.sp" || ! grep -q 'boost_order_faults =' "
 fi
 
 # read the boost table
-table() { awk -v name="tab_$1" '$1 == "compose" && $2 == name && $3 == "values" { for (i = 4; i <= NF; i++) printf "%s ", $i }' "$deck"; }
+table() { awk -v name="tab_$1" '$1 == "compose" && $2 == name && $3 == "values" { for (i = 4; i <= NF; i++) printf "%s ", $i }' "$table_file"; }
 table_long=$(table long)
 table_cs1=$(table cs1)
 table_cs2=$(table cs2)

@@ -130,6 +130,14 @@ def ctle_map_sv(rows):
     return "".join(lines)
 
 
+def ctle_map_spice(rows):
+    """Control-section vectors for benches/ctle.sp, one entry per setting"""
+    lines = [banner("*", ["spice/ctle_map.csv"])]
+    for name in ("long", *BANK_WIDTHS):
+        lines.append(f"compose tab_{name} values {' '.join(str(row[name]) for row in rows)}\n")
+    return "".join(lines)
+
+
 def layout_function(name, values):
     lines = [f"  function automatic int {name}(input int edge_index);\n",
              "    case (edge_index)\n"]
@@ -196,6 +204,7 @@ def main():
         files = {
             "pi_decode.sv": pi_decode_sv(),
             "ctle_map.sv": ctle_map_sv(rows),
+            "ctle_map.inc": ctle_map_spice(rows),
             "word_layout_pkg.sv": layout_sv(half_bits, word_bits, edges),
             "word_layout.h": layout_header(half_bits, word_bits, edges),
         }
