@@ -1,15 +1,34 @@
 #!/usr/bin/env bash
 # Model header for one corner, for decks run outside signoff
 set -euo pipefail
-corner=${1:?usage: corner_header.sh CORNER (tt_027C_1v80, ss_100C_1v71, ff_n40C_1v89)}
+usage="usage: corner_header.sh CORNER (tt_027C_1v80, ss_100C_1v71, ff_n40C_1v89, or a crossed name such as ss_n40C_1v71_rlow)"
+corner=${1:?$usage}
 lib=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.tech/combined
 
-# split the corner name
-case "$corner" in
-  tt_027C_1v80) proc=tt; rescap=res_typical__cap_typical; res=nom; cap=nom; temp=27;  vdd=1.8 ;;
-  ss_100C_1v71) proc=ss; rescap=res_high__cap_high;       res=high; cap=high; temp=100; vdd=1.71 ;;
-  ff_n40C_1v89) proc=ff; rescap=res_low__cap_low;         res=low; cap=low; temp=-40; vdd=1.89 ;;
-  *) echo "corner_header.sh: unknown corner $corner" >&2; exit 2 ;;
+# split the corner name into process, temperature, supply and passives
+# The passives follow the process unless a _rlow or _rhigh suffix moves the
+# resistors and capacitors together, as the kit's rescap corners do.
+pattern='^(tt|ss|ff)_(n?)([0-9]+)C_([0-9])v([0-9]+)(_r(low|high))?$'
+[[ "$corner" =~ $pattern ]] || { echo "corner_header.sh: unknown corner $corner" >&2; echo "$usage" >&2; exit 2; }
+proc=${BASH_REMATCH[1]}
+temp=$((10#${BASH_REMATCH[3]}))
+[ -n "${BASH_REMATCH[2]}" ] && temp=$((-temp))
+vdd=$(awk -v v="${BASH_REMATCH[4]}.${BASH_REMATCH[5]}" 'BEGIN { printf "%g", v }')
+case "$proc" in
+  tt) passives=typical ;;
+  ss) passives=high ;;
+  ff) passives=low ;;
+esac
+passives=${BASH_REMATCH[7]:-$passives}
+
+# keep to the specification's supply and junction ranges
+awk -v t="$temp" -v v="$vdd" 'BEGIN { exit !(t >= -40 && t <= 100 && v >= 1.71 && v <= 1.89) }' \
+  || { echo "corner_header.sh: $corner lies outside -40 to 100 C or 1.71 to 1.89 V" >&2; exit 2; }
+
+# name the kit's files of that passive corner
+case "$passives" in
+  typical) rescap=res_typical__cap_typical; res=nom; cap=nom ;;
+  *) rescap=res_${passives}__cap_${passives}; res=$passives; cap=$passives ;;
 esac
 [ -d "$lib/continuous" ] || { echo "corner_header.sh: no combined models under $lib" >&2; exit 2; }
 
