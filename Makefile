@@ -47,8 +47,14 @@ test: tools channels $(TEST_BINS)
 	/usr/bin/time -f '%U %S %e' -o build/cpu/test.txt bash tests/run_all.sh
 
 # one bench at one corner while designing
-term ctle op slicer slicer_offset pi model logic lane lane_short: all
+term ctle op slicer slicer_offset pi model logic: all
 	$(SIGNOFF) sim signoff/rx.toml $@ --corner $(CORNER)
+
+# the trained lane at one corner, ending non-zero unless the logic's checker passed the transistor words
+lane: all
+	python3 benches/link.py long --corner $(CORNER) --workdir build/link/$(CORNER)_long
+lane_short: all
+	python3 benches/link.py short --corner $(CORNER) --workdir build/link/$(CORNER)_short
 
 clean:
 	rm -rf build
@@ -77,9 +83,15 @@ lane-sweep: tools channels
 	bash benches/lane_sweep.sh
 
 # committed plots: channel loss, and the typical long-channel eye of the sweep's confirmation run
-.PHONY: plots
+.PHONY: plots eye-plot
 plots: channels
 	python3 tools/plot_channel.py
 	python3 tools/plot_eye.py build/sweep/$$(awk -F, '$$1 == "long" { print "long_b" $$2 "_c" $$3 }' benches/lane_codes.csv)/lane.txt \
 	  doc/plots/eye_long_tt.png \
 	  --from 20e-9 --title "Long channel, long mode, tt_027C_1v80, schematic"
+
+# slow-corner long-channel eye at the trained codes, from the run of make lane CORNER=ss_100C_1v71
+EYE_RUN := build/link/ss_100C_1v71_long
+eye-plot:
+	python3 tools/plot_eye.py $(EYE_RUN)/lane.txt doc/plots/eye_long_ss.png --from 20e-9 \
+	  --title "ss_100C_1v71, long channel, trained $$(sed -n '1s/.*mode, //p' $(EYE_RUN)/lane.sp), schematic"

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Whole-lane transistor bench"""
 import argparse
-import csv
 import os
 import re
 import resource
@@ -41,17 +40,6 @@ def channel_delay(name):
             if fields and fields[0] == name.removeprefix("chan_"):
                 return float(fields[2]) * 1e-9
     fail(f"no channel {name} in {path}")
-
-
-def chosen_codes(mode):
-    """Boost and PI code for a mode, from the recorded typical sweep"""
-    path = os.path.join(ROOT, "benches", "lane_codes.csv")
-    with open(path) as handle:
-        rows = [line for line in handle if line.strip() and not line.startswith("#")]
-    for row in csv.DictReader(rows):
-        if row["mode"] == mode:
-            return int(row["boost"]), int(row["code"])
-    fail(f"no codes for mode {mode} in {path}")
 
 
 def lane_ports():
@@ -136,6 +124,14 @@ def write_deck(path, args, ports, levels, row, channel, corner_vdd):
         nets.append("0" if port == "vss" else port)
     lines += ["", "Xlane " + " ".join(nets) + " rx_lane", ""]
 
+    # Start the bias loop near its design point. At ff and -40 C Newton's method from zero
+    # failed, and gmin stepping then settled on a state with the CTLE tails off (replica at
+    # 33 mV, slicer inputs at vdd) that took 20 ns of the run to leave.
+    lines += ["* bias loop's design point as a starting guess",
+              f".nodeset v(xlane.xbias.vrep)={11 / 15 * corner_vdd:.3f} v(xlane.xbias.mirror)={corner_vdd - 0.75:.3f}"
+              f" v(xlane.xbias.pgate)={corner_vdd - 0.73:.3f} v(xlane.xbias.ngate)=1.0"
+              " v(xlane.xbias.tail)=0.58 v(iref)=0.78 v(xlane.vcm)=1.17", ""]
+
     observed = ["slp", "sln", "dck", "dckb", "eck", "eckb", "ck4"]
     outputs = [f"d{k}" for k in range(8)] + [f"e{k}" for k in range(8)]
     lets = [f"let {name} = v(xlane.{name})" for name in observed if name not in ports]
@@ -194,6 +190,14 @@ def last_time(wave):
     fail(f"{wave} holds no time rows")
 
 
+def worst_offset(*offsets):
+    """The offset farthest from the eye centre, with its sign"""
+    values = [float(offset) for offset in offsets]
+    if not values or any(value != value for value in values):
+        raise ValueError(f"no sampling offsets to compare: {offsets}")
+    return max(values, key=abs)
+
+
 def measure(subcommand, options):
     result = subprocess.run([MEASURE, subcommand, *options], capture_output=True, text=True)
     sys.stderr.write(result.stderr)
@@ -229,18 +233,14 @@ def standalone(corner, workdir):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("mode", choices=["long", "short"])
-    parser.add_argument("--boost", type=int)
-    parser.add_argument("--code", type=int)
+    parser.add_argument("--boost", type=int, required=True)
+    parser.add_argument("--code", type=int, required=True)
     parser.add_argument("--corner", help="run outside signoff at this corner, for design sweeps")
     parser.add_argument("--workdir", help="run folder outside signoff")
     args = parser.parse_args()
     if args.corner:
         standalone(args.corner, args.workdir or f"build/sweep/{args.corner}")
 
-    # pick codes, from the recorded sweep unless given
-    boost, code = chosen_codes(args.mode)
-    args.boost = boost if args.boost is None else args.boost
-    args.code = code if args.code is None else args.code
     channel = "chan_long" if args.mode == "long" else "chan_short"
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     workdir = os.environ.get("SIGNOFF_DIR", os.getcwd())
@@ -282,6 +282,11 @@ def main():
                             "--data", ",".join(f"d{k}" for k in range(8)),
                             "--edge", ",".join(f"e{k}" for k in range(8)),
                             "--from", str(settle + 4e-9)])
+
+    # hand the logic every word from the data's arrival at the pads, so its checker locks early
+    measure("bits", ["--wave", wave, "--clock", "ck4", "--delay", "2e-9", "--threshold", str(vdd / 2),
+                     "--data", ",".join(f"d{k}" for k in range(8)), "--edge", ",".join(f"e{k}" for k in range(8)),
+                     "--from", str(TX_START + flight), "--words", os.path.join(workdir, "lane_words.txt")])
     eye = measure("eye", ["--wave", wave, "--pos", "slp", "--neg", "sln", "--ui", str(UI),
                           "--start", str(TX_START), "--from", str(settle), "--to", str(stop - UI),
                           "--clock", "dck", "--clock", "dckb", "--threshold", str(vdd / 2)])
@@ -298,6 +303,8 @@ def main():
     print(f"eye_width_schematic_ui = {eye['eye_width_ui']}")
     for name in ("eye_centre_ui", "delay_ui", "sample_offset_ui_dck", "sample_offset_ui_dckb"):
         print(f"{name} = {eye[name]}")
+    print(f"eye_from_s = {settle:.6g}")
+    print(f"eye_to_s = {stop - UI:.6g}")
     print(f"energy_pj_per_bit = {energy['energy_pj_per_bit']}")
     print(f"supply_current_ma = {energy['current_ma']}")
     print(f"boost_setting = {args.boost}")

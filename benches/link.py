@@ -50,6 +50,84 @@ def step(name, command, cwd=ROOT):
     return figures, cpu
 
 
+def agreement_pct(model_value, transistor_value):
+    """Model's error against the transistors, as a percentage of the transistor figure"""
+    model_value, transistor_value = float(model_value), float(transistor_value)
+    if not transistor_value > 0 or model_value != model_value:
+        raise ValueError(f"cannot compare a model figure {model_value} with a transistor figure {transistor_value}")
+    return 100 * abs(model_value - transistor_value) / transistor_value
+
+
+def sampling_offset(clock_offset_ui, aperture_ps):
+    """A data slicer's sampling instant against the eye centre, from its clock edge's offset and aperture"""
+    offset = float(clock_offset_ui) + float(aperture_ps) * 1e-12 / lane.UI
+    if offset != offset:
+        raise ValueError(f"no sampling offset from {clock_offset_ui} UI and {aperture_ps} ps")
+    return (offset + 0.5) % 1.0 - 0.5
+
+
+def slicer_apertures(path):
+    """Aperture of each slicer in ps, by slicer number, from the characterisation"""
+    apertures = {}
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if not fields or fields[0].startswith("#"):
+                continue
+            if len(fields) != 3:
+                raise ValueError(f"{path}: '{line.strip()}' is not 'slicer offset_mv aperture_ps'")
+            apertures[int(fields[0])] = float(fields[2])
+    if sorted(apertures) != [0, 1, 2, 3] or any(not value == value for value in apertures.values()):
+        raise ValueError(f"{path} does not give the apertures of slicers 0 to 3")
+    return apertures
+
+
+def lane_carried_data(figures):
+    """True when the checker locked on the transistor words and the words matched the PRBS7 sent"""
+    needed = ("bit_errors", "checker_errors", "checker_bits", "checker_lost_lock")
+    missing = [name for name in needed if name not in figures]
+    if missing:
+        raise ValueError(f"lane figures lack {' '.join(missing)}")
+    return (float(figures["bit_errors"]) == 0 and float(figures["checker_errors"]) == 0
+            and float(figures["checker_bits"]) > 0 and float(figures["checker_lost_lock"]) == 0)
+
+
+def run_trained_lane(mode, model, tables, workdir):
+    """Transistor lane at the model's trained codes, its words through the logic, and the model's eye"""
+    if model.get(f"trained_{mode}") != "1":
+        fail(f"the logic did not train on the model in {mode} mode, so the lane has no codes to run")
+    boost, code = model[f"trained_boost_{mode}"], model[f"trained_code_{mode}"]
+    figures = {f"model_{name}_{mode}": model[f"{name}_{mode}"] for name in ("trained", "trained_boost", "trained_code")}
+
+    # run the transistor lane at the trained codes
+    lane_figures, lane_cpu = step("lane", ["python3", os.path.join(ROOT, "benches", "lane.py"), mode,
+                                           "--boost", boost, "--code", code])
+    figures.update(lane_figures)
+    figures["lane_cpu_s"] = f"{lane_cpu:.1f}"
+
+    # feed the transistor words through the Verilated gearbox and checker
+    checker, _ = step("checker", [MODEL, "words", "--in", os.path.join(workdir, "lane_words.txt")])
+    figures.update(checker)
+
+    # measure the model's noiseless eye on the same bits and window
+    wave = os.path.join(workdir, "model_wave.txt")
+    step("model wave", [MODEL, "wave", "--char", tables, "--channel", mode, "--boost", boost,
+                        "--bits", str(lane.BITS), "--out", wave])
+    eye, _ = step("model eye", [lane.MEASURE, "eye", "--wave", wave, "--pos", "vd", "--ui", str(lane.UI),
+                                "--start", str(lane.TX_START), "--from", lane_figures["eye_from_s"],
+                                "--to", lane_figures["eye_to_s"]])
+    apertures = slicer_apertures(os.path.join(tables, "slicers.txt"))
+    figures["slicer_aperture_ps"] = f"{max(apertures[0], apertures[1]):.2f}"
+    offset = lane.worst_offset(sampling_offset(lane_figures["sample_offset_ui_dck"], apertures[0]),
+                               sampling_offset(lane_figures["sample_offset_ui_dckb"], apertures[1]))
+    figures["sample_offset_ui"] = f"{offset:.4f}"
+    figures["model_eye_height_mv"] = eye["eye_height_mv"]
+    figures["model_eye_width_ui"] = eye["eye_width_ui"]
+    figures["model_height_error_pct"] = f"{agreement_pct(eye['eye_height_mv'], lane_figures['eye_height_schematic_mv']):.2f}"
+    figures["model_width_error_pct"] = f"{agreement_pct(eye['eye_width_ui'], lane_figures['eye_width_schematic_ui']):.2f}"
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("mode", choices=["model", "long", "short"])
@@ -82,19 +160,19 @@ def main():
         for name, value in model.items():
             print(f"{name} = {value}")
     else:
-        # the transistor lane still runs the recorded typical-corner codes
-        for name in ("trained", "trained_boost", "trained_code"):
-            key = f"{name}_{args.mode}"
-            if key in model:
-                print(f"model_{key} = {model[key]}")
-        figures, lane_cpu = step("lane", ["python3", os.path.join(ROOT, "benches", "lane.py"), args.mode])
-        for name, value in figures.items():
+        lane_figures = run_trained_lane(args.mode, model, tables, workdir)
+        for name, value in lane_figures.items():
             print(f"{name} = {value}")
-        print(f"lane_cpu_s = {lane_cpu:.1f}")
 
     print(f"characterise_cpu_s = {char_cpu:.1f}")
     print(f"model_cpu_s = {model_cpu:.1f}")
     print(f"bench_cpu_s = {children_cpu():.1f}")
+
+    # outside signoff, end with the product checker's verdict on the transistor words
+    if args.corner and args.mode != "model":
+        if not lane_carried_data(lane_figures):
+            fail(f"{corner}: the lane did not carry the PRBS7 cleanly (see the figures above)")
+        say(f"{corner}: the checker locked on the transistor words and counted no error")
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 
 #include "stimulus.h"
 
+#include <algorithm>
 #include <cmath>
 
 #include "prbs.h"
@@ -26,7 +27,8 @@ void Transmitter::fill(CachedBit& slot, long k) const {
     slot.k = k;
     slot.time = nominal + options_.sj_amplitude_ui * kUnitInterval
                               * std::sin(kTwoPi * options_.sj_frequency * nominal);
-    slot.level = k < 0 ? 0.0 : (bit(k) ? kTxLevel : -kTxLevel);
+    const long sent = options_.bit_count > 0 ? std::min(k, options_.bit_count - 1) : k;
+    slot.level = k < 0 ? 0.0 : (bit(sent) ? kTxLevel : -kTxLevel);
 }
 
 int Transmitter::bit(long k) const {

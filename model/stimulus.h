@@ -16,6 +16,7 @@ struct StimulusOptions {
     double sj_amplitude_ui = 0;      // peak, so 0.2 UIpp is 0.1
     double sj_frequency = 2e6;
     long prbs_seed = 0x7f;
+    long bit_count = 0;              // bits sent, the last held after them; 0 sends without end
 };
 
 // PRBS7 bits with their boundaries, bit k starting at tau_k

@@ -376,6 +376,13 @@ void test_receiver() {
     int differ = 0;
     for (long k = 0; k < 300; ++k) differ += transmitter.bit(k) != sent[static_cast<std::size_t>(k)];
     report("transmitter_prbs7_order", differ == 0, std::to_string(differ) + " bits differ from rxmeasure");
+
+    // a finite burst holds its last bit, as the lane bench's source does
+    StimulusOptions burst;
+    burst.bit_count = 10;
+    const Transmitter finite(burst);
+    report("transmitter_holds_last_bit", finite.level(15) == finite.level(9) && finite.level(9) != 0
+           && finite.level(3) == transmitter.level(3), "");
 }
 
 // The command must refuse missing or garbled tables with exit status 2
@@ -396,6 +403,35 @@ void test_command() {
            status("model --char " + variant("command", "slicers.txt", &garbled).string()) == 2, "");
     report("command_no_char_option", status("model") == 2, "");
     report("command_bad_words", status("model --char " + kSynthetic.string() + " --words 0") == 2, "");
+
+    // the written wave must hold the static eye of the same boost at the same phase
+    const fs::path wave = fs::temp_directory_path() / "test_model_wave.txt";
+    const int written = status("wave --char " + kSynthetic.string() + " --channel short --boost 3 --bits 304 --out "
+                               + wave.string());
+    report("wave_written", written == 0, "exit " + std::to_string(written));
+    if (written != 0) return;
+    std::ifstream file(wave);
+    std::string header;
+    std::getline(file, header);
+    std::vector<double> value;
+    double time, volts;
+    while (file >> time >> volts) value.push_back(volts);
+    fs::remove(wave);
+    report("wave_header", header == "time vd", header);
+    report("wave_length", value.size() == static_cast<std::size_t>((kTxStart + 304 * kUnitInterval) / 1e-12) + 1,
+           std::to_string(value.size()) + " points");
+    const Characterisation data = read_characterisation(kSynthetic.string());
+    auto responses = std::make_shared<ChannelResponses>(data, project_channel("short"));
+    const StaticEye eye = responses->eye(3);
+    const Transmitter transmitter(StimulusOptions{});
+    double lowest_one = 1e9, highest_zero = -1e9;
+    for (long k = 40; k < 290; ++k) {
+        const std::size_t index = static_cast<std::size_t>(std::lround((transmitter.boundary(k) + eye.centre) / 1e-12));
+        if (index >= value.size()) break;
+        if (transmitter.bit(k)) lowest_one = std::min(lowest_one, value[index]);
+        else highest_zero = std::max(highest_zero, value[index]);
+    }
+    check_near("wave_eye_height", lowest_one - highest_zero, eye.height, 0.05 * eye.height);
 }
 
 }  // namespace

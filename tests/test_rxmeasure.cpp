@@ -433,6 +433,25 @@ void test_bits() {
             {"words", word_count, 0}, {"latency_bits", latency, 0}, {"aligned", 1, 0},
             {"edge_checked", equal_pairs, 0}});
 
+    // Written words repeat the samples in column order, d0 first
+    Result listed = run_bits("bits_clean.txt", {"--words", path_of("bits_words.txt")});
+    std::ifstream words_file(path_of("bits_words.txt"));
+    std::string header, time, data_text, edge_text;
+    std::getline(words_file, header);
+    int words_read = 0, words_wrong = 0;
+    while (words_file >> time >> data_text >> edge_text) {
+        std::string want_data, want_edge;
+        for (int lane = 0; lane < lanes; ++lane) {
+            want_data += static_cast<char>('0' + stream[static_cast<size_t>(words_read * lanes + lane)]);
+            want_edge += static_cast<char>('0' + edges[static_cast<size_t>(words_read * lanes + lane)]);
+        }
+        words_wrong += data_text != want_data || edge_text != want_edge;
+        ++words_read;
+    }
+    report("bits_words_header", header == "# time d0,d1,d2,d3,d4,d5,d6,d7 e0,e1,e2,e3,e4,e5,e6,e7", header);
+    report("bits_words_written", listed.code == 0 && words_read == word_count && words_wrong == 0,
+           std::to_string(words_read) + " words, " + std::to_string(words_wrong) + " wrong");
+
     BitsCase flipped = clean;
     flipped.data[100] ^= 1;
     write_bits("bits_flipped.txt", flipped);

@@ -40,7 +40,7 @@ def main():
         axes.plot(segment_time * 1e12, segment_value, color="tab:blue", linewidth=0.5)
     axes.set_xlabel("time in two UI (ps)")
     axes.set_ylabel("slicer input, differential (mV)")
-    axes.set_title(args.title, fontsize=9)
+    axes.set_title(args.title, fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(args.png)

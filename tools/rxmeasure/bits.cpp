@@ -7,11 +7,23 @@
 #include "word_layout.h"
 
 #include <algorithm>
+#include <fstream>
 
 namespace rxmeasure {
 
+namespace {
+
+std::string join(const std::vector<std::string>& names) {
+    std::string text;
+    for (const std::string& name : names)
+        text += (text.empty() ? "" : ",") + name;
+    return text.empty() ? "-" : text;
+}
+
+}  // namespace
+
 void command_bits(const std::vector<std::string>& args, std::ostream& out, std::ostream& log) {
-    Options options(args, {"wave", "clock", "delay", "threshold", "data", "edge", "from", "to", "seed"}, {});
+    Options options(args, {"wave", "clock", "delay", "threshold", "data", "edge", "from", "to", "seed", "words"}, {});
     std::string clock = options.text("clock");
     double delay = options.number("delay");
     double threshold = options.number("threshold");
@@ -49,6 +61,24 @@ void command_bits(const std::vector<std::string>& args, std::ostream& out, std::
     }
     long words = static_cast<long>(edges.size());
     long checked = static_cast<long>(stream.size());
+
+    // Write each sampled word for the logic, first column first
+    if (options.has("words")) {
+        std::ofstream file(options.text("words"));
+        file << "# time " << join(data) << " " << join(edge) << "\n";
+        size_t width = data.size();
+        for (size_t w = 0; w < edges.size(); ++w) {
+            file << edges[w] + delay << " ";
+            for (size_t k = 0; k < width; ++k)
+                file << stream[w * width + k];
+            file << " ";
+            for (size_t k = 0; k < edge.size(); ++k)
+                file << edge_stream[w * edge.size() + k];
+            file << "\n";
+        }
+        if (!file)
+            throw InputError("cannot write " + options.text("words"));
+    }
 
     // Align to the sent pattern by latency alone
     std::vector<int> sent = prbs7(prbs7_period, options.integer("seed", 0x7f));

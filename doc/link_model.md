@@ -95,25 +95,20 @@ Most of the deviation is the loop's own dither. Over 65,536 words on the long ch
 
 ## Agreement with the transistor lane
 
-The model's static eye at the settings of the recorded "Lane sweep at the typical corner" (schematic, 272 or 288 bits a run) agrees with the transistor eye within 11 % in height and 7 % in width.
+The `lane` and `lane_short` benches compare the model with the transistor lane on the same bits. After training, `rxmodel wave` writes the model's noiseless slicer input for the 304 PRBS7 bits that the transistor bench sends, at the trained boost setting, with the same start, the last bit held as the bench's source holds it, and no noise, jitter or frequency offset. `rxmeasure eye` then measures it over the transistor eye's window, and the bench prints the model's height and width error as a share of the transistor figure (`model_height_error_pct`, `model_width_error_pct`). The README gives the figures of the sign-off run.
 
-| Channel | Boost | Model height (mV) | Lane height (mV) | Model width (UI) | Lane width (UI) |
-|---|---|---|---|---|---|
-| long | 20 | 708 | 720 | 0.902 | 0.897 |
-| long | 24 | 629 | 642 | 0.897 | 0.888 |
-| long | 28 | 650 | 670 | 0.850 | 0.834 |
-| long | 31 | 672 | 696 | 0.736 | 0.709 |
-| short | 0 | 370 | 335 | 0.827 | 0.776 |
-| short | 4 | 681 | 616 | 0.980 | 0.961 |
-| short | 8 | 803 | 807 | 0.947 | 0.937 |
-| short | 12 | 814 | 810 | 0.899 | 0.881 |
-
-At the same code the model samples 0.034 to 0.051 UI later, relative to its eye centre, than the transistor lane does, taking the lane's sampling instant as its data clock crossing plus the slicer's 34 ps aperture (long channel at setting 20 with codes 0 and 56, short channel at setting 8 with codes 0 and 10). A code trained on the model and applied to the transistor lane therefore lands about 0.04 UI early in the transistor eye, which is within the 0.05 UI that the lane bench allows but uses most of it.
+The model's eye lies about 0.045 UI earlier than the transistor eye at tt and ss, and a code trained on the model therefore samples the transistor eye early, by 0.04 to 0.08 UI on the long channel (`doc/notes/lane-sampling-instant.md`). The model takes the delay of the pads, termination and CTLE from small-signal AC tables, while the transistor CTLE slews at the full swing, and the PI's dependence on the codes held before adds up to 9 ps in the same direction.
 
 ## Using the link in a bench
 
 `model/link.h` describes the `Link` class that the command is built on. A bench builds one `Link` per run from the tables, a channel (`project_channel("long")`, `"short"` or `"beyond"`) and its options (stimulus, added offset, noise and jitter, the divider's power-up state and the order of coincident ck4 and ck8 edges). `run_words` advances it by whole words and reports each rising edge of ck8 with the logic's outputs, and `logic()` gives the register bus and the reset. Links on one channel can share one `ChannelResponses`, so each pulse response is computed once.
 
+## Checks on the transistor lane
+
+`rxmodel wave --char DIR --channel short|long --boost B --bits N --out FILE` writes the noiseless slicer input (columns `time` and `vd`, 1 ps apart unless `--step` is given) described above. `rxmodel words --in FILE` resets `rx_logic`, hands it the half-words that `rxmeasure bits --words` sampled from a transistor run (one line a ck4 edge, the data columns d0 to d7 and the edge columns e0 to e7 as eight 0 or 1 characters each), and prints the words clocked, the words during which the PRBS7 checker was locked, the bits that it compared while locked (`checker_bits`), its error count (`checker_errors`) and the number of times it lost lock. The checker needs 8 clean words and the gearbox's and its own register to lock, so of the 17 words that a 304 UI long-channel run holds after the data reaches the pads, 6 or 7 are compared.
+
 ## Tests
 
 `build/bin/test_model` checks the pulse responses of a flat and a single-pole transfer against their known shapes, the channels' length, loss, group delay and pulse edge against the channel tool, the unwrapping of the code through 63 and 0, ln Q against known values and its log-domain mean far below 10⁻³⁰⁰, the eye SNR of a known two-level set, the worst-of choice in both orders, the receiver's decisions against the sent bits, and the refusal of missing and garbled tables by the readers and by the command. The tables it reads are synthetic, written by `tests/cases/model/synthetic_tables.py` into `build/model/synthetic`.
+
+It also checks that a written wave holds the static eye of the same setting within 5 %, and that a finite burst holds its last bit. `tests/test_transistor_check.sh` feeds `rxmodel words` a clean PRBS7 stream (locked with no error), the same stream with one flipped bit (one error), its columns in reverse order and a dead lane (never locked), and refuses a missing, empty or garbled file. It also checks the lane benches' agreement and sampling-offset figures against known answers in `tests/cases/lane/agreement_cases.py`.
