@@ -57,10 +57,10 @@ Give `--clock` once for each CMOS clock column (`dck`, `dckb`). The threshold is
 
 ```
 rxmeasure bits --wave F --clock ck4 --delay 2e-9 --threshold VT --data d0,...,d7 --edge e0,...,e7 \
-               --from T1 [--to T2] [--seed S]
+               --from T1 [--to T2] [--seed S] [--words FILE]
 ```
 
-At every rising crossing of the clock after T1 (and before T2), as long as the crossing plus the delay lies in the file, the data and edge columns are read at the crossing plus the delay. A value above VT is a one. The data columns must be listed in serial time order, so the words join into one stream s[n], and the edge columns give t[n], the edge sample between s[n] and s[n+1]. The stream is aligned to the sent PRBS7 by latency alone, never by a permutation or an inversion.
+At every rising crossing of the clock after T1 (and before T2), as long as the crossing plus the delay lies in the file, the data and edge columns are read at the crossing plus the delay. A value above VT is a one. The data columns must be listed in serial time order, so the words join into one stream s[n], and the edge columns give t[n], the edge sample between s[n] and s[n+1]. The stream is aligned to the sent PRBS7 by latency alone, never by a permutation or an inversion. With `--words`, every sampled word is also written to FILE, one line a clock edge: the sampling time, then the data and the edge samples as 0 and 1 characters in the order of the columns. `rxmodel words` reads that file.
 
 | Figure | Meaning |
 |---|---|
