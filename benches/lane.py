@@ -62,7 +62,14 @@ def control_levels(boost, code):
     return levels, row
 
 
-def write_deck(path, args, ports, levels, row, channel, corner_vdd):
+# Solver settings of each attempt. The kit's pd2nw pad diode can stop a run with "Timestep too
+# small" (tt short mode, boost 5, code 6, at 6.5 ns), and a shunt of 1e12 ohm on every node,
+# 1 pA at 1 V, carried the same deck past that point, so a run that stops early is repeated
+# with it and then with the trapezoidal rule.
+ATTEMPTS = ["method=gear klu bypass=1", "method=gear klu bypass=1 rshunt=1e12", "method=trap klu bypass=1 rshunt=1e12"]
+
+
+def write_deck(path, args, ports, levels, row, channel, corner_vdd, options=ATTEMPTS[0]):
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
@@ -142,7 +149,7 @@ def write_deck(path, args, ports, levels, row, channel, corner_vdd):
     # Cap the step at 10 ps and leave edges to the error control, since a 2 ps cap took twice as long.
     # Bypass skips transistors whose terminals have not moved, which cut the run by a third. A looser
     # reltol was faster but once lost convergence at a pad diode.
-    lines += [".options method=gear klu bypass=1",
+    lines += [f".options {options}",
               f".tran 10p {stop:.6g}",
               ".control",
               "set num_threads=1",
@@ -255,24 +262,32 @@ def main():
     if int(row["long"]) != (args.mode == "long"):
         fail(f"boost {args.boost} is not a {args.mode}-mode setting")
     deck = os.path.join(workdir, "lane.sp")
-    stop = write_deck(deck, args, ports, levels, row, channel, vdd)
     # match signoff's ngspice settings, since the kit's models need hsa compatibility
     with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    say(f"simulating {BITS} UI in ngspice")
+    wave = os.path.join(workdir, "lane.txt")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    run = subprocess.run(["ngspice", "-b", "-o", "ngspice.log", "lane.sp"], cwd=workdir)
+    for attempt, options in enumerate(ATTEMPTS, start=1):
+        stop = write_deck(deck, args, ports, levels, row, channel, vdd, options)
+        say(f"simulating {BITS} UI in ngspice, attempt {attempt} with .options {options}")
+        if os.path.exists(wave):
+            os.remove(wave)
+        run = subprocess.run(["ngspice", "-b", "-o", "ngspice.log", "lane.sp"], cwd=workdir)
+        if run.returncode != 0 or not os.path.exists(wave):
+            fail(f"ngspice failed (exit {run.returncode}); see {workdir}/ngspice.log")
+
+        # refuse a transient that stopped early, since ngspice still exits 0 and writes what it has
+        end = last_time(wave)
+        if end >= stop * (1 - 1e-6):
+            break
+        log = open(os.path.join(workdir, "ngspice.log"), errors="replace").read()
+        say(f"the transient ended at {end * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
+        if "Timestep too small" not in log or attempt == len(ATTEMPTS):
+            fail(f"the transient ended at {end * 1e9:.3f} ns of {stop * 1e9:.3f} ns; see {workdir}/ngspice.log")
+        os.rename(os.path.join(workdir, "ngspice.log"), os.path.join(workdir, f"ngspice_attempt{attempt}.log"))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
-    say(f"transient took {cpu:.0f} CPU s")
-    wave = os.path.join(workdir, "lane.txt")
-    if run.returncode != 0 or not os.path.exists(wave):
-        fail(f"ngspice failed (exit {run.returncode}); see {workdir}/ngspice.log")
-
-    # refuse a transient that stopped early, since ngspice still exits 0 and writes what it has
-    end = last_time(wave)
-    if end < stop * (1 - 1e-6):
-        fail(f"the transient ended at {end * 1e9:.3f} ns of {stop * 1e9:.3f} ns; see {workdir}/ngspice.log")
+    say(f"transient took {cpu:.0f} CPU s in {attempt} attempts")
 
     # measure from the end of the channel flight and settling
     flight = channel_delay(channel)
@@ -310,6 +325,7 @@ def main():
     print(f"boost_setting = {args.boost}")
     print(f"pi_code = {args.code}")
     print(f"transient_cpu_s = {cpu:.1f}")
+    print(f"transient_attempts = {attempt}")
 
 
 if __name__ == "__main__":
