@@ -3,7 +3,8 @@ Design review
 
 Each finding below comes from a review of the plan, made before design work from the specification and the
 plan alone, and was worked as a concrete failing case at the worst corner. A second review of the plan added
-S1 to S3, and a review of the logic and model plan added R11 to R14. "Pending" means that the test or run which covers the finding is not built yet, and the matching row
+S1 to S3, a review of the logic and model plan added R11 to R14, and a review of the first lane added L1
+and L2. "Pending" means that the test or run which covers the finding is not built yet, and the matching row
 or part stands in ``signoff/pending``.
 
 .. list-table::
@@ -37,12 +38,12 @@ or part stands in ``signoff/pending``.
      - high
      - The model uses the measured sampling instant of each slicer from bench phase i0, and its channel has
        the ngspice channel's absolute delay.
-     - The lane bench prints the data slicers' sampling instant against the centre of the transistor eye
-       (``sample_offset_ui_dck``, ``sample_offset_ui_dckb``), and the pi bench measures the sampling clock at
-       the clock buffers' outputs with project rows on its INL, monotonicity and spacing. The channel test
-       compares the ngspice pulse response with the inverse FFT of S21 without re-aligning them. The model
-       takes the channel from the same code with its absolute delay and the sampling instants from the
-       characterisation. Applying its codes to the transistor lane is pending.
+     - The ``lane`` and ``lane_short`` benches run the transistor lane at the boost setting and PI code that
+       the logic trained to on the model at the same corner, and the project rows ``lane_sample_offset``
+       and ``lane_short_sample_offset`` hold each data slicer's sampling instant (its clock edge plus its
+       characterised aperture) within ±0.1 UI of the transistor eye's centre at every corner. The channel
+       test compares the ngspice pulse response with the inverse FFT of S21 without re-aligning them.
+       Figures: RESULTS_R3.
    * - R4
      - At ±200 ppm the PI code wraps every 625 words, and a model that cuts words on a fixed grid drops or
        repeats two bits at each wrap, so training times out on a good channel.
@@ -137,8 +138,9 @@ or part stands in ``signoff/pending``.
      - ``rtl/word_layout.txt`` is the one definition, from which ``cdr_bb``, the model and ``rxmeasure bits``
        are built. The sampling instants are stored unwrapped.
      - ``tests/test_characterise.sh`` on the unwrapping, and the step check of every code in the
-       characterisation. The transistor words through the Verilated gearbox and checker are pending with
-       the trained lane.
+       characterisation. The ``lane`` and ``lane_short`` benches feed the transistor lane's demultiplexed
+       words through the Verilated gearbox and PRBS7 checker, with project rows on its errors and on the
+       bits it compared while locked. Figures: RESULTS_R12.
    * - R13
      - Every ck8 edge falls on a falling edge of ck4, so a gearbox that moves a half-word into the ck8
        domain on the edge that captures it races the clock tree.
@@ -153,3 +155,21 @@ or part stands in ``signoff/pending``.
      - The characterisation uses the capacitor-loaded clock sweep and one aperture run per slicer pair,
        the lane transient was cut, and a ledger of each bench's CPU time is kept.
      - ``make ledger`` after the sign-off run, quoted in the README.
+   * - L1
+     - The boost table leaves both Rs banks open at every setting, so they only load the source nodes and a
+       drawn CTLE would carry dead devices.
+     - medium
+     - Kept open, with the reason in ``doc/notes/ctle-rs-bank.md``. Every closed Rs code lowers the peaking,
+       costs 2.3 to 5.1 dB of DC gain per stage and compresses the long-mode gain by up to 4 dB at the
+       800 mVppd input, where the model takes the CTLE from its small-signal response. The table already
+       reaches −3.75 dB at ss, and neither channel falls in its one wide gap. The bank stays as the only
+       control that trades peaking for DC gain.
+     - ``ctle`` bench at the three corners over every Rs and Cs code (run ``build/rsbank/sweep``, schematic),
+       and the ctle bench's boost over all 32 settings, which now includes the table that ``make gen``
+       writes from ``spice/ctle_map.csv`` (``tests/test_ctle_boost.sh`` fails if the two differ).
+   * - L2
+     - The bias block sourced ``ib_cbd`` and ``ib_cbe`` into open drains, since ``clkbuf`` takes no bias.
+     - low
+     - Both outputs and their mirror devices are removed from ``bias`` and from every instance.
+     - ``op`` bench at tt and at tt −40 °C, whose figures did not change, and the lane's energy at typical
+       in the sign-off run.

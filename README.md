@@ -13,9 +13,9 @@ amity-rx is the host-side receive lane of a CDR chip for the electrical side of 
 
 The bench supplies the 50 µA reference current, the four 1 GHz clock phases and the transmitter. The SystemVerilog logic in `rtl/` gathers two 250 MHz half-words into one 125 MHz word, trains the CTLE's boost setting, checks PRBS7 and closes a second-order bang-bang loop on the PI code. A C++ link model in `model/` wraps the Verilated logic with the channel, the pads and termination, the CTLE, the slicers and the sampling instants of every PI code, all taken from block simulations at the same corner. The model trains and tracks the lane at every corner.
 
-The transistor lane does not run the model's codes yet. Its boost setting and PI code still come from a recorded sweep at the typical corner (`make lane-sweep`, written to `doc/records/lane_sweep.md`), and the same codes are applied at the slow and fast corners. The sweep chose boost 20 and code 56 in long mode and boost 8 and code 10 in short mode, which put the data clock within 0.04 UI of the transistor eye's centre at typical.
+The transistor lane runs the codes that the logic finds on the model. The `lane` and `lane_short` benches characterise the blocks at their corner, train the logic from reset on the model, and take the boost setting that training kept and the PI code at which the loop settles. The loop dithers about its lock point, so the settled code is the median of the unwrapped code over the 512 words after training ends. The whole transistor lane then runs at those codes with the codes held.
 
-The lane benches compare the demultiplexed bits with the PRBS7 that was sent, and also require every edge bit between two equal data bits to match them, so a slipped or dead edge path counts as bit errors. A run is 304 UI, of which 256 (long) or 272 to 280 (short) bits are compared after the channel flight and settling. ngspice's devices are silent in transient, so a run with no errors proves no low error rate.
+The lane benches compare the demultiplexed bits with the PRBS7 that was sent, and also require every edge bit between two equal data bits to match them, so a slipped or dead edge path counts as bit errors. A run is 304 UI, of which 256 (long) or 272 to 280 (short) bits are compared after the channel flight and settling. The same demultiplexed words also go through the Verilated gearbox and PRBS7 checker of `rx_logic`, which is the only place where the logic meets words that the transistors made. The benches measure the model's noiseless eye on the same bits and window, and the slicers' sampling instant (the data clock's edge plus the slicer's characterised aperture) against the centre of the transistor eye. ngspice's devices are silent in transient, so a run with no errors proves no low error rate.
 
 ## Results
 
@@ -71,20 +71,17 @@ Every figure below comes from the sign-off run of `make check` on a clean clone 
 
 ### Transistor lane
 
-The lane benches of the same run, at every corner, with the codes recorded at typical (schematic). The last two columns give the boost setting and PI code that the logic found on the model at the same corner, which the transistor lane does not run yet.
+The lane benches of the same run, at every corner, each at the codes that the logic trained to on the model at its own corner. The eye is measured differentially at the slicer inputs against the PRBS7 that was sent, its height at the middle of its opening and its width at zero. The transistor eye comes from the schematic, and the model's eye from the link model's noiseless slicer input on the same 304 bits over the same window, at the same boost setting. The errors are given as a share of the transistor figure. The sampling offset is the worse data slicer's instant (its clock's 50 % crossing plus its characterised aperture) from the centre of the transistor eye, negative when early. The checker columns count the errors and the compared bits of the Verilated gearbox and PRBS7 checker on the transistor words.
 
-| Bench | Corner | Bit errors | Bits | Edge checks | Eye height (mV) | Eye width (UI) | dck from centre (UI) | pJ/bit | Model boost | Model code |
-|---|---|---|---|---|---|---|---|---|---|---|
-| lane | tt_027C_1v80 | 0 | 256 | 127 | 720 | 0.89 | 0.01 | 11.69 | 17 | 52 |
-| lane | ss_100C_1v71 | 0 | 256 | 127 | 854 | 0.83 | 0.25 | 9.27 | 16 | 43 |
-| lane | ff_n40C_1v89 | 0 | 256 | 127 | 579 | 0.91 | -0.18 | 15.04 | 18 | 59 |
-| lane_short | tt_027C_1v80 | 0 | 272 | 135 | 807 | 0.94 | 0.04 | 9.93 | 5 | 6 |
-| lane_short | ss_100C_1v71 | 0 | 280 | 140 | 773 | 0.89 | 0.26 | 7.92 | 4 | 60 |
-| lane_short | ff_n40C_1v89 | 0 | 272 | 135 | 701 | 0.97 | -0.15 | 12.68 | 7 | 44 |
+| Bench | Corner | Boost, code (model) | Bit errors | Bits | Checker errors | Checker bits | Eye height (mV) | Eye width (UI) | Model height (mV) | Model width (UI) | Height error (%) | Width error (%) | Sampling offset (UI) | pJ/bit | Transient attempts | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+TABLE_ROWS
 
-The eye is measured differentially at the slicer inputs against the PRBS7 that was sent, its height at the middle of its opening and its width at zero. The data clock's offset from the eye centre grows to about a quarter UI at the slow and fast corners, because the codes were trained at typical and the clock path's delay moves with the corner. The schematic CTLE spans -3.75 to 19.34 dB of boost at 1 GHz at ss (`ctle` bench), which the extracted-CTLE rows will judge once the CTLE is drawn.
+The model samples the transistor eye early at every corner, by LATE_RANGE UI, because its eye lies about 0.045 UI earlier than the transistor eye and the PI's phase depends a little on the codes held before (`doc/notes/lane-sampling-instant.md`). The model's eye is taller than the transistor eye by HEIGHT_RANGE %, and the widths agree within WIDTH_MAX %. The schematic CTLE spans −3.75 to 19.34 dB of boost at 1 GHz at ss (`ctle` bench), which the extracted-CTLE rows will judge once the CTLE is drawn.
 
-![Long-channel eye at typical](doc/plots/eye_long_tt.png)
+The plot shows the long-channel eye at ss with the trained boost 16 and code 43. It comes from a standalone run of the same benches (`python3 benches/link.py long --corner ss_100C_1v71`, schematic) before the sign-off run, whose figures for that corner agree with it within 1 %.
+
+![Long-channel eye at ss with the trained codes](doc/plots/eye_long_ss.png)
 
 ### Model
 
@@ -108,12 +105,17 @@ The two plots below come from a separate `make model-plots` run at tt (model, on
 
 The `logic` bench of the same run (model with typical-corner tables from the schematic) ran its 10 cases with no failed check. The channel beyond the CTLE's reach (the stripline cut to 50 dB at 1 GHz) ended in the time-out flag after 41,024 words, inside the sequencer's bound of 53,632 words. The Icarus reset test found all 77 output bits of `rx_logic` known after reset, with the inputs at 0 and at 1. `doc/logic_bench.md` lists the cases and their pass criteria.
 
+### Crossed corners
+
+The locked corners pair the slow process with 100 °C, 1.71 V and high-resistance passives, and the fast process with −40 °C, 1.89 V and low-resistance passives. `make crossed` runs every block bench once, outside CI, at five crossings that the specification's ranges allow: ss at −40 °C, ff at 100 °C and 1.71 V, each process with its passives at the other extreme, and ss at −40 °C with low passives. All 120 checks were met on the schematic (`doc/records/crossed_corners.md`, 99.6 CPU minutes). The thinnest margin is the CTLE tail's, 155.5 mV against 150 mV at ss, 100 °C with low passives (`doc/notes/ctle-tail-margin-low-passives.md`). Signoff can set the temperature and supply of a row but not the kit's passive corner, so those crossings are watched only by `make crossed`.
+
 ### Faults
 
 | Fault | Patch | Row | Caught |
 |---|---|---|---|
 | Phase detector's early and late votes swapped | `tests/faults/cdr_vote_swapped.patch` | logic_failures | yes |
 | One device of the slicer input pair at half width, about 170 mV of offset at tt | `tests/faults/slicer_pair_width.patch` | tracking | yes |
+| Each termination half drawn at the length of the whole body, 188 Ω differential at tt | `tests/faults/term_leg_length.patch` | return_loss | FAULT3 |
 
 ### CPU time
 
@@ -152,7 +154,7 @@ In a lane run the transient took 13.1 to 17.8 CPU minutes, the characterisation 
 | demux | `spice/demux.sp` | 1:4 per slicer stream in single-phase clocked flops, retimed onto the data clock (`doc/demux_timing.md`) |
 | rx_lane | `spice/rx_lane.sp` | The whole lane |
 
-The boost setting b (0 to 31) maps to the bank codes of both stages through `spice/ctle_map.csv`. Settings 0 to 15 are short mode, with stage 2 powered down and bypassed, and 16 to 31 are long mode. The PI code c (0 to 63) selects quadrant c[5:4] and step c[3:0], one step being 1/32 UI.
+The boost setting b (0 to 31) maps to the bank codes of both stages through `spice/ctle_map.csv`. Settings 0 to 15 are short mode, with stage 2 powered down and bypassed, and 16 to 31 are long mode. Every setting leaves the Rs banks open and steps the Cs banks only. The ctle bench reads the map from `build/gen/ctle_map.inc`, so run `make gen` before you run that bench by hand. The PI code c (0 to 63) selects quadrant c[5:4] and step c[3:0], one step being 1/32 UI.
 
 ## Logic
 
@@ -186,10 +188,10 @@ The channels are the project's own models of a stripline pair (εr 4.8, tan δ 0
 
 You need the tools of this machine: ngspice, g++, make, Python 3, Verilator, Icarus Verilog, Yosys and the SKY130 kit under `$PDK_ROOT`. The project also needs `signoff`, the sign-off command that judges its figures against the specification's rows. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-This characterises the blocks at the typical corner, trains and tracks both channels on the model, and prints the model's figures. In the clean-clone sign-off run the `model` bench took 5.0 to 5.7 CPU minutes a corner:
+This runs the trained lane at the typical corner. It characterises the blocks, trains the logic on the model, runs the transistor lane in long mode at the codes found, and prints every figure. It ends with status 0 only when the logic's PRBS7 checker locked on the transistor words and counted no error and the bits matched those sent, and it took RUN_LANE CPU minutes in the sign-off run:
 
 ```
-make model
+make lane
 ```
 
 This runs the project's tests and then the whole sign-off run, and is what CI calls:
@@ -198,9 +200,9 @@ This runs the project's tests and then the whole sign-off run, and is what CI ca
 make check
 ```
 
-`make ledger` then prints the CPU time of each bench of that run. `make lane` and `make lane_short` run one transistor lane at `CORNER` (default `tt_027C_1v80`), in 19 to 24 CPU minutes each in that run, and `make logic` runs the logic bench. `make term`, `make ctle`, `make op`, `make slicer`, `make slicer_offset` and `make pi` each run one block bench at `CORNER`.
+`make ledger` then prints the CPU time of each bench of that run. `make lane_short` runs the short-mode lane in the same way, and `CORNER=ss_100C_1v71` or `CORNER=ff_n40C_1v89` moves either to another corner. `make model` and `make logic` run the model and logic benches, and `make term`, `make ctle`, `make op`, `make slicer`, `make slicer_offset` and `make pi` each run one block bench at `CORNER` through signoff. Those print signoff's verdict on the rows that the bench measures.
 
-`make gen` writes the generated logic tables, `make lint` runs Verilator's lint on the logic, and `make synth` synthesises it. `make characterise CORNER=...` writes one corner's tables into `build/char/`, and `make model-plots` redraws the model's plots. `make lane-sweep` repeats the typical-corner choice of boost and PI code (ten lane runs) and rewrites `doc/records/lane_sweep.md` and `benches/lane_codes.csv`, and `make plots` redraws the channel and eye plots from it. `make tables` writes the kit's gm/ID and FO4 tables that the sizes cite (`doc/kit_tables.md`). The plot scripts in `tools/` need matplotlib, which CI does not install.
+`make gen` writes the generated logic tables, `make lint` runs Verilator's lint on the logic, and `make synth` synthesises it. `make characterise CORNER=...` writes one corner's tables into `build/char/`, and `make model-plots` redraws the model's plots. `make lane-sweep` repeats the typical-corner sweep of boost and PI code (ten lane runs), a design aid that no row reads, and rewrites `doc/records/lane_sweep.md` and `benches/lane_codes.csv`, and `make plots` redraws the channel plot and the sweep's eye. `make eye-plot` draws the slow-corner eye from a `make lane CORNER=ss_100C_1v71` run. `make crossed` runs every block bench at the crossed corners (about 100 CPU minutes) and rewrites `doc/records/crossed_corners.md`. `make tables` writes the kit's gm/ID and FO4 tables that the sizes cite (`doc/kit_tables.md`). The plot scripts in `tools/` need matplotlib, which CI does not install.
 
 ## Documents
 
