@@ -43,7 +43,8 @@ or part stands in ``signoff/pending``.
        and ``lane_short_sample_offset`` hold each data slicer's sampling instant (its clock edge plus its
        characterised aperture) within ±0.1 UI of the transistor eye's centre at every corner. The channel
        test compares the ngspice pulse response with the inverse FFT of S21 without re-aligning them.
-       Figures: RESULTS_R3.
+       In the clean-clone sign-off run of commit 55c6189 every data slicer sampled 0.024 to 0.077 UI early
+       of the transistor eye's centre at the trained codes (schematic, with the characterised apertures).
    * - R4
      - At ±200 ppm the PI code wraps every 625 words, and a model that cuts words on a fixed grid drops or
        repeats two bits at each wrap, so training times out on a good channel.
@@ -140,7 +141,9 @@ or part stands in ``signoff/pending``.
      - ``tests/test_characterise.sh`` on the unwrapping, and the step check of every code in the
        characterisation. The ``lane`` and ``lane_short`` benches feed the transistor lane's demultiplexed
        words through the Verilated gearbox and PRBS7 checker, with project rows on its errors and on the
-       bits it compared while locked. Figures: RESULTS_R12.
+       bits it compared while locked. In the clean-clone sign-off run of commit 55c6189 the checker
+       counted no error at any corner, with 112 to 144 bits compared while locked (schematic words,
+       Verilated logic).
    * - R13
      - Every ck8 edge falls on a falling edge of ck4, so a gearbox that moves a half-word into the ck8
        domain on the edge that captures it races the clock tree.
@@ -171,5 +174,5 @@ or part stands in ``signoff/pending``.
      - The bias block sourced ``ib_cbd`` and ``ib_cbe`` into open drains, since ``clkbuf`` takes no bias.
      - low
      - Both outputs and their mirror devices are removed from ``bias`` and from every instance.
-     - ``op`` bench at tt and at tt −40 °C, whose figures did not change, and the lane's energy at typical
-       in the sign-off run.
+     - ``op`` bench at tt and at tt −40 °C, whose figures did not change, and the lane's energy at typical,
+       11.70 pJ/bit in the clean-clone sign-off run of commit 55c6189 against 11.69 before (schematic).

@@ -19,7 +19,7 @@ The lane benches compare the demultiplexed bits with the PRBS7 that was sent, an
 
 ## Results
 
-Every figure below comes from the sign-off run of `make check` on a clean clone of commit eb6bebc, with an empty HOME. No block is drawn yet, so no figure comes from an extracted layout, and the rows that the specification sets on the extracted CTLE stay open. The transistor figures come from the schematic with estimated wire loads. The model's figures come from the link model, run on block tables that the same bench characterised from the schematic at its corner. The first table is signoff's own (`spec/table.md` of that run), with the worst figure over the corners. signoff words every status as "on the schematic", so the statuses of the model, logic and reset rows here name their real source instead. A row that is not measured belongs to a part not built yet, and `signoff/pending` gives its reason. The run ended `SIGNOFF OPEN`, with 28 of 42 spec items passed and every failed one pending, and both planted faults were caught.
+Every figure below comes from the sign-off run of `make check` on a clean clone of commit 55c6189, with an empty HOME. No block is drawn yet, so no figure comes from an extracted layout, and the rows that the specification sets on the extracted CTLE stay open. The transistor figures come from the schematic with estimated wire loads. The model's figures come from the link model, run on block tables that the same bench characterised from the schematic at its corner. The first table is signoff's own (`spec/table.md` of that run), with the worst figure over the corners. signoff words every status as "on the schematic", so the statuses of the model, logic, reset, agreement and checker rows here name their real source instead. A row that is not measured belongs to a part not built yet, and `signoff/pending` gives its reason. The run ended `SIGNOFF OPEN`, with 38 of 48 spec items passed and every failed one pending, and all three planted faults were caught.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -27,7 +27,7 @@ Every figure below comes from the sign-off run of `make check` on a clean clone 
 | Least CTLE boost at 1 GHz over DC gain, extracted CTLE, slow corner | at most 3 dB | not measured | - | not measured |
 | Greatest CTLE boost at 1 GHz over DC gain, extracted CTLE, slow corner | at least 12 dB | not measured | - | not measured |
 | Data slicer loaded by its latch resolves 20 mV (transistors) | at most 400 ps | 270.2 ps | ss_100C_1v71 | met on the schematic |
-| Untrimmed slicer input offset, mean plus and minus 3 sigma (transistors, mismatch) | at least -36, at most 36 mV | 19.006 mV | tt_027C_1v80, 3sigma of 40 samples | met on the schematic |
+| Untrimmed slicer input offset, mean plus and minus 3 sigma (transistors, mismatch) | at least -36, at most 36 mV | 18.502 mV | tt_027C_1v80, 3sigma of 40 samples | met on the schematic |
 | Interpolator INL over 64 codes of a 1 GHz period, worse of the two (transistors) | at most 15 degrees | 6.4198 degrees | ff_n40C_1v89 | met on the schematic |
 | Code steps that advance the phase, of 64 around the period, worse of the two (transistors) | at least 64 steps | 64 steps | tt_027C_1v80 | met on the schematic |
 | PRBS errors through pads, long channel and lane, long mode, typical (transistors) | at most 0 bits | 0 bits | tt_027C_1v80 | met on the schematic |
@@ -36,16 +36,16 @@ Every figure below comes from the sign-off run of `make check` on a clean clone 
 | Bits compared in each long-mode transistor run | at least 254 bits | 256 bits | tt_027C_1v80 | met on the schematic |
 | Slicer-input eye height at its centre, long channel, extracted CTLE, slow corner | at least 120 mV | not measured | - | not measured |
 | Slicer-input eye width at zero, long channel, extracted CTLE, slow corner | at least 0.45 UI | not measured | - | not measured |
-| Energy per bit, long mode, clock buffers included, typical (transistors) | at most 24 pJ/bit | 11.69 pJ/bit | tt_027C_1v80 | met on the schematic |
-| Energy per bit, long mode, typical (transistors), stretch | at most 12 pJ/bit | 11.69 pJ/bit | tt_027C_1v80 | met on the schematic (stretch) |
-| Model against transistors, slicer-input eye height, long channel | at most 20 % | not measured | - | not measured |
-| Model against transistors, slicer-input eye width, long channel | at most 20 % | not measured | - | not measured |
+| Energy per bit, long mode, clock buffers included, typical (transistors) | at most 24 pJ/bit | 11.698 pJ/bit | tt_027C_1v80 | met on the schematic |
+| Energy per bit, long mode, typical (transistors), stretch | at most 12 pJ/bit | 11.698 pJ/bit | tt_027C_1v80 | met on the schematic (stretch) |
+| Model against transistors, slicer-input eye height, long channel | at most 20 % | 11.79 % | ss_100C_1v71 | met, model against the schematic |
+| Model against transistors, slicer-input eye width, long channel | at most 20 % | 0.93 % | tt_027C_1v80 | met, model against the schematic |
 | PRBS errors through pads, short channel and lane, short mode, every corner (transistors) | at most 0 bits | 0 bits | tt_027C_1v80 | met on the schematic |
 | Bits compared in each short-mode transistor run | at least 254 bits | 272 bits | tt_027C_1v80 | met on the schematic |
-| Model against transistors, slicer-input eye height, short channel | at most 20 % | not measured | - | not measured |
-| Model against transistors, slicer-input eye width, short channel | at most 20 % | not measured | - | not measured |
-| Energy per bit, short mode, typical (transistors), recorded for the datasheet | no limit (pJ/bit) | 9.9275 pJ/bit | tt_027C_1v80 | measured on the schematic (stretch) |
-| Model: -log10 of the estimated error rate tracking +-200 ppm with 0.2 UIpp at 2 MHz, 5 ps rms RJ, 2 mV rms noise, worse of both channels and both offsets | at least 12 decades | 551.2 decades | ff_n40C_1v89 | met by the model on schematic block tables |
+| Model against transistors, slicer-input eye height, short channel | at most 20 % | 18.03 % | ss_100C_1v71 | met, model against the schematic |
+| Model against transistors, slicer-input eye width, short channel | at most 20 % | 0.36 % | ss_100C_1v71 | met, model against the schematic |
+| Energy per bit, short mode, typical (transistors), recorded for the datasheet | no limit (pJ/bit) | 9.9298 pJ/bit | tt_027C_1v80 | measured on the schematic (stretch) |
+| Model: -log10 of the estimated error rate tracking +-200 ppm with 0.2 UIpp at 2 MHz, 5 ps rms RJ, 2 mV rms noise, worse of both channels and both offsets | at least 12 decades | 550.9 decades | ff_n40C_1v89 | met by the model on schematic block tables |
 | Model: eye SNR on the long channel, stretch | at least 17 | 14.18 | tt_027C_1v80 | missed by the model on schematic block tables (stretch) |
 | Self-checking logic bench around the link model: failed checks | at most 0 checks | 0 checks | tt_027C_1v80 | met by the model on schematic block tables |
 | Logic bench cases run to their end | at least 4 cases | 10 cases | tt_027C_1v80 | met by the model on schematic block tables |
@@ -68,6 +68,12 @@ Every figure below comes from the sign-off run of `make check` on a clean clone 
 | INL of the sampling clock at the clock buffers' outputs, worse of the two (schematic) | at most 15 degrees | 5.6719 degrees | ff_n40C_1v89 | met on the schematic |
 | Code steps that advance the sampling clock at the clock buffers' outputs, worse of the two (schematic) | at least 64 steps | 64 steps | tt_027C_1v80 | met on the schematic |
 | Data-to-edge spacing error at the clock buffers' outputs (schematic) | at most 9 degrees | 0.9612 degrees | ss_100C_1v71 | met on the schematic |
+| Data clock at the trained code against the centre of the transistor eye, worse of dck and dckb, long channel (schematic) | at least -0.1, at most 0.1 UI | -0.0766 UI | tt_027C_1v80 | met on the schematic |
+| Data clock at the trained code against the centre of the transistor eye, worse of dck and dckb, short channel (schematic) | at least -0.1, at most 0.1 UI | -0.0535 UI | ss_100C_1v71 | met on the schematic |
+| Errors counted by the Verilated gearbox and PRBS7 checker on the transistor lane's words, long channel (schematic) | at most 0 bits | 0 bits | tt_027C_1v80 | met, Verilated logic on schematic words |
+| Bits that the Verilated checker compared while locked on the transistor lane's words, long channel (schematic) | at least 96 bits | 112 bits | tt_027C_1v80 | met, Verilated logic on schematic words |
+| Errors counted by the Verilated gearbox and PRBS7 checker on the transistor lane's words, short channel (schematic) | at most 0 bits | 0 bits | tt_027C_1v80 | met, Verilated logic on schematic words |
+| Bits that the Verilated checker compared while locked on the transistor lane's words, short channel (schematic) | at least 96 bits | 128 bits | tt_027C_1v80 | met, Verilated logic on schematic words |
 
 ### Transistor lane
 
@@ -75,9 +81,14 @@ The lane benches of the same run, at every corner, each at the codes that the lo
 
 | Bench | Corner | Boost, code (model) | Bit errors | Bits | Checker errors | Checker bits | Eye height (mV) | Eye width (UI) | Model height (mV) | Model width (UI) | Height error (%) | Width error (%) | Sampling offset (UI) | pJ/bit | Transient attempts | CPU s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-TABLE_ROWS
+| lane | tt_027C_1v80 | 17, 52 | 0 | 256 | 0 | 112 | 542 | 0.93 | 577 | 0.93 | 6.4 | 0.9 | −0.077 | 11.70 | 1 | 1490 |
+| lane | ss_100C_1v71 | 16, 43 | 0 | 256 | 0 | 112 | 678 | 0.92 | 757 | 0.92 | 11.8 | 0.0 | −0.055 | 9.27 | 1 | 1571 |
+| lane | ff_n40C_1v89 | 18, 60 | 0 | 256 | 0 | 112 | 490 | 0.91 | 534 | 0.91 | 9.1 | 0.9 | −0.036 | 15.01 | 1 | 1582 |
+| lane_short | tt_027C_1v80 | 5, 6 | 0 | 272 | 0 | 128 | 674 | 0.97 | 765 | 0.97 | 13.4 | 0.3 | −0.024 | 9.93 | 2 | 1820 |
+| lane_short | ss_100C_1v71 | 4, 60 | 0 | 280 | 0 | 144 | 687 | 0.97 | 811 | 0.97 | 18.0 | 0.4 | −0.053 | 7.91 | 1 | 1870 |
+| lane_short | ff_n40C_1v89 | 7, 44 | 0 | 280 | 0 | 144 | 676 | 0.97 | 690 | 0.97 | 2.0 | 0.2 | −0.047 | 12.67 | 1 | 1700 |
 
-The model samples the transistor eye early at every corner, by LATE_RANGE UI, because its eye lies about 0.045 UI earlier than the transistor eye and the PI's phase depends a little on the codes held before (`doc/notes/lane-sampling-instant.md`). The model's eye is taller than the transistor eye by HEIGHT_RANGE %, and the widths agree within WIDTH_MAX %. The schematic CTLE spans −3.75 to 19.34 dB of boost at 1 GHz at ss (`ctle` bench), which the extracted-CTLE rows will judge once the CTLE is drawn.
+Every code that the logic trained on the model samples the transistor eye early, by 0.024 to 0.077 UI, because the model's eye lies about 0.045 UI earlier than the transistor eye and the PI's phase depends a little on the codes held before (`doc/notes/lane-sampling-instant.md`). The model's eye is taller than the transistor eye by 2 to 18 % (18 % at ss in short mode, which leaves 2 % of the row), and the widths agree within 1 %. Every run counted no bit error, and the Verilated checker locked on every transistor run's words and counted no error. The short-mode run at tt needed a second transient attempt after the pad diode stopped the first at 6.5 ns (`doc/notes/lane-bench-aborted-transient.md`). The schematic CTLE spans −3.75 to 19.34 dB of boost at 1 GHz at ss (`ctle` bench), which the extracted-CTLE rows will judge once the CTLE is drawn.
 
 The plot shows the long-channel eye at ss with the trained boost 16 and code 43. It comes from a standalone run of the same benches (`python3 benches/link.py long --corner ss_100C_1v71`, schematic) before the sign-off run, whose figures for that corner agree with it within 1 %.
 
@@ -90,8 +101,8 @@ The `model` bench of the same run trains each channel from reset with the Verila
 | Corner | Long: boost, code, words to train | Long static eye (mV, UI) | Short: boost, code, words to train | Short static eye (mV, UI) | ber_decades (long, short) | Eye SNR, long | Deviation (UI) | Scan at -0.15 and +0.15 UI (decades) |
 |---|---|---|---|---|---|---|---|---|
 | tt_027C_1v80 | 17, 52, 12,085 | 576, 0.94 | 5, 6, 4,371 | 766, 0.98 | 649, 1556 | 14.2 | 0.104 | 149, 148 |
-| ss_100C_1v71 | 16, 43, 11,570 | 757, 0.93 | 4, 60, 3,856 | 812, 0.98 | 691, 978 | 18.2 | 0.105 | 150, 130 |
-| ff_n40C_1v89 | 18, 59, 12,600 | 533, 0.92 | 7, 44, 5,401 | 692, 0.98 | 551, 2664 | 16.7 | 0.106 | 112, 142 |
+| ss_100C_1v71 | 16, 43, 11,570 | 757, 0.93 | 4, 60, 3,856 | 812, 0.98 | 688, 979 | 18.2 | 0.105 | 142, 129 |
+| ff_n40C_1v89 | 18, 60, 12,600 | 533, 0.92 | 7, 44, 5,401 | 692, 0.98 | 551, 2661 | 16.7 | 0.106 | 112, 142 |
 
 The sampling point's peak deviation from the eye centre under the tracking stimulus, lag and dither together, is 0.104 to 0.106 UI, above the 0.09 UI that the plan's eye budget assumed. Most of it is the loop's own dither, which gave 0.086 UI with no stimulus in a separate model run at tt (`doc/link_model.md`). The margin scan still keeps more than 100 decades at a forced offset of 0.15 UI, so the tracking row holds with a wide margin. The eye SNR stretch row (17) is missed at tt and ff.
 
@@ -115,27 +126,26 @@ The locked corners pair the slow process with 100 °C, 1.71 V and high-resistanc
 |---|---|---|---|
 | Phase detector's early and late votes swapped | `tests/faults/cdr_vote_swapped.patch` | logic_failures | yes |
 | One device of the slicer input pair at half width, about 170 mV of offset at tt | `tests/faults/slicer_pair_width.patch` | tracking | yes |
-| Each termination half drawn at the length of the whole body, 188 Ω differential at tt | `tests/faults/term_leg_length.patch` | return_loss | FAULT3 |
+| Each termination half drawn at the length of the whole body, 188 Ω differential at tt | `tests/faults/term_leg_length.patch` | return_loss | yes |
 
 ### CPU time
 
-The ledger below comes from the same clean-clone run (`make ledger`, CPU minutes as user plus system time on 8 cores busy side by side). A command bench reports its own CPU time, and the rest of the sign-off run is taken as the difference. The build before the tests (`make all` on a fresh clone) took 1.1 CPU minutes in a separate run, so the whole `.ci/run` came to about 197 CPU minutes. The signoff run took 33.9 minutes of wall time.
+The ledger below comes from the same clean-clone run (`make ledger`, CPU minutes as user plus system time on 8 cores busy side by side). A command bench reports its own CPU time, and the rest of the sign-off run is taken as the difference. The whole `.ci/run` came to about 270 CPU minutes, and the signoff run took 54.9 minutes of wall time. This misses the budget of about 200 CPU minutes for the whole run and 25 for each lane run, and stands in `signoff/pending` as `cpu_budget`. Every bench ran about 1.4 times as long as the same bench did in the previous clean-clone run on this machine (pi 10.7 to 11.1 against 8.2, model 6.9 to 8.8 against 5.0 to 5.7, unchanged benches), and the lane benches each characterise the same blocks that the model bench characterises at that corner.
 
 | Part | CPU minutes |
 |---|---|
-| Build (`make all`, separate run) | 1.1 |
-| Project tests (`make test`) | 1.3 |
-| lane, tt / ss / ff (transient, characterisation and model) | 19.0 / 19.4 / 19.4 |
-| lane_short, tt / ss / ff | 22.7 / 23.5 / 19.5 |
-| model, tt / ss / ff | 5.0 / 5.2 / 5.7 |
-| logic | 5.0 |
-| pi, tt / ss / ff | 8.2 / 8.2 / 8.2 |
-| Fault cdr_vote_swapped (logic bench) | 4.9 |
-| Fault slicer_pair_width (model bench, tt / ss / ff) | 5.0 / 4.8 / 5.4 |
-| Deck benches, fault builds and signoff itself | 5.6 |
-| Whole `signoff run` | 194.6 |
+| Project tests and their builds (`make test`) | 1.5 |
+| lane, tt / ss / ff (transient, characterisation and model) | 24.8 / 26.2 / 26.4 |
+| lane_short, tt / ss / ff | 30.3 / 31.2 / 28.3 |
+| model, tt / ss / ff | 7.0 / 6.9 / 8.8 |
+| logic | 7.5 |
+| pi, tt / ss / ff | 11.1 / 10.9 / 10.7 |
+| Fault cdr_vote_swapped (logic bench) | 7.4 |
+| Fault slicer_pair_width (model bench, tt / ss / ff) | 7.8 / 7.5 / 7.3 |
+| Fault term_leg_length, deck benches, fault builds and signoff itself | 6.8 |
+| Whole `signoff run` | 267.1 |
 
-In a lane run the transient took 13.1 to 17.8 CPU minutes, the characterisation 5.4 to 5.9 and the model about 0.3. `doc/notes/lane-bench-run-time.md` and `doc/notes/char-run-time.md` record what was tried to cut them.
+The short-mode run at tt includes a second transient attempt. `doc/notes/lane-bench-run-time.md` and `doc/notes/char-run-time.md` record what was tried to cut the lane's run time.
 
 ## Blocks
 
@@ -188,7 +198,7 @@ The channels are the project's own models of a stripline pair (εr 4.8, tan δ 0
 
 You need the tools of this machine: ngspice, g++, make, Python 3, Verilator, Icarus Verilog, Yosys and the SKY130 kit under `$PDK_ROOT`. The project also needs `signoff`, the sign-off command that judges its figures against the specification's rows. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-This runs the trained lane at the typical corner. It characterises the blocks, trains the logic on the model, runs the transistor lane in long mode at the codes found, and prints every figure. It ends with status 0 only when the logic's PRBS7 checker locked on the transistor words and counted no error and the bits matched those sent, and it took RUN_LANE CPU minutes in the sign-off run:
+This runs the trained lane at the typical corner. It characterises the blocks, trains the logic on the model, runs the transistor lane in long mode at the codes found, and prints every figure. It ends with status 0 only when the logic's PRBS7 checker locked on the transistor words and counted no error and the bits matched those sent, and its bench took 24.8 CPU minutes at tt in the sign-off run:
 
 ```
 make lane

@@ -25,7 +25,7 @@ The three uses that the bank could have were checked against these figures.
 
 - Range. The top of each mode needs the bank open. The lowest setting already gives −3.75 dB at ss with the bank open, well under the 3 dB ceiling, so a closed bank adds no range that is needed.
 - DC loss at the low settings. There is none to recover, because the short-mode DC gain is +0.95 dB at ss and tt and +1.45 dB at ff.
-- Finer steps. The Rs codes do fall between Cs codes, but every one of them raises the DC gain by at least 2.3 dB and moves the CTLE towards compression on the short channel, whose input is the largest. The link model takes the CTLE from its small-signal AC response, so it would stop matching the transistor lane at exactly those settings. The settings that the lane uses (8 in short mode and 20 in long mode at tt) lie where the Cs steps are 0.2 to 0.6 dB at every corner, and the typical-corner lane sweep shows the short-channel eye changing by 1.3 % in height between settings 8 and 12.
+- Finer steps. The Rs codes do fall between Cs codes, but every one of them raises the DC gain by at least 2.3 dB and moves the CTLE towards compression on the short channel, whose input is the largest. The link model takes the CTLE from its small-signal AC response, so it would stop matching the transistor lane at exactly those settings. The settings of the typical-corner lane sweep (8 in short mode and 20 in long mode) lie where the Cs steps are 0.2 to 0.6 dB at every corner, and that sweep shows the short-channel eye changing by 1.3 % in height between settings 8 and 12. The logic now trains to settings 4 to 7 in short mode and 16 to 18 in long mode over the three corners (clean-clone sign-off run of commit 55c6189), and every lane run there counted no error.
 
 The largest gap in the table is 4.5 dB at ss between the top short-mode setting (5.06 dB) and the first long-mode one (9.57 dB). The specification's channels lose 4 dB and 14 dB, and neither falls in that gap. Closing it with the Rs bank would cost the DC gain given above.
 
