@@ -14,7 +14,20 @@ TEST_BINS := $(addprefix $(BIN)/test_,$(TOOLS))
 .PHONY: all tools tables channels test lane lane_short benches clean \
         term ctle op slicer slicer_offset pi model logic
 
-all: tools channels tables
+all: tools channels tables layout
+
+# drawn CTLE stage, and its extraction for runs outside signoff
+.PHONY: layout extract layout-png
+layout: build/gds/ctle_stage.gds
+build/gds/ctle_stage.gds: layout/ctle_stage.py
+	python3 layout/ctle_stage.py $@
+
+extract: layout
+	$(SIGNOFF) extract signoff/rx.toml ctle_stage
+
+layout-png: layout
+	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} tools/layout_png.py \
+	  build/gds/ctle_stage.gds doc/plots/ctle_stage_layout.png --width 600
 
 # C++ tools, each from tools/NAME with its main in main.cpp
 tools: $(TOOL_BINS)
@@ -51,9 +64,9 @@ term ctle op slicer slicer_offset pi model logic: all
 	$(SIGNOFF) sim signoff/rx.toml $@ --corner $(CORNER)
 
 # the trained lane at one corner, ending non-zero unless the logic's checker passed the transistor words
-lane: all
+lane: all extract
 	python3 benches/link.py long --corner $(CORNER) --workdir build/link/$(CORNER)_long
-lane_short: all
+lane_short: all extract
 	python3 benches/link.py short --corner $(CORNER) --workdir build/link/$(CORNER)_short
 
 clean:
@@ -67,6 +80,7 @@ signoff: all
 	@echo "== pending rows"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 	@mkdir -p build/cpu
+	/usr/bin/time -f '%U %S %e' -o build/cpu/signoff_ctle.txt $(SIGNOFF) run signoff/ctle.toml
 	/usr/bin/time -f '%U %S %e' -o build/cpu/signoff.txt $(SIGNOFF) run signoff/rx.toml
 
 # CPU time of the last test and sign-off run, by bench
@@ -94,4 +108,4 @@ plots: channels
 EYE_RUN := build/link/ss_100C_1v71_long
 eye-plot:
 	python3 tools/plot_eye.py $(EYE_RUN)/lane.txt doc/plots/eye_long_ss.png --from 20e-9 \
-	  --title "ss_100C_1v71, long channel, trained $$(sed -n '1s/.*mode, //p' $(EYE_RUN)/lane.sp), schematic"
+	  --title "ss_100C_1v71, long channel, trained $$(sed -n '1s/.*mode, //p' $(EYE_RUN)/lane.sp), extracted CTLE stage"

@@ -3,6 +3,9 @@ CTLE boost over every setting, with hand figures at the top setting
 VDD vdd 0 {vdd}
 
 * reference current and bias
+* The bias and slicer files are read here for signoff/ctle.toml, where they are not cells.
+* Where they are cells, signoff drops these copies and simulates its own.
+.include spice/bias.sp
 IREF vdd iref 50u
 XBIAS iref vcm ib1 ib2 ib_pid ib_pie ib_clkin vdd 0 bias
 
@@ -37,6 +40,7 @@ VCS22 cs2_2 0 0
 VCS23 cs2_3 0 0
 
 * four slicers as the load, clock held low through 50 ohm
+.include spice/slicer.sp
 VCLK clksrc 0 0
 RCLK clksrc clk 50
 XSD0 outp outn clk qd0 qbd0 vdd 0 slicer
@@ -149,8 +153,8 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
 end
 
 * bank figures over all settings
-echo "boost_low_schematic_db = $&const.boost_min"
-echo "boost_high_schematic_db = $&const.boost_max"
+echo "boost_low_bank_db = $&const.boost_min"
+echo "boost_high_bank_db = $&const.boost_max"
 echo "dc_gain_low_db = $&const.dc_at_min"
 echo "dc_gain_high_db = $&const.dc_at_max"
 echo "boost_order_faults = $&const.order_faults"
@@ -185,14 +189,18 @@ let peak_ghz_high = freq_peak / 1e9
 echo "peak_ghz_high = $&peak_ghz_high"
 meas ac s1_dc find stage1 at=1e6
 meas ac s1_nyq find stage1 at=1e9
+meas ac s1_top max stage1
 meas ac s2_dc find stage2 at=1e6
 meas ac s2_nyq find stage2 at=1e9
+meas ac s2_top max stage2
 meas ac gm1 find i(vd1) at=1e6
 meas ac gm2 find i(vd2) at=1e6
 let ics_mag = mag(i(vcstest))
 meas ac ics find ics_mag at=1e6
-let s1_peaking_ac_db = s1_nyq - s1_dc
-let s2_peaking_ac_db = s2_nyq - s2_dc
+let s1_boost_ac_db = s1_nyq - s1_dc
+let s2_boost_ac_db = s2_nyq - s2_dc
+let s1_peaking_ac_db = s1_top - s1_dc
+let s2_peaking_ac_db = s2_top - s2_dc
 
 * hand figures from the stage equation
 * Cs is both mirrored halves of every bit, so twice the replica bank.
@@ -207,8 +215,11 @@ let p1b = (1 + gm2 * rs / 2) * zero
 * output node estimates, gate loads from build/tables (cgg per um)
 * stage 1: next pair gate 37f, own drain and overlap 30f, open bypass 20f, wire 10f
 * stage 2: four slicer inputs 55f, own drain and overlap 30f, open bypass 20f, wire 10f
+* Of each wire share, 5f lies inside ctle_stage. The extraction replaces that part
+* in benches/ctle_post.py.
 let cp1 = 97e-15
 let cp2 = 115e-15
+let wire_in_stage = 5e-15
 let p2a = 1 / (2 * pi * rd * cp1)
 let p2b = 1 / (2 * pi * rd * cp2)
 let s1_zero_hand_mhz = zero / 1e6
@@ -230,18 +241,26 @@ echo "rd_ohm = $&rd"
 echo "rs_ohm = $&rs"
 let cs_pf = cs * 1e12
 echo "cs_pf = $&cs_pf"
+let cp1_hand_ff = cp1 * 1e15
+let cp2_hand_ff = cp2 * 1e15
+let stage_wire_estimate_ff = wire_in_stage * 1e15
+echo "cp1_hand_ff = $&cp1_hand_ff"
+echo "cp2_hand_ff = $&cp2_hand_ff"
+echo "stage_wire_estimate_ff = $&stage_wire_estimate_ff"
 echo "s1_zero_hand_mhz = $&s1_zero_hand_mhz"
 echo "s1_pole1_hand_mhz = $&s1_pole1_hand_mhz"
 echo "s1_pole2_hand_ghz = $&s1_pole2_hand_ghz"
 echo "s1_peaking_hand_db = $&s1_peaking_hand_db"
 echo "s1_boost_hand_db = $&s1_boost_hand_db"
 echo "s1_peaking_ac_db = $&s1_peaking_ac_db"
+echo "s1_boost_ac_db = $&s1_boost_ac_db"
 echo "s2_zero_hand_mhz = $&s2_zero_hand_mhz"
 echo "s2_pole1_hand_mhz = $&s2_pole1_hand_mhz"
 echo "s2_pole2_hand_ghz = $&s2_pole2_hand_ghz"
 echo "s2_peaking_hand_db = $&s2_peaking_hand_db"
 echo "s2_boost_hand_db = $&s2_boost_hand_db"
 echo "s2_peaking_ac_db = $&s2_peaking_ac_db"
+echo "s2_boost_ac_db = $&s2_boost_ac_db"
 .endc
 
 .end

@@ -11,6 +11,7 @@ import tomllib
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import codes  # noqa: E402
 import netlist_guard  # noqa: E402
+import stage_source  # noqa: E402
 
 ROOT = codes.ROOT
 UI = 500e-12
@@ -170,7 +171,7 @@ def write_deck(path, args, ports, levels, row, channel, corner_vdd, options=ATTE
 
 
 def check_transistors():
-    """Every element of the lane must be a kit device, a subcircuit or a wire estimate named CW"""
+    """Every element of the lane must be a kit device, a subcircuit or a wire capacitor named CW"""
     paths = [os.environ["SIGNOFF_NETLIST"], os.path.join(ROOT, "spice", "ctle.sp"),
              os.path.join(ROOT, "spice", "rx_lane.sp")]
     text = "\n".join(open(path).read() for path in paths)
@@ -228,10 +229,19 @@ def standalone(corner, workdir):
     with open(os.path.join(ROOT, "signoff", "rx.toml"), "rb") as handle:
         benches = tomllib.load(handle)["bench"]
     cells = next(bench["cell"] for bench in benches if bench["name"] == "lane")
+    with open(os.path.join(ROOT, "signoff", "rx.toml"), "rb") as handle:
+        drawn = {cell["name"] for cell in tomllib.load(handle).get("cell", []) if cell.get("layout")}
+
+    # use the extraction of every drawn cell, as signoff does
     netlist = os.path.join(workdir, "cells.spice")
     with open(netlist, "w") as handle:
         for cell in cells:
-            handle.write(open(os.path.join(ROOT, "spice", f"{cell}.sp")).read() + "\n")
+            path = os.path.join(ROOT, "spice", f"{cell}.sp")
+            if cell in drawn:
+                path = os.path.join(ROOT, "build", "extracted", f"{cell}.spice")
+                if not os.path.exists(path):
+                    fail(f"{cell} is drawn but {path} is missing; run make extract")
+            handle.write(open(path).read() + "\n")
     vdd = re.search(r"\.param vdd=([0-9.]+)", open(header).read()).group(1)
     os.environ.update(SIGNOFF_HEADER=os.path.abspath(header), SIGNOFF_NETLIST=os.path.abspath(netlist),
                       SIGNOFF_DIR=os.path.abspath(workdir), SIGNOFF_VDD=vdd, SIGNOFF_CORNER=corner)
@@ -253,8 +263,13 @@ def main():
     workdir = os.environ.get("SIGNOFF_DIR", os.getcwd())
     say(f"{os.environ.get('SIGNOFF_CORNER', 'no corner')}: {args.mode} mode, boost {args.boost}, PI code {args.code}")
 
-    # refuse any stand-in in the blocks or the top
+    # refuse any stand-in in the blocks or the top, and a schematic CTLE stage
     check_transistors()
+    try:
+        stage = stage_source.source(open(os.environ["SIGNOFF_NETLIST"]).read())
+    except (OSError, stage_source.SourceError) as error:
+        fail(f"{error}; the eye rows are judged on the extracted CTLE stage only")
+    say(f"ctle_stage {stage}")
 
     # write and run the deck
     ports = lane_ports()
@@ -313,9 +328,8 @@ def main():
         print(f"{name} = {bits[name]}")
     if bits.get("aligned", "1") != "1":
         say("the demultiplexed stream could not be aligned to the PRBS7 that was sent")
-    # the extracted-CTLE rows take these names only once the CTLE is drawn
-    print(f"eye_height_schematic_mv = {eye['eye_height_mv']}")
-    print(f"eye_width_schematic_ui = {eye['eye_width_ui']}")
+    print(f"eye_height_mv = {eye['eye_height_mv']}")
+    print(f"eye_width_ui = {eye['eye_width_ui']}")
     for name in ("eye_centre_ui", "delay_ui", "sample_offset_ui_dck", "sample_offset_ui_dckb"):
         print(f"{name} = {eye[name]}")
     print(f"eye_from_s = {settle:.6g}")

@@ -40,7 +40,7 @@ for mode in long short; do
   best="" best_area=-1
   for boost in ${boosts[$mode]}; do
     file=$out/${mode}_b${boost}_c${start_code}.txt
-    height=$(figure "$file" eye_height_schematic_mv); width=$(figure "$file" eye_width_schematic_ui)
+    height=$(figure "$file" eye_height_mv); width=$(figure "$file" eye_width_ui)
     [ -n "$height" ] && [ -n "$width" ] || continue
     area=$(awk -v h="$height" -v w="$width" 'BEGIN { print (h > 0 && w > 0) ? h * w : 0 }')
     if awk -v a="$area" -v b="$best_area" 'BEGIN { exit !(a > b) }'; then best=$boost best_area=$area; fi
@@ -60,7 +60,7 @@ wait
 {
   echo "# Lane sweep at the typical corner"
   echo
-  echo "Written by \`make lane-sweep\` (benches/lane_sweep.sh) on the schematic lane at $corner. Each run is one"
+  echo "Written by \`make lane-sweep\` (benches/lane_sweep.sh) on the lane at $corner (drawn CTLE stage extracted, other blocks schematic). Each run is one"
   echo "transistor lane of 320 UI through the mode's channel. The boost with the largest height-width product is"
   echo "kept, and the PI code is then moved by the data clock's offset from the eye centre (32 codes a UI)."
   echo
@@ -69,8 +69,8 @@ wait
   for file in "$out"/*_b*_c*.txt; do
     name=$(basename "$file" .txt); mode=${name%%_*}; rest=${name#*_b}; boost=${rest%%_c*}; code=${rest#*_c}
     printf '| %s | %s | %s | %s | %s | %s | %s | %s | %s |\n' "$mode" "$boost" "$code" \
-      "$(figure "$file" bit_errors)" "$(figure "$file" bits_checked)" "$(figure "$file" eye_height_schematic_mv)" \
-      "$(figure "$file" eye_width_schematic_ui)" "$(figure "$file" sample_offset_ui_dck)" "$(figure "$file" energy_pj_per_bit)"
+      "$(figure "$file" bit_errors)" "$(figure "$file" bits_checked)" "$(figure "$file" eye_height_mv)" \
+      "$(figure "$file" eye_width_ui)" "$(figure "$file" sample_offset_ui_dck)" "$(figure "$file" energy_pj_per_bit)"
   done
   echo
   echo "Chosen: long mode boost ${best_boost[long]} code ${best_code[long]}, short mode boost ${best_boost[short]} code ${best_code[short]}."

@@ -123,8 +123,8 @@ def run_trained_lane(mode, model, tables, workdir):
     figures["sample_offset_ui"] = f"{offset:.4f}"
     figures["model_eye_height_mv"] = eye["eye_height_mv"]
     figures["model_eye_width_ui"] = eye["eye_width_ui"]
-    figures["model_height_error_pct"] = f"{agreement_pct(eye['eye_height_mv'], lane_figures['eye_height_schematic_mv']):.2f}"
-    figures["model_width_error_pct"] = f"{agreement_pct(eye['eye_width_ui'], lane_figures['eye_width_schematic_ui']):.2f}"
+    figures["model_height_error_pct"] = f"{agreement_pct(eye['eye_height_mv'], lane_figures['eye_height_mv']):.2f}"
+    figures["model_width_error_pct"] = f"{agreement_pct(eye['eye_width_ui'], lane_figures['eye_width_ui']):.2f}"
     return figures
 
 

@@ -19,7 +19,7 @@ def logical_lines(text):
 
 
 def problems(text):
-    """Elements that are not kit devices, subcircuits or wire estimates named CW"""
+    """Elements that are not kit devices, subcircuits or wire capacitors named CW"""
     found, subckts, instances = [], set(), []
     for line in logical_lines(text):
         words = line.split(";")[0].split()
@@ -36,7 +36,7 @@ def problems(text):
         elif kind == "r" and len(words) >= 4 and KIT.match(words[3]):
             continue
         elif head.startswith("cw") and len(words) == 4:
-            # wire estimates are named CW, because signoff's netlist keeps no comments
+            # Wire capacitors are named CW, the schematic's estimates and Magic's extracted ones alike.
             continue
         else:
             found.append(line)

@@ -7,7 +7,7 @@ XMENN enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 
 * bias diode and tail gate switch
 * 50 uA in, 1:20 into each tail at 0.5 um so both see similar drain voltages
-XMDIODE ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMDIODE ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XMGPASS tgate en ibias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMGOFF tgate enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -38,10 +38,10 @@ XRS srcp srcn vss sky130_fd_pr__res_high_po w=5.73 l=9.3
 * 1200 and 600 ohm branches including the switch
 XRS0P srcp rs0p vss sky130_fd_pr__res_high_po w=5.73 l=8.23
 XRS0N rs0n srcn vss sky130_fd_pr__res_high_po w=5.73 l=8.23
-XMRS0 rs0p rs_0 rs0n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMRS0 rs0p rs_0 rs0n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XRS1P srcp rs1p vss sky130_fd_pr__res_high_po w=5.73 l=3.47
 XRS1N rs1n srcn vss sky130_fd_pr__res_high_po w=5.73 l=3.47
-XMRS1 rs1p rs_1 rs1n vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMRS1 rs1p rs_1 rs1n vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * switched capacitors
 * Each bit is two mirrored halves so that both sources see the same switch junction.
@@ -63,15 +63,5 @@ XCS3P srcp cs3p sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XMCS3P cs3p cs_3 srcn vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 XCS3N srcn cs3n sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 XMCS3N cs3n cs_3 srcp vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-
-* route estimates
-* wire estimate
-CWOP outp vss 5f
-* wire estimate
-CWON outn vss 5f
-* wire estimate
-CWSP srcp vss 5f
-* wire estimate
-CWSN srcn vss 5f
 
 .ends ctle_stage

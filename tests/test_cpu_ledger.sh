@@ -15,10 +15,12 @@ make_run() {
     printf 'return_loss_db = 25\n' > "$work/run/spec/term/tt/command.log"
     echo "100.0 20.0 50.0" > "$work/test.txt"
     echo "900.0 60.0 300.0" > "$work/signoff.txt"
+    echo "50.0 10.0 40.0" > "$work/ctle.txt"
 }
 
 run_ledger() {
-    python3 tools/cpu_ledger.py --run "$work/run" --test-time "$work/test.txt" --signoff-time "$work/signoff.txt"
+    python3 tools/cpu_ledger.py --run "$work/run" --test-time "$work/test.txt" --signoff-time "$work/signoff.txt" \
+        --ctle-time "$work/ctle.txt"
 }
 
 echo "test_cpu_ledger: known run"
@@ -26,7 +28,7 @@ make_run
 out=$(run_ledger 2>&1)
 if grep -q '^| spec/lane/tt | 10.0 |$' <<< "$out" && grep -q '^| spec/model/ss | 2.0 |$' <<< "$out" \
     && grep -q 'the rest of the run) | 4.0 |$' <<< "$out" && grep -q '^| project tests.* | 2.0 |$' <<< "$out" \
-    && grep -q 'together | 18.0 |$' <<< "$out"; then
+    && grep -q '^| drawn CTLE stage.* | 1.0 |$' <<< "$out" && grep -q 'together | 19.0 |$' <<< "$out"; then
     pass ledger_known_run
 else
     fail ledger_known_run "unexpected table: $out"
@@ -46,6 +48,9 @@ echo "test_cpu_ledger: missing and garbled inputs"
 make_run
 rm "$work/signoff.txt"
 if run_ledger > /dev/null 2>&1; then fail ledger_missing_time "ran with no sign-off time"; else pass ledger_missing_time; fi
+make_run
+rm "$work/ctle.txt"
+if run_ledger > /dev/null 2>&1; then fail ledger_missing_ctle_time "ran with no CTLE sign-off time"; else pass ledger_missing_ctle_time; fi
 make_run
 echo "garbled" > "$work/test.txt"
 if run_ledger > /dev/null 2>&1; then fail ledger_garbled_time "read a garbled time"; else pass ledger_garbled_time; fi

@@ -123,7 +123,7 @@ summary() {
          if ($2 > high) { high = $2; dc_high = $3 }
          if ($2 < last + 0.1) faults++
          last = $2 }
-       END { printf "boost_low_schematic_db %.6f\nboost_high_schematic_db %.6f\n", low, high
+       END { printf "boost_low_bank_db %.6f\nboost_high_bank_db %.6f\n", low, high
              printf "dc_gain_low_db %.6f\ndc_gain_high_db %.6f\nboost_order_faults %d\n", dc_low, dc_high, faults }' "$1"
 }
 
@@ -212,7 +212,7 @@ code=$?
 if [ "$code" -ne 0 ] || grep -qi 'error' "$work/missing.log"; then
   pass "boost_missing_output: ngspice reported an error"
 else
-  fail "boost_missing_output" "the sweep ran without an error ($(grep -m 1 'boost_high_schematic_db' "$work/missing.log"))"
+  fail "boost_missing_output" "the sweep ran without an error ($(grep -m 1 'boost_high_bank_db' "$work/missing.log"))"
 fi
 
 echo "test_ctle_boost.sh: $failures failures"

@@ -48,9 +48,10 @@ def bench_times(run_folder):
     return found
 
 
-def ledger(run_folder, test_time, signoff_time):
+def ledger(run_folder, test_time, signoff_time, ctle_time):
     """Rows of (label, CPU seconds) and the run's totals"""
     test_cpu, _ = read_time(test_time)
+    ctle_cpu, _ = read_time(ctle_time)
     signoff_cpu, signoff_wall = read_time(signoff_time)
     benches = bench_times(run_folder)
     if not benches:
@@ -60,7 +61,7 @@ def ledger(run_folder, test_time, signoff_time):
         raise LedgerError(f"the benches add up to {counted:.0f} s, more than the run's {signoff_cpu:.0f} s")
     rows = sorted(benches.items())
     rows.append(("decks, builds in faults and signoff itself (the rest of the run)", signoff_cpu - counted))
-    return rows, test_cpu, signoff_cpu, signoff_wall
+    return rows, test_cpu, ctle_cpu, signoff_cpu, signoff_wall
 
 
 def main():
@@ -68,9 +69,11 @@ def main():
     parser.add_argument("--run", default="build/signoff/rx")
     parser.add_argument("--test-time", default="build/cpu/test.txt")
     parser.add_argument("--signoff-time", default="build/cpu/signoff.txt")
+    parser.add_argument("--ctle-time", default="build/cpu/signoff_ctle.txt")
     args = parser.parse_args()
     try:
-        rows, test_cpu, signoff_cpu, signoff_wall = ledger(args.run, args.test_time, args.signoff_time)
+        rows, test_cpu, ctle_cpu, signoff_cpu, signoff_wall = ledger(args.run, args.test_time, args.signoff_time,
+                                                                     args.ctle_time)
     except LedgerError as error:
         print(f"cpu_ledger: {error}", file=sys.stderr)
         return 1
@@ -79,10 +82,11 @@ def main():
     print("| Part | CPU minutes |")
     print("|---|---|")
     print(f"| project tests and their builds (`make test`) | {test_cpu / 60:.1f} |")
+    print(f"| drawn CTLE stage (`signoff run signoff/ctle.toml`) | {ctle_cpu / 60:.1f} |")
     for label, seconds in rows:
         print(f"| {label} | {seconds / 60:.1f} |")
     print(f"| whole `signoff run` ({signoff_wall / 60:.1f} minutes of wall time) | {signoff_cpu / 60:.1f} |")
-    print(f"| tests and sign-off together | {(test_cpu + signoff_cpu) / 60:.1f} |")
+    print(f"| tests and both sign-off runs together | {(test_cpu + ctle_cpu + signoff_cpu) / 60:.1f} |")
     return 0
 
 
