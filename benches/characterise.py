@@ -13,6 +13,7 @@ sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import char_measure as measure  # noqa: E402
 import codes  # noqa: E402
+import stage_source  # noqa: E402
 from char_measure import MeasureError  # noqa: E402
 
 ROOT = codes.ROOT
@@ -721,9 +722,18 @@ def decibels(pair):
     return 20 * math.log10(math.hypot(*pair))
 
 
+def netlist_source(netlist):
+    """Where the cells came from, for the table headers and the summary"""
+    try:
+        stage = stage_source.source(open(netlist).read())
+        return f"ctle_stage {stage}, other blocks schematic with estimated wire loads"
+    except (OSError, stage_source.SourceError):
+        return "schematic with estimated wire loads"
+
+
 def write_table(path, corner, lines, columns, rows):
     with open(path, "w") as handle:
-        handle.write(f"# amity-rx characterisation, {corner.name}, schematic with estimated wire loads\n")
+        handle.write(f"# amity-rx characterisation, {corner.name}, {netlist_source(corner.netlist)}\n")
         for line in lines:
             handle.write(f"# {line}\n")
         handle.write(f"# columns: {columns}\n")
@@ -751,7 +761,7 @@ def main():
     cpu = {}
     summary = [("corner", corner.name), ("vdd_v", f"{corner.vdd:g}"),
                ("temp_c", f"{corner.temp:g}" if corner.temp is not None else "unknown"),
-               ("source", "schematic with estimated wire loads")]
+               ("source", netlist_source(corner.netlist))]
 
     # operating point of the bias block
     started = time.process_time()

@@ -22,8 +22,11 @@ or part stands in ``signoff/pending``.
      - high
      - Each stage gives 8.5 dB or more of zero-pole peaking at ss, keeps RD·Cp at or below 80 ps with its
        real load, and keeps each Cs switch below a tenth of 2/gm.
-     - ``ctle`` bench at ss on the schematic, printing each stage's hand-calculated zero, poles and peaking
-       beside the AC result. The extracted-CTLE rows are pending until the layout exists.
+     - ``ctle`` bench at ss on the extracted stage (``signoff/ctle.toml`` and ``signoff/rx.toml``), with each
+       stage's hand-calculated zero, poles, peaking and boost beside the AC result and the extracted output
+       node beside its estimate. The drawn stage keeps each output at 10.0 and 10.5 fF of wiring, and gives
+       −3.47 to 19.31 dB of boost at ss. Stage 1's hand boost misses the AC figure by 1.2 dB
+       (``doc/notes/ctle-hand-figures.md``).
    * - R2
      - A fixed tail current into poly loads moves each stage's output common mode from 0.94 V to 1.35 V over
        corners, and stage 1's pair leaves saturation on the peaks of 800 mVppd.
@@ -118,10 +121,12 @@ or part stands in ``signoff/pending``.
      - The boost and eye rows call for the extracted CTLE, but a schematic CTLE in the models configuration
        can meet them.
      - high
-     - The ctle and lane benches print those figures under the rows' names only from the extracted CTLE.
-       From the schematic they print ``*_schematic`` figures for the datasheet.
-     - The rows stay pending until the CTLE layout, its own analog configuration and the extraction into
-       the lane exist.
+     - The ctle and lane benches print those figures under the rows' names only when the netlist's
+       ``ctle_stage`` carries signoff's "extracted by" header, parasitic capacitors and kit devices
+       (``benches/stage_source.py``), and fail on the schematic.
+     - ``tests/test_ctle_post.sh`` (a schematic netlist, an unlabelled one and a labelled one with no
+       capacitor each fail), and the ``ctle`` and ``lane`` benches of ``signoff/rx.toml`` and
+       ``signoff/ctle.toml`` on the drawn stage.
    * - R11
      - Whole codes and a loop latency of two words let the sampling point wander ±0.09 to ±0.14 UI under
        the tracking stimulus, beyond the 0.09 UI that the eye budget allows.

@@ -294,21 +294,18 @@ def place(top, device, origin, rotation=0, mirror=False):
     return placed
 
 
-def bar(cell, layer, x0, y0, x1, y1):
-    return Terminal(layer, box(cell, layer, x0, y0, x1, y1))
-
-
 def build():
     lib = gdstk.Library("ctle_stage")
     top = lib.new_cell("ctle_stage")
 
-    # device cells
+    # device cells, finger width first, sizes as in spice/ctle_stage.sp
     tail = mosfet(lib, "tail", 10, 0.5, 32, gate="bottom")
     diode = mosfet(lib, "diode", 8, 0.5, 2, gate="top")
     gate_switch = mosfet(lib, "gate_switch", 2, 0.15, 1, gate="bottom")
     enable_n = mosfet(lib, "enable_n", 1, 0.15, 1, gate="bottom")
     enable_p = mosfet(lib, "enable_p", 2, 0.15, 1, kind="p", gate="bottom")
     header = mosfet(lib, "header", 10, 0.35, 20, kind="p", lvt=True, gate="bottom")
+    # half of one input device, so that two units a side make the common-centroid row
     pair_unit = mosfet(lib, "pair_unit", 6, 0.15, 4, gate="bottom", short_strips=True)
     rs_switch = [mosfet(lib, "rs0_switch", 5, 0.15, 2, gate="bottom"),
                  mosfet(lib, "rs1_switch", 10, 0.15, 2, gate="bottom")]
@@ -329,9 +326,9 @@ def build():
     # substrate rail
     tap(top, x_left, 0, x_right, 0.6)
     cuts(top, VIA1, x_left + 0.2, 0.225, x_right - 0.2, 0.375)
-    vss = bar(top, MET2, x_left, 0, x_right, 1.3)
+    box(top, MET2, x_left, 0, x_right, 1.3)
 
-    # split tails
+    # split tails, sources strapped down to the rail
     y_tail = 2.4
     tails = {}
     for net, x in (("srcp", -27.69), ("srcn", 1.46)):
@@ -348,7 +345,8 @@ def build():
     # bias diode and tail gate switches
     d = place(top, diode, (-31.2, y_tail))
     box(top, MET2, d["S"].rect[0], 1.0, d["S"].rect[2], d["S"].rect[1] + 0.5)
-    # diode gate to drain over the gate bar
+
+    # strap the diode's gate to its drain above the device
     stack_at(top, d["G"].cx, d["G"].cy, 1, 2, size=0.3)
     box(top, MET2, d["G"].cx - 0.3, d["D"].rect[3] - 0.3, d["G"].cx + 0.3, d["G"].cy)
 
@@ -356,7 +354,7 @@ def build():
     pas = place(top, gate_switch, (-34.4, y_tail + 5.0))
     box(top, MET2, off["S"].rect[0], 1.0, off["S"].rect[2], off["S"].rect[1] + 0.3)
 
-    # tail gate net: off and pass drains to the tail gate bar
+    # tail gate net from the off and pass drains
     tg_x = -33.0
     box(top, MET2, off["D"].rect[0], off["D"].rect[1], tg_x + 0.5, off["D"].rect[3])
     box(top, MET2, pas["D"].rect[0], pas["D"].rect[1], tg_x + 0.5, pas["D"].rect[3])
@@ -384,16 +382,15 @@ def build():
     stack_at(top, sum(line_x["enb"]) / 2, g.cy, 1, 3)
     box(top, MET2, line_x["enb"][0], en_n["D"].rect[1], en_n["D"].rect[2], en_n["D"].rect[3])
     stack_at(top, sum(line_x["enb"]) / 2, en_n["D"].cy, 2, 3)
-    # vss for the enable inverter source, down the left edge
+    # enable inverter source down to the rail
     box(top, MET2, en_n["S"].rect[0] - 1.2, 1.0, en_n["S"].rect[0] - 0.6, en_n["S"].rect[3])
-
 
     # switched capacitors, bit 3 at the bottom
     tap(top, -28.0, 13.0, 28.0, 13.41)
     y = 14.4
     for k in (3, 2, 1, 0):
         side = cs_side[k]
-        cell, terms = cs_switch[k]
+        cell = cs_switch[k][0]
         finger = {0: 4, 1: 8, 2: 8, 3: 8}[k]
         tap(top, -13.5, y, 13.5, y + 0.41)
         y_sw = y + 1.3
@@ -550,7 +547,7 @@ def build():
     y_rail = y_head + 11.2
     tap(top, -19.6, y_rail, 15.7, y_rail + 0.6, kind="n")
     cuts(top, VIA1, -19.4, y_rail + 0.225, 15.5, y_rail + 0.375)
-    vdd = bar(top, MET2, -19.8, y_rail - 0.2, 15.9, y_rail + 1.3)
+    box(top, MET2, -19.8, y_rail - 0.2, 15.9, y_rail + 1.3)
     box(top, NWELL, -20.2, y_head - 0.6, 16.3, y_rail + 1.0)
     for h in heads.values():
         srect = h["S"].rect

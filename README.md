@@ -166,6 +166,24 @@ The short-mode run at tt includes a second transient attempt. `doc/notes/lane-be
 
 The boost setting b (0 to 31) maps to the bank codes of both stages through `spice/ctle_map.csv`. Settings 0 to 15 are short mode, with stage 2 powered down and bypassed, and 16 to 31 are long mode. Every setting leaves the Rs banks open and steps the Cs banks only. The ctle bench reads the map from `build/gen/ctle_map.inc`, so run `make gen` before you run that bench by hand. The PI code c (0 to 63) selects quadrant c[5:4] and step c[3:0], one step being 1/32 UI.
 
+## Layout
+
+The CTLE stage is the only block drawn. `layout/ctle_stage.py` draws it with gdstk into `build/gds/ctle_stage.gds` at build time, and both stages of `ctle` instantiate it. It measures 70.3 µm by 127.9 µm, 8996 µm² (signoff's `ctle_stage.area_um2`, from `signoff run signoff/ctle.toml` on commit f91ff21).
+
+| Part | Drawn as |
+|---|---|
+| Input pair | Four units of 4 fingers in ABBA order with dummy poly at the row ends, inside a p+ guard ring. Each met1 strip covers only its own bus, so the drain strips do not run beside the source strips. |
+| Split tails | Two 32-finger devices side by side at the bottom, each drain bus stacked up to its own source trunk |
+| Source nodes | Two vertical met4 trunks, srcp on the left and srcn on the right, from the tails to the pair |
+| Rs bank | The fixed leg and both switched legs across the trunks, each switch in the middle of its row |
+| Cs bank | Mirrored cap_mim_m3_1 halves outside the trunks, each bottom plate crossing the centre on met3 to the switch on the far side |
+| Loads and headers | The two res_high_po loads just above the pair, the two LVT headers in one n-well at the top with the enable inverter's PMOS |
+| Bias | The tail current diode and the tail gate switches at the lower left, with the enable lines on met3 up the left edge |
+
+The stage has its own configuration of kind analog, `signoff/ctle.toml`, which checks it with Magic's full rules and the kit's KLayout deck, compares it with `spice/ctle_stage.sp` in Netgen, and runs the ctle bench on the extraction at the three locked corners. Extraction is capacitance only. In `signoff/rx.toml` the stage has its layout key, so every bench there (ctle, op, model, lane, lane_short and logic) simulates the extraction, and the model trains on tables characterised from it. The wire estimates in the stage's schematic are gone. The ones between the stages and on the bypass in `spice/ctle.sp` stay, because that level is not drawn. The extraction puts 10.0 fF on outp and 10.5 fF on outn, against the 5 fF that the schematic used to estimate (`doc/notes/ctle-stage-layout.md`), and the ctle bench sets the hand figures beside the AC result in `ctle_report.md` of each run (`doc/notes/ctle-hand-figures.md`).
+
+![CTLE stage layout](doc/plots/ctle_stage_layout.png)
+
 ## Logic
 
 The logic runs on ck4 (250 MHz) and ck8 (125 MHz) from the data divider. Every flop has an asynchronous active-low reset, and after reset the lane trains with no register write. The registers, the training sequence and the loop are described in `doc/registers.md`.
@@ -196,7 +214,7 @@ The channels are the project's own models of a stripline pair (εr 4.8, tan δ 0
 
 ## Running it
 
-You need the tools of this machine: ngspice, g++, make, Python 3, Verilator, Icarus Verilog, Yosys and the SKY130 kit under `$PDK_ROOT`. The project also needs `signoff`, the sign-off command that judges its figures against the specification's rows. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+You need the tools of this machine: ngspice, g++, make, Python 3 with gdstk (from PyPI, which `.ci/run` installs), Verilator, Icarus Verilog, Yosys, Magic, Netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. The project also needs `signoff`, the sign-off command that judges its figures against the specification's rows. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 This runs the trained lane at the typical corner. It characterises the blocks, trains the logic on the model, runs the transistor lane in long mode at the codes found, and prints every figure. It ends with status 0 only when the logic's PRBS7 checker locked on the transistor words and counted no error and the bits matched those sent, and its bench took 24.8 CPU minutes at tt in the sign-off run:
 
@@ -212,7 +230,7 @@ make check
 
 `make ledger` then prints the CPU time of each bench of that run. `make lane_short` runs the short-mode lane in the same way, and `CORNER=ss_100C_1v71` or `CORNER=ff_n40C_1v89` moves either to another corner. `make model` and `make logic` run the model and logic benches, and `make term`, `make ctle`, `make op`, `make slicer`, `make slicer_offset` and `make pi` each run one block bench at `CORNER` through signoff. Those print signoff's verdict on the rows that the bench measures.
 
-`make gen` writes the generated logic tables, `make lint` runs Verilator's lint on the logic, and `make synth` synthesises it. `make characterise CORNER=...` writes one corner's tables into `build/char/`, and `make model-plots` redraws the model's plots. `make lane-sweep` repeats the typical-corner sweep of boost and PI code (ten lane runs), a design aid that no row reads, and rewrites `doc/records/lane_sweep.md` and `benches/lane_codes.csv`, and `make plots` redraws the channel plot and the sweep's eye. `make eye-plot` draws the slow-corner eye from a `make lane CORNER=ss_100C_1v71` run. `make crossed` runs every block bench at the crossed corners (about 100 CPU minutes) and rewrites `doc/records/crossed_corners.md`. `make tables` writes the kit's gm/ID and FO4 tables that the sizes cite (`doc/kit_tables.md`). The plot scripts in `tools/` need matplotlib, which CI does not install.
+`make layout` writes the CTLE stage's GDS, `make extract` writes its extraction into `build/extracted/` for the runs outside signoff (the lane targets and `make crossed` use it), and `make layout-png` redraws the layout plot with the KLayout module of `$PYTHON_EXE`. `signoff run signoff/ctle.toml` checks the drawn stage alone in under a minute. `make gen` writes the generated logic tables, `make lint` runs Verilator's lint on the logic, and `make synth` synthesises it. `make characterise CORNER=...` writes one corner's tables into `build/char/`, and `make model-plots` redraws the model's plots. `make lane-sweep` repeats the typical-corner sweep of boost and PI code (ten lane runs), a design aid that no row reads, and rewrites `doc/records/lane_sweep.md` and `benches/lane_codes.csv`, and `make plots` redraws the channel plot and the sweep's eye. `make eye-plot` draws the slow-corner eye from a `make lane CORNER=ss_100C_1v71` run. `make crossed` runs every block bench at the crossed corners (about 100 CPU minutes) and rewrites `doc/records/crossed_corners.md`. `make tables` writes the kit's gm/ID and FO4 tables that the sizes cite (`doc/kit_tables.md`). The plot scripts in `tools/` need matplotlib, which CI does not install.
 
 ## Documents
 
