@@ -502,8 +502,14 @@ def build():
         box(top, MET3, xc - 0.3, unit["D"].cy, xc + 0.3, ol[1])
         stack_at(top, xc, unit["D"].cy, 2, 3)
         stack_at(top, xc, sum(ol) / 2, 3, 4)
+    # tie each dummy to the guard ring, since a floating poly net would carry signoff's 1e15 ohm tie
+    ring_li = {-6.4: -7.2, 6.25: 7.2}
     for x in (-6.4, 6.25):
-        box(top, POLY, x, y_pair - 0.13, x + 0.15, y_pair + 6.13)
+        box(top, POLY, x, y_pair - 0.6, x + 0.15, y_pair + 6.13)
+        box(top, POLY, x - 0.1, y_pair - 0.6, x + 0.25, y_pair - 0.25)
+        box(top, NPC, x - 0.2, y_pair - 0.7, x + 0.35, y_pair - 0.15)
+        cuts(top, LICON, x - 0.01, y_pair - 0.51, x + 0.16, y_pair - 0.34)
+        box(top, LI, min(x - 0.09, ring_li[x]), y_pair - 0.51, max(x + 0.24, ring_li[x]), y_pair - 0.34)
 
     # guard ring around the pair, li only so that the gate straps cross it
     ring = (-7.4, y_pair - 1.3, 7.4, y_pair + 7.0)
