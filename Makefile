@@ -14,16 +14,21 @@ TEST_BINS := $(addprefix $(BIN)/test_,$(TOOLS))
 .PHONY: all tools tables channels test lane lane_short benches clean \
         term ctle op slicer slicer_offset pi model logic
 
-all: tools channels tables layout
+all: tools channels tables extract
 
-# drawn CTLE stage, and its extraction for runs outside signoff
+# drawn CTLE stage and its extraction
+# Magic extracts each finger as a device of its own. The merged netlist, with the same
+# capacitors, is the one that the configurations simulate, at about half the CPU time.
 .PHONY: layout extract layout-png
 layout: build/gds/ctle_stage.gds
 build/gds/ctle_stage.gds: layout/ctle_stage.py
 	python3 layout/ctle_stage.py $@
 
-extract: layout
-	$(SIGNOFF) extract signoff/rx.toml ctle_stage
+extract: build/pex/ctle_stage.spice
+build/pex/ctle_stage.spice: build/gds/ctle_stage.gds tools/merge_fingers.py spice/ctle_stage.sp
+	$(SIGNOFF) extract signoff/rx.toml ctle_stage -D stage_netlist=
+	@mkdir -p build/pex
+	python3 tools/merge_fingers.py build/extracted/ctle_stage.spice $@
 
 layout-png: layout
 	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} tools/layout_png.py \
@@ -64,9 +69,9 @@ term ctle op slicer slicer_offset pi model logic: all
 	$(SIGNOFF) sim signoff/rx.toml $@ --corner $(CORNER)
 
 # the trained lane at one corner, ending non-zero unless the logic's checker passed the transistor words
-lane: all extract
+lane: all
 	python3 benches/link.py long --corner $(CORNER) --workdir build/link/$(CORNER)_long
-lane_short: all extract
+lane_short: all
 	python3 benches/link.py short --corner $(CORNER) --workdir build/link/$(CORNER)_short
 
 clean:

@@ -229,19 +229,18 @@ def standalone(corner, workdir):
     with open(os.path.join(ROOT, "signoff", "rx.toml"), "rb") as handle:
         benches = tomllib.load(handle)["bench"]
     cells = next(bench["cell"] for bench in benches if bench["name"] == "lane")
-    with open(os.path.join(ROOT, "signoff", "rx.toml"), "rb") as handle:
-        drawn = {cell["name"] for cell in tomllib.load(handle).get("cell", []) if cell.get("layout")}
+    drawn = stage_source.drawn_netlists(ROOT)
 
-    # use the extraction of every drawn cell, as signoff does
+    # use the extraction of every drawn cell, labelled as signoff labels it
     netlist = os.path.join(workdir, "cells.spice")
     with open(netlist, "w") as handle:
         for cell in cells:
-            path = os.path.join(ROOT, "spice", f"{cell}.sp")
+            path, label = os.path.join(ROOT, "spice", f"{cell}.sp"), ""
             if cell in drawn:
-                path = os.path.join(ROOT, "build", "extracted", f"{cell}.spice")
+                path, label = drawn[cell]
                 if not os.path.exists(path):
                     fail(f"{cell} is drawn but {path} is missing; run make extract")
-            handle.write(open(path).read() + "\n")
+            handle.write((label + "\n" if label else "") + open(path).read() + "\n")
     vdd = re.search(r"\.param vdd=([0-9.]+)", open(header).read()).group(1)
     os.environ.update(SIGNOFF_HEADER=os.path.abspath(header), SIGNOFF_NETLIST=os.path.abspath(netlist),
                       SIGNOFF_DIR=os.path.abspath(workdir), SIGNOFF_VDD=vdd, SIGNOFF_CORNER=corner)

@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """Source of the CTLE stage in a simulated netlist"""
 import argparse
+import os
 import re
 import sys
+import tomllib
 from decimal import Decimal
 
 CELL = "ctle_stage"
@@ -45,12 +47,18 @@ def find_cell(text, cell=CELL):
     if start is None:
         raise SourceError(f"no .subckt {cell} in the netlist")
 
-    # take the comment just above it
-    header = ""
+    # take the comment block just above it, and its extraction label if it has one
+    # signoff writes '* CELL, extracted by the project' and then '* CELL' above a netlist of the
+    # project's own, and the label alone above Magic's.
+    block = []
     for line in reversed(lines[:start]):
-        if line.strip():
-            header = line.strip() if line.lstrip().startswith("*") else ""
+        if not line.strip():
+            continue
+        if not line.lstrip().startswith("*"):
             break
+        block.append(line.strip())
+    labels = [line for line in block if re.fullmatch(rf"\*\s*{re.escape(cell)}\s*,\s*extracted by .+", line, re.I)]
+    header = labels[0] if labels else (block[0] if block else "")
 
     # join continuations up to .ends
     body = []
@@ -139,6 +147,24 @@ def net_capacitance_ff(text, net, cell=CELL):
         raise SourceError(f"no net {net} in {cell}")
     total = sum(value for _, first, second, value in capacitors(body) if wanted in (first, second) and first != second)
     return float(Decimal(total).scaleb(15))
+
+
+def drawn_netlists(root):
+    """Netlist and label of every drawn cell of signoff/rx.toml, as signoff would simulate them"""
+    with open(os.path.join(root, "signoff", "rx.toml"), "rb") as handle:
+        config = tomllib.load(handle)
+    found = {}
+    for cell in config.get("cell", []):
+        if not cell.get("layout"):
+            continue
+        path = cell.get("extracted", "")
+        for name, value in config.get("vars", {}).items():
+            path = path.replace(f"${name}", value)
+        if path:
+            found[cell["name"]] = (os.path.join(root, path), f"* {cell['name']}, extracted by the project")
+        else:
+            found[cell["name"]] = (os.path.join(root, "build", "extracted", f"{cell['name']}.spice"), "")
+    return found
 
 
 def main():

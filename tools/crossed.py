@@ -13,6 +13,8 @@ import time
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import stage_source  # noqa: E402
 
 # Crossings of process, temperature, supply and passives that the locked corners never reach.
 # The names are read by tools/corner_header.sh.
@@ -85,22 +87,17 @@ def library_cells():
         return tomllib.load(handle)["library"]["cells"]
 
 
-def drawn_cells():
-    with open(os.path.join(ROOT, "signoff", "rx.toml"), "rb") as handle:
-        return {cell["name"] for cell in tomllib.load(handle).get("cell", []) if cell.get("layout")}
-
-
 def write_cells(path, cells):
     """Schematic cells, and the extraction of each drawn one"""
-    drawn = drawn_cells()
+    drawn = stage_source.drawn_netlists(ROOT)
     with open(path, "w") as handle:
         for cell in cells:
-            source = os.path.join(ROOT, "spice", f"{cell}.sp")
+            source, label = os.path.join(ROOT, "spice", f"{cell}.sp"), ""
             if cell in drawn:
-                source = os.path.join(ROOT, "build", "extracted", f"{cell}.spice")
+                source, label = drawn[cell]
                 if not os.path.exists(source):
                     raise FileNotFoundError(f"{cell} is drawn but {source} is missing; run make extract")
-            handle.write(open(source).read() + "\n")
+            handle.write((label + "\n" if label else "") + open(source).read() + "\n")
 
 
 def header_text(corner, seed, mismatch):

@@ -25,3 +25,11 @@ The kit's KLayout deck refused the licon at the four corners of the pair's guard
 ## Output node capacitance
 
 The first extraction gave 16 fF on each output of the stage, against the 5 fF wire estimate that the schematic carried. About 10 fF of it was coupling from the pair's drain strips to the source strips beside them, because every met1 strip ran the full 6 µm finger. The pair's met1 strips now cover only their own bus (sources the lower half, drains the upper half), and li1 carries the current along the rest of the finger. The output lines were also cut to the width of the pair and moved 1 µm apart. The extraction then gave 10.0 fF on outp and 10.5 fF on outn (`signoff extract signoff/rx.toml ctle_stage`, capacitance only).
+
+## Floating dummy poly
+
+The dummy poly at the ends of the pair's row was first left floating. signoff ties every floating net of an extraction to ground through 1e15 Ω, and the lane bench's netlist guard refused that resistor as an element that is not a kit device, so the first lane run on the drawn stage stopped before its transient. Each dummy now ends in a poly contact whose li1 runs to the guard ring, so the dummies sit at the substrate's potential and the extraction has no floating net.
+
+## Run time of the extraction
+
+Magic extracts every finger as a device of its own, so the extracted stage held 161 devices where the schematic holds 36. In the first lane run on it at ss_100C_1v71 (`make lane CORNER=ss_100C_1v71`), the characterisation took 614 CPU s against about 400 s on the schematic, and its slicer runs, which the CTLE drives, took 259 s against 82 s. `tools/merge_fingers.py` now writes each group of equal fingers in parallel (same model, gate, bulk, length and width, the same two nets) as one device with `nf`, summing the width and each net's junction area and perimeter. It keeps every capacitor of Magic's extraction, and both configurations simulate this netlist through their `extracted` key, which signoff's pex check holds to the schematic and to Magic's capacitance. On the ctle bench at ss_100C_1v71 the merged netlist gave −3.419 and 19.323 dB of boost against −3.469 and 19.310 dB with Magic's own, and DC gains within 0.01 dB, in 14 s against 28 s.

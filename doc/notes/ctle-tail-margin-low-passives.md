@@ -1,6 +1,6 @@
 # CTLE tail margin with low-resistance passives
 
-The thinnest margin of the crossed corners is the CTLE tail margin at ss MOS, 100 °C and 1.71 V with the kit's resistors and capacitors at their low corner (ss_100C_1v71_rlow). It read 155.5 mV against the 150 mV of the ctle_tail_margin row, where the locked ss_100C_1v71 corner gives 170.1 mV. The row was met, so the design is unchanged. Sign-off can't reach this crossing, because it can't move the kit's passive corner away from the process, so only `make crossed` watches it.
+The thinnest margin of the crossed corners is the CTLE tail margin at ss MOS, 100 °C and 1.71 V with the kit's resistors and capacitors at their low corner (ss_100C_1v71_rlow). It read 155.5 mV against the 150 mV of the ctle_tail_margin row on the schematic, where the locked ss_100C_1v71 corner gives 170.1 mV. With the drawn stage extracted (the `make crossed` run of doc/records/crossed_corners.md) it reads 152.3 mV, and `signoff sim signoff/rx.toml op` on the same extraction gives 167.1 mV at the locked ss_100C_1v71 corner. The row was met, so the design is unchanged. Sign-off can't reach this crossing, because it can't move the kit's passive corner away from the process, so only `make crossed` watches it.
 
 The bias holds a fixed voltage across its replica of load units, so the tail current follows 1/R of the high-resistance poly. Operating points of the op bench on the schematic (build/crossed/diag, first stage, P side) show how the margin is lost:
 
