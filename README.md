@@ -180,7 +180,7 @@ The CTLE stage is the only block drawn. `layout/ctle_stage.py` draws it with gds
 | Loads and headers | The two res_high_po loads just above the pair, the two LVT headers in one n-well at the top with the enable inverter's PMOS |
 | Bias | The tail current diode and the tail gate switches at the lower left, with the enable lines on met3 up the left edge |
 
-The stage has its own configuration of kind analog, `signoff/ctle.toml`, which checks it with Magic's full rules and the kit's KLayout deck, compares it with `spice/ctle_stage.sp` in Netgen, and runs the ctle bench on the extraction at the three locked corners. Extraction is capacitance only. In `signoff/rx.toml` the stage has its layout key, so every bench there (ctle, op, model, lane, lane_short and logic) simulates the extraction, and the model trains on tables characterised from it. The wire estimates in the stage's schematic are gone. The ones between the stages and on the bypass in `spice/ctle.sp` stay, because that level is not drawn. The extraction puts 10.0 fF on outp and 10.5 fF on outn, against the 5 fF that the schematic used to estimate (`doc/notes/ctle-stage-layout.md`), and the ctle bench sets the hand figures beside the AC result in `ctle_report.md` of each run (`doc/notes/ctle-hand-figures.md`).
+The stage has its own configuration of kind analog, `signoff/ctle.toml`, which checks it with Magic's full rules and the kit's KLayout deck, compares it with `spice/ctle_stage.sp` in Netgen, and runs the ctle bench on the extraction at the three locked corners. Extraction is capacitance only. Magic extracts each finger as a device of its own, and `make extract` merges each group of equal parallel fingers into one device with `nf` (`tools/merge_fingers.py`), keeping every capacitor. Both configurations simulate that netlist through their `extracted` key, which signoff's pex check holds to the schematic and to Magic's capacitance. In `signoff/rx.toml` the stage has its layout key, so every bench there (ctle, op, model, lane, lane_short and logic) simulates the extraction, and the model trains on tables characterised from it. The wire estimates in the stage's schematic are gone. The ones between the stages and on the bypass in `spice/ctle.sp` stay, because that level is not drawn. The extraction puts 10.0 fF on outp and 10.5 fF on outn, against the 5 fF that the schematic used to estimate (`doc/notes/ctle-stage-layout.md`), and the ctle bench sets the hand figures beside the AC result in `ctle_report.md` of each run (`doc/notes/ctle-hand-figures.md`).
 
 ![CTLE stage layout](doc/plots/ctle_stage_layout.png)
 
@@ -230,7 +230,7 @@ make check
 
 `make ledger` then prints the CPU time of each bench of that run. `make lane_short` runs the short-mode lane in the same way, and `CORNER=ss_100C_1v71` or `CORNER=ff_n40C_1v89` moves either to another corner. `make model` and `make logic` run the model and logic benches, and `make term`, `make ctle`, `make op`, `make slicer`, `make slicer_offset` and `make pi` each run one block bench at `CORNER` through signoff. Those print signoff's verdict on the rows that the bench measures.
 
-`make layout` writes the CTLE stage's GDS, `make extract` writes its extraction into `build/extracted/` for the runs outside signoff (the lane targets and `make crossed` use it), and `make layout-png` redraws the layout plot with the KLayout module of `$PYTHON_EXE`. `signoff run signoff/ctle.toml` checks the drawn stage alone in under a minute. `make gen` writes the generated logic tables, `make lint` runs Verilator's lint on the logic, and `make synth` synthesises it. `make characterise CORNER=...` writes one corner's tables into `build/char/`, and `make model-plots` redraws the model's plots. `make lane-sweep` repeats the typical-corner sweep of boost and PI code (ten lane runs), a design aid that no row reads, and rewrites `doc/records/lane_sweep.md` and `benches/lane_codes.csv`, and `make plots` redraws the channel plot and the sweep's eye. `make eye-plot` draws the slow-corner eye from a `make lane CORNER=ss_100C_1v71` run. `make crossed` runs every block bench at the crossed corners (about 100 CPU minutes) and rewrites `doc/records/crossed_corners.md`. `make tables` writes the kit's gm/ID and FO4 tables that the sizes cite (`doc/kit_tables.md`). The plot scripts in `tools/` need matplotlib, which CI does not install.
+`make layout` writes the CTLE stage's GDS, `make extract` writes Magic's extraction into `build/extracted/` and the merged netlist that every run simulates into `build/pex/`, and `make layout-png` redraws the layout plot with the KLayout module of `$PYTHON_EXE`. `signoff run signoff/ctle.toml` checks the drawn stage alone in under a minute. `make gen` writes the generated logic tables, `make lint` runs Verilator's lint on the logic, and `make synth` synthesises it. `make characterise CORNER=...` writes one corner's tables into `build/char/`, and `make model-plots` redraws the model's plots. `make lane-sweep` repeats the typical-corner sweep of boost and PI code (ten lane runs), a design aid that no row reads, and rewrites `doc/records/lane_sweep.md` and `benches/lane_codes.csv`, and `make plots` redraws the channel plot and the sweep's eye. `make eye-plot` draws the slow-corner eye from a `make lane CORNER=ss_100C_1v71` run. `make crossed` runs every block bench at the crossed corners (about 100 CPU minutes) and rewrites `doc/records/crossed_corners.md`. `make tables` writes the kit's gm/ID and FO4 tables that the sizes cite (`doc/kit_tables.md`). The plot scripts in `tools/` need matplotlib, which CI does not install.
 
 ## Documents
 
