@@ -71,32 +71,6 @@ def cuts(cell, layer, x0, y0, x1, y1):
             box(cell, layer, sx + i * pitch, sy + j * pitch, sx + i * pitch + size, sy + j * pitch + size)
 
 
-def via1_stack(cell, x0, y0, x1, y1):
-    """Via1 array with met1 and met2 around it (region is the cut area)."""
-    cuts(cell, VIA1, x0, y0, x1, y1)
-    box(cell, MET1, x0 - 0.06, y0 - 0.09, x1 + 0.06, y1 + 0.09)
-    box(cell, MET2, x0 - 0.06, y0 - 0.09, x1 + 0.06, y1 + 0.09)
-
-
-def via2_stack(cell, x0, y0, x1, y1):
-    cuts(cell, VIA2, x0, y0, x1, y1)
-    box(cell, MET2, x0 - 0.09, y0 - 0.09, x1 + 0.09, y1 + 0.09)
-    box(cell, MET3, x0 - 0.07, y0 - 0.07, x1 + 0.07, y1 + 0.07)
-
-
-def via3_stack(cell, x0, y0, x1, y1):
-    cuts(cell, VIA3, x0, y0, x1, y1)
-    box(cell, MET3, x0 - 0.09, y0 - 0.09, x1 + 0.09, y1 + 0.09)
-    box(cell, MET4, x0 - 0.07, y0 - 0.07, x1 + 0.07, y1 + 0.07)
-
-
-def li_to_met1(cell, x0, y0, x1, y1):
-    """li1, mcon array and met1 over one region."""
-    box(cell, LI, x0, y0, x1, y1)
-    cuts(cell, MCON, x0, y0 + 0.03, x1, y1 - 0.03)
-    box(cell, MET1, x0 - 0.03, y0, x1 + 0.03, y1)
-
-
 def label(cell, layer, text, x, y, size=0.3):
     """Pin shape and text on a metal layer."""
     box(cell, PIN[layer], x - size / 2, y - size / 2, x + size / 2, y + size / 2)
