@@ -25,8 +25,8 @@ or part stands in ``signoff/pending``.
      - ``ctle`` bench at ss on the extracted stage (``signoff/ctle.toml`` and ``signoff/rx.toml``), with each
        stage's hand-calculated zero, poles, peaking and boost beside the AC result and the extracted output
        node beside its estimate. The drawn stage keeps each output at 10.0 and 10.5 fF of wiring, and gives
-       −3.47 to 19.31 dB of boost at ss. Stage 1's hand boost misses the AC figure by 1.2 dB
-       (``doc/notes/ctle-hand-figures.md``).
+       −3.42 to 19.32 dB of boost at ss in the clean-clone sign-off run of commit fc1c9a0. Stage 1's hand
+       boost misses the AC figure by 1.2 dB (``doc/notes/ctle-hand-figures.md``).
    * - R2
      - A fixed tail current into poly loads moves each stage's output common mode from 0.94 V to 1.35 V over
        corners, and stage 1's pair leaves saturation on the peaks of 800 mVppd.
@@ -46,8 +46,9 @@ or part stands in ``signoff/pending``.
        and ``lane_short_sample_offset`` hold each data slicer's sampling instant (its clock edge plus its
        characterised aperture) within ±0.1 UI of the transistor eye's centre at every corner. The channel
        test compares the ngspice pulse response with the inverse FFT of S21 without re-aligning them.
-       In the clean-clone sign-off run of commit 55c6189 every data slicer sampled 0.024 to 0.077 UI early
-       of the transistor eye's centre at the trained codes (schematic, with the characterised apertures).
+       In the clean-clone sign-off run of commit fc1c9a0 every data slicer sampled 0.037 to 0.069 UI early
+       of the transistor eye's centre at the trained codes (schematic with the extracted CTLE stage, with
+       the characterised apertures).
    * - R4
      - At ±200 ppm the PI code wraps every 625 words, and a model that cuts words on a fixed grid drops or
        repeats two bits at each wrap, so training times out on a good channel.
@@ -134,9 +135,10 @@ or part stands in ``signoff/pending``.
      - A latency of one word, a half-code proportional step with 20 fractional bits of phase, and the
        margin scan widened to ±0.15 UI. The tracking row on ``ber_decades`` is the gate.
      - ``model`` bench at the three corners, printing ``deviation_ui`` and the margin scan. In the
-       clean-clone sign-off run of commit eb6bebc the deviation was 0.104 to 0.106 UI, above the 0.09 UI
-       budget, most of it the loop's own dither, and the tracking row was met with 551 decades or more
-       and more than 100 decades left at a forced offset of ±0.15 UI (model, schematic block tables).
+       clean-clone sign-off run of commit fc1c9a0 the deviation was 0.102 to 0.109 UI, above the 0.09 UI
+       budget, most of it the loop's own dither, and the tracking row was met with 692 decades or more
+       and more than 100 decades left at a forced offset of ±0.15 UI (model, block tables from the
+       schematic with the extracted CTLE stage).
    * - R12
      - Nothing tied the model's word layout to the demultiplexer's, and a phase table taken modulo 1 ns
        slips 2 UI at a different code for each slicer.
@@ -146,9 +148,9 @@ or part stands in ``signoff/pending``.
      - ``tests/test_characterise.sh`` on the unwrapping, and the step check of every code in the
        characterisation. The ``lane`` and ``lane_short`` benches feed the transistor lane's demultiplexed
        words through the Verilated gearbox and PRBS7 checker, with project rows on its errors and on the
-       bits it compared while locked. In the clean-clone sign-off run of commit 55c6189 the checker
-       counted no error at any corner, with 112 to 144 bits compared while locked (schematic words,
-       Verilated logic).
+       bits it compared while locked. In the clean-clone sign-off run of commit fc1c9a0 the checker
+       counted no error at any corner, with 112 to 144 bits compared while locked (words of the schematic
+       lane with the extracted CTLE stage, Verilated logic).
    * - R13
      - Every ck8 edge falls on a falling edge of ck4, so a gearbox that moves a half-word into the ck8
        domain on the edge that captures it races the clock tree.

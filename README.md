@@ -19,37 +19,37 @@ The lane benches compare the demultiplexed bits with the PRBS7 that was sent, an
 
 ## Results
 
-Every figure below comes from the sign-off run of `make check` on a clean clone of commit 55c6189, with an empty HOME. No block is drawn yet, so no figure comes from an extracted layout, and the rows that the specification sets on the extracted CTLE stay open. The transistor figures come from the schematic with estimated wire loads. The model's figures come from the link model, run on block tables that the same bench characterised from the schematic at its corner. The first table is signoff's own (`spec/table.md` of that run), with the worst figure over the corners. signoff words every status as "on the schematic", so the statuses of the model, logic, reset, agreement and checker rows here name their real source instead. A row that is not measured belongs to a part not built yet, and `signoff/pending` gives its reason. The run ended `SIGNOFF OPEN`, with 38 of 48 spec items passed and every failed one pending, and all three planted faults were caught.
+Every figure below comes from the sign-off run of `make check` on a clean clone of commit fc1c9a0, with an empty HOME. The CTLE stage is the only block drawn. Every bench but the pi bench simulates its extraction (capacitance only, with its parallel fingers merged), and the other blocks come from the schematic with estimated wire loads. The model's figures come from the link model, run on block tables that the same bench characterised at its corner from those netlists. The first table is signoff's own (`spec/table.md` of that run), with the worst figure over the corners. signoff words every status as "on the schematic", because most blocks are, so the statuses here name the real source. A row that is not measured belongs to a part not built yet, and `signoff/pending` gives its reason. The run ended `SIGNOFF OPEN`, with 42 of 48 spec items passed and only the six rows of the logic's flow failed, all pending, and all three planted faults of the lane were caught. `signoff run signoff/ctle.toml` on the drawn stage alone ended `SIGNOFF PASS`, with DRC, LVS, the extraction, the boost rows at ss and its planted layout fault.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| Differential return loss at the pads, 1 MHz to 1 GHz (transistors) | at least 12 dB | 17.03 dB | ss_100C_1v71 | met on the schematic |
-| Least CTLE boost at 1 GHz over DC gain, extracted CTLE, slow corner | at most 3 dB | not measured | - | not measured |
-| Greatest CTLE boost at 1 GHz over DC gain, extracted CTLE, slow corner | at least 12 dB | not measured | - | not measured |
-| Data slicer loaded by its latch resolves 20 mV (transistors) | at most 400 ps | 270.2 ps | ss_100C_1v71 | met on the schematic |
-| Untrimmed slicer input offset, mean plus and minus 3 sigma (transistors, mismatch) | at least -36, at most 36 mV | 18.502 mV | tt_027C_1v80, 3sigma of 40 samples | met on the schematic |
+| Differential return loss at the pads, 1 MHz to 1 GHz (transistors) | at least 12 dB | 17.018 dB | ss_100C_1v71 | met on the schematic with the extracted CTLE stage |
+| Least CTLE boost at 1 GHz over DC gain, extracted CTLE, slow corner | at most 3 dB | -3.4193 dB | ss_100C_1v71 | met on the schematic with the extracted CTLE stage |
+| Greatest CTLE boost at 1 GHz over DC gain, extracted CTLE, slow corner | at least 12 dB | 19.323 dB | ss_100C_1v71 | met on the schematic with the extracted CTLE stage |
+| Data slicer loaded by its latch resolves 20 mV (transistors) | at most 400 ps | 270.11 ps | ss_100C_1v71 | met on the schematic with the extracted CTLE stage |
+| Untrimmed slicer input offset, mean plus and minus 3 sigma (transistors, mismatch) | at least -36, at most 36 mV | 18.738 mV | tt_027C_1v80, 3sigma of 40 samples | met on the schematic with the extracted CTLE stage |
 | Interpolator INL over 64 codes of a 1 GHz period, worse of the two (transistors) | at most 15 degrees | 6.4198 degrees | ff_n40C_1v89 | met on the schematic |
 | Code steps that advance the phase, of 64 around the period, worse of the two (transistors) | at least 64 steps | 64 steps | tt_027C_1v80 | met on the schematic |
-| PRBS errors through pads, long channel and lane, long mode, typical (transistors) | at most 0 bits | 0 bits | tt_027C_1v80 | met on the schematic |
-| Bits compared in the typical long-mode transistor run | at least 254 bits | 256 bits | tt_027C_1v80 | met on the schematic |
-| PRBS errors through pads, long channel and lane, long mode, every corner (transistors) | at most 0 bits | 0 bits | tt_027C_1v80 | met on the schematic |
-| Bits compared in each long-mode transistor run | at least 254 bits | 256 bits | tt_027C_1v80 | met on the schematic |
-| Slicer-input eye height at its centre, long channel, extracted CTLE, slow corner | at least 120 mV | not measured | - | not measured |
-| Slicer-input eye width at zero, long channel, extracted CTLE, slow corner | at least 0.45 UI | not measured | - | not measured |
-| Energy per bit, long mode, clock buffers included, typical (transistors) | at most 24 pJ/bit | 11.698 pJ/bit | tt_027C_1v80 | met on the schematic |
-| Energy per bit, long mode, typical (transistors), stretch | at most 12 pJ/bit | 11.698 pJ/bit | tt_027C_1v80 | met on the schematic (stretch) |
-| Model against transistors, slicer-input eye height, long channel | at most 20 % | 11.79 % | ss_100C_1v71 | met, model against the schematic |
-| Model against transistors, slicer-input eye width, long channel | at most 20 % | 0.93 % | tt_027C_1v80 | met, model against the schematic |
-| PRBS errors through pads, short channel and lane, short mode, every corner (transistors) | at most 0 bits | 0 bits | tt_027C_1v80 | met on the schematic |
-| Bits compared in each short-mode transistor run | at least 254 bits | 272 bits | tt_027C_1v80 | met on the schematic |
-| Model against transistors, slicer-input eye height, short channel | at most 20 % | 18.03 % | ss_100C_1v71 | met, model against the schematic |
-| Model against transistors, slicer-input eye width, short channel | at most 20 % | 0.36 % | ss_100C_1v71 | met, model against the schematic |
-| Energy per bit, short mode, typical (transistors), recorded for the datasheet | no limit (pJ/bit) | 9.9298 pJ/bit | tt_027C_1v80 | measured on the schematic (stretch) |
-| Model: -log10 of the estimated error rate tracking +-200 ppm with 0.2 UIpp at 2 MHz, 5 ps rms RJ, 2 mV rms noise, worse of both channels and both offsets | at least 12 decades | 550.9 decades | ff_n40C_1v89 | met by the model on schematic block tables |
-| Model: eye SNR on the long channel, stretch | at least 17 | 14.18 | tt_027C_1v80 | missed by the model on schematic block tables (stretch) |
-| Self-checking logic bench around the link model: failed checks | at most 0 checks | 0 checks | tt_027C_1v80 | met by the model on schematic block tables |
-| Logic bench cases run to their end | at least 4 cases | 10 cases | tt_027C_1v80 | met by the model on schematic block tables |
-| The channel beyond the CTLE's reach ends in the time-out flag | at least 1 | 1 | tt_027C_1v80 | met by the model on schematic block tables |
+| PRBS errors through pads, long channel and lane, long mode, typical (transistors) | at most 0 bits | 0 bits | tt_027C_1v80 | met on the schematic with the extracted CTLE stage |
+| Bits compared in the typical long-mode transistor run | at least 254 bits | 256 bits | tt_027C_1v80 | met on the schematic with the extracted CTLE stage |
+| PRBS errors through pads, long channel and lane, long mode, every corner (transistors) | at most 0 bits | 0 bits | tt_027C_1v80 | met on the schematic with the extracted CTLE stage |
+| Bits compared in each long-mode transistor run | at least 254 bits | 256 bits | tt_027C_1v80 | met on the schematic with the extracted CTLE stage |
+| Slicer-input eye height at its centre, long channel, extracted CTLE, slow corner | at least 120 mV | 782.29 mV | ss_100C_1v71 | met on the schematic with the extracted CTLE stage |
+| Slicer-input eye width at zero, long channel, extracted CTLE, slow corner | at least 0.45 UI | 0.89427 UI | ss_100C_1v71 | met on the schematic with the extracted CTLE stage |
+| Energy per bit, long mode, clock buffers included, typical (transistors) | at most 24 pJ/bit | 11.723 pJ/bit | tt_027C_1v80 | met on the schematic with the extracted CTLE stage |
+| Energy per bit, long mode, typical (transistors), stretch | at most 12 pJ/bit | 11.723 pJ/bit | tt_027C_1v80 | met on the schematic with the extracted CTLE stage (stretch) |
+| Model against transistors, slicer-input eye height, long channel | at most 20 % | 9.34 % | tt_027C_1v80 | met on the schematic with the extracted CTLE stage |
+| Model against transistors, slicer-input eye width, long channel | at most 20 % | 1.16 % | ff_n40C_1v89 | met on the schematic with the extracted CTLE stage |
+| PRBS errors through pads, short channel and lane, short mode, every corner (transistors) | at most 0 bits | 0 bits | tt_027C_1v80 | met on the schematic with the extracted CTLE stage |
+| Bits compared in each short-mode transistor run | at least 254 bits | 272 bits | tt_027C_1v80 | met on the schematic with the extracted CTLE stage |
+| Model against transistors, slicer-input eye height, short channel | at most 20 % | 17.96 % | ss_100C_1v71 | met on the schematic with the extracted CTLE stage |
+| Model against transistors, slicer-input eye width, short channel | at most 20 % | 0.94 % | tt_027C_1v80 | met on the schematic with the extracted CTLE stage |
+| Energy per bit, short mode, typical (transistors), recorded for the datasheet | no limit (pJ/bit) | 9.9449 pJ/bit | tt_027C_1v80 | measured on the schematic with the extracted CTLE stage (stretch) |
+| Model: -log10 of the estimated error rate tracking +-200 ppm with 0.2 UIpp at 2 MHz, 5 ps rms RJ, 2 mV rms noise, worse of both channels and both offsets | at least 12 decades | 691.5 decades | ss_100C_1v71 | met by the model on block tables with the extracted CTLE stage |
+| Model: eye SNR on the long channel, stretch | at least 17 | 14.38 | ss_100C_1v71 | missed by the model on block tables with the extracted CTLE stage (stretch) |
+| Self-checking logic bench around the link model: failed checks | at most 0 checks | 0 checks | tt_027C_1v80 | met by the model on block tables with the extracted CTLE stage |
+| Logic bench cases run to their end | at least 4 cases | 10 cases | tt_027C_1v80 | met by the model on block tables with the extracted CTLE stage |
+| The channel beyond the CTLE's reach ends in the time-out flag | at least 1 | 1 | tt_027C_1v80 | met by the model on block tables with the extracted CTLE stage |
 | Icarus reset test: outputs unknown after reset | at most 0 outputs | 0 outputs | tt_027C_1v80 | met in the Icarus simulation |
 | Icarus reset test: output bits checked | at least 1 outputs | 77 outputs | tt_027C_1v80 | met in the Icarus simulation |
 | Stock OpenROAD flow: detailed-route violations | at most 0 violations | not measured | - | not measured |
@@ -58,39 +58,39 @@ Every figure below comes from the sign-off run of `make check` on a clean clone 
 | Hold slack, slow library corner, 5% derate | at least 0 ns | not measured | - | not measured |
 | Setup slack, fast library corner, 5% derate | at least 0 ns | not measured | - | not measured |
 | Hold slack, fast library corner, 5% derate | at least 0 ns | not measured | - | not measured |
-| Second CTLE stage output common mode, the slicer input (schematic) | at least 1.2, at most 1.4 V | 1.367 V | ff_n40C_1v89 | met on the schematic |
-| Worst Vds - Vdsat of the CTLE input pairs at the input's peak (schematic) | at least 0 mV | 303.45 mV | ss_100C_1v71 | met on the schematic |
-| Worst Vds - Vdsat of the CTLE tails (schematic) | at least 150 mV | 170.13 mV | ss_100C_1v71 | met on the schematic |
-| Second CTLE stage output common mode, slow corner at -40 C (schematic) | at least 1.2, at most 1.4 V | 1.2703 V | ss_100C_1v71 temp=-40 | met on the schematic |
-| CTLE input pair margin, slow corner at -40 C (schematic) | at least 0 mV | 384.4 mV | ss_100C_1v71 temp=-40 | met on the schematic |
-| CTLE tail margin, slow corner at -40 C (schematic) | at least 150 mV | 200.96 mV | ss_100C_1v71 temp=-40 | met on the schematic |
+| Second CTLE stage output common mode, the slicer input (schematic) | at least 1.2, at most 1.4 V | 1.2346 V | ss_100C_1v71 | met on the schematic with the extracted CTLE stage |
+| Worst Vds - Vdsat of the CTLE input pairs at the input's peak (schematic) | at least 0 mV | 301.61 mV | ss_100C_1v71 | met on the schematic with the extracted CTLE stage |
+| Worst Vds - Vdsat of the CTLE tails (schematic) | at least 150 mV | 168.62 mV | ss_100C_1v71 | met on the schematic with the extracted CTLE stage |
+| Second CTLE stage output common mode, slow corner at -40 C (schematic) | at least 1.2, at most 1.4 V | 1.265 V | ss_100C_1v71 temp=-40 | met on the schematic with the extracted CTLE stage |
+| CTLE input pair margin, slow corner at -40 C (schematic) | at least 0 mV | 382.55 mV | ss_100C_1v71 temp=-40 | met on the schematic with the extracted CTLE stage |
+| CTLE tail margin, slow corner at -40 C (schematic) | at least 150 mV | 199.57 mV | ss_100C_1v71 temp=-40 | met on the schematic with the extracted CTLE stage |
 | Data-to-edge spacing error from 90 degrees over 64 codes, PI outputs (schematic) | at most 9 degrees | 1.008 degrees | ss_100C_1v71 | met on the schematic |
 | INL of the sampling clock at the clock buffers' outputs, worse of the two (schematic) | at most 15 degrees | 5.6719 degrees | ff_n40C_1v89 | met on the schematic |
 | Code steps that advance the sampling clock at the clock buffers' outputs, worse of the two (schematic) | at least 64 steps | 64 steps | tt_027C_1v80 | met on the schematic |
 | Data-to-edge spacing error at the clock buffers' outputs (schematic) | at most 9 degrees | 0.9612 degrees | ss_100C_1v71 | met on the schematic |
-| Data clock at the trained code against the centre of the transistor eye, worse of dck and dckb, long channel (schematic) | at least -0.1, at most 0.1 UI | -0.0766 UI | tt_027C_1v80 | met on the schematic |
-| Data clock at the trained code against the centre of the transistor eye, worse of dck and dckb, short channel (schematic) | at least -0.1, at most 0.1 UI | -0.0535 UI | ss_100C_1v71 | met on the schematic |
-| Errors counted by the Verilated gearbox and PRBS7 checker on the transistor lane's words, long channel (schematic) | at most 0 bits | 0 bits | tt_027C_1v80 | met, Verilated logic on schematic words |
-| Bits that the Verilated checker compared while locked on the transistor lane's words, long channel (schematic) | at least 96 bits | 112 bits | tt_027C_1v80 | met, Verilated logic on schematic words |
-| Errors counted by the Verilated gearbox and PRBS7 checker on the transistor lane's words, short channel (schematic) | at most 0 bits | 0 bits | tt_027C_1v80 | met, Verilated logic on schematic words |
-| Bits that the Verilated checker compared while locked on the transistor lane's words, short channel (schematic) | at least 96 bits | 128 bits | tt_027C_1v80 | met, Verilated logic on schematic words |
+| Data clock at the trained code against the centre of the transistor eye, worse of dck and dckb, long channel (schematic) | at least -0.1, at most 0.1 UI | -0.0691 UI | ss_100C_1v71 | met on the schematic with the extracted CTLE stage |
+| Data clock at the trained code against the centre of the transistor eye, worse of dck and dckb, short channel (schematic) | at least -0.1, at most 0.1 UI | -0.0688 UI | ss_100C_1v71 | met on the schematic with the extracted CTLE stage |
+| Errors counted by the Verilated gearbox and PRBS7 checker on the transistor lane's words, long channel (schematic) | at most 0 bits | 0 bits | tt_027C_1v80 | met, Verilated logic on the transistor words, extracted CTLE stage |
+| Bits that the Verilated checker compared while locked on the transistor lane's words, long channel (schematic) | at least 96 bits | 112 bits | tt_027C_1v80 | met, Verilated logic on the transistor words, extracted CTLE stage |
+| Errors counted by the Verilated gearbox and PRBS7 checker on the transistor lane's words, short channel (schematic) | at most 0 bits | 0 bits | tt_027C_1v80 | met, Verilated logic on the transistor words, extracted CTLE stage |
+| Bits that the Verilated checker compared while locked on the transistor lane's words, short channel (schematic) | at least 96 bits | 128 bits | tt_027C_1v80 | met, Verilated logic on the transistor words, extracted CTLE stage |
 
 ### Transistor lane
 
-The lane benches of the same run, at every corner, each at the codes that the logic trained to on the model at its own corner. The eye is measured differentially at the slicer inputs against the PRBS7 that was sent, its height at the middle of its opening and its width at zero. The transistor eye comes from the schematic, and the model's eye from the link model's noiseless slicer input on the same 304 bits over the same window, at the same boost setting. The errors are given as a share of the transistor figure. The sampling offset is the worse data slicer's instant (its clock's 50 % crossing plus its characterised aperture) from the centre of the transistor eye, negative when early. The checker columns count the errors and the compared bits of the Verilated gearbox and PRBS7 checker on the transistor words.
+The lane benches of the same run, at every corner, each at the codes that the logic trained to on the model at its own corner. The eye is measured differentially at the slicer inputs against the PRBS7 that was sent, its height at the middle of its opening and its width at zero. The transistor eye comes from the schematic with the extracted CTLE stage, and the model's eye from the link model's noiseless slicer input on the same 304 bits over the same window, at the same boost setting. The errors are given as a share of the transistor figure. The sampling offset is the worse data slicer's instant (its clock's 50 % crossing plus its characterised aperture) from the centre of the transistor eye, negative when early. The checker columns count the errors and the compared bits of the Verilated gearbox and PRBS7 checker on the transistor words.
 
 | Bench | Corner | Boost, code (model) | Bit errors | Bits | Checker errors | Checker bits | Eye height (mV) | Eye width (UI) | Model height (mV) | Model width (UI) | Height error (%) | Width error (%) | Sampling offset (UI) | pJ/bit | Transient attempts | CPU s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| lane | tt_027C_1v80 | 17, 52 | 0 | 256 | 0 | 112 | 542 | 0.93 | 577 | 0.93 | 6.4 | 0.9 | −0.077 | 11.70 | 1 | 1490 |
-| lane | ss_100C_1v71 | 16, 43 | 0 | 256 | 0 | 112 | 678 | 0.92 | 757 | 0.92 | 11.8 | 0.0 | −0.055 | 9.27 | 1 | 1571 |
-| lane | ff_n40C_1v89 | 18, 60 | 0 | 256 | 0 | 112 | 490 | 0.91 | 534 | 0.91 | 9.1 | 0.9 | −0.036 | 15.01 | 1 | 1582 |
-| lane_short | tt_027C_1v80 | 5, 6 | 0 | 272 | 0 | 128 | 674 | 0.97 | 765 | 0.97 | 13.4 | 0.3 | −0.024 | 9.93 | 2 | 1820 |
-| lane_short | ss_100C_1v71 | 4, 60 | 0 | 280 | 0 | 144 | 687 | 0.97 | 811 | 0.97 | 18.0 | 0.4 | −0.053 | 7.91 | 1 | 1870 |
-| lane_short | ff_n40C_1v89 | 7, 44 | 0 | 280 | 0 | 144 | 676 | 0.97 | 690 | 0.97 | 2.0 | 0.2 | −0.047 | 12.67 | 1 | 1700 |
+| lane | tt_027C_1v80 | 16, 52 | 0 | 256 | 0 | 112 | 588 | 0.91 | 642 | 0.92 | 9.3 | 0.7 | −0.061 | 11.72 | 1 | 1463 |
+| lane | ss_100C_1v71 | 16, 42 | 0 | 256 | 0 | 112 | 782 | 0.89 | 827 | 0.90 | 5.7 | 0.5 | −0.069 | 9.29 | 1 | 1515 |
+| lane | ff_n40C_1v89 | 18, 58 | 0 | 256 | 0 | 112 | 583 | 0.91 | 600 | 0.92 | 2.9 | 1.2 | −0.062 | 15.07 | 1 | 1525 |
+| lane_short | tt_027C_1v80 | 5, 6 | 0 | 272 | 0 | 128 | 657 | 0.98 | 746 | 0.97 | 13.5 | 0.9 | −0.044 | 9.94 | 1 | 1671 |
+| lane_short | ss_100C_1v71 | 4, 60 | 0 | 280 | 0 | 144 | 659 | 0.97 | 778 | 0.97 | 18.0 | 0.3 | −0.069 | 7.93 | 1 | 1815 |
+| lane_short | ff_n40C_1v89 | 6, 45 | 0 | 280 | 0 | 144 | 643 | 0.97 | 689 | 0.97 | 7.0 | 0.0 | −0.037 | 12.68 | 1 | 1607 |
 
-Every code that the logic trained on the model samples the transistor eye early, by 0.024 to 0.077 UI, because the model's eye lies about 0.045 UI earlier than the transistor eye and the PI's phase depends a little on the codes held before (`doc/notes/lane-sampling-instant.md`). The model's eye is taller than the transistor eye by 2 to 18 % (18 % at ss in short mode, which leaves 2 % of the row), and the widths agree within 1 %. Every run counted no bit error, and the Verilated checker locked on every transistor run's words and counted no error. The short-mode run at tt needed a second transient attempt after the pad diode stopped the first at 6.5 ns (`doc/notes/lane-bench-aborted-transient.md`). The schematic CTLE spans −3.75 to 19.34 dB of boost at 1 GHz at ss (`ctle` bench), which the extracted-CTLE rows will judge once the CTLE is drawn.
+Every code that the logic trained on the model samples the transistor eye early, by 0.037 to 0.069 UI, because the model's eye lies earlier than the transistor eye and the PI's phase depends a little on the codes held before (`doc/notes/lane-sampling-instant.md`). The model's eye is taller than the transistor eye by 3 to 18 % (18 % at ss in short mode, which leaves 2 % of the row), and the widths agree within 1.2 %. Every run counted no bit error, and the Verilated checker locked on every transistor run's words and counted no error. Every transient finished in its first attempt. The extracted stage spans −3.42 to 19.32 dB of boost at 1 GHz at ss (`ctle` bench of the same run), against −3.75 to 19.34 dB on the schematic with its old wire estimates.
 
-The plot shows the long-channel eye at ss with the trained boost 16 and code 43. It comes from a standalone run of the same benches (`python3 benches/link.py long --corner ss_100C_1v71`, schematic) before the sign-off run, whose figures for that corner agree with it within 1 %.
+The plot shows the long-channel eye at ss with the trained boost 16 and code 42. It comes from a standalone run of the same bench on the extracted stage (`make lane CORNER=ss_100C_1v71`) before the sign-off run, which gave the same codes and the same eye (782 mV and 0.89 UI).
 
 ![Long-channel eye at ss with the trained codes](doc/plots/eye_long_ss.png)
 
@@ -100,13 +100,13 @@ The `model` bench of the same run trains each channel from reset with the Verila
 
 | Corner | Long: boost, code, words to train | Long static eye (mV, UI) | Short: boost, code, words to train | Short static eye (mV, UI) | ber_decades (long, short) | Eye SNR, long | Deviation (UI) | Scan at -0.15 and +0.15 UI (decades) |
 |---|---|---|---|---|---|---|---|---|
-| tt_027C_1v80 | 17, 52, 12,085 | 576, 0.94 | 5, 6, 4,371 | 766, 0.98 | 649, 1556 | 14.2 | 0.104 | 149, 148 |
-| ss_100C_1v71 | 16, 43, 11,570 | 757, 0.93 | 4, 60, 3,856 | 812, 0.98 | 688, 979 | 18.2 | 0.105 | 142, 129 |
-| ff_n40C_1v89 | 18, 60, 12,600 | 533, 0.92 | 7, 44, 5,401 | 692, 0.98 | 551, 2661 | 16.7 | 0.106 | 112, 142 |
+| tt_027C_1v80 | 16, 52, 11,570 | 637, 0.92 | 5, 6, 4,371 | 747, 0.98 | 720, 1196 | 23.7 | 0.104 | 127, 169 |
+| ss_100C_1v71 | 16, 42, 11,570 | 825, 0.91 | 4, 60, 3,856 | 780, 0.98 | 692, 891 | 14.4 | 0.102 | 118, 125 |
+| ff_n40C_1v89 | 18, 58, 12,600 | 589, 0.93 | 6, 45, 4,886 | 691, 0.98 | 800, 2043 | 21.0 | 0.109 | 146, 172 |
 
-The sampling point's peak deviation from the eye centre under the tracking stimulus, lag and dither together, is 0.104 to 0.106 UI, above the 0.09 UI that the plan's eye budget assumed. Most of it is the loop's own dither, which gave 0.086 UI with no stimulus in a separate model run at tt (`doc/link_model.md`). The margin scan still keeps more than 100 decades at a forced offset of 0.15 UI, so the tracking row holds with a wide margin. The eye SNR stretch row (17) is missed at tt and ff.
+The sampling point's peak deviation from the eye centre under the tracking stimulus, lag and dither together, is 0.102 to 0.109 UI, above the 0.09 UI that the plan's eye budget assumed. Most of it is the loop's own dither, which gave 0.086 UI with no stimulus in a separate model run at tt (`doc/link_model.md`). The margin scan still keeps more than 100 decades at a forced offset of 0.15 UI, so the tracking row holds with a wide margin. The eye SNR stretch row (17) is missed at ss (14.4) and met at tt and ff.
 
-The two plots below come from a separate `make model-plots` run at tt (model, on tables characterised from the schematic), not from the sign-off run. Its training took the same path, and its scan lies within 10% of the sign-off run's figures at ±0.15 UI.
+The two plots below come from an earlier `make model-plots` run at tt (model, on tables characterised from the schematic before the CTLE stage was drawn), not from the sign-off run, and were not redrawn on the extracted stage.
 
 ![Training on the long channel from reset, model, tt](doc/plots/model_training_long.png)
 
@@ -114,11 +114,11 @@ The two plots below come from a separate `make model-plots` run at tt (model, on
 
 ### Logic bench
 
-The `logic` bench of the same run (model with typical-corner tables from the schematic) ran its 10 cases with no failed check. The channel beyond the CTLE's reach (the stripline cut to 50 dB at 1 GHz) ended in the time-out flag after 41,024 words, inside the sequencer's bound of 53,632 words. The Icarus reset test found all 77 output bits of `rx_logic` known after reset, with the inputs at 0 and at 1. `doc/logic_bench.md` lists the cases and their pass criteria.
+The `logic` bench of the same run (model with typical-corner tables from the schematic and the extracted CTLE stage) ran its 10 cases with no failed check. The channel beyond the CTLE's reach (the stripline cut to 50 dB at 1 GHz) ended in the time-out flag after 41,024 words, inside the sequencer's bound of 53,632 words. The Icarus reset test found all 77 output bits of `rx_logic` known after reset, with the inputs at 0 and at 1. `doc/logic_bench.md` lists the cases and their pass criteria.
 
 ### Crossed corners
 
-The locked corners pair the slow process with 100 °C, 1.71 V and high-resistance passives, and the fast process with −40 °C, 1.89 V and low-resistance passives. `make crossed` runs every block bench once, outside CI, at five crossings that the specification's ranges allow: ss at −40 °C, ff at 100 °C and 1.71 V, each process with its passives at the other extreme, and ss at −40 °C with low passives. All 120 checks were met on the schematic (`doc/records/crossed_corners.md`, 99.6 CPU minutes). The thinnest margin is the CTLE tail's, 155.5 mV against 150 mV at ss, 100 °C with low passives (`doc/notes/ctle-tail-margin-low-passives.md`). Signoff can set the temperature and supply of a row but not the kit's passive corner, so those crossings are watched only by `make crossed`.
+The locked corners pair the slow process with 100 °C, 1.71 V and high-resistance passives, and the fast process with −40 °C, 1.89 V and low-resistance passives. `make crossed` runs every block bench once, outside CI, at five crossings that the specification's ranges allow: ss at −40 °C, ff at 100 °C and 1.71 V, each process with its passives at the other extreme, and ss at −40 °C with low passives. All 120 checks were met on the schematic with the drawn CTLE stage extracted (`doc/records/crossed_corners.md`, 113.9 CPU minutes, run on Magic's netlist of the stage before its fingers were merged, at commit 71f5def, where the local changes that the record notes were to `benches/stage_source.py`, `signoff/ctle.toml` and `signoff/pending`, which those runs do not read). The thinnest margin is the CTLE tail's, 152.3 mV against 150 mV at ss, 100 °C with low passives (`doc/notes/ctle-tail-margin-low-passives.md`). Signoff can set the temperature and supply of a row but not the kit's passive corner, so those crossings are watched only by `make crossed`.
 
 ### Faults
 
@@ -127,48 +127,31 @@ The locked corners pair the slow process with 100 °C, 1.71 V and high-resistanc
 | Phase detector's early and late votes swapped | `tests/faults/cdr_vote_swapped.patch` | logic_failures | yes |
 | One device of the slicer input pair at half width, about 170 mV of offset at tt | `tests/faults/slicer_pair_width.patch` | tracking | yes |
 | Each termination half drawn at the length of the whole body, 188 Ω differential at tt | `tests/faults/term_leg_length.patch` | return_loss | yes |
+| The via stacks on the CTLE tail drains stop at metal 3, so neither tail reaches its source trunk (`signoff/ctle.toml`) | `tests/faults/tail_drain_stack.patch` | lvs | yes |
 
 ### CPU time
 
-The ledger below comes from the same clean-clone run (`make ledger`, CPU minutes as user plus system time on 8 cores busy side by side). A command bench reports its own CPU time, and the rest of the sign-off run is taken as the difference. The whole `.ci/run` came to about 270 CPU minutes, and the signoff run took 54.9 minutes of wall time. This misses the budget of about 200 CPU minutes for the whole run and 25 for each lane run, and stands in `signoff/pending` as `cpu_budget`. Every bench ran about 1.4 times as long as the same bench did in the previous clean-clone run on this machine (pi 10.7 to 11.1 against 8.2, model 6.9 to 8.8 against 5.0 to 5.7, unchanged benches), and the lane benches each characterise the same blocks that the model bench characterises at that corner.
+The ledger below comes from the same clean-clone run (`make ledger`, CPU minutes as user plus system time on 8 cores busy side by side). A command bench reports its own CPU time, and the rest of the sign-off run is taken as the difference. The whole `.ci/run` came to about 258 CPU minutes, and the lane's signoff run took 51.1 minutes of wall time. This misses the budget of about 200 CPU minutes for the whole run and 25 for each lane run, and stands in `signoff/pending` as `cpu_budget`. The merged netlist of the drawn stage keeps its cost near that of the schematic, whose last clean-clone run came to about 270 CPU minutes. With Magic's netlist of one device a finger, a lane run at ss took 29 CPU minutes in a standalone run beside `make crossed` (`doc/notes/ctle-stage-layout.md`).
 
 | Part | CPU minutes |
 |---|---|
 | Project tests and their builds (`make test`) | 1.5 |
-| lane, tt / ss / ff (transient, characterisation and model) | 24.8 / 26.2 / 26.4 |
-| lane_short, tt / ss / ff | 30.3 / 31.2 / 28.3 |
-| model, tt / ss / ff | 7.0 / 6.9 / 8.8 |
-| logic | 7.5 |
-| pi, tt / ss / ff | 11.1 / 10.9 / 10.7 |
-| Fault cdr_vote_swapped (logic bench) | 7.4 |
-| Fault slicer_pair_width (model bench, tt / ss / ff) | 7.8 / 7.5 / 7.3 |
-| Fault term_leg_length, deck benches, fault builds and signoff itself | 6.8 |
-| Whole `signoff run` | 267.1 |
+| Drawn CTLE stage (`signoff run signoff/ctle.toml`) | 0.6 |
+| lane, tt / ss / ff (transient, characterisation and model) | 24.4 / 25.2 / 25.4 |
+| lane_short, tt / ss / ff | 27.8 / 30.3 / 26.8 |
+| model, tt / ss / ff | 7.4 / 7.3 / 8.1 |
+| logic | 6.8 |
+| pi, tt / ss / ff | 10.7 / 10.6 / 11.0 |
+| Fault cdr_vote_swapped (logic bench) | 6.5 |
+| Fault slicer_pair_width (model bench, tt / ss / ff) | 7.3 / 6.7 / 5.9 |
+| Fault term_leg_length, deck benches, fault builds and signoff itself | 7.6 |
+| Whole `signoff run signoff/rx.toml` | 255.9 |
 
-The short-mode run at tt includes a second transient attempt. `doc/notes/lane-bench-run-time.md` and `doc/notes/char-run-time.md` record what was tried to cut the lane's run time.
-
-## Blocks
-
-| Block | File | Design |
-|---|---|---|
-| rx_pad | `spice/rx_pad.sp` | ESD diodes and the pad plate, 200 fF a side at typical |
-| rx_term | `spice/rx_term.sp` | 100 Ω differential in res_generic_po to a centre tap, 2.5 pF MIM coupling, 80 kΩ res_high_po bias to vcm |
-| bias | `spice/bias.sp` | V/R reference that holds I·R of every res_high_po load to a fraction of vdd, and vcm from an input-device replica |
-| ctle_stage | `spice/ctle_stage.sp` | Split-tail NMOS pair with switched Rs and Cs banks, res_high_po loads and a load header |
-| ctle | `spice/ctle.sp` | Two stages and a transmission-gate bypass of stage 2 for short mode |
-| slicer | `spice/slicer.sp` | StrongARM with nfet_01v8_lvt and an SR latch of NAND gates |
-| clk_in | `spice/clk_in.sp` | CML buffers and RC poles that slow the bench phases to quadrature clocks with quarter-period edges |
-| pi | `spice/pi.sp` | Sixteen current-steering unit cells with sign swaps and resistive loads |
-| clkbuf | `spice/clkbuf.sp` | Three limiting CML stages and a CMOS converter, driving two slicers and the divider |
-| divider | `spice/divider.sp` | Synchronous divide by 2, 4 and 8 from the data clock |
-| demux | `spice/demux.sp` | 1:4 per slicer stream in single-phase clocked flops, retimed onto the data clock (`doc/demux_timing.md`) |
-| rx_lane | `spice/rx_lane.sp` | The whole lane |
-
-The boost setting b (0 to 31) maps to the bank codes of both stages through `spice/ctle_map.csv`. Settings 0 to 15 are short mode, with stage 2 powered down and bypassed, and 16 to 31 are long mode. Every setting leaves the Rs banks open and steps the Cs banks only. The ctle bench reads the map from `build/gen/ctle_map.inc`, so run `make gen` before you run that bench by hand. The PI code c (0 to 63) selects quadrant c[5:4] and step c[3:0], one step being 1/32 UI.
+`doc/notes/lane-bench-run-time.md` and `doc/notes/char-run-time.md` record what was tried to cut the lane's run time.
 
 ## Layout
 
-The CTLE stage is the only block drawn. `layout/ctle_stage.py` draws it with gdstk into `build/gds/ctle_stage.gds` at build time, and both stages of `ctle` instantiate it. It measures 70.3 µm by 127.9 µm, 8996 µm² (signoff's `ctle_stage.area_um2`, from `signoff run signoff/ctle.toml` on commit f91ff21).
+The CTLE stage is the only block drawn. `layout/ctle_stage.py` draws it with gdstk into `build/gds/ctle_stage.gds` at build time, and both stages of `ctle` instantiate it. It measures 70.3 µm by 127.9 µm, 8996 µm² (signoff's `ctle_stage.area_um2` of 8995.7 µm², from `signoff run signoff/ctle.toml` in the clean-clone run of commit fc1c9a0).
 
 | Part | Drawn as |
 |---|---|
@@ -180,7 +163,7 @@ The CTLE stage is the only block drawn. `layout/ctle_stage.py` draws it with gds
 | Loads and headers | The two res_high_po loads just above the pair, the two LVT headers in one n-well at the top with the enable inverter's PMOS |
 | Bias | The tail current diode and the tail gate switches at the lower left, with the enable lines on met3 up the left edge |
 
-The stage has its own configuration of kind analog, `signoff/ctle.toml`, which checks it with Magic's full rules and the kit's KLayout deck, compares it with `spice/ctle_stage.sp` in Netgen, and runs the ctle bench on the extraction at the three locked corners. Extraction is capacitance only. Magic extracts each finger as a device of its own, and `make extract` merges each group of equal parallel fingers into one device with `nf` (`tools/merge_fingers.py`), keeping every capacitor. Both configurations simulate that netlist through their `extracted` key, which signoff's pex check holds to the schematic and to Magic's capacitance. In `signoff/rx.toml` the stage has its layout key, so every bench there (ctle, op, model, lane, lane_short and logic) simulates the extraction, and the model trains on tables characterised from it. The wire estimates in the stage's schematic are gone. The ones between the stages and on the bypass in `spice/ctle.sp` stay, because that level is not drawn. The extraction puts 10.0 fF on outp and 10.5 fF on outn, against the 5 fF that the schematic used to estimate (`doc/notes/ctle-stage-layout.md`), and the ctle bench sets the hand figures beside the AC result in `ctle_report.md` of each run (`doc/notes/ctle-hand-figures.md`).
+The stage has its own configuration of kind analog, `signoff/ctle.toml`, which checks it with Magic's full rules and the kit's KLayout deck, compares it with `spice/ctle_stage.sp` in Netgen, and runs the ctle bench on the extraction at the three locked corners. Extraction is capacitance only. Magic extracts each finger as a device of its own, and `make extract` merges each group of equal parallel fingers into one device with `nf` (`tools/merge_fingers.py`), keeping every capacitor. Both configurations simulate that netlist through their `extracted` key, which signoff's pex check holds to the schematic and to Magic's capacitance. In `signoff/rx.toml` the stage has its layout key, so every bench there but the pi bench (term, ctle, op, slicer, slicer_offset, model, lane, lane_short and logic) simulates the extraction, and the model trains on tables characterised from it. The wire estimates in the stage's schematic are gone. The ones between the stages and on the bypass in `spice/ctle.sp` stay, because that level is not drawn. The extraction puts 10.0 fF on outp and 10.5 fF on outn, against the 5 fF that the schematic used to estimate (`doc/notes/ctle-stage-layout.md`), and the ctle bench sets the hand figures beside the AC result in `ctle_report.md` of each run (`doc/notes/ctle-hand-figures.md`).
 
 ![CTLE stage layout](doc/plots/ctle_stage_layout.png)
 
@@ -216,7 +199,7 @@ The channels are the project's own models of a stripline pair (εr 4.8, tan δ 0
 
 You need the tools of this machine: ngspice, g++, make, Python 3 with gdstk (from PyPI, which `.ci/run` installs), Verilator, Icarus Verilog, Yosys, Magic, Netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. The project also needs `signoff`, the sign-off command that judges its figures against the specification's rows. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-This runs the trained lane at the typical corner. It characterises the blocks, trains the logic on the model, runs the transistor lane in long mode at the codes found, and prints every figure. It ends with status 0 only when the logic's PRBS7 checker locked on the transistor words and counted no error and the bits matched those sent, and its bench took 24.8 CPU minutes at tt in the sign-off run:
+This runs the trained lane at the typical corner. It characterises the blocks, trains the logic on the model, runs the transistor lane in long mode at the codes found, and prints every figure. It ends with status 0 only when the logic's PRBS7 checker locked on the transistor words and counted no error and the bits matched those sent, and its bench took 24.4 CPU minutes at tt in the sign-off run:
 
 ```
 make lane
