@@ -88,7 +88,7 @@ The lane benches of the same run, at every corner, each at the codes that the lo
 | lane_short | ss_100C_1v71 | 4, 60 | 0 | 280 | 0 | 144 | 659 | 0.97 | 778 | 0.97 | 18.0 | 0.3 | −0.069 | 7.93 | 1 | 1815 |
 | lane_short | ff_n40C_1v89 | 6, 45 | 0 | 280 | 0 | 144 | 643 | 0.97 | 689 | 0.97 | 7.0 | 0.0 | −0.037 | 12.68 | 1 | 1607 |
 
-Every code that the logic trained on the model samples the transistor eye early, by 0.037 to 0.069 UI, because the model's eye lies earlier than the transistor eye and the PI's phase depends a little on the codes held before (`doc/notes/lane-sampling-instant.md`). The model's eye is taller than the transistor eye by 3 to 18 % (18 % at ss in short mode, which leaves 2 % of the row), and the widths agree within 1.2 %. Every run counted no bit error, and the Verilated checker locked on every transistor run's words and counted no error. Every transient finished in its first attempt. The extracted stage spans −3.42 to 19.32 dB of boost at 1 GHz at ss (`ctle` bench of the same run), against −3.75 to 19.34 dB on the schematic with its old wire estimates.
+Every code that the logic trained on the model samples the transistor eye early, by 0.037 to 0.069 UI, because the model's eye lies earlier than the transistor eye and the PI's phase depends a little on the codes held before (`doc/notes/lane-sampling-instant.md`). The model's eye is taller than the transistor eye by 3 to 18 % (18 % at ss in short mode, which leaves 2 % of the row), and the widths agree within 1.2 %. Every run counted no bit error, and the Verilated checker locked on every transistor run's words and counted no error. Every transient finished in its first attempt. The extracted stage spans −3.42 to 19.32 dB of boost at 1 GHz at ss (`ctle` bench of the same run), against −3.75 to 19.34 dB on the schematic with its old wire estimates in the clean-clone run of 55c6189.
 
 The plot shows the long-channel eye at ss with the trained boost 16 and code 42. It comes from a standalone run of the same bench on the extracted stage (`make lane CORNER=ss_100C_1v71`) before the sign-off run, which gave the same codes and the same eye (782 mV and 0.89 UI).
 
@@ -163,7 +163,7 @@ The CTLE stage is the only block drawn. `layout/ctle_stage.py` draws it with gds
 | Loads and headers | The two res_high_po loads just above the pair, the two LVT headers in one n-well at the top with the enable inverter's PMOS |
 | Bias | The tail current diode and the tail gate switches at the lower left, with the enable lines on met3 up the left edge |
 
-The stage has its own configuration of kind analog, `signoff/ctle.toml`, which checks it with Magic's full rules and the kit's KLayout deck, compares it with `spice/ctle_stage.sp` in Netgen, and runs the ctle bench on the extraction at the three locked corners. Extraction is capacitance only. Magic extracts each finger as a device of its own, and `make extract` merges each group of equal parallel fingers into one device with `nf` (`tools/merge_fingers.py`), keeping every capacitor. Both configurations simulate that netlist through their `extracted` key, which signoff's pex check holds to the schematic and to Magic's capacitance. In `signoff/rx.toml` the stage has its layout key, so every bench there but the pi bench (term, ctle, op, slicer, slicer_offset, model, lane, lane_short and logic) simulates the extraction, and the model trains on tables characterised from it. The wire estimates in the stage's schematic are gone. The ones between the stages and on the bypass in `spice/ctle.sp` stay, because that level is not drawn. The extraction puts 10.0 fF on outp and 10.5 fF on outn, against the 5 fF that the schematic used to estimate (`doc/notes/ctle-stage-layout.md`), and the ctle bench sets the hand figures beside the AC result in `ctle_report.md` of each run (`doc/notes/ctle-hand-figures.md`).
+The stage has its own configuration of kind analog, `signoff/ctle.toml`, which checks it with Magic's full rules and the kit's KLayout deck, compares it with `spice/ctle_stage.sp` in Netgen, and runs the ctle bench on the extraction at the three locked corners. Extraction is capacitance only. Magic extracts each finger as a device of its own, and `make extract` merges each group of equal parallel fingers into one device with `nf` (`tools/merge_fingers.py`), keeping every capacitor. Both configurations simulate that netlist through their `extracted` key, which signoff's pex check holds to the schematic and to Magic's capacitance. In `signoff/rx.toml` the stage has its layout key, so every bench there but the pi bench (term, ctle, op, slicer, slicer_offset, model, lane, lane_short and logic) simulates the extraction, and the model trains on tables characterised from it. The wire estimates in the stage's schematic are gone. The ones between the stages and on the bypass in `spice/ctle.sp` stay, because that level is not drawn. The extraction puts 10.0 fF on outp and 10.5 fF on outn (`ctle_report.md` of the ctle bench at ss in the clean-clone run of fc1c9a0), against the 5 fF that the schematic used to estimate (`doc/notes/ctle-stage-layout.md`), and the ctle bench sets the hand figures beside the AC result in `ctle_report.md` of each run (`doc/notes/ctle-hand-figures.md`).
 
 ![CTLE stage layout](doc/plots/ctle_stage_layout.png)
 
