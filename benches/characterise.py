@@ -13,6 +13,7 @@ sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import char_measure as measure  # noqa: E402
 import codes  # noqa: E402
+import pi_figures  # noqa: E402
 import stage_source  # noqa: E402
 from char_measure import MeasureError  # noqa: E402
 
@@ -29,6 +30,8 @@ CLOCK_LEAD = 300.0
 CLOCK_TOLERANCE = 0.0005
 STEP_LOW, STEP_HIGH = 1.0, 28.0
 TURN_LIMIT = 12.0
+# code with eight cells on I and eight on Q, where the interpolator swing is least
+HALF_STEERING = 8
 
 
 def say(text):
@@ -386,10 +389,13 @@ def sweep_deck(corner):
                 before = now
         lines.append(f"V{pin} {pin} vss pwl({' '.join(points)})")
     therm = " ".join(f"t_{j}" for j in range(16))
+    half, full = sweep.window[HALF_STEERING], sweep.window[0]
     lines += ["",
-              "* both interpolators and clock buffers",
-              f"Xpidata ip in qp qn {therm} si sq pdp pdn ib_pid vdd vss pi",
-              f"Xpiedge qp qn in ip {therm} si sq pep pen ib_pie vdd vss pi",
+              "* both interpolators on their own supply branches, and the clock buffers",
+              "Vpidata vdd vdd_pid 0",
+              "Vpiedge vdd vdd_pie 0",
+              f"Xpidata ip in qp qn {therm} si sq pdp pdn ib_pid vdd_pid vss pi",
+              f"Xpiedge qp qn in ip {therm} si sq pep pen ib_pie vdd_pie vss pi",
               "Xcbdata pdp pdn dck dckb vdd vss clkbuf",
               "Xcbedge pep pen eck eckb vdd vss clkbuf",
               "",
@@ -399,9 +405,18 @@ def sweep_deck(corner):
               "* Bypass devices whose terminals did not move, which saves about 15% of the sweep and moves",
               "* the crossings by up to 1.1 ps.",
               ".option method=trap bypass=1",
-              ".save v(pdp) v(pdn) v(pep) v(pen) v(dck) v(dckb) v(eck) v(eckb)",
+              ".save v(pdp) v(pdn) v(pep) v(pen) v(dck) v(dckb) v(eck) v(eckb) vpidata#branch vpiedge#branch",
               ".control",
               f"tran 20p {sweep.stop}p",
+              "",
+              "* swing at half steering, common mode at full steering, supply over the sweep",
+              f"meas tran swing_data_v pp v(pdp) from={half}p to={half + PERIOD:g}p",
+              f"meas tran swing_edge_v pp v(pep) from={half}p to={half + PERIOD:g}p",
+              f"meas tran cm_data_v avg v(pdp) from={full}p to={full + PERIOD:g}p",
+              f"meas tran cm_edge_v avg v(pep) from={full}p to={full + PERIOD:g}p",
+              f"meas tran supply_data_a avg i(vpidata) from={sweep.settle}p to={sweep.stop}p",
+              f"meas tran supply_edge_a avg i(vpiedge) from={sweep.settle}p to={sweep.stop}p",
+              "",
               "set wr_singlescale",
               "set wr_vecnames",
               "wrdata sweep.txt v(pdp) v(pdn) v(pep) v(pen) v(dck) v(dckb) v(eck) v(eckb)",
@@ -409,6 +424,14 @@ def sweep_deck(corner):
               ".endc",
               ".end", ""]
     return "\n".join(lines)
+
+
+def phase_rows(data, edge, reference):
+    """Rows of code, data and edge phase in ps after the reference edge, within one period"""
+    if len(data) != CODES or len(edge) != CODES:
+        raise MeasureError(f"phase tables need {CODES} codes, not {len(data)} and {len(edge)}")
+    return [(str(code), f"{(d - reference) % PERIOD:.3f}", f"{(e - reference) % PERIOD:.3f}")
+            for code, (d, e) in enumerate(zip(data, edge))]
 
 
 CLOCK_WAVES = {"sd0": ("v(dck)", "pd", 1), "sd1": ("v(dckb)", "pd", -1),
@@ -814,6 +837,15 @@ def main():
 
     say("reading the clock path")
     clocks = clock_path(sweep_run, corner, STEP_LOW, STEP_HIGH)
+    for name, source, note in (("pi_phases.txt", "pi", "rising crossing of each interpolator's differential output"),
+                               ("clkbuf_phases.txt", "raw", "rising crossing of dck and eck through vdd/2")):
+        write_table(os.path.join(out, name), corner,
+                    [f"{note}, ps after the 50% point of bench phase i0, modulo {PERIOD:g} ps",
+                     "data interpolator (sd0 clock) and edge interpolator (se0 clock), as the pi bench measures them"],
+                    "code data_ps edge_ps",
+                    phase_rows(clocks[source]["sd0"], clocks[source]["se0"], Sweep.reference))
+    levels = pi_figures.figures(measure.read_figures(sweep_run.path("sweep.log"), pi_figures.MEASURES))
+    summary += [tuple(line.split(" = ")) for line in pi_figures.printed(levels)]
 
     # offsets and apertures, data pair and edge pair
     slicer_runs = [Run(os.path.join(work, f"slicer_{pair[0]}_{pair[1]}"), f"slicer_{pair[0]}_{pair[1]}",

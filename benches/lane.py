@@ -21,12 +21,16 @@ BITS = 304
 MEASURE = os.path.join(ROOT, "build", "bin", "rxmeasure")
 
 
+# two lanes can share one log, so each line names its mode once main knows it
+label = "lane"
+
+
 def say(text):
-    print(f"lane: {text}", file=sys.stderr, flush=True)
+    print(f"{label}: {text}", file=sys.stderr, flush=True)
 
 
 def fail(text):
-    print(f"lane: {text}", file=sys.stderr, flush=True)
+    say(text)
     sys.exit(1)
 
 
@@ -254,6 +258,8 @@ def main():
     parser.add_argument("--corner", help="run outside signoff at this corner, for design sweeps")
     parser.add_argument("--workdir", help="run folder outside signoff")
     args = parser.parse_args()
+    global label
+    label = f"lane {args.mode}"
     if args.corner:
         standalone(args.corner, args.workdir or f"build/sweep/{args.corner}")
 

@@ -12,6 +12,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import lane  # noqa: E402
 
 MODEL = os.path.join(ROOT, "build", "bin", "rxmodel")
+MODES = ("long", "short")
 
 
 def say(text):
@@ -28,26 +29,52 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def step(name, command, cwd=ROOT):
-    """Run one step, relay its log, and return its figures and CPU seconds"""
-    say(f"{name}: {' '.join(command)}")
-    before = children_cpu()
-    start = time.monotonic()
-    run = subprocess.run(command, cwd=cwd, capture_output=True, text=True)
-    sys.stderr.write(run.stderr)
-    cpu = children_cpu() - before
-    say(f"{name}: exit {run.returncode}, {cpu:.1f} CPU s, {time.monotonic() - start:.1f} s")
-    if run.returncode != 0:
-        sys.stderr.write(run.stdout)
-        fail(f"{name} failed with exit {run.returncode}")
+def figures_of(name, text):
     figures = {}
-    for line in run.stdout.splitlines():
+    for line in text.splitlines():
         name_part, equals, value = line.partition("=")
         if equals:
             figures[name_part.strip()] = value.strip()
     if not figures:
         fail(f"{name} printed no figures")
-    return figures, cpu
+    return figures
+
+
+class Step:
+    """One child process, its log relayed as it runs, its figures read when it ends"""
+
+    def __init__(self, name, command, folder, env=None):
+        say(f"{name}: {' '.join(command)}")
+        self.name = name
+        self.start = time.monotonic()
+        os.makedirs(folder, exist_ok=True)
+        self.output = os.path.join(folder, f"{name.replace(' ', '_')}.out")
+        with open(self.output, "w") as handle:
+            self.process = subprocess.Popen(command, cwd=ROOT, env=env, stdout=handle)
+
+    def wait(self):
+        """Exit code of the step, once it has ended"""
+        if self.process.returncode is None:
+            _, status, usage = os.wait4(self.process.pid, 0)
+            self.process.returncode = os.waitstatus_to_exitcode(status)
+            self.cpu = usage.ru_utime + usage.ru_stime
+            say(f"{self.name}: exit {self.process.returncode}, {self.cpu:.1f} CPU s, "
+                f"{time.monotonic() - self.start:.1f} s")
+        return self.process.returncode
+
+    def finish(self):
+        """Figures and CPU seconds of the step, failing the bench if it failed"""
+        code = self.wait()
+        text = open(self.output, errors="replace").read()
+        if code != 0:
+            sys.stderr.write(text)
+            fail(f"{self.name} failed with exit {code}")
+        return figures_of(self.name, text), self.cpu
+
+
+def step(name, command, folder):
+    """Run one step to its end and return its figures and CPU seconds"""
+    return Step(name, command, folder).finish()
 
 
 def agreement_pct(model_value, transistor_value):
@@ -92,30 +119,44 @@ def lane_carried_data(figures):
             and float(figures["checker_bits"]) > 0 and float(figures["checker_lost_lock"]) == 0)
 
 
-def run_trained_lane(mode, model, tables, workdir):
-    """Transistor lane at the model's trained codes, its words through the logic, and the model's eye"""
+def interpolator_figures(tables):
+    """Linearity and spacing at the interpolator and clock buffer outputs, from the clock-path sweep"""
+    figures = {}
+    for prefix, table in (("pi_", "pi_phases.txt"), ("clkbuf_", "clkbuf_phases.txt")):
+        found, _ = step(f"{prefix}linearity", [lane.MEASURE, "pi", "--phases", os.path.join(tables, table)], tables)
+        figures.update({prefix + name: value for name, value in found.items()})
+    return figures
+
+
+def start_lane(mode, model, workdir):
+    """The transistor lane of one mode at the model's trained codes, started in its own folder"""
     if model.get(f"trained_{mode}") != "1":
         fail(f"the logic did not train on the model in {mode} mode, so the lane has no codes to run")
-    boost, code = model[f"trained_boost_{mode}"], model[f"trained_code_{mode}"]
-    figures = {f"model_{name}_{mode}": model[f"{name}_{mode}"] for name in ("trained", "trained_boost", "trained_code")}
+    folder = os.path.join(workdir, mode)
+    command = ["python3", os.path.join(ROOT, "benches", "lane.py"), mode,
+               "--boost", model[f"trained_boost_{mode}"], "--code", model[f"trained_code_{mode}"]]
+    return Step(f"{mode} lane", command, folder, env=dict(os.environ, SIGNOFF_DIR=folder))
 
-    # run the transistor lane at the trained codes
-    lane_figures, lane_cpu = step("lane", ["python3", os.path.join(ROOT, "benches", "lane.py"), mode,
-                                           "--boost", boost, "--code", code])
+
+def trained_lane(mode, model, lane_figures, lane_cpu, tables, workdir):
+    """A finished lane's figures, its words through the logic, and the model's eye beside its own"""
+    folder = os.path.join(workdir, mode)
+    boost = model[f"trained_boost_{mode}"]
+    figures = {"trained_boost": boost, "trained_code": model[f"trained_code_{mode}"]}
     figures.update(lane_figures)
     figures["lane_cpu_s"] = f"{lane_cpu:.1f}"
 
     # feed the transistor words through the Verilated gearbox and checker
-    checker, _ = step("checker", [MODEL, "words", "--in", os.path.join(workdir, "lane_words.txt")])
+    checker, _ = step(f"{mode} checker", [MODEL, "words", "--in", os.path.join(folder, "lane_words.txt")], folder)
     figures.update(checker)
 
     # measure the model's noiseless eye on the same bits and window
-    wave = os.path.join(workdir, "model_wave.txt")
-    step("model wave", [MODEL, "wave", "--char", tables, "--channel", mode, "--boost", boost,
-                        "--bits", str(lane.BITS), "--out", wave])
-    eye, _ = step("model eye", [lane.MEASURE, "eye", "--wave", wave, "--pos", "vd", "--ui", str(lane.UI),
-                                "--start", str(lane.TX_START), "--from", lane_figures["eye_from_s"],
-                                "--to", lane_figures["eye_to_s"]])
+    wave = os.path.join(folder, "model_wave.txt")
+    step(f"{mode} model wave", [MODEL, "wave", "--char", tables, "--channel", mode, "--boost", boost,
+                                "--bits", str(lane.BITS), "--out", wave], folder)
+    eye, _ = step(f"{mode} model eye", [lane.MEASURE, "eye", "--wave", wave, "--pos", "vd", "--ui", str(lane.UI),
+                                        "--start", str(lane.TX_START), "--from", lane_figures["eye_from_s"],
+                                        "--to", lane_figures["eye_to_s"]], folder)
     apertures = slicer_apertures(os.path.join(tables, "slicers.txt"))
     figures["slicer_aperture_ps"] = f"{max(apertures[0], apertures[1]):.2f}"
     offset = lane.worst_offset(sampling_offset(lane_figures["sample_offset_ui_dck"], apertures[0]),
@@ -130,7 +171,7 @@ def run_trained_lane(mode, model, tables, workdir):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("mode", choices=["model", "long", "short"])
+    parser.add_argument("mode", choices=["model", "lane"])
     parser.add_argument("--corner", help="run outside signoff at this corner")
     parser.add_argument("--workdir", help="run folder outside signoff")
     args = parser.parse_args()
@@ -146,33 +187,47 @@ def main():
 
     # characterise the blocks at this corner
     tables = os.path.join(workdir, "char")
-    _, char_cpu = step("characterise", ["python3", os.path.join(ROOT, "benches", "characterise.py"),
-                                        "--out", tables])
+    char, char_cpu = step("characterise", ["python3", os.path.join(ROOT, "benches", "characterise.py"),
+                                           "--out", tables], workdir)
+    interpolators = interpolator_figures(tables)
+    interpolators.update({name: char[name] for name in
+                          ("pi_swing_mv", "pi_output_cm_low_v", "pi_output_cm_high_v", "pi_supply_ma")})
 
     # train and track on the model
     model_out = os.path.join(workdir, "model")
-    model, model_cpu = step("model", [MODEL, "model", "--char", tables, "--out", model_out])
+    model, model_cpu = step("model", [MODEL, "model", "--char", tables, "--out", model_out], workdir)
     say(f"{corner}: model trained long boost {model.get('trained_boost_long')} code "
         f"{model.get('trained_code_long')}, short boost {model.get('trained_boost_short')} code "
         f"{model.get('trained_code_short')}")
 
+    printed = dict(interpolators)
     if args.mode == "model":
-        for name, value in model.items():
-            print(f"{name} = {value}")
+        printed.update(model)
     else:
-        lane_figures = run_trained_lane(args.mode, model, tables, workdir)
-        for name, value in lane_figures.items():
-            print(f"{name} = {value}")
+        # run both transistor lanes side by side, each in its own folder
+        lanes = {mode: start_lane(mode, model, workdir) for mode in MODES}
+        broken = [f"{mode} lane (exit {run.wait()})" for mode, run in lanes.items() if run.wait() != 0]
+        if broken:
+            fail(f"{' and '.join(broken)} failed; see the run folders under {workdir}")
+        results = {}
+        for mode, run in lanes.items():
+            results[mode] = trained_lane(mode, model, *run.finish(), tables, workdir)
+            printed.update({("" if mode == "long" else f"{mode}_") + name: value
+                            for name, value in results[mode].items()})
 
+    for name, value in printed.items():
+        print(f"{name} = {value}")
     print(f"characterise_cpu_s = {char_cpu:.1f}")
     print(f"model_cpu_s = {model_cpu:.1f}")
     print(f"bench_cpu_s = {children_cpu():.1f}")
 
-    # outside signoff, end with the product checker's verdict on the transistor words
-    if args.corner and args.mode != "model":
-        if not lane_carried_data(lane_figures):
-            fail(f"{corner}: the lane did not carry the PRBS7 cleanly (see the figures above)")
-        say(f"{corner}: the checker locked on the transistor words and counted no error")
+    # outside signoff, end with the product checker's verdict on the transistor words of both modes
+    if args.corner and args.mode == "lane":
+        dirty = [mode for mode in MODES if not lane_carried_data(results[mode])]
+        if dirty:
+            fail(f"{corner}: the lane did not carry the PRBS7 cleanly in {' and '.join(dirty)} mode "
+                 "(see the figures above)")
+        say(f"{corner}: the checker locked on the transistor words of both modes and counted no error")
 
 
 if __name__ == "__main__":

@@ -81,6 +81,22 @@ refused("unwrap_closing_step", lambda: measure.unwrap([t % 1000 for t in short],
 refused("unwrap_start_not_a_copy", lambda: measure.unwrap(phases, truth[0] + 250.0, 15.625, 3.0, 28.0, 1000.0),
         "not a copy")
 
+# ---------------------------------------------------------------- phase tables
+print("measure_cases: phase tables", flush=True)
+
+# codes one step apart from 600 ps after the reference, the edge clock a quarter period later
+data = [510.0 + 600.0 + code * 15.625 for code in range(64)]
+edge = [t + 250.0 for t in data]
+rows = characterise.phase_rows(data, edge, 510.0)
+report("phase_known", rows[0] == ("0", "600.000", "850.000") and rows[10] == ("10", "756.250", "6.250"),
+       f"got {rows[0]} and {rows[10]}")
+report("phase_columns_kept", all(float(e) != float(d) for _, d, e in rows[:5]), "data and edge columns alike")
+
+# an instant before the reference edge wraps into the period
+rows = characterise.phase_rows([500.0] * 64, [1510.0] * 64, 510.0)
+report("phase_wraps_below", rows[0][1:] == ("990.000", "0.000"), f"got {rows[0]}")
+refused("phase_short_table", lambda: characterise.phase_rows(data[:63], edge, 510.0), "64 codes")
+
 # ---------------------------------------------------------------- crossings
 print("measure_cases: crossing pick", flush=True)
 
