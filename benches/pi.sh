@@ -133,17 +133,23 @@ thermometer=$(for j in $(seq 0 15); do printf 't_%d ' "$j"; done)
     echo "* corners, and the buffer delay with this load is within 2 ps of theirs."
     for node in dck dckb eck eckb; do echo "Cl$node $node vss 32f"; done
     echo
-    echo "* supply currents over the sweep, swing at full and half steering"
-    echo ".meas tran data_supply avg i(Vpidata) from=${settle}p to=${tstop}p"
-    echo ".meas tran edge_supply avg i(Vpiedge) from=${settle}p to=${tstop}p"
+    echo "* supply currents over the sweep"
+    echo ".meas tran supply_data_a avg i(Vpidata) from=${settle}p to=${tstop}p"
+    echo ".meas tran supply_edge_a avg i(Vpiedge) from=${settle}p to=${tstop}p"
     echo ".meas tran clkin_supply avg i(Vclkin) from=${settle}p to=${tstop}p"
     echo ".meas tran cbdata_supply avg i(Vcbdata) from=${settle}p to=${tstop}p"
     echo ".meas tran cbedge_supply avg i(Vcbedge) from=${settle}p to=${tstop}p"
+    echo
+    echo "* interpolator swing at half steering (code 8) and common mode at full steering (code 0)"
     full=${window[0]}
-    middle=${window[8]}
+    half=${window[8]}
+    echo ".meas tran swing_data_v pp v(pdp) from=${half}p to=$((half + 1000))p"
+    echo ".meas tran swing_edge_v pp v(pep) from=${half}p to=$((half + 1000))p"
+    echo ".meas tran cm_data_v avg v(pdp) from=${full}p to=$((full + 1000))p"
+    echo ".meas tran cm_edge_v avg v(pep) from=${full}p to=$((full + 1000))p"
     echo ".meas tran swing_full pp v(pdp) from=${full}p to=$((full + 1000))p"
-    echo ".meas tran swing_half pp v(pdp) from=${middle}p to=$((middle + 1000))p"
-    echo ".meas tran out_cm avg v(pdp) from=${full}p to=$((full + 1000))p"
+    echo
+    echo "* clk_in output at full steering"
     echo ".meas tran clkin_swing pp v(ip) from=${full}p to=$((full + 1000))p"
     echo ".meas tran clkin_cm avg v(ip) from=${full}p to=$((full + 1000))p"
     echo
@@ -208,32 +214,30 @@ done
 paste "$table" "$buffer_table" >&2
 
 # print the figures of the sweep
-for name in data_supply edge_supply clkin_supply cbdata_supply cbedge_supply swing_full swing_half out_cm clkin_swing clkin_cm; do
+for name in clkin_supply cbdata_supply cbedge_supply swing_full clkin_swing clkin_cm; do
     figure=$(value "$name")
     [[ "$figure" =~ ^-?[0-9.]+(e[-+]?[0-9]+)?$ ]] \
         || { echo "pi.sh: measure $name failed" >&2; exit 1; }
     declare "m_$name=$figure"
 done
-awk -v d="$m_data_supply" -v e="$m_edge_supply" -v c="$m_clkin_supply" \
-    -v bd="$m_cbdata_supply" -v be="$m_cbedge_supply" \
-    -v f="$m_swing_full" -v h="$m_swing_half" -v m="$m_out_cm" -v s="$m_clkin_swing" \
-    -v k="$m_clkin_cm" 'BEGIN {
-    printf "pi_data_ma = %.3f\n", d * 1e3
-    printf "pi_edge_ma = %.3f\n", e * 1e3
+awk -v c="$m_clkin_supply" -v bd="$m_cbdata_supply" -v be="$m_cbedge_supply" \
+    -v f="$m_swing_full" -v s="$m_clkin_swing" -v k="$m_clkin_cm" 'BEGIN {
     printf "clk_in_ma = %.3f\n", c * 1e3
     printf "clkbuf_data_ma = %.3f\n", bd * 1e3
     printf "clkbuf_edge_ma = %.3f\n", be * 1e3
     printf "swing_full_mv = %.1f\n", f * 1e3
-    printf "swing_half_mv = %.1f\n", h * 1e3
-    printf "output_cm_v = %.3f\n", m
     printf "clk_in_swing_mv = %.1f\n", s * 1e3
     printf "clk_in_cm_v = %.3f\n", k
 }'
 
-echo "pi.sh: rxmeasure pi --phases $table" >&2
-"$rxmeasure" pi --phases "$table"
+echo "pi.sh: interpolator swing, common mode and supply" >&2
+python3 "$root/benches/pi_figures.py" "$log" \
+    || { echo "pi.sh: benches/pi_figures.py refused the measures in $log" >&2; exit 1; }
 
-# report the buffer outputs under their own names
+# report both tables under the names of their outputs
+echo "pi.sh: rxmeasure pi --phases $table" >&2
+interpolator_figures=$("$rxmeasure" pi --phases "$table")
+sed 's/^/pi_/' <<< "$interpolator_figures"
 echo "pi.sh: rxmeasure pi --phases $buffer_table" >&2
 buffer_figures=$("$rxmeasure" pi --phases "$buffer_table")
 sed 's/^/clkbuf_/' <<< "$buffer_figures"

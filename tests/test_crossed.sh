@@ -38,6 +38,17 @@ for corner in ss_125C_1v71 ff_n55C_1v89 tt_027C_1v60 tt_027C_1v98 sf_027C_1v80 s
   fi
 done
 
+# a command bench run outside signoff refuses a corner with no model header
+scratch=$(mktemp -d)
+if python3 tools/at_corner.py nokit "$scratch/run" bash -c true > "$scratch/out" 2>&1; then
+  fail at_corner_refuses_nokit "ran the command"
+elif grep -q "no model header for corner nokit" "$scratch/out"; then
+  pass at_corner_refuses_nokit
+else
+  fail at_corner_refuses_nokit "$(tail -1 "$scratch/out")"
+fi
+rm -rf "$scratch"
+
 # judge made-up outcomes: a crash, a missing figure, a failed limit and a sample set
 echo "checking how tools/crossed.py judges runs"
 python3 - <<'EOF' || failures=$((failures + 1))
@@ -80,6 +91,107 @@ except ValueError:
 for name, good in checks:
     print(f"{'PASS' if good else 'FAIL'} {name}{'' if good else ': not as expected'}")
     failed += not good
+sys.exit(1 if failed else 0)
+EOF
+
+# read the interpolator rows from the pi sweep and no other model row
+echo "checking which rows the pi sweep stands in for"
+python3 - <<'EOF' || failures=$((failures + 1))
+import sys
+import tomllib
+sys.path.insert(0, "tools")
+import crossed
+
+rows = []
+for path in ("signoff/rx.limits.toml", "signoff/rx.toml"):
+    with open(path, "rb") as handle:
+        rows += tomllib.load(handle).get("spec", [])
+limits = {row["figure"]: (row["name"], row.get("min"), row.get("max")) for row in rows}
+
+# give each moved row's figure, row name and printed name, with the limits that the row sets
+moved = [
+    ("model.pi_inl_deg", "pi_inl", "pi_inl_deg"),
+    ("model.pi_rising_steps", "pi_monotonic", "pi_rising_steps"),
+    ("model.pi_spacing_error_deg", "pi_spacing", "pi_spacing_error_deg"),
+    ("model.clkbuf_inl_deg", "clkbuf_inl", "clkbuf_inl_deg"),
+    ("model.clkbuf_rising_steps", "clkbuf_monotonic", "clkbuf_rising_steps"),
+    ("model.clkbuf_spacing_error_deg", "clkbuf_spacing", "clkbuf_spacing_error_deg"),
+    ("model.pi_swing_mv", "pi_swing", "pi_swing_mv"),
+    ("model.pi_output_cm_low_v", "pi_cm_low", "pi_output_cm_low_v"),
+    ("model.pi_output_cm_high_v", "pi_cm_high", "pi_output_cm_high_v"),
+    ("model.pi_supply_ma", "pi_supply", "pi_supply_ma"),
+]
+got = {printed: (names, low, high) for printed, names, low, high, _ in crossed.rows_of("pi")}
+failed = 0
+for figure, name, printed in moved:
+    want = limits.get(figure)
+    good = want is not None and want[0] == name and got.get(printed) == want
+    print(f"PASS pi_row_{printed}" if good else f"FAIL pi_row_{printed}: got {got.get(printed)}, row {want}")
+    failed += not good
+extra = sorted(set(got) - {printed for _, _, printed in moved})
+print("PASS pi_rows_no_extra" if not extra else f"FAIL pi_rows_no_extra: also {extra}")
+failed += bool(extra)
+
+# keep every model row outside the table out of every bench that the tool runs
+unmapped = {row["figure"]: row["name"] for row in rows
+            if row["figure"].startswith("model.") and row["figure"] not in crossed.SWEEP_STAND_INS}
+judged = {name for bench in crossed.BENCHES for _, names, *_ in crossed.rows_of(bench) for name in names.split(", ")}
+for figure in ("model.ber_decades", "model.eye_snr_long"):
+    good = figure in unmapped and unmapped[figure] not in judged
+    print(f"PASS unmapped_{figure}" if good else f"FAIL unmapped_{figure}: mapped, judged or not a row")
+    failed += not good
+stray = sorted(set(unmapped.values()) & judged)
+print("PASS model_rows_not_judged" if not stray else f"FAIL model_rows_not_judged: {stray}")
+failed += bool(stray)
+sys.exit(1 if failed else 0)
+EOF
+
+# refuse a bench that no row reads, before any run
+echo "checking that a bench judged on no row stops the tool"
+python3 - <<'EOF' || failures=$((failures + 1))
+import os
+import subprocess
+import sys
+import tempfile
+sys.path.insert(0, "tools")
+import crossed
+
+failed = 0
+
+
+def check(name, good, detail=""):
+    global failed
+    print(f"PASS {name}" if good else f"FAIL {name}: {detail}")
+    failed += not good
+
+
+def stop_text(benches):
+    try:
+        crossed.check_judged(benches)
+    except SystemExit as stop:
+        return str(stop)
+    return None
+
+
+check("every_bench_judged", stop_text(list(crossed.BENCHES)) is None, stop_text(list(crossed.BENCHES)))
+text = stop_text(["pi", "orphan"])
+check("orphan_refused", text is not None and "bench orphan," in text, f"message {text!r}")
+
+# add a bench to the tool's table and see that the tool stops before it makes the run folder
+# Each run only makes its folder, so a tool that failed to stop would start no simulation.
+script = ("import os, sys; sys.path.insert(0, 'tools'); import crossed; "
+          "crossed.BENCHES['orphan'] = {'deck': 'benches/term.sp'}; "
+          "crossed.run_one = lambda bench, corner, seed, folder: (os.makedirs(folder, exist_ok=True), ({}, None, 0.0))[1]; "
+          "crossed.main()")
+with tempfile.TemporaryDirectory() as work:
+    out = os.path.join(work, "run")
+    for name, command in (("orphan_stops_tool", [sys.executable, "-B", "-c", script]),
+                          ("unknown_bench_refused", [sys.executable, "-B", "tools/crossed.py"])):
+        bench = "orphan" if name == "orphan_stops_tool" else "nobench"
+        run = subprocess.run(command + ["--benches", bench, "--out", out], capture_output=True, text=True)
+        made = os.path.exists(out)
+        check(name, run.returncode != 0 and bench in run.stderr and not made,
+              f"exit {run.returncode}, stderr {run.stderr.strip()!r}, run folder {'made' if made else 'absent'}")
 sys.exit(1 if failed else 0)
 EOF
 

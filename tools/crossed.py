@@ -47,6 +47,22 @@ TABLE_ORDER = ["term", "ctle", "op", "slicer", "slicer_offset", "pi", "demux_set
 STAND_INS = {"ctle.boost_low_db": "ctle.boost_low_bank_db",
              "ctle.boost_high_db": "ctle.boost_high_bank_db"}
 
+# In sign-off the interpolator rows read the model bench, which takes them from the
+# characterisation's own clock-path sweep. Here the pi bench runs that sweep at each crossing,
+# so its figures stand in for them. The model's other rows need the link model and are not judged.
+SWEEP_STAND_INS = {
+    "model.pi_inl_deg": "pi.pi_inl_deg",
+    "model.pi_rising_steps": "pi.pi_rising_steps",
+    "model.pi_spacing_error_deg": "pi.pi_spacing_error_deg",
+    "model.clkbuf_inl_deg": "pi.clkbuf_inl_deg",
+    "model.clkbuf_rising_steps": "pi.clkbuf_rising_steps",
+    "model.clkbuf_spacing_error_deg": "pi.clkbuf_spacing_error_deg",
+    "model.pi_swing_mv": "pi.pi_swing_mv",
+    "model.pi_output_cm_low_v": "pi.pi_output_cm_low_v",
+    "model.pi_output_cm_high_v": "pi.pi_output_cm_high_v",
+    "model.pi_supply_ma": "pi.pi_supply_ma",
+}
+
 # The demultiplexer has no sign-off row. Its bench compares five words at tt_027C_1v80.
 DEMUX_ROWS = [("errors_sd0", None, 0), ("errors_sd1", None, 0), ("errors_se0", None, 0),
               ("errors_se1", None, 0), ("words_checked", 5, None)]
@@ -74,12 +90,20 @@ def rows_of(bench):
     grouped = {}
     for row in rows:
         figure = STAND_INS.get(row["figure"], row["figure"])
+        figure = SWEEP_STAND_INS.get(figure, figure)
         name, _, printed = figure.partition(".")
         if name != bench:
             continue
         key = (printed, row.get("min"), row.get("max"), row.get("statistic"))
         grouped.setdefault(key, []).append(row["name"])
     return [(printed, ", ".join(names), low, high, stat) for (printed, low, high, stat), names in grouped.items()]
+
+
+def check_judged(benches):
+    """Stop before any run if a bench would be judged on no row"""
+    idle = [bench for bench in benches if not rows_of(bench)]
+    if idle:
+        sys.exit(f"crossed: no sign-off row reads bench {', '.join(idle)}, so its runs would judge nothing")
 
 
 def library_cells():
@@ -257,8 +281,10 @@ def write_table(path, results, cpu, samples, commit, wall, jobs):
         "Each figure is held to the limit of the sign-off row it mirrors, with these exceptions. "
         f"The slicer offset is the mean ± 3σ of {samples} mismatch samples (seeds 1 to {samples}), and every "
         "other run uses seed 1. The demultiplexer benches have no sign-off row, so every stream must be "
-        "error-free over at least the five words that the bench compares at tt_027C_1v80. A run that "
-        "crashes or prints no figure counts as missed.",
+        "error-free over at least the five words that the bench compares at tt_027C_1v80. The interpolator "
+        "rows, which the model bench prints in sign-off from the characterisation's clock-path sweep, are "
+        "judged here on the figures of the pi bench's sweep. A run that crashes or prints no figure counts "
+        "as missed.",
         "",
         "| Bench | Figure | Rows | Limit | " + " | ".join(c[0] for c in CROSSINGS) + " |",
         "|---|---|---|---|" + "---|" * len(CROSSINGS),
@@ -321,7 +347,12 @@ def main():
         if unknown:
             sys.exit(f"crossed: unknown crossing {', '.join(unknown)}")
         CROSSINGS = [c for c in CROSSINGS if c[0] in wanted]
+    if args.benches:
+        unknown = [name for name in args.benches.split(",") if name not in BENCHES]
+        if unknown:
+            sys.exit(f"crossed: unknown bench {', '.join(unknown)}")
     benches = [b for b in BENCHES if not args.benches or b in args.benches.split(",")]
+    check_judged(benches)
     if args.table and (args.corners or args.benches or args.param):
         sys.exit("crossed: the table needs every crossing and bench at their own settings")
     for setting in args.param:
