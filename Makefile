@@ -11,10 +11,17 @@ TOOLS := rxmeasure channel
 TOOL_BINS := $(addprefix $(BIN)/,$(TOOLS))
 TEST_BINS := $(addprefix $(BIN)/test_,$(TOOLS))
 
-.PHONY: all tools tables channels test lane lane_short benches clean \
-        term ctle op slicer slicer_offset pi model logic
+.PHONY: all tools tables channels test lane benches clean \
+        term ctle op slicer slicer_offset model logic
 
 all: tools channels tables extract
+
+# packages of packages.txt, installed where missing
+# The user targets below run it first. Plain make all and make test leave it out, so they
+# also work where the packages came by other means.
+.PHONY: setup
+setup:
+	bash tools/setup.sh packages.txt
 
 # drawn CTLE stage and its extraction
 # Magic extracts each finger as a device of its own. The merged netlist, with the same
@@ -65,21 +72,20 @@ test: tools channels $(TEST_BINS)
 	/usr/bin/time -f '%U %S %e' -o build/cpu/test.txt bash tests/run_all.sh
 
 # one bench at one corner while designing
-term ctle op slicer slicer_offset pi model logic: all
+term ctle op slicer slicer_offset model logic: setup .WAIT all
 	$(SIGNOFF) sim signoff/rx.toml $@ --corner $(CORNER)
 
-# the trained lane at one corner, ending non-zero unless the logic's checker passed the transistor words
-lane: all
-	python3 benches/link.py long --corner $(CORNER) --workdir build/link/$(CORNER)_long
-lane_short: all
-	python3 benches/link.py short --corner $(CORNER) --workdir build/link/$(CORNER)_short
+# the trained lane in both modes at one corner, ending non-zero unless the logic's checker
+# passed the transistor words of both
+lane: setup .WAIT all
+	python3 benches/link.py lane --corner $(CORNER) --workdir build/link/$(CORNER)
 
 clean:
 	rm -rf build
 
 # the README's test command: project tests, then the whole sign-off run
 .PHONY: check signoff
-check: test signoff
+check: setup .WAIT test signoff
 
 signoff: all
 	@echo "== pending rows"
@@ -110,7 +116,7 @@ plots: channels
 	  --from 20e-9 --title "Long channel, long mode, tt_027C_1v80, schematic"
 
 # slow-corner long-channel eye at the trained codes, from the run of make lane CORNER=ss_100C_1v71
-EYE_RUN := build/link/ss_100C_1v71_long
+EYE_RUN := build/link/ss_100C_1v71/long
 eye-plot:
 	python3 tools/plot_eye.py $(EYE_RUN)/lane.txt doc/plots/eye_long_ss.png --from 20e-9 \
 	  --title "ss_100C_1v71, long channel, trained $$(sed -n '1s/.*mode, //p' $(EYE_RUN)/lane.sp), extracted CTLE stage"
