@@ -3,8 +3,9 @@ Design review
 
 Each finding below comes from a review of the plan, made before design work from the specification and the
 plan alone, and was worked as a concrete failing case at the worst corner. A second review of the plan added
-S1 to S3, a review of the logic and model plan added R11 to R14, and a review of the first lane added L1
-and L2. "Pending" means that the test or run which covers the finding is not built yet, and the matching row
+S1 to S3, a review of the logic and model plan added R11 to R14, a review of the first lane added L1
+and L2, and a review of the drawn lane and the release plan added F1 to F5. F1 (the interpolator's code
+memory) and F4 (the slicers' and clock path's NMOS) are not taken up yet and stand in ``signoff/pending``. "Pending" means that the test or run which covers the finding is not built yet, and the matching row
 or part stands in ``signoff/pending``.
 
 .. list-table::
@@ -41,7 +42,7 @@ or part stands in ``signoff/pending``.
      - high
      - The model uses the measured sampling instant of each slicer from bench phase i0, and its channel has
        the ngspice channel's absolute delay.
-     - The ``lane`` and ``lane_short`` benches run the transistor lane at the boost setting and PI code that
+     - The ``lane`` bench runs the transistor lane in both modes at the boost settings and PI codes that
        the logic trained to on the model at the same corner, and the project rows ``lane_sample_offset``
        and ``lane_short_sample_offset`` hold each data slicer's sampling instant (its clock edge plus its
        characterised aperture) within ±0.1 UI of the transistor eye's centre at every corner. The channel
@@ -85,10 +86,11 @@ or part stands in ``signoff/pending``.
      - Quadrature error appears twice in the data-to-edge spacing, so a PI inside the 15° row can leave
        30° of spacing error.
      - medium
-     - clk_in holds its I-to-Q error within 4°, and the pi bench holds the spacing error to 9°.
-     - ``pi`` bench at the three corners, with the project rows ``pi_spacing`` and ``clkbuf_spacing`` on the
-       spacing error at the PI and clock buffer outputs. The mismatch samples for the datasheet are not run
-       yet.
+     - clk_in holds its I-to-Q error within 4°, and a project row holds the spacing error to 9°.
+     - ``model`` bench at the three corners, whose characterisation sweeps the clock path, with the project
+       rows ``pi_spacing`` and ``clkbuf_spacing`` on the spacing error at the PI and clock buffer
+       outputs. The mismatch samples for the datasheet are not run yet (``make pi`` runs the sweep outside
+       sign-off).
    * - R9
      - 300 UI less warm-up, channel flight and demux latency left about 244 compared bits on the long line.
      - medium
@@ -100,8 +102,10 @@ or part stands in ``signoff/pending``.
        every code.
      - medium
      - The lag is stated, and the phase detector and the model use both PIs' measured phases.
-     - ``pi`` bench prints pi_edge minus pi_data at every code. The model takes all four slicers' measured
-       sampling instants from the characterisation, and the ``logic`` bench trains and tracks on them.
+     - The ``model`` bench prints the spacing of pi_edge from pi_data over every code from the
+       characterisation's sweep (``pi_spacing_min_deg``, ``pi_spacing_max_deg``). The model takes all four
+       slicers' measured sampling instants from the characterisation, and the ``logic`` bench trains and
+       tracks on them.
    * - S1
      - The demux launches on ck4's rising edge, and a gearbox that captures on the same edge behind a
        routed clock tree can take the new word. No row checks the crossing.
@@ -116,7 +120,7 @@ or part stands in ``signoff/pending``.
      - high
      - Wherever two neighbouring data bits are equal, the demultiplexed edge bit between them must match
        them, and each mismatch counts in bit_errors.
-     - ``lane`` and ``lane_short`` benches through ``rxmeasure bits``, whose tests include an edge stream
+     - ``lane`` bench in both modes through ``rxmeasure bits``, whose tests include an edge stream
        one bit late.
    * - S3
      - The boost and eye rows call for the extracted CTLE, but a schematic CTLE in the models configuration
@@ -146,7 +150,7 @@ or part stands in ``signoff/pending``.
      - ``rtl/word_layout.txt`` is the one definition, from which ``cdr_bb``, the model and ``rxmeasure bits``
        are built. The sampling instants are stored unwrapped.
      - ``tests/test_characterise.sh`` on the unwrapping, and the step check of every code in the
-       characterisation. The ``lane`` and ``lane_short`` benches feed the transistor lane's demultiplexed
+       characterisation. The ``lane`` bench feeds the transistor lane's demultiplexed
        words through the Verilated gearbox and PRBS7 checker, with project rows on its errors and on the
        bits it compared while locked. In the clean-clone sign-off run of commit fc1c9a0 the checker
        counted no error at any corner, with 112 to 144 bits compared while locked (words of the schematic
@@ -183,3 +187,35 @@ or part stands in ``signoff/pending``.
      - Both outputs and their mirror devices are removed from ``bias`` and from every instance.
      - ``op`` bench at tt and at tt −40 °C, whose figures did not change, and the lane's energy at typical,
        11.70 pJ/bit in the clean-clone sign-off run of commit 55c6189 against 11.69 before (schematic).
+   * - F2
+     - CI on 8 cores took 25 to 65 minutes and 166 CPU minutes, and 76 minutes pinned to two cores, so on
+       the two cores that the machine kind promises, a machine 1.5 times slower passes CI's 120 minutes
+       before the flow is added. A runner whose two cores come from a cgroup quota still shows every host
+       CPU to ``sched_getaffinity``, so signoff would start about eleven benches at once.
+     - high
+     - One ``lane`` bench runs both modes after one characterisation, the model bench prints the
+       interpolator rows from the characterisation's sweep, and the slicer fault reruns the model bench at
+       tt alone (9 characterisations in a run instead of 14, and no pi sweep). ``.ci/run`` prints its
+       affinity and its cgroup's CPU quota and pins itself to the smaller.
+     - The clean-clone ``.ci/run`` pinned to two cores, quoted in the README's ledger beside the unchanged
+       commit 2c7543c run the same way, and the comparison of every figure with that run in "Run time",
+       section Checks of the cut. ``tests/test_cores.sh`` on the core count from made-up quota files.
+   * - F3
+     - gdstk is not installed on a fresh machine of this kind and only ``.ci/run`` installed it, so the
+       README's first command stopped at the layout.
+     - medium
+     - ``packages.txt`` lists every Debian and PyPI package that the build needs, and ``make setup``
+       installs what is missing. ``make lane``, the single-bench targets, ``make pi`` and ``make check``
+       run it first, and ``.ci/run`` calls it.
+     - ``make lane`` on a fresh clone with gdstk uninstalled and an empty HOME, and
+       ``tests/test_setup.sh`` on the list and the set-up script.
+   * - F5
+     - ``tools/crossed.py`` picks a bench's rows by the bench name in each row's figure, so once the
+       interpolator rows read ``model.pi_*`` it ran the pi sweep at every crossing and judged nothing.
+     - medium
+     - The moved rows are mapped onto the figures of the pi sweep, which prints the model bench's names,
+       and the tool stops on a bench that no row reads. ``make pi`` runs the sweep through
+       ``tools/corner_header.sh`` outside sign-off.
+     - ``tests/test_crossed.sh``, and the pi sweep alone at the five crossings with the tree of commit
+       1f1a03f, which judged all ten interpolator rows at every crossing and met them (note "Interpolator
+       rows at the crossed corners").

@@ -1,0 +1,35 @@
+# Lane and model benches
+
+The transistor lane runs the codes that the logic finds on the model. Three benches characterise the blocks at the corner that signoff gives them and then use the model. The `model` bench trains and tracks the lane on the link model, and the `lane` bench trains the logic on the model and runs the whole transistor lane in both modes at the codes found. Both run through one script, `benches/link.py`. The `logic` bench runs the logic's cases around the model through `benches/logic.sh`.
+
+## Characterisation
+
+`benches/characterise.py` measures, at the bench's corner:
+
+- the response of the pads, termination and CTLE from the pads to the slicer inputs at all 32 boost settings
+- the termination's input impedance
+- the CTLE's large-signal transfer
+- each slicer's offset and aperture
+- the instant at which each slicer samples for every PI code
+
+The clock path is swept with 32 fF loads on the clock buffer outputs, which the pi bench measured within 2 ps of the real slicer and divider loads. The same sweep gives the interpolator and clock-buffer figures that the model bench prints for signoff: INL, rising steps and data-to-edge spacing at both outputs, and the interpolators' swing at half steering, output common mode and supply current. `make pi` still runs the pi bench's own sweep at `CORNER` outside sign-off, for design work. It has no mismatch option yet, so the mismatch samples of the PI spacing stay pending (`pi_mismatch_spacing`).
+
+## Model bench
+
+The model superposes, bit by bit, the pulse response of the transmitter, the channel, the pads and termination and the CTLE at the current boost setting. It samples that waveform at the instants that the characterisation measured for each slicer and PI code, plus jitter, and cuts the decisions into words on the recovered clock with the PI phase unwrapped. Each slicer carries its measured offset plus the specification's untrimmed 3σ bound of 36 mV in the worse direction.
+
+The error rate is estimated for each data decision as Q(margin/σ), with σ from 2 mV rms of input noise and 5 ps rms of random jitter times the local slope, and averaged in the log domain. A rate from the model is an estimate with those assumptions, never a measured one. The tracking_typical row reads the same error-rate figure as the tracking row at the typical corner alone, so that the planted slicer fault reruns the model bench once.
+
+## Lane bench
+
+The lane bench characterises the blocks once at its corner and trains the logic once on the model from reset, for both channels. For each mode it takes the boost setting that training kept and the PI code at which the loop settles. The loop dithers about its lock point, so the settled code is the median of the unwrapped code over the 512 words after training ends.
+
+It then runs the long-mode and short-mode transistor lanes side by side, each in its own run folder (`long` and `short` under the bench's folder) with one ngspice thread, and with the codes held. The long-mode figures are printed under their own names and the short-mode figures under `short_` names (`short_bit_errors`, `short_bits_checked`, `short_model_height_error_pct`, `short_model_width_error_pct`, `short_energy_pj_per_bit`, `short_sample_offset_ui`, `short_checker_errors` and `short_checker_bits`). Run outside signoff by `make lane`, the bench ends non-zero unless the logic's checker passed the words of both modes.
+
+## What the lane checks
+
+The bench compares the demultiplexed bits with the PRBS7 that was sent. It also requires every edge bit between two equal data bits to match them, so a slipped or dead edge path counts as bit errors. A run is 304 UI, of which 256 (long) or 272 to 280 (short) bits are compared after the channel flight and settling.
+
+The same demultiplexed words also go through the Verilated gearbox and PRBS7 checker of `rx_logic`, which is the only place where the logic meets words that the transistors made. The bench measures the model's noiseless eye on the same bits and window, and the slicers' sampling instant (the data clock's edge plus the slicer's characterised aperture) against the centre of the transistor eye.
+
+ngspice's devices are silent in transient, so a run with no errors proves no low error rate.

@@ -1,0 +1,44 @@
+# Run time
+
+CI runs `.ci/run`, which installs the missing packages, runs `make check` and prints the CPU ledger. CI has 120 minutes, and the machine kind promises 2 cores. The whole `.ci/run` must therefore finish within 75 minutes when pinned to two cores on this machine, so that a machine 1.5 times slower still fits. The specification's aim of 30 minutes for CI can only be met on 8 cores if the run's longest bench allows it.
+
+## Cores
+
+signoff starts one bench per CPU of its affinity and never reads the cgroup's CPU quota. A runner whose two cores come from a quota alone would start too many benches, and the long benches would reach their time-outs. `.ci/run` therefore prints the cores it has (the affinity and any CPU quota of its cgroup), pins itself with `taskset` to the smaller, and starts again. It stops with an error if `taskset` is missing or if pinning did not reduce the CPUs.
+
+CPU time moves with the load on the machine, so a change in run time is judged by the wall time of a clean-clone `.ci/run` pinned to two cores (`taskset -c 0,1 bash .ci/run`) with the other cores idle.
+
+## Ledger
+
+`make ledger` prints the ledger of the last test and sign-off run from the CPU times in `build/cpu/`. A command bench reports its own CPU time (`bench_cpu_s`), and the rest of the sign-off run is taken as the difference. The README gives the ledger of the fc1c9a0 sign-off run on 8 cores.
+
+In that run the whole `.ci/run` came to about 258 CPU minutes. This missed the budget of about 200 CPU minutes for the whole run and 25 for each lane run, which stands in `signoff/pending` as `cpu_budget`. The merged netlist of the drawn stage keeps its cost near that of the schematic, whose last clean-clone run came to about 270 CPU minutes. With Magic's netlist of one device a finger, a lane run at ss took 29 CPU minutes in a standalone run beside `make crossed` (note "CTLE stage layout").
+
+No `.ci/run` has yet been timed pinned to two cores, neither of the unchanged commit 2c7543c nor of the present tree, so the 75-minute aim is not yet shown to be met. The 8-core wall time of the fc1c9a0 run misses the specification's aim of 30 minutes, and that aim stays unmet. The run's longest bench, the lane at one corner, alone takes about 20 minutes of wall time, and the benches cannot all start at once.
+
+## Cuts to the run
+
+Every bench that trains on the model characterises the blocks at its own corner, because benches share no results. In the fc1c9a0 run the characterisation ran 14 times: model, lane and lane_short at three corners each, the logic bench, the fault that reruns the logic bench, and the slicer fault's three reruns of the model bench. Three changes cut that to nine and take the pi bench's three sweeps out of the run.
+
+- The lane bench runs both modes. It characterises once at its corner and trains once for both channels, then runs the two transistor lanes side by side, each in its own run folder with one ngspice thread. The two modes were separate benches, `lane` and `lane_short`, before.
+- The pi bench has left sign-off, and the model bench prints the interpolator rows from the characterisation's own clock-path sweep (note "Interpolator rows from the characterisation").
+- The slicer fault aims at the project row tracking_typical, the tracking row at tt alone, so it reruns the model bench once instead of at three corners. The fault still moves a row of the model.
+
+## Checks of the cut
+
+Each cut was checked against the run of the unchanged commit 2c7543c pinned to two cores, whose benches printed every figure before signoff failed on the moved ones. The sign-off run of commit 31021fd on a clean clone (`make check`, pinned to six cores while the unchanged commit ran on the other two) is the run that was compared.
+
+| Check | Result |
+|---|---|
+| Long-mode figures of the lane bench against the old lane bench, at tt, ss and ff | Every figure the same, but the sampling offset at ss (−0.0691 UI before, −0.0690 UI now) |
+| Short-mode figures (`short_` names) against the old lane_short bench, at tt, ss and ff | Every figure the same |
+| Model bench at tt, ss and ff | The same trained codes, and every figure within 0.9 % (the deviation at ss moved from 0.1021 to 0.1030 UI, the error rate's decades by 0.6 % or less) |
+| Characterised sampling instants | Within 0.46 ps of the unchanged deck's, below the 1 ps that the note "Clock path sweep of the characterisation" allows |
+| Interpolator rows | PI INL within 0.15° and the same 64 rising steps at every corner, clock buffer INL within 1° (note "Interpolator rows from the characterisation") |
+| Planted faults | All three caught, the slicer fault by tracking_typical at 0 decades at tt |
+
+The model's figures moved because the characterisation's sweep deck now has a supply branch for each interpolator, which changes the order of its matrix, and device bypass then moves each crossing a little.
+
+## Earlier work
+
+The note "Lane bench run time and resampling" records how the lane transient was profiled and which simulator settings were kept. The note "Run time of the characterisation" records the cuts to the characterisation, and "Interpolator bench run time" those to the clock-path sweep.

@@ -1,0 +1,46 @@
+# Make targets
+
+`make lane` and `make check` are the two commands that most users need, and the README describes them with `make setup`. The targets below are for design work. Those that take a corner run at `CORNER`, which is `tt_027C_1v80` unless you set it, for example `make slicer CORNER=ss_100C_1v71`.
+
+## Benches
+
+`make term`, `make ctle`, `make op`, `make slicer`, `make slicer_offset`, `make model` and `make logic` each run one bench at `CORNER` through signoff, after `make setup`. They print signoff's verdict on the rows that the bench measures.
+
+`make pi` runs the 64-code clock-path sweep of `benches/pi.sh` at `CORNER` outside sign-off, in `build/pi/CORNER`. It prints the interpolator and clock-buffer figures with no verdict, and is kept for design work. It has no mismatch option yet, so the mismatch samples of the PI spacing that the datasheet needs are still to be run (`pi_mismatch_spacing` in `signoff/pending`). Signoff reads the same rows from the model bench.
+
+| Target | What it does |
+|---|---|
+| `make test` | Builds the tools and runs the project's tests |
+| `make ledger` | Prints the CPU time of each bench of the last test and sign-off run |
+| `make characterise` | Writes the tables of `CORNER` into `build/char/` |
+| `make model-plots` | Characterises at `CORNER`, runs the model and redraws the model's plots |
+| `make lane-sweep` | Repeats the typical-corner sweep of boost and PI code (ten lane runs), a design aid that no row reads, and rewrites `doc/records/lane_sweep.md` and `benches/lane_codes.csv` |
+| `make plots` | Redraws the channel plot and the sweep's eye |
+| `make eye-plot` | Draws the slow-corner eye from the long-mode folder of a `make lane CORNER=ss_100C_1v71` run |
+| `make crossed` | Runs every block bench at the crossed corners (about 100 CPU minutes) and rewrites `doc/records/crossed_corners.md` |
+| `make tables` | Writes the kit's gm/ID and FO4 tables that the sizes cite |
+| `make clean` | Removes `build/` |
+
+The plot scripts in `tools/` need matplotlib, which CI does not install.
+
+## Layout
+
+| Target | What it does |
+|---|---|
+| `make layout` | Writes the CTLE stage's GDS |
+| `make extract` | Writes Magic's extraction into `build/extracted/` and the merged netlist that every run simulates into `build/pex/` |
+| `make layout-png` | Redraws the layout plot with the KLayout module of `$PYTHON_EXE` |
+
+`signoff run signoff/ctle.toml` checks the drawn stage alone.
+
+## Logic
+
+| Target | What it does |
+|---|---|
+| `make gen` | Writes the generated logic tables |
+| `make lint` | Runs Verilator's lint on the logic |
+| `make synth` | Synthesises the logic to sky130hd with Yosys and fails on any latch or undriven net |
+
+## Packages
+
+`make setup` needs make itself. On a machine without it, `bash tools/setup.sh packages.txt` does the same, and `.ci/run` falls back to it.
