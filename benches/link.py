@@ -13,9 +13,6 @@ import lane  # noqa: E402
 
 MODEL = os.path.join(ROOT, "build", "bin", "rxmodel")
 MODES = ("long", "short")
-SIDE_BY_SIDE_CORES = 4
-FREE_POLL_S = 15
-FREE_POLLS = 4
 
 
 def say(text):
@@ -55,21 +52,14 @@ class Step:
         with open(self.output, "w") as handle:
             self.process = subprocess.Popen(command, cwd=ROOT, env=env, stdout=handle)
 
-    def running(self, block=False):
-        """True while the step runs; once it ends, its exit code and CPU time are kept"""
+    def wait(self):
+        """Exit code of the step, once it has ended"""
         if self.process.returncode is None:
-            pid, status, usage = os.wait4(self.process.pid, 0 if block else os.WNOHANG)
-            if pid == 0:
-                return True
+            _, status, usage = os.wait4(self.process.pid, 0)
             self.process.returncode = os.waitstatus_to_exitcode(status)
             self.cpu = usage.ru_utime + usage.ru_stime
             say(f"{self.name}: exit {self.process.returncode}, {self.cpu:.1f} CPU s, "
                 f"{time.monotonic() - self.start:.1f} s")
-        return False
-
-    def wait(self):
-        """Exit code of the step, once it has ended"""
-        self.running(block=True)
         return self.process.returncode
 
     def finish(self):
@@ -136,54 +126,6 @@ def interpolator_figures(tables):
         found, _ = step(f"{prefix}linearity", [lane.MEASURE, "pi", "--phases", os.path.join(tables, table)], tables)
         figures.update({prefix + name: value for name, value in found.items()})
     return figures
-
-
-def side_by_side(cores):
-    """True when the two transients may start at once beside the other benches on these cores
-
-    signoff runs as many benches as there are cores, so on two cores a second transient makes
-    four ngspice runs share two cores, and each then took up to 1.5 times its CPU time alone.
-    """
-    if cores < 1:
-        raise ValueError(f"no cores to run on ({cores})")
-    return cores >= SIDE_BY_SIDE_CORES
-
-
-def free_core(cores, path="/proc/loadavg"):
-    """True when fewer tasks are runnable than there are cores, not counting the one that asks"""
-    try:
-        fields = open(path).read().split()
-        running = int(fields[3].split("/")[0])
-    except (OSError, IndexError, ValueError):
-        raise ValueError(f"cannot read the runnable tasks from {path}") from None
-    if running < 1:
-        raise ValueError(f"{path} counts {running} runnable tasks, though this one is running")
-    return running - 1 < cores
-
-
-def run_lanes(model, workdir, cores):
-    """Both transistor lanes, the short one started early only while a core is free"""
-    lanes = {"long": start_lane("long", model, workdir)}
-    together = side_by_side(cores)
-    if together:
-        say("starting the short lane beside the long one")
-        lanes["short"] = start_lane("short", model, workdir)
-        return lanes, together
-
-    # Wait for the long lane, but start the short one once a core has stayed free for a minute,
-    # which happens when the other benches have ended.
-    free = 0
-    while lanes["long"].running() and free < FREE_POLLS:
-        time.sleep(FREE_POLL_S)
-        try:
-            free = free + 1 if free_core(cores) else 0
-        except ValueError as error:
-            say(f"{error}, so the short lane waits for the long one")
-            lanes["long"].wait()
-    together = lanes["long"].running()
-    say(f"starting the short lane {'beside the long one, a core being free' if together else 'after the long one'}")
-    lanes["short"] = start_lane("short", model, workdir)
-    return lanes, together
 
 
 def start_lane(mode, model, workdir):
@@ -262,12 +204,11 @@ def main():
     if args.mode == "model":
         printed.update(model)
     else:
-        # run both transistor lanes, each in its own folder
-        lanes, together = run_lanes(model, workdir, len(os.sched_getaffinity(0)))
+        # run both transistor lanes side by side, each in its own folder
+        lanes = {mode: start_lane(mode, model, workdir) for mode in MODES}
         broken = [f"{mode} lane (exit {run.wait()})" for mode, run in lanes.items() if run.wait() != 0]
         if broken:
             fail(f"{' and '.join(broken)} failed; see the run folders under {workdir}")
-        printed["lanes_side_by_side"] = str(int(together))
         results = {}
         for mode, run in lanes.items():
             results[mode] = trained_lane(mode, model, *run.finish(), tables, workdir)

@@ -197,9 +197,12 @@ or part stands in ``signoff/pending``.
        interpolator rows from the characterisation's sweep, and the slicer fault reruns the model bench at
        tt alone (9 characterisations in a run instead of 14, and no pi sweep). ``.ci/run`` prints its
        affinity and its cgroup's CPU quota and pins itself to the smaller.
-     - The clean-clone ``.ci/run`` pinned to two cores, quoted in the README's ledger beside the unchanged
-       commit 2c7543c run the same way, and the comparison of every figure with that run in "Run time",
-       section Checks of the cut. ``tests/test_cores.sh`` on the core count from made-up quota files.
+     - Pending (``cpu_budget``). The clean-clone ``.ci/run`` of commit b365ca3 pinned to two cores was
+       green in 98.8 minutes, against 133.0 minutes for the unchanged commit 2c7543c run the same way beside
+       busy cores in the same session, and above the 75 minutes that the run must keep (README ledger, note
+       "Lane run time on two cores"). Every figure of that run matched the unchanged commit's within 1 %
+       ("Run time", section Checks of the cut). ``tests/test_cores.sh`` checks the core count from made-up
+       quota files, and the run printed an affinity of 2 CPUs and no quota.
    * - F3
      - gdstk is not installed on a fresh machine of this kind and only ``.ci/run`` installed it, so the
        README's first command stopped at the layout.
@@ -207,8 +210,9 @@ or part stands in ``signoff/pending``.
      - ``packages.txt`` lists every Debian and PyPI package that the build needs, and ``make setup``
        installs what is missing. ``make lane``, the single-bench targets, ``make pi`` and ``make check``
        run it first, and ``.ci/run`` calls it.
-     - ``make lane`` on a fresh clone with gdstk uninstalled and an empty HOME, and
-       ``tests/test_setup.sh`` on the list and the set-up script.
+     - ``make lane`` on a fresh clone of commit 31021fd with gdstk uninstalled and an empty HOME: the set-up
+       step installed gdstk 1.0.2, and the lane ran to its end in both modes at tt with the checker passing
+       both (28 minutes on four cores). ``tests/test_setup.sh`` checks the list and the set-up script.
    * - F5
      - ``tools/crossed.py`` picks a bench's rows by the bench name in each row's figure, so once the
        interpolator rows read ``model.pi_*`` it ran the pi sweep at every crossing and judged nothing.

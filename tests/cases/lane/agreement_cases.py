@@ -73,28 +73,4 @@ check("carried_never_locked", not link.lane_carried_data({**good, "checker_bits"
 check("carried_lost_lock", not link.lane_carried_data({**good, "checker_lost_lock": "1"}))
 check("carried_missing_figure", raises(link.lane_carried_data, {"bit_errors": "0"}))
 
-# the two transients run at once only where the cores leave room beside signoff's other benches
-check("side_by_side_two_cores", link.side_by_side(2) is False)
-check("side_by_side_one_core", link.side_by_side(1) is False)
-check("side_by_side_four_cores", link.side_by_side(4) is True)
-check("side_by_side_eight_cores", link.side_by_side(8) is True)
-check("side_by_side_no_cores_refused", raises(link.side_by_side, 0))
-
-# a core is free when fewer tasks than cores run beside the one that asks
-def load(text):
-    path = os.path.join(folder, "loadavg")
-    with open(path, "w") as handle:
-        handle.write(text)
-    return path
-
-
-check("free_core_one_other", link.free_core(2, load("2.10 2.05 1.98 2/311 4242\n")) is True)
-check("free_core_two_others", link.free_core(2, load("2.10 2.05 1.98 3/311 4242\n")) is False)
-check("free_core_alone", link.free_core(2, load("0.10 0.05 0.01 1/311 4242\n")) is True)
-check("free_core_eight", link.free_core(8, load("5.00 5.00 5.00 6/311 4242\n")) is True)
-check("free_core_garbled_refused", raises(link.free_core, 2, load("2.10 2.05 1.98 many 4242\n")))
-check("free_core_short_refused", raises(link.free_core, 2, load("2.10 2.05\n")))
-check("free_core_none_running_refused", raises(link.free_core, 2, load("0.00 0.00 0.00 0/311 4242\n")))
-check("free_core_missing_refused", raises(link.free_core, 2, os.path.join(folder, "none")))
-
 sys.exit(1 if failures else 0)

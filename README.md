@@ -15,7 +15,7 @@ The bench supplies the 50 µA reference current, the four 1 GHz clock phases and
 
 ## Results
 
-Every figure below comes from the sign-off run of `make check` on a clean clone of commit 31021fd, with an empty HOME, pinned to six cores. The CTLE stage is the only block drawn. Every bench simulates its extraction (capacitance only, with its parallel fingers merged), and the other blocks come from the schematic with estimated wire loads. The interpolator rows come from the clock-path sweep of the characterisation, which has no CTLE. The model's figures come from the link model on block tables that the same bench characterised at its corner. The run ended `SIGNOFF OPEN`, with 47 of its 53 spec items passed. The six that failed are the rows of the logic's OpenROAD flow, which is not built yet, and `signoff/pending` gives their reason. All three planted faults of the lane were caught. `signoff run signoff/ctle.toml` on the drawn stage alone ended `SIGNOFF PASS`. Note that ngspice's devices are silent in transient, so a transistor run with no errors proves no low error rate.
+Every figure below comes from the sign-off run inside the clean-clone `.ci/run` of commit b365ca3, pinned to two cores with an empty HOME, which gave the same figures as the six-core `make check` of commit 31021fd. The CTLE stage is the only block drawn. Every bench simulates its extraction (capacitance only, with its parallel fingers merged), and the other blocks come from the schematic with estimated wire loads. The interpolator rows come from the clock-path sweep of the characterisation, which has no CTLE. The model's figures come from the link model on block tables that the same bench characterised at its corner. The run ended `SIGNOFF OPEN`, with 47 of its 53 spec items passed. The six that failed are the rows of the logic's OpenROAD flow, which is not built yet, and `signoff/pending` gives their reason. All three planted faults of the lane were caught. `signoff run signoff/ctle.toml` on the drawn stage alone ended `SIGNOFF PASS`. Note that ngspice's devices are silent in transient, so a transistor run with no errors proves no low error rate.
 
 | Row | Limit | Worst figure | Corner | Status and source |
 |---|---|---|---|---|
@@ -98,30 +98,30 @@ CI enters through `.ci/run`, which prints the cores it has (the affinity and any
 
 ## CPU time
 
-CI has 120 minutes, and the machine kind promises 2 cores. The aim is therefore a whole `.ci/run` within 75 minutes when pinned to two cores on this machine (`taskset -c 0,1 bash .ci/run`), so that a machine 1.5 times slower still fits. No `.ci/run` has been timed pinned to two cores yet, neither of the unchanged commit 2c7543c nor of the present tree, so that aim is not yet shown to be met.
+CI has 120 minutes, and the machine kind promises 2 cores. The whole `.ci/run` must therefore finish within 75 minutes when pinned to two cores on this machine (`taskset -c 0,1 bash .ci/run`), so that a machine 1.5 times slower still fits. This change does not meet that yet, and `cpu_budget` in `signoff/pending` holds the figure.
 
-The figures below are the ledger of the fc1c9a0 sign-off run on 8 cores (`make ledger`, user plus system time). That run came before the lane took over the short mode and the pi bench left sign-off, so its parts are the benches of that time.
+The ledger below gives the CPU minutes of each part (`make ledger`, user plus system time) in two clean-clone `.ci/run` runs pinned to two cores, both with an empty HOME and both green in their own terms. The unchanged commit 2c7543c ran on cores 6 and 7 while the other six cores ran the development jobs of this change, and its run ended in `SIGNOFF FAIL` only because the moved figures of the lock were missing. This change ran as commit b365ca3 on cores 0 and 1 with the other cores idle.
 
-| Part | CPU minutes |
-|---|---|
-| Project tests and their builds (`make test`) | 1.5 |
-| Drawn CTLE stage (`signoff run signoff/ctle.toml`) | 0.6 |
-| lane in long mode, tt / ss / ff | 24.4 / 25.2 / 25.4 |
-| lane_short, tt / ss / ff (now part of lane) | 27.8 / 30.3 / 26.8 |
-| model, tt / ss / ff | 7.4 / 7.3 / 8.1 |
-| logic | 6.8 |
-| pi, tt / ss / ff (now outside sign-off) | 10.7 / 10.6 / 11.0 |
-| Fault cdr_vote_swapped (logic bench) | 6.5 |
-| Fault slicer_pair_width (model bench, tt / ss / ff, now tt alone) | 7.3 / 6.7 / 5.9 |
-| Fault term_leg_length, deck benches, fault builds and signoff itself | 7.6 |
-| Whole `signoff run signoff/rx.toml` | 255.9 |
-| Wall time of `signoff run signoff/rx.toml` on 8 cores | 51.1 minutes |
+| Part | 2c7543c, two cores | b365ca3, two cores |
+|---|---|---|
+| Project tests and their builds (`make test`) | 1.6 | 1.9 |
+| Drawn CTLE stage (`signoff run signoff/ctle.toml`) | 0.6 | 0.6 |
+| lane, tt / ss / ff (both modes in b365ca3) | 18.1 / 20.8 / 21.9 | 41.1 / 48.0 / 45.8 |
+| lane_short, tt / ss / ff | 24.8 / 27.7 / 26.1 | in lane |
+| model, tt / ss / ff | 6.6 / 6.3 / 5.1 | 6.8 / 6.7 / 7.4 |
+| logic | 5.7 | 6.6 |
+| pi, tt / ss / ff | 7.2 / 8.0 / 7.9 | outside sign-off |
+| Fault cdr_vote_swapped (logic bench) | 6.4 | 6.8 |
+| Fault slicer_pair_width (model bench) | 7.2 / 6.3 / 7.6 (tt / ss / ff) | 6.7 (tt alone) |
+| Fault term_leg_length, deck benches, fault builds and signoff itself | 6.4 | 6.6 |
+| Whole `signoff run signoff/rx.toml` | 220.0 | 182.5 |
+| Wall time of the whole `.ci/run` | 133.0 minutes | 98.8 minutes |
 
-The specification's aim of 30 minutes for CI is unmet. The run's longest bench, the lane at one corner, alone takes about 20 minutes of wall time, and the benches cannot all start at once. "Run time" discusses the ledger and the budgets.
+This change ran in 74 % of the unchanged commit's time in the same session, but the unchanged commit's run shared the machine and this change's did not, and the design review's F2 quotes 76 minutes for the unchanged commit on two cores with the other cores idle. A fixed loop took 1.27 to 2.47 s on single cores of this machine from one run to the next, so runs made at different times differ by up to a factor of 1.9. No `.ci/run` of this change ran on 8 cores. Its `make check` on six cores, beside the unchanged commit's run, took 42 minutes, so the specification's aim of 30 minutes for CI stays unmet: the lane bench at one corner alone took 26 to 29 minutes of wall time in the six-core run, and the benches cannot all start at once. "Run time" gives the cuts, the checks of their figures and the attempts.
 
 ## Layout
 
-The CTLE stage is the only block drawn. `layout/ctle_stage.py` draws it with gdstk into `build/gds/ctle_stage.gds` at build time, and both stages of `ctle` instantiate it. It measures 70.3 µm by 127.9 µm, 8996 µm² (signoff's `ctle_stage.area_um2` of 8995.7 µm², from `signoff run signoff/ctle.toml` in the clean-clone run of commit fc1c9a0). Its own configuration, `signoff/ctle.toml`, checks DRC and LVS and runs the ctle bench on the extraction. Every bench of `signoff/rx.toml` simulates the same extraction. "Drawn CTLE stage" describes the floorplan, the extraction and the finger merge.
+The CTLE stage is the only block drawn. `layout/ctle_stage.py` draws it with gdstk into `build/gds/ctle_stage.gds` at build time, and both stages of `ctle` instantiate it. It measures 70.3 µm by 127.9 µm, 8996 µm² (signoff's `ctle_stage.area_um2` of 8995.7 µm², from `signoff run signoff/ctle.toml` in the clean-clone `.ci/run` of commit b365ca3). Its own configuration, `signoff/ctle.toml`, checks DRC and LVS and runs the ctle bench on the extraction. Every bench of `signoff/rx.toml` simulates the same extraction. "Drawn CTLE stage" describes the floorplan, the extraction and the finger merge.
 
 ![CTLE stage layout](doc/plots/ctle_stage_layout.png)
 
@@ -147,7 +147,7 @@ The plot comes from the channel model, drawn by `make plots` at commit 0de3a12.
 
 | Document | Location | Contents |
 |---|---|---|
-| Sign-off results | `doc/results.md` | The fc1c9a0 run in full, with the per-corner lane and model figures, the logic bench, the crossed corners and the faults |
+| Sign-off results | `doc/results.md` | The sign-off run in full, with the per-corner lane and model figures, the logic bench, the crossed corners and the faults |
 | Run time | `doc/run_time.md` | The CI budget, the ledger and what was done to cut the run time |
 | Lane and model benches | `doc/lane_benches.md` | How the characterisation, the model, the transistor lane and their comparison work |
 | Drawn CTLE stage | `doc/ctle_stage.md` | Floorplan, sign-off configuration and extraction of the stage |

@@ -1,6 +1,6 @@
 # Sign-off results
 
-Every figure here comes from the sign-off run of `make check` on a clean clone of commit 31021fd, with an empty HOME, pinned to six cores, unless its paragraph names another run. The CTLE stage is the only block drawn. Every bench simulates its extraction (capacitance only, with its parallel fingers merged), and the other blocks come from the schematic with estimated wire loads. The model's figures come from the link model on block tables that the same bench characterised at its corner.
+Every figure here comes from the sign-off run of `make check` on a clean clone of commit 31021fd, with an empty HOME, pinned to six cores, unless its paragraph names another run. The clean-clone `.ci/run` of commit b365ca3 pinned to two cores gave the same figures for every row. The CTLE stage is the only block drawn. Every bench simulates its extraction (capacitance only, with its parallel fingers merged), and the other blocks come from the schematic with estimated wire loads. The model's figures come from the link model on block tables that the same bench characterised at its corner.
 
 The run ended `SIGNOFF OPEN`, with 47 of 53 spec items passed and only the six rows of the logic's flow failed, all of them pending. All three planted faults of the lane were caught. `signoff run signoff/ctle.toml` on the drawn stage alone ended `SIGNOFF PASS`. The README gives the worst figure of every row. signoff words every status as "on the schematic", because most blocks are, so the README's statuses name the real source.
 

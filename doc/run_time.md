@@ -10,11 +10,11 @@ CPU time moves with the load on the machine, so a change in run time is judged b
 
 ## Ledger
 
-`make ledger` prints the ledger of the last test and sign-off run from the CPU times in `build/cpu/`. A command bench reports its own CPU time (`bench_cpu_s`), and the rest of the sign-off run is taken as the difference. The README gives the ledger of the fc1c9a0 sign-off run on 8 cores.
+`make ledger` prints the ledger of the last test and sign-off run from the CPU times in `build/cpu/`. A command bench reports its own CPU time (`bench_cpu_s`), and the rest of the sign-off run is taken as the difference. The README gives the ledger of the clean-clone `.ci/run` of commit b365ca3 pinned to two cores (98.8 minutes, 185 CPU minutes) beside that of the unchanged commit 2c7543c run the same way in the same session (133.0 minutes, 222 CPU minutes, with the other six cores busy).
 
-In that run the whole `.ci/run` came to about 258 CPU minutes. This missed the budget of about 200 CPU minutes for the whole run and 25 for each lane run, which stands in `signoff/pending` as `cpu_budget`. The merged netlist of the drawn stage keeps its cost near that of the schematic, whose last clean-clone run came to about 270 CPU minutes. With Magic's netlist of one device a finger, a lane run at ss took 29 CPU minutes in a standalone run beside `make crossed` (note "CTLE stage layout").
+That two-core figure misses the 75 minutes that the run must keep on this machine, and it stands in `signoff/pending` as `cpu_budget`. Each lane bench took 41 to 48 CPU minutes there, and its two transients 15 to 20 CPU minutes each, more than in any earlier run. The note "Lane run time on two cores" records what was measured and the attempt to run the transients one after the other, which made the run longer and was taken back. The speed of this machine's cores moved by up to a factor of 1.9 during that work, so two-core figures from different sessions cannot be compared closely.
 
-No `.ci/run` has yet been timed pinned to two cores, neither of the unchanged commit 2c7543c nor of the present tree, so the 75-minute aim is not yet shown to be met. The 8-core wall time of the fc1c9a0 run misses the specification's aim of 30 minutes, and that aim stays unmet. The run's longest bench, the lane at one corner, alone takes about 20 minutes of wall time, and the benches cannot all start at once.
+No `.ci/run` of this change ran on 8 cores. Its `make check` on six cores (commit 31021fd, beside the unchanged commit's run on the other two) took 42 minutes and 170 CPU minutes. The specification's aim of 30 minutes for CI stays unmet, because the lane bench at one corner alone took 26 to 29 minutes of wall time in that run.
 
 ## Cuts to the run
 

@@ -1,11 +1,15 @@
-# Lane transients side by side on two cores
+# Lane run time on two cores
 
-## Slower than the two benches it replaced
+## Both modes in one bench
 
-The lane bench first started its long-mode and short-mode transients at once, each in its own folder with one ngspice thread. signoff runs as many benches as there are cores, so on two cores two lane benches put four ngspice runs on two cores, and a model bench beside a lane bench put three. The clean-clone `.ci/run` of commit b365ca3 pinned to two cores, with the other six cores idle, took 98.8 minutes and 185 CPU minutes, against 76 minutes for the unchanged commit 2c7543c that the design review's F2 quotes for the same machine, although the run held five characterisations and three pi sweeps fewer.
+The lane bench starts its long-mode and short-mode transients at once, each in its own folder with one ngspice thread, after one characterisation and one training on the model. signoff runs as many benches as there are cores, so on two cores two lane benches put four ngspice runs on two cores. The clean-clone `.ci/run` of commit b365ca3 pinned to cores 0 and 1, with the other six cores idle, was green and took 98.8 minutes and 185 CPU minutes. The run of the unchanged commit 2c7543c pinned to cores 6 and 7, made in this work while the other six cores ran development jobs, took 133.0 minutes and 222 CPU minutes. The design review's F2 quotes 76 minutes for the unchanged commit on two cores with the other cores idle, on a machine of the same kind.
 
-Every process took longer in CPU time, not only in wall time. In that run the lane benches took 41.1, 48.0 and 45.8 CPU minutes (tt, ss, ff), where the unchanged commit's lane and lane_short benches together took 42.9 to 48.0 with the other six cores busy. The characterisation inside the lane bench at tt took 384 s, against 251 s in the unchanged commit's lane bench and 273 s in a lane bench run alone on two cores. The transients at tt took 903 s (long) and 1149 s (short), against 774 s and 1025 s with two transients on two cores.
+The lane benches took 41.1, 48.0 and 45.8 CPU minutes (tt, ss, ff), against 42.9 to 48.5 for the unchanged commit's lane and lane_short benches together. The lane bench saves the second characterisation and training, about 7 CPU minutes at each corner, but the transients and the characterisation took more CPU time than in the unchanged commit's run: at tt the characterisation took 384 s against 251 s, and the transients 903 s (long) and 1149 s (short) against 816 s and 1087 s.
 
-## Fix
+## Transients one after the other
 
-The bench now starts both transients at once only where its affinity holds four cores or more. On fewer it starts the long transient, and starts the short one either when the long one ends or once a core has stayed free for a minute (four readings 15 s apart of the runnable tasks in `/proc/loadavg`, not counting the bench's own process), which happens when the other benches have ended. It prints `lanes_side_by_side`, 1 when the two overlapped. `tests/cases/lane/agreement_cases.py` checks the core rule and the reading of the load file.
+Four ngspice runs on two cores looked like the cause, so the bench was changed to start the short-mode transient only when the long-mode one ended, or once a core had stayed free for a minute, unless four cores or more were at hand (commit 73bf8d5). The clean-clone `.ci/run` of that commit pinned to cores 0 and 1 was stopped after 52 minutes, with the ff lane bench not yet started. Its lane benches' characterisations took 353 and 394 s and the long-mode transients 930 and 954 s, no less than with four runs on two cores, so the sharing of the cores was not the cause, and the serial transients only lengthened each lane bench. The change was taken back.
+
+## Speed of the machine
+
+A fixed Python loop pinned to single cores of this machine took 1.27 to 2.47 s from one run to the next and from core to core, with no steal time reported, so the speed of a core moved by up to a factor of 1.9 during this work. The two runs above and the run of the unchanged commit were made at different times on different cores, and their ratio carries that spread. The two-core figure of this change stays unmet against the 75 minutes that the run must keep on this machine, and `cpu_budget` in `signoff/pending` holds it.
