@@ -10,6 +10,7 @@ import time
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import lane  # noqa: E402
+import pi_figures  # noqa: E402
 
 MODEL = os.path.join(ROOT, "build", "bin", "rxmodel")
 MODES = ("long", "short")
@@ -190,8 +191,7 @@ def main():
     char, char_cpu = step("characterise", ["python3", os.path.join(ROOT, "benches", "characterise.py"),
                                            "--out", tables], workdir)
     interpolators = interpolator_figures(tables)
-    interpolators.update({name: char[name] for name in
-                          ("pi_swing_mv", "pi_output_cm_low_v", "pi_output_cm_high_v", "pi_supply_ma")})
+    interpolators.update({name: char[name] for name in pi_figures.FIGURES})
 
     # train and track on the model
     model_out = os.path.join(workdir, "model")

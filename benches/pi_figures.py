@@ -13,6 +13,7 @@ from char_measure import MeasureError  # noqa: E402
 # The swing is taken at half steering (code 8), where the vector sum of the I and Q
 # currents, and with it the swing, is least.
 MEASURES = ("swing_data_v", "swing_edge_v", "cm_data_v", "cm_edge_v", "supply_data_a", "supply_edge_a")
+FIGURES = ("pi_swing_mv", "pi_output_cm_low_v", "pi_output_cm_high_v", "pi_supply_ma")
 
 
 def figures(measures):
@@ -36,10 +37,7 @@ def figures(measures):
     swings = (values["swing_data_v"], values["swing_edge_v"])
     levels = (values["cm_data_v"], values["cm_edge_v"])
     supplies = (values["supply_data_a"], values["supply_edge_a"])
-    return {"pi_swing_mv": min(swings) * 1e3,
-            "pi_output_cm_low_v": min(levels),
-            "pi_output_cm_high_v": max(levels),
-            "pi_supply_ma": max(supplies) * 1e3}
+    return dict(zip(FIGURES, (min(swings) * 1e3, min(levels), max(levels), max(supplies) * 1e3)))
 
 
 def printed(result):
