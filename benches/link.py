@@ -186,9 +186,9 @@ def main():
     workdir = os.environ["SIGNOFF_DIR"]
     corner = os.environ.get("SIGNOFF_CORNER", "no corner")
 
-    # characterise the blocks at this corner
+    # characterise the blocks at this corner, or reuse the tables of another bench with the same inputs
     tables = os.path.join(workdir, "char")
-    char, char_cpu = step("characterise", ["python3", os.path.join(ROOT, "benches", "characterise.py"),
+    char, char_cpu = step("characterise", ["python3", os.path.join(ROOT, "benches", "char_tables.py"),
                                            "--out", tables], workdir)
     interpolators = interpolator_figures(tables)
     interpolators.update({name: char[name] for name in pi_figures.FIGURES})

@@ -146,6 +146,57 @@ failed += bool(stray)
 sys.exit(1 if failed else 0)
 EOF
 
+# run the trained lane at its two crossings only, and list every figure it printed
+echo "checking the trained lane at the crossings"
+python3 - <<'EOF' || failures=$((failures + 1))
+import os
+import sys
+import tempfile
+sys.path.insert(0, "tools")
+import crossed
+
+failed = 0
+
+
+def check(name, good, detail=""):
+    global failed
+    print(f"PASS {name}" if good else f"FAIL {name}: {detail}")
+    failed += not good
+
+
+check("lane_two_crossings", crossed.crossings_of("lane") == ["ss_n40C_1v71", "ff_100C_1v71"], crossed.crossings_of("lane"))
+check("blocks_every_crossing", crossed.crossings_of("op") == [c[0] for c in crossed.CROSSINGS], crossed.crossings_of("op"))
+printed = {row[0] for row in crossed.rows_of("lane")}
+want = {"bit_errors", "short_bit_errors", "sample_offset_ui", "model_height_error_pct"}
+check("lane_stretch_not_judged", "short_energy_pj_per_bit" not in printed, sorted(printed))
+check("lane_rows_read", want <= printed, sorted(want - printed))
+
+# judge made-up lane runs, one clean and one that stopped, and write the table
+runs = {"ss_n40C_1v71": ({"bit_errors": [0.0], "trained_code": [16.0]}, None, 60.0),
+        "ff_100C_1v71": ({"bit_errors": [3.0]}, "exit 1: long lane failed", 30.0)}
+results = {"lane": {}}
+cpu = {"lane": {}}
+for corner, run in runs.items():
+    cpu["lane"][corner] = run[2]
+    results["lane"][corner] = {(p, lo, hi, st): crossed.cell_for(p, lo, hi, st, [run])
+                               for p, _, lo, hi, st in crossed.rows_of("lane")}
+with tempfile.TemporaryDirectory() as work:
+    path = os.path.join(work, "table.md")
+    missed = crossed.write_table(path, results, cpu, 40, "abc1234", 60.0, 3, runs)
+    text = open(path).read()
+bit_row = next(line for line in text.splitlines() if line.startswith("| lane | bit_errors |"))
+cells = [cell.strip() for cell in bit_row.strip("|").split("|")][4:]
+order = [c[0] for c in crossed.CROSSINGS]
+check("lane_met_where_clean", cells[order.index("ss_n40C_1v71")].endswith(", met"), cells)
+check("lane_missed_where_stopped", "**missed**" in cells[order.index("ff_100C_1v71")], cells)
+check("lane_not_run_elsewhere", cells[order.index("ss_100C_1v71_rlow")] == "not run", cells)
+check("lane_misses_counted", missed == 2 * len(crossed.rows_of("lane")) - 1, f"{missed} missed")
+figure_row = next((line for line in text.splitlines() if line.startswith("| trained_code |")), "")
+check("lane_every_figure_listed", figure_row.replace(" ", "") == "|trained_code|16|notprinted|", figure_row)
+check("lane_failure_stated", "The run at ff_100C_1v71 failed (exit 1: long lane failed)" in text)
+sys.exit(1 if failed else 0)
+EOF
+
 # refuse a bench that no row reads, before any run
 echo "checking that a bench judged on no row stops the tool"
 python3 - <<'EOF' || failures=$((failures + 1))

@@ -17,7 +17,7 @@
 | `make lane-sweep` | Repeats the typical-corner sweep of boost and PI code (ten lane runs), a design aid that no row reads, and rewrites `doc/records/lane_sweep.md` and `benches/lane_codes.csv` |
 | `make plots` | Redraws the channel plot and the sweep's eye |
 | `make eye-plot` | Draws the slow-corner eye from the long-mode folder of a `make lane CORNER=ss_100C_1v71` run |
-| `make crossed` | Runs every block bench at the crossed corners (about 100 CPU minutes) and rewrites `doc/records/crossed_corners.md` |
+| `make crossed` | Runs every block bench at the five crossed corners and the lane bench at ss_n40C_1v71 and ff_100C_1v71, then rewrites `doc/records/crossed_corners.md` (about three CPU hours) |
 | `make tables` | Writes the kit's gm/ID and FO4 tables that the sizes cite |
 | `make clean` | Removes `build/` |
 
