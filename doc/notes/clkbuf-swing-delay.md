@@ -34,4 +34,4 @@ The tails are mirrored from a res_high_po reference inside the buffer, so the po
 
 ## Decks outside signoff
 
-A deck run with `ngspice -b` at ff_n40C_1v89 stops in parameter checking on the slicer's 0.15 um nfet_01v8 (u0 negative at -40 C). You must put `set ngbehavior=hsa` in the `.spiceinit` of the run directory, beside `set num_threads=1`. Runs under signoff are not affected.
+A deck run with `ngspice -b` at ff_n40C_1v89 stopped in parameter checking on the slicer's 0.15 um nfet_01v8 tail (u0 negative at -40 C), which is now nfet_01v8_lvt. Put `set ngbehavior=hsa` in the `.spiceinit` of the run directory anyway, beside `set num_threads=1`, because signoff runs with it and the slicer bench's figures differ slightly without it.
