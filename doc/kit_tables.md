@@ -16,7 +16,7 @@ The columns are the following:
 | gm·ro | Intrinsic gain, gm/gds at the sweep's Vds |
 | fT | gm/(2π Cgg) (GHz), with overlap but without junction capacitance |
 
-The lvt tables start at 0.35 um. The pfet_01v8_lvt models have no bin below that length, and the lane keeps both lvt devices at 0.35 um or longer.
+The lvt tables start at 0.35 um, because the pfet_01v8_lvt models have no bin below that length. The nfet_01v8_lvt models are binned from 0.15 um, and the switches of the slicer and the interpolator use them at 0.15 um with the sizes of the svt devices they replaced, which no table here covers.
 
 ## nfet_01v8 at tt_027C_1v80
 
