@@ -79,4 +79,92 @@ Figure worst_of(const std::vector<Figure>& figures) {
     return worst;
 }
 
+Bathtub bathtub(const std::vector<double>& offset_ui, const std::vector<double>& decades, double target) {
+    if (offset_ui.empty() || offset_ui.size() != decades.size()) {
+        throw std::invalid_argument("bathtub needs one rate for each offset");
+    }
+    for (std::size_t i = 0; i < offset_ui.size(); ++i) {
+        if (!std::isfinite(offset_ui[i]) || std::isnan(decades[i])) {
+            throw std::invalid_argument("bathtub scan holds a value that is not a number");
+        }
+        if (i > 0 && !(offset_ui[i] > offset_ui[i - 1])) {
+            throw std::invalid_argument("bathtub offsets do not rise");
+        }
+    }
+    const auto zero = std::find(offset_ui.begin(), offset_ui.end(), 0.0);
+    if (zero == offset_ui.end()) throw std::invalid_argument("bathtub scan has no point at offset 0");
+    const std::ptrdiff_t centre = zero - offset_ui.begin();
+
+    Bathtub result;
+    if (decades[centre] <= target) return result;
+
+    // step out one side until the rate reaches the target
+    auto edge = [&](std::ptrdiff_t step, bool& open) {
+        std::ptrdiff_t inside = centre;
+        for (std::ptrdiff_t i = centre + step; i >= 0 && i < static_cast<std::ptrdiff_t>(offset_ui.size());
+             i += step) {
+            if (decades[i] <= target) {
+                const double fraction = (decades[inside] - target) / (decades[inside] - decades[i]);
+                return offset_ui[inside] + fraction * (offset_ui[i] - offset_ui[inside]);
+            }
+            inside = i;
+        }
+        open = true;
+        return offset_ui[inside];
+    };
+    result.left = edge(-1, result.left_open);
+    result.right = edge(1, result.right_open);
+    return result;
+}
+
+double decades_with_offset(const std::vector<Decision>& decisions, double extra) {
+    if (!std::isfinite(extra)) throw std::invalid_argument("added offset is not finite");
+    auto distance = [extra](const Decision& decision) {
+        return (decision.distance - decision.toward * extra) / decision.sigma;
+    };
+
+    // find the decision nearest its threshold
+    double nearest = std::numeric_limits<double>::infinity();
+    for (const Decision& decision : decisions) {
+        const double x = distance(decision);
+        if (!std::isfinite(x)) throw std::invalid_argument("a decision's distance is not finite");
+        nearest = std::min(nearest, x);
+    }
+
+    // Leave out every term below e^-60 of the largest, since Q(x) / Q(y) < exp(-(x^2 - y^2) / 2)
+    // for x > y >= 0, and a million of them move the mean by less than 1e-20 of itself. This
+    // saves the logarithms of almost every decision in each step of the bisection.
+    const double cut = nearest > 0 ? std::sqrt(nearest * nearest + 120.0) : std::numeric_limits<double>::infinity();
+    LogMean kept;
+    for (const Decision& decision : decisions) {
+        const double x = distance(decision);
+        if (x <= cut) kept.add(log_q(x));
+    }
+    const double log_mean = kept.log_mean() + std::log(static_cast<double>(kept.count()))
+                          - std::log(static_cast<double>(decisions.size()));
+    return -log_mean / std::log(10.0);
+}
+
+VerticalMargin vertical_margin(const std::vector<Decision>& decisions, double target, double bound,
+                               double resolution) {
+    if (!(bound > 0) || !(resolution > 0)) throw std::invalid_argument("vertical margin needs a bound and a step");
+    VerticalMargin result;
+    if (decades_with_offset(decisions, 0.0) <= target) return result;
+    if (decades_with_offset(decisions, bound) > target) {
+        result.volts = bound;
+        result.reached = false;
+        return result;
+    }
+
+    // keep the rate above the target at low and at or below it at high
+    double low = 0, high = bound;
+    while (high - low > resolution) {
+        const double middle = 0.5 * (low + high);
+        if (decades_with_offset(decisions, middle) > target) low = middle;
+        else high = middle;
+    }
+    result.volts = low;
+    return result;
+}
+
 }  // namespace rxmodel

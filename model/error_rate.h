@@ -46,4 +46,40 @@ struct Figure {
 // The entry with the lowest value, the first of equals
 Figure worst_of(const std::vector<Figure>& figures);
 
+// Edges of a bathtub at a target, found by stepping out from offset 0. The crossing
+// is placed linearly in decades between the last step above the target and the
+// first at or below it. A side that never comes down to the target is taken at the
+// scan's end and flagged open, so the opening can only be understated.
+struct Bathtub {
+    double left = 0;            // UI
+    double right = 0;           // UI
+    bool left_open = false;
+    bool right_open = false;
+    double opening() const { return right - left; }
+};
+
+Bathtub bathtub(const std::vector<double>& offset_ui, const std::vector<double>& decades, double target);
+
+// A data decision at the trained point, for the vertical margin
+struct Decision {
+    double distance;            // V from the threshold, on the side of the sent bit
+    double sigma;               // V, noise and jitter together
+    double toward;              // +1 when an added offset moves the threshold toward the bit, else -1
+};
+
+// -log10 of the mean rate with the thresholds moved by extra (V) in the run's direction
+double decades_with_offset(const std::vector<Decision>& decisions, double extra);
+
+// Added offset at which the rate reaches the target, bisected from 0 to the bound
+// down to the resolution and given as the lower end of the last bracket. Zero when
+// the rate is already there at no added offset, and the bound, flagged, when it
+// never gets there.
+struct VerticalMargin {
+    double volts = 0;
+    bool reached = true;
+};
+
+VerticalMargin vertical_margin(const std::vector<Decision>& decisions, double target, double bound,
+                               double resolution);
+
 }  // namespace rxmodel

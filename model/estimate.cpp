@@ -8,20 +8,34 @@
 namespace rxmodel {
 
 TrackingEstimate::TrackingEstimate(Link& link, const ReceiverOptions& receiver,
-                                   const std::vector<double>& scan_ui)
+                                   const std::vector<double>& scan_ui, const std::vector<double>& bathtub_ui)
     : link_(link),
       noise_rms_(receiver.noise_rms),
       jitter_rms_(receiver.jitter_rms),
+      direction_(receiver.extra_offset < 0 ? -1.0 : 1.0),
       scan_ui_(scan_ui),
-      scan_(scan_ui.size()) {
+      bathtub_ui_(bathtub_ui),
+      scan_(scan_ui.size()),
+      bathtub_(bathtub_ui.size()) {
     for (double offset : scan_ui) shift_.push_back(offset * kUnitInterval);
+    for (double offset : bathtub_ui) bathtub_shift_.push_back(offset * kUnitInterval);
 }
 
-// ln Q(margin / sigma), sigma = sqrt(noise^2 + (jitter * slope)^2)
+// sqrt(noise^2 + (jitter * slope)^2)
+double TrackingEstimate::sigma(double slope) const {
+    return std::sqrt(noise_rms_ * noise_rms_ + jitter_rms_ * jitter_rms_ * slope * slope);
+}
+
+// ln Q(margin / sigma)
 double TrackingEstimate::log_rate(double value, double slope, double offset, int bit) const {
     const double margin = bit ? value - offset : offset - value;
-    const double sigma = std::sqrt(noise_rms_ * noise_rms_ + jitter_rms_ * jitter_rms_ * slope * slope);
-    return log_q(margin / sigma);
+    return log_q(margin / sigma(slope));
+}
+
+std::vector<double> TrackingEstimate::bathtub_decades() const {
+    std::vector<double> decades;
+    for (const LogMean& rate : bathtub_) decades.push_back(rate.decades());
+    return decades;
 }
 
 void TrackingEstimate::observe(const DataObservation& observation) {
@@ -44,6 +58,16 @@ void TrackingEstimate::observe(const DataObservation& observation) {
             scan_[i].add(log_rate(scan_value_[i], scan_slope_[i], observation.offset, bit));
         }
     }
+    if (!bathtub_shift_.empty() && observation.bit % kBathtubStride == 0) {
+        receiver.evaluate_shifted(transmitter, sample.instant, bathtub_shift_, scan_value_, scan_slope_);
+        for (std::size_t i = 0; i < bathtub_ui_.size(); ++i) {
+            bathtub_[i].add(log_rate(scan_value_[i], scan_slope_[i], observation.offset, bit));
+        }
+    }
+
+    // keep the decision for the vertical margin
+    const double distance = bit ? sample.value - observation.offset : observation.offset - sample.value;
+    decisions_.push_back({distance, sigma(sample.slope), bit ? direction_ : -direction_});
 
     eye_.add(sample.value, bit);
     earliest_ = std::min(earliest_, deviation);

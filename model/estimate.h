@@ -13,11 +13,18 @@ namespace rxmodel {
 // centre taken from the static eye at the boost in force. Every third decision,
 // which alternates between the two data slicers, is also scored at each forced
 // offset of the margin scan, to hold the scan's cost to that of the run itself.
+// Every decision is kept with its distance from the threshold, so the rate at a
+// larger slicer offset can be found after the run without tracking again.
 constexpr long kScanStride = 3;
+
+// The bathtub's 33 offsets are scored on every ninth decision, which also
+// alternates between the data slicers, to keep their cost near the scan's.
+constexpr long kBathtubStride = 9;
 
 class TrackingEstimate {
 public:
-    TrackingEstimate(Link& link, const ReceiverOptions& receiver, const std::vector<double>& scan_ui);
+    TrackingEstimate(Link& link, const ReceiverOptions& receiver, const std::vector<double>& scan_ui,
+                     const std::vector<double>& bathtub_ui);
 
     void observe(const DataObservation& observation);
 
@@ -26,6 +33,10 @@ public:
     double scan_decades(std::size_t i) const { return scan_.at(i).decades(); }
     long scan_bits() const { return scan_.empty() ? 0 : scan_.front().count(); }
     const std::vector<double>& scan_offsets() const { return scan_ui_; }
+    std::vector<double> bathtub_decades() const;
+    const std::vector<double>& bathtub_offsets() const { return bathtub_ui_; }
+    const std::vector<Decision>& decisions() const { return decisions_; }
+    void drop_decisions() { std::vector<Decision>().swap(decisions_); }
     double eye_snr() const { return eye_.snr(); }
     double peak_deviation_ui() const { return peak_deviation_; }
     double earliest_ui() const { return earliest_; }
@@ -36,11 +47,14 @@ private:
     Link& link_;
     double noise_rms_;
     double jitter_rms_;
-    std::vector<double> scan_ui_;
-    std::vector<double> shift_, scan_value_, scan_slope_;
+    double direction_;
+    std::vector<double> scan_ui_, bathtub_ui_;
+    std::vector<double> shift_, bathtub_shift_, scan_value_, scan_slope_;
 
     LogMean rate_;
     std::vector<LogMean> scan_;
+    std::vector<LogMean> bathtub_;
+    std::vector<Decision> decisions_;
     EyeStatistics eye_;
     double peak_deviation_ = 0;
     double earliest_ = 0;
@@ -48,6 +62,7 @@ private:
     long decision_errors_ = 0;
 
     double log_rate(double value, double slope, double offset, int bit) const;
+    double sigma(double slope) const;
 };
 
 }  // namespace rxmodel

@@ -31,6 +31,10 @@ constexpr double kOffsetBound = 36e-3;      // untrimmed 3 sigma
 constexpr double kPpm = 200;
 constexpr double kSjAmplitude = 0.1;        // 0.2 UIpp
 const std::vector<double> kScanUi = {-0.15, -0.10, -0.05, 0.0, 0.05, 0.10, 0.15};
+constexpr int kBathtubSteps = 16;           // 1/32 UI each, out to 0.5 UI on each side
+constexpr double kTargetDecades = 12;
+constexpr double kVerticalBound = 0.5;      // V beyond the added offset, past any slicer input
+constexpr double kVerticalStep = 0.5e-3;
 
 const char* kUsage =
     "usage: rxmodel model --char DIR [--out DIR] [--words N] [--prop-gain N] [--int-gain N]\n";
@@ -57,8 +61,17 @@ struct Tracking {
     bool lost_lock = false;
     long lost_word = -1;
     std::unique_ptr<TrackingEstimate> estimate;
+    Bathtub bathtub;
+    VerticalMargin vertical;
+    std::vector<double> bathtub_decades;
     double seconds = 0;
 };
+
+std::vector<double> bathtub_offsets() {
+    std::vector<double> offsets;
+    for (int step = -kBathtubSteps; step <= kBathtubSteps; ++step) offsets.push_back(step / (2.0 * kBathtubSteps));
+    return offsets;
+}
 
 double cpu_seconds() {
     return static_cast<double>(std::clock()) / CLOCKS_PER_SEC;
@@ -154,7 +167,7 @@ Tracking track(const Characterisation& data, std::shared_ptr<ChannelResponses> r
     }
 
     // score every data decision while the loop tracks
-    run.estimate = std::make_unique<TrackingEstimate>(link, options.receiver, kScanUi);
+    run.estimate = std::make_unique<TrackingEstimate>(link, options.receiver, kScanUi, bathtub_offsets());
     link.set_data_observer([&](const DataObservation& observation) { run.estimate->observe(observation); });
     link.run_words(words, [&](const WordReport& report) {
         if (!run.lost_lock && !(report.logic.prbs_lock && report.logic.trained)) {
@@ -162,9 +175,17 @@ Tracking track(const Characterisation& data, std::shared_ptr<ChannelResponses> r
             run.lost_word = report.word;
         }
     });
+
+    // find the bathtub and the vertical margin, then free the decisions
+    TrackingEstimate& e = *run.estimate;
+    if (e.bits() > 0) {
+        run.bathtub_decades = e.bathtub_decades();
+        run.bathtub = bathtub(e.bathtub_offsets(), run.bathtub_decades, kTargetDecades);
+        run.vertical = vertical_margin(e.decisions(), kTargetDecades, kVerticalBound, kVerticalStep);
+    }
+    e.drop_decisions();
     run.seconds = cpu_seconds() - start;
 
-    const TrackingEstimate& e = *run.estimate;
     char text[280];
     std::snprintf(text, sizeof text,
                   "rxmodel: %s: boost %d, %ld bits, %.2f decades, eye SNR %.2f, deviation %+.3f to %+.3f UI, "
@@ -173,6 +194,11 @@ Tracking track(const Characterisation& data, std::shared_ptr<ChannelResponses> r
                   e.latest_ui(), e.decision_errors(),
                   run.lost_lock ? (", lost lock at word " + std::to_string(run.lost_word)).c_str() : "",
                   run.seconds);
+    log << text;
+    std::snprintf(text, sizeof text, "rxmodel: %s: 1e-12 at %+.3f%s and %+.3f%s UI, vertical margin %.1f%s mV\n",
+                  run.name.c_str(), run.bathtub.left, run.bathtub.left_open ? " (open)" : "", run.bathtub.right,
+                  run.bathtub.right_open ? " (open)" : "", run.vertical.volts * 1e3,
+                  run.vertical.reached ? "" : " (not reached)");
     log << text;
     return run;
 }
@@ -189,6 +215,38 @@ void write_trace(const fs::path& path, const std::vector<TraceRow>& trace) {
 
 void print(std::ostream& out, const std::string& name, double value, const char* pattern = "%.4g") {
     out << name << " = " << format(pattern, value) << "\n";
+}
+
+// Print the narrowest opening and write the scan of its run, at 0 decades for a failed run
+bool write_bathtub(const fs::path& path, const std::vector<Tracking>& runs, const std::vector<Figure>& openings,
+                   std::ostream& out, std::ostream& log) {
+    const Figure worst = worst_of(openings);
+    const auto run = std::find_if(runs.begin(), runs.end(), [&](const Tracking& r) { return r.name == worst.name; });
+    const std::vector<double> offsets = bathtub_offsets();
+    Bathtub edges;
+    std::vector<double> decades(offsets.size(), 0.0);
+    if (run != runs.end() && !run->bathtub_decades.empty()) {
+        edges = run->bathtub;
+        decades = run->bathtub_decades;
+    }
+    log << "rxmodel: narrowest bathtub in " << worst.name << "\n";
+    if (edges.left_open || edges.right_open) {
+        const char* sides = edges.left_open && edges.right_open ? "both sides" : edges.left_open ? "the early side"
+                                                                                                 : "the late side";
+        log << "rxmodel: its rate stays below 1e-12 out to 0.5 UI on " << sides
+            << ", so the opening is taken to the scan's end\n";
+    }
+    print(out, "bathtub_ui", edges.opening());
+    print(out, "bathtub_left_ui", edges.left);
+    print(out, "bathtub_right_ui", edges.right);
+
+    std::ofstream table(path);
+    table << "offset_ui,decades\n";
+    for (std::size_t i = 0; i < offsets.size(); ++i) {
+        table << format("%.5f", offsets[i]) << ',' << format("%.4g", decades[i]) << '\n';
+    }
+    if (!table) log << "rxmodel: cannot write the bathtub\n";
+    return static_cast<bool>(table);
 }
 
 }  // namespace
@@ -298,6 +356,7 @@ int run_model_bench(const std::vector<std::string>& args, std::ostream& out, std
     // gather the worst of every run
     std::vector<Figure> all, per_channel[2];
     std::vector<std::vector<Figure>> scan(kScanUi.size());
+    std::vector<Figure> openings, verticals;
     double deviation = 0, snr_long = INFINITY;
     long fewest_bits = -1, decision_errors = 0;
     long failed_runs = 0;
@@ -311,6 +370,8 @@ int run_model_bench(const std::vector<std::string>& args, std::ostream& out, std
             all.push_back(failed);
             per_channel[run.channel == "long" ? 0 : 1].push_back(failed);
             for (std::size_t i = 0; i < kScanUi.size(); ++i) scan[i].push_back(failed);
+            openings.push_back(failed);
+            verticals.push_back(failed);
             ++failed_runs;
             continue;
         }
@@ -319,6 +380,8 @@ int run_model_bench(const std::vector<std::string>& args, std::ostream& out, std
         all.push_back(figure);
         per_channel[run.channel == "long" ? 0 : 1].push_back(figure);
         for (std::size_t i = 0; i < kScanUi.size(); ++i) scan[i].push_back({run.name, e.scan_decades(i)});
+        openings.push_back({run.name, run.bathtub.opening()});
+        verticals.push_back({run.name, run.vertical.volts});
         deviation = std::max(deviation, e.peak_deviation_ui());
         if (run.channel == "long") snr_long = std::min(snr_long, e.eye_snr());
         fewest_bits = fewest_bits < 0 ? e.bits() : std::min(fewest_bits, e.bits());
@@ -356,6 +419,11 @@ int run_model_bench(const std::vector<std::string>& args, std::ostream& out, std
             log << "rxmodel: cannot write the margin scan\n";
             status = 1;
         }
+        if (!write_bathtub(fs::path(out_folder) / "bathtub.csv", runs, openings, out, log)) status = 1;
+
+        const Figure vertical = worst_of(verticals);
+        log << "rxmodel: least vertical margin in " << vertical.name << "\n";
+        print(out, "vertical_margin_mv", vertical.value * 1e3);
     }
     print(out, "model_cpu_s", cpu_seconds() - start, "%.1f");
     return status;

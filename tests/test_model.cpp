@@ -53,6 +53,16 @@ void check_table_error(const std::string& name, const std::function<void()>& bod
     }
 }
 
+// Runs a case that must refuse its input
+void check_refused(const std::string& name, const std::function<void()>& body) {
+    try {
+        body();
+        report(name, false, "no error raised");
+    } catch (const std::exception&) {
+        report(name, true, "");
+    }
+}
+
 fs::path scratch() {
     static const fs::path folder = [] {
         std::string pattern = (fs::temp_directory_path() / "test_model_XXXXXX").string();
@@ -255,6 +265,111 @@ void test_error_rate() {
     report("worst_of_equal", worst_of({{"a", 13.0}, {"b", 13.0}}).name == "a", "");
 }
 
+// Offsets of the bench's bathtub, -0.5 to 0.5 UI in 1/32 UI
+std::vector<double> bathtub_grid() {
+    std::vector<double> offsets;
+    for (int step = -16; step <= 16; ++step) offsets.push_back(step / 32.0);
+    return offsets;
+}
+
+// A curve linear in decades on each side, at 12 decades at the given edges
+std::vector<double> linear_tub(double left, double right) {
+    std::vector<double> decades;
+    for (double offset : bathtub_grid()) {
+        decades.push_back(offset <= 0 ? 12 + 100 * (offset - left) : 12 + 80 * (right - offset));
+    }
+    return decades;
+}
+
+void test_margins() {
+    std::printf("bathtub and vertical margin\n");
+    const std::vector<double> grid = bathtub_grid();
+
+    // known edges, narrower early than late
+    const Bathtub known = bathtub(grid, linear_tub(-0.25, 0.34), 12);
+    check_near("bathtub_left_edge", known.left, -0.25, 1e-9);
+    check_near("bathtub_right_edge", known.right, 0.34, 1e-9);
+    check_near("bathtub_opening", known.opening(), 0.59, 1e-9);
+    report("bathtub_closed_sides", !known.left_open && !known.right_open, "");
+
+    // the same mirrored, so the sides must swap
+    const Bathtub mirrored = bathtub(grid, linear_tub(-0.34, 0.25), 12);
+    check_near("bathtub_mirrored_left", mirrored.left, -0.34, 1e-9);
+    check_near("bathtub_mirrored_right", mirrored.right, 0.25, 1e-9);
+
+    // crossing placed linearly in decades between two steps: 18 / 24 of a step
+    const Bathtub short_scan = bathtub({-1 / 32.0, 0.0, 1 / 32.0}, {20, 30, 6}, 12);
+    check_near("bathtub_linear_in_decades", short_scan.right, 0.75 / 32, 1e-12);
+    report("bathtub_open_side_flagged", short_scan.left_open && !short_scan.right_open, "");
+    check_near("bathtub_open_side_at_end", short_scan.left, -1 / 32.0, 1e-12);
+
+    // a curve that never comes down to the target is open to the scan's ends
+    const Bathtub wide = bathtub(grid, std::vector<double>(grid.size(), 40.0), 12);
+    check_near("bathtub_never_crosses", wide.opening(), 1.0, 1e-12);
+    report("bathtub_never_crosses_flagged", wide.left_open && wide.right_open, "");
+
+    // a closed centre gives no opening
+    std::vector<double> closed = linear_tub(-0.25, 0.34);
+    closed[16] = 11.0;
+    check_near("bathtub_closed_centre", bathtub(grid, closed, 12).opening(), 0.0, 0.0);
+
+    // the narrower opening is the worst, in both orders
+    const Bathtub narrow = bathtub(grid, linear_tub(-0.30, 0.20), 12);
+    const Figure worst_first = worst_of({{"narrow", narrow.opening()}, {"known", known.opening()}});
+    const Figure worst_second = worst_of({{"known", known.opening()}, {"narrow", narrow.opening()}});
+    report("bathtub_worst_first", worst_first.name == "narrow", worst_first.name);
+    report("bathtub_worst_second", worst_second.name == "narrow", worst_second.name);
+    check_near("bathtub_worst_value", worst_second.value, 0.50, 1e-9);
+
+    // garbled scans are refused
+    std::vector<double> with_nan = linear_tub(-0.25, 0.34);
+    with_nan[20] = std::nan("");
+    check_refused("bathtub_nan", [&] { bathtub(grid, with_nan, 12); });
+    check_refused("bathtub_empty", [] { bathtub({}, {}, 12); });
+    check_refused("bathtub_sizes_differ", [&] { bathtub(grid, {12, 13}, 12); });
+    check_refused("bathtub_no_centre", [] { bathtub({-0.1, 0.1}, {20, 20}, 12); });
+    check_refused("bathtub_offsets_fall", [] { bathtub({0.1, 0.0, -0.1}, {20, 20, 20}, 12); });
+
+    // A one at 100 mV and a zero at 60 mV, 2 mV rms, with the offset moving toward the one:
+    // the mean of the two Q values reaches 1e-12 at 86.13 mV, and at 46.13 mV if the sign is lost.
+    const std::vector<Decision> pair = {{0.100, 0.002, 1.0}, {0.060, 0.002, -1.0}};
+    const VerticalMargin margin = vertical_margin(pair, 12, 0.5, 0.5e-3);
+    report("vertical_margin_reached", margin.reached, "");
+    report("vertical_margin_known", margin.volts <= 0.0861256 && margin.volts > 0.0861256 - 0.5e-3,
+           std::to_string(margin.volts));
+    const std::vector<Decision> reversed = {{0.060, 0.002, 1.0}, {0.100, 0.002, -1.0}};
+    report("vertical_margin_other_side",
+           std::fabs(vertical_margin(reversed, 12, 0.5, 0.5e-3).volts - 0.0461256) < 0.5e-3, "");
+
+    // the worst margin, in both orders
+    const Figure low_first = worst_of({{"reversed", 0.0461}, {"pair", margin.volts}});
+    const Figure low_second = worst_of({{"pair", margin.volts}, {"reversed", 0.0461}});
+    report("vertical_worst_either_order", low_first.name == "reversed" && low_second.name == "reversed", "");
+
+    // never reached within the bound, and already reached at no added offset
+    const VerticalMargin far = vertical_margin({{2.0, 0.002, 1.0}}, 12, 0.5, 0.5e-3);
+    report("vertical_margin_bound", !far.reached && far.volts == 0.5, std::to_string(far.volts));
+    check_near("vertical_margin_closed", vertical_margin({{0.005, 0.002, 1.0}}, 12, 0.5, 0.5e-3).volts, 0.0, 0.0);
+
+    // terms far below the largest are left out without moving the mean
+    std::vector<Decision> many(100000, Decision{0.2, 0.01, 1.0});
+    many.insert(many.end(), 1000, Decision{0.016, 0.002, 1.0});
+    many.push_back({0.014, 0.002, 1.0});
+    check_near("vertical_mean_of_many", decades_with_offset(many, 0.0), 16.72513603118901, 1e-6);
+    check_near("vertical_mean_with_offset", decades_with_offset({{0.114, 0.002, 1.0}}, 0.1),
+               -std::log10(1.279812543885835e-12), 1e-6);
+
+    // no decisions, or a garbled one, are refused
+    check_refused("vertical_no_decisions", [] { vertical_margin({}, 12, 0.5, 0.5e-3); });
+    check_refused("vertical_nan", [] { vertical_margin({{std::nan(""), 0.002, 1.0}}, 12, 0.5, 0.5e-3); });
+    check_refused("vertical_zero_sigma", [] { vertical_margin({{0.1, 0.0, 1.0}}, 12, 0.5, 0.5e-3); });
+    check_refused("vertical_nan_in_many", [&] {
+        std::vector<Decision> spoiled = many;
+        spoiled[5].sigma = std::nan("");
+        decades_with_offset(spoiled, 0.0);
+    });
+}
+
 void test_tables() {
     std::printf("tables\n");
     if (!fs::exists(kSynthetic / "ctle_ac.txt")) {
@@ -443,6 +558,7 @@ int main() {
         test_channel();
         test_sampling();
         test_error_rate();
+        test_margins();
         test_tables();
         test_receiver();
         test_command();
