@@ -117,29 +117,29 @@ Bathtub bathtub(const std::vector<double>& offset_ui, const std::vector<double>&
     return result;
 }
 
+// Terms below e^-30 of the largest are left out, since Q(x) / Q(y) < exp(-(x^2 - y^2) / 2) for
+// x > y >= 0, and a million of them move the mean by less than 1e-7 of itself. This saves the
+// logarithms of most decisions in each step of the bisection. The cut only tightens as nearer
+// decisions turn up, so one pass is enough.
 double decades_with_offset(const std::vector<Decision>& decisions, double extra) {
     if (!std::isfinite(extra)) throw std::invalid_argument("added offset is not finite");
-    auto distance = [extra](const Decision& decision) {
-        return (decision.distance - decision.toward * extra) / decision.sigma;
-    };
+    constexpr double kNegligible = 60.0;
 
-    // find the decision nearest its threshold
     double nearest = std::numeric_limits<double>::infinity();
-    for (const Decision& decision : decisions) {
-        const double x = distance(decision);
-        if (!std::isfinite(x)) throw std::invalid_argument("a decision's distance is not finite");
-        nearest = std::min(nearest, x);
-    }
-
-    // Leave out every term below e^-60 of the largest, since Q(x) / Q(y) < exp(-(x^2 - y^2) / 2)
-    // for x > y >= 0, and a million of them move the mean by less than 1e-20 of itself. This
-    // saves the logarithms of almost every decision in each step of the bisection.
-    const double cut = nearest > 0 ? std::sqrt(nearest * nearest + 120.0) : std::numeric_limits<double>::infinity();
+    double cut = nearest;
     LogMean kept;
     for (const Decision& decision : decisions) {
-        const double x = distance(decision);
-        if (x <= cut) kept.add(log_q(x));
+        const double x = (decision.distance - decision.toward * extra) / decision.sigma;
+        if (!std::isfinite(x)) throw std::invalid_argument("a decision's distance is not finite");
+        if (x > cut) continue;
+        kept.add(log_q(x));
+        if (x < nearest) {
+            nearest = x;
+            cut = nearest > 0 ? std::sqrt(nearest * nearest + kNegligible) : std::numeric_limits<double>::infinity();
+        }
     }
+
+    // count the terms left out in the mean
     const double log_mean = kept.log_mean() + std::log(static_cast<double>(kept.count()))
                           - std::log(static_cast<double>(decisions.size()));
     return -log_mean / std::log(10.0);

@@ -356,6 +356,8 @@ void test_margins() {
     many.insert(many.end(), 1000, Decision{0.016, 0.002, 1.0});
     many.push_back({0.014, 0.002, 1.0});
     check_near("vertical_mean_of_many", decades_with_offset(many, 0.0), 16.72513603118901, 1e-6);
+    const std::vector<Decision> nearest_first(many.rbegin(), many.rend());
+    check_near("vertical_mean_nearest_first", decades_with_offset(nearest_first, 0.0), 16.72513603118901, 1e-6);
     check_near("vertical_mean_with_offset", decades_with_offset({{0.114, 0.002, 1.0}}, 0.1),
                -std::log10(1.279812543885835e-12), 1e-6);
 
