@@ -11,7 +11,7 @@ MODEL_SHARED := tools/channel/stripline.cpp tools/channel/ladder.cpp tools/chann
 MODEL_INCLUDES := -Imodel -Itools/channel -Itools/rxmeasure
 MODEL_LIBS := $(MODEL_OBJ)/libVrx_logic.a $(MODEL_OBJ)/libverilated.a
 
-.PHONY: rxmodel model-plots
+.PHONY: rxmodel margin-plots
 
 all: $(BIN)/rxmodel
 test: $(BIN)/test_model $(BIN)/rxmodel $(MODEL_SYNTHETIC)/.done
@@ -42,9 +42,9 @@ $(MODEL_SYNTHETIC)/.done: tests/cases/model/synthetic_tables.py
 	python3 $< $(MODEL_SYNTHETIC)
 	@touch $@
 
-# plots of the model at one corner, outside CI since they need matplotlib
-MODEL_PLOT_RUN := build/model/plots_$(CORNER)
-model-plots: $(BIN)/rxmodel
-	python3 benches/characterise.py --corner $(CORNER) --jobs 2 --out $(MODEL_PLOT_RUN)/char
-	$(BIN)/rxmodel model --char $(MODEL_PLOT_RUN)/char --out $(MODEL_PLOT_RUN)
-	python3 tools/plot_model.py $(MODEL_PLOT_RUN) --corner $(CORNER)
+# bathtub and training plots from a model bench run, outside CI since they need matplotlib
+# SIGNOFF_RUN is the bench's own folder, such as build/signoff/rx.sim.model/spec/model/ss_100C_1v71.
+PLOT_PYTHON ?= python3
+margin-plots:
+	@test -n "$(SIGNOFF_RUN)" || { echo "margin-plots: set SIGNOFF_RUN to the model bench's run folder"; exit 1; }
+	$(PLOT_PYTHON) tools/plot_margin.py $(SIGNOFF_RUN) $(if $(COMMIT),--commit $(COMMIT))

@@ -18,7 +18,8 @@ namespace rxmodel {
 constexpr long kScanStride = 3;
 
 // The bathtub's 33 offsets are scored on every ninth decision, which also
-// alternates between the data slicers, to keep their cost near the scan's.
+// alternates between the data slicers. Every third nearly tripled the command's
+// time, and every ninth reads the opening within 0.001 UI of every third.
 constexpr long kBathtubStride = 9;
 
 class TrackingEstimate {

@@ -30,6 +30,14 @@ Each data decision is paired with the sent bit whose eye centre lies nearest its
 
 Every tracking run adds the specification's untrimmed 3σ offset of 36 mV to every slicer's own offset, once in each direction, and each direction is run at +200 and −200 ppm with 0.2 UIpp of sinusoidal jitter at 2 MHz on the transmitter's bit timing. A run trains from reset under its stimulus and then scores 65,536 words (1,048,576 data decisions) with the loop tracking. The margin scan scores every third decision again at data-sampling instants forced 0.05 to 0.15 UI early or late, while the loop keeps tracking on the real samples.
 
+## Bathtub and vertical margin
+
+The bathtub scores every ninth decision again at 33 forced offsets from −0.5 to +0.5 UI in steps of 1/32 UI, in the same run as the margin scan, so it needs no tracking of its own. From offset 0 it steps out on each side until the estimate reaches 10⁻¹² (12 decades). The edge is placed between the last step above 12 decades and the first at or below it, linearly in decades, that is in log10 of the rate. A side that stays below 10⁻¹² out to 0.5 UI is taken at 0.5 UI, so the opening is then a lower bound, and the log says so. A run whose estimate is already at or above 10⁻¹² at offset 0 has an opening of 0.
+
+The vertical margin is the slicer offset that you can add, beyond the 36 mV already in the run and in the same direction, before the estimate at the tracking point reaches 10⁻¹². Each decision is kept with its distance from its threshold and its σ, and the mean over all the run's decisions is formed again for each trial offset, so at no added offset it gives the run's `ber_decades`. The search bisects between 0 and 0.5 V, beyond any slicer input, until the bracket is 0.5 mV wide, and gives the bracket's lower end, which is never above the crossing. A run already at 10⁻¹² gives 0, and one still below 10⁻¹² at 0.5 V gives 500 mV with a note in the log. The samples and the loop's path are those of the run with 36 mV, so the loop's response to a larger offset is not modelled. Terms below e⁻³⁰ of the largest are left out of each trial's mean, which moves it by less than 10⁻⁷ of itself and saves the logarithms of most decisions.
+
+Both figures are the worst of the eight runs, and a run that did not train or that lost lock counts as 0. The bathtub's rate at an offset rests on every ninth decision, so it can differ from the margin scan's at a nearby offset by the sampling of the few decisions that set it.
+
 ## Running it
 
 Build it with `make rxmodel` (or `make`, which builds it too), which also runs Verilator on `rtl/`. Then give it a folder of characterisation tables:
@@ -57,11 +65,22 @@ It prints progress on stderr and its figures as `name = value` lines on stdout. 
 | `eye_height_CHANNEL_mv`, `eye_width_CHANNEL_ui` | Static PRBS7 eye at the trained boost, height at its centre and width at zero |
 | `deviation_ui` | Peak distance of a data sample from the eye centre over every tracking run, lag and dither together |
 | `scan_m0.15_decades` to `scan_p0.15_decades` | The estimate against a forced offset of the data samples (m early, p late), worst of the eight runs |
+| `bathtub_ui` | Opening of the bathtub at 10⁻¹², narrowest of the eight runs |
+| `bathtub_left_ui`, `bathtub_right_ui` | Edges of that run's opening, the early one negative |
+| `vertical_margin_mv` | Slicer offset beyond the 36 mV at which the estimate at the tracking point reaches 10⁻¹², least of the eight runs |
 | `tracking_bits` | Data decisions scored in the shortest tracking run |
 | `decision_errors` | Data decisions that differed from the sent bit in all tracking runs |
 | `model_cpu_s` | CPU seconds of the whole command |
 
-It writes `training_long.csv` (word, boost, pi_code, prbs_lock, trained, timeout for every word from the release of reset on the long channel) and `margin_scan.csv` (offset_ui, decades) into the output folder. `make model-plots` characterises the blocks at `CORNER`, runs the model and draws `doc/plots/model_training_long.png` and `doc/plots/model_margin_scan.png`. It needs matplotlib, which CI does not install.
+It writes three tables into the output folder:
+
+| File | Columns | Rows |
+|---|---|---|
+| `training_long.csv` | word, boost, pi_code, prbs_lock, trained, timeout | Every word from the release of reset on the long channel |
+| `margin_scan.csv` | offset_ui, decades | The seven offsets of the margin scan, worst of the eight runs at each |
+| `bathtub.csv` | offset_ui, decades | The 33 offsets of the bathtub of the run with the narrowest opening, at 0 decades throughout when that run did not train or lost lock |
+
+`make margin-plots SIGNOFF_RUN=DIR` redraws `doc/plots/model_margin_scan.png` (the bathtub from `bathtub.csv`, with the 10⁻¹² line and the opening) and `doc/plots/model_training_long.png` (the training trace, with the PI code unwrapped so that it does not jump by 64 at the wrap) from the folder of a model bench run. That folder is `build/signoff/rx.sim.model/spec/model/CORNER` after `signoff sim signoff/rx.toml model --corner CORNER`. The captions name the bench, the corner (from the folder's `header.spice`) and the commit (the work tree's HEAD, marked when it has local changes), so draw them right after the run. The script needs matplotlib, which CI does not install, so set `PLOT_PYTHON` to a Python that has it.
 
 ## Results at the typical corner
 
@@ -81,10 +100,6 @@ These figures come from the model, run on tables that `benches/characterise.py -
 
 Every tracking run trained to the same setting as training from reset (17 on the long channel, 5 on the short one).
 
-![Training from reset on the long channel, tt, model](plots/model_training_long.png)
-
-![Margin scan, tt, model](plots/model_margin_scan.png)
-
 The loop gains are the logic's reset values (PROP_GAIN 2048, INT_GAIN 128). A sweep on the long channel with a 36 mV offset, 0.2 UIpp at 2 MHz and 16,384 scored words a run gave the peak deviations below, worse of +200 and −200 ppm. With PROP_GAIN 2048, an INT_GAIN of 256 or 512 changed the whole command's `deviation_ui` by less than 0.002 UI, so both reset values stay.
 
 | PROP_GAIN | 1024 | 1536 | 2048 | 2560 | 3072 |
@@ -92,6 +107,21 @@ The loop gains are the logic's reset values (PROP_GAIN 2048, INT_GAIN 128). A sw
 | Peak deviation (UI), INT_GAIN 128 | 0.120 | 0.103 | 0.102 | 0.102 | 0.116 |
 
 Most of the deviation is the loop's own dither. Over 65,536 words on the long channel with the 36 mV offset, the peak deviation was 0.086 UI with no frequency offset or jitter, 0.084 UI at +200 ppm alone, 0.095 UI with the sinusoidal jitter alone, and 0.093 to 0.106 UI with both in the runs above. This is above the 0.09 UI that the eye budget first allowed, and the margin scan shows the estimate still above 10⁻¹⁴⁰ at 0.15 UI.
+
+## Bathtub and vertical margin at tt and ss
+
+These figures come from `signoff sim signoff/rx.toml model` at two corners on commit ff80a02, with the blocks characterised on the schematic and the CTLE stage extracted from its layout, and the link on the model. No other corner was run with the bathtub.
+
+| Corner | `bathtub_ui` | Edges (UI) | Narrowest run | `vertical_margin_mv` | Least run |
+|---|---|---|---|---|---|
+| tt_027C_1v80 | 0.602 | −0.290, +0.312 | long, +36 mV, +200 ppm | 238.3 | long, +36 mV, −200 ppm |
+| ss_100C_1v71 | 0.594 | −0.299, +0.295 | long, +36 mV, +200 ppm | 293.9 | short, +36 mV, −200 ppm |
+
+Every other figure of the tt run was the same as in a run of the same bench on the commit before the bathtub. The vertical margin is larger at ss than at tt because the static eyes are higher there (825 mV against 637 mV on the long channel, 780 mV against 747 mV on the short one). The plots below are from the ss run.
+
+![Bathtub of the narrowest run, ss_100C_1v71, model](plots/model_margin_scan.png)
+
+![Training from reset on the long channel, ss_100C_1v71, model](plots/model_training_long.png)
 
 ## Agreement with the transistor lane
 
@@ -109,6 +139,8 @@ The model's eye lies about 0.045 UI earlier than the transistor eye at tt and ss
 
 ## Tests
 
-`build/bin/test_model` checks the pulse responses of a flat and a single-pole transfer against their known shapes, the channels' length, loss, group delay and pulse edge against the channel tool, the unwrapping of the code through 63 and 0, ln Q against known values and its log-domain mean far below 10⁻³⁰⁰, the eye SNR of a known two-level set, the worst-of choice in both orders, the receiver's decisions against the sent bits, and the refusal of missing and garbled tables by the readers and by the command. The tables it reads are synthetic, written by `tests/cases/model/synthetic_tables.py` into `build/model/synthetic`.
+`build/bin/test_model` checks the pulse responses of a flat and a single-pole transfer against their known shapes, the channels' length, loss, group delay and pulse edge against the channel tool, the unwrapping of the code through 63 and 0, ln Q against known values and its log-domain mean far below 10⁻³⁰⁰, the eye SNR of a known two-level set, the worst-of choice in both orders, the receiver's decisions against the sent bits, the bathtub and vertical margin (below), and the refusal of missing and garbled tables by the readers and by the command. The tables it reads are synthetic, written by `tests/cases/model/synthetic_tables.py` into `build/model/synthetic`.
+
+The bathtub cases draw curves that are linear in decades with known edges at −0.25 and +0.34 UI and mirrored, so a lost factor of 2, a swapped side or a lost sign fails. They also check the placement between two steps (18/24 of a step), an open side, a curve that never reaches 10⁻¹², a closed centre, the narrower of two openings in both orders, and the refusal of an empty scan, a NaN, unequal lengths, a scan without offset 0 and falling offsets. The vertical margin cases use a one 100 mV and a zero 60 mV from the threshold with 2 mV rms, whose mean reaches 10⁻¹² at 86.13 mV (46.13 mV with the bits exchanged), the bound and the zero, the mean with terms left out against the full mean, and the refusal of no decisions, a NaN and a zero σ.
 
 It also checks that a written wave holds the static eye of the same setting within 5 %, and that a finite burst holds its last bit. `tests/test_transistor_check.sh` feeds `rxmodel words` a clean PRBS7 stream (locked with no error), the same stream with one flipped bit (one error), its columns in reverse order and a dead lane (never locked), and refuses a missing, empty or garbled file. It also checks the lane benches' agreement and sampling-offset figures against known answers in `tests/cases/lane/agreement_cases.py`.

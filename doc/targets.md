@@ -13,7 +13,7 @@
 | `make test` | Builds the tools and runs the project's tests |
 | `make ledger` | Prints the CPU time of each bench of the last test and sign-off run |
 | `make characterise` | Writes the tables of `CORNER` into `build/char/` |
-| `make model-plots` | Characterises at `CORNER`, runs the model and redraws the model's plots |
+| `make margin-plots SIGNOFF_RUN=DIR` | Redraws the model's bathtub and training plots from the folder of a model bench run ("Link model", section Running it) |
 | `make lane-sweep` | Repeats the typical-corner sweep of boost and PI code (ten lane runs), a design aid that no row reads, and rewrites `doc/records/lane_sweep.md` and `benches/lane_codes.csv` |
 | `make plots` | Redraws the channel plot and the sweep's eye |
 | `make eye-plot` | Draws the slow-corner eye from the long-mode folder of a `make lane CORNER=ss_100C_1v71` run |
@@ -21,7 +21,7 @@
 | `make tables` | Writes the kit's gm/ID and FO4 tables that the sizes cite |
 | `make clean` | Removes `build/` |
 
-The plot scripts in `tools/` need matplotlib, which CI does not install.
+The plot scripts in `tools/` need matplotlib, which CI does not install. `make margin-plots` runs its script with `PLOT_PYTHON` (default `python3`), which you can point at a Python that has matplotlib.
 
 ## Layout
 
