@@ -12,4 +12,4 @@ Every ninth decision was kept, which stays within 0.001 UI of every third. Every
 
 The first vertical margin took the logarithm of all 1,048,576 decisions of a run in each of its 12 bisection steps. Each step now leaves out the decisions whose term is below e⁻³⁰ of the largest, in one pass, and the figures did not change.
 
-A profile of both commands on the same tables, scaled by the waveform evaluation at the real sampling instants (the same work in both), put the new command at about 1.65 times the CPU time of the old one. The bathtub's waveform evaluation is about 0.35 of that, and the logarithms of the bathtub and the vertical margin most of the rest. The `model_cpu_s` of the model bench at tt was 24.1 s before the bathtub (commit 2abe2be) and 38.3 s with it (commit ff80a02), with other simulations on the machine in both runs. The same command gave 30.6 to 45.8 CPU seconds on the same tables within ten minutes, so single runs compare only roughly. Every model bench and every lane bench runs the command once at each of three corners, which adds about 1.5 CPU minutes to a sign-off run.
+A profile of both commands on the same tables, scaled by the waveform evaluation at the real sampling instants (the same work in both), put the new command at about 1.65 times the CPU time of the old one. The bathtub's waveform evaluation is about 0.35 of that, and the logarithms of the bathtub and the vertical margin most of the rest. The `model_cpu_s` of the model bench at tt was 24.1 s before the bathtub (commit 2abe2be), 38.3 s with it (commit ff80a02) and 39.3 s with the vertical margin in one pass (commit 9a826a8), with other simulations on the machine in every run. The same command gave 30.6 to 45.8 CPU seconds on the same tables within ten minutes, so single runs compare only roughly. Every model bench and every lane bench runs the command once at each of three corners, which adds about 1.5 CPU minutes to a sign-off run.
