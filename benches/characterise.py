@@ -14,6 +14,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import char_measure as measure  # noqa: E402
 import codes  # noqa: E402
 import pi_figures  # noqa: E402
+import pi_memory  # noqa: E402
 import stage_source  # noqa: E402
 from char_measure import MeasureError  # noqa: E402
 
@@ -426,6 +427,152 @@ def sweep_deck(corner):
     return "\n".join(lines)
 
 
+class Memory:
+    """Code schedules of the memory deck in ps: code 0 after the turn, and code 0 held a word after one step"""
+    phases_on = 1350
+    start = 2000
+    word = 8000
+    turn_codes = list(range(56, CODES)) + [0]
+    step_codes = (CODES - 1, 0)
+
+    def __init__(self):
+        sweep = Sweep()
+        turn = [(0, self.turn_codes[0])] + [(self.start + k * sweep.step, code)
+                                            for k, code in enumerate(self.turn_codes[1:])]
+        self.turn_window = turn[-1][0] + sweep.quadrant_extra + sweep.lead
+        self.stop = self.turn_window + 1100
+
+        # Step as late as the turn allows, so the clock buffers' coupling has settled further.
+        step = self.stop - 100 - self.word
+        self.copies = {"settled": [(0, 0)], "turn": turn,
+                       "word": [(0, self.step_codes[0]), (step, self.step_codes[1])]}
+        self.word_window = (step + sweep.lead, step + self.word)
+
+
+MEMORY_CLOCKS = {"pd": ("pdp", "pdn"), "pe": ("pep", "pen")}
+MEMORY_BUFFERS = ("dck", "dckb", "eck", "eckb")
+
+
+def memory_deck(corner):
+    plan = Memory()
+    decode = [codes.pi_decode(code) for code in range(CODES)]
+    controls = [f"t_{j}" for j in range(16)] + ["si", "sq"]
+
+    def level(pin, code):
+        therm, sign_i, sign_q = decode[code]
+        return sign_i if pin == "si" else sign_q if pin == "sq" else therm[int(pin[2:])]
+
+    lines = [f"Interpolator code memory, {corner.name}", *corner.includes(), "",
+             "* supply",
+             "Vdd vdd 0 {vdd}",
+             "Vss vss 0 0",
+             "",
+             "* bench phases from mid-rail, so that every coupled node starts at its running mean",
+             f"Venv env vss pwl(0 0 {plan.phases_on}p 0 {plan.phases_on + 20}p 1)"]
+    for phase in (0, 90, 180, 270):
+        delay = Sweep.source_delay + phase / 360 * PERIOD
+        lines += [f"Vraw{phase} raw{phase} vss pulse(0 {{vdd}} {delay:g}p 20p 20p 480p 1n)",
+                  f"Bi{phase} s{phase} vss v = {{vdd/2}} + (v(raw{phase}) - {{vdd/2}}) * v(env)"]
+    # one clock path a copy, each on its own code controls
+    saved = []
+    for copy, schedule in plan.copies.items():
+        lines += ["", f"* copy {copy}: codes {' '.join(str(code) for _, code in schedule)}",
+                  f"Iref_{copy} vdd iref_{copy} 50u",
+                  f"Xbias_{copy} iref_{copy} vcm_{copy} ibc1_{copy} ibc2_{copy} ibd_{copy} ibe_{copy} ibk_{copy} "
+                  "vdd vss bias"]
+        lines += [f"Ri{phase}_{copy} s{phase} i{phase}_{copy} 50" for phase in (0, 90, 180, 270)]
+        lines.append(f"Xclkin_{copy} i0_{copy} i90_{copy} i180_{copy} i270_{copy} "
+                     f"ip_{copy} in_{copy} qp_{copy} qn_{copy} ibk_{copy} vdd vss clk_in")
+        for pin in controls:
+            before = level(pin, schedule[0][1])
+            points = [f"0 {{vdd*{before}}}"]
+            for t, code in schedule[1:]:
+                now = level(pin, code)
+                if now != before:
+                    points.append(f"{t}p {{vdd*{before}}} {t + 50}p {{vdd*{now}}}")
+                    before = now
+            lines.append(f"V{pin}_{copy} {pin}_{copy} vss pwl({' '.join(points)})")
+        therm = " ".join(f"t_{j}_{copy}" for j in range(16))
+        nets = {name: f"{name}_{copy}" for name in ("pdp", "pdn", "pep", "pen", *MEMORY_BUFFERS)}
+        lines += [f"Xpidata_{copy} ip_{copy} in_{copy} qp_{copy} qn_{copy} {therm} si_{copy} sq_{copy} "
+                  f"{nets['pdp']} {nets['pdn']} ibd_{copy} vdd vss pi",
+                  f"Xpiedge_{copy} qp_{copy} qn_{copy} in_{copy} ip_{copy} {therm} si_{copy} sq_{copy} "
+                  f"{nets['pep']} {nets['pen']} ibe_{copy} vdd vss pi",
+                  f"Xcbdata_{copy} {nets['pdp']} {nets['pdn']} {nets['dck']} {nets['dckb']} vdd vss clkbuf",
+                  f"Xcbedge_{copy} {nets['pep']} {nets['pen']} {nets['eck']} {nets['eckb']} vdd vss clkbuf",
+                  *[f"Cl{node}_{copy} {node}_{copy} vss 32f" for node in MEMORY_BUFFERS]]
+        saved += [f"v({net})" for net in nets.values()]
+    lines += ["",
+              "* No device bypass and a 5 ps step, since the sweep's bypass and 20 ps step move its",
+              "* crossings by up to 1.8 ps, near the size of what is measured here.",
+              ".option method=trap bypass=0",
+              f".save {' '.join(saved)}",
+              ".control",
+              f"tran 5p {plan.stop}p 0 5p",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"wrdata memory.txt {' '.join(saved)}",
+              "quit",
+              ".endc",
+              ".end", ""]
+    return "\n".join(lines)
+
+
+def memory_crossings(run, corner):
+    """Crossings of each clock of each copy: both interpolator outputs and the four buffer outputs"""
+    plan = Memory()
+    names = ["time"] + [f"v({net}_{copy})" for copy in plan.copies
+                        for net in ("pdp", "pdn", "pep", "pen", *MEMORY_BUFFERS)]
+    columns = dict(zip(names, measure.read_columns(run.path("memory.txt"), names)))
+    times = [t * 1e12 for t in columns["time"]]
+    if times[-1] < plan.stop - 1:
+        raise Failure(f"the memory deck stopped at {times[-1]:.0f} ps, short of {plan.stop} ps")
+    found = {}
+    for copy in plan.copies:
+        clocks = {}
+        for pair, (plus, minus) in MEMORY_CLOCKS.items():
+            difference = [p - n for p, n in zip(columns[f"v({plus}_{copy})"], columns[f"v({minus}_{copy})"])]
+            clocks[f"{pair}_rise"] = measure.crossings(times, difference, 0.0, 1)
+            clocks[f"{pair}_fall"] = measure.crossings(times, difference, 0.0, -1)
+        for node in MEMORY_BUFFERS:
+            clocks[node] = measure.crossings(times, columns[f"v({node}_{copy})"], corner.vdd / 2, 1)
+        found[copy] = clocks
+    return found
+
+
+MEMORY_OUTPUTS = {"buffer": MEMORY_BUFFERS, "pi": ("pd_rise", "pd_fall", "pe_rise", "pe_fall")}
+
+
+def memory_figures(run, corner):
+    """Lateness in ps of code 0 after the turn and after a step held a word, against code 0 from its
+    operating point, for every clock of both interpolators"""
+    plan = Memory()
+    crossings = memory_crossings(run, corner)
+    cases = {"turn": {}, "word": {}}
+    for clock, reference in crossings["settled"].items():
+        try:
+            cases["turn"][clock] = pi_memory.shift(crossings["turn"][clock], reference, plan.turn_window,
+                                                   plan.turn_window + 1010, PERIOD)[0]
+            cases["word"][clock] = pi_memory.worst(pi_memory.shift(crossings["word"][clock], reference,
+                                                                   *plan.word_window, PERIOD))
+        except MeasureError as error:
+            raise Failure(f"memory of {clock}: {error}") from None
+    return cases
+
+
+def memory_summary(cases):
+    """Summary lines of the memory deck: each case at both places, and the worst at the buffer outputs"""
+    lines = []
+    for place, clocks in MEMORY_OUTPUTS.items():
+        for case in cases:
+            value = pi_memory.worst([cases[case][clock] for clock in clocks])
+            lines.append((f"memory_{case}_{place}_ps", f"{value:.2f}"))
+    value, case, clock = pi_memory.memory({case: {clock: cases[case][clock] for clock in MEMORY_BUFFERS}
+                                           for case in cases})
+    lines += [("pi_memory_ps", f"{value:.2f}"), ("pi_memory_at", f"{case}_{clock}")]
+    return lines
+
+
 def phase_rows(data, edge, reference):
     """Rows of code, data and edge phase in ps after the reference edge, within one period"""
     if len(data) != CODES or len(edge) != CODES:
@@ -769,6 +916,7 @@ def main():
     parser.add_argument("--out", required=True, help="folder for the tables")
     parser.add_argument("--corner", help="make the header and cells for this corner, outside signoff")
     parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once")
+    parser.add_argument("--memory", action="store_true", help="measure the interpolators' code memory too")
     args = parser.parse_args()
     out = os.path.abspath(args.out)
     os.makedirs(out, exist_ok=True)
@@ -798,8 +946,11 @@ def main():
     ac_run = Run(os.path.join(work, "ctle_ac"), "ctle_ac", ac_deck(corner, bias))
     dc_run = Run(os.path.join(work, "ctle_dc"), "ctle_dc", dc_deck(corner, bias))
     sweep_run = Run(os.path.join(work, "sweep"), "sweep", sweep_deck(corner))
-    run_all([sweep_run, ac_run, dc_run], args.jobs)
+    memory_run = Run(os.path.join(work, "memory"), "memory", memory_deck(corner)) if args.memory else None
+    run_all([sweep_run, *([memory_run] if memory_run else []), ac_run, dc_run], args.jobs)
     cpu.update(ctle_ac=ac_run.cpu, ctle_dc=dc_run.cpu, clock_path=sweep_run.cpu)
+    if memory_run:
+        cpu["memory"] = memory_run.cpu
 
     say("reading the AC responses")
     response, impedance = ac_tables(ac_run, corner)
@@ -846,6 +997,9 @@ def main():
                     phase_rows(clocks[source]["sd0"], clocks[source]["se0"], Sweep.reference))
     levels = pi_figures.figures(measure.read_figures(sweep_run.path("sweep.log"), pi_figures.MEASURES))
     summary += [tuple(line.split(" = ")) for line in pi_figures.printed(levels)]
+    if memory_run:
+        say("reading the code memory")
+        summary += memory_summary(memory_figures(memory_run, corner))
 
     # offsets and apertures, data pair and edge pair
     slicer_runs = [Run(os.path.join(work, f"slicer_{pair[0]}_{pair[1]}"), f"slicer_{pair[0]}_{pair[1]}",

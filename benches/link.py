@@ -129,6 +129,17 @@ def interpolator_figures(tables):
     return figures
 
 
+def characterise_command(mode, tables):
+    """Characterisation command of a bench mode"""
+    command = ["python3", os.path.join(ROOT, "benches", "characterise.py"), "--out", tables]
+
+    # Measure the code memory in model mode only, since no lane row judges it. Its deck runs
+    # beside the sweep, so that the bench stays inside its time-out at ss.
+    if mode == "model":
+        command += ["--memory", "--jobs", "2"]
+    return command
+
+
 def start_lane(mode, model, workdir):
     """The transistor lane of one mode at the model's trained codes, started in its own folder"""
     if model.get(f"trained_{mode}") != "1":
@@ -188,10 +199,13 @@ def main():
 
     # characterise the blocks at this corner
     tables = os.path.join(workdir, "char")
-    char, char_cpu = step("characterise", ["python3", os.path.join(ROOT, "benches", "characterise.py"),
-                                           "--out", tables], workdir)
+    char, char_cpu = step("characterise", characterise_command(args.mode, tables), workdir)
     interpolators = interpolator_figures(tables)
     interpolators.update({name: char[name] for name in pi_figures.FIGURES})
+    if args.mode == "model":
+        if "pi_memory_ps" not in char:
+            fail("the characterisation gave no pi_memory_ps")
+        interpolators["pi_memory_ps"] = char["pi_memory_ps"]
 
     # train and track on the model
     model_out = os.path.join(workdir, "model")

@@ -12,13 +12,13 @@ The sweep with the pi bench's 5 ps step took 567 s of CPU. With a 20 ps step it 
 
 ## History of the interpolator
 
-Even when settled, the step from code 63 to code 64 stays near 4 ps in every column. To find out why, codes 8, 40 and 63 were run on their own from their operating points for 24 ns. dck crossed 2.5 ps (code 8), 6.0 ps (code 40) and 7.2 ps (code 63) earlier than in the sweep. Code 0 measured again after the turn came 7.6 ps later than at the start, and after a change from a settled code 63 to code 0 it recovered by only 2.5 ps in 40 ns. So the interpolator's phase depends on the codes it held before, and the error builds up over the sweep. The slow, nearly logarithmic recovery points to the source nodes of the pairs that the sign and side selects switch off. These nodes float and charge through their own input devices.
+Even when settled, the step from code 63 to code 64 once stayed near 4 ps in every column. Codes 8, 40 and 63 were then run on their own from their operating points for 24 ns, and dck crossed 2.5 ps (code 8), 6.0 ps (code 40) and 7.2 ps (code 63) earlier than in the sweep. Code 0 measured again after the turn came 7.6 ps later than at the start, and after a change from a settled code 63 to code 0 it recovered by only 2.5 ps in 40 ns. The interpolator's phase depended on the codes it held before, because the source nodes of the pairs that the sign and side selects switch off floated and charged through their own input devices. At ss, -40 C and 1.71 V the step from code 63 to code 64 fell to 0.82 ps and the characterisation stopped.
 
-A code held from its own operating point, as in the lane bench, sees none of this. Measuring every code that way would cost about ten sweeps, so the table keeps the swept codes and takes code 0 from the start of the sweep, where it has settled from its operating point. You should therefore expect the table's sampling instants to lie up to about 9 ps (0.018 UI) later than the lane's at the same code, with the largest error at the high codes and a short step from code 63 to code 64. The summary gives the error of the turn as `turn_error_ps_*`. It was 7.6 to 8.9 ps at tt, 6.3 to 8.4 ps at ss and 8.3 to 9.2 ps at ff, and the script fails above 12 ps.
+Every deselected source and side node is now pulled to vdd (see the note on the interpolator's code memory). The summary still gives the error of the turn as `turn_error_ps_*`, code 0 after the turn against code 0 at the start of the sweep, and the script still fails above 12 ps. The table takes code 0 from the start of the sweep, where it has settled from its operating point. The turn errors and the least steps at each corner are listed in the note on the interpolator's code memory.
 
 ## Step bound
 
-Every step of every column, including the one from code 63 to code 64, must lie between 1 and 28 ps. Apart from that last step, the steps lay between 10.8 and 20.8 ps at the three corners, within 5.2 ps of 15.6 ps, in line with the pi bench's DNL of 2.55 degrees (7.1 ps) at the clock buffer outputs at tt. The last step is shorter by the turn error and came down to 3.5 ps at ff. The upper bound is 12.4 ps above 15.6 ps and the lower one just above zero, so a skipped code (31 ps), a repeated or backward code, or an edge taken from the wrong period or half period fails.
+Every step of every column, including the one from code 63 to code 64, must lie between 1 and 28 ps. Apart from that last step, the steps lay between 10.8 and 20.8 ps at the three corners, within 5.2 ps of 15.6 ps, in line with the pi bench's DNL of 2.55 degrees (7.1 ps) at the clock buffer outputs at tt. The last step was shorter by the turn error while the interpolator carried its codes' history, and came down to 3.5 ps at ff. The upper bound is 12.4 ps above 15.6 ps and the lower one just above zero, so a skipped code (31 ps), a repeated or backward code, or an edge taken from the wrong period or half period fails.
 
 ## Run time
 
