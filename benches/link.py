@@ -129,6 +129,14 @@ def interpolator_figures(tables):
     return figures
 
 
+def start_memory(workdir):
+    """The interpolators' code memory, started beside the characterisation"""
+    # Only the model bench measures it, since no lane row reads it. It runs apart from the
+    # characterisation, so that the tables stay the same for every bench and can be shared.
+    return Step("memory", ["python3", os.path.join(ROOT, "benches", "characterise.py"),
+                           "--out", os.path.join(workdir, "memory"), "--memory-only"], workdir)
+
+
 def start_lane(mode, model, workdir):
     """The transistor lane of one mode at the model's trained codes, started in its own folder"""
     if model.get(f"trained_{mode}") != "1":
@@ -188,10 +196,17 @@ def main():
 
     # characterise the blocks at this corner, or reuse the tables of another bench with the same inputs
     tables = os.path.join(workdir, "char")
+    memory = start_memory(workdir) if args.mode == "model" else None
     char, char_cpu = step("characterise", ["python3", os.path.join(ROOT, "benches", "char_tables.py"),
                                            "--out", tables], workdir)
     interpolators = interpolator_figures(tables)
     interpolators.update({name: char[name] for name in pi_figures.FIGURES})
+    if memory:
+        found, memory_cpu = memory.finish()
+        if "pi_memory_ps" not in found:
+            fail("the memory deck gave no pi_memory_ps")
+        interpolators["pi_memory_ps"] = found["pi_memory_ps"]
+        interpolators["memory_cpu_s"] = f"{memory_cpu:.1f}"
 
     # train and track on the model
     model_out = os.path.join(workdir, "model")
