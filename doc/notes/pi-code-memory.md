@@ -4,7 +4,7 @@
 
 Each unit cell of the interpolator steers its 125 uA tail through a side select (t) and a sign select (si or sq) into one of four input pairs. The source node of every pair that is not selected (srcip, srcin, srcqp, srcqn), and the side node of the side that is off (sidei, sideq), are pulled to vdd by minimum PMOS switches. A source node can be deselected by its side or by its sign, so it has one switch for each, and each side node has one. That makes ten switches a cell. The input gates stay below vdd, so a held pair carries no current, and a node that is selected again always starts from vdd.
 
-When a node is selected again, the tail discharges it to its operating level. This charge is gone well inside one code. At the first crossing after the step, 500 ps after the code change, the interpolator outputs already lie within 0.07 ps of the settled code (table below).
+When a node is selected again, the tail discharges it to its operating level. This charge is gone well inside one code. From 500 ps after the code change on, the interpolator outputs lie within 0.07 ps of the settled code at every corner that was run (see Results).
 
 The side and sign switches and the NMOS of the select inverters are nfet_01v8_lvt at their former sizes. At the same size the lvt switch has the lower on-resistance, so the 4 um switches stay under the 60 mV that they were sized for and were not resized. The tail and the bias diode stay nfet_01v8, because they form a current mirror rather than switches.
 
@@ -36,6 +36,7 @@ The figures below come from the schematic with the extracted CTLE stage. The mod
 |---|---|---|---|---|---|---|---|
 | tt_027C_1v80 | -0.02 | -0.07 | 0.65 | -1.10 | 1.10 | -0.21 to 0.02 | 11.06 |
 | ss_n40C_1v71 | -0.03 | 0.07 | 2.31 | 0.92 | 2.31 | -0.70 to 0.29 | 10.33 |
+| ff_n40C_1v89 | -0.01 | -0.05 | 0.29 | -0.58 | 0.58 | -0.13 to 0.57 | 10.57 |
 
 Before the change, an earlier layout of the deck (the word's step at 3 ns, and 1 ns longer) gave 5.95 to 6.32 ps (turn) and 5.85 to 6.21 ps (word) at the interpolator outputs at tt, and 6.01 to 7.23 ps and 5.58 to 7.19 ps at the buffer outputs. The word's shift then decayed only from 7.2 to 5.0 ps over the 8 ns.
 
@@ -43,25 +44,33 @@ The interpolator rows at the locked corners, from the same model bench runs:
 
 | Row | Limit | tt before | tt | ss_100C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|---|
-| pi_inl | ≤ 15° | 4.63 | 3.49 | | |
-| pi_monotonic | 64 steps | 64 | 64 | | |
-| pi_spacing | ≤ 9° | 0.19 | 0.16 | | |
-| clkbuf_inl | ≤ 15° | 4.68 | 3.20 | | |
-| clkbuf_monotonic | 64 steps | 64 | 64 | | |
-| clkbuf_spacing | ≤ 9° | 0.33 | 0.36 | | |
-| pi_swing | ≥ 150 mV | 261.4 | 274.5 | | |
-| pi_cm_low | ≥ 1.25 V | 1.434 | 1.434 | | |
-| pi_cm_high | ≤ 1.6 V | 1.434 | 1.434 | | |
-| pi_supply | ≤ 2.7 mA | 2.024 | 2.024 | | |
+| pi_inl | ≤ 15° | 4.63 | 3.49 | 2.49 | 5.00 |
+| pi_monotonic | 64 steps | 64 | 64 | 64 | 64 |
+| pi_spacing | ≤ 9° | 0.19 | 0.16 | 0.31 | 0.10 |
+| clkbuf_inl | ≤ 15° | 4.68 | 3.20 | 2.83 | 4.35 |
+| clkbuf_monotonic | 64 steps | 64 | 64 | 64 | 64 |
+| clkbuf_spacing | ≤ 9° | 0.33 | 0.36 | 0.43 | 0.39 |
+| pi_swing | ≥ 150 mV | 261.4 | 274.5 | 179.9 | 414.1 |
+| pi_cm_low | ≥ 1.25 V | 1.434 | 1.434 | 1.365 | 1.502 |
+| pi_cm_high | ≤ 1.6 V | 1.434 | 1.434 | 1.365 | 1.502 |
+| pi_supply | ≤ 2.7 mA | 2.024 | 2.024 | 1.635 | 2.547 |
 
-The "tt before" column is the model bench of commit 2abe2be, before the change. At tt the model trained the long channel at boost 16 and code 53 (52 before) and the short channel at boost 5 and code 6 (6 before). The static eyes stayed at 637.2 mV and 0.923 UI (long) and 747.2 mV and 0.980 UI (short), and ber_decades went from 720.2 to 725.6.
+The "tt before" column is the model bench of commit 2abe2be, before the change. At tt the model trained the long channel at boost 16 and code 53 (52 before) and the short channel at boost 5 and code 6 (6 before). The static eyes stayed at 637.2 mV and 0.923 UI (long) and 747.2 mV and 0.980 UI (short), and ber_decades went from 720.2 to 725.6. The supply at ff was 2.545 mA before the change, so the switches cost no supply current. The model bench gave pi_memory_ps = 1.77 at ss_100C_1v71.
 
 ## Run time
 
-The ten switches a cell take each unit cell from 17 to 27 devices, and each simulation of the clock path costs more. At tt, on a machine with seven other simulations running, the sweep took 418 s of CPU (190 s before, on a quieter machine). The memory deck took 598.5 s. That is well above the sweep, not under it. The turn alone spans 12.4 ns at the sweep's pace, and each of the three copies carries both interpolators at a 5 ps step. The model bench passes `--jobs 2` with `--memory`, so the deck runs beside the sweep and the bench stays inside its 20-minute time-out.
+The ten switches a cell take each unit cell from 17 to 27 devices, and each simulation of the clock path costs more. The table gives the CPU seconds of the runs above, each beside six or seven other simulations on the machine. The sweep took 190 s at tt before the change, on a quieter machine.
+
+| Corner | Sweep (s) | Memory deck (s) |
+|---|---|---|
+| tt_027C_1v80 | 418.4 | 598.5 |
+| ss_n40C_1v71 | 317.2 | 565.8 |
+| ff_n40C_1v89 | 370.5 | 579.9 |
+
+The memory deck costs well above the sweep, not under it. The turn alone spans 12.4 ns at the sweep's pace, and each of the three copies carries both interpolators at a 5 ps step. The model bench passes `--jobs 2` with `--memory`, so the deck runs beside the sweep and the bench stays inside its 20-minute time-out.
 
 ## Attempts
 
 | Attempt | Change | Result |
 |---|---|---|
-| 1 | Ten PMOS switches to vdd a cell, and lvt side, sign and inverter NMOS | pi_memory_ps 1.10 at tt; see Results for every corner |
+| 1 | Ten PMOS switches to vdd a cell, and lvt side, sign and inverter NMOS | pi_memory_ps 1.10 (tt), 1.77 (ss), 0.58 (ff) and 2.31 (ss_n40C_1v71), every interpolator row met |
