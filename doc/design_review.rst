@@ -4,8 +4,7 @@ Design review
 Each finding below comes from a review of the plan, made before design work from the specification and the
 plan alone, and was worked as a concrete failing case at the worst corner. A second review of the plan added
 S1 to S3, a review of the logic and model plan added R11 to R14, a review of the first lane added L1
-and L2, and a review of the drawn lane and the release plan added F1 to F5. F1 (the interpolator's code
-memory) and F4 (the slicers' and clock path's NMOS) are not taken up yet and stand in ``signoff/pending``. "Pending" means that the test or run which covers the finding is not built yet, and the matching row
+and L2, and a review of the drawn lane and the release plan added F1 to F5. "Pending" means that the test or run which covers the finding is not built yet, and the matching row
 or part stands in ``signoff/pending``.
 
 .. list-table::
@@ -213,6 +212,21 @@ or part stands in ``signoff/pending``.
      - ``make lane`` on a fresh clone of commit 31021fd with gdstk uninstalled and an empty HOME: the set-up
        step installed gdstk 1.0.2, and the lane ran to its end in both modes at tt with the checker passing
        both (28 minutes on four cores). ``tests/test_setup.sh`` checks the list and the set-up script.
+   * - F4
+     - The specification names nfet_01v8_lvt in the slicers and the clock path, but the slicer's clocked
+       tail and its latch and buffer NMOS, and the interpolator's side and sign switches, were nfet_01v8.
+     - medium
+     - Every switching NMOS of the slicer (tail, output inverters and NAND latch) and of the interpolator
+       (side and sign switches and their inverters) is nfet_01v8_lvt at the size of the device it replaced,
+       since the lvt switch has the lower on-resistance at the same size and nfet_01v8_lvt is binned from
+       0.15 µm. The switching NMOS of ``clk_in``, ``clkbuf`` and ``divider`` were lvt already. Their
+       nfet_01v8 devices are mirror diodes and DC tails, and the interpolator's tails and bias diode stay
+       nfet_01v8 too, because at 1 µm the svt device gives the higher gm·ro (note "Slicer lvt switches").
+       The demultiplexer's sampling switches are in the data path and stay nfet_01v8.
+     - ``slicer`` and ``slicer_offset`` benches at the three corners before and after the change (resolve
+       time at ss 270.1 to 267.4 ps, worst offset bound 19.99 mV at ff, clock load within 0.07 fF), and
+       the model bench at tt, ss and ff on the merged tree (note "Slicer lvt switches", note "Interpolator
+       code memory").
    * - F5
      - ``tools/crossed.py`` picks a bench's rows by the bench name in each row's figure, so once the
        interpolator rows read ``model.pi_*`` it ran the pi sweep at every crossing and judged nothing.

@@ -24,6 +24,14 @@ Every bench that trains on the model characterises the blocks at its own corner,
 - The pi bench has left sign-off, and the model bench prints the interpolator rows from the characterisation's own clock-path sweep (note "Interpolator rows from the characterisation").
 - The slicer fault aims at the project row tracking_typical, the tracking row at tt alone, so it reruns the model bench once instead of at three corners. The fault still moves a row of the model.
 
+## Shared characterisation
+
+The model, lane and logic benches at one corner characterise exactly the same netlist with the same header, so `benches/char_tables.py` makes their tables once. It keys the tables on the header and netlist without their comment lines, every Python source under `benches/`, the characterisation's arguments and the corner that signoff gives. The first bench with a key runs the characterisation into `build/char_cache/KEY`, and a bench that asks for the same key meanwhile waits on its lock. Every later bench copies the finished tables into its own run folder and prints `characterise_reused = 1`. An entry counts only once its last file is written, so the tables of a run that stopped are made again. A planted fault that changes a cell changes the key, so it is always characterised afresh. `tests/test_char_tables.sh` checks the key, the reuse, the lock and a failed entry.
+
+The interpolators' code memory (note "Interpolator code memory") is measured by the model bench alone, in a deck of its own that runs beside the characterisation, so the tables stay the same for all three benches. A CI run now characterises each locked corner once, and once more for the slicer fault, instead of nine times.
+
+At tt, a characterisation that took 398 CPU seconds was reused in 0.3 seconds with identical tables and printed figures.
+
 ## Checks of the cut
 
 Each cut was checked against the run of the unchanged commit 2c7543c pinned to two cores, whose benches printed every figure before signoff failed on the moved ones. The sign-off run of commit 31021fd on a clean clone (`make check`, pinned to six cores while the unchanged commit ran on the other two) is the run that was compared.

@@ -14,7 +14,7 @@ Before the switches were added, the deselected source and side nodes floated. Th
 
 ## Measurement
 
-The characterisation measures the memory when you give it `--memory`. The model bench does this, and the lane and logic benches do not. The deck holds three copies of the clock path (bias block, clk_in, both interpolators, both clock buffers and their 32 fF loads), each with its own code controls:
+The characterisation measures the memory when you give it `--memory`, or alone with `--memory-only`. The model bench runs `--memory-only` as a step of its own beside the characterisation, so that the characterisation's tables stay the same for the model, lane and logic benches and can be shared between them ("Run time", section Shared characterisation). The lane and logic benches do not measure the memory. The deck holds three copies of the clock path (bias block, clk_in, both interpolators, both clock buffers and their 32 fF loads), each with its own code controls:
 
 | Copy | Codes |
 |---|---|
@@ -69,7 +69,7 @@ The ten switches a cell take each unit cell from 17 to 27 devices, and each simu
 | ss_n40C_1v71 | 317.2 | 565.8 |
 | ff_n40C_1v89 | 370.5 | 579.9 |
 
-The memory deck costs well above the sweep, not under it. The turn alone spans 12.4 ns at the sweep's pace, and each of the three copies carries both interpolators at a 5 ps step. The model bench passes `--jobs 2` with `--memory`, so the deck runs beside the sweep and the bench stays inside its 20-minute time-out.
+The memory deck costs well above the sweep, not under it. The turn alone spans 12.4 ns at the sweep's pace, and each of the three copies carries both interpolators at a 5 ps step. The model bench starts the deck beside the characterisation, and its time-out was raised from 20 to 40 minutes, because on two cores shared with another bench the two steps no longer fit in 20. In the model bench of the merged tree at tt (`signoff sim signoff/rx.toml model --corner tt_027C_1v80`, beside three other simulations) the deck took 618.7 CPU s and gave 1.10 ps again.
 
 ## Attempts
 
