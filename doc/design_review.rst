@@ -186,6 +186,26 @@ or part stands in ``signoff/pending``.
      - Both outputs and their mirror devices are removed from ``bias`` and from every instance.
      - ``op`` bench at tt and at tt −40 °C, whose figures did not change, and the lane's energy at typical,
        11.70 pJ/bit in the clean-clone sign-off run of commit 55c6189 against 11.69 before (schematic).
+   * - F1
+     - The interpolator remembered the codes held before it. The source nodes of the pairs that the side
+       and sign selects turn off floated and charged through their own input devices, so code 0 came 7.6
+       to 9.2 ps later after a turn of the code than from its operating point, and at ss, −40 °C and
+       1.71 V the characterisation stopped on a 0.82 ps step from code 63 to code 64.
+     - high
+     - Every deselected source node and side node is pulled to vdd by a minimum PMOS switch, one for each
+       select that can turn it off (ten a cell). The gates never rise above vdd, so a held pair carries no
+       current, and a reselected node always starts from vdd and is discharged well inside one code. The
+       memory is measured in a deck of its own with device bypass off and a 5 ps step cap: three copies of
+       the clock path on one time grid, code 0 from its operating point, the codes 56 to 63 and then 0 at
+       the sweep's pace, and code 63 from its operating point stepped to code 0 and held one word. Because
+       the copies share the time grid, the step sizes cannot move one copy against another. No run at a
+       finer step was made to bound the deck's own error.
+     - Project row ``pi_memory`` (3 ps) from the model bench at every corner: 1.10 ps at tt, 1.77 ps at ss
+       and 0.58 ps at ff, and 2.31 ps at ss −40 °C 1.71 V from the characterisation there, which now runs
+       (note "Interpolator code memory", schematic). The interpolator outputs lie within 0.14 ps, and the
+       rest comes from the clock buffer's AC-coupled input, so the 2 ps aim is missed at ss −40 °C and
+       stands in ``signoff/pending`` as ``pi_memory_aim``. Every interpolator row stays met. The
+       trained lane at both crossings is in the crossed-corner record.
    * - F2
      - CI on 8 cores took 25 to 65 minutes and 166 CPU minutes, and 76 minutes pinned to two cores, so on
        the two cores that the machine kind promises, a machine 1.5 times slower passes CI's 120 minutes
