@@ -129,12 +129,14 @@ def interpolator_figures(tables):
     return figures
 
 
-def start_memory(workdir):
-    """The interpolators' code memory, started beside the characterisation"""
+def memory_command(mode, workdir):
+    """Command of the interpolators' code memory in a bench mode, or None"""
     # Only the model bench measures it, since no lane row reads it. It runs apart from the
     # characterisation, so that the tables stay the same for every bench and can be shared.
-    return Step("memory", ["python3", os.path.join(ROOT, "benches", "characterise.py"),
-                           "--out", os.path.join(workdir, "memory"), "--memory-only"], workdir)
+    if mode != "model":
+        return None
+    return ["python3", os.path.join(ROOT, "benches", "characterise.py"),
+            "--out", os.path.join(workdir, "memory"), "--memory-only"]
 
 
 def start_lane(mode, model, workdir):
@@ -196,7 +198,8 @@ def main():
 
     # characterise the blocks at this corner, or reuse the tables of another bench with the same inputs
     tables = os.path.join(workdir, "char")
-    memory = start_memory(workdir) if args.mode == "model" else None
+    command = memory_command(args.mode, workdir)
+    memory = Step("memory", command, workdir) if command else None
     char, char_cpu = step("characterise", ["python3", os.path.join(ROOT, "benches", "char_tables.py"),
                                            "--out", tables], workdir)
     interpolators = interpolator_figures(tables)

@@ -165,7 +165,7 @@ except characterise.Failure as error:
 sys.exit(1 if failed else 0)
 PY
 
-# only the model bench asks the characterisation for the memory deck
+# only the model bench runs the memory deck
 echo "test_pi_memory: bench modes"
 python3 - <<'PY' || failures=$((failures + 1))
 import sys
@@ -173,9 +173,9 @@ sys.dont_write_bytecode = True
 sys.path.insert(0, "benches")
 import link
 
-model = link.characterise_command("model", "tables")
-lane = link.characterise_command("lane", "tables")
-good = "--memory" in model and "--memory" not in lane and model[:4] == lane[:4]
+model = link.memory_command("model", "run")
+lane = link.memory_command("lane", "run")
+good = model is not None and model[-1] == "--memory-only" and lane is None
 print("PASS memory_in_model_mode_only" if good else f"FAIL memory_in_model_mode_only: {model} and {lane}")
 sys.exit(0 if good else 1)
 PY
