@@ -221,7 +221,10 @@ or part stands in ``signoff/pending``.
        busy cores in the same session, and above the 75 minutes that the run must keep (README ledger, note
        "Lane run time on two cores"). Every figure of that run matched the unchanged commit's within 1 %
        ("Run time", section Checks of the cut). ``tests/test_cores.sh`` checks the core count from made-up
-       quota files, and the run printed an affinity of 2 CPUs and no quota.
+       quota files, and the run printed an affinity of 2 CPUs and no quota. The clean-clone ``.ci/run`` of
+       commit 65a1057, which adds the interpolator's memory deck and shares the characterisation between
+       benches, took 111.5 minutes the same way, with ``make crossed`` on four other cores for its first
+       45 minutes.
    * - F3
      - gdstk is not installed on a fresh machine of this kind and only ``.ci/run`` installed it, so the
        README's first command stopped at the layout.

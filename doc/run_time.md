@@ -10,9 +10,9 @@ CPU time moves with the load on the machine, so a change in run time is judged b
 
 ## Ledger
 
-`make ledger` prints the ledger of the last test and sign-off run from the CPU times in `build/cpu/`. A command bench reports its own CPU time (`bench_cpu_s`), and the rest of the sign-off run is taken as the difference. The README gives the ledger of the clean-clone `.ci/run` of commit b365ca3 pinned to two cores (98.8 minutes, 185 CPU minutes) beside that of the unchanged commit 2c7543c run the same way in the same session (133.0 minutes, 222 CPU minutes, with the other six cores busy).
+`make ledger` prints the ledger of the last test and sign-off run from the CPU times in `build/cpu/`. A command bench reports its own CPU time (`bench_cpu_s`), and the rest of the sign-off run is taken as the difference. The README gives the ledgers of three clean-clone `.ci/run` runs pinned to two cores: the unchanged commit 2c7543c (133.0 minutes, 222 CPU minutes, with the other six cores busy), commit b365ca3 (98.8 minutes, 185 CPU minutes, other cores idle) and commit 65a1057 (111.5 minutes, 209 CPU minutes, with `make crossed` on four other cores for its first 45 minutes).
 
-That two-core figure misses the 75 minutes that the run must keep on this machine, and it stands in `signoff/pending` as `cpu_budget`. Each lane bench took 41 to 48 CPU minutes there, and its two transients 15 to 20 CPU minutes each, more than in any earlier run. The note "Lane run time on two cores" records what was measured and the attempt to run the transients one after the other, which made the run longer and was taken back. The speed of this machine's cores moved by up to a factor of 1.9 during that work, so two-core figures from different sessions cannot be compared closely.
+These two-core figures miss the 75 minutes that the run must keep on this machine, and they stand in `signoff/pending` as `cpu_budget`. In the 65a1057 run each model bench took about 21 CPU minutes, half for the shared characterisation and half for the interpolator's code-memory deck, and each lane bench 37 to 41 CPU minutes, almost all in its two transients. The note "Lane run time on two cores" records what was measured on the lane and the attempt to run its transients one after the other, which made the run longer and was taken back. The speed of this machine's cores moved by up to a factor of 1.9 during that work, so two-core figures from different sessions cannot be compared closely.
 
 No `.ci/run` of this change ran on 8 cores. Its `make check` on six cores (commit 31021fd, beside the unchanged commit's run on the other two) took 42 minutes and 170 CPU minutes. The specification's aim of 30 minutes for CI stays unmet, because the lane bench at one corner alone took 26 to 29 minutes of wall time in that run.
 
