@@ -18,7 +18,7 @@ No `.ci/run` of this change ran on 8 cores. Its `make check` on six cores (commi
 
 ## Cuts to the run
 
-Every bench that trains on the model characterises the blocks at its own corner, because benches share no results. In the fc1c9a0 run the characterisation ran 14 times: model, lane and lane_short at three corners each, the logic bench, the fault that reruns the logic bench, and the slicer fault's three reruns of the model bench. Three changes cut that to nine and take the pi bench's three sweeps out of the run.
+Until 65a1057, every bench that trains on the model characterised the blocks at its own corner, because benches shared no results. In the fc1c9a0 run the characterisation ran 14 times: model, lane and lane_short at three corners each, the logic bench, the fault that reruns the logic bench, and the slicer fault's three reruns of the model bench. Three changes cut that to nine and take the pi bench's three sweeps out of the run.
 
 - The lane bench runs both modes. It characterises once at its corner and trains once for both channels, then runs the two transistor lanes side by side, each in its own run folder with one ngspice thread. The two modes were separate benches, `lane` and `lane_short`, before.
 - The pi bench has left sign-off, and the model bench prints the interpolator rows from the characterisation's own clock-path sweep (note "Interpolator rows from the characterisation").
