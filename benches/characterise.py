@@ -335,6 +335,30 @@ def dc_table(run):
 # clock path
 
 
+CODE_PINS = [f"t_{j}" for j in range(16)] + ["si", "sq"]
+
+
+def code_sources(schedule, suffix=""):
+    """PWL sources of the PI code pins, for a schedule of (ps, code) that starts at 0"""
+    decode = [codes.pi_decode(code) for code in range(CODES)]
+
+    def level(pin, code):
+        therm, sign_i, sign_q = decode[code]
+        return sign_i if pin == "si" else sign_q if pin == "sq" else therm[int(pin[2:])]
+
+    lines = []
+    for pin in CODE_PINS:
+        before = level(pin, schedule[0][1])
+        points = [f"0 {{vdd*{before}}}"]
+        for t, code in schedule[1:]:
+            now = level(pin, code)
+            if now != before:
+                points.append(f"{t}p {{vdd*{before}}} {t + 50}p {{vdd*{now}}}")
+                before = now
+        lines.append(f"V{pin}{suffix} {pin}{suffix} vss pwl({' '.join(points)})")
+    return lines
+
+
 class Sweep:
     """Timing of the 64-code sweep, in ps, after pi.sh"""
     step = 1550
@@ -357,13 +381,6 @@ class Sweep:
 
 def sweep_deck(corner):
     sweep = Sweep()
-    decode = [codes.pi_decode(code) for code in range(CODES)]
-    controls = [f"t_{j}" for j in range(16)] + ["si", "sq"]
-
-    def level(pin, code):
-        therm, sign_i, sign_q = decode[code]
-        return sign_i if pin == "si" else sign_q if pin == "sq" else therm[int(pin[2:])]
-
     lines = [f"Clock path sweep over 64 codes, {corner.name}", *corner.includes(), "",
              "* supply and reference",
              "Vdd vdd 0 {vdd}",
@@ -379,16 +396,7 @@ def sweep_deck(corner):
         lines.append(f"Ri{phase} s{phase} i{phase} 50")
     lines += ["Xclkin i0 i90 i180 i270 ip in qp qn ib_clkin vdd vss clk_in", "",
               "* code controls"]
-    for pin in controls:
-        before = level(pin, 0)
-        points = [f"0 {{vdd*{before}}}"]
-        for code in range(1, CODES + 1):
-            now = level(pin, code % CODES)
-            if now != before:
-                t = sweep.begin[code]
-                points.append(f"{t}p {{vdd*{before}}} {t + 50}p {{vdd*{now}}}")
-                before = now
-        lines.append(f"V{pin} {pin} vss pwl({' '.join(points)})")
+    lines += code_sources([(0, 0)] + [(sweep.begin[code], code % CODES) for code in range(1, CODES + 1)])
     therm = " ".join(f"t_{j}" for j in range(16))
     half, full = sweep.window[HALF_STEERING], sweep.window[0]
     lines += ["",
@@ -455,13 +463,6 @@ MEMORY_BUFFERS = ("dck", "dckb", "eck", "eckb")
 
 def memory_deck(corner):
     plan = Memory()
-    decode = [codes.pi_decode(code) for code in range(CODES)]
-    controls = [f"t_{j}" for j in range(16)] + ["si", "sq"]
-
-    def level(pin, code):
-        therm, sign_i, sign_q = decode[code]
-        return sign_i if pin == "si" else sign_q if pin == "sq" else therm[int(pin[2:])]
-
     lines = [f"Interpolator code memory, {corner.name}", *corner.includes(), "",
              "* supply",
              "Vdd vdd 0 {vdd}",
@@ -483,15 +484,7 @@ def memory_deck(corner):
         lines += [f"Ri{phase}_{copy} s{phase} i{phase}_{copy} 50" for phase in (0, 90, 180, 270)]
         lines.append(f"Xclkin_{copy} i0_{copy} i90_{copy} i180_{copy} i270_{copy} "
                      f"ip_{copy} in_{copy} qp_{copy} qn_{copy} ibk_{copy} vdd vss clk_in")
-        for pin in controls:
-            before = level(pin, schedule[0][1])
-            points = [f"0 {{vdd*{before}}}"]
-            for t, code in schedule[1:]:
-                now = level(pin, code)
-                if now != before:
-                    points.append(f"{t}p {{vdd*{before}}} {t + 50}p {{vdd*{now}}}")
-                    before = now
-            lines.append(f"V{pin}_{copy} {pin}_{copy} vss pwl({' '.join(points)})")
+        lines += code_sources(schedule, f"_{copy}")
         therm = " ".join(f"t_{j}_{copy}" for j in range(16))
         nets = {name: f"{name}_{copy}" for name in ("pdp", "pdn", "pep", "pen", *MEMORY_BUFFERS)}
         lines += [f"Xpidata_{copy} ip_{copy} in_{copy} qp_{copy} qn_{copy} {therm} si_{copy} sq_{copy} "
