@@ -37,6 +37,7 @@ def key_of(header, netlist, arguments, environment, source_files):
         digest.update(data)
 
     # leave out comment lines, since signoff titles each bench's netlist with the bench's name
+    included = []
     for label, path in (("header", header), ("netlist", netlist)):
         try:
             with open(path, "rb") as handle:
@@ -44,6 +45,20 @@ def key_of(header, netlist, arguments, environment, source_files):
         except OSError as error:
             raise Failure(f"cannot read the {label} {path}: {error.strerror}") from None
         add(label, b"".join(lines))
+        included += [line.split()[1].strip(b"'\"").decode() for line in lines
+                     if line.split()[:1] and line.split()[0].lower() in (b".include", b".lib")]
+
+    # Stamp the kit's model files and the simulator by size and time, since the header names
+    # them by path only and an updated kit or ngspice must not reuse older tables.
+    simulator = shutil.which("ngspice")
+    if simulator is None:
+        raise Failure("ngspice not found")
+    for path in included + [simulator]:
+        try:
+            status = os.stat(path)
+        except OSError as error:
+            raise Failure(f"cannot read {path}: {error.strerror}") from None
+        add("stamp", f"{path} {status.st_size} {status.st_mtime_ns}".encode())
     for path in source_files:
         with open(path, "rb") as handle:
             add(os.path.basename(path), handle.read())

@@ -67,6 +67,20 @@ check("key_follows_arguments", char_tables.key_of(header, netlist, ["--memory"],
 check("key_follows_corner", char_tables.key_of(header, netlist, [], dict(environment, SIGNOFF_VDD="1.71"),
                                                [source]) != base)
 check("key_back_to_base", char_tables.key_of(header, netlist, [], environment, [source]) == base)
+# follow a model file that the header includes, which the header names by path only
+models = os.path.join(work, "models.spice")
+write(models, ".param a=1\n")
+write(header, f"* tt_027C_1v80\n.include {models}\n.temp 27\n.param vdd=1.8\n")
+included = char_tables.key_of(header, netlist, [], environment, [source])
+write(models, ".param a=2 b=3\n")
+check("key_follows_included_models", char_tables.key_of(header, netlist, [], environment, [source]) != included)
+os.remove(models)
+try:
+    char_tables.key_of(header, netlist, [], environment, [source])
+    check("missing_included_models_fail", False, "gave a key")
+except char_tables.Failure as error:
+    check("missing_included_models_fail", "models.spice" in str(error), str(error))
+write(header, "* tt_027C_1v80\n.temp 27\n.param vdd=1.8\n")
 try:
     char_tables.key_of(os.path.join(work, "missing.spice"), netlist, [], environment, [source])
     check("missing_header_fails", False, "gave a key")

@@ -26,7 +26,7 @@ Until 65a1057, every bench that trains on the model characterised the blocks at 
 
 ## Shared characterisation
 
-The model, lane and logic benches at one corner characterise exactly the same netlist with the same header, so `benches/char_tables.py` makes their tables once. It keys the tables on the header and netlist without their comment lines, every Python source under `benches/`, the characterisation's arguments and the corner that signoff gives. The first bench with a key runs the characterisation into `build/char_cache/KEY`, and a bench that asks for the same key meanwhile waits on its lock. Every later bench copies the finished tables into its own run folder and prints `characterise_reused = 1`. An entry counts only once its last file is written, so the tables of a run that stopped are made again. A planted fault that changes a cell changes the key, so it is always characterised afresh. `tests/test_char_tables.sh` checks the key, the reuse, the lock and a failed entry.
+The model, lane and logic benches at one corner characterise exactly the same netlist with the same header, so `benches/char_tables.py` makes their tables once. It keys the tables on the header and netlist without their comment lines, the size and time of every model file that they include and of the ngspice binary, every Python source under `benches/`, the characterisation's arguments and the corner that signoff gives. The first bench with a key runs the characterisation into `build/char_cache/KEY`, and a bench that asks for the same key meanwhile waits on its lock. Every later bench copies the finished tables into its own run folder and prints `characterise_reused = 1`. An entry counts only once its last file is written, so the tables of a run that stopped are made again. A planted fault that changes a cell changes the key, so it is always characterised afresh. `tests/test_char_tables.sh` checks the key, the reuse, the lock and a failed entry.
 
 The interpolators' code memory (note "Interpolator code memory") is measured by the model bench alone, in a deck of its own that runs beside the characterisation, so the tables stay the same for all three benches. A CI run now characterises each locked corner once, and once more for the slicer fault, instead of nine times.
 
