@@ -1,0 +1,18 @@
+# Lane transient solver settings
+
+**Failure.** Each lane transient costs 1050 to 1340 CPU seconds (six a CI run, about 116 CPU minutes in the clean-clone two-core run of 65a1057), more than half of the run, so the two-core CI run misses its time.
+
+**What was tried.** The long-mode deck of that run at tt (boost 16, code 53; 9071 equations, about 1600 transistors) was run again with five other solver settings, all six at once, each on its own core (cores 2 to 7), and measured with `rxmeasure` as `benches/lane.py` measures it.
+
+| Setting | CPU s | Time points | Eye height mV | Eye width UI | Sampling offset dck UI | pJ/bit |
+|---|---|---|---|---|---|---|
+| As shipped: gear, KLU, bypass, 10 ps cap | 1156 | 22937 | 579.386 | 0.916651 | −0.09864 | 11.7488 |
+| 20 ps cap | 989 | 18699 | 579.997 | 0.912581 | −0.09657 | 11.7446 |
+| 40 ps cap | 977 | 18475 | 577.143 | 0.917237 | −0.09600 | 11.7426 |
+| trapezoidal rule | 1107 | 21505 | 577.871 | 0.915152 | −0.09516 | 11.7231 |
+| vntol 1e-5, abstol 1e-10 | 1143 | 22921 | 580.785 | 0.915713 | −0.09937 | 11.7074 |
+| 20 ps cap with those tolerances | 973 | 18634 | 579.524 | 0.911616 | −0.09705 | 11.7761 |
+
+Every setting kept 0 bit errors in 256 bits. Matrix load, the transistors' evaluation, took 70 % of the time in every run, with about five Newton iterations a time point.
+
+**Result.** None was taken. The best saved 16 % of the CPU time and moved the clock's offset from the eye centre by 2 to 4 % and the eye width by up to 0.5 %, beyond the 1 % to which the run-time cuts are held, and a looser error control once lost convergence at the pad diode (note "Lane bench run time"). The transient's length is fixed too: the long channel's flight and settling take 19 ns of the 154 ns, and the remaining 262 UI give the 32 words (256 bits) that the PRBS rows need at least 254 of.
