@@ -225,6 +225,11 @@ or part stands in ``signoff/pending``.
        commit 65a1057, which adds the interpolator's memory deck and shares the characterisation between
        benches, took 111.5 minutes the same way, with ``make crossed`` on four other cores for its first
        45 minutes.
+       The run of commit 5857e32, which keeps each characterisation deck by what it simulates and solves
+       the clock-path sweep with KLU, took 113.0 minutes on cores about a fifth slower (the same lane
+       transients took 21 % more CPU time), and its slicer fault took 3.1 CPU minutes instead of 21.3.
+       Three attempts are recorded ("Run time", section Attempts on the two-core time), and the row stays
+       pending with 98.8 minutes.
    * - F3
      - gdstk is not installed on a fresh machine of this kind and only ``.ci/run`` installed it, so the
        README's first command stopped at the layout.

@@ -15,7 +15,7 @@ The bench supplies the 50 µA reference current, the four 1 GHz clock phases and
 
 ## Results
 
-Every figure below comes from the sign-off run inside the clean-clone `.ci/run` of commit 65a1057, pinned to two cores with an empty HOME. The CTLE stage is the only block drawn. Every bench simulates its extraction (capacitance only, with its parallel fingers merged), and the other blocks come from the schematic with estimated wire loads. The interpolator rows come from the clock-path sweep of the characterisation, which has no CTLE. The model's figures come from the link model on block tables that the same bench characterised at its corner. The run ended `SIGNOFF OPEN`, with 49 of its 55 spec items passed. The six that failed are the rows of the logic's OpenROAD flow, which is not built yet, and `signoff/pending` gives their reason. All three planted faults of the lane were caught. `signoff run signoff/ctle.toml` on the drawn stage alone ended `SIGNOFF PASS`. Note that ngspice's devices are silent in transient, so a transistor run with no errors proves no low error rate.
+Every figure below comes from the sign-off run inside the clean-clone `.ci/run` of commit 5857e32, pinned to two cores with an empty HOME. The CTLE stage is the only block drawn. Every bench simulates its extraction (capacitance only, with its parallel fingers merged), and the other blocks come from the schematic with estimated wire loads. The interpolator rows come from the clock-path sweep of the characterisation, which has no CTLE. The model's figures come from the link model on block tables that the same bench characterised at its corner. The run ended `SIGNOFF OPEN`, with 49 of its 55 spec items passed. The six that failed are the rows of the logic's OpenROAD flow, which is not built yet, and `signoff/pending` gives their reason. All three planted faults of the lane were caught. `signoff run signoff/ctle.toml` on the drawn stage alone ended `SIGNOFF PASS`. Note that ngspice's devices are silent in transient, so a transistor run with no errors proves no low error rate.
 
 | Row | Limit | Worst figure | Corner | Status and source |
 |---|---|---|---|---|
@@ -24,7 +24,7 @@ Every figure below comes from the sign-off run inside the clean-clone `.ci/run` 
 | boost_high | ≥ 12 dB at ss | 19.31 dB | ss_100C_1v71 | met, schematic with the extracted CTLE stage |
 | slicer_resolve | ≤ 400 ps at ss | 267.43 ps | ss_100C_1v71 | met, schematic with the extracted CTLE stage |
 | slicer_offset | −36 to 36 mV | 19.351 mV | tt_027C_1v80, 3σ of 40 samples | met, schematic with the extracted CTLE stage |
-| pi_inl | ≤ 15° | 4.9953° | ff_n40C_1v89 | met, schematic |
+| pi_inl | ≤ 15° | 4.9937° | ff_n40C_1v89 | met, schematic |
 | pi_monotonic | ≥ 64 steps | 64 steps | tt_027C_1v80 | met, schematic |
 | prbs_typical | 0 bits at tt | 0 bits | tt_027C_1v80 | met, schematic with the extracted CTLE stage |
 | prbs_typical_bits | ≥ 254 bits at tt | 256 bits | tt_027C_1v80 | met, schematic with the extracted CTLE stage |
@@ -41,7 +41,7 @@ Every figure below comes from the sign-off run inside the clean-clone `.ci/run` 
 | model_height_short | ≤ 20 % | 17.77 % | ss_100C_1v71 | met, model against the schematic with the extracted CTLE stage |
 | model_width_short | ≤ 20 % | 0.83 % | tt_027C_1v80 | met, model against the schematic with the extracted CTLE stage |
 | energy_short | recorded at tt for the datasheet | 9.9702 pJ/bit | tt_027C_1v80 | measured, schematic with the extracted CTLE stage |
-| tracking | ≥ 12 decades | 669.7 decades | ss_100C_1v71 | met, model on tables with the extracted CTLE stage |
+| tracking | ≥ 12 decades | 670.7 decades | ss_100C_1v71 | met, model on tables with the extracted CTLE stage |
 | eye_snr | ≥ 17 (stretch) | 14.43 | ss_100C_1v71 | missed, model on tables with the extracted CTLE stage |
 | logic_failures | 0 checks | 0 checks | tt_027C_1v80 | met, model on tables with the extracted CTLE stage |
 | logic_cases | ≥ 4 cases | 10 cases | tt_027C_1v80 | met, model on tables with the extracted CTLE stage |
@@ -56,23 +56,23 @@ Every figure below comes from the sign-off run inside the clean-clone `.ci/run` 
 | ctle_cm_out_cold | 1.2 to 1.4 V | 1.265 V | ss_100C_1v71 at −40 °C | met, schematic with the extracted CTLE stage |
 | ctle_pair_margin_cold | ≥ 0 mV | 382.55 mV | ss_100C_1v71 at −40 °C | met, schematic with the extracted CTLE stage |
 | ctle_tail_margin_cold | ≥ 150 mV | 199.57 mV | ss_100C_1v71 at −40 °C | met, schematic with the extracted CTLE stage |
-| pi_spacing | ≤ 9° | 0.31032° | ss_100C_1v71 | met, schematic |
-| clkbuf_inl | ≤ 15° | 4.3476° | ff_n40C_1v89 | met, schematic |
+| pi_spacing | ≤ 9° | 0.3078° | ss_100C_1v71 | met, schematic |
+| clkbuf_inl | ≤ 15° | 4.3514° | ff_n40C_1v89 | met, schematic |
 | clkbuf_monotonic | ≥ 64 steps | 64 steps | tt_027C_1v80 | met, schematic |
-| clkbuf_spacing | ≤ 9° | 0.43128° | ss_100C_1v71 | met, schematic |
-| pi_swing | ≥ 150 mV | 179.88 mV | ss_100C_1v71 | met, schematic |
-| pi_cm_low | ≥ 1.25 V | 1.365 V | ss_100C_1v71 | met, schematic |
-| pi_cm_high | ≤ 1.6 V | 1.5018 V | ff_n40C_1v89 | met, schematic |
+| clkbuf_spacing | ≤ 9° | 0.46116° | ss_100C_1v71 | met, schematic |
+| pi_swing | ≥ 150 mV | 179.74 mV | ss_100C_1v71 | met, schematic |
+| pi_cm_low | ≥ 1.25 V | 1.3653 V | ss_100C_1v71 | met, schematic |
+| pi_cm_high | ≤ 1.6 V | 1.5019 V | ff_n40C_1v89 | met, schematic |
 | pi_supply | ≤ 2.7 mA | 2.547 mA | ff_n40C_1v89 | met, schematic |
-| lane_sample_offset | −0.1 to 0.1 UI | −0.0527 UI | ss_100C_1v71 | met, schematic with the extracted CTLE stage |
-| lane_short_sample_offset | −0.1 to 0.1 UI | −0.0578 UI | ss_100C_1v71 | met, schematic with the extracted CTLE stage |
+| lane_sample_offset | −0.1 to 0.1 UI | −0.0528 UI | ss_100C_1v71 | met, schematic with the extracted CTLE stage |
+| lane_short_sample_offset | −0.1 to 0.1 UI | −0.058 UI | ss_100C_1v71 | met, schematic with the extracted CTLE stage |
 | lane_checker_errors | 0 bits | 0 bits | tt_027C_1v80 | met, Verilated logic on the transistor words |
 | lane_checker_bits | ≥ 96 bits | 112 bits | tt_027C_1v80 | met, Verilated logic on the transistor words |
 | lane_short_checker_errors | 0 bits | 0 bits | tt_027C_1v80 | met, Verilated logic on the transistor words |
 | lane_short_checker_bits | ≥ 96 bits | 128 bits | tt_027C_1v80 | met, Verilated logic on the transistor words |
 | pi_memory | ≤ 3 ps | 1.77 ps | ss_100C_1v71 | met, schematic |
-| bathtub | ≥ 0.5 UI | 0.5925 UI | ss_100C_1v71 | met, model on tables with the extracted CTLE stage |
-| tracking_typical | ≥ 12 decades at tt | 752 decades | tt_027C_1v80 | met, model on tables with the extracted CTLE stage |
+| bathtub | ≥ 0.5 UI | 0.5924 UI | ss_100C_1v71 | met, model on tables with the extracted CTLE stage |
+| tracking_typical | ≥ 12 decades at tt | 753.7 decades | tt_027C_1v80 | met, model on tables with the extracted CTLE stage |
 
 The rows from return_loss to hold_fast are the specification's, and the rest are the project's. "Sign-off results" gives signoff's own table of the same run, the lane and model figures at each corner, the logic bench, the crossed corners and the planted faults.
 
@@ -102,28 +102,30 @@ CI enters through `.ci/run`, which prints the cores it has (the affinity and any
 
 CI has 120 minutes, and the machine kind promises 2 cores. The whole `.ci/run` must therefore finish within 75 minutes when pinned to two cores on this machine (`taskset -c 0,1 bash .ci/run`), so that a machine 1.5 times slower still fits. This change does not meet that yet, and `cpu_budget` in `signoff/pending` holds the figure.
 
-The ledger below gives the CPU minutes of each part (`make ledger`, user plus system time) in three clean-clone `.ci/run` runs pinned to two cores, all with an empty HOME and all green in their own terms. The unchanged commit 2c7543c ran on cores 6 and 7 while the other six cores ran development jobs, and its run ended in `SIGNOFF FAIL` only because the moved figures of the lock were missing. Commit b365ca3 ran on cores 0 and 1 with the other cores idle. Commit 65a1057 ran on cores 0 and 1 while `make crossed` ran four jobs on cores 4 to 7 for the first 45 of its 111.5 minutes and one lane bench ran on cores 2 to 7 for about 25 minutes.
+The ledger below gives the CPU minutes of each part (`make ledger`, user plus system time) in four clean-clone `.ci/run` runs pinned to two cores, all with an empty HOME and all green in their own terms. The unchanged commit 2c7543c ran on cores 6 and 7 while the other six cores ran development jobs, and its run ended in `SIGNOFF FAIL` only because the moved figures of the lock were missing. Commit b365ca3 ran on cores 0 and 1 with the other cores idle. Commit 65a1057 ran on cores 0 and 1 while `make crossed` ran four jobs on cores 4 to 7 for the first 45 of its 111.5 minutes and one lane bench ran on cores 2 to 7 for about 25 minutes. Commit 5857e32 ran on cores 0 and 1 while one OpenROAD process ran on core 7.
 
-| Part | 2c7543c | b365ca3 | 65a1057 |
-|---|---|---|---|
-| Project tests and their builds (`make test`) | 1.6 | 1.9 | 1.9 |
-| Drawn CTLE stage (`signoff run signoff/ctle.toml`) | 0.6 | 0.6 | 0.6 |
-| lane, tt / ss / ff (both modes from b365ca3 on) | 18.1 / 20.8 / 21.9 | 41.1 / 48.0 / 45.8 | 40.5 / 38.3 / 36.9 |
-| lane_short, tt / ss / ff | 24.8 / 27.7 / 26.1 | in lane | in lane |
-| model, tt / ss / ff | 6.6 / 6.3 / 5.1 | 6.8 / 6.7 / 7.4 | 21.1 / 20.7 / 21.2 |
-| logic | 5.7 | 6.6 | 0.1 |
-| pi, tt / ss / ff | 7.2 / 8.0 / 7.9 | outside sign-off | outside sign-off |
-| Fault cdr_vote_swapped (logic bench) | 6.4 | 6.8 | 0.3 |
-| Fault slicer_pair_width (model bench) | 7.2 / 6.3 / 7.6 (tt / ss / ff) | 6.7 (tt alone) | 21.3 (tt alone) |
-| Fault term_leg_length, deck benches, fault builds and signoff itself | 6.4 | 6.6 | 6.0 |
-| Whole `signoff run signoff/rx.toml` | 220.0 | 182.5 | 206.5 |
-| Wall time of the whole `.ci/run` | 133.0 minutes | 98.8 minutes | 111.5 minutes |
+| Part | 2c7543c | b365ca3 | 65a1057 | 5857e32 |
+|---|---|---|---|---|
+| Project tests and their builds (`make test`) | 1.6 | 1.9 | 1.9 | 1.8 |
+| Drawn CTLE stage (`signoff run signoff/ctle.toml`) | 0.6 | 0.6 | 0.6 | 0.5 |
+| lane, tt / ss / ff (both modes from b365ca3 on) | 18.1 / 20.8 / 21.9 | 41.1 / 48.0 / 45.8 | 40.5 / 38.3 / 36.9 | 47.2 / 49.6 / 43.5 |
+| lane_short, tt / ss / ff | 24.8 / 27.7 / 26.1 | in lane | in lane | in lane |
+| model, tt / ss / ff | 6.6 / 6.3 / 5.1 | 6.8 / 6.7 / 7.4 | 21.1 / 20.7 / 21.2 | 18.9 / 18.8 / 20.2 |
+| logic | 5.7 | 6.6 | 0.1 | 0.2 |
+| pi, tt / ss / ff | 7.2 / 8.0 / 7.9 | outside sign-off | outside sign-off | outside sign-off |
+| Fault cdr_vote_swapped (logic bench) | 6.4 | 6.8 | 0.3 | 0.3 |
+| Fault slicer_pair_width (model bench) | 7.2 / 6.3 / 7.6 (tt / ss / ff) | 6.7 (tt alone) | 21.3 (tt alone) | 3.1 (tt alone) |
+| Fault term_leg_length, deck benches, fault builds and signoff itself | 6.4 | 6.6 | 6.0 | 6.2 |
+| Whole `signoff run signoff/rx.toml` | 220.0 | 182.5 | 206.5 | 208.0 |
+| Wall time of the whole `.ci/run` | 133.0 minutes | 98.8 minutes | 111.5 minutes | 113.0 minutes |
 
-From 65a1057 on, the model, lane and logic benches of one corner share one characterisation, so the lane and logic benches copy the tables that the model bench made instead of characterising again (the logic bench now takes 0.1 CPU minutes). The model bench pays for them, and for the interpolator's code-memory deck, about 10 CPU minutes each, so it takes about 21 CPU minutes. The interpolator's ten hold switches a cell also make its sweep cost about twice as much. The run of 65a1057 took 13 % longer than that of b365ca3, and part of the difference may be the load on the other cores, which no run here separated. A fixed loop took 1.27 to 2.47 s on single cores of this machine from one run to the next, so runs made at different times differ by up to a factor of 1.9. No `.ci/run` of either change ran on 8 cores, so the specification's aim of 30 minutes for CI stays unmet. The lane bench at one corner alone took 26 to 29 minutes of wall time in a six-core `make check` of 31021fd, and the benches cannot all start at once. "Run time" gives the cuts, the checks of their figures and the attempts.
+From 65a1057 on, the model, lane and logic benches of one corner share one characterisation, so the lane and logic benches copy the tables that the model bench made instead of characterising again. The model bench pays for them, and for the interpolator's code-memory deck, about 10 CPU minutes each. From 5857e32 on, each deck of the characterisation is kept by what it simulates, so the slicer fault's rerun of the model bench takes the memory and sweep decks from the first run and costs 3.1 CPU minutes instead of 21.3. The clock-path sweep is solved with KLU, which cut it from about 420 to 240 CPU seconds a corner.
+
+The run of 5857e32 still took 113.0 minutes, 14 % more than that of b365ca3, because this machine's cores were slow during it. Its six lane transients are the same decks as in the 65a1057 run and gave the same figures, yet took 21 % more CPU time (8297 against 6847 CPU seconds), and a fixed loop took 2.18 and 2.37 s on two idle cores near its end, against 1.27 to 2.47 s seen before. Scaled by the lane transients, the run would have taken about 93 minutes on the cores of the 65a1057 run, but that is an estimate and no run on the same cores was made. No `.ci/run` of either change ran on 8 cores, so the specification's aim of 30 minutes for CI stays unmet. "Run time" gives the cuts, the checks of their figures and the attempts.
 
 ## Layout
 
-The CTLE stage is the only block drawn. `layout/ctle_stage.py` draws it with gdstk into `build/gds/ctle_stage.gds` at build time, and both stages of `ctle` instantiate it. It measures 70.3 µm by 127.9 µm, 8996 µm² (signoff's `ctle_stage.area_um2` of 8995.7 µm², from `signoff run signoff/ctle.toml` in the clean-clone `.ci/run` of commit 65a1057). Its own configuration, `signoff/ctle.toml`, checks DRC and LVS and runs the ctle bench on the extraction. Every bench of `signoff/rx.toml` simulates the same extraction. "Drawn CTLE stage" describes the floorplan, the extraction and the finger merge.
+The CTLE stage is the only block drawn. `layout/ctle_stage.py` draws it with gdstk into `build/gds/ctle_stage.gds` at build time, and both stages of `ctle` instantiate it. It measures 70.3 µm by 127.9 µm, 8996 µm² (signoff's `ctle_stage.area_um2` of 8995.7 µm², from `signoff run signoff/ctle.toml` in the clean-clone `.ci/run` of commit 5857e32). Its own configuration, `signoff/ctle.toml`, checks DRC and LVS and runs the ctle bench on the extraction. Every bench of `signoff/rx.toml` simulates the same extraction. "Drawn CTLE stage" describes the floorplan, the extraction and the finger merge.
 
 ![CTLE stage layout](doc/plots/ctle_stage_layout.png)
 

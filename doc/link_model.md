@@ -117,7 +117,7 @@ These figures come from `signoff sim signoff/rx.toml model` at two corners on co
 | tt_027C_1v80 | 0.602 | −0.290, +0.312 | long, +36 mV, +200 ppm | 238.3 | long, +36 mV, −200 ppm |
 | ss_100C_1v71 | 0.594 | −0.299, +0.295 | long, +36 mV, +200 ppm | 293.9 | short, +36 mV, −200 ppm |
 
-Every other figure of the tt run was the same as in a run of the same bench on the commit before the bathtub, and a tt run on commit 9a826a8, which finds the vertical margin in one pass a trial, gave the same figures again. The vertical margin is larger at ss than at tt because the static eyes are higher there (825 mV against 637 mV on the long channel, 780 mV against 747 mV on the short one). The plots below are from the ss run.
+Every other figure of the tt run was the same as in a run of the same bench on the commit before the bathtub, and a tt run on commit 9a826a8, which finds the vertical margin in one pass a trial, gave the same figures again. The vertical margin is larger at ss than at tt because the static eyes are higher there (825 mV against 637 mV on the long channel, 780 mV against 747 mV on the short one). The plots below are drawn from the model bench at ss in the sign-off run of the clean-clone `.ci/run` of commit 5857e32 (bathtub 0.592 UI, vertical margin 292.5 mV), not from the runs in the table.
 
 ![Bathtub of the narrowest run, ss_100C_1v71, model](plots/model_margin_scan.png)
 

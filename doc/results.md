@@ -1,6 +1,6 @@
 # Sign-off results
 
-Every figure here comes from the sign-off run inside the clean-clone `.ci/run` of commit 65a1057, pinned to two cores with an empty HOME, unless its paragraph names another run. The CTLE stage is the only block drawn. Every bench simulates its extraction (capacitance only, with its parallel fingers merged), and the other blocks come from the schematic with estimated wire loads. The model's figures come from the link model on block tables characterised at the same corner, which the model, lane and logic benches of one corner share (note "Run time", section Shared characterisation).
+Every figure here comes from the sign-off run inside the clean-clone `.ci/run` of commit 5857e32, pinned to two cores with an empty HOME, unless its paragraph names another run. The CTLE stage is the only block drawn. Every bench simulates its extraction (capacitance only, with its parallel fingers merged), and the other blocks come from the schematic with estimated wire loads. The model's figures come from the link model on block tables characterised at the same corner, which the model, lane and logic benches of one corner share (note "Run time", section Shared characterisation).
 
 The run ended `SIGNOFF OPEN`, with 49 of 55 spec items passed and only the six rows of the logic's flow failed, all of them pending. All three planted faults of the lane were caught. `signoff run signoff/ctle.toml` on the drawn stage alone ended `SIGNOFF PASS`. The README gives the worst figure of every row. signoff words every status as "on the schematic", because most blocks are, so the README's statuses name the real source.
 
@@ -10,14 +10,14 @@ The table gives the lane bench of the same run at every corner in both modes, ea
 
 | Mode | Corner | Boost, code (model) | Bit errors | Bits | Checker errors | Checker bits | Eye height (mV) | Eye width (UI) | Model height (mV) | Model width (UI) | Height error (%) | Width error (%) | Sampling offset (UI) | pJ/bit | Transient attempts | Transient CPU s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| long | tt_027C_1v80 | 16, 53 | 0 | 256 | 0 | 112 | 579 | 0.92 | 642 | 0.92 | 10.7 | 0.4 | −0.042 | 11.75 | 1 | 1053 |
-| long | ss_100C_1v71 | 16, 43 | 0 | 256 | 0 | 112 | 777 | 0.9 | 827 | 0.9 | 6.4 | 0.3 | −0.053 | 9.29 | 1 | 985 |
-| long | ff_n40C_1v89 | 18, 59 | 0 | 256 | 0 | 112 | 571 | 0.91 | 600 | 0.92 | 5.1 | 1.2 | −0.049 | 14.99 | 1 | 959 |
-| short | tt_027C_1v80 | 5, 7 | 0 | 272 | 0 | 128 | 658 | 0.98 | 745 | 0.97 | 13.1 | 0.8 | −0.025 | 9.97 | 1 | 1342 |
-| short | ss_100C_1v71 | 4, 61 | 0 | 280 | 0 | 144 | 659 | 0.97 | 776 | 0.97 | 17.8 | 0.3 | −0.058 | 7.93 | 1 | 1280 |
-| short | ff_n40C_1v89 | 6, 46 | 0 | 280 | 0 | 144 | 642 | 0.97 | 689 | 0.97 | 7.2 | 0.1 | −0.027 | 12.65 | 1 | 1228 |
+| long | tt_027C_1v80 | 16, 53 | 0 | 256 | 0 | 112 | 579 | 0.92 | 642 | 0.92 | 10.7 | 0.4 | −0.042 | 11.75 | 1 | 1249 |
+| long | ss_100C_1v71 | 16, 43 | 0 | 256 | 0 | 112 | 777 | 0.90 | 827 | 0.90 | 6.4 | 0.2 | −0.053 | 9.29 | 1 | 1291 |
+| long | ff_n40C_1v89 | 18, 59 | 0 | 256 | 0 | 112 | 571 | 0.91 | 600 | 0.92 | 5.1 | 1.2 | −0.049 | 14.99 | 1 | 1150 |
+| short | tt_027C_1v80 | 5, 7 | 0 | 272 | 0 | 128 | 658 | 0.98 | 745 | 0.97 | 13.1 | 0.8 | −0.025 | 9.97 | 1 | 1546 |
+| short | ss_100C_1v71 | 4, 61 | 0 | 280 | 0 | 144 | 659 | 0.97 | 776 | 0.97 | 17.8 | 0.3 | −0.058 | 7.93 | 1 | 1643 |
+| short | ff_n40C_1v89 | 6, 46 | 0 | 280 | 0 | 144 | 642 | 0.97 | 689 | 0.97 | 7.2 | 0.1 | −0.027 | 12.65 | 1 | 1418 |
 
-Every code that the logic trained on the model samples the transistor eye early, by 0.025 to 0.058 UI, because the model's eye lies earlier than the transistor eye (note "Sampling instant of the trained lane"). Before the interpolator's deselected pairs were held (note "Interpolator code memory"), the offsets were 0.037 to 0.069 UI. The model's eye is taller than the transistor eye by 5 to 18 % (17.8 % at ss in short mode), and the widths agree within 1.2 %. Every run counted no bit error, and the Verilated checker locked on every transistor run's words and counted no error. Every transient finished in its first attempt, and the CPU seconds are those of two transients sharing two cores with another bench.
+Every code that the logic trained on the model samples the transistor eye early, by 0.025 to 0.058 UI, because the model's eye lies earlier than the transistor eye (note "Sampling instant of the trained lane"). Before the interpolator's deselected pairs were held (note "Interpolator code memory"), the offsets were 0.037 to 0.069 UI. The model's eye is taller than the transistor eye by 5 to 18 % (17.8 % at ss in short mode), and the widths agree within 1.2 %. Every run counted no bit error, and the Verilated checker locked on every transistor run's words and counted no error. Every transient finished in its first attempt, and the CPU seconds are those of two transients sharing two cores with another bench. The decks and figures are the same as in the run of 65a1057, where the same transients took 959 to 1342 CPU s, so this run's cores were about a fifth slower.
 
 The extracted stage spans −3.44 to 19.31 dB of boost at 1 GHz at ss (`ctle` bench of the same run).
 
@@ -31,11 +31,11 @@ The `model` bench of the same run trains each channel from reset with the Verila
 
 | Corner | Long: boost, code, words to train | Long static eye (mV, UI) | Short: boost, code, words to train | Short static eye (mV, UI) | ber_decades (long, short) | Eye SNR, long | Deviation (UI) | Bathtub at 1e-12 (UI, edges) | Vertical margin (mV) | Code memory (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_027C_1v80 | 16, 53, 11,570 | 637, 0.92 | 5, 7, 4,371 | 746, 0.98 | 752, 1171 | 23.7 | 0.105 | 0.606 (−0.298, +0.308) | 236.8 | 1.10 |
-| ss_100C_1v71 | 16, 43, 11,570 | 825, 0.91 | 4, 61, 3,856 | 779, 0.98 | 670, 900 | 14.4 | 0.104 | 0.593 (−0.307, +0.286) | 293.5 | 1.77 |
-| ff_n40C_1v89 | 18, 59, 12,600 | 589, 0.93 | 6, 46, 4,886 | 691, 0.98 | 850, 2050 | 21.0 | 0.106 | 0.607 (−0.299, +0.308) | 226.6 | 0.58 |
+| tt_027C_1v80 | 16, 53, 11,570 | 637, 0.92 | 5, 7, 4,371 | 746, 0.98 | 754, 1171 | 23.7 | 0.105 | 0.606 (−0.298, +0.308) | 236.8 | 1.10 |
+| ss_100C_1v71 | 16, 43, 11,570 | 825, 0.91 | 4, 61, 3,856 | 779, 0.98 | 671, 874 | 14.4 | 0.104 | 0.592 (−0.307, +0.286) | 292.5 | 1.77 |
+| ff_n40C_1v89 | 18, 59, 12,600 | 589, 0.93 | 6, 46, 4,886 | 691, 0.98 | 850, 2049 | 21.0 | 0.106 | 0.606 (−0.298, +0.308) | 226.6 | 0.58 |
 
-The tracking row takes the worse of both channels, so its figure at tt is the long channel's 752 decades, as rounded in this table. The tracking_typical row reads the same figure at tt alone.
+The tracking row takes the worse of both channels, so its figure at tt is the long channel's 754 decades, as rounded in this table. The tracking_typical row reads the same figure at tt alone.
 
 The sampling point's peak deviation from the eye centre under the tracking stimulus, lag and dither together, is 0.104 to 0.106 UI, above the 0.09 UI that the plan's eye budget assumed. Most of it is the loop's own dither, which gave 0.086 UI with no stimulus in a separate model run at tt ("Link model", section Results at the typical corner). The bathtub is the narrowest of the eight tracking runs, scanned in steps of 1/32 UI from the tracking point, and it stays open 0.59 to 0.61 UI at 1e-12, above the project's 0.5 UI. The vertical margin is the slicer offset that can be added to the 36 mV already assumed before the estimate reaches 1e-12. The code memory is the model bench's own deck on the schematic (note "Interpolator code memory"). The eye SNR stretch row (17) is missed at ss (14.4) and met at tt and ff.
 
@@ -59,11 +59,11 @@ Signoff can set the temperature and supply of a row but not the kit's passive co
 
 ## Faults
 
-| Fault | Patch | Row | Caught in the 65a1057 run |
+| Fault | Patch | Row | Caught in the 5857e32 run |
 |---|---|---|---|
 | Phase detector's early and late votes swapped | `tests/faults/cdr_vote_swapped.patch` | logic_failures | yes, 16 failed checks |
 | One device of the slicer input pair at half width, about 170 mV of offset at tt | `tests/faults/slicer_pair_width.patch` | tracking_typical | yes, 0 decades at tt |
 | Each termination half drawn at the length of the whole body, 188 Ω differential at tt | `tests/faults/term_leg_length.patch` | return_loss | yes, 7.67 dB at ss |
 | The via stacks on the CTLE tail drains stop at metal 3, so neither tail reaches its source trunk (`signoff/ctle.toml`) | `tests/faults/tail_drain_stack.patch` | lvs | yes |
 
-A planted fault reruns its row at each of the row's corners. The slicer fault therefore aims at tracking_typical, the tracking row at tt alone, which reruns the model bench once instead of three times.
+A planted fault reruns its row at each of the row's corners. The slicer fault therefore aims at tracking_typical, the tracking row at tt alone, which reruns the model bench once instead of three times. That rerun takes the memory, bias and sweep decks from the deck cache, because the patch leaves them as they were, and took 3.1 CPU minutes instead of 21.3.

@@ -10,9 +10,9 @@ CPU time moves with the load on the machine, so a change in run time is judged b
 
 ## Ledger
 
-`make ledger` prints the ledger of the last test and sign-off run from the CPU times in `build/cpu/`. A command bench reports its own CPU time (`bench_cpu_s`), and the rest of the sign-off run is taken as the difference. The README gives the ledgers of three clean-clone `.ci/run` runs pinned to two cores: the unchanged commit 2c7543c (133.0 minutes, 222 CPU minutes, with the other six cores busy), commit b365ca3 (98.8 minutes, 185 CPU minutes, other cores idle) and commit 65a1057 (111.5 minutes, 209 CPU minutes, with `make crossed` on four other cores for its first 45 minutes).
+`make ledger` prints the ledger of the last test and sign-off run from the CPU times in `build/cpu/`. A command bench reports its own CPU time (`bench_cpu_s`), and the rest of the sign-off run is taken as the difference. The README gives the ledgers of four clean-clone `.ci/run` runs pinned to two cores: the unchanged commit 2c7543c (133.0 minutes, 222 CPU minutes, with the other six cores busy), commit b365ca3 (98.8 minutes, 185 CPU minutes, other cores idle), commit 65a1057 (111.5 minutes, 209 CPU minutes, with `make crossed` on four other cores for its first 45 minutes) and commit 5857e32 (113.0 minutes, 210 CPU minutes, one OpenROAD process on another core).
 
-These two-core figures miss the 75 minutes that the run must keep on this machine, and they stand in `signoff/pending` as `cpu_budget`. In the 65a1057 run each model bench took about 21 CPU minutes, half for the shared characterisation and half for the interpolator's code-memory deck, and each lane bench 37 to 41 CPU minutes, almost all in its two transients. The note "Lane run time on two cores" records what was measured on the lane and the attempt to run its transients one after the other, which made the run longer and was taken back. The speed of this machine's cores moved by up to a factor of 1.9 during that work, so two-core figures from different sessions cannot be compared closely.
+These two-core figures miss the 75 minutes that the run must keep on this machine, and they stand in `signoff/pending` as `cpu_budget`. In the 5857e32 run each model bench took 19 to 20 CPU minutes, about 8 for the shared characterisation and about 11 for the interpolator's code-memory deck, and each lane bench 44 to 50 CPU minutes, almost all in its two transients. The same six transients took 21 % more CPU time than in the 65a1057 run, with the same decks and figures, so the cores were slower. The note "Lane run time on two cores" records the attempt to run the two transients one after the other, which made the run longer and was taken back. The speed of this machine's cores moved by up to a factor of 1.9 during that work, so two-core figures from different sessions cannot be compared closely.
 
 No `.ci/run` of this change ran on 8 cores. Its `make check` on six cores (commit 31021fd, beside the unchanged commit's run on the other two) took 42 minutes and 170 CPU minutes. The specification's aim of 30 minutes for CI stays unmet, because the lane bench at one corner alone took 26 to 29 minutes of wall time in that run.
 
@@ -46,6 +46,24 @@ Each cut was checked against the run of the unchanged commit 2c7543c pinned to t
 | Planted faults | All three caught, the slicer fault by tracking_typical at 0 decades at tt |
 
 The model's figures moved because the characterisation's sweep deck now has a supply branch for each interpolator, which changes the order of its matrix, and device bypass then moves each crossing a little.
+
+## Deck cache and KLU
+
+Each deck of the characterisation is kept in `build/char_cache/decks` under a key of what it simulates: its own lines, the subcircuits it reaches through its includes, the header's lines, the size and time of the kit's model files and of ngspice, and the `.spiceinit` (`benches/deck_cache.py`). A deck whose key has a finished entry is copied instead of simulated. signoff plants a fault in a copy of the project and its build, so the slicer fault's rerun of the model bench finds the memory, bias and sweep decks of the first run, whose keys the patch leaves alone, and simulates only the CTLE and slicer decks. In the 5857e32 run that rerun took 3.1 CPU minutes, against 21.3 in the 65a1057 run. `tests/test_deck_cache.sh` checks the key, the reuse, failed runs and two benches that ask for one deck at once.
+
+The clock-path sweep is solved with KLU instead of the default sparse solver, which took 220 to 240 CPU seconds a corner instead of 402 to 425 and moved the sampling instants by at most 0.40 ps. KLU was slower on the slicer and memory decks, which keep the sparse solver (note "Run time of the characterisation", section KLU for the clock-path sweep). The model bench at tt then gave the same trained codes and every figure within 0.5 %, apart from the interpolator's DNL and spacing error, which moved by 0.05° and 0.02°. The lane's own solver settings were tried again and none was taken (note "Lane transient solver settings").
+
+## Attempts on the two-core time
+
+Three attempts have been recorded against the 75 minutes.
+
+| Attempt | Two-core run | Result |
+|---|---|---|
+| One lane bench for both modes, the interpolator rows from the characterisation, the slicer fault at tt alone | b365ca3, 98.8 minutes | 133.0 minutes for the unchanged commit beside busy cores, 76 minutes for it on an idle machine before |
+| The two lane transients one after the other on two cores | not landed | slower, taken back (note "Lane run time on two cores") |
+| The deck cache, KLU in the sweep, and five solver settings of the lane transient | 5857e32, 113.0 minutes | 18 CPU minutes less for the slicer fault and about 9 less for the sweeps, on cores about a fifth slower; no lane setting taken |
+
+The 75 minutes are out of reach without weakening what the run checks. The six lane transients alone take 115 to 138 CPU minutes, 58 to 69 minutes on two cores. Their length is set by the rows that need 254 checked bits after the long channel's 19 ns of flight and settling, and their cost by the lane's 1600 transistors, whose evaluation takes 70 % of each run. The three memory decks add about 32 CPU minutes and the characterisations about 24, which brings the run to about 180 CPU minutes, or 90 minutes on two cores. The row stays pending with its best figure, 98.8 minutes (b365ca3).
 
 ## Earlier work
 

@@ -15,4 +15,4 @@
 
 Every setting kept 0 bit errors in 256 bits. Matrix load, the transistors' evaluation, took 70 % of the time in every run, with about five Newton iterations a time point.
 
-**Result.** None was taken. The best saved 16 % of the CPU time and moved the clock's offset from the eye centre by 2 to 4 % and the eye width by up to 0.5 %, beyond the 1 % to which the run-time cuts are held, and a looser error control once lost convergence at the pad diode (note "Lane bench run time"). The transient's length is fixed too: the long channel's flight and settling take 19 ns of the 154 ns, and the remaining 262 UI give the 32 words (256 bits) that the PRBS rows need at least 254 of.
+**Result.** None was taken. The best saved 16 % of the CPU time and moved the clock's offset from the eye centre by 2 to 4 % and the eye width by up to 0.5 %, beyond the 1 % to which the run-time cuts are held, and a looser error control once lost convergence at the pad diode (note "Lane bench run time and resampling"). The transient's length is fixed too: the long channel's flight and settling take 19 ns of the 154 ns, and the remaining 262 UI give the 32 words (256 bits) that the PRBS rows need at least 254 of.
