@@ -223,12 +223,13 @@ def measure(subcommand, options):
     return figures
 
 
-def standalone(corner, workdir):
-    """Header and cell netlist for a design run outside signoff"""
+def standalone(corner, workdir, seed=None):
+    """Header and cell netlist for a design run outside signoff, with mismatch when given a seed"""
     os.makedirs(workdir, exist_ok=True)
     header = os.path.join(workdir, "header.spice")
     with open(header, "w") as handle:
-        subprocess.run([os.path.join(ROOT, "tools", "corner_header.sh"), corner], check=True, stdout=handle)
+        subprocess.run([os.path.join(ROOT, "tools", "corner_header.sh"), corner, *([str(seed)] if seed else [])],
+                       check=True, stdout=handle)
     # take the cells of the lane bench from the sign-off configuration
     with open(os.path.join(ROOT, "signoff", "rx.toml"), "rb") as handle:
         benches = tomllib.load(handle)["bench"]
@@ -248,6 +249,8 @@ def standalone(corner, workdir):
     vdd = re.search(r"\.param vdd=([0-9.]+)", open(header).read()).group(1)
     os.environ.update(SIGNOFF_HEADER=os.path.abspath(header), SIGNOFF_NETLIST=os.path.abspath(netlist),
                       SIGNOFF_DIR=os.path.abspath(workdir), SIGNOFF_VDD=vdd, SIGNOFF_CORNER=corner)
+    if seed:
+        os.environ["SIGNOFF_SEED"] = str(seed)
 
 
 def main():

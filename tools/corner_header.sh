@@ -1,8 +1,9 @@
 #!/usr/bin/env bash
 # Model header for one corner, for decks run outside signoff
 set -euo pipefail
-usage="usage: corner_header.sh CORNER (tt_027C_1v80, ss_100C_1v71, ff_n40C_1v89, or a crossed name such as ss_n40C_1v71_rlow)"
+usage="usage: corner_header.sh CORNER [SEED] (tt_027C_1v80, ss_100C_1v71, ff_n40C_1v89, or a crossed name such as ss_n40C_1v71_rlow; a SEED turns on mismatch)"
 corner=${1:?$usage}
+seed=${2:-}
 lib=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.tech/combined
 
 # split the corner name into process, temperature, supply and passives
@@ -25,6 +26,13 @@ passives=${BASH_REMATCH[7]:-$passives}
 awk -v t="$temp" -v v="$vdd" 'BEGIN { exit !(t >= -40 && t <= 100 && v >= 1.71 && v <= 1.89) }' \
   || { echo "corner_header.sh: $corner lies outside -40 to 100 C or 1.71 to 1.89 V" >&2; exit 2; }
 
+# turn on the kit's mismatch with a fixed seed, as signoff writes its samples
+mismatch=0
+if [ -n "$seed" ]; then
+  [[ "$seed" =~ ^[1-9][0-9]*$ ]] || { echo "corner_header.sh: seed $seed is not a positive whole number" >&2; exit 2; }
+  mismatch=1
+fi
+
 # name the kit's files of that passive corner
 case "$passives" in
   typical) rescap=res_typical__cap_typical; res=nom; cap=nom ;;
@@ -34,7 +42,7 @@ esac
 
 cat <<HDR
 * $corner
-.param MC_MM_SWITCH=0
+.param MC_MM_SWITCH=$mismatch
 .param MC_PR_SWITCH=0
 .param corner_factor=1
 .param process_mc_factor=1
@@ -55,3 +63,5 @@ cat <<HDR
 .temp $temp
 .param vdd=$vdd
 HDR
+[ -n "$seed" ] && echo ".option seed=$seed"
+exit 0
