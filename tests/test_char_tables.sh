@@ -12,15 +12,10 @@ import sys
 import tempfile
 import time
 sys.path.insert(0, "benches")
+sys.path.insert(0, "tests")
+from checks import check, finish  # noqa: E402
 import char_tables
 
-failed = 0
-
-
-def check(name, good, detail=""):
-    global failed
-    print(f"PASS {name}" if good else f"FAIL {name}: {detail}")
-    failed += not good
 
 
 def write(path, text):
@@ -135,7 +130,7 @@ for index in range(4):
 char_tables.prune(os.path.join(work, "cache3"), 2)
 left = sorted(name for name in os.listdir(os.path.join(work, "cache3")) if not name.endswith(".lock"))
 check("prune_keeps_newest", left == ["k2", "k3"], left)
-sys.exit(1 if failed else 0)
+finish()
 EOF
 
 # refuse to run outside signoff

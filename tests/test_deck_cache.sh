@@ -29,17 +29,12 @@ import sys
 import time
 sys.dont_write_bytecode = True
 sys.path.insert(0, "benches")
+sys.path.insert(0, "tests")
+from checks import check, finish  # noqa: E402
 import characterise
 import deck_cache
 
 work = os.environ["WORK"]
-failed = 0
-
-
-def check(name, good, detail=""):
-    global failed
-    print(f"PASS {name}" if good else f"FAIL {name}: {detail}")
-    failed += not good
 
 
 def write(path, text):
@@ -180,7 +175,7 @@ for index in range(4):
 deck_cache.prune(os.path.join(work, "cache3"), 2)
 left = [name for name in os.listdir(os.path.join(work, "cache3")) if not name.endswith(".lock")]
 check("prune_keeps_two", len(left) == 2, left)
-sys.exit(1 if failed else 0)
+finish()
 EOF
 
 echo "test_deck_cache.sh: $failures failures"

@@ -34,16 +34,11 @@ import os
 import sys
 sys.dont_write_bytecode = True
 sys.path.insert(0, "tools")
+sys.path.insert(0, "tests")
+from checks import check, finish  # noqa: E402
 import pi_mismatch
 
 work = os.environ["WORK"]
-failed = 0
-
-
-def check(name, good, detail=""):
-    global failed
-    print(f"PASS {name}" if good else f"FAIL {name}: {detail}")
-    failed += not good
 
 
 def refuses(name, call):
@@ -99,7 +94,7 @@ except pi_mismatch.Failure as error:
 if text is not None:
     check("failed_sample_listed", "| 3 | failed: ngspice exit 1 |" in text and "2 of 3 samples ran." in text, text)
 refuses("missing_table_refused", lambda: pi_mismatch.record("tt_027C_1v80", [1, 4], work, {}, "abc1234"))
-sys.exit(1 if failed else 0)
+finish()
 PY
 
 echo "test_pi_mismatch.sh: $failures failures"
