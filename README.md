@@ -151,6 +151,7 @@ The plot comes from the channel model, drawn by `make plots` at commit 0de3a12.
 
 | Document | Location | Contents |
 |---|---|---|
+| Datasheet | `doc/datasheet.md` | Operating conditions, figures of both modes, pins, registers, training, offsets and area |
 | Sign-off results | `doc/results.md` | The sign-off run in full, with the per-corner lane and model figures, the logic bench, the crossed corners and the faults |
 | Run time | `doc/run_time.md` | The CI budget, the ledger and what was done to cut the run time |
 | Lane and model benches | `doc/lane_benches.md` | How the characterisation, the model, the transistor lane and their comparison work |
@@ -164,6 +165,6 @@ The plot comes from the channel model, drawn by `make plots` at commit 0de3a12.
 | Logic bench | `doc/logic_bench.md` | The logic bench's cases |
 | Kit tables | `doc/kit_tables.md` | The kit's gm/ID and FO4 tables that the sizes cite |
 | Notes | `doc/notes/` | Each design failure with its cause and fix |
-| Records | `doc/records/` | The crossed-corner runs and the typical-corner lane sweep |
+| Records | `doc/records/` | The crossed-corner runs, the typical-corner lane sweep and the interpolator's mismatch samples |
 
 The design equations follow "Continuous-Time Linear Equalizer (CTLE)", section Source-Degenerated CTLE.

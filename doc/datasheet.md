@@ -1,0 +1,116 @@
+# amity-rx datasheet
+
+amity-rx receives 2 Gb/s NRZ on a 100 Ω differential pair and delivers 16-bit words at 125 MHz. It is built in SKY130 for 1.8 V ±5 % and a junction temperature of −40 to 100 °C. You choose the channel class by the boost setting. Settings 0 to 15 are the short mode, in which the second CTLE stage is bypassed, for a short trace to a nearby host. Settings 16 to 31 are the long mode, with both stages, for a long board route (14 dB of loss at 1 GHz). After reset the lane trains itself, so you need no register write to receive data.
+
+Unless a row names another run, every figure below comes from the sign-off run inside the clean-clone `.ci/run` of commit 5857e32 (two cores, empty HOME). The CTLE stage is drawn and every bench simulates its extraction (capacitance only). The other blocks are schematics with estimated wire loads. "Model" figures come from the link model on block tables characterised at the same corner from those netlists. The corners are tt_027C_1v80, ss_100C_1v71 (slow, hot, low supply, high passives) and ff_n40C_1v89 (fast, cold, high supply, low passives).
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply | 1.71 to 1.89 V |
+| Junction temperature | −40 to 100 °C |
+| Data rate | 2 Gb/s NRZ, PRBS7 for training |
+| Input | AC-coupled on chip, 100 Ω differential termination to an internal common mode |
+| Reference current | 50 µA into `iref` |
+| Clock | Four 1 GHz phases (I, Q and their complements) from the host's PLL |
+| Frequency offset tracked | ±200 ppm with 0.2 UIpp of sinusoidal jitter at 2 MHz (model) |
+
+## Performance
+
+| Figure | Long mode | Short mode | Source |
+|---|---|---|---|
+| Bit errors through pads, channel and lane | 0 of 256 at every corner | 0 of 272 to 280 at every corner | schematic with the extracted CTLE stage |
+| Eye at the slicer inputs, height and width | 571 to 777 mV, 0.90 to 0.92 UI | 642 to 659 mV, 0.97 to 0.98 UI | schematic with the extracted CTLE stage |
+| Energy per bit, tt / ss / ff | 11.75 / 9.29 / 14.99 pJ | 9.97 / 7.93 / 12.65 pJ | schematic with the extracted CTLE stage |
+| Supply current, tt / ss / ff | 13.05 / 10.87 / 15.86 mA | 11.08 / 9.28 / 13.38 mA | schematic with the extracted CTLE stage |
+| Error rate while tracking, worst corner | 10⁻⁶⁷¹ (ss) | 10⁻⁸⁷⁴ (ss) | model |
+| Bathtub opening at 10⁻¹², worst corner | 0.592 UI (ss), both modes together | | model |
+| Vertical margin beyond the 36 mV of offset | 226.6 mV (ff), both modes together | | model |
+| Words to train from reset, tt / ss / ff | 11,570 / 11,570 / 12,600 | 4,371 / 3,856 / 4,886 | model |
+| Trained boost and PI code, tt / ss / ff | 16, 53 / 16, 43 / 18, 59 | 5, 7 / 4, 61 / 6, 46 | model |
+
+The energy is the lane's whole supply current from the pads to the demultiplexer outputs, at the trained settings, divided by the bit rate. The logic's power is not in it and has not been measured yet. The model's error rates assume 2 mV rms of input noise, 5 ps rms of random jitter and 36 mV of slicer offset added in the worse direction, and ngspice's devices are silent in transient, so the transistor runs prove no low error rate on their own.
+
+| Block figure | Value | Corner | Source |
+|---|---|---|---|
+| Return loss, 1 MHz to 1 GHz | 17.0 dB or more | ss | schematic with the extracted CTLE stage |
+| CTLE boost at 1 GHz, lowest and highest setting | −3.44 to 19.31 dB | ss | schematic with the extracted CTLE stage |
+| Slicer resolution, 20 mV input | 267.4 ps | ss | schematic with the extracted CTLE stage |
+| PI INL, worse interpolator | 4.99° | ff | schematic (characterisation sweep) |
+| PI steps | 64 rising steps of 64 | every corner | schematic (characterisation sweep) |
+| PI code memory | 1.77 ps (3 ps allowed) | ss | schematic (model bench's memory deck) |
+
+## Offsets before trim
+
+No trim ships. The slicer offset over 40 mismatch samples at tt (seeds 1 to 40, `slicer_offset` bench) lies from −15.2 to +19.4 mV as mean ± 3σ, a mean of 2.1 mV and σ of 5.8 mV. Without mismatch the four slicers sit within 0.22 mV of zero at every corner (characterisation tables of the same run). The link model carries 36 mV in the worse direction at every corner and still meets 10⁻¹², with the vertical margin above to spare.
+
+## Interpolator spacing
+
+The data and edge interpolators are meant to sit 90° apart at every code. Without mismatch their spacing error is 0.31° at worst (ss, characterisation sweep of the same run). Mismatch moves it more, and `make pi-mismatch` ran the same sweep at tt with the kit's mismatch on, once for each of the seeds 1 to 10 (record "Interpolator spacing over mismatch samples", tree of commit bacc8a4, schematic).
+
+| Figure over 10 samples at tt | Mean | σ | Largest |
+|---|---|---|---|
+| PI spacing error | 3.48° | 0.66° | 4.80° |
+| Spacing error at the clock buffer outputs | 3.87° | 1.22° | 5.73° |
+| PI INL, worse interpolator | 5.33° | 0.52° | 6.19° |
+
+The CDR locks the edge samples to the data crossings, so a spacing error of 4.8° (13.3 ps, 0.027 UI) moves the data samples that far from the eye centre. The model's tables carry no mismatch, and its bathtub of 0.592 UI at 10⁻¹² leaves about 0.3 UI on either side of the tracking point.
+
+## Crossed corners
+
+`make crossed` ran every block bench at five crossings that the locked corners leave out (ss at −40 °C, ff at 100 °C and 1.71 V, each process with its passives at the other extreme, and ss at −40 °C with low passives), and the whole trained lane at ss −40 °C 1.71 V and ff 100 °C 1.71 V. All 174 checks were met (record "Block benches and the trained lane at crossed corners", commit 65a1057, schematic with the extracted CTLE stage). The lane carried the PRBS7 with no error in both modes at both crossings. The thinnest margin is the CTLE tail's headroom, 153.9 mV against 150 mV at ss, 100 °C with low passives.
+
+## Area
+
+| Block | Area | Source |
+|---|---|---|
+| CTLE stage (two per lane) | 70.3 µm × 127.9 µm, 8996 µm² | drawn layout (`signoff run signoff/ctle.toml`) |
+| Lane logic | not measured yet | the logic's OpenROAD flow is not set up yet |
+
+The other analog blocks are not drawn.
+
+## Pins
+
+| Pin | Direction | Meaning |
+|---|---|---|
+| `padp`, `padn` | in | Differential data from the channel |
+| `i0`, `i90`, `i180`, `i270` | in | 1 GHz clock phases |
+| `iref` | in | 50 µA reference current |
+| `d0` to `d7`, `e0` to `e7` | out | Data and edge half-words at 250 MHz, d0 the earliest bit |
+| `ck4`, `ck8` | out | 250 MHz and 125 MHz clocks from the data divider, ck8 changing on falling edges of ck4 |
+| `long` | in | Long mode, from the logic's `ctle_long` |
+| `rs1_*`, `cs1_*`, `rs2_*`, `cs2_*` | in | CTLE resistor and capacitor banks, from the logic's `rs1`, `cs1`, `rs2`, `cs2` |
+| `t_0` to `t_15`, `si`, `sq` | in | PI thermometer and sign selects, from the logic's `pi_therm`, `pi_si`, `pi_sq` |
+| `vdd`, `vss` | supply | 1.8 V and ground |
+
+| Logic port | Direction | Meaning |
+|---|---|---|
+| `ck4`, `ck8`, `rst_n` | in | Clocks from the lane, asynchronous active-low reset |
+| `din[7:0]`, `ein[7:0]` | in | Half-words from the demultiplexers |
+| `word[15:0]` | out | Received word at 125 MHz, bit 0 the earliest |
+| `reg_write`, `reg_addr[3:0]`, `reg_wdata[15:0]`, `reg_rdata[15:0]` | in, out | Register bus on ck8 |
+| `trained`, `timeout`, `prbs_lock` | out | Training and checker status |
+| `boost[4:0]`, `pi_code[5:0]` | out | Settings in force |
+
+## Registers
+
+| Address | Register | Use |
+|---|---|---|
+| 0x0 | CONTROL | Training enable, manual mode, CDR enable, restart |
+| 0x1, 0x2 | MANUAL_BOOST, MANUAL_CODE | Settings forced in manual mode |
+| 0x3 | STATUS | Trained, time-out, locks, boost and code in force |
+| 0x4 | ERROR_COUNT | PRBS7 bit errors while locked |
+| 0x5, 0x6 | PROP_GAIN, INT_GAIN | CDR loop gains |
+| 0x7 to 0x9 | LOCK_TIMEOUT, CHECK_TIMEOUT, SETTLE_WORDS | Training time-outs |
+| 0xA, 0xB | QUALIFIED_SHORT, QUALIFIED_LONG | Boost settings that locked |
+
+"Lane logic registers" gives every bit and reset value.
+
+## Training
+
+After reset the sequencer steps the boost setting up from 0, waits for the CDR and the PRBS7 checker to lock at each setting, and keeps the first qualified setting whose late crossings after a run of equal bits are fewer than after a single bit. It then needs 1,024 error-free words in a row before it raises `trained`. With the reset values training ends within about 54,000 words (0.43 ms), with `trained` or with `timeout`. A channel beyond the CTLE's reach (the stripline cut to 50 dB at 1 GHz) ended in `timeout` after 41,024 words in the logic bench of the same run (model). Writing 1 to CONTROL bit 3 trains again from setting 0.
+
+## What the model assumes
+
+The link model superposes the pulse response of the transmitter, channel, pads and CTLE at the boost in force, limits it by the CTLE's DC transfer, and samples it at the instants that the characterised clock path gives for each PI code. It assumes a transmitter of ±0.8 V behind 2 × 50 Ω with 20 ps edges, 2 mV rms of input noise, 5 ps rms of random jitter and 36 mV of extra slicer offset. It has no supply noise, no crosstalk and no duty-cycle error beyond the characterised clock path. Its eye was 5 to 18 % taller than the transistor eye and within 1.2 % as wide in every lane run, and it samples 0.025 to 0.058 UI earlier than the transistor eye centre ("Sign-off results", section Transistor lane).
