@@ -102,7 +102,7 @@ CI enters through `.ci/run`, which prints the cores it has (the affinity and any
 
 CI has 120 minutes, and the machine kind promises 2 cores. The whole `.ci/run` must therefore finish within 75 minutes when pinned to two cores on this machine (`taskset -c 0,1 bash .ci/run`), so that a machine 1.5 times slower still fits. This change does not meet that yet, and `cpu_budget` in `signoff/pending` holds the figure.
 
-The ledger below gives the CPU minutes of each part (`make ledger`, user plus system time) in four clean-clone `.ci/run` runs pinned to two cores, all with an empty HOME and all green in their own terms. The unchanged commit 2c7543c ran on cores 6 and 7 while the other six cores ran development jobs, and its run ended in `SIGNOFF FAIL` only because the moved figures of the lock were missing. Commit b365ca3 ran on cores 0 and 1 with the other cores idle. Commit 65a1057 ran on cores 0 and 1 while `make crossed` ran four jobs on cores 4 to 7 for the first 45 of its 111.5 minutes and one lane bench ran on cores 2 to 7 for about 25 minutes. Commit 5857e32 ran on cores 0 and 1 while one OpenROAD process ran on core 7.
+The ledger below gives the CPU minutes of each part (`make ledger`, user plus system time) in four clean-clone `.ci/run` runs pinned to two cores, all with an empty HOME and all green in their own terms. The unchanged commit 2c7543c ran on cores 6 and 7 while the other six cores ran development jobs, and its run ended in `SIGNOFF FAIL` only because the moved figures of the lock were missing. Commit b365ca3 ran on cores 0 and 1 with the other cores idle. Commit 65a1057 ran on cores 0 and 1 while `make crossed` ran four jobs on cores 4 to 7 for the first 45 of its 111.5 minutes and one lane bench ran on cores 2 to 7 for about 25 minutes. Commit 5857e32 ran on cores 0 and 1 while OpenROAD runs and short scripts of other work ran one at a time on core 7.
 
 | Part | 2c7543c | b365ca3 | 65a1057 | 5857e32 |
 |---|---|---|---|---|

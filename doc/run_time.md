@@ -10,7 +10,7 @@ CPU time moves with the load on the machine, so a change in run time is judged b
 
 ## Ledger
 
-`make ledger` prints the ledger of the last test and sign-off run from the CPU times in `build/cpu/`. A command bench reports its own CPU time (`bench_cpu_s`), and the rest of the sign-off run is taken as the difference. The README gives the ledgers of four clean-clone `.ci/run` runs pinned to two cores: the unchanged commit 2c7543c (133.0 minutes, 222 CPU minutes, with the other six cores busy), commit b365ca3 (98.8 minutes, 185 CPU minutes, other cores idle), commit 65a1057 (111.5 minutes, 209 CPU minutes, with `make crossed` on four other cores for its first 45 minutes) and commit 5857e32 (113.0 minutes, 210 CPU minutes, one OpenROAD process on another core).
+`make ledger` prints the ledger of the last test and sign-off run from the CPU times in `build/cpu/`. A command bench reports its own CPU time (`bench_cpu_s`), and the rest of the sign-off run is taken as the difference. The README gives the ledgers of four clean-clone `.ci/run` runs pinned to two cores: the unchanged commit 2c7543c (133.0 minutes, 222 CPU minutes, with the other six cores busy), commit b365ca3 (98.8 minutes, 185 CPU minutes, other cores idle), commit 65a1057 (111.5 minutes, 209 CPU minutes, with `make crossed` on four other cores for its first 45 minutes) and commit 5857e32 (113.0 minutes, 210 CPU minutes, with OpenROAD runs one at a time on another core).
 
 These two-core figures miss the 75 minutes that the run must keep on this machine, and they stand in `signoff/pending` as `cpu_budget`. In the 5857e32 run each model bench took 19 to 20 CPU minutes, about 8 for the shared characterisation and about 11 for the interpolator's code-memory deck, and each lane bench 44 to 50 CPU minutes, almost all in its two transients. The same six transients took 21 % more CPU time than in the 65a1057 run, with the same decks and figures, so the cores were slower. The note "Lane run time on two cores" records the attempt to run the two transients one after the other, which made the run longer and was taken back. The speed of this machine's cores moved by up to a factor of 1.9 during that work, so two-core figures from different sessions cannot be compared closely.
 
