@@ -10,6 +10,7 @@ only the decks that hold a slicer.
 import fcntl
 import hashlib
 import os
+import re
 import shutil
 
 # raise when the key's recipe changes, so older entries are never read under a new meaning
@@ -112,6 +113,9 @@ def deck_key(deck, spiceinit, simulator, base):
     loose, subcircuits, stamps = [], {}, []
     wanted = []
     for line in logical_lines(deck):
+        # a source that reads its own file would be kept by a key that never saw the file
+        if re.search(r"\bfile\s*=", line, re.I):
+            raise CacheError(f"the deck reads a file that its key cannot follow: '{line}'")
         path = included_path(line)
         if path is None:
             add("deck", line)

@@ -110,6 +110,11 @@ for name, text in (("missing_include_fails", deck.replace(cells, os.path.join(wo
         check(name, False, "gave a key")
     except deck_cache.CacheError as error:
         check(name, "none.spice" in str(error), str(error))
+try:
+    key(deck.replace("Xpi x y pi", "Vpwl x 0 pwl file=codes.txt"))
+    check("file_source_fails", False, "gave a key")
+except deck_cache.CacheError as error:
+    check("file_source_fails", "codes.txt" in str(error), str(error))
 write(cells, CELLS.replace(".ends\n.subckt slicer", ".subckt slicer", 1).rsplit(".ends", 1)[0])
 try:
     key()
