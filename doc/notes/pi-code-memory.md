@@ -76,3 +76,7 @@ The memory deck costs well above the sweep, not under it. The turn alone spans 1
 | Attempt | Change | Result |
 |---|---|---|
 | 1 | Ten PMOS switches to vdd a cell, and lvt side, sign and inverter NMOS | pi_memory_ps 1.10 (tt), 1.77 (ss), 0.58 (ff) and 2.31 (ss_n40C_1v71), every interpolator row met |
+| 2 | The clock buffer's input coupling resistors (`XRP`, `XRN` in `spice/clkbuf.sp`) at half their length, about 11 kohm, which halves the coupling time constant to about 1.4 ns | pi_memory_ps 1.37 (tt), 10.02 (ss), 0.72 (ff) and 1.25 (ss_n40C_1v71); the aim is met at ss −40 °C, but at ss_100C_1v71 dck came 10.02 ps early in the word case, over the 3 ps row, so the change was not taken |
+
+Attempt 2 ran as `python3 benches/characterise.py --out build/char/CORNER --corner CORNER --memory --jobs 2` at each of the four corners on a tree of commit 37a2f43 with only the two resistors changed (schematic). Its interpolator rows stayed met at every corner (PI INL 2.49 to 5.00°, clock buffer INL 3.00 to 4.46° and spacing at most 0.68°, 64 rising steps, swing 179.7 mV at ss). The shorter time constant cut the turn case at every corner (2.31 to 1.11 ps at ss −40 °C) but made the word case worse, because the coupled mean now follows the step's longer period faster and further. At ss_100C_1v71 that shift reached 10.02 ps, which the run does not explain yet. The next attempt should keep the 22 kohm and hold the mean instead, for example with a DC-coupled first inverter biased from the replica.
+
