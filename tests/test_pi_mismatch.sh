@@ -93,6 +93,28 @@ except pi_mismatch.Failure as error:
     check("failed_sample_listed", False, str(error))
 if text is not None:
     check("failed_sample_listed", "| 3 | failed: ngspice exit 1 |" in text and "2 of 3 samples ran." in text, text)
+# a sweep that never ran, failed or logged an error is not measured
+class Process:
+    def __init__(self, code):
+        self.returncode = code
+
+
+class FakeRun:
+    def __init__(self, process, reused, log):
+        self.process, self.reused, self.name = process, reused, "sweep"
+        with open(os.path.join(work, "sweep.log"), "w") as handle:
+            handle.write(log)
+
+    def path(self, name):
+        return os.path.join(work, name)
+
+
+check("clean_sweep_measured", pi_mismatch.sweep_problem(FakeRun(Process(0), False, "ok\n")) is None)
+check("reused_sweep_measured", pi_mismatch.sweep_problem(FakeRun(None, True, "ok\n")) is None)
+check("unrun_sweep_refused", pi_mismatch.sweep_problem(FakeRun(None, False, "ok\n")) is not None)
+check("failed_sweep_refused", "exit 1" in (pi_mismatch.sweep_problem(FakeRun(Process(1), False, "ok\n")) or ""))
+check("logged_error_refused", pi_mismatch.sweep_problem(FakeRun(Process(0), False, "Error: singular matrix\n"))
+      is not None)
 refuses("missing_table_refused", lambda: pi_mismatch.record("tt_027C_1v80", [1, 4], work, {}, "abc1234"))
 finish()
 PY

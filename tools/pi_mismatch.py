@@ -72,6 +72,15 @@ def sample_figures(folder):
     return figures
 
 
+def sweep_problem(run):
+    """Why a sample's sweep cannot be measured, or None"""
+    if run.process is None and not run.reused:
+        return "the sweep was never run"
+    if run.process is not None and run.process.returncode != 0:
+        return f"ngspice exit {run.process.returncode}"
+    return characterise.spice_errors(run.path(f"{run.name}.log"))
+
+
 def simulate(corner_name, out, seeds, jobs):
     """Run the characterisation's clock-path sweep once a seed and write each sample's phase tables"""
     runs, corners, failures = {}, {}, {}
@@ -88,8 +97,9 @@ def simulate(corner_name, out, seeds, jobs):
     for seed, run in runs.items():
         folder = os.path.join(out, f"sample_{seed}")
         try:
-            if run.process is not None and run.process.returncode != 0:
-                raise characterise.Failure(f"ngspice exit {run.process.returncode}")
+            problem = sweep_problem(run)
+            if problem:
+                raise characterise.Failure(problem)
             clocks = characterise.clock_path(run, corners[seed], characterise.STEP_LOW, characterise.STEP_HIGH)
             for name, source in (("pi_phases.txt", "pi"), ("clkbuf_phases.txt", "raw")):
                 characterise.write_table(os.path.join(folder, name), corners[seed],
