@@ -80,11 +80,14 @@ module prbs7_chk #(
   assign dead          = checked.dead;
   assign errored       = (|mismatch) | dead;
 
-  // Count flipped bits
+  // Count flipped bits as an adder tree
   always_comb begin
-    flip_count = '0;
+    logic [4:0] sums [2*WIDTH];
     for (int bit_index = 0; bit_index < WIDTH; bit_index++)
-      flip_count = flip_count + 5'(flipped[bit_index]);
+      sums[WIDTH + bit_index] = 5'(flipped[bit_index]);
+    for (int node = WIDTH - 1; node >= 1; node--)
+      sums[node] = sums[2*node] + sums[2*node + 1];
+    flip_count = sums[1];
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -128,14 +131,26 @@ module prbs7_chk #(
     end
   end
 
-  // Count errors while locked, saturating
+  // Count errors while locked, saturating. The word's flip count is registered first,
+  // so the count of one word and the add into the total never share a cycle.
+  logic [4:0] flips_counted;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      flips_counted <= '0;
+    else if (clear_count || !locked)
+      flips_counted <= '0;
+    else
+      flips_counted <= flip_count;
+  end
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
       error_count <= '0;
     else if (clear_count)
       error_count <= '0;
-    else if (locked)
-      error_count <= (error_count > 16'hffff - 16'(flip_count)) ? 16'hffff : error_count + 16'(flip_count);
+    else
+      error_count <= (error_count > 16'hffff - 16'(flips_counted)) ? 16'hffff : error_count + 16'(flips_counted);
   end
 
 endmodule

@@ -25,6 +25,8 @@ module rx_logic (
     output logic        timeout
 );
 
+  logic        rst4_n;
+  logic        rst8_n;
   logic [15:0] pair_data;
   logic [15:0] pair_edges;
   logic        train_enable;
@@ -48,11 +50,35 @@ module rx_logic (
   logic [4:0]  single_total;
   logic [4:0]  train_boost;
   logic [31:0] qualified;
+  logic [5:0]  code_next;
+  logic [4:0]  boost_next;
+  logic [15:0] therm_next;
+  logic        si_next;
+  logic        sq_next;
+  logic        long_next;
+  logic [1:0]  rs1_next;
+  logic [1:0]  rs2_next;
+  logic [3:0]  cs1_next;
+  logic [3:0]  cs2_next;
+
+  // Release the reset in each clock domain through its own synchroniser.
+  // The ck4 domain's flops capture on its falling edge, so its synchroniser does too.
+  reset_sync #(.FALLING(1'b1)) ck4_reset (
+      .clk        (ck4),
+      .rst_n      (rst_n),
+      .rst_sync_n (rst4_n)
+  );
+
+  reset_sync ck8_reset (
+      .clk        (ck8),
+      .rst_n      (rst_n),
+      .rst_sync_n (rst8_n)
+  );
 
   rx_gearbox gearbox (
       .ck4   (ck4),
       .ck8   (ck8),
-      .rst_n (rst_n),
+      .rst_n (rst4_n),
       .din   (din),
       .ein   (ein),
       .data  (pair_data),
@@ -60,14 +86,14 @@ module rx_logic (
   );
 
   // Take the word at the ck8 edge that takes the pair
-  always_ff @(posedge ck8 or negedge rst_n) begin
-    if (!rst_n) word <= '0;
+  always_ff @(posedge ck8 or negedge rst8_n) begin
+    if (!rst8_n) word <= '0;
     else        word <= pair_data;
   end
 
   prbs7_chk prbs_check (
       .clk         (ck8),
-      .rst_n       (rst_n),
+      .rst_n       (rst8_n),
       .word        (word),
       .clear_count (clear_errors),
       .locked      (prbs_lock),
@@ -75,10 +101,10 @@ module rx_logic (
       .error_count (error_count)
   );
 
-  // The loop votes on the pair directly, for one word of latency
+  // The loop scores the pair's edges at the edge that takes it and steps one word later
   cdr_bb cdr (
       .clk          (ck8),
-      .rst_n        (rst_n),
+      .rst_n        (rst8_n),
       .data         (pair_data),
       .edges        (pair_edges),
       .enable       (cdr_enable),
@@ -87,6 +113,7 @@ module rx_logic (
       .prop_gain    (prop_gain),
       .int_gain     (int_gain),
       .code         (pi_code),
+      .code_next    (code_next),
       .locked       (cdr_lock),
       .run_late     (run_late),
       .run_total    (run_total),
@@ -96,7 +123,7 @@ module rx_logic (
 
   train_seq sequencer (
       .clk           (ck8),
-      .rst_n         (rst_n),
+      .rst_n         (rst8_n),
       .run           (train_enable && !manual),
       .restart       (restart),
       .cdr_lock      (cdr_lock),
@@ -116,30 +143,54 @@ module rx_logic (
   );
 
   // Apply the manual boost in manual mode
-  always_ff @(posedge ck8 or negedge rst_n) begin
-    if (!rst_n) boost <= '0;
-    else        boost <= manual ? manual_boost : train_boost;
-  end
+  assign boost_next = manual ? manual_boost : train_boost;
 
+  // Decode the analog controls from the next values into flops that load with them,
+  // so each line changes once at a step and the decoders add no latency
   ctle_map banks (
-      .boost     (boost),
-      .ctle_long (ctle_long),
-      .rs1       (rs1),
-      .cs1       (cs1),
-      .rs2       (rs2),
-      .cs2       (cs2)
+      .boost     (boost_next),
+      .ctle_long (long_next),
+      .rs1       (rs1_next),
+      .cs1       (cs1_next),
+      .rs2       (rs2_next),
+      .cs2       (cs2_next)
   );
 
   pi_decode decode (
-      .code  (pi_code),
-      .therm (pi_therm),
-      .si    (pi_si),
-      .sq    (pi_sq)
+      .code  (code_next),
+      .therm (therm_next),
+      .si    (si_next),
+      .sq    (sq_next)
   );
+
+  // Reset to the decodes of boost 0 and code 0, which are all zeros
+  always_ff @(posedge ck8 or negedge rst8_n) begin
+    if (!rst8_n) begin
+      boost     <= '0;
+      ctle_long <= 1'b0;
+      rs1       <= '0;
+      cs1       <= '0;
+      rs2       <= '0;
+      cs2       <= '0;
+      pi_therm  <= '0;
+      pi_si     <= 1'b0;
+      pi_sq     <= 1'b0;
+    end else begin
+      boost     <= boost_next;
+      ctle_long <= long_next;
+      rs1       <= rs1_next;
+      cs1       <= cs1_next;
+      rs2       <= rs2_next;
+      cs2       <= cs2_next;
+      pi_therm  <= therm_next;
+      pi_si     <= si_next;
+      pi_sq     <= sq_next;
+    end
+  end
 
   rx_regs registers (
       .clk           (ck8),
-      .rst_n         (rst_n),
+      .rst_n         (rst8_n),
       .write         (reg_write),
       .addr          (reg_addr),
       .wdata         (reg_wdata),

@@ -24,12 +24,16 @@ module train_seq #(
     output logic [31:0] qualified
 );
 
-  localparam int SUM_BITS = $clog2(MEASURE_WORDS * 16 + 1);
+  localparam int SUM_BITS    = $clog2(MEASURE_WORDS * 16 + 1);
+  localparam int SCALED_BITS = SUM_BITS + MARGIN_SHIFT + 1;
+  localparam int STEP_BITS   = $clog2(SUM_BITS + 1);
 
   typedef enum logic [2:0] {
     SETTLE,
     WAIT_LOCK,
     MEASURE,
+    MULTIPLY,
+    DECIDE,
     FINAL_SETTLE,
     CHECK,
     DONE
@@ -44,41 +48,58 @@ module train_seq #(
   logic [SUM_BITS-1:0]   run_sum;
   logic [SUM_BITS-1:0]   single_late_sum;
   logic [SUM_BITS-1:0]   single_sum;
-  localparam int SCALED_BITS = SUM_BITS + MARGIN_SHIFT + 1;
-
-  logic [SCALED_BITS-1:0]          run_late_scaled;
-  logic [SCALED_BITS-1:0]          single_late_scaled;
-  logic [SCALED_BITS+SUM_BITS-1:0] run_late_share;
-  logic [SCALED_BITS+SUM_BITS-1:0] single_late_share;
-  logic                  run_not_late;
   logic                  last_setting;
 
   // Compare the late fractions after a run and after a single bit by cross products.
   // Runs must come earlier by 2^-MARGIN_SHIFT of their crossings, because near the
   // balance point the two fractions differ by less than their noise over 256 words
-  // and a plain comparison picks the setting by chance.
-  assign run_late_scaled    = (SCALED_BITS'(run_late_sum) << MARGIN_SHIFT) + SCALED_BITS'(run_sum);
-  assign single_late_scaled = SCALED_BITS'(single_late_sum) << MARGIN_SHIFT;
-  assign run_late_share     = run_late_scaled * single_sum;
-  assign single_late_share  = single_late_scaled * run_sum;
-  assign run_not_late       = run_late_share <= single_late_share;
-  assign last_setting      = boost == 5'd31;
+  // and a plain comparison picks the setting by chance. Each product is formed one
+  // multiplier bit a word, so no cycle holds more than one add of SCALED_BITS.
+  logic [SCALED_BITS-1:0]          run_late_scaled;
+  logic [SCALED_BITS-1:0]          single_late_scaled;
+  logic [SCALED_BITS+SUM_BITS-1:0] run_late_share;
+  logic [SCALED_BITS+SUM_BITS-1:0] single_late_share;
+  logic [SCALED_BITS:0]            run_late_partial;
+  logic [SCALED_BITS:0]            single_late_partial;
+  logic [STEP_BITS-1:0]            multiply_step;
+
+  assign run_late_scaled     = (SCALED_BITS'(run_late_sum) << MARGIN_SHIFT) + SCALED_BITS'(run_sum);
+  assign single_late_scaled  = SCALED_BITS'(single_late_sum) << MARGIN_SHIFT;
+  assign run_late_partial    = (SCALED_BITS+1)'(run_late_share[SCALED_BITS+SUM_BITS-1:SUM_BITS])
+                               + (run_late_share[0] ? (SCALED_BITS+1)'(run_late_scaled) : '0);
+  assign single_late_partial = (SCALED_BITS+1)'(single_late_share[SCALED_BITS+SUM_BITS-1:SUM_BITS])
+                               + (single_late_share[0] ? (SCALED_BITS+1)'(single_late_scaled) : '0);
+  assign last_setting        = boost == 5'd31;
+
+  // Word counts against their limits
+  logic settle_done;
+  logic lock_given_up;
+  logic check_given_up;
+  logic check_passed;
+
+  assign settle_done    = words >= settle_words;
+  assign lock_given_up  = words >= lock_timeout;
+  assign check_given_up = words >= check_timeout;
+  assign check_passed   = clean_words == 16'(CHECK_WORDS - 1);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state           <= SETTLE;
-      words           <= '0;
-      clean_words     <= '0;
-      boost           <= '0;
-      have_best       <= 1'b0;
-      best_boost      <= '0;
-      trained         <= 1'b0;
-      timeout         <= 1'b0;
-      qualified       <= '0;
-      run_late_sum    <= '0;
-      run_sum         <= '0;
-      single_late_sum <= '0;
-      single_sum      <= '0;
+      state             <= SETTLE;
+      words             <= '0;
+      clean_words       <= '0;
+      boost             <= '0;
+      have_best         <= 1'b0;
+      best_boost        <= '0;
+      trained           <= 1'b0;
+      timeout           <= 1'b0;
+      qualified         <= '0;
+      run_late_sum      <= '0;
+      run_sum           <= '0;
+      single_late_sum   <= '0;
+      single_sum        <= '0;
+      run_late_share    <= '0;
+      single_late_share <= '0;
+      multiply_step     <= '0;
     end else if (restart) begin
       state       <= SETTLE;
       words       <= '0;
@@ -95,7 +116,7 @@ module train_seq #(
         // Let the CDR settle after a boost change
         SETTLE, FINAL_SETTLE: begin
           words <= words + 1'b1;
-          if (words >= settle_words) begin
+          if (settle_done) begin
             if (state == SETTLE) state <= WAIT_LOCK;
             else                 state <= CHECK;
             words       <= '0;
@@ -113,7 +134,7 @@ module train_seq #(
             run_sum         <= '0;
             single_late_sum <= '0;
             single_sum      <= '0;
-          end else if (words >= lock_timeout) begin
+          end else if (lock_given_up) begin
             words <= '0;
             if (!last_setting) begin
               state <= SETTLE;
@@ -128,8 +149,7 @@ module train_seq #(
           end
         end
 
-        // Collect crossings, then keep the first setting where runs no longer cross late.
-        // At setting 31 this one is the highest qualified.
+        // Collect crossings, then load the multipliers
         MEASURE: begin
           words <= words + 1'b1;
           if (words < 16'(MEASURE_WORDS)) begin
@@ -138,26 +158,43 @@ module train_seq #(
             single_late_sum <= single_late_sum + SUM_BITS'(single_late);
             single_sum      <= single_sum + SUM_BITS'(single_total);
           end else begin
-            qualified[boost] <= 1'b1;
-            have_best        <= 1'b1;
-            best_boost       <= boost;
-            words            <= '0;
-            if (run_not_late || last_setting) begin
-              state <= FINAL_SETTLE;
-            end else begin
-              state <= SETTLE;
-              boost <= boost + 1'b1;
-            end
+            state             <= MULTIPLY;
+            words             <= '0;
+            run_late_share    <= (SCALED_BITS+SUM_BITS)'(single_sum);
+            single_late_share <= (SCALED_BITS+SUM_BITS)'(run_sum);
+            multiply_step     <= '0;
+          end
+        end
+
+        // Add one shifted multiplicand a word, low multiplier bit first
+        MULTIPLY: begin
+          run_late_share    <= {run_late_partial, run_late_share[SUM_BITS-1:1]};
+          single_late_share <= {single_late_partial, single_late_share[SUM_BITS-1:1]};
+          multiply_step     <= multiply_step + 1'b1;
+          if (multiply_step == STEP_BITS'(SUM_BITS - 1)) state <= DECIDE;
+        end
+
+        // Keep the first setting where runs no longer cross late.
+        // At setting 31 this one is the highest qualified.
+        DECIDE: begin
+          qualified[boost] <= 1'b1;
+          have_best        <= 1'b1;
+          best_boost       <= boost;
+          if (run_late_share <= single_late_share || last_setting) begin
+            state <= FINAL_SETTLE;
+          end else begin
+            state <= SETTLE;
+            boost <= boost + 1'b1;
           end
         end
 
         // Require a long error-free run of the checker
         CHECK: begin
           words <= words + 1'b1;
-          if (prbs_lock && !word_error && clean_words == 16'(CHECK_WORDS - 1)) begin
+          if (prbs_lock && !word_error && check_passed) begin
             state   <= DONE;
             trained <= 1'b1;
-          end else if (words >= check_timeout) begin
+          end else if (check_given_up) begin
             state   <= DONE;
             timeout <= 1'b1;
           end else if (prbs_lock && !word_error) begin

@@ -107,7 +107,7 @@ cp rtl/*.sv rtl/word_layout.txt "$copy/rtl/"
 cp benches/reset_test.sh benches/reset_test.sv benches/codes.py "$copy/benches/"
 cp tools/gen_tables.py "$copy/tools/"
 cp spice/ctle_map.csv "$copy/spice/"
-sed -i "s/if (!rst_n) boost <= '0;/if (!rst_n) boost <= boost;/" "$copy/rtl/rx_logic.sv"
+sed -i "s/^      boost     <= '0;/      boost     <= boost;/" "$copy/rtl/rx_logic.sv"
 if [ "$(diff rtl/rx_logic.sv "$copy/rtl/rx_logic.sv" | grep -c '^>')" != 1 ]; then
   fail "reset_test_finds_unreset_output" "the boost reset line was not found in rtl/rx_logic.sv"
 elif bash "$copy/benches/reset_test.sh" > "$work/unreset.log" 2> "$work/unreset.err"; then

@@ -16,8 +16,10 @@ module cdr_tb;
   logic        locked;
   logic [4:0]  run_late, run_total, single_late, single_total;
 
-  cdr_bb cdr (.clk, .rst_n, .data, .edges, .enable, .manual, .manual_code, .prop_gain, .int_gain, .code, .locked,
-              .run_late, .run_total, .single_late, .single_total);
+  logic [5:0]  code_next;
+
+  cdr_bb cdr (.clk, .rst_n, .data, .edges, .enable, .manual, .manual_code, .prop_gain, .int_gain, .code, .code_next,
+              .locked, .run_late, .run_total, .single_late, .single_total);
 
   always #4 clk = ~clk;
 
@@ -27,6 +29,12 @@ module cdr_tb;
     data  = word_data;
     edges = word_edges;
     @(posedge clk) #1;
+  endtask
+
+  // Present a word with no crossing, so the last word's votes reach the code. The edges
+  // are scored at the clock that takes a word and counted at the next.
+  task automatic flush();
+    send({16{data[15]}}, {16{data[15]}});
   endtask
 
   task automatic restart_loop();
@@ -57,6 +65,7 @@ module cdr_tb;
     restart_loop();
     start_code = code;
     repeat (16) send(ALTERNATE, ALTERNATE);
+    flush();
     total = code_step(start_code, code);
     report("cdr_early_moves_code_up", total == 8, $sformatf("moved %0d codes in 16 words, expected +8", total));
 
@@ -64,6 +73,7 @@ module cdr_tb;
     restart_loop();
     start_code = code;
     repeat (16) send(ALTERNATE, ~ALTERNATE);
+    flush();
     total = code_step(start_code, code);
     report("cdr_late_moves_code_down", total == -8 && code == 6'd56,
            $sformatf("moved %0d codes to %0d in 16 words, expected -8 to 56 across the wrap", total, code));
@@ -77,6 +87,7 @@ module cdr_tb;
       if (w % 2 == 0) send(16'h0000, 16'h7fff);
       else            send(16'hffff, 16'h8000);
     end
+    flush();
     total = code_step(start_code, code);
     report("cdr_boundary_edge_early", total >= 7,
            $sformatf("moved %0d codes, expected at least +7 from the edges between words", total));
@@ -86,6 +97,7 @@ module cdr_tb;
       if (w % 2 == 0) send(16'h0000, 16'hffff);
       else            send(16'hffff, 16'h0000);
     end
+    flush();
     total = code_step(start_code, code);
     report("cdr_boundary_edge_late", total <= -7,
            $sformatf("moved %0d codes, expected at most -7 from the edges between words", total));
@@ -94,11 +106,13 @@ module cdr_tb;
     restart_loop();
     start_code = code;
     repeat (8) send(ALTERNATE, (ALTERNATE & 16'h0fff) | (~ALTERNATE & 16'hf000));
+    flush();
     total = code_step(start_code, code);
     report("cdr_majority_early", total == 4, $sformatf("moved %0d codes, expected +4 from 12 early and 4 late", total));
     restart_loop();
     start_code = code;
     repeat (8) send(ALTERNATE, (ALTERNATE & 16'h00ff) | (~ALTERNATE & 16'hff00));
+    flush();
     total = code_step(start_code, code);
     report("cdr_tied_votes_hold", total == 0, $sformatf("moved %0d codes on a tie", total));
 

@@ -97,9 +97,11 @@ module logic_tb;
     #1 value = reg_rdata;
   endtask
 
+  // The bus takes writes once the ck8 domain's reset synchroniser has released
   task automatic reset_lane();
     #1000 rst_n = 1'b0;
     #10000 rst_n = 1'b1;
+    repeat (2) @(posedge ck8);
   endtask
 
   task automatic wait_flags(input int limit, output int words);
