@@ -94,11 +94,12 @@ void Link::clock_period(long period, const std::function<void(const WordReport&)
                         half_word(edge_bits_, period - kHalfWordLag));
         return;
     }
-    if (phase != 2 || !logic_.ck4_fall_ck8_toggle(options_.skew)) return;
+    if (phase != 2) return;
+    const bool word_edge = logic_.ck4_fall_ck8_toggle(options_.skew);
 
-    // schedule a new code or boost from this ck8 edge
+    // schedule a new code or boost from either ck8 edge, since the loop steps the code on
+    // the falling one
     WordReport report;
-    report.word = words_++;
     report.period = period;
     report.time = phases_.instant(kSd0, code_, period) - data_.slicers.aperture[kSd0];
     report.logic = logic_.outputs();
@@ -108,6 +109,8 @@ void Link::clock_period(long period, const std::function<void(const WordReport&)
         changes_.push_back({report.time + options_.ck4_delay + options_.pi_settle, requested_code_,
                             requested_boost_});
     }
+    if (!word_edge) return;
+    report.word = words_++;
     report.code = code_;
     if (per_word) per_word(report);
 }

@@ -16,7 +16,9 @@ module cdr_bb
     input  logic [15:0]          prop_gain,
     input  logic [15:0]          int_gain,
     output logic [5:0]           code,
-    output logic [5:0]           code_next,
+    output logic [15:0]          therm,
+    output logic                 si,
+    output logic                 sq,
     output logic                 locked,
     output logic [4:0]           run_late,
     output logic [4:0]           run_total,
@@ -24,9 +26,9 @@ module cdr_bb
     output logic [4:0]           single_total
 );
 
-  // Phase in codes with 20 fractional bits, frequency in codes a word with 20 fractional bits.
-  // The proportional gain is in 2^-12 code and the integral gain in 2^-20 code a word per vote.
-  localparam int FRACTION    = 20;
+  // Phase in codes with 12 fractional bits, the proportional gain's unit. Frequency in codes
+  // a word with 20 fractional bits, the integral gain's unit, of which the phase takes the top.
+  localparam int FRACTION    = 12;
   localparam int PHASE_BITS  = 6 + FRACTION;
   localparam int FREQ_BITS   = 24;
   localparam int COUNT_BITS  = $clog2(WORD_BITS + 1);
@@ -78,16 +80,25 @@ module cdr_bb
     end
   end
 
-  // Count votes as adder trees. A crossing that comes after the edge sample means the clock is early.
+  // Count votes as adder trees, and register the vote.
+  // A crossing that comes after the edge sample means the clock is early.
   logic [COUNT_BITS-1:0] early_count;
   logic [COUNT_BITS-1:0] late_count;
-  logic                  vote_up;
-  logic                  vote_down;
+  logic                  voted_up;
+  logic                  voted_down;
 
   assign early_count = count_ones(early_edges);
   assign late_count  = count_ones(late_edges);
-  assign vote_up     = early_count > late_count;
-  assign vote_down   = late_count > early_count;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      voted_up   <= 1'b0;
+      voted_down <= 1'b0;
+    end else begin
+      voted_up   <= early_count > late_count;
+      voted_down <= late_count > early_count;
+    end
+  end
 
   function automatic logic [COUNT_BITS-1:0] count_ones(input logic [WORD_BITS-1:0] bits);
     logic [COUNT_BITS-1:0] sums [2*WORD_BITS];
@@ -98,68 +109,116 @@ module cdr_bb
     return sums[1];
   endfunction
 
-  // Form every candidate from registers alone, so only the vote's select follows the count
+  // Step the phase on the falling edge of the word clock, half a word after the vote.
+  // The vote's tree fills the word between the pair's handover and the vote register, and
+  // the select that follows fits in the half word, which keeps the loop's latency near two words.
+  // The falling-edge side works from its own copies of the controls, so each add has a whole word.
+  logic [15:0]                 step_gain;
+  logic [15:0]                 integral_gain;
+  logic                        held_manual;
+  logic                        held_enable;
+  logic [5:0]                  held_code;
   logic [PHASE_BITS-1:0]       phase;
   logic signed [FREQ_BITS-1:0] frequency;
-  logic [PHASE_BITS-1:0]       phase_drift;
-  logic [PHASE_BITS-1:0]       phase_step;
+  logic [PHASE_BITS-1:0]       drift;
+  logic [PHASE_BITS-1:0]       drift_up;
+  logic [PHASE_BITS-1:0]       drift_down;
+  logic [PHASE_BITS-1:0]       drift_next;
+  logic [PHASE_BITS-1:0]       drift_up_next;
+  logic [PHASE_BITS-1:0]       drift_down_next;
+
+  // Keep the frequency's drift with each proportional step added, one word behind the
+  // frequency, so every candidate phase is a single add of registers
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      step_gain     <= '0;
+      integral_gain <= '0;
+      held_manual   <= 1'b0;
+      held_enable   <= 1'b0;
+      held_code     <= '0;
+      drift         <= '0;
+      drift_up      <= '0;
+      drift_down    <= '0;
+    end else begin
+      step_gain     <= prop_gain;
+      integral_gain <= int_gain;
+      held_manual   <= manual;
+      held_enable   <= enable;
+      held_code     <= manual_code;
+      drift         <= drift_next;
+      drift_up      <= drift_up_next;
+      drift_down    <= drift_down_next;
+    end
+  end
+
+  // Add and decode every candidate in parallel, so only the select follows the vote.
+  // Synthesis keeps loop_candidates whole, or it shares one adder behind the select and
+  // the vote's half word then holds an add.
+  logic signed [FREQ_BITS-1:0] frequency_up;
+  logic signed [FREQ_BITS-1:0] frequency_down;
   logic [PHASE_BITS-1:0]       phase_hold;
   logic [PHASE_BITS-1:0]       phase_up;
   logic [PHASE_BITS-1:0]       phase_down;
-  logic signed [FREQ_BITS-1:0] frequency_up;
-  logic signed [FREQ_BITS-1:0] frequency_down;
-  logic [PHASE_BITS-1:0]       phase_next;
-  logic signed [FREQ_BITS-1:0] frequency_next;
+  logic [17:0]                 lines_hold;
+  logic [17:0]                 lines_up;
+  logic [17:0]                 lines_down;
+  logic [17:0]                 lines_manual;
 
-  assign phase_drift    = PHASE_BITS'(signed'(frequency));
-  assign phase_step     = PHASE_BITS'({prop_gain, 8'd0});
-  assign phase_hold     = phase + phase_drift;
-  assign phase_up       = phase + phase_drift + phase_step;
-  assign phase_down     = phase + phase_drift - phase_step;
-  assign frequency_up   = saturate((FREQ_BITS+1)'(frequency) + (FREQ_BITS+1)'(signed'({1'b0, int_gain})));
-  assign frequency_down = saturate((FREQ_BITS+1)'(frequency) - (FREQ_BITS+1)'(signed'({1'b0, int_gain})));
+  loop_candidates #(
+      .FRACTION   (FRACTION),
+      .PHASE_BITS (PHASE_BITS),
+      .FREQ_BITS  (FREQ_BITS)
+  ) candidates (
+      .phase          (phase),
+      .frequency      (frequency),
+      .drift          (drift),
+      .drift_up       (drift_up),
+      .drift_down     (drift_down),
+      .integral_gain  (integral_gain),
+      .step_gain      (step_gain),
+      .drift_next     (drift_next),
+      .drift_up_next  (drift_up_next),
+      .drift_down_next(drift_down_next),
+      .phase_hold     (phase_hold),
+      .phase_up       (phase_up),
+      .phase_down     (phase_down),
+      .frequency_up   (frequency_up),
+      .frequency_down (frequency_down),
+      .lines_hold     (lines_hold),
+      .lines_up       (lines_up),
+      .lines_down     (lines_down)
+  );
 
-  function automatic logic signed [FREQ_BITS-1:0] saturate(input logic signed [FREQ_BITS:0] value);
-    if (value > (FREQ_BITS+1)'((1 << (FREQ_BITS - 1)) - 1))
-      return FREQ_BITS'((1 << (FREQ_BITS - 1)) - 1);
-    else if (value < -(FREQ_BITS+1)'((1 << (FREQ_BITS - 1)) - 1))
-      return -FREQ_BITS'((1 << (FREQ_BITS - 1)) - 1);
-    else
-      return value[FREQ_BITS-1:0];
-  endfunction
+  pi_decode decode_manual (.code(held_code), .therm(lines_manual[17:2]), .si(lines_manual[1]), .sq(lines_manual[0]));
 
-  // Step the phase and frequency
-  always_comb begin
-    phase_next     = phase;
-    frequency_next = frequency;
-    if (manual) begin
-      phase_next     = {manual_code, FRACTION'(0)};
-      frequency_next = '0;
-    end else if (enable) begin
-      if (vote_up) begin
-        phase_next     = phase_up;
-        frequency_next = frequency_up;
-      end else if (vote_down) begin
-        phase_next     = phase_down;
-        frequency_next = frequency_down;
+  // Step the phase and frequency by the registered vote, and load the interpolator
+  // lines with the new phase
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase           <= '0;
+      frequency       <= '0;
+      {therm, si, sq} <= '0;
+    end else if (held_manual) begin
+      phase           <= {held_code, FRACTION'(0)};
+      frequency       <= '0;
+      {therm, si, sq} <= lines_manual;
+    end else if (held_enable) begin
+      if (voted_up) begin
+        phase           <= phase_up;
+        frequency       <= frequency_up;
+        {therm, si, sq} <= lines_up;
+      end else if (voted_down) begin
+        phase           <= phase_down;
+        frequency       <= frequency_down;
+        {therm, si, sq} <= lines_down;
       end else begin
-        phase_next     = phase_hold;
+        phase           <= phase_hold;
+        {therm, si, sq} <= lines_hold;
       end
     end
   end
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      phase     <= '0;
-      frequency <= '0;
-    end else begin
-      phase     <= phase_next;
-      frequency <= frequency_next;
-    end
-  end
-
-  assign code      = phase[PHASE_BITS-1:FRACTION];
-  assign code_next = phase_next[PHASE_BITS-1:FRACTION];
+  assign code = phase[PHASE_BITS-1:FRACTION];
 
   // Count crossings for training, split by the bit before the crossing
   always_ff @(posedge clk or negedge rst_n) begin
@@ -176,10 +235,7 @@ module cdr_bb
     end
   end
 
-  // Call the loop locked over a window with enough votes and no strong net pull.
-  // The votes are registered first, so the window's counts never follow the vote's tree.
-  logic                        voted_up;
-  logic                        voted_down;
+  // Call the loop locked over a window with enough votes and no strong net pull
   logic [WINDOW_BITS-1:0]      window_words;
   logic [WINDOW_BITS-1:0]      active_words;
   logic signed [WINDOW_BITS:0] net_votes;
@@ -191,15 +247,11 @@ module cdr_bb
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      voted_up     <= 1'b0;
-      voted_down   <= 1'b0;
       window_words <= '0;
       active_words <= '0;
       net_votes    <= '0;
       locked       <= 1'b0;
     end else begin
-      voted_up   <= vote_up;
-      voted_down <= vote_down;
       if (window_words == WINDOW_BITS'(LOCK_WINDOW - 1)) begin
         locked       <= active_next >= WINDOW_BITS'(LOCK_MIN_ACTIVE)
                         && net_next <= signed'((WINDOW_BITS+1)'(LOCK_MAX_NET))

@@ -21,7 +21,6 @@ module prbs7_chk #(
   logic [6:0]          flip_history;
   logic [WIDTH-1:0]    mismatch;
   logic [WIDTH-1:0]    flipped;
-  logic [4:0]          flip_count;
   logic [RUN_BITS-1:0] clean_run;
   logic [RUN_BITS-1:0] errored_run;
   logic [6:0]          received_next;
@@ -80,16 +79,6 @@ module prbs7_chk #(
   assign dead          = checked.dead;
   assign errored       = (|mismatch) | dead;
 
-  // Count flipped bits as an adder tree
-  always_comb begin
-    logic [4:0] sums [2*WIDTH];
-    for (int bit_index = 0; bit_index < WIDTH; bit_index++)
-      sums[WIDTH + bit_index] = 5'(flipped[bit_index]);
-    for (int node = WIDTH - 1; node >= 1; node--)
-      sums[node] = sums[2*node] + sums[2*node + 1];
-    flip_count = sums[1];
-  end
-
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       received         <= '0;
@@ -131,17 +120,19 @@ module prbs7_chk #(
     end
   end
 
-  // Count errors while locked, saturating. The word's flip count is registered first,
-  // so the count of one word and the add into the total never share a cycle.
-  logic [4:0] flips_counted;
+  // Count errors while locked, saturating. The flipped bits are registered, then their
+  // count, so the recovery, the count and the add into the total each have a word.
+  logic [WIDTH-1:0] flips_seen;
+  logic [4:0]       flips_counted;
 
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)
+    if (!rst_n) begin
+      flips_seen    <= '0;
       flips_counted <= '0;
-    else if (clear_count || !locked)
-      flips_counted <= '0;
-    else
-      flips_counted <= flip_count;
+    end else begin
+      flips_seen    <= (clear_count || !locked) ? '0 : flipped;
+      flips_counted <= clear_count ? '0 : count_flips(flips_seen);
+    end
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -152,5 +143,14 @@ module prbs7_chk #(
     else
       error_count <= (error_count > 16'hffff - 16'(flips_counted)) ? 16'hffff : error_count + 16'(flips_counted);
   end
+
+  function automatic logic [4:0] count_flips(input logic [WIDTH-1:0] bits);
+    logic [4:0] sums [2*WIDTH];
+    for (int bit_index = 0; bit_index < WIDTH; bit_index++)
+      sums[WIDTH + bit_index] = 5'(bits[bit_index]);
+    for (int node = WIDTH - 1; node >= 1; node--)
+      sums[node] = sums[2*node] + sums[2*node + 1];
+    return sums[1];
+  endfunction
 
 endmodule

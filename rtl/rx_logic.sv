@@ -50,11 +50,7 @@ module rx_logic (
   logic [4:0]  single_total;
   logic [4:0]  train_boost;
   logic [31:0] qualified;
-  logic [5:0]  code_next;
   logic [4:0]  boost_next;
-  logic [15:0] therm_next;
-  logic        si_next;
-  logic        sq_next;
   logic        long_next;
   logic [1:0]  rs1_next;
   logic [1:0]  rs2_next;
@@ -113,7 +109,9 @@ module rx_logic (
       .prop_gain    (prop_gain),
       .int_gain     (int_gain),
       .code         (pi_code),
-      .code_next    (code_next),
+      .therm        (pi_therm),
+      .si           (pi_si),
+      .sq           (pi_sq),
       .locked       (cdr_lock),
       .run_late     (run_late),
       .run_total    (run_total),
@@ -145,8 +143,8 @@ module rx_logic (
   // Apply the manual boost in manual mode
   assign boost_next = manual ? manual_boost : train_boost;
 
-  // Decode the analog controls from the next values into flops that load with them,
-  // so each line changes once at a step and the decoders add no latency
+  // Decode the CTLE controls from the next boost into flops that load with it, so each
+  // line changes once at a step. The loop drives the interpolator lines from its own flops.
   ctle_map banks (
       .boost     (boost_next),
       .ctle_long (long_next),
@@ -156,14 +154,7 @@ module rx_logic (
       .cs2       (cs2_next)
   );
 
-  pi_decode decode (
-      .code  (code_next),
-      .therm (therm_next),
-      .si    (si_next),
-      .sq    (sq_next)
-  );
-
-  // Reset to the decodes of boost 0 and code 0, which are all zeros
+  // Reset to the decode of boost 0, which is all zeros
   always_ff @(posedge ck8 or negedge rst8_n) begin
     if (!rst8_n) begin
       boost     <= '0;
@@ -172,9 +163,6 @@ module rx_logic (
       cs1       <= '0;
       rs2       <= '0;
       cs2       <= '0;
-      pi_therm  <= '0;
-      pi_si     <= 1'b0;
-      pi_sq     <= 1'b0;
     end else begin
       boost     <= boost_next;
       ctle_long <= long_next;
@@ -182,9 +170,6 @@ module rx_logic (
       cs1       <= cs1_next;
       rs2       <= rs2_next;
       cs2       <= cs2_next;
-      pi_therm  <= therm_next;
-      pi_si     <= si_next;
-      pi_sq     <= sq_next;
     end
   end
 

@@ -28,11 +28,12 @@ module train_seq #(
   localparam int SCALED_BITS = SUM_BITS + MARGIN_SHIFT + 1;
   localparam int STEP_BITS   = $clog2(SUM_BITS + 1);
 
-  typedef enum logic [2:0] {
+  typedef enum logic [3:0] {
     SETTLE,
     WAIT_LOCK,
     MEASURE,
     MULTIPLY,
+    COMPARE,
     DECIDE,
     FINAL_SETTLE,
     CHECK,
@@ -71,16 +72,33 @@ module train_seq #(
                                + (single_late_share[0] ? (SCALED_BITS+1)'(single_late_scaled) : '0);
   assign last_setting        = boost == 5'd31;
 
-  // Word counts against their limits
+  // Compare the word counts with their limits into flops, so no wide compare meets the
+  // state's decode. A flag describes the count of the word before, so each wait ends one
+  // word after its limit, and a flag is ignored while its count has just restarted.
   logic settle_done;
   logic lock_given_up;
   logic check_given_up;
   logic check_passed;
+  logic runs_not_late;
+  logic counting;
+  logic clean_counting;
 
-  assign settle_done    = words >= settle_words;
-  assign lock_given_up  = words >= lock_timeout;
-  assign check_given_up = words >= check_timeout;
-  assign check_passed   = clean_words == 16'(CHECK_WORDS - 1);
+  assign counting       = words != '0;
+  assign clean_counting = clean_words != '0;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      settle_done    <= 1'b0;
+      lock_given_up  <= 1'b0;
+      check_given_up <= 1'b0;
+      check_passed   <= 1'b0;
+    end else begin
+      settle_done    <= words >= settle_words;
+      lock_given_up  <= words >= lock_timeout;
+      check_given_up <= words >= check_timeout;
+      check_passed   <= clean_words >= 16'(CHECK_WORDS - 1);
+    end
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -100,6 +118,7 @@ module train_seq #(
       run_late_share    <= '0;
       single_late_share <= '0;
       multiply_step     <= '0;
+      runs_not_late     <= 1'b0;
     end else if (restart) begin
       state       <= SETTLE;
       words       <= '0;
@@ -116,7 +135,7 @@ module train_seq #(
         // Let the CDR settle after a boost change
         SETTLE, FINAL_SETTLE: begin
           words <= words + 1'b1;
-          if (settle_done) begin
+          if (settle_done && counting) begin
             if (state == SETTLE) state <= WAIT_LOCK;
             else                 state <= CHECK;
             words       <= '0;
@@ -134,7 +153,7 @@ module train_seq #(
             run_sum         <= '0;
             single_late_sum <= '0;
             single_sum      <= '0;
-          end else if (lock_given_up) begin
+          end else if (lock_given_up && counting) begin
             words <= '0;
             if (!last_setting) begin
               state <= SETTLE;
@@ -171,7 +190,12 @@ module train_seq #(
           run_late_share    <= {run_late_partial, run_late_share[SUM_BITS-1:1]};
           single_late_share <= {single_late_partial, single_late_share[SUM_BITS-1:1]};
           multiply_step     <= multiply_step + 1'b1;
-          if (multiply_step == STEP_BITS'(SUM_BITS - 1)) state <= DECIDE;
+          if (multiply_step == STEP_BITS'(SUM_BITS - 1)) state <= COMPARE;
+        end
+
+        COMPARE: begin
+          runs_not_late <= run_late_share <= single_late_share;
+          state         <= DECIDE;
         end
 
         // Keep the first setting where runs no longer cross late.
@@ -180,7 +204,7 @@ module train_seq #(
           qualified[boost] <= 1'b1;
           have_best        <= 1'b1;
           best_boost       <= boost;
-          if (run_late_share <= single_late_share || last_setting) begin
+          if (runs_not_late || last_setting) begin
             state <= FINAL_SETTLE;
           end else begin
             state <= SETTLE;
@@ -191,10 +215,10 @@ module train_seq #(
         // Require a long error-free run of the checker
         CHECK: begin
           words <= words + 1'b1;
-          if (prbs_lock && !word_error && check_passed) begin
+          if (prbs_lock && !word_error && check_passed && clean_counting) begin
             state   <= DONE;
             trained <= 1'b1;
-          end else if (check_given_up) begin
+          end else if (check_given_up && counting) begin
             state   <= DONE;
             timeout <= 1'b1;
           end else if (prbs_lock && !word_error) begin

@@ -16,12 +16,26 @@ module cdr_tb;
   logic        locked;
   logic [4:0]  run_late, run_total, single_late, single_total;
 
-  logic [5:0]  code_next;
+  logic [15:0] therm;
+  logic        si, sq;
 
-  cdr_bb cdr (.clk, .rst_n, .data, .edges, .enable, .manual, .manual_code, .prop_gain, .int_gain, .code, .code_next,
-              .locked, .run_late, .run_total, .single_late, .single_total);
+  cdr_bb cdr (.clk, .rst_n, .data, .edges, .enable, .manual, .manual_code, .prop_gain, .int_gain, .code, .therm, .si,
+              .sq, .locked, .run_late, .run_total, .single_late, .single_total);
 
   always #4 clk = ~clk;
+
+  // The interpolator lines must always be the decode of the code, since both load on one edge
+  logic [15:0] expected_therm;
+  logic        expected_si, expected_sq;
+  int          line_mismatches = 0;
+  int          line_checks = 0;
+
+  pi_decode expected (.code(code), .therm(expected_therm), .si(expected_si), .sq(expected_sq));
+
+  always @(posedge clk) begin
+    line_checks++;
+    if ({therm, si, sq} !== {expected_therm, expected_si, expected_sq}) line_mismatches++;
+  end
 
   // Present one word and let the loop take it
   task automatic send(input logic [15:0] word_data, input logic [15:0] word_edges);
@@ -31,10 +45,11 @@ module cdr_tb;
     @(posedge clk) #1;
   endtask
 
-  // Present a word with no crossing, so the last word's votes reach the code. The edges
-  // are scored at the clock that takes a word and counted at the next.
+  // Present two words with no crossing, so the last word's votes reach the code. The edges
+  // are scored at the clock that takes a word, the vote is registered at the next, and the
+  // code steps on the falling edge after that.
   task automatic flush();
-    send({16{data[15]}}, {16{data[15]}});
+    repeat (2) send({16{data[15]}}, {16{data[15]}});
   endtask
 
   task automatic restart_loop();
@@ -144,6 +159,7 @@ module cdr_tb;
     send(ALTERNATE, ALTERNATE);
     report("cdr_leaves_manual_from_its_code", code == 6'd41, $sformatf("code %0d after one word at 41.5", code));
     enable = 1'b0;
+    send(ALTERNATE, ALTERNATE);
     start_code = code;
     repeat (8) send(ALTERNATE, ALTERNATE);
     report("cdr_disabled_holds", code == start_code, $sformatf("code %0d from %0d while disabled", code, start_code));
@@ -174,6 +190,9 @@ module cdr_tb;
     @(posedge clk) #1;
     report("cdr_counts_after_single", single_total == 16 && single_late == 0 && run_total == 0,
            $sformatf("single %0d of %0d late, run %0d", single_late, single_total, run_total));
+
+    report("cdr_lines_follow_code", line_mismatches == 0 && line_checks > 500,
+           $sformatf("%0d of %0d words with lines that are not the code's decode", line_mismatches, line_checks));
 
     $display("cdr_tb finished, %0d failed", failures);
     $finish;
