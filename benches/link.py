@@ -131,12 +131,25 @@ def interpolator_figures(tables):
 
 def memory_command(mode, workdir):
     """Command of the interpolators' code memory in a bench mode, or None"""
-    # Only the model bench measures it, since no lane row reads it. It runs apart from the
-    # characterisation, so that the tables stay the same for every bench and can be shared.
-    if mode != "model":
+    # The lane bench runs at every corner and prints the pi_memory row's figure. The model bench
+    # runs at the typical corner for the tracking row alone, so it needs no memory deck. The deck
+    # runs apart from the characterisation, beside it.
+    if mode != "lane":
         return None
     return ["python3", os.path.join(ROOT, "benches", "characterise.py"),
             "--out", os.path.join(workdir, "memory"), "--memory-only"]
+
+
+def joined(parts):
+    """The figures of every (source, figures) part in one table, failing on a name printed twice"""
+    printed, sources = {}, {}
+    for source, figures in parts:
+        repeated = [name for name in figures if name in printed]
+        if repeated:
+            fail(f"{source} and {sources[repeated[0]]} both print {', '.join(repeated)}")
+        printed.update(figures)
+        sources.update({name: source for name in figures})
+    return printed
 
 
 def start_lane(mode, model, workdir):
@@ -202,26 +215,27 @@ def main():
     memory = Step("memory", command, workdir) if command else None
     char, char_cpu = step("characterise", ["python3", os.path.join(ROOT, "benches", "char_tables.py"),
                                            "--out", tables], workdir)
-    interpolators = interpolator_figures(tables)
-    interpolators.update({name: char[name] for name in pi_figures.FIGURES})
-    if memory:
+    parts = []
+    if args.mode == "lane":
+        # the interpolator rows, from the characterisation's clock-path sweep and the memory deck
+        interpolators = interpolator_figures(tables)
+        interpolators.update({name: char[name] for name in pi_figures.FIGURES})
         found, memory_cpu = memory.finish()
         if "pi_memory_ps" not in found:
             fail("the memory deck gave no pi_memory_ps")
         interpolators["pi_memory_ps"] = found["pi_memory_ps"]
         interpolators["memory_cpu_s"] = f"{memory_cpu:.1f}"
+        parts.append(("the interpolators", interpolators))
 
     # train and track on the model
     model_out = os.path.join(workdir, "model")
-    model, model_cpu = step("model", [MODEL, "model", "--char", tables, "--out", model_out], workdir)
+    model, _ = step("model", [MODEL, "model", "--char", tables, "--out", model_out], workdir)
     say(f"{corner}: model trained long boost {model.get('trained_boost_long')} code "
         f"{model.get('trained_code_long')}, short boost {model.get('trained_boost_short')} code "
         f"{model.get('trained_code_short')}")
+    parts.append(("the model", model))
 
-    printed = dict(interpolators)
-    if args.mode == "model":
-        printed.update(model)
-    else:
+    if args.mode == "lane":
         # run both transistor lanes side by side, each in its own folder
         lanes = {mode: start_lane(mode, model, workdir) for mode in MODES}
         broken = [f"{mode} lane (exit {run.wait()})" for mode, run in lanes.items() if run.wait() != 0]
@@ -230,14 +244,14 @@ def main():
         results = {}
         for mode, run in lanes.items():
             results[mode] = trained_lane(mode, model, *run.finish(), tables, workdir)
-            printed.update({("" if mode == "long" else f"{mode}_") + name: value
-                            for name, value in results[mode].items()})
+            parts.append((f"the {mode} lane", {("" if mode == "long" else f"{mode}_") + name: value
+                                               for name, value in results[mode].items()}))
 
+    # rxmodel prints model_cpu_s itself
+    parts.append(("the bench", {"characterise_cpu_s": f"{char_cpu:.1f}", "bench_cpu_s": f"{children_cpu():.1f}"}))
+    printed = joined(parts)
     for name, value in printed.items():
         print(f"{name} = {value}")
-    print(f"characterise_cpu_s = {char_cpu:.1f}")
-    print(f"model_cpu_s = {model_cpu:.1f}")
-    print(f"bench_cpu_s = {children_cpu():.1f}")
 
     # outside signoff, end with the product checker's verdict on the transistor words of both modes
     if args.corner and args.mode == "lane":

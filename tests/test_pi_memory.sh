@@ -165,7 +165,7 @@ except characterise.Failure as error:
 sys.exit(1 if failed else 0)
 PY
 
-# only the model bench runs the memory deck
+# only the lane bench runs the memory deck, since the model bench runs at tt for the tracking row alone
 echo "test_pi_memory: bench modes"
 python3 - <<'PY' || failures=$((failures + 1))
 import sys
@@ -175,8 +175,8 @@ import link
 
 model = link.memory_command("model", "run")
 lane = link.memory_command("lane", "run")
-good = model is not None and model[-1] == "--memory-only" and lane is None
-print("PASS memory_in_model_mode_only" if good else f"FAIL memory_in_model_mode_only: {model} and {lane}")
+good = lane is not None and lane[-1] == "--memory-only" and model is None
+print("PASS memory_in_lane_mode_only" if good else f"FAIL memory_in_lane_mode_only: {lane} and {model}")
 sys.exit(0 if good else 1)
 PY
 

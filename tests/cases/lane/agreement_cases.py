@@ -73,4 +73,17 @@ check("carried_never_locked", not link.lane_carried_data({**good, "checker_bits"
 check("carried_lost_lock", not link.lane_carried_data({**good, "checker_lost_lock": "1"}))
 check("carried_missing_figure", raises(link.lane_carried_data, {"bit_errors": "0"}))
 
+# the lane bench prints the interpolators', the model's and both lanes' figures in one list, and a
+# name that two of them print would leave signoff one of the two values
+parts = [("the model", {"ber_decades": "700", "eye_snr_long": "14"}),
+         ("the long lane", {"bit_errors": "0"}), ("the short lane", {"short_bit_errors": "0"})]
+printed = link.joined(parts)
+check("joined_in_order", list(printed) == ["ber_decades", "eye_snr_long", "bit_errors", "short_bit_errors"],
+      list(printed))
+try:
+    link.joined(parts + [("the bench", {"eye_snr_long": "1"})])
+    check("joined_repeat_refused", False, "accepted")
+except SystemExit as stop:
+    check("joined_repeat_refused", stop.code != 0, f"exit {stop.code}")
+
 sys.exit(1 if failures else 0)
