@@ -94,7 +94,7 @@ for name, good in checks:
 sys.exit(1 if failed else 0)
 EOF
 
-# read the interpolator rows from the pi sweep and no other model row
+# read the interpolator rows from the pi sweep, and the lane's model and memory rows from the lane
 echo "checking which rows the pi sweep stands in for"
 python3 - <<'EOF' || failures=$((failures + 1))
 import sys
@@ -110,16 +110,16 @@ limits = {row["figure"]: (row["name"], row.get("min"), row.get("max")) for row i
 
 # give each moved row's figure, row name and printed name, with the limits that the row sets
 moved = [
-    ("model.pi_inl_deg", "pi_inl", "pi_inl_deg"),
-    ("model.pi_rising_steps", "pi_monotonic", "pi_rising_steps"),
-    ("model.pi_spacing_error_deg", "pi_spacing", "pi_spacing_error_deg"),
-    ("model.clkbuf_inl_deg", "clkbuf_inl", "clkbuf_inl_deg"),
-    ("model.clkbuf_rising_steps", "clkbuf_monotonic", "clkbuf_rising_steps"),
-    ("model.clkbuf_spacing_error_deg", "clkbuf_spacing", "clkbuf_spacing_error_deg"),
-    ("model.pi_swing_mv", "pi_swing", "pi_swing_mv"),
-    ("model.pi_output_cm_low_v", "pi_cm_low", "pi_output_cm_low_v"),
-    ("model.pi_output_cm_high_v", "pi_cm_high", "pi_output_cm_high_v"),
-    ("model.pi_supply_ma", "pi_supply", "pi_supply_ma"),
+    ("lane.pi_inl_deg", "pi_inl", "pi_inl_deg"),
+    ("lane.pi_rising_steps", "pi_monotonic", "pi_rising_steps"),
+    ("lane.pi_spacing_error_deg", "pi_spacing", "pi_spacing_error_deg"),
+    ("lane.clkbuf_inl_deg", "clkbuf_inl", "clkbuf_inl_deg"),
+    ("lane.clkbuf_rising_steps", "clkbuf_monotonic", "clkbuf_rising_steps"),
+    ("lane.clkbuf_spacing_error_deg", "clkbuf_spacing", "clkbuf_spacing_error_deg"),
+    ("lane.pi_swing_mv", "pi_swing", "pi_swing_mv"),
+    ("lane.pi_output_cm_low_v", "pi_cm_low", "pi_output_cm_low_v"),
+    ("lane.pi_output_cm_high_v", "pi_cm_high", "pi_output_cm_high_v"),
+    ("lane.pi_supply_ma", "pi_supply", "pi_supply_ma"),
 ]
 got = {printed: (names, low, high) for printed, names, low, high, _ in crossed.rows_of("pi")}
 failed = 0
@@ -132,17 +132,27 @@ extra = sorted(set(got) - {printed for _, _, printed in moved})
 print("PASS pi_rows_no_extra" if not extra else f"FAIL pi_rows_no_extra: also {extra}")
 failed += bool(extra)
 
-# keep every model row outside the table out of every bench that the tool runs
-unmapped = {row["figure"]: row["name"] for row in rows
-            if row["figure"].startswith("model.") and row["figure"] not in crossed.SWEEP_STAND_INS}
-judged = {name for bench in crossed.BENCHES for _, names, *_ in crossed.rows_of(bench) for name in names.split(", ")}
-for figure in ("model.ber_decades", "model.eye_snr_long"):
-    good = figure in unmapped and unmapped[figure] not in judged
-    print(f"PASS unmapped_{figure}" if good else f"FAIL unmapped_{figure}: mapped, judged or not a row")
+# judge the model's rows and the code memory, which the lane prints, on the lane at its crossings,
+# and leave the stretch row and the model bench's own row at tt out
+lane = {printed: (names, low, high) for printed, names, low, high, _ in crossed.rows_of("lane")}
+for figure, name, printed in [("lane.ber_decades", "tracking", "ber_decades"),
+                              ("lane.bathtub_ui", "bathtub", "bathtub_ui"),
+                              ("lane.pi_memory_ps", "pi_memory", "pi_memory_ps")]:
+    want = limits.get(figure)
+    good = want is not None and want[0] == name and lane.get(printed) == want and figure not in crossed.SWEEP_STAND_INS
+    print(f"PASS lane_row_{printed}" if good else f"FAIL lane_row_{printed}: got {lane.get(printed)}, row {want}")
     failed += not good
-stray = sorted(set(unmapped.values()) & judged)
-print("PASS model_rows_not_judged" if not stray else f"FAIL model_rows_not_judged: {stray}")
-failed += bool(stray)
+good = "lane.eye_snr_long" in limits and "eye_snr_long" not in lane
+print("PASS lane_stretch_eye_snr_not_judged" if good else "FAIL lane_stretch_eye_snr_not_judged: judged or not a row")
+failed += not good
+judged = {name for bench in crossed.BENCHES for _, names, *_ in crossed.rows_of(bench) for name in names.split(", ")}
+model_rows = sorted(row["name"] for row in rows if row["figure"].startswith("model."))
+good = model_rows == ["tracking_typical"] and "tracking_typical" not in judged
+print("PASS model_rows_not_judged" if good else f"FAIL model_rows_not_judged: model rows {model_rows}")
+failed += not good
+stale = sorted(figure for figure in crossed.SWEEP_STAND_INS if figure not in limits)
+print("PASS stand_ins_name_rows" if not stale else f"FAIL stand_ins_name_rows: no row reads {stale}")
+failed += bool(stale)
 sys.exit(1 if failed else 0)
 EOF
 

@@ -29,8 +29,8 @@ CROSSINGS = [
 # Benches in the order they are queued, the longest first.
 # demux_setup and demux_hold run benches/demux_timing.sp with every slicer output
 # launched at the design's slowest (450 ps) and fastest (100 ps) resolution.
-# The trained lane (characterisation, training on the model, both modes on transistors, the
-# model's eyes beside them and the checker) runs only at the two crossings that the locked
+# The trained lane (characterisation and code memory, training and tracking on the model, both
+# modes on transistors, the model's eyes beside them and the checker) runs only at the two crossings that the locked
 # corners are furthest from, since each run costs about as much as every block bench together.
 LANE_CROSSINGS = ["ss_n40C_1v71", "ff_100C_1v71"]
 BENCHES = {
@@ -52,20 +52,21 @@ TABLE_ORDER = ["term", "ctle", "op", "slicer", "slicer_offset", "pi", "demux_set
 STAND_INS = {"ctle.boost_low_db": "ctle.boost_low_bank_db",
              "ctle.boost_high_db": "ctle.boost_high_bank_db"}
 
-# In sign-off the interpolator rows read the model bench, which takes them from the
-# characterisation's own clock-path sweep. Here the pi bench runs that sweep at each crossing,
-# so its figures stand in for them. The model's other rows need the link model and are not judged.
+# In sign-off the interpolator rows read the lane bench, which takes them from its own
+# characterisation's clock-path sweep. Here the lane runs at two crossings only, and the pi bench
+# runs that sweep at every crossing, so its figures stand in for them. The lane's other rows from
+# the model (tracking, bathtub) and its code memory are judged on the lane at its two crossings.
 SWEEP_STAND_INS = {
-    "model.pi_inl_deg": "pi.pi_inl_deg",
-    "model.pi_rising_steps": "pi.pi_rising_steps",
-    "model.pi_spacing_error_deg": "pi.pi_spacing_error_deg",
-    "model.clkbuf_inl_deg": "pi.clkbuf_inl_deg",
-    "model.clkbuf_rising_steps": "pi.clkbuf_rising_steps",
-    "model.clkbuf_spacing_error_deg": "pi.clkbuf_spacing_error_deg",
-    "model.pi_swing_mv": "pi.pi_swing_mv",
-    "model.pi_output_cm_low_v": "pi.pi_output_cm_low_v",
-    "model.pi_output_cm_high_v": "pi.pi_output_cm_high_v",
-    "model.pi_supply_ma": "pi.pi_supply_ma",
+    "lane.pi_inl_deg": "pi.pi_inl_deg",
+    "lane.pi_rising_steps": "pi.pi_rising_steps",
+    "lane.pi_spacing_error_deg": "pi.pi_spacing_error_deg",
+    "lane.clkbuf_inl_deg": "pi.clkbuf_inl_deg",
+    "lane.clkbuf_rising_steps": "pi.clkbuf_rising_steps",
+    "lane.clkbuf_spacing_error_deg": "pi.clkbuf_spacing_error_deg",
+    "lane.pi_swing_mv": "pi.pi_swing_mv",
+    "lane.pi_output_cm_low_v": "pi.pi_output_cm_low_v",
+    "lane.pi_output_cm_high_v": "pi.pi_output_cm_high_v",
+    "lane.pi_supply_ma": "pi.pi_supply_ma",
 }
 
 # The demultiplexer has no sign-off row. Its bench compares five words at tt_027C_1v80.
@@ -272,8 +273,8 @@ def lane_lines(lane_runs):
     corners = list(lane_runs)
     lines = ["", "## Trained lane", "",
              "The lane bench ran at " + " and ".join(corners) + " as it does in sign-off. It characterises the "
-             "blocks on the schematic with the extracted CTLE stage, trains the lane on the link model, runs the "
-             "long-mode and short-mode transistor lanes at the trained codes, feeds their words through the "
+             "blocks on the schematic with the extracted CTLE stage and measures the interpolators' code memory, "
+             "trains and tracks the lane on the link model, runs the long-mode and short-mode transistor lanes at the trained codes, feeds their words through the "
              "logic's checker and measures the model's eye on the same bits. The figures that a sign-off row reads "
              "are judged in the table above. Every figure that the bench printed is listed below, as printed by "
              "that run.", ""]
@@ -315,11 +316,13 @@ def write_table(path, results, cpu, samples, commit, wall, jobs, lane_runs):
         f"The slicer offset is the mean ± 3σ of {samples} mismatch samples (seeds 1 to {samples}), and every "
         "other run uses seed 1. The demultiplexer benches have no sign-off row, so every stream must be "
         "error-free over at least the five words that the bench compares at tt_027C_1v80. The interpolator "
-        "rows, which the model bench prints in sign-off from the characterisation's clock-path sweep, are "
-        "judged here on the figures of the pi bench's sweep. The lane bench runs at "
-        + " and ".join(LANE_CROSSINGS) + " only, and its agreement rows compare the transistor lane with the "
-        "link model. Stretch rows gate nothing and are not judged, and their figures are listed with the lane's "
-        "other figures. A run that crashes or prints no figure counts as missed.",
+        "rows, which the lane bench prints in sign-off from its characterisation's clock-path sweep, are "
+        "judged here on the figures of the pi bench's sweep at every crossing. The lane bench runs at "
+        + " and ".join(LANE_CROSSINGS) + " only. There it is judged on the rows of its transistor lanes, on "
+        "its agreement rows, which compare the transistor lane with the link model, on the model's tracking "
+        "and bathtub rows and on the interpolators' code memory. Stretch rows gate nothing and are not judged, "
+        "and their figures are listed with the lane's other figures. A run that crashes or prints no figure "
+        "counts as missed.",
         "",
         "| Bench | Figure | Rows | Limit | " + " | ".join(c[0] for c in CROSSINGS) + " |",
         "|---|---|---|---|" + "---|" * len(CROSSINGS),
