@@ -42,9 +42,9 @@ $(MODEL_SYNTHETIC)/.done: tests/cases/model/synthetic_tables.py
 	python3 $< $(MODEL_SYNTHETIC)
 	@touch $@
 
-# bathtub and training plots from a model bench run, outside CI since they need matplotlib
-# SIGNOFF_RUN is the bench's own folder, such as build/signoff/rx.sim.model/spec/model/ss_100C_1v71.
+# bathtub and training plots of the model in a lane bench run, outside CI since they need matplotlib
+# SIGNOFF_RUN is the bench's own folder, such as build/signoff/rx.sim.lane/spec/lane/ss_100C_1v71.
 PLOT_PYTHON ?= python3
 margin-plots:
-	@test -n "$(SIGNOFF_RUN)" || { echo "margin-plots: set SIGNOFF_RUN to the model bench's run folder"; exit 1; }
+	@test -n "$(SIGNOFF_RUN)" || { echo "margin-plots: set SIGNOFF_RUN to the lane bench's run folder"; exit 1; }
 	$(PLOT_PYTHON) tools/plot_margin.py $(SIGNOFF_RUN) $(if $(COMMIT),--commit $(COMMIT))

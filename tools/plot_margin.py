@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Bathtub and training trace of a model bench run"""
+"""Bathtub and training trace of the model in a lane bench run"""
 
 import argparse
 import csv
@@ -155,7 +155,7 @@ def plot_training(run, out, caption):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", help="the model bench's run folder under build/signoff (holds model.out and model/)")
+    parser.add_argument("run", help="the lane bench's run folder under build/signoff (holds model.out and model/)")
     parser.add_argument("--out", default=str(ROOT / "doc" / "plots"), help="folder for the PNG files")
     parser.add_argument("--commit", help="commit of the run (default: the work tree's HEAD)")
     args = parser.parse_args()
@@ -166,7 +166,7 @@ def main():
     # name the run in every caption
     corner = run_corner(run)
     commit = args.commit or head_commit()
-    caption = (f"model bench, {corner}, commit {commit}\n"
+    caption = (f"model in the lane bench, {corner}, commit {commit}\n"
                "blocks characterised on the schematic with the extracted CTLE stage, link on the model")
     say(f"drawing {run} ({corner}, commit {commit})")
 
