@@ -988,7 +988,7 @@ def main():
                ("temp_c", f"{corner.temp:g}" if corner.temp is not None else "unknown"),
                ("source", netlist_source(corner.netlist))]
 
-    # the code memory alone, for the model bench
+    # the code memory alone, for the lane bench
     if args.memory_only:
         memory_run = Run(os.path.join(work, "memory"), "memory", memory_deck(corner))
         run_all([memory_run], 1)

@@ -71,22 +71,22 @@ or part stands in ``signoff/pending``.
      - high
      - Latency of 2 words or less and a proportional step of half a code, which holds the dither to 0.08 UI.
      - ``cdr_bb`` votes on the word that the gearbox hands over at the same ck8 edge, so the latency is one
-       word. The ``model`` bench prints ``deviation_ui`` under ±200 ppm and 0.2 UIpp at 2 MHz at every
-       corner, and the ``logic`` bench checks the code's drift and jitter amplitude.
+       word. The ``lane`` bench (the ``model`` bench before the rows moved to the lane) prints
+       ``deviation_ui`` under ±200 ppm and 0.2 UIpp at 2 MHz at every corner, and the ``logic`` bench checks the code's drift and jitter amplitude.
    * - R7
      - A 120 mV, 0.45 UI eye sampled 0.08 UI off centre with a 36 mV offset leaves about 15 mV of margin,
        an estimated rate near 3e-7.
      - high
      - The eye is budgeted jointly at the worst sampling point, with a design target of 170 mV and 0.55 UI
        at ss.
-     - The ``model`` bench's margin scan (``scan_m0.15_decades`` to ``scan_p0.15_decades``) at every corner,
-       with the tracking row on ``ber_decades``.
+     - The model's margin scan (``scan_m0.15_decades`` to ``scan_p0.15_decades``), printed by the ``lane``
+       bench at every corner, with the tracking row on ``lane.ber_decades``.
    * - R8
      - Quadrature error appears twice in the data-to-edge spacing, so a PI inside the 15° row can leave
        30° of spacing error.
      - medium
      - clk_in holds its I-to-Q error within 4°, and a project row holds the spacing error to 9°.
-     - ``model`` bench at the three corners, whose characterisation sweeps the clock path, with the project
+     - ``lane`` bench at the three corners, whose characterisation sweeps the clock path, with the project
        rows ``pi_spacing`` and ``clkbuf_spacing`` on the spacing error at the PI and clock buffer
        outputs. The mismatch samples for the datasheet are not run yet (``make pi`` runs the sweep outside
        sign-off).
@@ -101,7 +101,7 @@ or part stands in ``signoff/pending``.
        every code.
      - medium
      - The lag is stated, and the phase detector and the model use both PIs' measured phases.
-     - The ``model`` bench prints the spacing of pi_edge from pi_data over every code from the
+     - The ``lane`` bench prints the spacing of pi_edge from pi_data over every code from the
        characterisation's sweep (``pi_spacing_min_deg``, ``pi_spacing_max_deg``). The model takes all four
        slicers' measured sampling instants from the characterisation, and the ``logic`` bench trains and
        tracks on them.
@@ -200,7 +200,8 @@ or part stands in ``signoff/pending``.
        the sweep's pace, and code 63 from its operating point stepped to code 0 and held one word. Because
        the copies share the time grid, the step sizes cannot move one copy against another. No run at a
        finer step was made to bound the deck's own error.
-     - Project row ``pi_memory`` (3 ps) from the model bench at every corner: 1.10 ps at tt, 1.77 ps at ss
+     - Project row ``pi_memory`` (3 ps), now from the lane bench at every corner and from the model bench
+       in the runs quoted here: 1.10 ps at tt, 1.77 ps at ss
        and 0.58 ps at ff, and 2.31 ps at ss −40 °C 1.71 V from the characterisation there, which now runs
        (note "Interpolator code memory", schematic). The interpolator outputs lie within 0.14 ps, and the
        rest comes from the clock buffer's AC-coupled input, so the 2 ps aim is missed at ss −40 °C and
@@ -259,7 +260,8 @@ or part stands in ``signoff/pending``.
      - ``tools/crossed.py`` picks a bench's rows by the bench name in each row's figure, so once the
        interpolator rows read ``model.pi_*`` it ran the pi sweep at every crossing and judged nothing.
      - medium
-     - The moved rows are mapped onto the figures of the pi sweep, which prints the model bench's names,
+     - The moved rows are mapped onto the figures of the pi sweep, which prints the names that the lane
+       bench (at first the model bench) prints,
        and the tool stops on a bench that no row reads. ``make pi`` runs the sweep through
        ``tools/corner_header.sh`` outside sign-off.
      - ``tests/test_crossed.sh``, and the pi sweep alone at the five crossings with the tree of commit

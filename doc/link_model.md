@@ -2,7 +2,7 @@
 
 The link model is a bit-by-bit C++ model of the lane that closes the training and CDR loops through the real logic. It superposes the pulse response of the transmitter, channel, pads and CTLE for every bit that was sent, samples it at the instants that the PI table gives for the code in force, decides each sample in one of the four slicers with its own offset, noise and jitter, and feeds the decisions to `rx_logic`, which Verilator compiles from `rtl/`. The boost setting and PI code that the logic sets then change the response and the sampling instants. Every figure it prints comes from the model, with block data simulated on the schematic at one corner.
 
-`build/bin/rxmodel model` trains the lane from reset on the long and the short channel, tracks a frequency offset with sinusoidal jitter, and estimates the error rate. The `model` bench runs it through `benches/link.py`, after `benches/characterise.py` has written the corner's tables.
+`build/bin/rxmodel model` trains the lane from reset on the long and the short channel, tracks a frequency offset with sinusoidal jitter, and estimates the error rate. The `lane` bench runs it through `benches/link.py` at every corner, after `benches/characterise.py` has written the corner's tables, and prints its figures for the tracking, eye SNR and bathtub rows beside the transistor lane's. The `model` bench runs the same command at the typical corner alone, for the tracking_typical row.
 
 ## Signal path
 
@@ -80,7 +80,7 @@ It writes three tables into the output folder:
 | `margin_scan.csv` | offset_ui, decades | The seven offsets of the margin scan, worst of the eight runs at each |
 | `bathtub.csv` | offset_ui, decades | The 33 offsets of the bathtub of the run with the narrowest opening, at 0 decades throughout when that run did not train or lost lock |
 
-`make margin-plots SIGNOFF_RUN=DIR` redraws `doc/plots/model_margin_scan.png` (the bathtub from `bathtub.csv`, with the 10⁻¹² line and the opening) and `doc/plots/model_training_long.png` (the training trace, with the PI code unwrapped so that it does not jump by 64 at the wrap) from the folder of a model bench run. That folder is `build/signoff/rx.sim.model/spec/model/CORNER` after `signoff sim signoff/rx.toml model --corner CORNER`. The captions name the bench, the corner (from the folder's `header.spice`) and the commit (the work tree's HEAD, marked when it has local changes), so draw them right after the run. The script needs matplotlib, which CI does not install, so set `PLOT_PYTHON` to a Python that has it.
+`make margin-plots SIGNOFF_RUN=DIR` redraws `doc/plots/model_margin_scan.png` (the bathtub from `bathtub.csv`, with the 10⁻¹² line and the opening) and `doc/plots/model_training_long.png` (the training trace, with the PI code unwrapped so that it does not jump by 64 at the wrap) from the folder of a lane bench run, which holds the model's `model.out` and output folder beside the transistor lanes. That folder is `build/signoff/rx.sim.lane/spec/lane/CORNER` after `signoff sim signoff/rx.toml lane --corner CORNER`. The captions name the bench, the corner (from the folder's `header.spice`) and the commit (the work tree's HEAD, marked when it has local changes), so draw them right after the run. The script needs matplotlib, which CI does not install, so set `PLOT_PYTHON` to a Python that has it.
 
 ## Results at the typical corner
 
@@ -143,4 +143,4 @@ The model's eye lies about 0.045 UI earlier than the transistor eye at tt and ss
 
 The bathtub cases draw curves that are linear in decades with known edges at −0.25 and +0.34 UI and mirrored, so a lost factor of 2, a swapped side or a lost sign fails. They also check the placement between two steps (18/24 of a step), an open side, a curve that never reaches 10⁻¹², a closed centre, the narrower of two openings in both orders, and the refusal of an empty scan, a NaN, unequal lengths, a scan without offset 0 and falling offsets. The vertical margin cases use a one 100 mV and a zero 60 mV from the threshold with 2 mV rms, whose mean reaches 10⁻¹² at 86.13 mV (46.13 mV with the bits exchanged), the bound and the zero, the mean with terms left out against the full mean, and the refusal of no decisions, a NaN and a zero σ.
 
-It also checks that a written wave holds the static eye of the same setting within 5 %, and that a finite burst holds its last bit. `tests/test_transistor_check.sh` feeds `rxmodel words` a clean PRBS7 stream (locked with no error), the same stream with one flipped bit (one error), its columns in reverse order and a dead lane (never locked), and refuses a missing, empty or garbled file. It also checks the lane benches' agreement and sampling-offset figures against known answers in `tests/cases/lane/agreement_cases.py`.
+It also checks that a written wave holds the static eye of the same setting within 5 %, and that a finite burst holds its last bit. `tests/test_transistor_check.sh` feeds `rxmodel words` a clean PRBS7 stream (locked with no error), the same stream with one flipped bit (one error), its columns in reverse order and a dead lane (never locked), and refuses a missing, empty or garbled file. It also checks the lane benches' agreement and sampling-offset figures against known answers in `tests/cases/lane/agreement_cases.py`, and that the lane bench, which prints the interpolators', the model's and both lanes' figures in one list, stops on a name that two of them print.

@@ -27,7 +27,7 @@ The plot shows the long-channel eye at ss with the trained boost 16 and code 42.
 
 ## Model
 
-The `model` bench of the same run trains each channel from reset with the Verilated logic, then tracks +200 and −200 ppm with 0.2 UIpp of sinusoidal jitter at 2 MHz over 1,048,576 bits on each channel with each offset direction (+36 and −36 mV added to every slicer's measured offset). The error rates are estimates that assume 2 mV rms of input noise and 5 ps rms of random jitter. The trained code is the median of the dithering code over the 512 words after training ends. No tracking run lost lock, and no data decision was wrong.
+The `model` bench of the same run trains each channel from reset with the Verilated logic, then tracks +200 and −200 ppm with 0.2 UIpp of sinusoidal jitter at 2 MHz over 1,048,576 bits on each channel with each offset direction (+36 and −36 mV added to every slicer's measured offset). The error rates are estimates that assume 2 mV rms of input noise and 5 ps rms of random jitter. The trained code is the median of the dithering code over the 512 words after training ends. No tracking run lost lock, and no data decision was wrong. In this run the model bench printed these figures at every corner. Since then the lane bench runs the same model and the memory deck on its own characterisation at every corner and prints them, so the tracking, eye_snr, bathtub and pi_memory rows read `lane.*`, and the model bench runs at tt alone for tracking_typical.
 
 | Corner | Long: boost, code, words to train | Long static eye (mV, UI) | Short: boost, code, words to train | Short static eye (mV, UI) | ber_decades (long, short) | Eye SNR, long | Deviation (UI) | Bathtub at 1e-12 (UI, edges) | Vertical margin (mV) | Code memory (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -55,7 +55,7 @@ The locked corners pair the slow process with 100 °C, 1.71 V and high-resistanc
 
 All 174 checks were met on the schematic with the drawn CTLE stage extracted (record "Block benches and the trained lane at crossed corners", commit 65a1057, 214.3 CPU minutes and 45.4 minutes of wall time at four jobs). The lane runs of that record started on the tree of commit de18ab7, whose `benches/link.py` differs from 65a1057 only in how the model mode names its memory step. The lane carried the PRBS7 with no bit error and no checker error in both modes at both crossings, at eyes of 757 mV and 0.90 UI (ss −40 °C) and 439 mV and 0.92 UI (ff 100 °C) in long mode, and the model's eyes lay within 15.6 % in height and 0.6 % in width. The record lists every figure that the lane bench printed at both crossings. The thinnest margin is still the CTLE tail's, 153.9 mV against 150 mV at ss, 100 °C with low passives (note "CTLE tail margin with low-resistance passives").
 
-Signoff can set the temperature and supply of a row but not the kit's passive corner, so those crossings are watched only by `make crossed`. The interpolator rows, which signoff reads from the model bench, are judged there on the figures of the pi bench's own sweep at each crossing.
+Signoff can set the temperature and supply of a row but not the kit's passive corner, so those crossings are watched only by `make crossed`. The interpolator rows, which signoff now reads from the lane bench (from the model bench in the runs above), are judged there on the figures of the pi bench's own sweep at each crossing.
 
 ## Faults
 
@@ -66,4 +66,4 @@ Signoff can set the temperature and supply of a row but not the kit's passive co
 | Each termination half drawn at the length of the whole body, 188 Ω differential at tt | `tests/faults/term_leg_length.patch` | return_loss | yes, 7.67 dB at ss |
 | The via stacks on the CTLE tail drains stop at metal 3, so neither tail reaches its source trunk (`signoff/ctle.toml`) | `tests/faults/tail_drain_stack.patch` | lvs | yes |
 
-A planted fault reruns its row at each of the row's corners. The slicer fault therefore aims at tracking_typical, the tracking row at tt alone, which reruns the model bench once instead of three times. That rerun takes the memory, bias and sweep decks from the deck cache, because the patch leaves them as they were, and took 3.1 CPU minutes instead of 21.3.
+A planted fault reruns its row at each of the row's corners. The slicer fault therefore aims at tracking_typical, the tracking row at tt alone, which reruns the model bench once instead of three times. The model bench now runs at tt alone in the first place, since tracking_typical is its only row, and no longer runs the memory deck. In the 5857e32 run that rerun took the memory, bias and sweep decks from the deck cache, because the patch leaves them as they were, and cost 3.1 CPU minutes instead of 21.3.

@@ -21,14 +21,14 @@ No `.ci/run` of this change ran on 8 cores. Its `make check` on six cores (commi
 Until 65a1057, every bench that trains on the model characterised the blocks at its own corner, because benches shared no results. In the fc1c9a0 run the characterisation ran 14 times: model, lane and lane_short at three corners each, the logic bench, the fault that reruns the logic bench, and the slicer fault's three reruns of the model bench. Three changes cut that to nine and take the pi bench's three sweeps out of the run.
 
 - The lane bench runs both modes. It characterises once at its corner and trains once for both channels, then runs the two transistor lanes side by side, each in its own run folder with one ngspice thread. The two modes were separate benches, `lane` and `lane_short`, before.
-- The pi bench has left sign-off, and the model bench prints the interpolator rows from the characterisation's own clock-path sweep (note "Interpolator rows from the characterisation").
-- The slicer fault aims at the project row tracking_typical, the tracking row at tt alone, so it reruns the model bench once instead of at three corners. The fault still moves a row of the model.
+- The pi bench has left sign-off, and the model bench printed the interpolator rows from the characterisation's own clock-path sweep (note "Interpolator rows from the characterisation"). The lane bench prints them now, from its own characterisation at every corner.
+- The slicer fault aims at the project row tracking_typical, the tracking row at tt alone, so it reruns the model bench once instead of at three corners. The fault still moves a row of the model. Now that every other row of the model reads the lane bench, tracking_typical is the model bench's only row and the model bench runs at tt alone in the sign-off run too.
 
 ## Shared characterisation
 
 The model, lane and logic benches at one corner characterise exactly the same netlist with the same header, so `benches/char_tables.py` makes their tables once. It keys the tables on the header and netlist without their comment lines, the size and time of every model file that they include and of the ngspice binary, every Python source under `benches/`, the characterisation's arguments and the corner that signoff gives. The first bench with a key runs the characterisation into `build/char_cache/KEY`, and a bench that asks for the same key meanwhile waits on its lock. Every later bench copies the finished tables into its own run folder and prints `characterise_reused = 1`. An entry counts only once its last file is written, so the tables of a run that stopped are made again. A planted fault that changes a cell changes the key, so it is always characterised afresh. `tests/test_char_tables.sh` checks the key, the reuse, the lock and a failed entry.
 
-The interpolators' code memory (note "Interpolator code memory") is measured by the model bench alone, in a deck of its own that runs beside the characterisation, so the tables stay the same for all three benches. A CI run now characterises each locked corner once, and once more for the slicer fault, instead of nine times.
+The interpolators' code memory (note "Interpolator code memory") is measured by the lane bench alone (the model bench until the rows moved to the lane), in a deck of its own that runs beside the characterisation, so the tables stay the same for all three benches. A CI run now characterises each locked corner once, and once more for the slicer fault, instead of nine times.
 
 At tt, a characterisation that took 398 CPU seconds was reused in 0.3 seconds with identical tables and printed figures.
 

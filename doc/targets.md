@@ -6,14 +6,14 @@
 
 `make term`, `make ctle`, `make op`, `make slicer`, `make slicer_offset`, `make model` and `make logic` each run one bench at `CORNER` through signoff, after `make setup`. They print signoff's verdict on the rows that the bench measures.
 
-`make pi` runs the 64-code clock-path sweep of `benches/pi.sh` at `CORNER` outside sign-off, in `build/pi/CORNER`. It prints the interpolator and clock-buffer figures with no verdict, and is kept for design work. It has no mismatch option yet, so the mismatch samples of the PI spacing that the datasheet needs are still to be run (`pi_mismatch_spacing` in `signoff/pending`). Signoff reads the same rows from the model bench.
+`make pi` runs the 64-code clock-path sweep of `benches/pi.sh` at `CORNER` outside sign-off, in `build/pi/CORNER`. It prints the interpolator and clock-buffer figures with no verdict, and is kept for design work. It has no mismatch option yet, so the mismatch samples of the PI spacing that the datasheet needs are still to be run (`pi_mismatch_spacing` in `signoff/pending`). Signoff reads the same rows from the lane bench, which prints them from its own characterisation's sweep at every corner.
 
 | Target | What it does |
 |---|---|
 | `make test` | Builds the tools and runs the project's tests |
 | `make ledger` | Prints the CPU time of each bench of the last test and sign-off run |
 | `make characterise` | Writes the tables of `CORNER` into `build/char/` |
-| `make margin-plots SIGNOFF_RUN=DIR` | Redraws the model's bathtub and training plots from the folder of a model bench run ("Link model", section Running it) |
+| `make margin-plots SIGNOFF_RUN=DIR` | Redraws the model's bathtub and training plots from the folder of a lane bench run ("Link model", section Running it) |
 | `make lane-sweep` | Repeats the typical-corner sweep of boost and PI code (ten lane runs), a design aid that no row reads, and rewrites `doc/records/lane_sweep.md` and `benches/lane_codes.csv` |
 | `make plots` | Redraws the channel plot and the sweep's eye |
 | `make eye-plot` | Draws the slow-corner eye from the long-mode folder of a `make lane CORNER=ss_100C_1v71` run |

@@ -6,6 +6,8 @@
 
 The tool now maps each moved row onto the figure that the pi sweep prints under the same name (`model.pi_inl_deg` onto `pi.pi_inl_deg`, and so on for the linearity, spacing, swing, common-mode and supply rows), and `benches/pi.sh` prints the names that the model bench prints. Model rows that need the link model, such as `model.ber_decades`, are not mapped. The tool stops before any run when a bench that it would run matches no row, and it refuses an unknown bench name. `tests/test_crossed.sh` checks the mapping and both refusals.
 
+Since the rows moved on to the lane bench, the map reads `lane.pi_inl_deg` and the rest onto the same pi figures, because the lane runs at two crossings only. The lane's model rows (tracking, bathtub) and its code memory (pi_memory), which it now prints, are judged on the lane at those two crossings.
+
 ## Figures
 
 `python3 tools/crossed.py --benches pi --jobs 2 --out build/crossed/pi_check` ran the pi sweep at the five crossings on the schematic (the sweep has no CTLE), with the tree of commit 1f1a03f. Every interpolator row had a figure at every crossing and every one was met. The run judged pi_cm_low against 1.2 V and pi_supply against 2.6 mA, the bounds of that moment. Every figure below also meets the present bounds of 1.25 V and 2.7 mA. The runs took 40.2 CPU minutes. `doc/records/crossed_corners.md` still holds the whole `make crossed` run of commit 71f5def, whose pi rows were then read from the pi bench's old names.

@@ -14,7 +14,7 @@ Before the switches were added, the deselected source and side nodes floated. Th
 
 ## Measurement
 
-The characterisation measures the memory when you give it `--memory`, or alone with `--memory-only`. The model bench runs `--memory-only` as a step of its own beside the characterisation, so that the characterisation's tables stay the same for the model, lane and logic benches and can be shared between them ("Run time", section Shared characterisation). The lane and logic benches do not measure the memory. The deck holds three copies of the clock path (bias block, clk_in, both interpolators, both clock buffers and their 32 fF loads), each with its own code controls:
+The characterisation measures the memory when you give it `--memory`, or alone with `--memory-only`. The model bench runs `--memory-only` as a step of its own beside the characterisation, so that the characterisation's tables stay the same for the model, lane and logic benches and can be shared between them ("Run time", section Shared characterisation). The lane and logic benches do not measure the memory. Since the pi_memory row moved to the lane bench, the lane bench runs that step at every corner instead, and the model bench, which now runs at tt for tracking_typical alone, does not. The deck holds three copies of the clock path (bias block, clk_in, both interpolators, both clock buffers and their 32 fF loads), each with its own code controls:
 
 | Copy | Codes |
 |---|---|
