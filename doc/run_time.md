@@ -47,6 +47,8 @@ Each cut was checked against the run of the unchanged commit 2c7543c pinned to t
 
 The model's figures moved because the characterisation's sweep deck now has a supply branch for each interpolator, which changes the order of its matrix, and device bypass then moves each crossing a little.
 
+Since the rows moved to the lane bench, the lane bench at each corner runs the memory deck beside its characterisation, and the model bench runs the characterisation and the model at tt alone. On the tree of commit afc9667, `signoff sim signoff/rx.toml lane --corner tt_027C_1v80` pinned to three cores (2 to 4, beside the model bench at the same corner for its first 4.4 minutes and other work on cores 5 to 7), with a `CHAR_CACHE` of its own so that it reused no table or deck, took 19.3 minutes of wall time and printed `bench_cpu_s` 2003.5 (33.4 CPU minutes): 233.6 CPU s of characterisation, 319.0 of the memory deck beside it, 25.4 of the model and 620.0 and 804.7 of the long and short transients. The model bench took 259.6 CPU s. These cores were faster than in the 5857e32 run, where the memory deck took about 11 CPU minutes and the same two transients 1249 and 1546 CPU s, so the figures are not a two-core ledger.
+
 ## Deck cache and KLU
 
 Each deck of the characterisation is kept in `build/char_cache/decks` under a key of what it simulates: its own lines, the subcircuits it reaches through its includes, the header's lines, the size and time of the kit's model files and of ngspice, and the `.spiceinit` (`benches/deck_cache.py`). A deck whose key has a finished entry is copied instead of simulated. signoff plants a fault in a copy of the project and its build, so the slicer fault's rerun of the model bench finds the memory, bias and sweep decks of the first run, whose keys the patch leaves alone, and simulates only the CTLE and slicer decks. In the 5857e32 run that rerun took 3.1 CPU minutes, against 21.3 in the 65a1057 run. `tests/test_deck_cache.sh` checks the key, the reuse, failed runs and two benches that ask for one deck at once.
