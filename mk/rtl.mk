@@ -21,12 +21,15 @@ lint: $(GEN)/.done
 	@echo "lint: rx_logic clean"
 
 # map to sky130hd and refuse latches and undriven or multiply driven nets
+# The netlist rules read the generic netlist written before mapping, because there every
+# flop is a single cell whose clock, reset and data pins have fixed names.
 RTL_SYNTH_SCRIPT := \
   read_liberty -lib $(RTL_LIB); \
   read_slang -f $(GEN)/rx_logic.f --top rx_logic; \
   hierarchy -check -top rx_logic; \
   synth -flatten -top rx_logic; \
   select -assert-none t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$_DLATCH_* t:$$_DLATCHSR_*; \
+  write_json -noscopeinfo $(RTL_SYNTH)/generic.json; \
   dfflibmap -liberty $(RTL_LIB); \
   abc -liberty $(RTL_LIB) -dont_use *lpflow* -dont_use *probe*; \
   opt_clean -purge; \
@@ -40,3 +43,4 @@ synth: $(GEN)/.done
 	@test -s "$(RTL_LIB)" || { echo "synth: liberty file $(RTL_LIB) not found"; exit 1; }
 	yosys -q -l $(RTL_SYNTH)/yosys.log -p '$(RTL_SYNTH_SCRIPT)'
 	@awk '/cells$$/ && !done { print "synth_cells = " $$1; done = 1 }' $(RTL_SYNTH)/stat.txt
+	python3 tools/netlist_rules.py $(RTL_SYNTH)/generic.json

@@ -39,7 +39,7 @@ The plot scripts in `tools/` need matplotlib, which CI does not install. `make m
 |---|---|
 | `make gen` | Writes the generated logic tables |
 | `make lint` | Runs Verilator's lint on the logic |
-| `make synth` | Synthesises the logic to sky130hd with Yosys and fails on any latch or undriven net |
+| `make synth` | Synthesises the logic to sky130hd with Yosys and fails on any latch or undriven net, or when the netlist rules of "Lane logic" do not hold |
 
 ## Packages
 
