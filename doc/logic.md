@@ -17,3 +17,7 @@ The logic in `rtl/` takes the demultiplexer's 250 MHz half-words, gathers them i
 ## Word layout
 
 The word layout (which edge bit lies between which data bits) is defined once, in `rtl/word_layout.txt`. The generator turns it into a SystemVerilog package for `cdr_bb` and a C++ header for the model and `rxmeasure bits`.
+
+## Netlist rules
+
+`make synth` also runs `tools/netlist_rules.py` on the flattened netlist in Yosys's generic cells (`build/synth/generic.json`), written before the mapping to sky130hd. It holds two rules, and fails with one line for each offending output bit or flop. Every bit of `pi_therm`, `pi_si`, `pi_sq`, `ctle_long`, `rs1`, `rs2`, `cs1` and `cs2` must be the Q of a flop, with nothing but wires in between. A bit that synthesis ties to a constant is listed and accepted, because it cannot glitch (the boost table sets `rs1` and `rs2` to 0 in every row). Every asynchronous reset, set or load pin must be driven by the synchroniser of the flop's own clock domain, where a domain is a clock net, followed back through inverters and buffers. A synchroniser is two flops reset to 0 by `rst_n` on the same clock and edge, the first with D tied to 1 and the second fed by the first. A domain whose flops use one edge is served on that edge. ck4 uses both, and its synchroniser must be on the falling edge. The gearbox clocks its half-word and pair registers on that edge, so they leave reset a whole cycle after the release, and only the ck8 sampler on the rising edge gets a half-cycle (2 ns) recovery path. The check also fails when its input is missing or garbled, has no flop or no synchroniser, or lacks one of the outputs. You can run it alone with `python3 tools/netlist_rules.py build/synth/generic.json`, and `tests/test_netlist_rules.sh` runs it on the cases in `tests/cases/synth/` and on the logic.
