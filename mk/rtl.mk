@@ -22,14 +22,15 @@ lint: $(GEN)/.done
 
 # map to sky130hd and refuse latches and undriven or multiply driven nets
 # The netlist rules read the generic netlist written before mapping, because there every
-# flop is a single cell whose clock, reset and data pins have fixed names.
+# flop is a single cell whose clock, reset and data pins have fixed names. It is written from
+# a copy, because write_json sorts the design and the mapping then comes out different.
 RTL_SYNTH_SCRIPT := \
   read_liberty -lib $(RTL_LIB); \
   read_slang -f $(GEN)/rx_logic.f --top rx_logic; \
   hierarchy -check -top rx_logic; \
   synth -flatten -top rx_logic; \
   select -assert-none t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$_DLATCH_* t:$$_DLATCHSR_*; \
-  write_json -noscopeinfo $(RTL_SYNTH)/generic.json; \
+  design -push-copy; write_json -noscopeinfo $(RTL_SYNTH)/generic.json; design -pop; \
   dfflibmap -liberty $(RTL_LIB); \
   abc -liberty $(RTL_LIB) -dont_use *lpflow* -dont_use *probe*; \
   opt_clean -purge; \
