@@ -4,7 +4,8 @@ Design review
 Each finding below comes from a review of the plan, made before design work from the specification and the
 plan alone, and was worked as a concrete failing case at the worst corner. A second review of the plan added
 S1 to S3, a review of the logic and model plan added R11 to R14, a review of the first lane added L1
-and L2, and a review of the drawn lane and the release plan added F1 to F5. "Pending" means that the test or run which covers the finding is not built yet, and the matching row
+and L2, a review of the drawn lane and the release plan added F1 to F5, and a review of the crossings, the
+shared characterisation and the first flow trial added G1 to G8, of which G3 to G5 are in the table so far. "Pending" means that the test or run which covers the finding is not built yet, and the matching row
 or part stands in ``signoff/pending``.
 
 .. list-table::
@@ -267,3 +268,38 @@ or part stands in ``signoff/pending``.
      - ``tests/test_crossed.sh``, and the pi sweep alone at the five crossings with the tree of commit
        1f1a03f, which judged all ten interpolator rows at every crossing and met them (note "Interpolator
        rows at the crossed corners").
+   * - G3
+     - OpenSTA on the Yosys netlist of the logic gave a worst setup slack of −19.4 ns at ss_n40C_1v60. The
+       whole vote of the CDR lay in the 4 ns between the pair's load and ck8's rise, the sequencer formed two
+       19 × 13 products in one cycle, and wide adds and compares fed the state logic. Each word added to
+       the loop's latency costs the model's bathtub at ss about 0.057 UI.
+     - high
+     - The edges are scored at the pair's handover, the vote is counted as a tree into a flop, and the loop
+       steps on the falling edge of ck8 half a word later from candidates formed in parallel
+       (``loop_candidates``). The latency is 2.5 words, because two words leave the slow corner no room (note
+       "Loop latency of the registered logic"). The products are formed one bit a word, the checker's flips
+       and every word-count compare are registered, and the flow runs at ss_n40C_1v60 and ff_n40C_1v95.
+     - The ``flow`` bench's setup and hold rows at both corners, the project rows on the reset's recovery and
+       removal slack, and the ``bathtub`` row on the lane bench at every corner. The bathtub at ss was
+       0.5261 UI with the taken logic against 0.4990 UI with three words of latency, both from the model on
+       one set of ss tables (note "Loop latency of the registered logic").
+   * - G4
+     - The PI thermometer and signs, long mode and the CTLE bank codes left the logic through decoders of
+       registered values, so a code step could pulse a line or flip a sign out of step with the thermometer.
+     - high
+     - The CTLE controls are decoded from the next boost and the PI lines from the step's candidates into
+       flops that load with the boost and the phase, so each line changes once at a step and no latency is
+       added.
+     - ``tools/netlist_rules.py`` in ``make synth`` and ``tests/test_netlist_rules.sh``, which fails when an
+       analog output is not the Q of a flop and which failed on the logic of commit bc4c704 (note
+       "Netlist rules on the landed logic"). ``cdr_tb`` checks that the lines are the decode of the code at
+       every word.
+   * - G5
+     - ``rst_n`` reached the flops of both clocks directly, so a release near an edge could leave flops a
+       cycle apart and start the gearbox's two domains on different words.
+     - medium
+     - The reset is asserted at once and released through a two-flop synchroniser in each domain, ck4's on
+       its falling edge and ck8's on its rising edge.
+     - ``tools/netlist_rules.py``, which fails when an asynchronous reset pin is not driven by its own
+       domain's synchroniser and which failed on the logic of commit bc4c704, and the ``flow`` bench's
+       recovery and removal slack at both corners.

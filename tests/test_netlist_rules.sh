@@ -73,6 +73,9 @@ expect one_flop_synchroniser "$work/one_flop_synchroniser.json" broken 0 14 \
 expect synchroniser_rising_ck4 "$work/synchroniser_rising_ck4.json" broken 0 11 \
   "refused: on the rising edge of ck4, which is served on the falling edge" \
   "flop held[0] (ck4 falling) offends: pin R driven by flop ck4_reset_n"
+expect synchroniser_falling_ck8 "$work/synchroniser_falling_ck8.json" broken 0 15 \
+  "refused: on the falling edge of ck8, which is served on the rising edge" \
+  "flop word[0] (ck8 rising) offends: pin R driven by flop ck8_reset_n"
 expect synchroniser_split_edges "$work/synchroniser_split_edges.json" broken 0 15 \
   "ck8_first -> ck8_reset_n refused: its stages are on different clocks or edges"
 expect synchroniser_first_stage_untied "$work/synchroniser_first_stage_untied.json" broken 0 15 \

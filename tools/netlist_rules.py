@@ -173,16 +173,17 @@ def check_resets(netlist):
     for cell_name in netlist.flops:
         if cell_name not in in_synchroniser:
             domain, edge = netlist.clock(cell_name)
-            edges.setdefault(domain, set()).add(edge)
+            counts = edges.setdefault(domain, {})
+            counts[edge] = counts.get(edge, 0) + 1
 
-    # keep the synchronisers whose stages share the domain's edge
-    # A domain that uses both edges is served on the falling edge, where ck4 clocks its
-    # half-word capture and pair load, so only the rising-edge ck8 sampler sees a half cycle.
+    # keep the synchronisers on the edge that clocks most of their domain's flops
+    # The flops on the other edge then leave reset half a cycle after the release, which the
+    # flow's recovery and removal checks time. A tie is served on the falling edge.
     served = {}
     accepted = set()
     for domain, edge, first, second in synchronisers:
-        used = edges.get(domain, {edge})
-        wanted = next(iter(used)) if len(used) == 1 else "falling"
+        used = edges.get(domain, {edge: 1})
+        wanted = max(sorted(used), key=lambda name: (used[name], name == "falling"))
         name = f"{netlist.flop_name(first)} -> {netlist.flop_name(second)}"
         if netlist.clock(first) != (domain, edge):
             say(f"synchroniser {name} refused: its stages are on different clocks or edges")
