@@ -16,7 +16,7 @@ int run_logic_bench(const std::vector<std::string>& args, std::ostream& out, std
 // Most words from the start of training to trained or time-out, for the
 // settle, lock and check time-out registers ("Lane logic registers", Training)
 constexpr long training_bound(long settle_words, long lock_timeout, long check_timeout) {
-    return 32 * (settle_words + lock_timeout + 260) + settle_words + check_timeout;
+    return 32 * (settle_words + lock_timeout + 277) + settle_words + check_timeout + 4;
 }
 
 // Code movement of a transmitter offset: 16 UI a word at 32 codes a UI. A

@@ -61,11 +61,11 @@ std::uint16_t reversed(std::uint16_t word) {
 
 void test_bound() {
     std::printf("training bound\n");
-    check_equal("bound_reset_values", training_bound(256, 1024, 4096), 53632);
+    check_equal("bound_reset_values", training_bound(256, 1024, 4096), 54180);
     check_equal("bound_settle_counts_33_times", training_bound(257, 1024, 4096) - training_bound(256, 1024, 4096), 33);
     check_equal("bound_lock_counts_32_times", training_bound(256, 1025, 4096) - training_bound(256, 1024, 4096), 32);
     check_equal("bound_check_counts_once", training_bound(256, 1024, 4097) - training_bound(256, 1024, 4096), 1);
-    check_equal("bound_zero_registers", training_bound(0, 0, 0), 32 * 260);
+    check_equal("bound_zero_registers", training_bound(0, 0, 0), 32 * 277 + 4);
 }
 
 void test_drift() {

@@ -22,7 +22,7 @@ Each case prints `PASS case` or one `FAIL case: reason` line for every failed ch
 
 ## Common rules
 
-Every case starts from 4 words of reset with the clocks running. Every training run is bounded by the longest training that the registers allow, 32 (S + L + 260) + S + C words with S, L and C read back from SETTLE_WORDS, LOCK_TIMEOUT and CHECK_TIMEOUT (53,632 words at their reset values). A training that reaches this bound with neither flag fails, and so does one that raises both.
+Every case starts from 4 words of reset with the clocks running. Every training run is bounded by the longest training that the registers allow, 32 (S + L + 277) + S + C + 4 words with S, L and C read back from SETTLE_WORDS, LOCK_TIMEOUT and CHECK_TIMEOUT (54,180 words at their reset values). A training that reaches this bound with neither flag fails, and so does one that raises both.
 
 Zero checker errors after training means three things over the words that follow the rise of `trained`:
 

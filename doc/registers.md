@@ -33,7 +33,7 @@ The sequencer steps the boost setting b upward from 0. At each setting it waits 
 
 The two fractions are compared by cross products, which the sequencer forms one multiplier bit a word over the 15 words that follow the count. Every word count is compared with its limit into a flop, so each wait ends one word after its register's value.
 
-With the kept setting applied, the sequencer waits SETTLE_WORDS words again and then needs 1,025 words in a row with the checker locked and no error. It then raises trained. It raises time-out instead when no setting up to 31 qualifies, or when the error-free run has not been completed within CHECK_TIMEOUT words. With S, L and C the three time-out registers, training always ends within 32 (S + L + 277) + S + C + 4 words, which is about 54,200 words (0.43 ms) with the reset values.
+With the kept setting applied, the sequencer waits SETTLE_WORDS words again and then needs 1,025 words in a row with the checker locked and no error. It then raises trained. It raises time-out instead when no setting up to 31 qualifies, or when the error-free run has not been completed within CHECK_TIMEOUT words. With S, L and C the three time-out registers, training always ends within 32 (S + L + 277) + S + C + 4 words, which is 54,180 words (0.43 ms) with the reset values.
 
 ## CDR loop
 
