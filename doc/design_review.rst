@@ -71,8 +71,8 @@ or part stands in ``signoff/pending``.
      - A loop latency of 3 to 4 words makes the bang-bang dither 0.11 to 0.14 UI against 0.06 UI budgeted.
      - high
      - Latency of 2 words or less and a proportional step of half a code, which holds the dither to 0.08 UI.
-     - ``cdr_bb`` votes on the word that the gearbox hands over at the same ck8 edge, so the latency is one
-       word. The ``lane`` bench (the ``model`` bench before the rows moved to the lane) prints
+     - ``cdr_bb`` voted on the word that the gearbox hands over at the same ck8 edge, for a latency of one
+       word, until the logic was registered for the slow corner, which gave 2.5 words (G3). The ``lane`` bench (the ``model`` bench before the rows moved to the lane) prints
        ``deviation_ui`` under ±200 ppm and 0.2 UIpp at 2 MHz at every corner, and the ``logic`` bench checks the code's drift and jitter amplitude.
    * - R7
      - A 120 mV, 0.45 UI eye sampled 0.08 UI off centre with a 36 mV offset leaves about 15 mV of margin,
@@ -137,7 +137,8 @@ or part stands in ``signoff/pending``.
        the tracking stimulus, beyond the 0.09 UI that the eye budget allows.
      - high
      - A latency of one word, a half-code proportional step with 20 fractional bits of phase, and the
-       margin scan widened to ±0.15 UI. The tracking row on ``ber_decades`` is the gate.
+       margin scan widened to ±0.15 UI. The tracking row on ``ber_decades`` is the gate. The registered
+       logic (G3) has a latency of 2.5 words and 12 fractional bits of phase.
      - ``model`` bench at the three corners, printing ``deviation_ui`` and the margin scan. In the
        clean-clone sign-off run of commit fc1c9a0 the deviation was 0.102 to 0.109 UI, above the 0.09 UI
        budget, most of it the loop's own dither, and the tracking row was met with 692 decades or more

@@ -83,6 +83,15 @@ module rx_regs (
     end
   end
 
+  // Read the code from a copy on the rising edge. The loop steps it on the falling edge,
+  // and the bus must not see that half word.
+  logic [5:0] status_code;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) status_code <= '0;
+    else        status_code <= code;
+  end
+
   // Read
   logic [15:0] qualified_short;
   logic [15:0] qualified_long;
@@ -95,7 +104,7 @@ module rx_regs (
       CONTROL:         rdata = {13'd0, cdr_enable, manual, train_enable};
       MANUAL_BOOST:    rdata = {11'd0, manual_boost};
       MANUAL_CODE:     rdata = {10'd0, manual_code};
-      STATUS:          rdata = {1'b0, code, boost, cdr_lock, prbs_lock, timeout, trained};
+      STATUS:          rdata = {1'b0, status_code, boost, cdr_lock, prbs_lock, timeout, trained};
       ERROR_COUNT:     rdata = error_count;
       PROP_GAIN:       rdata = prop_gain;
       INT_GAIN:        rdata = int_gain;

@@ -24,6 +24,10 @@ module logic_tb;
 
   rx_logic dut (.*);
 
+  // The status register shows the code as it stood at the last rising edge of ck8
+  logic [5:0] code_at_rise;
+  always @(posedge ck8) code_at_rise <= pi_code;
+
   // ck4 of 4 ns, and ck8 toggling on every falling edge of ck4
   always #2000 ck4 = ~ck4;
   always @(negedge ck4) ck8 = ~ck8;
@@ -143,7 +147,7 @@ module logic_tb;
     read_register(4'h4, value);
     report("logic_no_errors_after_training", value == 0 && prbs_lock, $sformatf("%0d errors, lock %0b", value, prbs_lock));
     read_register(4'h3, value);
-    report("logic_status_register", value[0] == 1'b1 && value[8:4] == boost && value[14:9] == pi_code,
+    report("logic_status_register", value[0] == 1'b1 && value[8:4] == boost && value[14:9] == code_at_rise,
            $sformatf("status %h", value));
 
     $display("logic_tb: manual boost and code");

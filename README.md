@@ -133,7 +133,7 @@ The plot was drawn by `make layout-png` from the layout at commit cc708a4, befor
 
 ## Logic
 
-The logic runs on ck4 (250 MHz) and ck8 (125 MHz) from the data divider. Every flop has an asynchronous active-low reset, and after reset the lane trains with no register write. `make synth` maps the logic to sky130hd with Yosys and fails on any latch or undriven net, on an analog output that does not come straight from a flop, and on a reset pin that the synchroniser of its own clock domain does not drive. "Lane logic" describes each module, and "Lane logic registers" gives the registers, the training sequence and the loop.
+The logic runs on ck4 (250 MHz) and ck8 (125 MHz) from the data divider. `rst_n` resets every flop at once and is released through a two-flop synchroniser in each clock domain, and after reset the lane trains with no register write. `make synth` maps the logic to sky130hd with Yosys and fails on any latch or undriven net, on an analog output that does not come straight from a flop, and on a reset pin that the synchroniser of its own clock domain does not drive. "Lane logic" describes each module, and "Lane logic registers" gives the registers, the training sequence and the loop.
 
 ## Link model
 

@@ -15,7 +15,7 @@ The lane logic (`rx_logic`) is controlled and observed through twelve 16-bit reg
 | | | 2 | 0 | PRBS7 checker locked (read only) |
 | | | 3 | 0 | CDR locked (read only) |
 | | | 8:4 | 0 | Boost setting applied to the CTLE (read only) |
-| | | 14:9 | 0 | PI code applied to the interpolators (read only) |
+| | | 14:9 | 0 | PI code applied to the interpolators, as it stood at the last rising edge of ck8 (read only) |
 | 0x4 | ERROR_COUNT | 15:0 | 0 | Bit errors counted by the PRBS7 checker, saturating at 65535. Any write clears it. |
 | 0x5 | PROP_GAIN | 15:0 | 2048 | CDR proportional step in 1/4096 code (2048 is half a code) |
 | 0x6 | INT_GAIN | 15:0 | 128 | CDR integral step in 2^-20 code a word |
