@@ -191,30 +191,36 @@ module cdr_bb
 
   pi_decode decode_manual (.code(held_code), .therm(lines_manual[17:2]), .si(lines_manual[1]), .sq(lines_manual[0]));
 
-  // Step the phase and frequency by the registered vote, and load the interpolator
-  // lines with the new phase
+  // Step the phase and frequency by the registered vote, and load the interpolator lines
+  // with the new phase. The selects are one-hot, so each register takes one AND-OR level
+  // after its candidates.
+  logic step_manual, step_up, step_down, step_hold, step_none;
+
+  assign step_manual = held_manual;
+  assign step_up     = !held_manual && held_enable && voted_up;
+  assign step_down   = !held_manual && held_enable && voted_down;
+  assign step_hold   = !held_manual && held_enable && !voted_up && !voted_down;
+  assign step_none   = !held_manual && !held_enable;
+
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phase           <= '0;
       frequency       <= '0;
       {therm, si, sq} <= '0;
-    end else if (held_manual) begin
-      phase           <= {held_code, FRACTION'(0)};
-      frequency       <= '0;
-      {therm, si, sq} <= lines_manual;
-    end else if (held_enable) begin
-      if (voted_up) begin
-        phase           <= phase_up;
-        frequency       <= frequency_up;
-        {therm, si, sq} <= lines_up;
-      end else if (voted_down) begin
-        phase           <= phase_down;
-        frequency       <= frequency_down;
-        {therm, si, sq} <= lines_down;
-      end else begin
-        phase           <= phase_hold;
-        {therm, si, sq} <= lines_hold;
-      end
+    end else begin
+      phase <= ({PHASE_BITS{step_manual}} & {held_code, FRACTION'(0)})
+               | ({PHASE_BITS{step_up}} & phase_up)
+               | ({PHASE_BITS{step_down}} & phase_down)
+               | ({PHASE_BITS{step_hold}} & phase_hold)
+               | ({PHASE_BITS{step_none}} & phase);
+      frequency <= ({FREQ_BITS{step_up}} & frequency_up)
+                   | ({FREQ_BITS{step_down}} & frequency_down)
+                   | ({FREQ_BITS{step_hold || step_none}} & frequency);
+      {therm, si, sq} <= ({18{step_manual}} & lines_manual)
+                         | ({18{step_up}} & lines_up)
+                         | ({18{step_down}} & lines_down)
+                         | ({18{step_hold}} & lines_hold)
+                         | ({18{step_none}} & {therm, si, sq});
     end
   end
 

@@ -35,21 +35,21 @@ module loop_candidates #(
   assign frequency_up   = frequency >= FREQ_LIMIT ? frequency : frequency + FREQ_BITS'(integral_gain);
   assign frequency_down = frequency <= -FREQ_LIMIT ? frequency : frequency - FREQ_BITS'(integral_gain);
 
-  assign phase_hold = phase + drift;
-  assign phase_up   = phase + drift_up;
-  assign phase_down = phase + drift_down;
-
-  // Decode each candidate's code for both carries out of the fraction, so the decode runs
-  // beside the fraction's add instead of after it
+  // Add the fraction and the code of each candidate apart, and take the code with or without
+  // the fraction's carry. The code and its decode then run beside the fraction's add.
   logic [PHASE_BITS-1:0] addends [3];
+  logic [PHASE_BITS-1:0] sums [3];
   logic [17:0]           lines [3];
 
-  assign addends[0]  = drift;
-  assign addends[1]  = drift_up;
-  assign addends[2]  = drift_down;
-  assign lines_hold  = lines[0];
-  assign lines_up    = lines[1];
-  assign lines_down  = lines[2];
+  assign addends[0] = drift;
+  assign addends[1] = drift_up;
+  assign addends[2] = drift_down;
+  assign phase_hold = sums[0];
+  assign phase_up   = sums[1];
+  assign phase_down = sums[2];
+  assign lines_hold = lines[0];
+  assign lines_up   = lines[1];
+  assign lines_down = lines[2];
 
   for (genvar index = 0; index < 3; index++) begin : gen_candidate
     logic [FRACTION:0] fraction_sum;
@@ -67,6 +67,7 @@ module loop_candidates #(
                        .sq(lines_carried[0]));
 
     assign lines[index] = fraction_sum[FRACTION] ? lines_carried : lines_plain;
+    assign sums[index]  = {fraction_sum[FRACTION] ? code_carried : code_sum, fraction_sum[FRACTION-1:0]};
   end
 
 endmodule
