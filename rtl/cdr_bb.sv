@@ -57,28 +57,50 @@ module cdr_bb
     assign after_run[k]     = serial[BEFORE-1] == serial[BEFORE];
   end
 
-  // Register the scored edges at the edge that takes the pair.
-  // The pair is loaded on the falling edge of ck4 only 4 ns before this edge, so nothing
-  // but the scoring lies between them, and the count has the next whole word.
-  logic [WORD_BITS-1:0] early_edges;
-  logic [WORD_BITS-1:0] late_edges;
-  logic [WORD_BITS-1:0] run_edges;
+  // Register the scored edges at the edge that takes the pair, already summed in pairs of
+  // edges. The pair is loaded on the falling edge of ck4 only 4 ns before this edge, so the
+  // scoring and one half adder lie between them, and the rest of each count has a whole word.
+  localparam int PAIRS = WORD_BITS / 2;
+
+  logic [WORD_BITS-1:0] early_edge;
+  logic [WORD_BITS-1:0] late_edge;
+  logic [PAIRS-1:0][1:0] early_pairs;
+  logic [PAIRS-1:0][1:0] late_pairs;
+  logic [PAIRS-1:0][1:0] run_early_pairs;
+  logic [PAIRS-1:0][1:0] run_crossing_pairs;
+  logic [PAIRS-1:0][1:0] single_early_pairs;
+  logic [PAIRS-1:0][1:0] single_crossing_pairs;
+
+  assign early_edge = crossing_late;
+  assign late_edge  = crossing & ~crossing_late;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      held_data   <= '0;
-      held_edges  <= '0;
-      early_edges <= '0;
-      late_edges  <= '0;
-      run_edges   <= '0;
+      held_data  <= '0;
+      held_edges <= '0;
+      early_pairs           <= '0;
+      late_pairs            <= '0;
+      run_early_pairs       <= '0;
+      run_crossing_pairs    <= '0;
+      single_early_pairs    <= '0;
+      single_crossing_pairs <= '0;
     end else begin
-      held_data   <= data;
-      held_edges  <= edges;
-      early_edges <= crossing_late;
-      late_edges  <= crossing & ~crossing_late;
-      run_edges   <= after_run;
+      held_data  <= data;
+      held_edges <= edges;
+      for (int pair = 0; pair < PAIRS; pair++) begin
+        early_pairs[pair]           <= pair_sum(early_edge, pair);
+        late_pairs[pair]            <= pair_sum(late_edge, pair);
+        run_early_pairs[pair]       <= pair_sum(early_edge & after_run, pair);
+        run_crossing_pairs[pair]    <= pair_sum(crossing & after_run, pair);
+        single_early_pairs[pair]    <= pair_sum(early_edge & ~after_run, pair);
+        single_crossing_pairs[pair] <= pair_sum(crossing & ~after_run, pair);
+      end
     end
   end
+
+  function automatic logic [1:0] pair_sum(input logic [WORD_BITS-1:0] bits, input int pair);
+    return 2'(bits[2*pair]) + 2'(bits[2*pair + 1]);
+  endfunction
 
   // Count votes as adder trees, and register the vote.
   // A crossing that comes after the edge sample means the clock is early.
@@ -87,8 +109,8 @@ module cdr_bb
   logic                  voted_up;
   logic                  voted_down;
 
-  assign early_count = count_ones(early_edges);
-  assign late_count  = count_ones(late_edges);
+  assign early_count = count_pairs(early_pairs);
+  assign late_count  = count_pairs(late_pairs);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -100,11 +122,11 @@ module cdr_bb
     end
   end
 
-  function automatic logic [COUNT_BITS-1:0] count_ones(input logic [WORD_BITS-1:0] bits);
-    logic [COUNT_BITS-1:0] sums [2*WORD_BITS];
-    for (int k = 0; k < WORD_BITS; k++)
-      sums[WORD_BITS + k] = COUNT_BITS'(bits[k]);
-    for (int node = WORD_BITS - 1; node >= 1; node--)
+  function automatic logic [COUNT_BITS-1:0] count_pairs(input logic [PAIRS-1:0][1:0] pairs);
+    logic [COUNT_BITS-1:0] sums [2*PAIRS];
+    for (int pair = 0; pair < PAIRS; pair++)
+      sums[PAIRS + pair] = COUNT_BITS'(pairs[pair]);
+    for (int node = PAIRS - 1; node >= 1; node--)
       sums[node] = sums[2*node] + sums[2*node + 1];
     return sums[1];
   endfunction
@@ -234,10 +256,10 @@ module cdr_bb
       single_late  <= '0;
       single_total <= '0;
     end else begin
-      run_late     <= 5'(count_ones(early_edges & run_edges));
-      run_total    <= 5'(count_ones((early_edges | late_edges) & run_edges));
-      single_late  <= 5'(count_ones(early_edges & ~run_edges));
-      single_total <= 5'(count_ones((early_edges | late_edges) & ~run_edges));
+      run_late     <= count_pairs(run_early_pairs);
+      run_total    <= count_pairs(run_crossing_pairs);
+      single_late  <= count_pairs(single_early_pairs);
+      single_total <= count_pairs(single_crossing_pairs);
     end
   end
 
