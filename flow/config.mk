@@ -1,0 +1,39 @@
+# rx_logic through the stock OpenROAD flow for sky130hd (doc/flow.md)
+# tools/flow.sh sets RX_FLOW_GEN (the generated sources), RX_FLOW_SDC (the SDC that tools/flow_sdc.py
+# wrote) and RX_ROOT, and passes WORK_HOME outside $(FLOW_HOME).
+
+export DESIGN_NAME = rx_logic
+export DESIGN_NICKNAME = rx_logic
+export PLATFORM = sky130hd
+
+# the package and the generated tables first, as in build/gen/rx_logic.f
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(RX_FLOW_GEN)/word_layout_pkg.sv $(RX_FLOW_GEN)/pi_decode.sv $(RX_FLOW_GEN)/ctle_map.sv \
+  $(sort $(wildcard $(RX_ROOT)/rtl/*.sv))
+export SDC_FILE = $(RX_FLOW_SDC)
+
+# Synthesis without Yosys's own abc pass in synth; the flow's abc maps the logic. The mapped netlist
+# had -14.4 ns of setup slack at the slow corner before placement, against -19.8 ns without -noabc
+# (the machine's notes put that down to adders mapped as ripple chains).
+export SYNTH_ARGS = -noabc
+
+# the slow and fast libraries of the specification's corners; the kit's nearest outside the supply range
+SKY130HD_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(SKY130HD_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(SKY130HD_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY = 0.45
+
+# repair hold with a margin, so that the routed slack stays above zero at the fast library
+export HOLD_SLACK_MARGIN = 0.1
+
+# After the tree, flow/post_cts.tcl reads the SDC again with clock_tree_built set, so that the clocks
+# are propagated through the built tree, and repairs timing then, in place of the flow's own repair.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(RX_ROOT)/flow/post_cts.tcl
+
+# Detailed route takes the access points that global route's pin_access stored, instead of finding
+# them again: the stock arguments and -no_pin_access (doc/notes/flow-run-time.md)
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
