@@ -112,7 +112,9 @@ or part stands in ``signoff/pending``.
      - The gearbox captures the demux outputs on the falling edge of ck4, and the flow constrains those
        inputs with the demux's simulated delays from ck4 over the corners.
      - ``rx_gearbox`` captures on the falling edge of ck4, checked in ``gearbox_tb`` (``tests/test_rtl.sh``).
-       The flow's input constraints are pending with the flow.
+       The flow constrains din and ein with the demux's delays from ck4 that ``benches/clock_timing.sp``
+       measures at four corners, and the flow bench's rows ``demux_crossing_*`` hold the setup and hold
+       slack of those paths at both library corners (``doc/flow.md``).
    * - S2
      - A one-cycle slip of the edge retiming, swapped edge streams or a dead edge slicer pass a lane bench
        that compares only data bits, although the CDR could never lock.
@@ -161,7 +163,9 @@ or part stands in ``signoff/pending``.
      - The gearbox loads its pair only on the falling edge of ck4 at which ck8 falls, and ck8's rising edge
        takes a pair that has been stable for 4 ns.
      - ``gearbox_tb`` with both orders of coincident edges and skews of ±1 ps to ±1 ns, and the ``logic``
-       bench case ``clock_skew`` in every divider power-up state. The flow's generated clock is pending.
+       bench case ``clock_skew`` in every divider power-up state. The flow declares ck8 as generated from
+       ck4 with its edges on ck4's falling edges, with the divider's simulated insertion delays on both
+       ports (``doc/flow.md``).
    * - R14
      - Fourteen characterisations with the real slicer and divider loads would break the CPU budget.
      - high

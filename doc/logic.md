@@ -17,3 +17,7 @@ The logic in `rtl/` takes the demultiplexer's 250 MHz half-words, gathers them i
 ## Word layout
 
 The word layout (which edge bit lies between which data bits) is defined once, in `rtl/word_layout.txt`. The generator turns it into a SystemVerilog package for `cdr_bb` and a C++ header for the model and `rxmeasure bits`.
+
+## Flow
+
+The logic goes through the stock OpenROAD flow for sky130hd with `make flow`, and the flow bench of `signoff/rx.toml` judges it. "Logic flow" (doc/flow.md) gives the corners, the constraints and where each figure comes from.

@@ -1,0 +1,105 @@
+# Logic flow
+
+`rx_logic` goes through the stock OpenROAD-flow-scripts (ORFS) flow for sky130hd, from the RTL in `rtl/` to a routed block with its GDS, and is then timed at each library corner alone. The flow bench of `signoff/rx.toml` runs the same script in its own run folder and prints the figures that the flow rows judge.
+
+## Running it
+
+| Command | What it does |
+|---|---|
+| `make flow` | `tools/flow.sh build/flow` (or `FLOW_RUN=DIR`): writes the generated sources and the SDC into the run folder, runs `make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=build/flow/orfs NUM_CORES=2 synth floorplan place cts route finish`, then `flow/report_corner.tcl` at each corner, and prints `flow_cpu_s` and `flow_wall_s` |
+| `python3 tools/flow_report.py build/flow` | Prints the bench's figures from that run's reports, and its worst setup paths on standard error |
+| `signoff sim signoff/rx.toml flow --corner tt_027C_1v80` | The flow bench: the same script in `$SIGNOFF_DIR/flow`, never an earlier run from `build/`, and the rows judged |
+| `make clock-timing` | Measures the divider and demultiplexer again and rewrites `flow/clock_timing.csv` (below) |
+
+The flow needs `$FLOW_HOME` (ORFS's `flow` folder) and `$PDK_ROOT`, and writes only into the run folder, which must lie outside `$FLOW_HOME`. Each run empties the folders it writes first. The flow's own `make lvs` is left out, as it fails as installed; nothing of the flow's GDS is judged yet.
+
+| File | Role |
+|---|---|
+| `flow/config.mk` | The ORFS design configuration |
+| `flow/post_cts.tcl` | POST_CTS_TCL: reads the SDC again with the tree built, repairs timing and legalises |
+| `flow/report_corner.tcl` | Times the routed block at one library corner alone |
+| `flow/clock_timing.csv` | The divider's and demultiplexer's delays at four corners, written by `make clock-timing` |
+| `tools/clock_timing.py`, `benches/clock_timing.sp` | The bench that writes that table |
+| `tools/flow_sdc.py` | Writes the SDC from the table |
+| `tools/flow.sh` | The flow script |
+| `tools/flow_report.py` | Reads the figures from the flow's reports |
+| `benches/flow.sh` | The signoff bench around the last two |
+
+## Corners
+
+The flow runs with `CORNERS = slow fast`: `SLOW_LIB_FILES` is `sky130_fd_sc_hd__ss_n40C_1v60.lib` and `FAST_LIB_FILES` is `sky130_fd_sc_hd__ff_n40C_1v95.lib`, from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib`. They are the kit's nearest libraries outside the specification's supply range of 1.71 to 1.89 V, and at 1.60 V the cold end is the slower one. The flow repairs setup and hold at both in one session, hold with `HOLD_SLACK_MARGIN = 0.1` ns. Synthesis maps to the flow's typical library.
+
+In a session with both corners a generated clock's latency mixes them, so the slack is judged afterwards by `flow/report_corner.tcl` in one `openroad` session for each corner, with that corner's library alone, the flow's final database (`6_final.odb`), its extracted parasitics (`6_final.spef`, one RC corner) and the run's SDC read with the tree built.
+
+## Constraints
+
+`tools/flow_sdc.py` writes the SDC into the run folder from `flow/clock_timing.csv`, taking the least and the greatest of each figure over the table's four corners. The table is measured by `benches/clock_timing.sp`: the divider and the four demultiplexers of `rx_lane`, driven as in `benches/demux_timing.sp` (dck and dckb through 50 ohm with 20 ps edges and two slicer clock inputs on each phase), with 5 fF on each demultiplexer output and 10 fF on ck4 and ck8 for the logic's pins and wire. ngspice writes the waveforms, and `tools/clock_timing.py` finds every crossing at vdd/2 itself. A crossing that it expects and does not find stops the run, and so does a ck4 or ck8 edge that does not follow a clear dck rise, a clock that does not keep its period, a ck8 edge that does not come with a ck4 fall, an output that changes outside the 2 ns after a ck4 rise or twice in them, and an output that did not both rise and fall. The table records a digest of the files it was measured from, and the SDC generator refuses it once any of them has changed: run `make clock-timing` and commit the table.
+
+| Constraint | Value (ns) | From |
+|---|---|---|
+| ck4 | period 4.0, rising at 0, falling at 2 | the divider's 250 MHz; its ideal edges stand for the dck rises that make them |
+| ck8 | generated from ck4 with `-edges {2 4 6}`: period 8, rising at 2, falling at 6 | every ck8 edge comes with a ck4 fall, from the same dck rise (checked by the bench) |
+| ck4 source latency, rise | early 0.4099, late 0.7418 | dck rise to ck4 rise: ff_n40C_1v89 to ss_100C_1v71 |
+| ck4 source latency, fall | early 0.3836, late 0.6691 | dck rise to ck4 fall |
+| ck8 source latency, rise | early 0.3607, late 0.6447 | dck rise to ck8 rise |
+| ck8 source latency, fall | early 0.3264, late 0.5869 | dck rise to ck8 fall |
+| ck4, ck8 input transition | 0.1267 | greatest 20-80 % edge of either |
+| din, ein input delay on ck4 | min 0.0897, max 0.2071 | ck4 rise to the demultiplexer outputs, least and greatest over the outputs, both edges and the corners |
+| din, ein input transition | 0.0740 | greatest 20-80 % edge of the outputs |
+| derate | early 0.95, late 1.05 | on cells and nets |
+| reg_write, reg_addr, reg_wdata, rst_n input delay on ck8 | min 0.5, max 2.0 | budget: a ck8 flop of the bus host, its clock to output at least, a quarter of the period at most; the reset is released as the bus is driven |
+| inputs' driver | sky130_fd_sc_hd__buf_4 | budget |
+| every output, output delay on ck8 | min 0.0, max 2.0 | budget: the receiver needs the value 2 ns before the next ck8 rise and holds 0 ns |
+| every output, load | 10 fF | budget |
+
+OpenSTA warns STA-1062 (no path from ck4 to the ck8 port) and takes ck8's source latency from `set_clock_latency` alone, which is what the table gives. Taking the least and the greatest over the corners mixes the ff corner's early edge with the ss corner's late one, about 0.3 ns more skew between ck4 and ck8 than either corner has; the flow's slack carries that pessimism, and so do the hold fixes that it makes.
+
+The flow's stock repair after the clock tree is off (`SKIP_CTS_REPAIR_TIMING = 1`). `flow/post_cts.tcl` sets `clock_tree_built`, sources the SDC again (passed as `RX_FLOW_SDC`, since `SDC_FILE` is unset by then), so that the clocks are propagated through the built tree, and then runs `repair_timing_helper`, `detailed_placement` and `check_placement`.
+
+## Other settings
+
+`SYNTH_ARGS = -noabc` leaves the mapping to the flow's own abc: the mapped netlist had −14.4 ns of setup slack at the slow corner before placement, against −19.8 ns with Yosys's abc pass in synth. `CORE_UTILIZATION = 30` and `PLACE_DENSITY = 0.45` start detailed route from fewer violations, and detailed route takes the access points that global route stored (`-no_pin_access` in `DETAILED_ROUTE_ARGS`, with the stock arguments), which cut its CPU time by about 40 % with the same result (doc/notes/flow-run-time.md).
+
+## Figures
+
+The flow bench prints each figure as `name = value`, from the reports of its own run. A report or section that is missing, or a line that `tools/flow_report.py` cannot read, fails the bench.
+
+| Figure | Unit | From |
+|---|---|---|
+| route_violations | | detailed route's DRC report `5_route_drc.rpt`, one entry a violation, which must equal the last count in its log `5_2_route.log` |
+| antenna_violations | nets | the last antenna check in `5_2_route.log`; its report `drt_antennas.log` lists only violators and must exist |
+| setup_slack_slow_ns, setup_slack_fast_ns | ns | `corner_slow.rpt`, `corner_fast.rpt`: the worst max path that is not a recovery check |
+| hold_slack_slow_ns, hold_slack_fast_ns | ns | the worst min path that is not a removal check |
+| recovery_slack_slow_ns, recovery_slack_fast_ns | ns | the worst recovery check of the asynchronous reset |
+| removal_slack_slow_ns, removal_slack_fast_ns | ns | the worst removal check |
+| demux_setup_slack_{slow,fast}_ns, demux_hold_slack_{slow,fast}_ns | ns | the worst setup and hold of the paths from din and ein into the gearbox (S1's crossing) |
+| cell_count, area_um2 | , um² | `6_report.log`: the cell type report less the fill cells, and the design area (taps included) |
+| power_slow_mw, power_fast_mw | mW | `6_finish.rpt`, total of each corner's report_power |
+| flow_cpu_s, flow_wall_s | s | `flow_time.txt`, written by `tools/flow.sh` |
+
+Each corner report must also hold OpenSTA's own worst slack, equal to the worst path read, and a `check_setup -verbose` section with nothing in it. The power is OpenSTA's estimate at its default activity (every input toggling a tenth of the clock rate, propagated through the logic), not from a simulation of the lane, so it says little about the power in use.
+
+The rows on these figures: the six locked flow rows (`signoff/rx.limits.toml`) and the project's rows on reset recovery and removal and on the demultiplexer crossing (`signoff/rx.toml`), all at tt_027C_1v80 alone, since the flow has its own corners.
+
+## The last run
+
+`make flow` and the flow bench (`signoff sim signoff/rx.toml flow --corner tt_027C_1v80`) on the tree of commit 340df7a, with the RTL of bc4c704 and pinned to cores 5 and 6, gave the same figures:
+
+| Figure | slow (ss_n40C_1v60) | fast (ff_n40C_1v95) |
+|---|---|---|
+| setup slack | −13.463 ns | −0.744 ns |
+| hold slack | 0.254 ns | 0.053 ns |
+| recovery slack | −0.778 ns | −0.005 ns |
+| removal slack | −0.274 ns | 0.116 ns |
+| demux crossing, setup | 0.376 ns | 1.218 ns |
+| demux crossing, hold | 1.263 ns | 1.621 ns |
+| power (default activity) | 86.4 mW | 127 mW |
+
+No route or antenna violation, 7,658 cells (1,488 of them taps) in 60,691 um². `make flow` took 1419 CPU seconds (23.7 CPU minutes) and 13.6 minutes of wall time, and the bench 1370 CPU seconds (22.8) and 13.1 minutes, against the 15 CPU minutes of the budget (doc/notes/flow-run-time.md); other sessions loaded the machine's other cores throughout.
+
+The worst setup paths:
+
+- slow: the CDR's vote and integral path, from the gearbox's pair (launched on ck4's fall) to `cdr.frequency` at the next ck8 rise, −13.46 ns; the sequencer, `sequencer.run_sum` to `sequencer.boost`, −13.31 ns; the checker, `prbs_check.mismatch_history` to `prbs_check.error_count`, −10.13 ns; and in the gearbox, `gearbox.ck8_high` (ck4's rise) to the enable of the pair registers (ck4's fall), −1.03 ns in half a period of ck4.
+- fast: the same CDR path, −0.74 ns; every other group meets.
+
+The setup misses are the one-cycle arithmetic of G3 and the gearbox's half-period enable, and they stay until the registered RTL lands. The reset misses are G5's: `rst_n` reaches flops on both edges of ck4 and on ck8 directly, so a release timed on ck8 must fall between ck4 edges 2 ns apart at every flop and both corners. Hold repair at the fast corner delays the reset tree to meet removal at the falling-edge gearbox flops, and that delay breaks recovery at the slow corner. An earlier run with a denser placement met all four by under 0.5 ns, so the result moves from run to run until the reset is synchronised in each domain.
