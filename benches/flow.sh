@@ -14,11 +14,15 @@ mkdir -p "$SIGNOFF_DIR" || stop "cannot make $SIGNOFF_DIR"
 run=$SIGNOFF_DIR/flow
 
 # a fresh flow in this run's folder, never an earlier run from build/
-bash tools/flow.sh "$run" >&2 || stop "tools/flow.sh failed"
+/usr/bin/time -f '%U %S' -o "$SIGNOFF_DIR/flow.time" bash tools/flow.sh "$run" >&2 || stop "tools/flow.sh failed"
 
 # the figures, each from the flow's own reports of this run
-python3 tools/flow_report.py "$run" > "$SIGNOFF_DIR/figures.out" || stop "the flow's reports could not be read"
+/usr/bin/time -f '%U %S' -o "$SIGNOFF_DIR/report.time" python3 tools/flow_report.py "$run" > "$SIGNOFF_DIR/figures.out" \
+  || stop "the flow's reports could not be read"
 while IFS= read -r line; do
   [[ "$line" =~ ^[a-z0-9_]+\ =\ -?[0-9.]+([eE][-+]?[0-9]+)?$ ]] || stop "tools/flow_report.py printed '$line'"
   echo "$line"
 done < "$SIGNOFF_DIR/figures.out"
+
+# the bench's own CPU time, for the ledger
+awk '{ cpu += $1 + $2 } END { printf "bench_cpu_s = %.1f\n", cpu }' "$SIGNOFF_DIR/flow.time" "$SIGNOFF_DIR/report.time"
