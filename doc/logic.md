@@ -23,3 +23,7 @@ The word layout (which edge bit lies between which data bits) is defined once, i
 ## Netlist rules
 
 `make synth` also runs `tools/netlist_rules.py` on the flattened netlist in Yosys's generic cells (`build/synth/generic.json`), written before the mapping to sky130hd. It holds two rules, and fails with one line for each offending output bit or flop. Every bit of `pi_therm`, `pi_si`, `pi_sq`, `ctle_long`, `rs1`, `rs2`, `cs1` and `cs2` must be the Q of a flop, with nothing but wires in between. A bit that synthesis ties to a constant is listed and accepted, because it cannot glitch (the boost table sets `rs1` and `rs2` to 0 in every row). Every asynchronous reset, set or load pin must be driven by the synchroniser of the flop's own clock domain, where a domain is a clock net, followed back through inverters and buffers. A synchroniser is two flops reset to 0 by `rst_n` on the same clock and edge, the first with D tied to 1 and the second fed by the first. The synchroniser must be on the edge that clocks most of its domain's flops (the falling edge on a tie). The flops on the other edge then leave reset half a cycle after the release, and the flow's recovery and removal checks time that path. In `rx_logic`, ck4's synchroniser runs on the falling edge of its half-word and pair registers, and ck8's on the rising edge of everything but the loop's step. The check also fails when its input is missing or garbled, has no flop or no synchroniser, or lacks one of the outputs. You can run it alone with `python3 tools/netlist_rules.py build/synth/generic.json`, and `tests/test_netlist_rules.sh` runs it on the cases in `tests/cases/synth/` and on the logic.
+
+## Flow
+
+The logic goes through the stock OpenROAD flow for sky130hd with `make flow`, and the flow bench of `signoff/rx.toml` judges it. "Logic flow" gives the corners, the constraints and where each figure comes from.
