@@ -17,6 +17,14 @@ export SDC_FILE = $(RX_FLOW_SDC)
 # (the machine's notes put that down to adders mapped as ripple chains).
 export SYNTH_ARGS = -noabc
 
+# Map adders through the Kogge-Stone carry and abc rather than the kit's full-adder cells, whose
+# carry takes 1.3 ns a stage at the slow library and which made the vote's tree miss by 2.7 ns.
+export ADDER_MAP_FILE =
+
+# Keep the loop's step candidates a module of their own. Flattened, abc shares one adder behind
+# the vote's select, and the half word between the vote and the step then holds an add.
+export SYNTH_KEEP_MODULES = loop_candidates$$rx_logic.cdr.candidates
+
 # the slow and fast libraries of the specification's corners; the kit's nearest outside the supply range
 SKY130HD_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast

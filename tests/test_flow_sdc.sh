@@ -37,6 +37,18 @@ else
     fail flow_sdc_from_table "$(cat "$work/err")"
 fi
 
+# The loop's lines are timed from the falling edge, rst_n only reaches the synchronisers, and the
+# pair's hold is taken a ck8 period earlier
+if [ -s "$work/rx_logic.sdc" ] \
+    && grep -q '^set falling_outputs \[get_ports {pi_therm\[\*\] pi_si pi_sq pi_code\[\*\]}\]$' "$work/rx_logic.sdc" \
+    && grep -qx 'set_output_delay -clock ck8 -clock_fall -max 2.0 $falling_outputs' "$work/rx_logic.sdc" \
+    && grep -qx 'set_false_path -from \[get_ports rst_n\]' "$work/rx_logic.sdc" \
+    && grep -qx 'set_multicycle_path -hold 1 -from \[get_clocks ck4\] -to \[get_clocks ck8\]' "$work/rx_logic.sdc"; then
+    pass flow_sdc_exceptions
+else
+    fail flow_sdc_exceptions "the falling-edge outputs, the reset's false path or the pair's hold are missing"
+fi
+
 # OpenSTA reads it with no error and finds every port constrained, on a stand-in with the logic's ports
 lib=${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib
 if command -v sta > /dev/null && [ -s "$lib" ] && python3 tests/flow_stand_in.py "$work/stand_in.v"; then

@@ -130,18 +130,30 @@ set_input_transition {f(q_slew)} $demux_inputs
 # Budgets of the other ports, all on ck8, the clock of the register bus and of every output:
 # - register bus (reg_write, reg_addr, reg_wdata): driven by a ck8 flop of the bus host, valid from
 #   0.5 ns (its clock to output) to 2.0 ns (a quarter of the period) after ck8 rises;
-# - rst_n: asserted asynchronously, released by the host as the bus is, 0.5 to 2.0 ns after ck8
-#   rises, so that the recovery and removal checks cover its release at every flop;
-# - outputs: the receivers of ck8 words and of the analog controls need them 2.0 ns before the next
-#   ck8 rise and no earlier than that rise (hold 0 ns);
+# - outputs: the receivers need them 2.0 ns before the next edge of ck8 of the kind that launched
+#   them and no earlier than that edge (hold 0 ns). The loop steps the interpolator lines and the PI
+#   code on the falling edge, and every other output changes on the rising edge;
 # - inputs are driven by a sky130 buffer of drive 4, and each output sees 10 fF.
 set bus_inputs [get_ports {{reg_write reg_addr[*] reg_wdata[*] rst_n}}]
 set_input_delay -clock ck8 -min 0.5 $bus_inputs
 set_input_delay -clock ck8 -max 2.0 $bus_inputs
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X $bus_inputs
-set_output_delay -clock ck8 -min 0.0 [all_outputs]
-set_output_delay -clock ck8 -max 2.0 [all_outputs]
+set falling_outputs [get_ports {{pi_therm[*] pi_si pi_sq pi_code[*]}}]
+set rising_outputs [get_ports {{reg_rdata[*] word[*] boost[*] ctle_long rs1[*] rs2[*] cs1[*] cs2[*] prbs_lock trained timeout}}]
+set_output_delay -clock ck8 -min 0.0 $rising_outputs
+set_output_delay -clock ck8 -max 2.0 $rising_outputs
+set_output_delay -clock ck8 -clock_fall -min 0.0 $falling_outputs
+set_output_delay -clock ck8 -clock_fall -max 2.0 $falling_outputs
 set_load 0.010 [all_outputs]
+
+# rst_n reaches only the first stages of the two reset synchronisers, which take it asynchronously.
+# The recovery and removal checks that count start at the synchronisers' outputs.
+set_false_path -from [get_ports rst_n]
+
+# Every path from ck4 to ck8 starts at the gearbox's pair, which loads only on the falling edges of
+# ck4 at which ck8 falls, 4 ns before ck8 rises. It never changes on a falling edge of ck4 that
+# coincides with a rising edge of ck8, so hold is checked against the ck8 edge a period earlier.
+set_multicycle_path -hold 1 -from [get_clocks ck4] -to [get_clocks ck8]
 """
 
 
