@@ -72,33 +72,44 @@ module train_seq #(
                                + (single_late_share[0] ? (SCALED_BITS+1)'(single_late_scaled) : '0);
   assign last_setting        = boost == 5'd31;
 
-  // Compare the word counts with their limits into flops, so no wide compare meets the
-  // state's decode. A flag describes the count of the word before, so each wait ends one
-  // word after its limit, and a flag is ignored while its count has just restarted.
-  logic settle_done;
-  logic lock_given_up;
-  logic check_given_up;
-  logic check_passed;
-  logic runs_not_late;
-  logic counting;
-  logic clean_counting;
-
-  assign counting       = words != '0;
-  assign clean_counting = clean_words != '0;
+  // Compare the word counts with their limits into flops, a byte at a time, so no wide compare
+  // meets the state's decode. A flag describes the count of the word before, so each wait ends
+  // one word after its limit, and a flag is ignored while its count has just restarted.
+  logic [2:0] settle_parts;
+  logic [2:0] lock_parts;
+  logic [2:0] check_parts;
+  logic       settle_done;
+  logic       lock_given_up;
+  logic       check_given_up;
+  logic       check_passed;
+  logic       runs_not_late;
+  logic       counting;
+  logic       clean_counting;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      settle_done    <= 1'b0;
-      lock_given_up  <= 1'b0;
-      check_given_up <= 1'b0;
-      check_passed   <= 1'b0;
+      settle_parts <= '0;
+      lock_parts   <= '0;
+      check_parts  <= '0;
+      check_passed <= 1'b0;
     end else begin
-      settle_done    <= words >= settle_words;
-      lock_given_up  <= words >= lock_timeout;
-      check_given_up <= words >= check_timeout;
-      check_passed   <= clean_words >= 16'(CHECK_WORDS - 1);
+      settle_parts <= compare_bytes(words, settle_words);
+      lock_parts   <= compare_bytes(words, lock_timeout);
+      check_parts  <= compare_bytes(words, check_timeout);
+      check_passed <= clean_words >= 16'(CHECK_WORDS - 1);
     end
   end
+
+  // Upper byte greater, upper byte equal, lower byte at least
+  function automatic logic [2:0] compare_bytes(input logic [15:0] count, input logic [15:0] limit);
+    return {count[15:8] > limit[15:8], count[15:8] == limit[15:8], count[7:0] >= limit[7:0]};
+  endfunction
+
+  assign settle_done    = settle_parts[2] || (settle_parts[1] && settle_parts[0]);
+  assign lock_given_up  = lock_parts[2] || (lock_parts[1] && lock_parts[0]);
+  assign check_given_up = check_parts[2] || (check_parts[1] && check_parts[0]);
+  assign counting       = words != '0;
+  assign clean_counting = clean_words != '0;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
