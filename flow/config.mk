@@ -41,7 +41,3 @@ export HOLD_SLACK_MARGIN = 0.1
 # are propagated through the built tree, and repairs timing then, in place of the flow's own repair.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(RX_ROOT)/flow/post_cts.tcl
-
-# Detailed route takes the access points that global route's pin_access stored, instead of finding
-# them again: the stock arguments and -no_pin_access (doc/notes/flow-run-time.md)
-export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
