@@ -23,7 +23,9 @@ export ADDER_MAP_FILE =
 
 # Keep the loop's step candidates a module of their own. Flattened, abc shares one adder behind
 # the vote's select, and the half word between the vote and the step then holds an add.
-export SYNTH_KEEP_MODULES = loop_candidates$$rx_logic.cdr.candidates
+# The training's shift-add steps are kept too, so each add is mapped for its own depth.
+export SYNTH_KEEP_MODULES = loop_candidates$$rx_logic.cdr.candidates \
+  train_product$$rx_logic.sequencer.run_product train_product$$rx_logic.sequencer.single_product
 
 # the slow and fast libraries of the specification's corners; the kit's nearest outside the supply range
 SKY130HD_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
@@ -32,6 +34,10 @@ export SLOW_LIB_FILES = $(SKY130HD_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(SKY130HD_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 export CORE_UTILIZATION = 30
+
+# Keep the pins off the right edge. A met4 ground stripe falls within a micron of it at this size,
+# and its via stack's met3 pads broke the spacing to 20 met3 pins there in detailed route.
+export PLACE_PINS_ARGS = -exclude right:*
 export PLACE_DENSITY = 0.45
 
 # repair hold with a margin, so that the routed slack stays above zero at the fast library

@@ -60,17 +60,26 @@ module train_seq #(
   logic [SCALED_BITS-1:0]          single_late_scaled;
   logic [SCALED_BITS+SUM_BITS-1:0] run_late_share;
   logic [SCALED_BITS+SUM_BITS-1:0] single_late_share;
-  logic [SCALED_BITS:0]            run_late_partial;
-  logic [SCALED_BITS:0]            single_late_partial;
+  logic [SCALED_BITS+SUM_BITS-1:0] run_late_next;
+  logic [SCALED_BITS+SUM_BITS-1:0] single_late_next;
   logic [STEP_BITS-1:0]            multiply_step;
 
-  assign run_late_scaled     = (SCALED_BITS'(run_late_sum) << MARGIN_SHIFT) + SCALED_BITS'(run_sum);
-  assign single_late_scaled  = SCALED_BITS'(single_late_sum) << MARGIN_SHIFT;
-  assign run_late_partial    = (SCALED_BITS+1)'(run_late_share[SCALED_BITS+SUM_BITS-1:SUM_BITS])
-                               + (run_late_share[0] ? (SCALED_BITS+1)'(run_late_scaled) : '0);
-  assign single_late_partial = (SCALED_BITS+1)'(single_late_share[SCALED_BITS+SUM_BITS-1:SUM_BITS])
-                               + (single_late_share[0] ? (SCALED_BITS+1)'(single_late_scaled) : '0);
-  assign last_setting        = boost == 5'd31;
+  // Each step is a module that synthesis keeps whole, so that its add is mapped for its own
+  // depth and not relaxed to the depth of the vote's tree
+  train_product #(.MULTIPLICAND_BITS(SCALED_BITS), .MULTIPLIER_BITS(SUM_BITS)) run_product (
+      .share        (run_late_share),
+      .multiplicand (run_late_scaled),
+      .share_next   (run_late_next)
+  );
+
+  train_product #(.MULTIPLICAND_BITS(SCALED_BITS), .MULTIPLIER_BITS(SUM_BITS)) single_product (
+      .share        (single_late_share),
+      .multiplicand (single_late_scaled),
+      .share_next   (single_late_next)
+  );
+
+
+  assign last_setting = boost == 5'd31;
 
   // Compare the word counts with their limits into flops, a byte at a time, so no wide compare
   // meets the state's decode. A flag describes the count of the word before, so each wait ends
@@ -126,9 +135,11 @@ module train_seq #(
       run_sum           <= '0;
       single_late_sum   <= '0;
       single_sum        <= '0;
-      run_late_share    <= '0;
-      single_late_share <= '0;
-      multiply_step     <= '0;
+      run_late_scaled    <= '0;
+      single_late_scaled <= '0;
+      run_late_share     <= '0;
+      single_late_share  <= '0;
+      multiply_step      <= '0;
       runs_not_late     <= 1'b0;
     end else if (restart) begin
       state       <= SETTLE;
@@ -190,16 +201,18 @@ module train_seq #(
           end else begin
             state             <= MULTIPLY;
             words             <= '0;
-            run_late_share    <= (SCALED_BITS+SUM_BITS)'(single_sum);
-            single_late_share <= (SCALED_BITS+SUM_BITS)'(run_sum);
+            run_late_scaled    <= (SCALED_BITS'(run_late_sum) << MARGIN_SHIFT) + SCALED_BITS'(run_sum);
+            single_late_scaled <= SCALED_BITS'(single_late_sum) << MARGIN_SHIFT;
+            run_late_share     <= (SCALED_BITS+SUM_BITS)'(single_sum);
+            single_late_share  <= (SCALED_BITS+SUM_BITS)'(run_sum);
             multiply_step     <= '0;
           end
         end
 
         // Add one shifted multiplicand a word, low multiplier bit first
         MULTIPLY: begin
-          run_late_share    <= {run_late_partial, run_late_share[SUM_BITS-1:1]};
-          single_late_share <= {single_late_partial, single_late_share[SUM_BITS-1:1]};
+          run_late_share    <= run_late_next;
+          single_late_share <= single_late_next;
           multiply_step     <= multiply_step + 1'b1;
           if (multiply_step == STEP_BITS'(SUM_BITS - 1)) state <= COMPARE;
         end

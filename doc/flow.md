@@ -47,9 +47,12 @@ In a session with both corners a generated clock's latency mixes them, so the sl
 | din, ein input delay on ck4 | min 0.0897, max 0.2071 | ck4 rise to the demultiplexer outputs, least and greatest over the outputs, both edges and the corners |
 | din, ein input transition | 0.0740 | greatest 20-80 % edge of the outputs |
 | derate | early 0.95, late 1.05 | on cells and nets |
-| reg_write, reg_addr, reg_wdata, rst_n input delay on ck8 | min 0.5, max 2.0 | budget: a ck8 flop of the bus host, its clock to output at least, a quarter of the period at most; the reset is released as the bus is driven |
+| reg_write, reg_addr, reg_wdata input delay on ck8 | min 0.5, max 2.0 | budget: a ck8 flop of the bus host, its clock to output at least, a quarter of the period at most |
+| rst_n | false path | it reaches only the first stages of the two reset synchronisers, which take it asynchronously; recovery and removal are timed from the synchronisers' outputs |
 | inputs' driver | sky130_fd_sc_hd__buf_4 | budget |
-| every output, output delay on ck8 | min 0.0, max 2.0 | budget: the receiver needs the value 2 ns before the next ck8 rise and holds 0 ns |
+| pi_therm, pi_si, pi_sq, pi_code, output delay on ck8's falling edge | min 0.0, max 2.0 | budget: the loop steps them on the falling edge, and they must settle 2 ns before the next one |
+| every other output, output delay on ck8 | min 0.0, max 2.0 | budget: the receiver needs the value 2 ns before the next ck8 rise and holds 0 ns |
+| hold from ck4 to ck8 | one ck8 period earlier | every such path starts at the gearbox's pair, which loads only on the falling edges of ck4 at which ck8 falls, so it never changes on the falling edge of ck4 that comes with a ck8 rise |
 | every output, load | 10 fF | budget |
 
 OpenSTA warns STA-1062 (no path from ck4 to the ck8 port) and takes ck8's source latency from `set_clock_latency` alone, which is what the table gives. Taking the least and the greatest over the corners mixes the ff corner's early edge with the ss corner's late one, about 0.3 ns more skew between ck4 and ck8 than either corner has; the flow's slack carries that pessimism, and so do the hold fixes that it makes.
@@ -58,7 +61,7 @@ The flow's stock repair after the clock tree is off (`SKIP_CTS_REPAIR_TIMING = 1
 
 ## Other settings
 
-`SYNTH_ARGS = -noabc` leaves the mapping to the flow's own abc: the mapped netlist had −14.4 ns of setup slack at the slow corner before placement, against −19.8 ns with Yosys's abc pass in synth. `CORE_UTILIZATION = 30` and `PLACE_DENSITY = 0.45` start detailed route from fewer violations, and detailed route takes the access points that global route stored (`-no_pin_access` in `DETAILED_ROUTE_ARGS`, with the stock arguments), which cut its CPU time by about 40 % with the same result (doc/notes/flow-run-time.md).
+`SYNTH_ARGS = -noabc` leaves the mapping to the flow's own abc: the mapped netlist had −14.4 ns of setup slack at the slow corner before placement, against −19.8 ns with Yosys's abc pass in synth. `ADDER_MAP_FILE` is empty, so adders are mapped through the Kogge-Stone carry and abc rather than the kit's full-adder cells, whose carry takes 1.3 ns a stage at the slow library. `SYNTH_KEEP_MODULES` keeps `loop_candidates` a module of its own, because flattened, abc shares one adder behind the vote's select and the half word between the vote and the loop's step then holds an add. `CORE_UTILIZATION = 30` and `PLACE_DENSITY = 0.45` start detailed route from fewer violations. Detailed route finds its own pin access, since the access that global route stores misses the antenna diodes that its repair inserts (note "Flow run time").
 
 ## Figures
 

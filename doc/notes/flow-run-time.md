@@ -22,6 +22,8 @@ The kit's cells need about 280 CPU seconds of pin access on this machine for 238
 2. TNS_END_PERCENT of 20 (repair only the worst fifth of the violating endpoints) did not shorten the repairs: repair_timing after the tree took 91 s of wall time instead of 77, because the time goes into the worst path, which is always repaired. Taken back.
 3. Detailed route with `-no_pin_access` (through DETAILED_ROUTE_ARGS, with the stock arguments kept), so that it takes the access points that global route stored. On the global route of attempt 1 it gave the same number of violations at every iteration (2,024, 901, 928, 100, 2, 2, 0), ended with none, and took 542 CPU seconds instead of 880. Kept.
 
+4. Attempt 3 was taken back on the registered RTL. Global route's antenna repair inserted a diode (ANTENNA_1) on `reg_wdata[15]`, detailed route took the access points stored before it, and stopped with `[ERROR DRT-0218] Guide is not connected to design for net reg_wdata[15]` after 4.1 minutes of wall time. The stored access cannot follow cells that the repairs after global route insert, so detailed route finds its own access again.
+
 ## What remains
 
-With attempt 3 the run took 1419 CPU seconds (23.7 CPU minutes) and 13.6 minutes of wall time in `make flow`, and 1370 CPU seconds in the flow bench: synthesis 17, floorplan 32, placement 78, clock tree 203, global route 536 (pin access about 275, repair_timing about 220), detailed route 491, the rest 60. About 6 CPU minutes are the two repair_timing calls after the tree and after global route on setup paths that miss by 13 ns; they should shrink once the registered RTL lands. SKIP_INCREMENTAL_REPAIR = 1 would drop the second one and about 2.5 CPU minutes today, but it would also drop the repair on global-route parasitics that the registered RTL may need to close, so it stays on. The remaining pin access (about 4.6 CPU minutes) and detailed routing (8.2) are the kit's cost on this machine. The 15 CPU minutes of the budget are not met.
+With attempt 3, on the RTL of bc4c704, the run took 1419 CPU seconds (23.7 CPU minutes) and 13.6 minutes of wall time in `make flow`, and 1370 CPU seconds in the flow bench: synthesis 17, floorplan 32, placement 78, clock tree 203, global route 536 (pin access about 275, repair_timing about 220), detailed route 491, the rest 60. About 6 CPU minutes are the two repair_timing calls after the tree and after global route on setup paths that miss by 13 ns; they should shrink once the registered RTL lands. SKIP_INCREMENTAL_REPAIR = 1 would drop the second one and about 2.5 CPU minutes today, but it would also drop the repair on global-route parasitics that the registered RTL may need to close, so it stays on. The remaining pin access (about 4.6 CPU minutes) and detailed routing (8.2) are the kit's cost on this machine. The 15 CPU minutes of the budget are not met.
