@@ -30,7 +30,7 @@ module cdr_bb
   // a word with 20 fractional bits, the integral gain's unit, of which the phase takes the top.
   localparam int FRACTION    = 12;
   localparam int PHASE_BITS  = 6 + FRACTION;
-  localparam int FREQ_BITS   = 24;
+  localparam int FREQ_BITS   = 20;
   localparam int COUNT_BITS  = $clog2(WORD_BITS + 1);
   localparam int WINDOW_BITS = $clog2(LOCK_WINDOW + 1);
 

@@ -2,7 +2,7 @@
 module loop_candidates #(
     parameter int FRACTION   = 12,
     parameter int PHASE_BITS = 18,
-    parameter int FREQ_BITS  = 24
+    parameter int FREQ_BITS  = 20
 ) (
     input  logic [PHASE_BITS-1:0]       phase,
     input  logic signed [FREQ_BITS-1:0] frequency,

@@ -37,7 +37,7 @@ With the kept setting applied, the sequencer waits SETTLE_WORDS words again and 
 
 ## CDR loop
 
-Edge bit k of a word is sampled between data bits k and k + 1, as `rtl/word_layout.txt` defines. Edge 15 lies between data 15 and bit 0 of the next word, so it is scored one word later. At each transition the edge sample votes early when it equals the earlier bit and late when it equals the later bit. An early clock moves the PI code up (later) and a late clock moves it down. The majority of the word's votes moves the phase by PROP_GAIN and the frequency by INT_GAIN, and a tie moves neither. The frequency is added to the phase every word, one word after it changes, and the PI code is the integer part of the phase, wrapping modulo 64. The phase keeps 12 fractional bits and the frequency 20. A frequency offset of 200 ppm needs about 0.1 code a word, which is 104,858 in the frequency's units. The frequency stops one INT_GAIN short of its 24-bit limit.
+Edge bit k of a word is sampled between data bits k and k + 1, as `rtl/word_layout.txt` defines. Edge 15 lies between data 15 and bit 0 of the next word, so it is scored one word later. At each transition the edge sample votes early when it equals the earlier bit and late when it equals the later bit. An early clock moves the PI code up (later) and a late clock moves it down. The majority of the word's votes moves the phase by PROP_GAIN and the frequency by INT_GAIN, and a tie moves neither. The frequency is added to the phase every word, one word after it changes, and the PI code is the integer part of the phase, wrapping modulo 64. The phase keeps 12 fractional bits and the frequency 20. A frequency offset of 200 ppm needs about 0.1 code a word, which is 104,858 in the frequency's units. The frequency is a 20-bit signed register, so it reaches 0.5 code a word (about 980 ppm), and it stops one INT_GAIN short of that limit.
 
 The loop is pipelined for the slow corner. The edges of a word are scored at the rising edge of ck8 that takes it from the gearbox, the vote is counted and registered at the next rising edge, and the phase, the frequency and the interpolator lines step on the falling edge 4 ns later. The PI code therefore moves 12 ns (1.5 words) after the gearbox's handover edge, where it moved at that edge before the logic was registered, so the loop latency is 2.5 words against 1. Changes of CONTROL, MANUAL_CODE and the gains reach the loop half a word after they are written.
 
