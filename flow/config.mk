@@ -22,10 +22,17 @@ export SYNTH_ARGS = -noabc
 export ADDER_MAP_FILE =
 
 # Keep the loop's step candidates a module of their own. Flattened, abc shares one adder behind
-# the vote's select, and the half word between the vote and the step then holds an add.
-# The training's shift-add steps are kept too, so each add is mapped for its own depth.
+# the vote's select, and the half word between the vote and the step then holds an add. Each
+# candidate, the drift terms and the training's shift-add steps are kept too, because abc maps
+# an add no faster than the deepest path beside it, and at the slow library that left the
+# loop's adds a few hundred ps over their word.
 export SYNTH_KEEP_MODULES = loop_candidates$$rx_logic.cdr.candidates \
+  phase_candidate$$rx_logic.cdr.candidates.hold phase_candidate$$rx_logic.cdr.candidates.up \
+  phase_candidate$$rx_logic.cdr.candidates.down drift_terms$$rx_logic.cdr.candidates.drifts \
   train_product$$rx_logic.sequencer.run_product train_product$$rx_logic.sequencer.single_product
+
+# Repair setup to a margin, so the routed slack at the slow library is not left at zero
+export SETUP_SLACK_MARGIN = 0.3
 
 # the slow and fast libraries of the specification's corners; the kit's nearest outside the supply range
 SKY130HD_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib

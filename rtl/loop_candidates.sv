@@ -24,10 +24,19 @@ module loop_candidates #(
     output logic [17:0]                 lines_down
 );
 
-  // Take the frequency's top bits as the phase's drift, alone and with each proportional step
-  assign drift_next      = PHASE_BITS'(frequency >>> (20 - FRACTION));
-  assign drift_up_next   = drift_next + PHASE_BITS'(step_gain);
-  assign drift_down_next = drift_next - PHASE_BITS'(step_gain);
+  // Each part is a module that synthesis keeps whole, so that its adds are mapped for their
+  // own depth and not relaxed to the depth of the deepest path beside them
+  drift_terms #(
+      .FRACTION   (FRACTION),
+      .PHASE_BITS (PHASE_BITS),
+      .FREQ_BITS  (FREQ_BITS)
+  ) drifts (
+      .frequency  (frequency),
+      .step_gain  (step_gain),
+      .drift      (drift_next),
+      .drift_up   (drift_up_next),
+      .drift_down (drift_down_next)
+  );
 
   // Hold the frequency off its limit by one integral step, so no add can overflow it
   localparam logic signed [FREQ_BITS-1:0] FREQ_LIMIT = FREQ_BITS'((1 << (FREQ_BITS - 1)) - (1 << 16));
@@ -35,39 +44,25 @@ module loop_candidates #(
   assign frequency_up   = frequency >= FREQ_LIMIT ? frequency : frequency + FREQ_BITS'(integral_gain);
   assign frequency_down = frequency <= -FREQ_LIMIT ? frequency : frequency - FREQ_BITS'(integral_gain);
 
-  // Add the fraction and the code of each candidate apart, and take the code with or without
-  // the fraction's carry. The code and its decode then run beside the fraction's add.
-  logic [PHASE_BITS-1:0] addends [3];
-  logic [PHASE_BITS-1:0] sums [3];
-  logic [17:0]           lines [3];
+  phase_candidate #(.FRACTION(FRACTION), .PHASE_BITS(PHASE_BITS)) hold (
+      .phase  (phase),
+      .addend (drift),
+      .sum    (phase_hold),
+      .lines  (lines_hold)
+  );
 
-  assign addends[0] = drift;
-  assign addends[1] = drift_up;
-  assign addends[2] = drift_down;
-  assign phase_hold = sums[0];
-  assign phase_up   = sums[1];
-  assign phase_down = sums[2];
-  assign lines_hold = lines[0];
-  assign lines_up   = lines[1];
-  assign lines_down = lines[2];
+  phase_candidate #(.FRACTION(FRACTION), .PHASE_BITS(PHASE_BITS)) up (
+      .phase  (phase),
+      .addend (drift_up),
+      .sum    (phase_up),
+      .lines  (lines_up)
+  );
 
-  for (genvar index = 0; index < 3; index++) begin : gen_candidate
-    logic [FRACTION:0] fraction_sum;
-    logic [5:0]        code_sum;
-    logic [5:0]        code_carried;
-    logic [17:0]       lines_plain;
-    logic [17:0]       lines_carried;
-
-    assign fraction_sum = (FRACTION+1)'(phase[FRACTION-1:0]) + (FRACTION+1)'(addends[index][FRACTION-1:0]);
-    assign code_sum     = phase[PHASE_BITS-1:FRACTION] + addends[index][PHASE_BITS-1:FRACTION];
-    assign code_carried = code_sum + 6'd1;
-
-    pi_decode plain (.code(code_sum), .therm(lines_plain[17:2]), .si(lines_plain[1]), .sq(lines_plain[0]));
-    pi_decode carried (.code(code_carried), .therm(lines_carried[17:2]), .si(lines_carried[1]),
-                       .sq(lines_carried[0]));
-
-    assign lines[index] = fraction_sum[FRACTION] ? lines_carried : lines_plain;
-    assign sums[index]  = {fraction_sum[FRACTION] ? code_carried : code_sum, fraction_sum[FRACTION-1:0]};
-  end
+  phase_candidate #(.FRACTION(FRACTION), .PHASE_BITS(PHASE_BITS)) down (
+      .phase  (phase),
+      .addend (drift_down),
+      .sum    (phase_down),
+      .lines  (lines_down)
+  );
 
 endmodule
