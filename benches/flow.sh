@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Flow bench: rx_logic through the stock OpenROAD flow in this run's own folder, then its figures
-# from the flow's reports (doc/flow.md)
+# from the flow's reports
 set -uo pipefail
 cd "$(dirname "$0")/.."
 

@@ -115,7 +115,7 @@ or part stands in ``signoff/pending``.
      - ``rx_gearbox`` captures on the falling edge of ck4, checked in ``gearbox_tb`` (``tests/test_rtl.sh``).
        The flow constrains din and ein with the demux's delays from ck4 that ``benches/clock_timing.sp``
        measures at four corners, and the flow bench's rows ``demux_crossing_*`` hold the setup and hold
-       slack of those paths at both library corners (``doc/flow.md``).
+       slack of those paths at both library corners ("Logic flow").
    * - S2
      - A one-cycle slip of the edge retiming, swapped edge streams or a dead edge slicer pass a lane bench
        that compares only data bits, although the CDR could never lock.
@@ -167,7 +167,7 @@ or part stands in ``signoff/pending``.
      - ``gearbox_tb`` with both orders of coincident edges and skews of ±1 ps to ±1 ns, and the ``logic``
        bench case ``clock_skew`` in every divider power-up state. The flow declares ck8 as generated from
        ck4 with its edges on ck4's falling edges, with the divider's simulated insertion delays on both
-       ports (``doc/flow.md``).
+       ports ("Logic flow").
    * - R14
      - Fourteen characterisations with the real slicer and divider loads would break the CPU budget.
      - high

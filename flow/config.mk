@@ -1,4 +1,4 @@
-# rx_logic through the stock OpenROAD flow for sky130hd (doc/flow.md)
+# rx_logic through the stock OpenROAD flow for sky130hd
 # tools/flow.sh sets RX_FLOW_GEN (the generated sources), RX_FLOW_SDC (the SDC that tools/flow_sdc.py
 # wrote) and RX_ROOT, and passes WORK_HOME outside $(FLOW_HOME).
 

@@ -1,4 +1,4 @@
-# Timing of the routed logic at one library corner, with that corner alone loaded (doc/flow.md)
+# Timing of the routed logic at one library corner, with that corner alone loaded
 #
 # In a session with both corners, a generated clock's latency mixes them, so tools/flow.sh runs this
 # once for each corner. It reads the flow's final database and its extracted parasitics, the SDC of

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # rx_logic through the stock OpenROAD flow for sky130hd, then its timing at each library corner alone
-# usage: tools/flow.sh RUN_FOLDER   (doc/flow.md)
+# usage: tools/flow.sh RUN_FOLDER  
 # Writes RUN_FOLDER/gen (generated sources), RUN_FOLDER/rx_logic.sdc, RUN_FOLDER/orfs (the flow's
 # WORK_HOME: logs, reports, results), RUN_FOLDER/corner_{slow,fast}.rpt and RUN_FOLDER/flow_time.txt.
 # Every stage starts afresh: the folders that it writes are emptied first.

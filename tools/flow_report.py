@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of a run of tools/flow.sh, read from the flow's own reports (doc/flow.md)
+"""Figures of a run of tools/flow.sh, read from the flow's own reports
 
 Prints one 'name = value' line a figure. Each figure comes from one report of the run:
   route_violations              detailed route's DRC report (5_route_drc.rpt), one entry a violation,

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the logic's SDC for the flow from the clock timing table (doc/flow.md)
+"""Write the logic's SDC for the flow from the clock timing table
 
 The table is flow/clock_timing.csv, written by make clock-timing. The SDC takes from it, over every
 corner in the table, the least and the greatest of each figure:

@@ -133,7 +133,7 @@ The plot was drawn by `make layout-png` from the layout at commit cc708a4, befor
 
 ## Logic
 
-The logic runs on ck4 (250 MHz) and ck8 (125 MHz) from the data divider. `rst_n` resets every flop at once and is released through a two-flop synchroniser in each clock domain, and after reset the lane trains with no register write. `make synth` maps the logic to sky130hd with Yosys and fails on any latch or undriven net, on an analog output that does not come straight from a flop, and on a reset pin that the synchroniser of its own clock domain does not drive. "Lane logic" describes each module, and "Lane logic registers" gives the registers, the training sequence and the loop.
+The logic runs on ck4 (250 MHz) and ck8 (125 MHz) from the data divider. `rst_n` resets every flop at once and is released through a two-flop synchroniser in each clock domain, and after reset the lane trains with no register write. `make synth` maps the logic to sky130hd with Yosys and fails on any latch or undriven net, on an analog output that does not come straight from a flop, and on a reset pin that the synchroniser of its own clock domain does not drive. The loop's vote is registered for the slow library, and the PI code moves 2.5 words after the gearbox hands a word over. `make flow` takes the logic through the stock OpenROAD flow for sky130hd at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate, and the flow bench of the sign-off run does the same in its own folder. "Lane logic" describes each module, "Lane logic registers" gives the registers, the training sequence and the loop, and "Logic flow" gives the flow's corners and constraints.
 
 ## Link model
 
@@ -158,6 +158,7 @@ The plot comes from the channel model, drawn by `make plots` at commit 0de3a12.
 | Drawn CTLE stage | `doc/ctle_stage.md` | Floorplan, sign-off configuration and extraction of the stage |
 | Lane logic | `doc/logic.md` | The logic's modules and generated tables |
 | Make targets | `doc/targets.md` | Every target beyond `make lane` and `make check` |
+| Logic flow | `doc/flow.md` | The logic's OpenROAD flow: corners, constraints, figures and the last run |
 | Design review | `doc/design_review.rst` | The design review of the plan, with the test or run that covers each finding |
 | Demultiplexer timing | `doc/demux_timing.md` | The demultiplexer connections, the exact bit order and the timing margins |
 | Lane logic registers | `doc/registers.md` | The logic's registers, training sequence and loop |

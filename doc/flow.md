@@ -98,7 +98,7 @@ The rows on these figures: the six locked flow rows (`signoff/rx.limits.toml`) a
 | demux crossing, hold | 1.263 ns | 1.621 ns |
 | power (default activity) | 86.4 mW | 127 mW |
 
-No route or antenna violation, 7,658 cells (1,488 of them taps) in 60,691 um². `make flow` took 1419 CPU seconds (23.7 CPU minutes) and 13.6 minutes of wall time, and the bench 1370 CPU seconds (22.8) and 13.1 minutes, against the 15 CPU minutes of the budget (doc/notes/flow-run-time.md); other sessions loaded the machine's other cores throughout.
+No route or antenna violation, 7,658 cells (1,488 of them taps) in 60,691 um². `make flow` took 1419 CPU seconds (23.7 CPU minutes) and 13.6 minutes of wall time, and the bench 1370 CPU seconds (22.8) and 13.1 minutes, against the 15 CPU minutes of the budget (note "Flow run time"); other sessions loaded the machine's other cores throughout.
 
 The worst setup paths:
 

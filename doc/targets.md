@@ -46,7 +46,7 @@ The plot scripts in `tools/` need matplotlib, which CI does not install. `make m
 | Target | What it does |
 |---|---|
 | `make clock-timing` | Runs `benches/clock_timing.sp` at tt_027C_1v80, ss_100C_1v71, ff_n40C_1v89 and ss_n40C_1v71 (about 4 CPU minutes) and rewrites `flow/clock_timing.csv`, the table of the divider's insertion delays and the demultiplexer outputs' delays that the flow's SDC is written from. Run it and commit the table whenever the divider, the demultiplexer or the bench changes: the flow refuses a stale table |
-| `make flow` | Runs the logic through the stock OpenROAD flow for sky130hd in `build/flow` (or `FLOW_RUN=DIR`), times it at each library corner alone, and prints its CPU and wall time; `python3 tools/flow_report.py build/flow` then prints the flow bench's figures (doc/flow.md) |
+| `make flow` | Runs the logic through the stock OpenROAD flow for sky130hd in `build/flow` (or `FLOW_RUN=DIR`), times it at each library corner alone, and prints its CPU and wall time; `python3 tools/flow_report.py build/flow` then prints the flow bench's figures ("Logic flow") |
 
 `signoff sim signoff/rx.toml flow --corner tt_027C_1v80` runs the same flow as the `flow` bench, in the bench's own folder, and judges its rows.
 
