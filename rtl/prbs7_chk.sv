@@ -24,7 +24,6 @@ module prbs7_chk #(
   logic [RUN_BITS-1:0] clean_run;
   logic [RUN_BITS-1:0] errored_run;
   logic [6:0]          received_next;
-  logic [6:0]          mismatch_next;
   logic [6:0]          flip_next;
   logic                dead;
   logic                errored;
@@ -33,64 +32,78 @@ module prbs7_chk #(
   // itself and the two bits it predicts 6 and 7 bits later, so the flips are recovered
   // from the mismatches and each flipped bit is counted once. The recursion stops after
   // seven clean bits, since the checker has then resynchronised to whatever it receives.
-  typedef struct packed {
-    logic [WIDTH-1:0] mismatch;
-    logic [WIDTH-1:0] flipped;
-    logic [6:0]       received;
-    logic [6:0]       mismatch_history;
-    logic [6:0]       flip_history;
-    logic             dead;
-  } check_t;
-
-  function automatic check_t check_word(input logic [WIDTH-1:0] bits, input logic [6:0] received_before,
-                                        input logic [6:0] mismatch_before, input logic [6:0] flip_before);
+  // The flips are recovered a word after the mismatches, from registered mismatches, so the
+  // prediction and the recovery each have a word.
+  function automatic logic [WIDTH+7:0] predict_word(input logic [WIDTH-1:0] bits, input logic [6:0] received_before);
     logic [WIDTH-1:0] mismatch_bits;
-    logic [WIDTH-1:0] flipped_bits;
     logic [6:0]       received_run;
-    logic [6:0]       mismatch_run;
-    logic [6:0]       flip_run;
     logic             dead_run;
     dead_run     = 1'b0;
     received_run = received_before;
+    for (int bit_index = 0; bit_index < WIDTH; bit_index++) begin
+      mismatch_bits[bit_index] = bits[bit_index] ^ received_run[6] ^ received_run[5];
+      received_run = {received_run[5:0], bits[bit_index]};
+      dead_run     = dead_run | (received_run == 7'd0);
+    end
+    return {dead_run, received_run, mismatch_bits};
+  endfunction
+
+  function automatic logic [WIDTH+6:0] recover_flips(input logic [WIDTH-1:0] mismatch_bits,
+                                                     input logic [6:0] mismatch_before,
+                                                     input logic [6:0] flip_before);
+    logic [WIDTH-1:0] flipped_bits;
+    logic [6:0]       mismatch_run;
+    logic [6:0]       flip_run;
     mismatch_run = mismatch_before;
     flip_run     = flip_before;
     for (int bit_index = 0; bit_index < WIDTH; bit_index++) begin
-      mismatch_bits[bit_index] = bits[bit_index] ^ received_run[6] ^ received_run[5];
-      flipped_bits[bit_index]  = mismatch_bits[bit_index] ^ ((|mismatch_run) & (flip_run[6] ^ flip_run[5]));
-      received_run = {received_run[5:0], bits[bit_index]};
+      flipped_bits[bit_index] = mismatch_bits[bit_index] ^ ((|mismatch_run) & (flip_run[6] ^ flip_run[5]));
       mismatch_run = {mismatch_run[5:0], mismatch_bits[bit_index]};
       flip_run     = {flip_run[5:0], flipped_bits[bit_index]};
-      dead_run     = dead_run | (received_run == 7'd0);
     end
-    return '{mismatch_bits, flipped_bits, received_run, mismatch_run, flip_run, dead_run};
+    return {flip_run, flipped_bits};
   endfunction
 
-  check_t checked;
-
-  assign checked       = check_word(word, received, mismatch_history, flip_history);
-  assign mismatch      = checked.mismatch;
-  assign flipped       = checked.flipped;
-  assign received_next = checked.received;
-  assign mismatch_next = checked.mismatch_history;
-  assign flip_next     = checked.flip_history;
+  assign {dead, received_next, mismatch} = predict_word(word, received);
 
   // Refuse seven zeros in a row. The predictor accepts a stream stuck at 0, but PRBS7
   // never holds more than six zeros, so a dead lane must not lock.
-  assign dead          = checked.dead;
-  assign errored       = (|mismatch) | dead;
+  assign errored = (|mismatch) | dead;
+
+  // Keep the word's mismatches, and the seven before them, for the recovery
+  logic [WIDTH-1:0] mismatch_word;
+  logic [6:0]       mismatch_before;
+  logic             count_word;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       received         <= '0;
       mismatch_history <= '0;
-      flip_history     <= '0;
+      mismatch_word    <= '0;
+      mismatch_before  <= '0;
+      count_word       <= 1'b0;
       word_error       <= 1'b1;
     end else begin
       received         <= received_next;
-      mismatch_history <= mismatch_next;
-      flip_history     <= flip_next;
+      mismatch_history <= last_seven(mismatch);
+      mismatch_word    <= mismatch;
+      mismatch_before  <= mismatch_history;
+      count_word       <= locked && !clear_count;
       word_error       <= errored;
     end
+  end
+
+  // The seven latest mismatches, the latest in bit 0, as the recovery shifts them
+  function automatic logic [6:0] last_seven(input logic [WIDTH-1:0] mismatch_bits);
+    for (int k = 0; k < 7; k++)
+      last_seven[k] = mismatch_bits[WIDTH-1-k];
+  endfunction
+
+  assign {flip_next, flipped} = recover_flips(mismatch_word, mismatch_before, flip_history);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) flip_history <= '0;
+    else        flip_history <= flip_next;
   end
 
   // Lock after LOCK_WORDS clean words, unlock after UNLOCK_WORDS errored words in a row
@@ -130,7 +143,7 @@ module prbs7_chk #(
       flips_seen    <= '0;
       flips_counted <= '0;
     end else begin
-      flips_seen    <= (clear_count || !locked) ? '0 : flipped;
+      flips_seen    <= (clear_count || !count_word) ? '0 : flipped;
       flips_counted <= clear_count ? '0 : count_flips(flips_seen);
     end
   end
