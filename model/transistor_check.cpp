@@ -2,6 +2,7 @@
 
 #include "transistor_check.h"
 
+#include <algorithm>
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
@@ -23,6 +24,8 @@ const char* kWaveUsage =
 const char* kWordsUsage = "usage: rxmodel words --in FILE\n";
 
 constexpr long kResetHalfWords = 8;
+// half-words that take the last received word through the gearbox and the checker's count
+constexpr long kFlushHalfWords = 12;
 
 bool whole(const std::string& text, long low, long high, long& value) {
     char* end = nullptr;
@@ -181,6 +184,28 @@ int run_words(const std::vector<std::string>& args, std::ostream& out, std::ostr
             ++lost_lock;
         }
         was_locked = locked;
+    }
+    // Carry on with the PRBS7 that seven bits received a word before the end start, so the
+    // checker's pipeline counts the last words without adding an error of its own. The seed
+    // lies before the last word, so an error in that word is not carried into the flush.
+    std::vector<int> received;
+    for (const auto& half : halves)
+        for (int bit = 0; bit < 8; ++bit) received.push_back((half.first >> bit) & 1);
+    const std::size_t seed_end = received.size() > 23 ? received.size() - 16 : std::min<std::size_t>(7, received.size());
+    std::uint8_t history = 0;
+    for (std::size_t n = seed_end >= 7 ? seed_end - 7 : 0; n < seed_end; ++n)
+        history = static_cast<std::uint8_t>(((history << 1) | received[n]) & 0x7f);
+    auto next_bit = [&history]() {
+        const int next = ((history >> 6) ^ (history >> 5)) & 1;
+        history = static_cast<std::uint8_t>(((history << 1) | next) & 0x7f);
+        return next;
+    };
+    for (std::size_t n = seed_end; n < received.size(); ++n) next_bit();
+    for (long n = 0; n < kFlushHalfWords; ++n) {
+        std::uint8_t data = 0;
+        for (int bit = 0; bit < 8; ++bit) data = static_cast<std::uint8_t>(data | (next_bit() << bit));
+        logic.ck4_rise(data, data);
+        logic.ck4_fall_ck8_toggle(ClockSkew::kTogether);
     }
     const long errors = logic.read(kErrorCount);
     log << "rxmodel words: " << halves.size() << " half-words, " << words << " words, checker locked at word "

@@ -59,12 +59,14 @@ fi
 
 echo "test_transistor_check: one flipped bit, reversed columns and a dead lane"
 half_words 300 < "$work/bits.txt" > "$work/flipped.txt"
+half_words 398 < "$work/bits.txt" > "$work/flipped_last.txt"
 half_words 0 1 < "$work/bits.txt" > "$work/reversed.txt"
 awk '{ print 0 }' "$work/bits.txt" | half_words > "$work/dead.txt"
-for stream in flipped reversed dead; do
+for stream in flipped flipped_last reversed dead; do
     words "$stream"
 done
 expect_figure words_one_error_counted_once flipped checker_errors 1
+expect_figure words_error_in_last_word_counted flipped_last checker_errors 1
 expect_figure words_reversed_columns_never_lock reversed checker_bits 0
 expect_figure words_dead_lane_never_locks dead checker_bits 0
 
