@@ -116,9 +116,10 @@ module prbs_chk_tb;
       send(16'hffff);
       send_clean(2);
       if (error_count < count_before || !locked) never_wrapped = 1'b0;
-      if (pattern == 99 && error_count != 1600) begin
-        report("prbs_chk_sixteen_per_inverted_word", 1'b0, $sformatf("count %0d after 100 words", error_count));
-      end else if (pattern == 99) begin
+      // The count trails the words by three, so after 101 inverted words it holds 100 of them
+      if (pattern == 100 && error_count != 1600) begin
+        report("prbs_chk_sixteen_per_inverted_word", 1'b0, $sformatf("count %0d after 101 words", error_count));
+      end else if (pattern == 100) begin
         report("prbs_chk_sixteen_per_inverted_word", 1'b1, "");
       end
     end

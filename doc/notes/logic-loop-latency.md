@@ -21,7 +21,9 @@ Between the pair's load on ck4's falling edge and a phase register on the next r
 
 ## Fix
 
-The edges are scored at the rising edge of ck8 that takes the pair, the vote is counted as an adder tree and registered at the next rising edge, and the phase, the frequency and the PI lines step on the falling edge half a word later. Every candidate of the step (phase held, up and down, the frequency's two steps, their drift terms and the PI lines decoded for both carries out of the fraction) is formed from registers in `loop_candidates`, which synthesis keeps whole. Flattened, ABC shared one adder behind the vote's select, and the half word then held an add. The phase keeps 12 fractional bits, the proportional gain's unit, and the frequency reaches the phase one word after it changes, so that each candidate is a single add of registers.
+The edges are scored at the rising edge of ck8 that takes the pair, the vote is counted as an adder tree and registered at the next rising edge, and the phase, the frequency and the PI lines step on the falling edge half a word later. Every candidate of the step (phase held, up and down, the frequency's two steps, their drift terms and the PI lines decoded for both carries out of the fraction) is formed from registers in `loop_candidates`, which synthesis keeps whole. Flattened, ABC shared one adder behind the vote's select, and the half word then held an add. The phase keeps 12 fractional bits, the proportional gain's unit, and the frequency (20 bits) reaches the phase one word after it changes, so that each candidate is a single add of registers. The edges are summed in pairs as they are scored, which takes one level off the tree.
+
+ABC maps an add no faster than the deepest path of the module that holds it, so in the flow every path of a flattened module ended within a few hundred ps of its cycle at ss_n40C_1v60, and the worst moved from one run to the next (the vote's tree, the sequencer's compares and products, the drift terms, the checker's flip recovery). Each phase candidate, the drift terms and the sequencer's two shift-add steps are therefore modules that synthesis keeps whole, the sequencer compares its counts a byte at a time, the checker recovers its flips a word after its mismatches, and the flow repairs setup to a margin.
 
 ## Bathtub at each latency
 
