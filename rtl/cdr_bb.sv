@@ -102,23 +102,44 @@ module cdr_bb
     return 2'(bits[2*pair]) + 2'(bits[2*pair + 1]);
   endfunction
 
-  // Count votes as adder trees, and register the vote.
-  // A crossing that comes after the edge sample means the clock is early.
+  // Count votes as adder trees, and register the vote, together with the one-hot select of
+  // the step that it makes. A crossing that comes after the edge sample means the clock is early.
   logic [COUNT_BITS-1:0] early_count;
   logic [COUNT_BITS-1:0] late_count;
+  logic                  vote_up;
+  logic                  vote_down;
   logic                  voted_up;
   logic                  voted_down;
+  logic                  step_manual;
+  logic                  step_up;
+  logic                  step_down;
+  logic                  step_hold;
+  logic                  step_none;
+  logic                  held_manual;
+  logic                  held_enable;
 
   assign early_count = count_pairs(early_pairs);
   assign late_count  = count_pairs(late_pairs);
+  assign vote_up     = early_count > late_count;
+  assign vote_down   = late_count > early_count;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      voted_up   <= 1'b0;
-      voted_down <= 1'b0;
+      voted_up    <= 1'b0;
+      voted_down  <= 1'b0;
+      step_manual <= 1'b0;
+      step_up     <= 1'b0;
+      step_down   <= 1'b0;
+      step_hold   <= 1'b0;
+      step_none   <= 1'b1;
     end else begin
-      voted_up   <= early_count > late_count;
-      voted_down <= late_count > early_count;
+      voted_up    <= vote_up;
+      voted_down  <= vote_down;
+      step_manual <= held_manual;
+      step_up     <= !held_manual && held_enable && vote_up;
+      step_down   <= !held_manual && held_enable && vote_down;
+      step_hold   <= !held_manual && held_enable && !vote_up && !vote_down;
+      step_none   <= !held_manual && !held_enable;
     end
   end
 
@@ -137,8 +158,6 @@ module cdr_bb
   // The falling-edge side works from its own copies of the controls, so each add has a whole word.
   logic [15:0]                 step_gain;
   logic [15:0]                 integral_gain;
-  logic                        held_manual;
-  logic                        held_enable;
   logic [5:0]                  held_code;
   logic [PHASE_BITS-1:0]       phase;
   logic signed [FREQ_BITS-1:0] frequency;
@@ -214,16 +233,8 @@ module cdr_bb
   pi_decode decode_manual (.code(held_code), .therm(lines_manual[17:2]), .si(lines_manual[1]), .sq(lines_manual[0]));
 
   // Step the phase and frequency by the registered vote, and load the interpolator lines
-  // with the new phase. The selects are one-hot, so each register takes one AND-OR level
-  // after its candidates.
-  logic step_manual, step_up, step_down, step_hold, step_none;
-
-  assign step_manual = held_manual;
-  assign step_up     = !held_manual && held_enable && voted_up;
-  assign step_down   = !held_manual && held_enable && voted_down;
-  assign step_hold   = !held_manual && held_enable && !voted_up && !voted_down;
-  assign step_none   = !held_manual && !held_enable;
-
+  // with the new phase. The selects are one-hot flops, so each register takes one AND-OR
+  // level after its candidates in the half word.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phase           <= '0;
