@@ -5,7 +5,7 @@ Each finding below comes from a review of the plan, made before design work from
 plan alone, and was worked as a concrete failing case at the worst corner. A second review of the plan added
 S1 to S3, a review of the logic and model plan added R11 to R14, a review of the first lane added L1
 and L2, a review of the drawn lane and the release plan added F1 to F5, and a review of the crossings, the
-shared characterisation and the first flow trial added G1 to G8, of which G3 to G5 are in the table so far. "Pending" means that the test or run which covers the finding is not built yet, and the matching row
+shared characterisation and the first flow trial added G1 to G8. "Pending" means that the test or run which covers the finding is not built yet, and the matching row
 or part stands in ``signoff/pending``.
 
 .. list-table::
@@ -308,3 +308,34 @@ or part stands in ``signoff/pending``.
      - ``tools/netlist_rules.py``, which fails when an asynchronous reset pin is not driven by its own
        domain's synchroniser and which failed on the logic of commit bc4c704, and the ``flow`` bench's
        recovery and removal slack at both corners.
+   * - G1
+     - ``benches/char_tables.py`` copies one bench's characterisation into the lane and logic benches, and
+       ``benches/deck_cache.py`` keeps deck results for later benches and for the planted faults' reruns,
+       so a figure of one bench can come from another bench's simulation or from the design without a fault.
+     - high
+     - Both go, and every bench characterises in its own run folder.
+     - Pending. Both are still in the tree.
+   * - G2
+     - The two interpolators hold 874 of the lane's 1,607 transistors, and in every cell 6 of the 8 input
+       devices carry no current while their gates swing, which sets most of each lane transient's cost.
+     - high
+     - Select the quadrant once for each interpolator, with one input pair for each unit current.
+     - Pending.
+   * - G6
+     - The interpolator's memory deck costs more CPU time than the characterisation, and its turn into
+       code 0 cannot see a sign select's memory.
+     - medium
+     - A deck of only the steps that the row needs, each ending on the first code that loads the newly
+       selected sign.
+     - Pending.
+   * - G7
+     - Documents quote figures at the wrong corner or from older runs.
+     - medium
+     - Quote every figure once, in the document that owns it, from the final clean-clone run.
+     - Pending.
+   * - G8
+     - The demultiplexers take over a third of each lane transient, because their shift flops toggle on
+       the 1 GHz clock.
+     - medium
+     - Clock less of the demultiplexer at 1 GHz, keeping its bit order and timing margins.
+     - Pending.
