@@ -273,6 +273,19 @@ or part stands in ``signoff/pending``.
      - ``tests/test_crossed.sh``, and the pi sweep alone at the five crossings with the tree of commit
        1f1a03f, which judged all ten interpolator rows at every crossing and met them (note "Interpolator
        rows at the crossed corners").
+   * - G1
+     - ``benches/char_tables.py`` copies one bench's characterisation into the lane and logic benches, and
+       ``benches/deck_cache.py`` keeps deck results for later benches and for the planted faults' reruns,
+       so a figure of one bench can come from another bench's simulation or from the design without a fault.
+     - high
+     - Both go, and every bench characterises in its own run folder.
+     - Pending. Both are still in the tree.
+   * - G2
+     - The two interpolators hold 874 of the lane's 1,607 transistors, and in every cell 6 of the 8 input
+       devices carry no current while their gates swing, which sets most of each lane transient's cost.
+     - high
+     - Select the quadrant once for each interpolator, with one input pair for each unit current.
+     - Pending.
    * - G3
      - OpenSTA on the Yosys netlist of the logic gave a worst setup slack of −19.4 ns at ss_n40C_1v60. The
        whole vote of the CDR lay in the 4 ns between the pair's load and ck8's rise, the sequencer formed two
@@ -308,19 +321,6 @@ or part stands in ``signoff/pending``.
      - ``tools/netlist_rules.py``, which fails when an asynchronous reset pin is not driven by its own
        domain's synchroniser and which failed on the logic of commit bc4c704, and the ``flow`` bench's
        recovery and removal slack at both corners.
-   * - G1
-     - ``benches/char_tables.py`` copies one bench's characterisation into the lane and logic benches, and
-       ``benches/deck_cache.py`` keeps deck results for later benches and for the planted faults' reruns,
-       so a figure of one bench can come from another bench's simulation or from the design without a fault.
-     - high
-     - Both go, and every bench characterises in its own run folder.
-     - Pending. Both are still in the tree.
-   * - G2
-     - The two interpolators hold 874 of the lane's 1,607 transistors, and in every cell 6 of the 8 input
-       devices carry no current while their gates swing, which sets most of each lane transient's cost.
-     - high
-     - Select the quadrant once for each interpolator, with one input pair for each unit current.
-     - Pending.
    * - G6
      - The interpolator's memory deck costs more CPU time than the characterisation, and its turn into
        code 0 cannot see a sign select's memory.
