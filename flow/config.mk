@@ -31,8 +31,8 @@ export SYNTH_KEEP_MODULES = loop_candidates$$rx_logic.cdr.candidates \
   phase_candidate$$rx_logic.cdr.candidates.down drift_terms$$rx_logic.cdr.candidates.drifts \
   train_product$$rx_logic.sequencer.run_product train_product$$rx_logic.sequencer.single_product
 
-# Repair setup to a margin, so the routed slack at the slow library is not left at zero. At
-# 0.3 ns the slow library missed by 0.28 ns in one trial, and 0.6 ns met it in three.
+# Repair setup to a margin, so the routed slack at the slow library is not left at zero. On the
+# last versions of the logic one trial at 0.3 ns missed it by 0.28 ns, and three at 0.6 ns met it.
 export SETUP_SLACK_MARGIN = 0.6
 
 # the slow and fast libraries of the specification's corners; the kit's nearest outside the supply range

@@ -27,3 +27,18 @@ The kit's cells need about 280 CPU seconds of pin access on this machine for 238
 ## What remains
 
 With attempt 3, on the RTL of bc4c704, the run took 1419 CPU seconds (23.7 CPU minutes) and 13.6 minutes of wall time in `make flow`, and 1370 CPU seconds in the flow bench: synthesis 17, floorplan 32, placement 78, clock tree 203, global route 536 (pin access about 275, repair_timing about 220), detailed route 491, the rest 60. About 6 CPU minutes are the two repair_timing calls after the tree and after global route on setup paths that miss by 13 ns; they should shrink once the registered RTL lands. SKIP_INCREMENTAL_REPAIR = 1 would drop the second one and about 2.5 CPU minutes today, but it would also drop the repair on global-route parasitics that the registered RTL may need to close, so it stays on. The remaining pin access (about 4.6 CPU minutes) and detailed routing (8.2) are the kit's cost on this machine. The 15 CPU minutes of the budget are not met.
+
+## Trials on the registered logic
+
+Each trial below is `tools/flow.sh` pinned to two cores on the registered RTL of its moment, with the slow library's worst setup slack from `flow/report_corner.tcl`. The worst path moved from one version of the logic to the next, because abc maps an add no faster than the deepest path beside it (note "Loop latency of the registered logic").
+
+| Logic and settings | Setup at ss_n40C_1v60 (ns) | Worst path | CPU s |
+|---|---|---|---|
+| loop with 24-bit frequency, no setup margin | +0.057 | register read `reg_addr` to `reg_rdata` | 1257 |
+| 20-bit frequency, no setup margin | −0.26 | phase candidate to the PI lines | 1130 |
+| kept candidates and drift terms, margin 0.3 ns | −0.28 | vote to the frequency, in the half word | 1216 |
+| the same, margin 0.6 ns | +0.068 | vote to the frequency, in the half word | 976 |
+| one-hot selects registered with the vote, margin 0.6 ns (taken) | +0.20 | none below 0.2 ns | 1023 |
+| the same with the frequency a word later, margin 0.6 ns | +0.082 | register read | 1152 |
+
+The taken logic met every flow row with no route or antenna violation. Its figures in sign-off come from the flow bench of the clean-clone run ("Logic flow", section The last run).
