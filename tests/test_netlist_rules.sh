@@ -44,9 +44,20 @@ expect() {
   if [ -z "$problem" ]; then pass "netlist_rules_$name"; else fail "netlist_rules_$name" "${problem#; }"; fi
 }
 
-# Small designs, one per way to break the rules
-echo "test_netlist_rules: mapping the cases"
-for source in "$cases"/*.sv; do
+# Small designs, one per way to break the rules. Most are good.sv with one change, kept as a
+# patch against it.
+echo "test_netlist_rules: making and mapping the cases"
+for change in "$cases"/*.patch; do
+  name=$(basename "$change" .patch)
+  mkdir -p "$work/$name" && cp "$cases/good.sv" "$work/$name/good.sv"
+  if (cd "$work/$name" && git apply "$OLDPWD/$change") 2> "$work/$name.apply"; then
+    mv "$work/$name/good.sv" "$work/$name.sv"
+  else
+    fail "netlist_rules_${name}_applies" "$(head -1 "$work/$name.apply")"
+  fi
+done
+for source in "$cases"/*.sv "$work"/*.sv; do
+  [ -e "$source" ] || continue
   name=$(basename "$source" .sv)
   generic "$work/$name.json" "$source" || fail "netlist_rules_${name}_maps" "$(grep -m1 -i error "$work/$name.json.log")"
 done
