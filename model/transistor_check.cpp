@@ -24,6 +24,8 @@ const char* kWaveUsage =
 const char* kWordsUsage = "usage: rxmodel words --in FILE\n";
 
 constexpr long kResetHalfWords = 8;
+// half-words that the two-flop reset synchronisers take to release the logic
+constexpr long kReleaseHalfWords = 4;
 // half-words that take the last received word through the gearbox and the checker's count
 constexpr long kFlushHalfWords = 12;
 
@@ -168,6 +170,12 @@ int run_words(const std::vector<std::string>& args, std::ostream& out, std::ostr
         logic.ck4_fall_ck8_toggle(ClockSkew::kTogether);
     }
     logic.set_reset(false);
+
+    // let each domain's synchroniser release the logic before the first word
+    for (long n = 0; n < kReleaseHalfWords; ++n) {
+        logic.ck4_rise(0, 0);
+        logic.ck4_fall_ck8_toggle(ClockSkew::kTogether);
+    }
 
     // hand every half-word to the gearbox and the checker
     long words = 0, locked_words = 0, first_lock = -1, lost_lock = 0;
