@@ -86,23 +86,18 @@ The rows on these figures: the six locked flow rows (`signoff/rx.limits.toml`) a
 
 ## The last run
 
-`make flow` and the flow bench (`signoff sim signoff/rx.toml flow --corner tt_027C_1v80`) on the tree of commit 340df7a, with the RTL of bc4c704 and pinned to cores 5 and 6, gave the same figures:
+The flow bench of the clean-clone `.ci/run` of commit 72e38b5, pinned to two cores beside the lane benches, gave these figures from the registered logic:
 
 | Figure | slow (ss_n40C_1v60) | fast (ff_n40C_1v95) |
 |---|---|---|
-| setup slack | −13.463 ns | −0.744 ns |
-| hold slack | 0.254 ns | 0.053 ns |
-| recovery slack | −0.778 ns | −0.005 ns |
-| removal slack | −0.274 ns | 0.116 ns |
-| demux crossing, setup | 0.376 ns | 1.218 ns |
-| demux crossing, hold | 1.263 ns | 1.621 ns |
-| power (default activity) | 86.4 mW | 127 mW |
+| setup slack | 0.2018 ns | 1.3167 ns |
+| hold slack | 0.261 ns | 0.1727 ns |
+| recovery slack | 1.279 ns | 1.8072 ns |
+| removal slack | 0.1447 ns | 0.1285 ns |
+| demux crossing, setup | 0.6068 ns | 1.3167 ns |
+| demux crossing, hold | 1.0528 ns | 1.5618 ns |
+| power (default activity) | 21.2 mW | 31.4 mW |
 
-No route or antenna violation, 7,658 cells (1,488 of them taps) in 60,691 um². `make flow` took 1419 CPU seconds (23.7 CPU minutes) and 13.6 minutes of wall time, and the bench 1370 CPU seconds (22.8) and 13.1 minutes, against the 15 CPU minutes of the budget (note "Flow run time"); other sessions loaded the machine's other cores throughout.
+No route or antenna violation, and 8,324 cells (taps included, fill left out) in 62,208 µm² of design area. The flow took 1015.5 CPU seconds (16.9 CPU minutes) and 16.3 minutes of wall time on the two cores that it shared with the lane benches, against the 15 CPU minutes of the budget (note "Flow run time"). The same tree run by `tools/flow.sh` alone on two cores gave the same slack to the last digit, so the flow repeats itself on this machine.
 
-The worst setup paths:
-
-- slow: the CDR's vote and integral path, from the gearbox's pair (launched on ck4's fall) to `cdr.frequency` at the next ck8 rise, −13.46 ns; the sequencer, `sequencer.run_sum` to `sequencer.boost`, −13.31 ns; the checker, `prbs_check.mismatch_history` to `prbs_check.error_count`, −10.13 ns; and in the gearbox, `gearbox.ck8_high` (ck4's rise) to the enable of the pair registers (ck4's fall), −1.03 ns in half a period of ck4.
-- fast: the same CDR path, −0.74 ns; every other group meets.
-
-The setup misses are the one-cycle arithmetic of G3 and the gearbox's half-period enable, and they stay until the registered RTL lands. The reset misses are G5's: `rst_n` reaches flops on both edges of ck4 and on ck8 directly, so a release timed on ck8 must fall between ck4 edges 2 ns apart at every flop and both corners. Hold repair at the fast corner delays the reset tree to meet removal at the falling-edge gearbox flops, and that delay breaks recovery at the slow corner. An earlier run with a denser placement met all four by under 0.5 ns, so the result moves from run to run until the reset is synchronised in each domain.
+At the slow library the worst setup paths after the flow's repairs were the gearbox's ck8 sample into its load flag (0.20 ns, half a ck4 period), the register read from `reg_addr` to `reg_rdata` (0.24 ns), the loop's select in the half word after the vote (0.28 ns) and the frequency's add (0.35 ns). The note "Loop latency of the registered logic" gives why the logic was registered as it was, and the note "Flow run time" the trials that led to the flow's settings.
