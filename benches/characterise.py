@@ -14,7 +14,6 @@ sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import char_measure as measure  # noqa: E402
 import codes  # noqa: E402
-import deck_cache  # noqa: E402
 import pi_figures  # noqa: E402
 import pi_memory  # noqa: E402
 import stage_source  # noqa: E402
@@ -84,8 +83,6 @@ class Run:
         self.folder, self.name, self.deck = folder, name, deck
         self.cpu = 0.0
         self.process = None
-        self.entry = None
-        self.reused = False
 
     def path(self, file):
         return os.path.join(self.folder, file)
@@ -102,58 +99,18 @@ class Run:
         self.process = subprocess.Popen(["ngspice", "-b", "-o", f"{self.name}.log", f"{self.name}.sp"],
                                         cwd=self.folder, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
 
-    def cache_entry(self, cache):
-        """The deck's entry in the deck cache, keyed on what the deck simulates"""
-        if self.entry is None:
-            simulator = shutil.which("ngspice")
-            if simulator is None:
-                raise Failure("ngspice not found")
-            os.makedirs(self.folder, exist_ok=True)
-            try:
-                key = deck_cache.deck_key(self.deck, SPICEINIT, simulator, self.folder)
-            except deck_cache.CacheError as error:
-                raise Failure(f"{self.name}: {error}") from None
-            self.entry = deck_cache.Entry(cache, key)
-            self.key = key
-        return self.entry
 
-
-# names of the decks that this characterisation took from the deck cache
-REUSED = []
-
-
-def run_all(runs, jobs, cache=None):
-    """Run every deck, at most jobs at once, and fail if any ngspice run fails.
-
-    A deck whose key has a finished entry in the deck cache is not simulated again: its files
-    are copied into its folder. A deck that another run is simulating waits for that run.
-    """
-    cache = cache or deck_cache.default_cache(ROOT)
+def run_all(runs, jobs):
+    """Run every deck, at most jobs at once, and fail if any ngspice run fails"""
     waiting = list(runs)
     active = {}
     failed = []
     while waiting or active:
-        for run in list(waiting):
-            if len(active) >= jobs:
-                break
-            # never block on a deck while one of ours runs, so two benches cannot wait on each other
-            entry = run.cache_entry(cache)
-            if not entry.take(wait=not active):
-                continue
-            waiting.remove(run)
-            if entry.done():
-                entry.copy_into(run.folder)
-                run.write()
-                run.reused = True
-                REUSED.append(run.name)
-                entry.release()
-                say(f"{run.name} reused from the deck cache ({run.key})")
-                continue
+        while waiting and len(active) < jobs:
+            run = waiting.pop(0)
             say(f"simulating {run.name}")
             run.start()
             active[run.process.pid] = run
-        if not active:
-            continue
         pid, status, usage = os.wait4(-1, 0)
         run = active.pop(pid, None)
         if run is None:
@@ -167,10 +124,6 @@ def run_all(runs, jobs, cache=None):
             problem = spice_errors(run.path(f"{run.name}.log"))
             if problem:
                 failed.append(f"{run.name}: {problem}")
-            else:
-                run.entry.keep(run.folder, run.cpu)
-        run.entry.release()
-    deck_cache.prune(cache)
     if failed:
         raise Failure("ngspice failed: " + "; ".join(failed))
 
@@ -994,7 +947,6 @@ def main():
         run_all([memory_run], 1)
         summary += memory_summary(memory_figures(memory_run, corner))
         summary.append(("cpu_s_memory", f"{memory_run.cpu:.1f}"))
-        summary.append(("decks_reused", str(len(REUSED))))
         write_summary(out, summary)
         return
 
@@ -1108,7 +1060,6 @@ def main():
     for name, seconds in cpu.items():
         summary.append((f"cpu_s_{name}", f"{seconds:.1f}"))
     summary.append(("cpu_s_total", f"{sum(cpu.values()):.1f}"))
-    summary.append(("decks_reused", str(len(REUSED))))
     write_summary(out, summary)
     say(f"tables written to {out}")
 

@@ -209,11 +209,11 @@ def main():
     workdir = os.environ["SIGNOFF_DIR"]
     corner = os.environ.get("SIGNOFF_CORNER", "no corner")
 
-    # characterise the blocks at this corner, or reuse the tables of another bench with the same inputs
+    # characterise the blocks at this corner in this run folder
     tables = os.path.join(workdir, "char")
     command = memory_command(args.mode, workdir)
     memory = Step("memory", command, workdir) if command else None
-    char, char_cpu = step("characterise", ["python3", os.path.join(ROOT, "benches", "char_tables.py"),
+    char, char_cpu = step("characterise", ["python3", os.path.join(ROOT, "benches", "characterise.py"),
                                            "--out", tables], workdir)
     parts = []
     if args.mode == "lane":

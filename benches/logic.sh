@@ -61,8 +61,8 @@ require reset_test reset_unknown_outputs reset_outputs_checked
 relay reset_test
 reset_cpu=$cpu
 
-# Characterisation at the corner signoff gives, shared with the benches of the same inputs
-step characterise python3 benches/char_tables.py --out "$SIGNOFF_DIR/char"
+# Characterisation at the corner signoff gives, in this run folder
+step characterise python3 benches/characterise.py --out "$SIGNOFF_DIR/char"
 [ -s "$SIGNOFF_DIR/char/sample_instants.txt" ] || stop "the characterisation wrote no sample_instants.txt"
 char_cpu=$cpu
 

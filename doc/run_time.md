@@ -24,13 +24,9 @@ Until 65a1057, every bench that trains on the model characterised the blocks at 
 - The pi bench has left sign-off, and the model bench printed the interpolator rows from the characterisation's own clock-path sweep (note "Interpolator rows from the characterisation"). The lane bench prints them now, from its own characterisation at every corner.
 - The slicer fault aims at the project row tracking_typical, the tracking row at tt alone, so it reruns the model bench once instead of at three corners. The fault still moves a row of the model. Now that every other row of the model reads the lane bench, tracking_typical is the model bench's only row and the model bench runs at tt alone in the sign-off run too.
 
-## Shared characterisation
+## Every bench characterises for itself
 
-The model, lane and logic benches at one corner characterise exactly the same netlist with the same header, so `benches/char_tables.py` makes their tables once. It keys the tables on the header and netlist without their comment lines, the size and time of every model file that they include and of the ngspice binary, every Python source under `benches/`, the characterisation's arguments and the corner that signoff gives. The first bench with a key runs the characterisation into `build/char_cache/KEY`, and a bench that asks for the same key meanwhile waits on its lock. Every later bench copies the finished tables into its own run folder and prints `characterise_reused = 1`. An entry counts only once its last file is written, so the tables of a run that stopped are made again. A planted fault that changes a cell changes the key, so it is always characterised afresh. `tests/test_char_tables.sh` checks the key, the reuse, the lock and a failed entry.
-
-The interpolators' code memory (note "Interpolator code memory") is measured by the lane bench alone (the model bench until the rows moved to the lane), in a deck of its own that runs beside the characterisation, so the tables stay the same for all three benches. A CI run now characterises each locked corner once, and once more for the slicer fault, instead of nine times.
-
-At tt, a characterisation that took 398 CPU seconds was reused in 0.3 seconds with identical tables and printed figures.
+Benches share no results and write no cache. The model, lane and logic benches each characterise the blocks in their own run folder, and a planted fault's rerun simulates every deck again on the faulted copy. The lane bench runs the interpolators' memory deck (note "Interpolator code memory") beside its characterisation. Until commit 5786124, `benches/char_tables.py` copied one bench's tables into the others at the same corner, and `benches/deck_cache.py` kept each deck's results under `build/char_cache` for later benches and the faults' reruns. Both were removed because a figure of one bench then came in part from another bench's simulation, and a key that missed an input (a kit file replaced by one of the same size and time, a setting that ngspice reads from its environment) returned another design's results without a warning.
 
 ## Checks of the cut
 
@@ -47,11 +43,9 @@ Each cut was checked against the run of the unchanged commit 2c7543c pinned to t
 
 The model's figures moved because the characterisation's sweep deck now has a supply branch for each interpolator, which changes the order of its matrix, and device bypass then moves each crossing a little.
 
-Since the rows moved to the lane bench, the lane bench at each corner runs the memory deck beside its characterisation, and the model bench runs the characterisation and the model at tt alone. On the tree of commit afc9667, `signoff sim signoff/rx.toml lane --corner tt_027C_1v80` pinned to three cores (2 to 4, beside the model bench at the same corner for its first 4.4 minutes and other work on cores 5 to 7), with a `CHAR_CACHE` of its own so that it reused no table or deck, took 19.3 minutes of wall time and printed `bench_cpu_s` 2003.5 (33.4 CPU minutes): 233.6 CPU s of characterisation, 319.0 of the memory deck beside it, 25.4 of the model and 620.0 and 804.7 of the long and short transients. The model bench took 259.6 CPU s. These cores were faster than in the 5857e32 run, where the memory deck took about 11 CPU minutes and the same two transients 1249 and 1546 CPU s, so the figures are not a two-core ledger.
+Since the rows moved to the lane bench, the lane bench at each corner runs the memory deck beside its characterisation, and the model bench runs the characterisation and the model at tt alone. On the tree of commit afc9667, `signoff sim signoff/rx.toml lane --corner tt_027C_1v80` pinned to three cores (2 to 4, beside the model bench at the same corner for its first 4.4 minutes and other work on cores 5 to 7), with a cache folder of its own so that it reused no table or deck, took 19.3 minutes of wall time and printed `bench_cpu_s` 2003.5 (33.4 CPU minutes): 233.6 CPU s of characterisation, 319.0 of the memory deck beside it, 25.4 of the model and 620.0 and 804.7 of the long and short transients. The model bench took 259.6 CPU s. These cores were faster than in the 5857e32 run, where the memory deck took about 11 CPU minutes and the same two transients 1249 and 1546 CPU s, so the figures are not a two-core ledger.
 
-## Deck cache and KLU
-
-Each deck of the characterisation is kept in `build/char_cache/decks` under a key of what it simulates: its own lines, the subcircuits it reaches through its includes, the header's lines, the size and time of the kit's model files and of ngspice, and the `.spiceinit` (`benches/deck_cache.py`). A deck whose key has a finished entry is copied instead of simulated. signoff plants a fault in a copy of the project and its build, so the slicer fault's rerun of the model bench finds the memory, bias and sweep decks of the first run, whose keys the patch leaves alone, and simulates only the CTLE and slicer decks. In the 5857e32 run that rerun took 3.1 CPU minutes, against 21.3 in the 65a1057 run. `tests/test_deck_cache.sh` checks the key, the reuse, failed runs and two benches that ask for one deck at once.
+## KLU for the clock-path sweep
 
 The clock-path sweep is solved with KLU instead of the default sparse solver, which took 220 to 240 CPU seconds a corner instead of 402 to 425 and moved the sampling instants by at most 0.40 ps. KLU was slower on the slicer and memory decks, which keep the sparse solver (note "Run time of the characterisation", section KLU for the clock-path sweep). The model bench at tt then gave the same trained codes and every figure within 0.5 %, apart from the interpolator's DNL and spacing error, which moved by 0.05° and 0.02°. The lane's own solver settings were tried again and none was taken (note "Lane transient solver settings").
 

@@ -54,4 +54,4 @@ Every change lies within the limits above and within the 1.1 ps by which the swe
 
 ## Deck cache
 
-`benches/deck_cache.py` keys each deck of the characterisation on its own lines, the subcircuits that it reaches, the header's lines, the model files' size and time, ngspice and the `.spiceinit`. A planted slicer fault changes only the decks that hold a slicer, so in a copy of the project with that fault the model bench at tt reused the memory, bias and sweep decks and took 192 CPU s instead of about 1280 (`signoff sim signoff/rx.toml model --corner tt_027C_1v80` in the copy, with the run's `build/` copied in as signoff copies it for a fault). `tests/test_deck_cache.sh` checks the key, the reuse, failed runs and two benches at once.
+`benches/deck_cache.py` keys each deck of the characterisation on its own lines, the subcircuits that it reaches, the header's lines, the model files' size and time, ngspice and the `.spiceinit`. A planted slicer fault changes only the decks that hold a slicer, so in a copy of the project with that fault the model bench at tt reused the memory, bias and sweep decks and took 192 CPU s instead of about 1280 (`signoff sim signoff/rx.toml model --corner tt_027C_1v80` in the copy, with the run's `build/` copied in as signoff copies it for a fault). `tests/test_deck_cache.sh` checks the key, the reuse, failed runs and two benches at once. The deck cache was removed later, since a bench must simulate every figure that it prints.
