@@ -16,19 +16,22 @@ make_run() {
     echo "100.0 20.0 50.0" > "$work/test.txt"
     echo "900.0 60.0 300.0" > "$work/signoff.txt"
     echo "50.0 10.0 40.0" > "$work/ctle.txt"
+    echo "1.5" > "$work/probe_start.txt"
+    echo "2.5" > "$work/probe_end.txt"
 }
 
 run_ledger() {
     python3 tools/cpu_ledger.py --run "$work/run" --test-time "$work/test.txt" --signoff-time "$work/signoff.txt" \
-        --ctle-time "$work/ctle.txt"
+        --ctle-time "$work/ctle.txt" --probe-start "$work/probe_start.txt" --probe-end "$work/probe_end.txt"
 }
 
 echo "test_cpu_ledger: known run"
 make_run
 out=$(run_ledger 2>&1)
-if grep -q '^| spec/lane/tt | 10.0 |$' <<< "$out" && grep -q '^| spec/model/ss | 2.0 |$' <<< "$out" \
-    && grep -q 'the rest of the run) | 4.0 |$' <<< "$out" && grep -q '^| project tests.* | 2.0 |$' <<< "$out" \
-    && grep -q '^| drawn CTLE stage.* | 1.0 |$' <<< "$out" && grep -q 'together | 19.0 |$' <<< "$out"; then
+if grep -q '^| spec/lane/tt | 10.0 | 5.0 |$' <<< "$out" && grep -q '^| spec/model/ss | 2.0 | 1.0 |$' <<< "$out" \
+    && grep -q 'the rest of the run) | 4.0 | 2.0 |$' <<< "$out" && grep -q '^| project tests.* | 2.0 | 1.0 |$' <<< "$out" \
+    && grep -q '^| drawn CTLE stage.* | 1.0 | 0.5 |$' <<< "$out" && grep -q 'together | 19.0 | 9.5 |$' <<< "$out" \
+    && grep -q '1.500 s at the start and 2.500 s at the end' <<< "$out"; then
     pass ledger_known_run
 else
     fail ledger_known_run "unexpected table: $out"
@@ -57,6 +60,15 @@ if run_ledger > /dev/null 2>&1; then fail ledger_garbled_time "read a garbled ti
 make_run
 printf 'bench_cpu_s = fast\n' > "$work/run/spec/lane/tt/command.log"
 if run_ledger > /dev/null 2>&1; then fail ledger_garbled_figure "read a garbled figure"; else pass ledger_garbled_figure; fi
+make_run
+rm "$work/probe_end.txt"
+if run_ledger > /dev/null 2>&1; then fail ledger_missing_probe "ran with no end probe"; else pass ledger_missing_probe; fi
+make_run
+echo "fast" > "$work/probe_start.txt"
+if run_ledger > /dev/null 2>&1; then fail ledger_garbled_probe "read a garbled probe"; else pass ledger_garbled_probe; fi
+make_run
+echo "0" > "$work/probe_start.txt"
+if run_ledger > /dev/null 2>&1; then fail ledger_zero_probe "read a zero probe"; else pass ledger_zero_probe; fi
 make_run
 rm -rf "$work/run"
 if run_ledger > /dev/null 2>&1; then fail ledger_missing_run "ran with no run folder"; else pass ledger_missing_run; fi

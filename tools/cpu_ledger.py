@@ -27,6 +27,20 @@ def read_time(path):
     return user + system, wall
 
 
+def read_probe(path):
+    """Seconds of the speed probe's loop from its one-line file"""
+    if not os.path.exists(path):
+        raise LedgerError(f"{path} is missing")
+    lines = [line.strip() for line in open(path) if line.strip()]
+    try:
+        seconds = float(lines[-1]) if len(lines) == 1 else None
+    except ValueError:
+        seconds = None
+    if seconds is None or seconds <= 0:
+        raise LedgerError(f"{path}: expected one positive number of seconds")
+    return seconds
+
+
 def bench_times(run_folder):
     """bench_cpu_s of every command bench run under the folder, keyed by its path"""
     if not os.path.isdir(run_folder):
@@ -70,23 +84,33 @@ def main():
     parser.add_argument("--test-time", default="build/cpu/test.txt")
     parser.add_argument("--signoff-time", default="build/cpu/signoff.txt")
     parser.add_argument("--ctle-time", default="build/cpu/signoff_ctle.txt")
+    parser.add_argument("--probe-start", default="build/cpu/probe_start.txt")
+    parser.add_argument("--probe-end", default="build/cpu/probe_end.txt")
     args = parser.parse_args()
     try:
         rows, test_cpu, ctle_cpu, signoff_cpu, signoff_wall = ledger(args.run, args.test_time, args.signoff_time,
                                                                      args.ctle_time)
+        start, end = read_probe(args.probe_start), read_probe(args.probe_end)
     except LedgerError as error:
         print(f"cpu_ledger: {error}", file=sys.stderr)
         return 1
 
-    # print the ledger as a table
-    print("| Part | CPU minutes |")
-    print("|---|---|")
-    print(f"| project tests and their builds (`make test`) | {test_cpu / 60:.1f} |")
-    print(f"| drawn CTLE stage (`signoff run signoff/ctle.toml`) | {ctle_cpu / 60:.1f} |")
+    # print the ledger as a table, each part also per second of the probe's mean
+    probe = (start + end) / 2
+    print(f"Speed probe: {start:.3f} s at the start and {end:.3f} s at the end of the run (mean {probe:.3f} s).")
+    print()
+    print("| Part | CPU minutes | CPU minutes per probe second |")
+    print("|---|---|---|")
+
+    def row(label, seconds):
+        print(f"| {label} | {seconds / 60:.1f} | {seconds / 60 / probe:.1f} |")
+
+    row("project tests and their builds (`make test`)", test_cpu)
+    row("drawn CTLE stage (`signoff run signoff/ctle.toml`)", ctle_cpu)
     for label, seconds in rows:
-        print(f"| {label} | {seconds / 60:.1f} |")
-    print(f"| whole `signoff run` ({signoff_wall / 60:.1f} minutes of wall time) | {signoff_cpu / 60:.1f} |")
-    print(f"| tests and both sign-off runs together | {(test_cpu + ctle_cpu + signoff_cpu) / 60:.1f} |")
+        row(label, seconds)
+    row(f"whole `signoff run` ({signoff_wall / 60:.1f} minutes of wall time)", signoff_cpu)
+    row("tests and both sign-off runs together", test_cpu + ctle_cpu + signoff_cpu)
     return 0
 
 
