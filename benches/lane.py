@@ -347,6 +347,10 @@ def main():
     print(f"boost_setting = {args.boost}")
     print(f"pi_code = {args.code}")
     print(f"transient_cpu_s = {cpu:.1f}")
+    checked = int(bits["bits_checked"])
+    if checked <= 0:
+        fail("the checker compared no bit, so the transient's cost per bit is unknown")
+    print(f"transient_cpu_s_per_bit = {cpu / checked:.2f}")
     print(f"transient_attempts = {attempt}")
 
 
