@@ -300,7 +300,9 @@ or part stands in ``signoff/pending``.
      - The ``flow`` bench's setup and hold rows at both corners, the project rows on the reset's recovery and
        removal slack, and the ``bathtub`` row on the lane bench at every corner. The bathtub at ss was
        0.5261 UI with the taken logic against 0.4990 UI with three words of latency, both from the model on
-       one set of ss tables (note "Loop latency of the registered logic").
+       one set of ss tables (note "Loop latency of the registered logic"). The clean-clone run of 5786124
+       gave a setup slack of 0.2018 ns and a hold slack of 0.261 ns at ss_n40C_1v60, 1.3167 and 0.1727 ns
+       at ff_n40C_1v95, and the bathtub's 0.5261 UI at ss.
    * - G4
      - The PI thermometer and signs, long mode and the CTLE bank codes left the logic through decoders of
        registered values, so a code step could pulse a line or flip a sign out of step with the thermometer.
@@ -320,7 +322,8 @@ or part stands in ``signoff/pending``.
        its falling edge and ck8's on its rising edge.
      - ``tools/netlist_rules.py``, which fails when an asynchronous reset pin is not driven by its own
        domain's synchroniser and which failed on the logic of commit bc4c704, and the ``flow`` bench's
-       recovery and removal slack at both corners.
+       recovery and removal slack at both corners (1.279 and 0.1447 ns at ss_n40C_1v60, 1.8072 and
+       0.1285 ns at ff_n40C_1v95 in the clean-clone run of 5786124).
    * - G6
      - The interpolator's memory deck costs more CPU time than the characterisation, and its turn into
        code 0 cannot see a sign select's memory.

@@ -15,7 +15,7 @@ The bench supplies the 50 µA reference current, the four 1 GHz clock phases and
 
 ## Results
 
-Every figure below comes from the sign-off run inside the clean-clone `.ci/run` of commit 5857e32, pinned to two cores with an empty HOME. The CTLE stage is the only block drawn. Every bench simulates its extraction (capacitance only, with its parallel fingers merged), and the other blocks come from the schematic with estimated wire loads. The interpolator rows come from the clock-path sweep of the characterisation, which has no CTLE. The model's figures come from the link model on block tables that the same bench characterised at its corner. The run ended `SIGNOFF OPEN`, with 49 of its 55 spec items passed. The six that failed are the rows of the logic's OpenROAD flow, which is not built yet, and `signoff/pending` gives their reason. All three planted faults of the lane were caught. `signoff run signoff/ctle.toml` on the drawn stage alone ended `SIGNOFF PASS`. Note that ngspice's devices are silent in transient, so a transistor run with no errors proves no low error rate.
+Every figure below comes from the sign-off run inside the clean-clone `.ci/run` of commit 5786124, pinned to two cores with an empty HOME. The CTLE stage is the only block drawn. Every bench simulates its extraction (capacitance only, with its parallel fingers merged), and the other blocks come from the schematic with estimated wire loads. The interpolator rows come from the clock-path sweep of the characterisation, which has no CTLE. The model's figures come from the link model on block tables that the lane bench characterised at its corner. The flow's figures come from the logic's OpenROAD flow at its own slow (ss_n40C_1v60) and fast (ff_n40C_1v95) libraries, and signoff files them under the typical corner. The run ended `SIGNOFF PASS`, with 63 of its 63 spec items passed, and all three planted faults of the lane were caught. `signoff run signoff/ctle.toml` on the drawn stage alone also ended `SIGNOFF PASS`. Note that ngspice's devices are silent in transient, so a transistor run with no errors proves no low error rate.
 
 | Row | Limit | Worst figure | Corner | Status and source |
 |---|---|---|---|---|
@@ -38,18 +38,22 @@ Every figure below comes from the sign-off run inside the clean-clone `.ci/run` 
 | model_width_long | ≤ 20 % | 1.2 % | ff_n40C_1v89 | met, model against the schematic with the extracted CTLE stage |
 | prbs_short | 0 bits | 0 bits | tt_027C_1v80 | met, schematic with the extracted CTLE stage |
 | prbs_short_bits | ≥ 254 bits | 272 bits | tt_027C_1v80 | met, schematic with the extracted CTLE stage |
-| model_height_short | ≤ 20 % | 17.77 % | ss_100C_1v71 | met, model against the schematic with the extracted CTLE stage |
+| model_height_short | ≤ 20 % | 17.97 % | ss_100C_1v71 | met, model against the schematic with the extracted CTLE stage |
 | model_width_short | ≤ 20 % | 0.83 % | tt_027C_1v80 | met, model against the schematic with the extracted CTLE stage |
 | energy_short | recorded at tt for the datasheet | 9.9702 pJ/bit | tt_027C_1v80 | measured, schematic with the extracted CTLE stage |
-| tracking | ≥ 12 decades | 670.7 decades | ss_100C_1v71 | met, model on tables with the extracted CTLE stage |
-| eye_snr | ≥ 17 (stretch) | 14.43 | ss_100C_1v71 | missed, model on tables with the extracted CTLE stage |
+| tracking | ≥ 12 decades | 468.2 decades | ss_100C_1v71 | met, model on tables with the extracted CTLE stage |
+| eye_snr | ≥ 17 (stretch) | 14.18 | ss_100C_1v71 | missed, model on tables with the extracted CTLE stage |
 | logic_failures | 0 checks | 0 checks | tt_027C_1v80 | met, model on tables with the extracted CTLE stage |
 | logic_cases | ≥ 4 cases | 10 cases | tt_027C_1v80 | met, model on tables with the extracted CTLE stage |
 | logic_timeout | ≥ 1 | 1 | tt_027C_1v80 | met, model on tables with the extracted CTLE stage |
 | reset_unknown | 0 outputs | 0 outputs | tt_027C_1v80 | met, Icarus |
 | reset_checked | ≥ 1 output | 77 outputs | tt_027C_1v80 | met, Icarus |
-| route_violations, antenna_violations | 0 violations | not measured | | pending, flow not built |
-| setup_slow, hold_slow, setup_fast, hold_fast | ≥ 0 ns with a 5% derate | not measured | | pending, flow not built |
+| route_violations | 0 violations | 0 violations | | met, OpenROAD flow |
+| antenna_violations | 0 violations | 0 violations | | met, OpenROAD flow |
+| setup_slow | ≥ 0 ns with a 5% derate | 0.2018 ns | ss_n40C_1v60 library | met, OpenROAD flow |
+| hold_slow | ≥ 0 ns with a 5% derate | 0.261 ns | ss_n40C_1v60 library | met, OpenROAD flow |
+| setup_fast | ≥ 0 ns with a 5% derate | 1.3167 ns | ff_n40C_1v95 library | met, OpenROAD flow |
+| hold_fast | ≥ 0 ns with a 5% derate | 0.1727 ns | ff_n40C_1v95 library | met, OpenROAD flow |
 | ctle_cm_out | 1.2 to 1.4 V | 1.2346 V | ss_100C_1v71 | met, schematic with the extracted CTLE stage |
 | ctle_pair_margin | ≥ 0 mV | 301.61 mV | ss_100C_1v71 | met, schematic with the extracted CTLE stage |
 | ctle_tail_margin | ≥ 150 mV | 168.62 mV | ss_100C_1v71 | met, schematic with the extracted CTLE stage |
@@ -65,16 +69,20 @@ Every figure below comes from the sign-off run inside the clean-clone `.ci/run` 
 | pi_cm_high | ≤ 1.6 V | 1.5019 V | ff_n40C_1v89 | met, schematic |
 | pi_supply | ≤ 2.7 mA | 2.547 mA | ff_n40C_1v89 | met, schematic |
 | lane_sample_offset | −0.1 to 0.1 UI | −0.0528 UI | ss_100C_1v71 | met, schematic with the extracted CTLE stage |
-| lane_short_sample_offset | −0.1 to 0.1 UI | −0.058 UI | ss_100C_1v71 | met, schematic with the extracted CTLE stage |
+| lane_short_sample_offset | −0.1 to 0.1 UI | −0.032 UI | ss_100C_1v71 | met, schematic with the extracted CTLE stage |
 | lane_checker_errors | 0 bits | 0 bits | tt_027C_1v80 | met, Verilated logic on the transistor words |
 | lane_checker_bits | ≥ 96 bits | 112 bits | tt_027C_1v80 | met, Verilated logic on the transistor words |
 | lane_short_checker_errors | 0 bits | 0 bits | tt_027C_1v80 | met, Verilated logic on the transistor words |
 | lane_short_checker_bits | ≥ 96 bits | 128 bits | tt_027C_1v80 | met, Verilated logic on the transistor words |
 | pi_memory | ≤ 3 ps | 1.77 ps | ss_100C_1v71 | met, schematic |
-| bathtub | ≥ 0.5 UI | 0.5924 UI | ss_100C_1v71 | met, model on tables with the extracted CTLE stage |
-| tracking_typical | ≥ 12 decades at tt | 753.7 decades | tt_027C_1v80 | met, model on tables with the extracted CTLE stage |
+| bathtub | ≥ 0.5 UI | 0.5261 UI | ss_100C_1v71 | met, model on tables with the extracted CTLE stage |
+| tracking_typical | ≥ 12 decades at tt | 547 decades | tt_027C_1v80 | met, model on tables with the extracted CTLE stage |
+| reset_recovery_slow, reset_recovery_fast | ≥ 0 ns | 1.279 ns, 1.8072 ns | ss_n40C_1v60, ff_n40C_1v95 libraries | met, OpenROAD flow |
+| reset_removal_slow, reset_removal_fast | ≥ 0 ns | 0.1447 ns, 0.1285 ns | ss_n40C_1v60, ff_n40C_1v95 libraries | met, OpenROAD flow |
+| demux_crossing_setup_slow, demux_crossing_setup_fast | ≥ 0 ns | 0.6068 ns, 1.3167 ns | ss_n40C_1v60, ff_n40C_1v95 libraries | met, OpenROAD flow with the demultiplexer's simulated delays |
+| demux_crossing_hold_slow, demux_crossing_hold_fast | ≥ 0 ns | 1.0528 ns, 1.5618 ns | ss_n40C_1v60, ff_n40C_1v95 libraries | met, OpenROAD flow with the demultiplexer's simulated delays |
 
-The rows from return_loss to hold_fast are the specification's, and the rest are the project's. "Sign-off results" gives signoff's own table of the same run, the lane and model figures at each corner, the logic bench, the crossed corners and the planted faults.
+The rows from return_loss to hold_fast are the specification's, and the rest are the project's. The flow placed and routed 8,324 cells (taps included) in 62,208 µm² and reported 21.2 mW at the slow and 31.4 mW at the fast library with its default switching activity. "Sign-off results" gives signoff's own table of the same run, the lane and model figures at each corner, the logic bench, the crossed corners and the planted faults.
 
 ## Running it
 
@@ -100,28 +108,27 @@ CI enters through `.ci/run`, which prints the cores it has (the affinity and any
 
 ## CPU time
 
-CI has 120 minutes, and the machine kind promises 2 cores. The whole `.ci/run` must therefore finish within 75 minutes when pinned to two cores on this machine (`taskset -c 0,1 bash .ci/run`), so that a machine 1.5 times slower still fits. This change does not meet that yet, and `cpu_budget` in `signoff/pending` holds the figure.
+CI has 120 minutes, and the machine kind promises 2 cores. The whole `.ci/run` must therefore finish within 75 minutes when pinned to two cores on this machine (`taskset -c 0,1 bash .ci/run`), so that a machine 1.5 times slower still fits. The clean-clone run of commit 5786124 took 42.4 minutes that way, so the bar is met.
 
-The ledger below gives the CPU minutes of each part (`make ledger`, user plus system time) in four clean-clone `.ci/run` runs pinned to two cores, all with an empty HOME and all green in their own terms. The unchanged commit 2c7543c ran on cores 6 and 7 while the other six cores ran development jobs, and its run ended in `SIGNOFF FAIL` only because the moved figures of the lock were missing. Commit b365ca3 ran on cores 0 and 1 with the other cores idle. Commit 65a1057 ran on cores 0 and 1 while `make crossed` ran four jobs on cores 4 to 7 for the first 45 of its 111.5 minutes and one lane bench ran on cores 2 to 7 for about 25 minutes. Commit 5857e32 ran on cores 0 and 1 while OpenROAD runs and short scripts of other work ran one at a time on core 7.
+CPU time on this machine moves by up to 1.9 times between sessions. `.ci/run` therefore times a fixed loop (`tools/speed_probe.sh`, 20 million steps of a Python loop on one core) at its start and end, and `make ledger` gives every part of the run in CPU minutes and in CPU minutes per second of that loop. The runs below were clean clones pinned to cores 0 and 1 with an empty HOME, and the loop was timed on both cores just before and after each one. The run of bc4c704, the last commit before the registered logic and its flow, had development jobs on the other six cores. The run of 5786124 had the other cores idle.
 
-| Part | 2c7543c | b365ca3 | 65a1057 | 5857e32 |
-|---|---|---|---|---|
-| Project tests and their builds (`make test`) | 1.6 | 1.9 | 1.9 | 1.8 |
-| Drawn CTLE stage (`signoff run signoff/ctle.toml`) | 0.6 | 0.6 | 0.6 | 0.5 |
-| lane, tt / ss / ff (both modes from b365ca3 on) | 18.1 / 20.8 / 21.9 | 41.1 / 48.0 / 45.8 | 40.5 / 38.3 / 36.9 | 47.2 / 49.6 / 43.5 |
-| lane_short, tt / ss / ff | 24.8 / 27.7 / 26.1 | in lane | in lane | in lane |
-| model, tt / ss / ff | 6.6 / 6.3 / 5.1 | 6.8 / 6.7 / 7.4 | 21.1 / 20.7 / 21.2 | 18.9 / 18.8 / 20.2 |
-| logic | 5.7 | 6.6 | 0.1 | 0.2 |
-| pi, tt / ss / ff | 7.2 / 8.0 / 7.9 | outside sign-off | outside sign-off | outside sign-off |
-| Fault cdr_vote_swapped (logic bench) | 6.4 | 6.8 | 0.3 | 0.3 |
-| Fault slicer_pair_width (model bench) | 7.2 / 6.3 / 7.6 (tt / ss / ff) | 6.7 (tt alone) | 21.3 (tt alone) | 3.1 (tt alone) |
-| Fault term_leg_length, deck benches, fault builds and signoff itself | 6.4 | 6.6 | 6.0 | 6.2 |
-| Whole `signoff run signoff/rx.toml` | 220.0 | 182.5 | 206.5 | 208.0 |
-| Wall time of the whole `.ci/run` | 133.0 minutes | 98.8 minutes | 111.5 minutes | 113.0 minutes |
+| Part | bc4c704 | 5786124 |
+|---|---|---|
+| Speed probe, start and end (s, cores 0 and 1) | 2.260, 3.001 and 2.484, 2.387 | 1.474, 1.458 and 1.618, 1.490 |
+| Project tests and their builds (`make test`) | 1.5 | 1.0 |
+| Drawn CTLE stage (`signoff run signoff/ctle.toml`) | 0.4 | 0.2 |
+| lane, tt / ss / ff | 31.2 / 32.0 / 28.2 | 19.7 / 20.2 / 17.0 |
+| model, tt / ss / ff | 11.7 / 11.4 / 12.2 | 0.3 (tt alone) |
+| logic | 0.1 | 0.1 |
+| flow | not built | 17.2 |
+| Fault cdr_vote_swapped (logic bench) | 0.2 | 0.1 |
+| Fault slicer_pair_width (model bench at tt) | 1.6 | 1.3 |
+| Fault term_leg_length, deck benches, fault builds and signoff itself | 3.9 | 2.7 |
+| Whole `signoff run signoff/rx.toml` | 132.5 (68.8 minutes of wall time) | 78.5 (40.1 minutes of wall time) |
+| Sign-off CPU minutes per second of the mean probe | 52.4 | 52.0 |
+| Wall time of the whole `.ci/run` | 72.5 minutes | 42.4 minutes |
 
-From 65a1057 on, the model, lane and logic benches of one corner share one characterisation, so the lane and logic benches copy the tables that the model bench made instead of characterising again. The model bench pays for them, and for the interpolator's code-memory deck, about 10 CPU minutes each. From 5857e32 on, each deck of the characterisation is kept by what it simulates, so the slicer fault's rerun of the model bench takes the memory and sweep decks from the first run and costs 3.1 CPU minutes instead of 21.3. The clock-path sweep is solved with KLU, which cut it from about 420 to 240 CPU seconds a corner.
-
-The run of 5857e32 still took 113.0 minutes, 14 % more than that of b365ca3, because this machine's cores were slow during it. Its six lane transients are the same decks as in the 65a1057 run and gave the same figures, yet took 21 % more CPU time (8297 against 6847 CPU seconds), and a fixed loop took 2.18 and 2.37 s on two idle cores near its end, against 1.27 to 2.47 s seen before. Scaled by the lane transients, the run would have taken about 93 minutes on the cores of the 65a1057 run, but that is an estimate and no run on the same cores was made. No `.ci/run` of either change ran on 8 cores, so the specification's aim of 30 minutes for CI stays unmet. "Run time" gives the cuts, the checks of their figures and the attempts.
+In both runs the lane and logic benches copied the characterisation of another bench at the same corner, and the slicer fault's rerun took most of its decks from the deck cache of the run. The model bench ran at tt alone in 5786124 because its only row is tracking_typical, and the lane bench prints every other model figure. No `.ci/run` of either commit ran on 8 cores, so the specification's aim of 30 minutes for CI is not shown. "Run time" gives the earlier ledgers, the cuts and their checks.
 
 ## Layout
 

@@ -86,7 +86,7 @@ The rows on these figures: the six locked flow rows (`signoff/rx.limits.toml`) a
 
 ## The last run
 
-The flow bench of the clean-clone `.ci/run` of commit 72e38b5, pinned to two cores beside the lane benches, gave these figures from the registered logic:
+The flow bench of the clean-clone `.ci/run` of commit 5786124, pinned to two cores beside the lane benches, gave these figures from the registered logic:
 
 | Figure | slow (ss_n40C_1v60) | fast (ff_n40C_1v95) |
 |---|---|---|
@@ -98,6 +98,6 @@ The flow bench of the clean-clone `.ci/run` of commit 72e38b5, pinned to two cor
 | demux crossing, hold | 1.0528 ns | 1.5618 ns |
 | power (default activity) | 21.2 mW | 31.4 mW |
 
-No route or antenna violation, and 8,324 cells (taps included, fill left out) in 62,208 µm² of design area. The flow took 1015.5 CPU seconds (16.9 CPU minutes) and 16.3 minutes of wall time on the two cores that it shared with the lane benches, against the 15 CPU minutes of the budget (note "Flow run time"). The same tree run by `tools/flow.sh` alone on two cores gave the same slack to the last digit, so the flow repeats itself on this machine.
+No route or antenna violation, and 8,324 cells (taps included, fill left out) in 62,208 µm² of design area. The flow took 1032.1 CPU seconds (17.2 CPU minutes) and 17.2 minutes of wall time on the two cores that it shared with the lane benches, against the 15 CPU minutes of the budget (note "Flow run time"). The clean-clone run of 29a5d41 gave the same slack to the last digit, and so did a run of `tools/flow.sh` alone on two cores on that tree, so the flow repeats itself on this machine.
 
 At the slow library the worst setup paths after the flow's repairs were the gearbox's ck8 sample into its load flag (0.20 ns, half a ck4 period), the register read from `reg_addr` to `reg_rdata` (0.24 ns), the loop's select in the half word after the vote (0.28 ns) and the frequency's add (0.35 ns). The note "Loop latency of the registered logic" gives why the logic was registered as it was, and the note "Flow run time" the trials that led to the flow's settings.

@@ -10,11 +10,24 @@ CPU time moves with the load on the machine, so a change in run time is judged b
 
 ## Ledger
 
-`make ledger` prints the ledger of the last test and sign-off run from the CPU times in `build/cpu/`. A command bench reports its own CPU time (`bench_cpu_s`), and the rest of the sign-off run is taken as the difference. The README gives the ledgers of four clean-clone `.ci/run` runs pinned to two cores: the unchanged commit 2c7543c (133.0 minutes, 222 CPU minutes, with the other six cores busy), commit b365ca3 (98.8 minutes, 185 CPU minutes, other cores idle), commit 65a1057 (111.5 minutes, 209 CPU minutes, with `make crossed` on four other cores for its first 45 minutes) and commit 5857e32 (113.0 minutes, 210 CPU minutes, with OpenROAD runs one at a time on another core).
+`make ledger` prints the ledger of the last test and sign-off run from the CPU times in `build/cpu/`. A command bench reports its own CPU time (`bench_cpu_s`), and the rest of the sign-off run is taken as the difference. `.ci/run` times a fixed loop (`tools/speed_probe.sh`) on the first core of its affinity at its start and end, and the ledger also gives each part per second of the loop's mean time, so that runs on different days can be compared. The README gives the ledgers of the last two clean-clone runs. The earlier ones, all pinned to two cores with an empty HOME, were these (CPU minutes):
 
-These two-core figures miss the 75 minutes that the run must keep on this machine, and they stand in `signoff/pending` as `cpu_budget`. In the 5857e32 run each model bench took 19 to 20 CPU minutes, about 8 for the shared characterisation and about 11 for the interpolator's code-memory deck, and each lane bench 44 to 50 CPU minutes, almost all in its two transients. The same six transients took 21 % more CPU time than in the 65a1057 run, with the same decks and figures, so the cores were slower. The note "Lane run time on two cores" records the attempt to run the two transients one after the other, which made the run longer and was taken back. The speed of this machine's cores moved by up to a factor of 1.9 during that work, so two-core figures from different sessions cannot be compared closely.
+| Part | 2c7543c | b365ca3 | 65a1057 | 5857e32 |
+|---|---|---|---|---|
+| Project tests and their builds (`make test`) | 1.6 | 1.9 | 1.9 | 1.8 |
+| Drawn CTLE stage (`signoff run signoff/ctle.toml`) | 0.6 | 0.6 | 0.6 | 0.5 |
+| lane, tt / ss / ff (both modes from b365ca3 on) | 18.1 / 20.8 / 21.9 | 41.1 / 48.0 / 45.8 | 40.5 / 38.3 / 36.9 | 47.2 / 49.6 / 43.5 |
+| lane_short, tt / ss / ff | 24.8 / 27.7 / 26.1 | in lane | in lane | in lane |
+| model, tt / ss / ff | 6.6 / 6.3 / 5.1 | 6.8 / 6.7 / 7.4 | 21.1 / 20.7 / 21.2 | 18.9 / 18.8 / 20.2 |
+| logic | 5.7 | 6.6 | 0.1 | 0.2 |
+| pi, tt / ss / ff | 7.2 / 8.0 / 7.9 | outside sign-off | outside sign-off | outside sign-off |
+| Fault cdr_vote_swapped (logic bench) | 6.4 | 6.8 | 0.3 | 0.3 |
+| Fault slicer_pair_width (model bench) | 7.2 / 6.3 / 7.6 (tt / ss / ff) | 6.7 (tt alone) | 21.3 (tt alone) | 3.1 (tt alone) |
+| Fault term_leg_length, deck benches, fault builds and signoff itself | 6.4 | 6.6 | 6.0 | 6.2 |
+| Whole `signoff run signoff/rx.toml` | 220.0 | 182.5 | 206.5 | 208.0 |
+| Wall time of the whole `.ci/run` | 133.0 minutes | 98.8 minutes | 111.5 minutes | 113.0 minutes |
 
-No `.ci/run` of this change ran on 8 cores. Its `make check` on six cores (commit 31021fd, beside the unchanged commit's run on the other two) took 42 minutes and 170 CPU minutes. The specification's aim of 30 minutes for CI stays unmet, because the lane bench at one corner alone took 26 to 29 minutes of wall time in that run.
+The unchanged commit 2c7543c ran on cores 6 and 7 while the other six cores ran development jobs, and ended in `SIGNOFF FAIL` only because the moved figures of the lock were missing. Commit b365ca3 ran with the other cores idle. Commit 65a1057 ran while `make crossed` used four other cores for the first 45 minutes and one lane bench ran on six cores for about 25 minutes. Commit 5857e32 ran while OpenROAD runs of other work ran one at a time on core 7. None of these runs timed the fixed loop, and the loop took between 1.27 and 3.00 s on idle cores during that work, so their figures compare only roughly with later ones.
 
 ## Cuts to the run
 
@@ -51,7 +64,7 @@ The clock-path sweep is solved with KLU instead of the default sparse solver, wh
 
 ## Attempts on the two-core time
 
-Three attempts have been recorded against the 75 minutes.
+Four changes have been recorded against the 75 minutes.
 
 | Attempt | Two-core run | Result |
 |---|---|---|
@@ -59,7 +72,7 @@ Three attempts have been recorded against the 75 minutes.
 | The two lane transients one after the other on two cores | not landed | slower, taken back (note "Lane run time on two cores") |
 | The deck cache, KLU in the sweep, and five solver settings of the lane transient | 5857e32, 113.0 minutes | 18 CPU minutes less for the slicer fault and about 9 less for the sweeps, on cores about a fifth slower; no lane setting taken |
 
-The 75 minutes are out of reach without weakening what the run checks. The six lane transients alone take 115 to 138 CPU minutes, 58 to 69 minutes on two cores. Their length is set by the rows that need 254 checked bits after the long channel's 19 ns of flight and settling, and their cost by the lane's 1600 transistors, whose evaluation takes 70 % of each run. The three memory decks add about 32 CPU minutes and the characterisations about 24, which brings the run to about 180 CPU minutes, or 90 minutes on two cores. The row stays pending with its best figure, 98.8 minutes (b365ca3).
+A fourth change met the bar. The registered logic ran the model bench at tt alone, since the lane bench prints every other model figure, and the clean-clone run of 5786124 took 42.4 minutes pinned to two cores with the other cores idle, with its flow included (17.2 CPU minutes). Cores were faster in that session than in the 5857e32 run (the fixed loop took 1.46 to 1.62 s), so part of the cut is the machine's. The run of bc4c704 made the same way in the same session as the flow work, beside busy cores, took 72.5 minutes, within the bar as well.
 
 ## Earlier work
 
