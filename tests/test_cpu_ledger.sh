@@ -10,7 +10,7 @@ trap 'rm -rf "$work"' EXIT
 # lay out a run with two command benches and known times
 make_run() {
     rm -rf "$work/run" && mkdir -p "$work/run/spec/lane/tt" "$work/run/spec/model/ss" "$work/run/spec/term/tt"
-    printf 'x = 1\nbench_cpu_s = 600.0\n' > "$work/run/spec/lane/tt/command.log"
+    printf 'x = 1\ncharacterise_cpu_s = 150.0\nbench_cpu_s = 600.0\n' > "$work/run/spec/lane/tt/command.log"
     printf 'bench_cpu_s = 120.0\nother = 2\n' > "$work/run/spec/model/ss/command.log"
     printf 'return_loss_db = 25\n' > "$work/run/spec/term/tt/command.log"
     echo "100.0 20.0 50.0" > "$work/test.txt"
@@ -28,9 +28,9 @@ run_ledger() {
 echo "test_cpu_ledger: known run"
 make_run
 out=$(run_ledger 2>&1)
-if grep -q '^| spec/lane/tt | 10.0 | 5.0 |$' <<< "$out" && grep -q '^| spec/model/ss | 2.0 | 1.0 |$' <<< "$out" \
-    && grep -q 'the rest of the run) | 4.0 | 2.0 |$' <<< "$out" && grep -q '^| project tests.* | 2.0 | 1.0 |$' <<< "$out" \
-    && grep -q '^| drawn CTLE stage.* | 1.0 | 0.5 |$' <<< "$out" && grep -q 'together | 19.0 | 9.5 |$' <<< "$out" \
+if grep -q '^| spec/lane/tt | 10.0 | 2.5 | 5.0 |$' <<< "$out" && grep -q '^| spec/model/ss | 2.0 |  | 1.0 |$' <<< "$out" \
+    && grep -q 'the rest of the run) | 4.0 |  | 2.0 |$' <<< "$out" && grep -q '^| project tests.* | 2.0 |  | 1.0 |$' <<< "$out" \
+    && grep -q '^| drawn CTLE stage.* | 1.0 |  | 0.5 |$' <<< "$out" && grep -q 'together | 19.0 |  | 9.5 |$' <<< "$out" \
     && grep -q '1.500 s at the start and 2.500 s at the end' <<< "$out"; then
     pass ledger_known_run
 else
@@ -60,6 +60,9 @@ if run_ledger > /dev/null 2>&1; then fail ledger_garbled_time "read a garbled ti
 make_run
 printf 'bench_cpu_s = fast\n' > "$work/run/spec/lane/tt/command.log"
 if run_ledger > /dev/null 2>&1; then fail ledger_garbled_figure "read a garbled figure"; else pass ledger_garbled_figure; fi
+make_run
+printf 'characterise_cpu_s = slow\nbench_cpu_s = 600.0\n' > "$work/run/spec/lane/tt/command.log"
+if run_ledger > /dev/null 2>&1; then fail ledger_garbled_characterisation "read a garbled characterisation time"; else pass ledger_garbled_characterisation; fi
 make_run
 rm "$work/probe_end.txt"
 if run_ledger > /dev/null 2>&1; then fail ledger_missing_probe "ran with no end probe"; else pass ledger_missing_probe; fi

@@ -5,7 +5,7 @@ import os
 import re
 import sys
 
-FIGURE = re.compile(r"^bench_cpu_s\s*=\s*(\S+)\s*$")
+FIGURE = re.compile(r"^(bench_cpu_s|characterise_cpu_s)\s*=\s*(\S+)\s*$")
 
 
 class LedgerError(Exception):
@@ -42,23 +42,23 @@ def read_probe(path):
 
 
 def bench_times(run_folder):
-    """bench_cpu_s of every command bench run under the folder, keyed by its path"""
+    """bench_cpu_s and characterise_cpu_s (or None) of every command bench run under the folder, keyed by its path"""
     if not os.path.isdir(run_folder):
         raise LedgerError(f"{run_folder} is missing")
     found = {}
     for folder, _, files in os.walk(run_folder):
         if "command.log" not in files:
             continue
-        values = []
+        values = {}
         for line in open(os.path.join(folder, "command.log"), errors="replace"):
             match = FIGURE.match(line.strip())
             if match:
                 try:
-                    values.append(float(match.group(1)))
+                    values[match.group(1)] = float(match.group(2))
                 except ValueError:
                     raise LedgerError(f"{folder}/command.log: garbled '{line.strip()}'") from None
-        if values:
-            found[os.path.relpath(folder, run_folder)] = values[-1]
+        if "bench_cpu_s" in values:
+            found[os.path.relpath(folder, run_folder)] = (values["bench_cpu_s"], values.get("characterise_cpu_s"))
     return found
 
 
@@ -70,11 +70,11 @@ def ledger(run_folder, test_time, signoff_time, ctle_time):
     benches = bench_times(run_folder)
     if not benches:
         raise LedgerError(f"no command bench under {run_folder} printed bench_cpu_s")
-    counted = sum(benches.values())
+    counted = sum(total for total, _ in benches.values())
     if counted > signoff_cpu * 1.05:
         raise LedgerError(f"the benches add up to {counted:.0f} s, more than the run's {signoff_cpu:.0f} s")
-    rows = sorted(benches.items())
-    rows.append(("decks, builds in faults and signoff itself (the rest of the run)", signoff_cpu - counted))
+    rows = [(path, total, char) for path, (total, char) in sorted(benches.items())]
+    rows.append(("decks, builds in faults and signoff itself (the rest of the run)", signoff_cpu - counted, None))
     return rows, test_cpu, ctle_cpu, signoff_cpu, signoff_wall
 
 
@@ -99,16 +99,17 @@ def main():
     probe = (start + end) / 2
     print(f"Speed probe: {start:.3f} s at the start and {end:.3f} s at the end of the run (mean {probe:.3f} s).")
     print()
-    print("| Part | CPU minutes | CPU minutes per probe second |")
-    print("|---|---|---|")
+    print("| Part | CPU minutes | of which characterisation | CPU minutes per probe second |")
+    print("|---|---|---|---|")
 
-    def row(label, seconds):
-        print(f"| {label} | {seconds / 60:.1f} | {seconds / 60 / probe:.1f} |")
+    def row(label, seconds, char=None):
+        own = "" if char is None else f"{char / 60:.1f}"
+        print(f"| {label} | {seconds / 60:.1f} | {own} | {seconds / 60 / probe:.1f} |")
 
     row("project tests and their builds (`make test`)", test_cpu)
     row("drawn CTLE stage (`signoff run signoff/ctle.toml`)", ctle_cpu)
-    for label, seconds in rows:
-        row(label, seconds)
+    for label, seconds, char in rows:
+        row(label, seconds, char)
     row(f"whole `signoff run` ({signoff_wall / 60:.1f} minutes of wall time)", signoff_cpu)
     row("tests and both sign-off runs together", test_cpu + ctle_cpu + signoff_cpu)
     return 0
