@@ -89,8 +89,9 @@ or part stands in ``signoff/pending``.
      - clk_in holds its I-to-Q error within 4°, and a project row holds the spacing error to 9°.
      - ``lane`` bench at the three corners, whose characterisation sweeps the clock path, with the project
        rows ``pi_spacing`` and ``clkbuf_spacing`` on the spacing error at the PI and clock buffer
-       outputs. The mismatch samples for the datasheet are not run yet (``make pi`` runs the sweep outside
-       sign-off).
+       outputs. ``make pi-mismatch`` ran the sweep over ten mismatch samples at tt on the tree of commit
+       bacc8a4 (record "Interpolator spacing over mismatch samples"), which gave at most 4.80° at the PI
+       outputs and 5.73° at the clock buffer outputs.
    * - R9
      - 300 UI less warm-up, channel flight and demux latency left about 244 compared bits on the long line.
      - medium
