@@ -285,7 +285,9 @@ or part stands in ``signoff/pending``.
        devices carry no current while their gates swing, which sets most of each lane transient's cost.
      - high
      - Select the quadrant once for each interpolator, with one input pair for each unit current.
-     - Pending.
+     - Pending. A quadrant select on shared gate lines ahead of the cells, or on shared drain lines behind
+       them, was simulated at tt and missed pi_memory (56 ps and 6 to 38 ps), pi_swing at ss or the step
+       bound, so the cells stay as they are (note "Interpolator with one quadrant select").
    * - G3
      - OpenSTA on the Yosys netlist of the logic gave a worst setup slack of −19.4 ns at ss_n40C_1v60. The
        whole vote of the CDR lay in the 4 ns between the pair's load and ck8's rise, the sequencer formed two
