@@ -58,6 +58,16 @@ The sweep of every variant took 28 to 43 CPU seconds at tt against 62.8 for the 
 
 When si or sq changes, each gate line moves from one phase to the opposite one and takes its charge with it. The line holds of the order of 50 fF of pair gates and switch junctions, so at the moment of the change a charge of C(v_ip - v_in) enters in and the opposite charge enters ip. That kick is differential and reaches every pair on those phases, including the other interpolator's. In the sweep with 16 um switches, the mean of ip - in over the first nanosecond after code 48 was -71 mV, then -15 and -4 mV over the next two, against about 2 mV at a settled code. The kick decays with clk_in's slowest time constant (about 0.6 ns, the 970 ohm loads and both shaping capacitors), so it is still there when the memory deck starts measuring 500 ps after the step. The kick cannot be cancelled with passive devices, because every line that changes phase delivers a charge of the same sign into the same node. Only a change timed to the crossing of the two phases, or much smaller pair gates, would shrink it. With 16 um switches the sweep stopped at its own check, because code 0 came 17.1 ps late after the turn (sd1).
 
+Smaller pair gates were tried at tt with 2 um or 4 um switches. Each phase then sees only 28 to 51 fF, so clk_in's four second-pole capacitors were enlarged by the difference from the present 156 fF (MIM of 8.55 to 9.1 um a side in place of 4.5 um), which keeps the phases' amplitude and edge as they are. The kick shrank but is still over the row, and the smallest pairs lose swing because they run at a current density where their gm/ID is near 3:
+
+| Pairs and switches | Load at each phase (fF) | pi_inl (°) | pi_swing (mV) | pi_memory (ps) |
+|---|---|---|---|---|
+| 1 / 0.15 um pairs, 2 um switches | 45.2 to 51.2 | 1.34 | 230.0 | 16.29 |
+| 0.42 / 0.15 um pairs, 2 um switches | 27.6 to 28.4 | 3.07 | 132.8 | 9.73 |
+| 0.42 / 0.15 um pairs, 4 um switches | 43.0 to 43.1 | 3.54 | 135.0 | 18.07 |
+
+In every one of these the memory at the interpolator outputs was 2.8 to 5.5 ps, and the worst shift was the clock buffer's first edge in the word case (eck), 500 to 1000 ps after the sign changed. The next edges of the same case lay within 0.9 ps of the settled code, so the memory of these forms is one disturbed edge after each change of sign, which the memory row counts.
+
 The switches also load the phases. An AC analysis at 1 GHz with both interpolators on quadrature phases at their common mode gave 163 to 176 fF at each phase over the codes with 8 um switches, and 229 to 239 fF with 16 um switches, against 156 to 157 fF for the present design. The larger switches leave no room in clk_in's 40 fF capacitors, and the smaller ones, at about 520 ohm closed, make the load depend on the code by 13 fF.
 
 ### NMOS drain lines
