@@ -441,34 +441,78 @@ def sweep_deck(corner):
 
 
 class Memory:
-    """Code schedules of the memory deck in ps: code 0 after the turn, and code 0 held a word after one step"""
+    """Code schedules of the memory decks in ps, and the window in which each case is read"""
     phases_on = 1350
     start = 2000
     word = 8000
-    turn_codes = list(range(56, CODES)) + [0]
-    step_codes = (CODES - 1, 0)
+
+    read = 1010
+
+    # Step 5.5 ns after the phases come on, as the previous deck did. A step at the same point of
+    # the period 2.5 ns after them read 0.76 ps at the buffers at tt instead of 0.57 ps, because
+    # their coupled inputs were still settling from the start.
+    step_at = 6850
+
+    # room after a turn's window for the buffer's delay, 550 ps at ss
+    buffer_delay = 700
+
+    # Each case ends on the first code that passes current through the sign select it changed,
+    # because a code whose side of that select is empty cannot show the select's memory.
+    cases = {"up_sq": ("turn", "data", list(range(56, CODES)) + [0, 1]),
+             "up_si": ("turn", "edge", list(range(8, 16)) + [16, 17]),
+             "down_sq": ("step", "data", [0, CODES - 1]),
+             "down_si": ("step", "edge", [48, 47])}
 
     def __init__(self):
         sweep = Sweep()
-        turn = [(0, self.turn_codes[0])] + [(self.start + k * sweep.step, code)
-                                            for k, code in enumerate(self.turn_codes[1:])]
-        self.turn_window = turn[-1][0] + sweep.quadrant_extra + sweep.lead
-        self.stop = self.turn_window + 1100
+        self.decks, self.windows, self.stops = {}, {}, {}
+        for case, (deck, side, sequence) in self.cases.items():
+            try:
+                select, index = pi_memory.sign_load(sequence)
+            except MeasureError as error:
+                raise Failure(f"memory case {case}: {error}") from None
+            if index != len(sequence) - 1:
+                raise Failure(f"memory case {case} loads the new {select} at code {sequence[index]}, "
+                              f"not at its last code {sequence[-1]}")
 
-        # Step as late as the turn allows, so the clock buffers' coupling has settled further.
-        step = self.stop - 100 - self.word
-        self.copies = {"settled": [(0, 0)], "turn": turn,
-                       "word": [(0, self.step_codes[0]), (step, self.step_codes[1])]}
-        self.word_window = (step + sweep.lead, step + self.word)
+            # step at the sweep's pace, with its longer hold at each quadrant's first code
+            schedule = [(0, sequence[0])]
+            t = self.start if deck == "turn" else self.step_at
+            for code in sequence[1:]:
+                schedule.append((t, code))
+                t += sweep.step + (sweep.quadrant_extra if code % 16 == 0 else 0)
+            last = schedule[-1][0]
+            if deck == "turn":
+                begin = last + (sweep.quadrant_extra if sequence[-1] % 16 == 0 else 0) + sweep.lead
+                self.windows[case] = (begin, begin + self.read)
+                stop = begin + self.read + self.buffer_delay + 90
+            else:
+                self.windows[case] = (last + sweep.lead, last + self.word)
+                stop = last + self.word + 100
+
+            # the case on one interpolator of the case copy, its last code held in the reference copy
+            copies = self.decks.setdefault(deck, {"case": {}, "reference": {}})
+            if side in copies["case"]:
+                raise Failure(f"memory case {case} shares the {side} interpolator of the {deck} deck")
+            copies["case"][side] = schedule
+            copies["reference"][side] = [(0, sequence[-1])]
+            self.stops[deck] = max(self.stops.get(deck, 0), stop)
+        for deck, copies in self.decks.items():
+            if set(copies["case"]) != set(MEMORY_SIDES):
+                raise Failure(f"the {deck} memory deck leaves an interpolator without a case")
 
 
 MEMORY_CLOCKS = {"pd": ("pdp", "pdn"), "pe": ("pep", "pen")}
 MEMORY_BUFFERS = ("dck", "dckb", "eck", "eckb")
+MEMORY_SIDES = {"data": ("pd_rise", "pd_fall", "dck", "dckb"), "edge": ("pe_rise", "pe_fall", "eck", "eckb")}
+MEMORY_DRIVERS = {"dck": "pd_rise", "dckb": "pd_fall", "eck": "pe_rise", "eckb": "pe_fall"}
+MEMORY_NETS = ("pdp", "pdn", "pep", "pen", *MEMORY_BUFFERS)
 
 
-def memory_deck(corner):
+def memory_deck(corner, deck):
     plan = Memory()
-    lines = [f"Interpolator code memory, {corner.name}", *corner.includes(), "",
+    copies = plan.decks[deck]
+    lines = [f"Interpolator code memory, {deck} cases, {corner.name}", *corner.includes(), "",
              "* supply",
              "Vdd vdd 0 {vdd}",
              "Vss vss 0 0",
@@ -479,22 +523,26 @@ def memory_deck(corner):
         delay = Sweep.source_delay + phase / 360 * PERIOD
         lines += [f"Vraw{phase} raw{phase} vss pulse(0 {{vdd}} {delay:g}p 20p 20p 480p 1n)",
                   f"Bi{phase} s{phase} vss v = {{vdd/2}} + (v(raw{phase}) - {{vdd/2}}) * v(env)"]
-    # one clock path a copy, each on its own code controls
+
+    # one clock path a copy, each interpolator on its own code controls
     saved = []
-    for copy, schedule in plan.copies.items():
-        lines += ["", f"* copy {copy}: codes {' '.join(str(code) for _, code in schedule)}",
+    for copy, sides in copies.items():
+        listed = ", ".join(f"{side} {' '.join(str(code) for _, code in schedule)}" for side, schedule in sides.items())
+        lines += ["", f"* {copy} copy: {listed}",
                   f"Iref_{copy} vdd iref_{copy} 50u",
                   f"Xbias_{copy} iref_{copy} vcm_{copy} ibc1_{copy} ibc2_{copy} ibd_{copy} ibe_{copy} ibk_{copy} "
                   "vdd vss bias"]
         lines += [f"Ri{phase}_{copy} s{phase} i{phase}_{copy} 50" for phase in (0, 90, 180, 270)]
         lines.append(f"Xclkin_{copy} i0_{copy} i90_{copy} i180_{copy} i270_{copy} "
                      f"ip_{copy} in_{copy} qp_{copy} qn_{copy} ibk_{copy} vdd vss clk_in")
-        lines += code_sources(schedule, f"_{copy}")
-        therm = " ".join(f"t_{j}_{copy}" for j in range(16))
-        nets = {name: f"{name}_{copy}" for name in ("pdp", "pdn", "pep", "pen", *MEMORY_BUFFERS)}
-        lines += [f"Xpidata_{copy} ip_{copy} in_{copy} qp_{copy} qn_{copy} {therm} si_{copy} sq_{copy} "
+        pins = {}
+        for side, schedule in sides.items():
+            lines += code_sources(schedule, f"_{side}_{copy}")
+            pins[side] = " ".join(f"{pin}_{side}_{copy}" for pin in CODE_PINS)
+        nets = {name: f"{name}_{copy}" for name in MEMORY_NETS}
+        lines += [f"Xpidata_{copy} ip_{copy} in_{copy} qp_{copy} qn_{copy} {pins['data']} "
                   f"{nets['pdp']} {nets['pdn']} ibd_{copy} vdd vss pi",
-                  f"Xpiedge_{copy} qp_{copy} qn_{copy} in_{copy} ip_{copy} {therm} si_{copy} sq_{copy} "
+                  f"Xpiedge_{copy} qp_{copy} qn_{copy} in_{copy} ip_{copy} {pins['edge']} "
                   f"{nets['pep']} {nets['pen']} ibe_{copy} vdd vss pi",
                   f"Xcbdata_{copy} {nets['pdp']} {nets['pdn']} {nets['dck']} {nets['dckb']} vdd vss clkbuf",
                   f"Xcbedge_{copy} {nets['pep']} {nets['pen']} {nets['eck']} {nets['eckb']} vdd vss clkbuf",
@@ -506,27 +554,32 @@ def memory_deck(corner):
               ".option method=trap bypass=0",
               f".save {' '.join(saved)}",
               ".control",
-              f"tran 5p {plan.stop}p 0 5p",
+              f"tran 5p {plan.stops[deck]}p 0 5p",
               "set wr_singlescale",
               "set wr_vecnames",
-              f"wrdata memory.txt {' '.join(saved)}",
+              f"wrdata memory_{deck}.txt {' '.join(saved)}",
               "quit",
               ".endc",
               ".end", ""]
     return "\n".join(lines)
 
 
-def memory_crossings(run, corner):
-    """Crossings of each clock of each copy: both interpolator outputs and the four buffer outputs"""
+def memory_runs(work, corner):
+    return {deck: Run(os.path.join(work, f"memory_{deck}"), f"memory_{deck}", memory_deck(corner, deck))
+            for deck in Memory().decks}
+
+
+def memory_crossings(run, deck, corner):
+    """Crossings of each clock of each copy of one deck: both interpolator outputs and the four buffer outputs"""
     plan = Memory()
-    names = ["time"] + [f"v({net}_{copy})" for copy in plan.copies
-                        for net in ("pdp", "pdn", "pep", "pen", *MEMORY_BUFFERS)]
-    columns = dict(zip(names, measure.read_columns(run.path("memory.txt"), names)))
+    copies = plan.decks[deck]
+    names = ["time"] + [f"v({net}_{copy})" for copy in copies for net in MEMORY_NETS]
+    columns = dict(zip(names, measure.read_columns(run.path(f"memory_{deck}.txt"), names)))
     times = [t * 1e12 for t in columns["time"]]
-    if times[-1] < plan.stop - 1:
-        raise Failure(f"the memory deck stopped at {times[-1]:.0f} ps, short of {plan.stop} ps")
+    if times[-1] < plan.stops[deck] - 1:
+        raise Failure(f"the {deck} memory deck stopped at {times[-1]:.0f} ps, short of {plan.stops[deck]} ps")
     found = {}
-    for copy in plan.copies:
+    for copy in copies:
         clocks = {}
         for pair, (plus, minus) in MEMORY_CLOCKS.items():
             difference = [p - n for p, n in zip(columns[f"v({plus}_{copy})"], columns[f"v({minus}_{copy})"])]
@@ -538,35 +591,43 @@ def memory_crossings(run, corner):
     return found
 
 
-MEMORY_OUTPUTS = {"buffer": MEMORY_BUFFERS, "pi": ("pd_rise", "pd_fall", "pe_rise", "pe_fall")}
-
-
-def memory_figures(run, corner):
-    """Lateness in ps of code 0 after the turn and after a step held a word, against code 0 from its
-    operating point, for every clock of both interpolators"""
+def memory_figures(runs, corner):
+    """Lateness in ps of each case's last code against the same code held from its operating point,
+    at the outputs of the interpolator that carries the case and of its clock buffer"""
     plan = Memory()
-    crossings = memory_crossings(run, corner)
-    cases = {"turn": {}, "word": {}}
-    for clock, reference in crossings["settled"].items():
-        try:
-            cases["turn"][clock] = pi_memory.shift(crossings["turn"][clock], reference, plan.turn_window,
-                                                   plan.turn_window + 1010, PERIOD)[0]
-            cases["word"][clock] = pi_memory.worst(pi_memory.shift(crossings["word"][clock], reference,
-                                                                   *plan.word_window, PERIOD))
-        except MeasureError as error:
-            raise Failure(f"memory of {clock}: {error}") from None
+    crossings = {deck: memory_crossings(runs[deck], deck, corner) for deck in plan.decks}
+    cases = {}
+    for case, (deck, side, _) in plan.cases.items():
+        found = crossings[deck]
+        cases[case] = {}
+        for clock in MEMORY_SIDES[side]:
+            start, stop = plan.windows[case]
+            try:
+                # Open a buffer's window at the first interpolator crossing that drives it in the
+                # case's window, because the buffer's delay would otherwise let in a crossing that
+                # left the interpolator while it was still settling from the step.
+                if clock in MEMORY_DRIVERS:
+                    start, stop = pi_memory.driven_window(found["case"][MEMORY_DRIVERS[clock]], start, stop,
+                                                          deck == "turn")
+                shifts = pi_memory.shift(found["case"][clock], found["reference"][clock], start, stop, PERIOD)
+            except MeasureError as error:
+                raise Failure(f"memory of {case} at {clock}: {error}") from None
+
+            # a turn is read at its first crossing, as the sweep reads it, and a step over its word
+            cases[case][clock] = shifts[0] if deck == "turn" else pi_memory.worst(shifts)
     return cases
 
 
 def memory_summary(cases):
-    """Summary lines of the memory deck: each case at both places, and the worst at the buffer outputs"""
+    """Summary lines of the memory decks: each case at both places, and the worst at the buffer outputs"""
     lines = []
-    for place, clocks in MEMORY_OUTPUTS.items():
-        for case in cases:
-            value = pi_memory.worst([cases[case][clock] for clock in clocks])
-            lines.append((f"memory_{case}_{place}_ps", f"{value:.2f}"))
-    value, case, clock = pi_memory.memory({case: {clock: cases[case][clock] for clock in MEMORY_BUFFERS}
-                                           for case in cases})
+    buffers = {}
+    for case, clocks in cases.items():
+        buffers[case] = {clock: value for clock, value in clocks.items() if clock in MEMORY_BUFFERS}
+        outputs = [value for clock, value in clocks.items() if clock not in MEMORY_BUFFERS]
+        lines += [(f"memory_{case}_pi_ps", f"{pi_memory.worst(outputs):.2f}"),
+                  (f"memory_{case}_buffer_ps", f"{pi_memory.worst(list(buffers[case].values())):.2f}")]
+    value, case, clock = pi_memory.memory(buffers)
     lines += [("pi_memory_ps", f"{value:.2f}"), ("pi_memory_at", f"{case}_{clock}")]
     return lines
 
@@ -943,10 +1004,11 @@ def main():
 
     # the code memory alone, for the lane bench
     if args.memory_only:
-        memory_run = Run(os.path.join(work, "memory"), "memory", memory_deck(corner))
-        run_all([memory_run], 1)
-        summary += memory_summary(memory_figures(memory_run, corner))
-        summary.append(("cpu_s_memory", f"{memory_run.cpu:.1f}"))
+        memory = memory_runs(work, corner)
+        run_all(list(memory.values()), args.jobs)
+        summary += memory_summary(memory_figures(memory, corner))
+        summary += [(f"cpu_s_{run.name}", f"{run.cpu:.1f}") for run in memory.values()]
+        summary.append(("cpu_s_memory", f"{sum(run.cpu for run in memory.values()):.1f}"))
         write_summary(out, summary)
         return
 
@@ -962,11 +1024,11 @@ def main():
     ac_run = Run(os.path.join(work, "ctle_ac"), "ctle_ac", ac_deck(corner, bias))
     dc_run = Run(os.path.join(work, "ctle_dc"), "ctle_dc", dc_deck(corner, bias))
     sweep_run = Run(os.path.join(work, "sweep"), "sweep", sweep_deck(corner))
-    memory_run = Run(os.path.join(work, "memory"), "memory", memory_deck(corner)) if args.memory else None
-    run_all([sweep_run, *([memory_run] if memory_run else []), ac_run, dc_run], args.jobs)
+    memory = memory_runs(work, corner) if args.memory else {}
+    run_all([sweep_run, *memory.values(), ac_run, dc_run], args.jobs)
     cpu.update(ctle_ac=ac_run.cpu, ctle_dc=dc_run.cpu, clock_path=sweep_run.cpu)
-    if memory_run:
-        cpu["memory"] = memory_run.cpu
+    if memory:
+        cpu["memory"] = sum(run.cpu for run in memory.values())
 
     say("reading the AC responses")
     response, impedance = ac_tables(ac_run, corner)
@@ -1013,9 +1075,9 @@ def main():
                     phase_rows(clocks[source]["sd0"], clocks[source]["se0"], Sweep.reference))
     levels = pi_figures.figures(measure.read_figures(sweep_run.path("sweep.log"), pi_figures.MEASURES))
     summary += [tuple(line.split(" = ")) for line in pi_figures.printed(levels)]
-    if memory_run:
+    if memory:
         say("reading the code memory")
-        summary += memory_summary(memory_figures(memory_run, corner))
+        summary += memory_summary(memory_figures(memory, corner))
 
     # offsets and apertures, data pair and edge pair
     slicer_runs = [Run(os.path.join(work, f"slicer_{pair[0]}_{pair[1]}"), f"slicer_{pair[0]}_{pair[1]}",
