@@ -151,16 +151,22 @@ for deck in plan.decks:
     text = characterise.memory_deck(Corner(), deck)
     for copy, sides in plan.decks[deck].items():
         for side, schedule in sides.items():
-            final, moves = [], 0
+            initial, final, moves = [], [], 0
             for pin in characterise.CODE_PINS:
                 match = re.search(rf"^V{pin}_{side}_{copy} \S+ vss pwl\((.*)\)$", text, re.M)
                 values = re.findall(r"\{vdd\*(\d)\}", match.group(1)) if match else []
+                initial.append(int(values[0]) if values else -1)
                 final.append(int(values[-1]) if values else -1)
                 moves += len(values) > 1
-            code = levels.get(tuple(final))
-            check(f"deck_{deck}_{copy}_{side}_ends_on_code", code == schedule[-1][1], f"got {code}")
+            code = (levels.get(tuple(initial)), levels.get(tuple(final)))
+            check(f"deck_{deck}_{copy}_{side}_codes", code == (schedule[0][1], schedule[-1][1]), f"got {code}")
             if copy == "reference":
                 check(f"deck_{deck}_{copy}_{side}_holds", moves == 0, f"{moves} pins move")
+        # each interpolator on its own controls, the edge one with its inputs turned by 90 degrees
+        wiring = {"data": f"ip_{copy} in_{copy} qp_{copy} qn_{copy} t_0_data_{copy} ",
+                  "edge": f"qp_{copy} qn_{copy} in_{copy} ip_{copy} t_0_edge_{copy} "}
+        check(f"deck_{deck}_{copy}_wiring", all(re.search(rf"^Xpi{side}_{copy} {nets}", text, re.M)
+                                                for side, nets in wiring.items()))
     check(f"deck_{deck}_no_bypass", ".option method=trap bypass=0" in text
           and f"tran 5p {plan.stops[deck]}p 0 5p" in text)
 sys.exit(1 if failed else 0)
