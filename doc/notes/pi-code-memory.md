@@ -4,7 +4,7 @@
 
 Each unit cell of the interpolator steers its 125 uA tail through a side select (t) and a sign select (si or sq) into one of four input pairs. The source node of every pair that is not selected (srcip, srcin, srcqp, srcqn), and the side node of the side that is off (sidei, sideq), are pulled to vdd by minimum PMOS switches. A source node can be deselected by its side or by its sign, so it has one switch for each, and each side node has one. That makes ten switches a cell. The input gates stay below vdd, so a held pair carries no current, and a node that is selected again always starts from vdd.
 
-When a node is selected again, the tail discharges it to its operating level. This charge is gone well inside one code. From 500 ps after the code change on, the interpolator outputs lie within 0.14 ps of the settled code at every corner that was run (see Results).
+When a node is selected again, the tail discharges it to its operating level. This charge is gone well inside one code. From 500 ps after the code change on, the interpolator outputs lay within 0.14 ps of the settled code in the first deck's cases. A step that loads a newly selected sign settles more slowly, and the first crossing 670 ps after such a step lay 0.37 ps from the settled code at tt (see Results).
 
 The side and sign switches and the NMOS of the select inverters are nfet_01v8_lvt at their former sizes. At the same size the lvt switch has the lower on-resistance, so the 4 um switches stay under the 60 mV that they were sized for and were not resized. The tail and the bias diode stay nfet_01v8, because they form a current mirror rather than switches.
 
@@ -14,23 +14,79 @@ Before the switches were added, the deselected source and side nodes floated. Th
 
 ## Measurement
 
-The characterisation measures the memory when you give it `--memory`, or alone with `--memory-only`. The model bench runs `--memory-only` as a step of its own beside the characterisation, so that the characterisation's tables stay the same for the model, lane and logic benches and can be shared between them ("Run time", section Shared characterisation). The lane and logic benches do not measure the memory. Since the pi_memory row moved to the lane bench, the lane bench runs that step at every corner instead, and the model bench, which now runs at tt for tracking_typical alone, does not. The deck holds three copies of the clock path (bias block, clk_in, both interpolators, both clock buffers and their 32 fF loads), each with its own code controls:
+The lane bench runs `benches/characterise.py --memory-only` beside its characterisation at every corner and prints `pi_memory_ps`, which the pi_memory row holds at 3 ps or less. `--memory` adds the same decks to a full characterisation. There are two decks, `memory_turn` and `memory_step`, and each holds two copies of the clock path (bias block, clk_in, both interpolators, both clock buffers and their 32 fF loads). Every interpolator has its own code controls. In the case copy each interpolator carries one case, and in the reference copy each interpolator holds that case's last code from the operating point.
 
-| Copy | Codes |
-|---|---|
-| settled | code 0 from the operating point |
-| turn | code 56 from the operating point, then 57 to 63 and 0, 1550 ps apart as in the sweep |
-| word | code 63 from the operating point, then code 0, held for 8 ns (one word) |
+### Cases
 
-The bench phases start at mid-rail and switch on at 1.35 ns, so the coupled nodes start near their running mean. The deck runs with device bypass off and a 5 ps step cap, because the sweep's bypass and 20 ps step move its crossings by up to 1.8 ps. All copies share one time grid, so the step sizes cannot shift one copy against another.
+Each case ends on the first code that passes current through the sign select that it changed. A cell's tail goes to the I side when its thermometer line t_j is low and to the Q side when it is high, and si (sq) picks the straight or the crossed pair of the I (Q) side. These are the interpolator's ports and the logic's decode (`pi_decode` in `benches/codes.py`), not the cell's inside, so the cases hold for any cell that keeps them.
 
-Each crossing of the turn and word copies is compared with the nearest crossing of the settled copy. The turn case takes the first crossing after the sweep's window for code 0 (1000 ps after the code change). The word case takes the largest shift over the word, from 500 ps after the step to its end. The word uses the step from code 63 to code 0 because in the sweep this step selects the pair that has been off the longest (cell 15's srcip, last used at code 15), and its short step stopped the characterisation. Every code step moves exactly one cell, so once the nodes are held each step selects the same kind of node again. Both cases are measured at the rising and falling crossings of both interpolators' differential outputs, and at the rising crossings of dck, dckb, eck and eckb through vdd/2.
+| Case | Interpolator | Codes | Select that changes | First code with current through it |
+|---|---|---|---|---|
+| up_sq | data | 56 to 63, 0, 1 | sq, high to low on the step to 0 | 1, where t_0 puts cell 0 on the Q side |
+| up_si | edge | 8 to 15, 16, 17 | si, low to high on the step to 16 | 17, where t_0 puts cell 0 on the I side |
+| down_sq | data | 0, 63 | sq, low to high on the step to 63 | 63, where t_15 puts cell 15 on the Q side |
+| down_si | edge | 48, 47 | si, low to high on the step to 47 | 47, where t_15 puts cell 15 on the I side |
 
-The figure `pi_memory_ps` is the largest absolute shift at the clock buffer outputs, which is where the lane samples. The buffers add memory of their own. Their inputs are AC coupled (22 kohm and 128 fF), so each code step, which lengthens one clock period by about 15.6 ps, moves the coupled mean and with it the buffer's duty cycle for a few ns. At ss_n40C_1v71, dck came 2.31 ps late and dckb 2.07 ps early after the turn, while the interpolator outputs lay within 0.03 ps of the settled code. After the single step of the word, the shift of dck decayed from 0.92 ps to 0.23 ps over 6 ns. The summary therefore gives both places (`memory_turn_pi_ps`, `memory_word_pi_ps`, `memory_turn_buffer_ps`, `memory_word_buffer_ps`), with signs (a positive shift is late), and names the worst clock in `pi_memory_at`. The arithmetic is in `benches/pi_memory.py`, and `tests/test_pi_memory.sh` checks it.
+Going up, the sign changes one code before its side carries current. At code 0 every line is low, so the Q side is empty, and at code 16 every line is high, so the I side is empty. That is why the first deck's turn into code 0 could not see a sign select's memory. Going down, the sign changes on the step that loads it. `Memory` in `benches/characterise.py` checks every case with `pi_memory.sign_load` before it writes a deck, and stops if a case ends anywhere else.
+
+### Decks
+
+| Deck | Copy | Data interpolator | Edge interpolator | Length |
+|---|---|---|---|---|
+| memory_turn | case | 56, then 57 to 63, 0 and 1 from 2 ns on | 8, then 9 to 15, 16 and 17 from 2 ns on | 17.2 ns |
+| memory_turn | reference | 1 | 17 | 17.2 ns |
+| memory_step | case | 0, then 63 at 6.85 ns | 48, then 47 at 6.85 ns | 14.95 ns |
+| memory_step | reference | 63 | 47 | 14.95 ns |
+
+The turns keep the sweep's pace: 1550 ps a code, and 2050 ps after the first code of a quadrant. The steps come 5.5 ns after the phases switch on, where the first deck stepped, because a step sooner after the start reads more at the buffers while their coupled inputs settle (see Results). The bench phases start at mid-rail and switch on at 1.35 ns, so the coupled nodes start near their running mean. Both decks run with device bypass off and a 5 ps step cap, because the sweep's bypass and 20 ps step move its crossings by up to 1.8 ps. The two copies of a deck share one time grid, so the step sizes cannot shift one copy against the other.
+
+Four copies is the least that the cases allow. Each case needs its last code held in the same interpolator of another copy, and an up case ends on a code 16k + 1 while a down case ends on 16k − 1, so no reference can serve a turn and a step. The turns need 17.2 ns and the steps 14.95 ns, so two decks of two copies cost less than one deck of four. Every copy's clock buffers are read, so none could be left out.
+
+### Reading
+
+Each crossing of the case copy is compared with the nearest crossing of the reference copy, which must lie within a quarter period. A positive shift is late.
+
+| Case kind | Window | Crossing taken |
+|---|---|---|
+| turn | from 500 ps after the last code change, as the sweep reads a code | the first |
+| step | from 500 ps after the step to 8 ns after it (one word) | the largest |
+
+The interpolator outputs are read at the rising and falling crossings of the differential output of the interpolator that carries the case, and the buffer outputs at the rising crossings of its own buffer's two outputs through vdd/2 (dck and dckb for the data interpolator, eck and eckb for the edge one). A buffer output's window opens at the first crossing, inside the case's window, of the interpolator output that drives it (dck and eck follow the rising crossing, dckb and eckb the falling one). The buffer lags its input by 320 to 550 ps, so a window that opened 500 ps after the step would take a buffer crossing whose interpolator crossing came while the interpolator was still settling from the step. A window without a crossing, or a crossing with no reference crossing near it, fails the run.
+
+The figure `pi_memory_ps` is the largest absolute shift at the clock buffer outputs over all cases, which is where the lane samples, and `pi_memory_at` names the case and clock (for example `up_si_eckb`). The summary also gives each case's worst shift with its sign at both places (`memory_up_sq_pi_ps`, `memory_up_sq_buffer_ps` and so on) and the CPU seconds of each deck (`cpu_s_memory_turn`, `cpu_s_memory_step`, `cpu_s_memory`). The arithmetic is in `benches/pi_memory.py`, and `tests/test_pi_memory.sh` checks it, the cases and the schedules that the decks are written from.
+
+The buffers add memory of their own. Their inputs are AC coupled (22 kohm and 128 fF), so each code step, which moves one clock edge by about 15.6 ps, moves the coupled mean and with it the buffer's duty cycle for a few ns. The two outputs of a buffer therefore move in opposite directions, while the interpolator outputs settle within one code.
 
 ## Results
 
-The figures below come from the schematic with the extracted CTLE stage. The model bench ran as `signoff sim signoff/rx.toml model --corner CORNER`, and ss_n40C_1v71 ran as `python3 benches/characterise.py --out build/char/ss_n40C_1v71 --corner ss_n40C_1v71 --memory --jobs 2`. The figures of the memory deck at ss_100C_1v71 come from the same command at that corner with one job, which gave the model bench's pi_memory_ps of 1.77 ps again. In the table, "turn error" is the sweep's own check, code 0 after the turn against code 0 at the start, over the four slicer clocks.
+The figures below come from the schematic with the extracted CTLE stage, each from `taskset -c 7 python3 benches/characterise.py --out build/mem/CORNER --corner CORNER --memory-only` on a tree whose `spice/` is that of commit f7ac6e7. Each cell gives the case's worst shift in ps at the interpolator outputs and then at its buffer outputs.
+
+| Corner | up_sq | up_si | down_sq | down_si | pi_memory_ps | pi_memory_at |
+|---|---|---|---|---|---|---|
+| tt_027C_1v80 | -0.05, 0.75 | -0.05, 0.77 | -0.07, -0.57 | -0.08, -0.59 | 0.77 | up_si_eckb |
+| ss_100C_1v71 | 0.03, 1.44 | 0.03, 1.44 | -0.15, -0.94 | -0.16, -0.97 | 1.44 | up_si_eckb |
+| ff_n40C_1v89 | -0.07, 0.43 | -0.06, 0.44 | -0.04, -0.40 | -0.04, -0.41 | 0.44 | up_si_eckb |
+| ss_n40C_1v71 | -0.08, 2.18 | -0.07, 2.21 | -0.07, -1.02 | -0.08, -1.04 | 2.21 | up_si_eckb |
+
+Every figure meets the 3 ps row. The first deck, run back to back on the same core, gave 1.10 ps (tt, word_eck), 1.77 ps (ss_100C_1v71, turn_dckb), 0.58 ps (ff_n40C_1v89, word_dckb) and 2.31 ps (ss_n40C_1v71, turn_dck), the same as the runs in the table further down. The two up cases give the same shifts at the buffers, one on the rising and one on the falling output, because the edge interpolator at code 17 is half a period from the data interpolator at code 1, and the same holds for the two down cases. Most of each figure comes from the buffers' coupled inputs, as in the first deck, and the interpolator outputs stay within 0.16 ps.
+
+At tt, the first deck's word figure (-1.10 ps at eck) was a crossing of the kind that the driven window now leaves out. Its step came at 6.85 ns, and the eck crossing at 7.44 ns followed an interpolator crossing at 7.03 ns, 180 ps after the step, which was itself 0.98 ps early. The first deck read the buffer outputs from 500 ps after the step without regard to the buffer's delay.
+
+Note that the step cases depend on where the step falls, both in the clock period and after the start. The table below gives down_sq at tt from step decks that differ only in the step's instant, read as above. The other instants were run with `Memory.step_at` changed and the deck otherwise the same. The deck's own step is at 6.85 ns, 60 ps after a rising crossing of the data interpolator, as in the first deck. The turns take their last step 110 ps after one.
+
+| Step at (ns) | Point of the period (ns) | Interpolator outputs (ps) | dck (ps) | dckb (ps) |
+|---|---|---|---|---|
+| 2.0 | 0.0 | -0.43 | -1.14 | 0.69 |
+| 3.85 | 0.85 | -0.08 | -0.76 | 0.61 |
+| 4.85 | 0.85 | -0.07 | -0.67 | 0.54 |
+| 6.85 | 0.85 | -0.07 | -0.57 | 0.45 |
+| 9.1 | 0.1 | -0.37 | -0.22 | -0.11 |
+
+The three steps at the same point of the period agree within 0.01 ps at the interpolator outputs, but at the buffer outputs the shift still falls by 0.05 to 0.09 ps for each ns later, because the buffers' coupled inputs are still settling from the start. The deck's figure may therefore read slightly high. The step at 9.1 ns lies 250 ps later in the period, so its first crossing in the window came 670 ps after the step instead of 920 ps, while the newly loaded sign was still settling, and its buffer outputs moved the other way. No other points of the period were run, so the worst point is not known. In the product the point is set by the logic's clocking of the code.
+
+### First deck
+
+The figures in this section come from the first memory deck, whose three copies held code 0 from the operating point, turned from code 56 through 63 into code 0, and stepped from code 63 to code 0 and held it one word. The model bench ran as `signoff sim signoff/rx.toml model --corner CORNER`, and ss_n40C_1v71 ran as `python3 benches/characterise.py --out build/char/ss_n40C_1v71 --corner ss_n40C_1v71 --memory --jobs 2`. The figures of the memory deck at ss_100C_1v71 come from the same command at that corner with one job, which gave the model bench's pi_memory_ps of 1.77 ps again. In the table, "turn error" is the sweep's own check, code 0 after the turn against code 0 at the start, over the four slicer clocks.
 
 | Corner | Turn at PI outputs (ps) | Word at PI outputs (ps) | Turn at buffer outputs (ps) | Word at buffer outputs (ps) | pi_memory_ps | Turn error (ps) | Least step (ps) |
 |---|---|---|---|---|---|---|---|
@@ -59,6 +115,23 @@ The interpolator rows at the locked corners, from the same model bench runs:
 The "tt before" column is the model bench of commit 2abe2be, before the change. At tt the model trained the long channel at boost 16 and code 53 (52 before) and the short channel at boost 5 and code 6 (6 before). The static eyes stayed at 637.2 mV and 0.923 UI (long) and 747.2 mV and 0.980 UI (short), and ber_decades went from 720.2 to 725.6. The supply at ff was 2.545 mA before the change, so the switches cost no supply current.
 
 ## Run time
+
+The table gives the CPU seconds of each deck. In each pair the first deck (`benches/characterise.py` of commit f7ac6e7 with `--memory-only`) ran on core 7 just before the new decks, while other simulations kept the machine at a load of 2 to 8. The first pair at each corner gave the Results table, and the second pair at tt and ss_100C_1v71 gave the same figures again.
+
+| Corner | First deck (s) | memory_turn (s) | memory_step (s) | Both decks (s) |
+|---|---|---|---|---|
+| tt_027C_1v80 | 160.9 | 99.7 | 79.3 | 179.0 |
+| tt_027C_1v80, second pair | 146.0 | 95.4 | 84.5 | 179.9 |
+| ss_100C_1v71 | 176.2 | 119.8 | 92.3 | 212.1 |
+| ss_100C_1v71, second pair | 148.2 | 110.0 | 83.0 | 193.0 |
+| ss_n40C_1v71 | 164.0 | 96.1 | 76.5 | 172.6 |
+| ff_n40C_1v89 | 165.1 | 96.9 | 82.4 | 179.3 |
+
+The two decks cost 5 to 30% more than the first deck, not less. They simulate 64.3 ns of copies (two of 17.2 ns and two of 14.95 ns) against the first deck's 44.9 (three of 14.95 ns). A deck of two copies costs less for each ns of copy than the first deck's three, but not enough to pay for the fourth copy. The first deck's settled copy served both of its cases, because both ended on code 0, while the sign cases end on four different codes. The steps could come sooner only with a start that settles sooner, and a leaner interpolator would cut every copy of both decks.
+
+A full characterisation with `--memory` at tt (`taskset -c 7 python3 benches/characterise.py --out build/char_mem/tt_027C_1v80 --corner tt_027C_1v80 --memory`) gave the same memory figures, and its two memory decks took 178.7 of its 295.8 CPU s.
+
+### First deck
 
 The ten switches a cell take each unit cell from 17 to 27 devices, and each simulation of the clock path costs more. The table gives the CPU seconds of the runs above, each beside six or seven other simulations on the machine. The sweep took 190 s at tt before the change, on a quieter machine.
 
