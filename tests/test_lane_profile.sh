@@ -54,6 +54,9 @@ lines = lane_profile.stand_in("second", second, ["ib_pair", "mid", "out", "vdd",
 check("stand_in_load", "Cload_second_mid mid vss 4.29f" in lines, lines)
 check("stand_in_sink", "Rsink_second_ib_pair ib_pair vss 16000" in lines, lines)
 check("stand_in_replay", "Breplay_out out vss v=pwl(time,\n+ 0,1.8, 1e-09,0.9, 2e-09,0)" in lines, lines)
+long_waves = {"time": [index * 1e-9 for index in range(9)], "out": [0.5] * 9, "ib_pair": [0.8] * 9}
+replay = lane_profile.stand_in("second", second, ["out"], ["out"], set(), long_waves)[-1]
+check("stand_in_rows_joined", replay.count(",") == 2 * 9 - 1 + 1 and ",\n+ 8e-09,0.5)" in replay, replay)
 check("stand_in_leaves_supplies", not any(" vdd " in line.split("=")[0] for line in lines[1:]), lines)
 refuses("unrecorded_output_refused", lambda: lane_profile.stand_in("second", second, ["mid", "ib_pair", "q"], ["q"],
                                                                     set(), waves))

@@ -31,6 +31,7 @@ BLOCKS = (
     ("demux", ("xdmd0", "xdmd1", "xdme0", "xdme1"), ()),
 )
 BASELINE = "baseline"
+BASELINE_EVERY = 4
 # every bias port of the lane carries 50 uA, iref from the bench and each ib_ net from the bias block
 BIAS_CURRENT = 50e-6
 # gate capacitance a um of width: two thirds of the channel (8.3 fF/um2 at 4.15 nm of oxide) and both overlaps
@@ -216,7 +217,7 @@ def stand_in(block, found, nets, outputs, static, waves):
         if net not in waves:
             raise Failure(f"the baseline recorded no {net}")
         pairs = [f"{time:.6g},{value:.5g}" for time, value in zip(waves["time"], waves[net])]
-        body = "\n+ ".join(", ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8))
+        body = ",\n+ ".join(", ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8))
         lines.append(f"Breplay_{tag_of(net)} {net} vss v=pwl(time,\n+ {body})")
     return lines
 
@@ -411,15 +412,16 @@ def main():
     vectors = {f"net_{tag_of(net)}": f"v({net})" if net in ports else f"v(xlane.{net})" for net in boundary}
     rx_lane_path = os.path.join(ROOT, "spice", "rx_lane.sp")
     results, failures = {}, {}
+    baseline_deck = window_deck(base, rx_lane_path, start, end, vectors)
     say("running the baseline")
-    results[BASELINE] = run_window(os.path.join(out, BASELINE),
-                                   window_deck(base, rx_lane_path, start, end, vectors), end)
+    results[BASELINE] = run_window(os.path.join(out, BASELINE), baseline_deck, end)
     columns = read_waves(os.path.join(out, BASELINE, "boundary.txt"))
     waves = {"time": columns["time"]}
     waves.update({net: columns[f"net_{tag_of(net)}"] for net in boundary})
 
-    # replace one block at a time
-    for block, names, outputs in chosen:
+    # replace one block at a time, and rerun the baseline after every few to follow the core's speed
+    order = [BASELINE]
+    for index, (block, names, outputs) in enumerate(chosen, start=1):
         folder = os.path.join(out, block)
         os.makedirs(folder, exist_ok=True)
         nets = sorted({net for name in names for net in placed[name][0]})
@@ -433,19 +435,22 @@ def main():
         except Failure as error:
             failures[block] = str(error)
             say(f"{block} failed: {error}")
+        order.append(block)
+        if index % BASELINE_EVERY == 0 or index == len(chosen):
+            name = f"{BASELINE}_{index}"
+            say(f"running the baseline again ({name})")
+            results[name] = run_window(os.path.join(out, name), baseline_deck, end)
+            order.append(name)
 
-    # run the baseline again, to show how far the core's speed moved
-    say("running the baseline again")
-    results["baseline_end"] = run_window(os.path.join(out, "baseline_end"),
-                                         window_deck(base, rx_lane_path, start, end, vectors), end)
-
-    # tabulate
-    reference = (results[BASELINE]["cpu_s"] + results["baseline_end"]["cpu_s"]) / 2
+    # tabulate against the mean of the baselines
+    baselines = [results[name]["cpu_s"] for name in order if name.startswith(BASELINE)]
+    reference = sum(baselines) / len(baselines)
+    say(f"baselines {', '.join(f'{cpu:.1f}' for cpu in baselines)} CPU s, mean {reference:.1f}")
     saved = shares(reference, {block: figures["cpu_s"] for block, figures in results.items()
-                               if block not in (BASELINE, "baseline_end")})
+                               if not block.startswith(BASELINE)})
     lines = ["| Copy | Transistors taken out | Window CPU s | Share | Newton iterations | Time points (rejected) |",
              "|---|---|---|---|---|---|"]
-    for name in [BASELINE] + [block for block, _, _ in chosen] + ["baseline_end"]:
+    for name in order:
         if name in failures:
             lines.append(f"| {name} | {counts[name]} | failed: {failures[name]} | | | |")
             continue
