@@ -93,6 +93,14 @@ saved = lane_profile.shares(100.0, {"fast": 60.0, "slow": 110.0})
 check("share_known", abs(saved["fast"] - 0.4) < 1e-12, saved)
 check("share_sign", abs(saved["slow"] + 0.1) < 1e-12, saved)
 refuses("no_baseline_refused", lambda: lane_profile.shares(0.0, {"fast": 1.0}))
+
+# each copy is held against the baseline runs on either side of it, not their overall mean
+order = ["baseline", "fast", "baseline_1", "slow", "baseline_2"]
+cpu = {"baseline": 50.0, "fast": 30.0, "baseline_1": 40.0, "slow": 36.0, "baseline_2": 30.0}
+beside = lane_profile.neighbour_baselines(order, cpu)
+check("neighbours_known", beside == {"fast": 45.0, "slow": 35.0}, beside)
+refuses("copy_without_later_baseline_refused", lambda: lane_profile.neighbour_baselines(
+    ["baseline", "fast"], {"baseline": 50.0, "fast": 30.0}))
 finish()
 PY
 

@@ -31,7 +31,7 @@ BLOCKS = (
     ("demux", ("xdmd0", "xdmd1", "xdme0", "xdme1"), ()),
 )
 BASELINE = "baseline"
-BASELINE_EVERY = 4
+BASELINE_EVERY = 1
 # every bias port of the lane carries 50 uA, iref from the bench and each ib_ net from the bias block
 BIAS_CURRENT = 50e-6
 # gate capacitance a um of width: two thirds of the channel (8.3 fF/um2 at 4.15 nm of oxide) and both overlaps
@@ -339,6 +339,24 @@ def shares(baseline_cpu, copies):
     return {block: (baseline_cpu - cpu) / baseline_cpu for block, cpu in copies.items()}
 
 
+def neighbour_baselines(order, cpu):
+    """Mean of the baseline runs just before and just after each copy, in the order they ran
+
+    The same baseline deck has taken from 32 to 54 CPU s on one pinned core within 20 minutes,
+    so each copy is compared with the baselines run beside it rather than with one mean.
+    """
+    reference = {}
+    for index, name in enumerate(order):
+        if name.startswith(BASELINE):
+            continue
+        before = [cpu[other] for other in order[:index] if other.startswith(BASELINE)][-1:]
+        after = [cpu[other] for other in order[index + 1:] if other.startswith(BASELINE)][:1]
+        if not before or not after:
+            raise Failure(f"{name} has no baseline run on both sides")
+        reference[name] = (before[0] + after[0]) / 2
+    return reference
+
+
 def run_window(folder, deck_text, end):
     """Window figures of one deck, run in its own folder, refusing a transient that stopped early"""
     os.makedirs(folder, exist_ok=True)
@@ -442,23 +460,25 @@ def main():
             results[name] = run_window(os.path.join(out, name), baseline_deck, end)
             order.append(name)
 
-    # tabulate against the mean of the baselines
+    # tabulate each copy against the baselines beside it
     baselines = [results[name]["cpu_s"] for name in order if name.startswith(BASELINE)]
-    reference = sum(baselines) / len(baselines)
-    say(f"baselines {', '.join(f'{cpu:.1f}' for cpu in baselines)} CPU s, mean {reference:.1f}")
-    saved = shares(reference, {block: figures["cpu_s"] for block, figures in results.items()
-                               if not block.startswith(BASELINE)})
-    lines = ["| Copy | Transistors taken out | Window CPU s | Share | Newton iterations | Time points (rejected) |",
-             "|---|---|---|---|---|---|"]
+    say(f"baselines {', '.join(f'{cpu:.1f}' for cpu in baselines)} CPU s")
+    ran = [name for name in order if name in results]
+    reference = neighbour_baselines(ran, {name: results[name]["cpu_s"] for name in ran})
+    saved = {block: shares(reference[block], {block: results[block]["cpu_s"]})[block] for block in reference}
+    lines = ["| Copy | Transistors taken out | Window CPU s | Baselines beside it (mean CPU s) | Share "
+             "| Newton iterations | Time points (rejected) |",
+             "|---|---|---|---|---|---|---|"]
     for name in order:
         if name in failures:
-            lines.append(f"| {name} | {counts[name]} | failed: {failures[name]} | | | |")
+            lines.append(f"| {name} | {counts[name]} | failed: {failures[name]} | | | | |")
             continue
         figures = results[name]
         share = f"{100 * saved[name]:.1f} %" if name in saved else ""
         removed = str(counts[name]) if name in counts else "0"
-        lines.append(f"| {name} | {removed} | {figures['cpu_s']:.1f} | {share} | {figures['iterations']:.0f} | "
-                     f"{figures['points']:.0f} ({figures['rejected']:.0f}) |")
+        beside = f"{reference[name]:.1f}" if name in reference else ""
+        lines.append(f"| {name} | {removed} | {figures['cpu_s']:.1f} | {beside} | {share} | "
+                     f"{figures['iterations']:.0f} | {figures['points']:.0f} ({figures['rejected']:.0f}) |")
     table = "\n".join(lines) + "\n"
     with open(os.path.join(out, "profile.md"), "w") as handle:
         handle.write(table)
