@@ -61,6 +61,74 @@ Three attempts have been recorded against the 75 minutes.
 
 The 75 minutes are out of reach without weakening what the run checks. The six lane transients alone take 115 to 138 CPU minutes, 58 to 69 minutes on two cores. Their length is set by the rows that need 254 checked bits after the long channel's 19 ns of flight and settling, and their cost by the lane's 1600 transistors, whose evaluation takes 70 % of each run. The three memory decks add about 32 CPU minutes and the characterisations about 24, which brings the run to about 180 CPU minutes, or 90 minutes on two cores. The row stays pending with its best figure, 98.8 minutes (b365ca3).
 
+## Where the lane transient's time goes
+
+The figures below come from the schematic lane with the extracted CTLE stage at tt_027C_1v80, in long mode, at commits 28d7c46 to 13fbaba, which add the two make targets below, their tests and documents to f7ac6e7 and leave the lane and its bench as they are. Each ngspice run had one thread and its own core, while other work ran on cores 2 to 7 throughout.
+
+### One whole transient
+
+`make transient-cost` runs the lane bench's long-mode transient alone at the long-mode codes of `benches/lane_codes.csv` (boost 20, PI code 56), pinned to one core, and adds a row to the record "Cost of one lane transient". These are the figures of the current design before any change to the interpolators or the demultiplexers.
+
+| Figure | Value |
+|---|---|
+| Command | `taskset -c 0 make transient-cost CORNER=tt_027C_1v80` (core 0, beside an earlier profile pass on core 1) |
+| Transient CPU time | 399.0 s |
+| Checked bits | 256 |
+| CPU time a checked bit | 1.56 s |
+| Newton iterations | 116,767 |
+| Time points (rejected) | 22,875 (723) |
+| Matrix load, the transistors' evaluation | 254.5 s of 394.2 s of analysis (65 %) |
+| Bit errors, eye height and width | 0, 729.7 mV, 0.874 UI |
+
+A second run on the same core 15 minutes later, at the codes that the logic trained to on the model in the sign-off run of 5857e32 (`BOOST=16 CODE=53`), took 284.1 CPU s (1.11 s a bit) for 120,506 Newton iterations. It gave the same eye as that sign-off run's transient (579.4 mV, 0.917 UI and 11.749 pJ/bit), so the design has not moved. It needed 3 % more iterations and 29 % less time, so the difference between the two runs comes from the core's speed and not from the codes. Compare CPU times only between runs made side by side.
+
+### Block by block
+
+`make transient-profile` simulates the same deck, with the same options, up to 20 ns after the data reaches the pads (14.21 to 34.21 ns). ngspice stops at the start of that window, prints `rusage all`, resumes and prints it again at the end, so the window's CPU seconds, Newton iterations and time points are the differences between the two reports. The first run, the baseline, is the lane as it is, and it records every net that passes between the blocks. Each copy then replaces one block by its load:
+
+- the gate capacitance of the block's transistors on every net that it shares with the rest of the lane, estimated as two thirds of W·L at 8.3 fF/µm² plus 0.6 fF/µm of overlap,
+- a resistor that sinks the 50 µA of each bias net (`iref` and the `ib_` nets) at the baseline's mean voltage,
+- a B source on each net that the rest of the lane needs from the block, replaying the baseline's own waveform without breakpoints,
+- 1 GΩ to ground on every other net of the block.
+
+The loads of the pads and the termination are passive and are left out, so the channel ends open in those two copies, which changes nothing that the rest of the lane sees. The four demultiplexers drive only the bench, so their copy drives nothing.
+
+The same baseline deck took between 31.4 and 40.8 CPU s in one pass, always with 15,639 Newton iterations, and two consecutive runs differed by up to 23 %, because the speed of this machine's cores follows the load on the others. `perf` finds no instruction counter on this machine, so the work cannot be counted directly. Every copy is therefore run between two baseline runs and compared with their mean, and the pass was made three times: twice on core 1 (the second time beside the third pass) and once on core 0. A share below about 10 % lies within the scatter.
+
+| Block | Instances | Transistors | Share, passes 1 to 3 | Mean share | Newton iterations | Circuit equations |
+|---|---|---|---|---|---|---|
+| none (baseline) | | 1,607 in all | 31.4 to 40.8 CPU s a window | | 15,639 | 9,071 |
+| pads | xpadp, xpadn | 0 (4 diodes) | 21.1, 19.3, 19.9 % | 20.1 % | 11,330 | 9,069 |
+| termination | xterm | 0 | 19.3, 19.3, 14.2 % | 17.6 % | 12,540 | 9,070 |
+| bias | xbias | 16 | −9.7, 13.0, −9.5 % | −2.1 % | 15,622 | 8,900 |
+| CTLE | xctle | 48 | 20.4, 33.8, 21.3 % | 25.2 % | 11,367 | 8,780 |
+| slicers | xsd0, xsd1, xse0, xse1 | 112 | −14.1, 7.5, 3.0 % | −1.2 % | 15,079 | 8,471 |
+| clk_in | xclkin | 7 | 1.4, 2.1, −7.5 % | −1.3 % | 16,870 | 9,018 |
+| data interpolator | xpid | 437 | 31.2, 33.5, 26.1 % | 30.3 % | 14,839 | 6,748 |
+| edge interpolator | xpie | 437 | 32.0, 36.0, 32.5 % | 33.5 % | 14,754 | 6,748 |
+| data clock buffer | xcbd | 32 | 5.9, −13.2, −12.2 % | −6.5 % | 15,737 | 8,885 |
+| edge clock buffer | xcbe | 32 | 10.3, 3.9, 8.4 % | 7.5 % | 15,514 | 8,885 |
+| divider and its load | xdivd, xloade | 106 | 4.1, 2.6, 21.0 % | 9.2 % | 14,923 | 8,504 |
+| demultiplexers | xdmd0, xdmd1, xdme0, xdme1 | 380 | 28.6, 32.3, 33.8 % | 31.6 % | 14,611 | 6,943 |
+
+A share is the CPU time that the copy saved against the two baseline runs beside it. The iterations and equations are the same in every pass. Matrix load took 61 to 66 % of every window's analysis time.
+
+Each interpolator takes about a third of the window, and so do the four demultiplexers. Their copies save 26 to 36 % with only 5 to 7 % fewer Newton iterations, so the time goes into their own transistors (27 % and 24 % of the lane's) and into the 2,100 to 2,300 equations that they add to every factorisation. These three blocks are where a cut in the transistor count pays.
+
+The pads, the termination and the CTLE hold 48 transistors and 4 diodes between them, yet each of their copies saves 14 to 34 % because the window then needs 20 to 28 % fewer Newton iterations. Each of these copies breaks the data path from the channel to the slicer inputs, so the extra iterations belong to that path, but the device that sets them was not isolated. The other blocks (bias, slicers, clk_in, both clock buffers and the divider) lie within the scatter. The clk_in copy needs 8 % more iterations and twice the rejected steps of the baseline, because its replayed phases carry no breakpoints, so it says nothing about the cost of clk_in itself.
+
+The shares do not add up to 100 %. A copy saves its block's own evaluation, its equations in every factorisation and any iterations that it costs the whole circuit, and the last two are shared with the rest of the lane.
+
+These figures were made by these commands, at commit 13fbaba, with other work on cores 2 to 7 throughout:
+
+| Pass | Command | Beside it |
+|---|---|---|
+| 1 | `taskset -c 1 make transient-profile CORNER=tt_027C_1v80` | core 0 idle but for a one-minute `make test` |
+| 2 | `taskset -c 1 make transient-profile CORNER=tt_027C_1v80 PROFILE_RUN=build/transient_profile/pass3_core1` | pass 3 on core 0 |
+| 3 | `taskset -c 0 make transient-profile CORNER=tt_027C_1v80 PROFILE_RUN=build/transient_profile/pass4_core0` | pass 2 on core 1 |
+
+An earlier pass at commit 456ecc4, with a baseline run only after every fourth copy, gave the same iterations and is left out, since its baselines moved from 54.2 to 32.2 CPU s.
+
 ## Earlier work
 
 The note "Lane bench run time and resampling" records how the lane transient was profiled and which simulator settings were kept. The note "Run time of the characterisation" records the cuts to the characterisation, and "Interpolator bench run time" those to the clock-path sweep.
