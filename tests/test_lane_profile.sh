@@ -101,6 +101,11 @@ beside = lane_profile.neighbour_baselines(order, cpu)
 check("neighbours_known", beside == {"fast": 45.0, "slow": 35.0}, beside)
 refuses("copy_without_later_baseline_refused", lambda: lane_profile.neighbour_baselines(
     ["baseline", "fast"], {"baseline": 50.0, "fast": 30.0}))
+# blocks joined by + are replaced in one copy
+copies = lane_profile.chosen_copies(["demux", "pi_data+pi_edge"])
+check("copies_joined", copies[1] == ("pi_data+pi_edge", ("xpid", "xpie"), ("pdp", "pdn", "pep", "pen"))
+      and copies[0][0] == "demux", copies)
+refuses("unknown_block_refused", lambda: lane_profile.chosen_copies(["pi_data+mixer"]))
 finish()
 PY
 

@@ -339,6 +339,21 @@ def shares(baseline_cpu, copies):
     return {block: (baseline_cpu - cpu) / baseline_cpu for block, cpu in copies.items()}
 
 
+def chosen_copies(asked):
+    """Copies to run, each one block or several joined by + and replaced together"""
+    known = {name: (names, outputs) for name, names, outputs in BLOCKS}
+    copies = []
+    for item in asked:
+        parts = item.split("+")
+        unknown = [part for part in parts if part not in known]
+        if unknown:
+            raise Failure(f"no block {' '.join(unknown)}")
+        names = tuple(name for part in parts for name in known[part][0])
+        outputs = tuple(net for part in parts for net in known[part][1])
+        copies.append((item, names, outputs))
+    return copies
+
+
 def neighbour_baselines(order, cpu):
     """Mean of the baseline runs just before and just after each copy, in the order they ran
 
@@ -381,7 +396,7 @@ def main():
     parser.add_argument("--out", required=True, help="run folder, emptied first")
     parser.add_argument("--window", type=float, default=20e-9, help="seconds after the data reaches the pads")
     parser.add_argument("--core", type=int, help="core of the caller's affinity (default the lowest)")
-    parser.add_argument("--blocks", help="comma-separated blocks to replace (default all)")
+    parser.add_argument("--blocks", help="comma-separated blocks to replace, or blocks joined by + (default all)")
     args = parser.parse_args()
 
     # pin to one core, and lay out the corner's header and cells
@@ -411,11 +426,7 @@ def main():
                 os.path.join(ROOT, "spice", "rx_lane.sp")]
     subckts = read_subckts("\n".join(open(path).read() for path in netlists))
     placed = instances(subckts["rx_lane"][1])
-    asked = args.blocks.split(",") if args.blocks else [block for block, _, _ in BLOCKS]
-    unknown = [block for block in asked if block not in {name for name, _, _ in BLOCKS}]
-    if unknown:
-        raise Failure(f"no block {' '.join(unknown)}")
-    chosen = [block for block in BLOCKS if block[0] in asked]
+    chosen = chosen_copies(args.blocks.split(",") if args.blocks else [block for block, _, _ in BLOCKS])
     found = {block: block_devices(subckts, "rx_lane", names) for block, names, _ in BLOCKS}
     covered = {name for _, names, _ in BLOCKS for name in names}
     if set(placed) - covered:
@@ -423,6 +434,9 @@ def main():
     counts = {block: sum(is_transistor(model) for _, model, _, _ in devices) for block, devices in found.items()}
     say(f"{sum(counts.values())} transistors in rx_lane: "
         + ", ".join(f"{block} {count}" for block, count in counts.items()))
+    for block, _, _ in chosen:
+        found[block] = [device for part in block.split("+") for device in found[part]]
+        counts[block] = sum(counts[part] for part in block.split("+"))
 
     # record every boundary net in the baseline, and save the same vectors in every copy
     static = {"vdd", "vss"} | set(levels) | {port for port in ports if re.fullmatch(r"(rs|cs)\d_\d+", port)}
@@ -440,7 +454,7 @@ def main():
     # replace one block at a time, and rerun the baseline after every few to follow the core's speed
     order = [BASELINE]
     for index, (block, names, outputs) in enumerate(chosen, start=1):
-        folder = os.path.join(out, block)
+        folder = os.path.join(out, tag_of(block))
         os.makedirs(folder, exist_ok=True)
         nets = sorted({net for name in names for net in placed[name][0]})
         extra = stand_in(block, found[block], nets, outputs, static, waves)
