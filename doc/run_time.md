@@ -117,7 +117,14 @@ Each interpolator takes about a third of the window, and so do the four demultip
 
 The pads, the termination and the CTLE hold 48 transistors and 4 diodes between them, yet each of their copies saves 14 to 34 % because the window then needs 20 to 28 % fewer Newton iterations. Each of these copies breaks the data path from the channel to the slicer inputs, so the extra iterations belong to that path, but the device that sets them was not isolated. The other blocks (bias, slicers, clk_in, both clock buffers and the divider) lie within the scatter. The clk_in copy needs 8 % more iterations and twice the rejected steps of the baseline, because its replayed phases carry no breakpoints, so it says nothing about the cost of clk_in itself.
 
-The shares do not add up to 100 %. A copy saves its block's own evaluation, its equations in every factorisation and any iterations that it costs the whole circuit, and the last two are shared with the rest of the lane.
+The shares of the single copies do not add up to 100 %. A copy saves its block's own evaluation, its equations in every factorisation and any iterations that it costs the whole circuit, and the front end's copies save iterations of the whole lane. The interpolators' and the demultiplexers' shares do roughly add, as two more copies show that replace them together, each run twice on core 1 with core 0 idle (`taskset -c 1 make transient-profile CORNER=tt_027C_1v80 BLOCKS=pi_data+pi_edge,pi_data+pi_edge+demux`, commit 02acad5).
+
+| Blocks replaced | Transistors | Share, two passes | Newton iterations | Circuit equations |
+|---|---|---|---|---|
+| both interpolators | 874 | 58.4, 64.2 % | 15,161 | 4,425 |
+| both interpolators and the demultiplexers | 1,254 | 78.5, 82.0 % | 14,688 | 2,297 |
+
+Those 1,254 transistors are 78 % of the lane's, so for these blocks the cost follows the transistor count. The 353 transistors that remain (the front end, the slicers and the clock path apart from the interpolators) take about a fifth of the window.
 
 These figures were made by these commands, at commit 13fbaba, with other work on cores 2 to 7 throughout:
 

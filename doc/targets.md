@@ -18,7 +18,7 @@
 | `make plots` | Redraws the channel plot and the sweep's eye |
 | `make eye-plot` | Draws the slow-corner eye from the long-mode folder of a `make lane CORNER=ss_100C_1v71` run |
 | `make transient-cost` | Runs one long-mode transistor lane transient at `CORNER` and the long-mode codes of `benches/lane_codes.csv` (or `BOOST` and `CODE`), pinned to the lowest core of your affinity (or `CORE`), in `build/transient_cost/CORNER`. It prints `transient_cpu_s`, `bits_checked` and `transient_cpu_s_per_bit` and adds a row to `doc/records/transient_cost.md`, also when the run fails |
-| `make transient-profile` | Runs a `WINDOW` (default 20 ns) of the same transient from the data's arrival at the pads, once as it is and once with each block replaced by its gate load, pinned to one core like `transient-cost`, and prints the window's CPU seconds and Newton iterations of each copy ("Run time", section Where the lane transient's time goes). `BLOCKS=demux,pi_data` limits it to some blocks |
+| `make transient-profile` | Runs a `WINDOW` (default 20 ns) of the same transient from the data's arrival at the pads, once as it is and once with each block replaced by its gate load, pinned to one core like `transient-cost`, and prints the window's CPU seconds and Newton iterations of each copy ("Run time", section Where the lane transient's time goes). `BLOCKS=demux,pi_data` limits it to some blocks, and `BLOCKS=pi_data+pi_edge` replaces both interpolators in one copy |
 | `make crossed` | Runs every block bench at the five crossed corners and the lane bench at ss_n40C_1v71 and ff_100C_1v71, then rewrites `doc/records/crossed_corners.md` (about three CPU hours) |
 | `make tables` | Writes the kit's gm/ID and FO4 tables that the sizes cite |
 | `make clean` | Removes `build/` |
