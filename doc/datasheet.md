@@ -12,8 +12,11 @@ Unless a row names another run, every figure below comes from the sign-off run i
 | Junction temperature | −40 to 100 °C |
 | Data rate | 2 Gb/s NRZ, PRBS7 for training |
 | Input | AC-coupled on chip, 100 Ω differential termination to an internal common mode |
+| Input swing | 800 mVppd at the pads (±0.4 V a side behind 50 Ω, 20 ps edges) |
+| Channel loss at 1 GHz | 4 dB (short trace) or 14 dB (long route), stripline with skin and dielectric loss |
 | Reference current | 50 µA into `iref` |
-| Clock | Four 1 GHz phases (I, Q and their complements) from the host's PLL |
+| Clock | Four 1 GHz phases (I, Q and their complements) from the host's PLL, each 0 V to vdd through 50 Ω with 20 ps edges |
+| Quadrature error of the clock phases | Not characterised, because every bench drives exact quadrature. An I-to-Q error of ε moves the data-to-edge spacing by up to ±ε, against the 9° that the spacing rows allow |
 | Frequency offset tracked | ±200 ppm with 0.2 UIpp of sinusoidal jitter at 2 MHz (model) |
 
 ## Performance
@@ -92,20 +95,40 @@ The other analog blocks are not drawn.
 | `reg_write`, `reg_addr[3:0]`, `reg_wdata[15:0]`, `reg_rdata[15:0]` | in, out | Register bus on ck8 |
 | `trained`, `timeout`, `prbs_lock` | out | Training and checker status |
 | `boost[4:0]`, `pi_code[5:0]` | out | Settings in force |
+| `pi_therm[15:0]`, `pi_si`, `pi_sq` | out | Interpolator thermometer and sign selects, to the lane's `t_0` to `t_15`, `si` and `sq` |
+| `ctle_long` | out | Long mode, to the lane's `long` |
+| `rs1[1:0]`, `cs1[3:0]`, `rs2[1:0]`, `cs2[3:0]` | out | CTLE resistor and capacitor bank codes, to the lane's `rs1_*`, `cs1_*`, `rs2_*` and `cs2_*` |
+
+Every output that reaches the lane is driven by a flip-flop, so a code step changes each line once. The interpolator lines load on the falling edge of ck8 with the phase, and the CTLE codes on the rising edge with the boost.
 
 ## Registers
 
-| Address | Register | Use |
-|---|---|---|
-| 0x0 | CONTROL | Training enable, manual mode, CDR enable, restart |
-| 0x1, 0x2 | MANUAL_BOOST, MANUAL_CODE | Settings forced in manual mode |
-| 0x3 | STATUS | Trained, time-out, locks, boost and code in force |
-| 0x4 | ERROR_COUNT | PRBS7 bit errors while locked |
-| 0x5, 0x6 | PROP_GAIN, INT_GAIN | CDR loop gains |
-| 0x7 to 0x9 | LOCK_TIMEOUT, CHECK_TIMEOUT, SETTLE_WORDS | Training time-outs |
-| 0xA, 0xB | QUALIFIED_SHORT, QUALIFIED_LONG | Boost settings that locked |
+The registers sit on a synchronous bus clocked by ck8, with 4-bit addresses. A write takes effect at the rising edge of ck8 at which `reg_write` is high, and `reg_rdata` shows the register at `reg_addr` without a clock. Unused addresses and unused bits read as 0. The bus takes writes from the second rising edge of ck8 after `rst_n` rises.
 
-"Lane logic registers" gives every bit and reset value.
+| Address | Name | Bits | Reset value | Meaning |
+|---|---|---|---|---|
+| 0x0 | CONTROL | 0 | 1 | Training enable. While it is 0 the training sequencer stops where it is and keeps its boost and flags. |
+| | | 1 | 0 | Manual mode. The lane applies MANUAL_BOOST and MANUAL_CODE, and the sequencer stops as above. |
+| | | 2 | 1 | CDR enable. While it is 0 (and manual mode is off) the PI code holds. |
+| | | 3 | 0 | Restart. Writing 1 restarts training from boost setting 0 and clears the flags and the qualified settings. Reads 0. |
+| 0x1 | MANUAL_BOOST | 4:0 | 0 | Boost setting applied in manual mode |
+| 0x2 | MANUAL_CODE | 5:0 | 0 | PI code applied in manual mode |
+| 0x3 | STATUS | 0 | 0 | Trained (read only) |
+| | | 1 | 0 | Time-out (read only) |
+| | | 2 | 0 | PRBS7 checker locked (read only) |
+| | | 3 | 0 | CDR locked (read only) |
+| | | 8:4 | 0 | Boost setting applied to the CTLE (read only) |
+| | | 14:9 | 0 | PI code applied to the interpolators, as it stood at the last rising edge of ck8 (read only) |
+| 0x4 | ERROR_COUNT | 15:0 | 0 | Bit errors counted by the PRBS7 checker, saturating at 65535. Any write clears it. |
+| 0x5 | PROP_GAIN | 15:0 | 2048 | CDR proportional step in 1/4096 code (2048 is half a code) |
+| 0x6 | INT_GAIN | 15:0 | 128 | CDR integral step in 2^-20 code a word |
+| 0x7 | LOCK_TIMEOUT | 15:0 | 1024 | Words that the sequencer waits for both locks at one setting |
+| 0x8 | CHECK_TIMEOUT | 15:0 | 4096 | Words allowed for the final error-free run |
+| 0x9 | SETTLE_WORDS | 15:0 | 256 | Words that the CDR is given to settle after each boost change |
+| 0xA | QUALIFIED_SHORT | 15:0 | 0 | Bit b is set when setting b (0 to 15) qualified (read only) |
+| 0xB | QUALIFIED_LONG | 15:0 | 0 | Bit b − 16 is set when setting b (16 to 31) qualified (read only) |
+
+"Lane logic registers" describes the training, the CDR loop and the checker that these registers control.
 
 ## Training
 

@@ -1,31 +1,8 @@
 # Lane logic registers
 
-The lane logic (`rx_logic`) is controlled and observed through twelve 16-bit registers on a synchronous bus clocked by ck8, with 4-bit addresses. A write takes effect at the rising edge of ck8 at which `reg_write` is high, and `reg_rdata` shows the register at `reg_addr` without a clock. Unused addresses and unused bits read as 0. After reset the lane trains with no bus write, so you need the bus only to change the defaults, to observe the lane or to force its settings.
+The lane logic (`rx_logic`) is controlled and observed through twelve 16-bit registers, whose addresses, bits and reset values the datasheet's register table gives, with the bus timing. After reset the lane trains with no bus write, so you need the bus only to change the defaults, to observe the lane or to force its settings.
 
-| Address | Name | Bits | Reset value | Meaning |
-|---|---|---|---|---|
-| 0x0 | CONTROL | 0 | 1 | Training enable. While it is 0 the training sequencer stops where it is and keeps its boost and flags. |
-| | | 1 | 0 | Manual mode. The lane applies MANUAL_BOOST and MANUAL_CODE, and the sequencer stops as above. |
-| | | 2 | 1 | CDR enable. While it is 0 (and manual mode is off) the PI code holds. |
-| | | 3 | 0 | Restart. Writing 1 restarts training from boost setting 0 and clears the flags and the qualified settings. Reads 0. |
-| 0x1 | MANUAL_BOOST | 4:0 | 0 | Boost setting applied in manual mode |
-| 0x2 | MANUAL_CODE | 5:0 | 0 | PI code applied in manual mode |
-| 0x3 | STATUS | 0 | 0 | Trained (read only) |
-| | | 1 | 0 | Time-out (read only) |
-| | | 2 | 0 | PRBS7 checker locked (read only) |
-| | | 3 | 0 | CDR locked (read only) |
-| | | 8:4 | 0 | Boost setting applied to the CTLE (read only) |
-| | | 14:9 | 0 | PI code applied to the interpolators, as it stood at the last rising edge of ck8 (read only) |
-| 0x4 | ERROR_COUNT | 15:0 | 0 | Bit errors counted by the PRBS7 checker, saturating at 65535. Any write clears it. |
-| 0x5 | PROP_GAIN | 15:0 | 2048 | CDR proportional step in 1/4096 code (2048 is half a code) |
-| 0x6 | INT_GAIN | 15:0 | 128 | CDR integral step in 2^-20 code a word |
-| 0x7 | LOCK_TIMEOUT | 15:0 | 1024 | Words that the sequencer waits for both locks at one setting |
-| 0x8 | CHECK_TIMEOUT | 15:0 | 4096 | Words allowed for the final error-free run |
-| 0x9 | SETTLE_WORDS | 15:0 | 256 | Words that the CDR is given to settle after each boost change |
-| 0xA | QUALIFIED_SHORT | 15:0 | 0 | Bit b is set when setting b (0 to 15) qualified (read only) |
-| 0xB | QUALIFIED_LONG | 15:0 | 0 | Bit b − 16 is set when setting b (16 to 31) qualified (read only) |
-
-`rst_n` is active low and resets every flop at once, so every output is defined while it is asserted. Its release reaches each clock domain through a two-flop synchroniser of that domain (ck4 on its falling edge, ck8 on its rising edge), so every flop of a domain leaves reset on the same edge. The bus takes writes from the second rising edge of ck8 after `rst_n` rises. A write before then is lost.
+`rst_n` is active low and resets every flop at once, so every output is defined while it is asserted. Its release reaches each clock domain through a two-flop synchroniser of that domain (ck4 on its falling edge, ck8 on its rising edge), so every flop of a domain leaves reset on the same edge. A bus write before the second rising edge of ck8 after `rst_n` rises is lost.
 
 ## Training
 
