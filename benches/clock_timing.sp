@@ -3,9 +3,9 @@
 *
 * Driven and loaded as in the lane, after benches/demux_timing.sp: dck and dckb from the bench
 * through 50 ohm with 20 ps edges and two slicer clock inputs on each phase, one divider, and the
-* four demultiplexers of rx_lane on its ck1, ck1b and ck4. The logic's ports are stand-ins: 5 fF on
-* each demultiplexer output (one input pin and wire) and 10 fF on ck4 and ck8 (the root of each
-* clock tree and the wire to it). ck2 has no load in the lane and keeps the demux bench's 10 fF.
+* four demultiplexers of rx_lane on its ck1, ck1b, ck2, ck4 and ck4b. The logic's ports are stand-ins:
+* 5 fF on each demultiplexer output (one input pin and wire) and 10 fF on ck4 and ck8 (the root of
+* each clock tree and the wire to it).
 * The deck writes its waveforms to clock_timing.txt, and tools/clock_timing.py finds every crossing.
 
 .include corner.spice
@@ -29,8 +29,7 @@ RDCKB dckb_src dckb 50
 CSLK dck 0 40f
 CSLKB dckb 0 40f
 
-XDIV dck dckb ck2 ck4 ck8 ck1 ck1b vddc 0 divider
-CCK2 ck2 0 10f
+XDIV dck dckb ck2 ck4 ck4b ck8 ck1 ck1b vddc 0 divider
 * stand-ins for the logic's clock ports: the root of its tree and the wire to it
 CCK4 ck4 0 10f
 CCK8 ck8 0 10f
@@ -76,10 +75,10 @@ XMNse1 q_se1 in_se1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 XMPse1 q_se1 in_se1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * demultiplexers on the data clock phases, as in rx_lane
-XDSD0 q_sd0 ck1 ck1 ck4 sd0_0 sd0_1 sd0_2 sd0_3 vddc 0 demux
-XDSD1 q_sd1 ck1b ck1 ck4 sd1_0 sd1_1 sd1_2 sd1_3 vddc 0 demux
-XDSE0 q_se0 ck1 ck1 ck4 se0_0 se0_1 se0_2 se0_3 vddc 0 demux
-XDSE1 q_se1 ck1b ck1 ck4 se1_0 se1_1 se1_2 se1_3 vddc 0 demux
+XDSD0 q_sd0 ck1 ck1 ck2 ck4 ck4b sd0_0 sd0_1 sd0_2 sd0_3 vddc 0 demux
+XDSD1 q_sd1 ck1b ck1 ck2 ck4 ck4b sd1_0 sd1_1 sd1_2 sd1_3 vddc 0 demux
+XDSE0 q_se0 ck1 ck1 ck2 ck4 ck4b se0_0 se0_1 se0_2 se0_3 vddc 0 demux
+XDSE1 q_se1 ck1b ck1 ck2 ck4 ck4b se1_0 se1_1 se1_2 se1_3 vddc 0 demux
 
 * stand-ins for the logic's din and ein pins
 CSD0 sd0_0 0 5f

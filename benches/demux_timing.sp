@@ -23,8 +23,7 @@ RDCKB dckb_src dckb 50
 CSLK dck 0 40f
 CSLKB dckb 0 40f
 
-XDIV dck dckb ck2 ck4 ck8 ck1 ck1b vddc 0 divider
-CCK2 ck2 0 10f
+XDIV dck dckb ck2 ck4 ck4b ck8 ck1 ck1b vddc 0 divider
 CCK8 ck8 0 10f
 
 * slicer outputs, each launched tres after its clock edge
@@ -68,10 +67,10 @@ XMNse1 q_se1 in_se1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 XMPse1 q_se1 in_se1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * demultiplexers on the data clock phases
-XDSD0 q_sd0 ck1 ck1 ck4 sd0_0 sd0_1 sd0_2 sd0_3 vddc 0 demux
-XDSD1 q_sd1 ck1b ck1 ck4 sd1_0 sd1_1 sd1_2 sd1_3 vddc 0 demux
-XDSE0 q_se0 ck1 ck1 ck4 se0_0 se0_1 se0_2 se0_3 vddc 0 demux
-XDSE1 q_se1 ck1b ck1 ck4 se1_0 se1_1 se1_2 se1_3 vddc 0 demux
+XDSD0 q_sd0 ck1 ck1 ck2 ck4 ck4b sd0_0 sd0_1 sd0_2 sd0_3 vddc 0 demux
+XDSD1 q_sd1 ck1b ck1 ck2 ck4 ck4b sd1_0 sd1_1 sd1_2 sd1_3 vddc 0 demux
+XDSE0 q_se0 ck1 ck1 ck2 ck4 ck4b se0_0 se0_1 se0_2 se0_3 vddc 0 demux
+XDSE1 q_se1 ck1b ck1 ck2 ck4 ck4b se1_0 se1_1 se1_2 se1_3 vddc 0 demux
 
 * stand-ins for the logic inputs
 CSD0 sd0_0 0 5f
@@ -129,6 +128,19 @@ if t4 = 0
 end
 let ck4_delay_ps = (t4 - 1n - floor((t4 - 1n)/1n)*1n)*1e12
 print ck4_delay_ps
+
+* print the delays of ck2 and ck4b, which clock the pair and hold flops
+let t2 = 0
+let t4b = 0
+meas tran t2 when v(ck2)=v(half) rise=5
+meas tran t4b when v(ck4b)=v(half) rise=3
+if (t2 = 0) or (t4b = 0)
+  echo "demux_timing: ck2 or ck4b has too few rising edges"
+else
+  let ck2_delay_ps = (t2 - 1n - floor((t2 - 1n)/1n)*1n)*1e12
+  let ck4b_delay_ps = (t4b - 1n - floor((t4b - 1n)/1n)*1n)*1e12
+  print ck2_delay_ps ck4b_delay_ps
+end
 
 * compare each word with the bits sent
 let m0 = floor((t4 - 1n)/1n + 0.001)

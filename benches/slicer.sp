@@ -34,7 +34,7 @@ Xedge1 inp inn vss qe1 qbe1 vdd vss slicer
 * load q with the demultiplexer, clocks held low
 * wire estimate
 Cwire q vss 3f
-Xdemux q vss vss vss word_0 word_1 word_2 word_3 vdd vss demux
+Xdemux q vss vss vss vss vss word_0 word_1 word_2 word_3 vdd vss demux
 
 .control
 set num_threads=1

@@ -56,39 +56,46 @@ XMN1 q qb vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856
 XMP1 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.96 l=0.15 nf=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5
 .ends demux_word
 
-.subckt demux d ck ckr ck4 q_0 q_1 q_2 q_3 vdd vss
+.subckt demux d ck ckr ck2 ck4 ck4b q_0 q_1 q_2 q_3 vdd vss
 
 * sample on the rising edge of ck
 Xsample d ck a vdd vss demux_sample
 
-* shift on ckr
-* ckr must be ck1, the phase the divider counts on. The register then changes early in
-* each period and ck4 loads it mid-period, with no race.
-Xshift0 a ckr s0 vdd vss demux_flop
-Xshift1 s0 ckr s1 vdd vss demux_flop
-Xshift2 s1 ckr s2 vdd vss demux_flop
-Xshift3 s2 ckr s3 vdd vss demux_flop
+* retime on ckr
+* ckr must be ck1. A sample taken on ck1b changes near the middle of a ck1 period, where ck2, ck4
+* and ck4b change too, so every sample is moved onto ck1 before it is held.
+Xretime a ckr r vdd vss demux_flop
+XMN1 rb r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP1 rb r vdd vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 
-* invert the taps that carry complement data
-XMN1 s0b s0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP1 s0b s0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
-XMN2 s2b s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP2 s2b s2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+* hold the sample taken on ck4b for 4 ns
+Xhold2 r ck4b h2 vdd vss demux_flop
 
-* load the word on ck4, oldest bit in q_0
-Xword0 s3 ck4 q_0 vdd vss demux_word
-Xword1 s2b ck4 q_1 vdd vss demux_word
-Xword2 s1 ck4 q_2 vdd vss demux_word
-Xword3 s0b ck4 q_3 vdd vss demux_word
+* hold the two samples around it on ck2, and move the first onto ck4b
+* The pair flop takes r itself, because an inverter ahead of it left 79 ps of setup in the lane at tt.
+Xpair r ck2 pair vdd vss demux_flop
+XMN2 pairb pair vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP2 pairb pair vdd vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+Xhold1 pairb ck4b h1 vdd vss demux_flop
+
+* load the word on ck4, oldest bit in q_0, newest straight from the retiming flop
+Xword0 h1 ck4 q_0 vdd vss demux_word
+Xword1 h2 ck4 q_1 vdd vss demux_word
+Xword2 pair ck4 q_2 vdd vss demux_word
+Xword3 rb ck4 q_3 vdd vss demux_word
 
 * wire estimate
 CWA a vss 5f
 * wire estimate
-CWS0 s0 vss 8f
+CWR r vss 8f
 * wire estimate
-CWS1 s1 vss 8f
+CWRB rb vss 5f
 * wire estimate
-CWS2 s2 vss 8f
+CWP pair vss 8f
 * wire estimate
-CWS3 s3 vss 5f
+CWPB pairb vss 5f
+* wire estimate
+CWH1 h1 vss 5f
+* wire estimate
+CWH2 h2 vss 5f
 .ends demux

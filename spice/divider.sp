@@ -37,10 +37,10 @@ XMN13 qb s vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 nf=1 ad=0.145 as=0.1
 XMP13 qb s vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 .ends divider_flop
 
-.subckt divider ck ckb ck2 ck4 ck8 ck1 ck1b vdd vss
+.subckt divider ck ckb ck2 ck4 ck4b ck8 ck1 ck1b vdd vss
 
 * buffer ck and ckb alike, one stage each
-XMN1 ck1 ckb vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; counter and 18 demux flops and wire, about 90 fF
+XMN1 ck1 ckb vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; counter, two samplers and four retiming flops, kept at the size that the clock buffers were set for
 XMP1 ck1 ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
 XMN2 ck1b ck vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; sized as ck1 to load ck and ckb equally
 XMP2 ck1b ck vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
@@ -70,10 +70,14 @@ XMN9 qb2 carry d2 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 nf=1 ad=0.145 as=
 XMP9 qb2 carryb d2 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 
 * buffer the outputs from the complements
-XMN10 ck2 qb0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN10 ck2 qb0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; four pair flops and wire, about 20 fF
 XMP10 ck2 qb0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMN11 ck4 qb1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 16 word flops and wire, about 75 fF
 XMP11 ck4 qb1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
 XMN12 ck8 qb2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP12 ck8 qb2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* buffer ck4's complement from the true bit
+XMN13 ck4b q1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; eight hold flops and wire, about 30 fF, as ck2
+XMP13 ck4b q1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends divider

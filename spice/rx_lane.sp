@@ -37,14 +37,14 @@ Xse0 slp sln eck qe0 qe0b vdd vss slicer
 Xse1 slp sln eckb qe1 qe1b vdd vss slicer
 
 * data divider, and its input stage as the edge clock's matching load
-Xdivd dck dckb ck2 ck4 ck8 ck1 ck1b vdd vss divider
+Xdivd dck dckb ck2 ck4 ck4b ck8 ck1 ck1b vdd vss divider
 Xloade eck eckb vdd vss divider_load
 
 * demultiplexers retimed onto the data clock
-Xdmd0 qd0 ck1 ck1 ck4 d0 d2 d4 d6 vdd vss demux
-Xdmd1 qd1 ck1b ck1 ck4 d1 d3 d5 d7 vdd vss demux
-Xdme0 qe0 ck1 ck1 ck4 e0 e2 e4 e6 vdd vss demux
-Xdme1 qe1 ck1b ck1 ck4 e1 e3 e5 e7 vdd vss demux
+Xdmd0 qd0 ck1 ck1 ck2 ck4 ck4b d0 d2 d4 d6 vdd vss demux
+Xdmd1 qd1 ck1b ck1 ck2 ck4 ck4b d1 d3 d5 d7 vdd vss demux
+Xdme0 qe0 ck1 ck1 ck2 ck4 ck4b e0 e2 e4 e6 vdd vss demux
+Xdme1 qe1 ck1b ck1 ck2 ck4 ck4b e1 e3 e5 e7 vdd vss demux
 .ends rx_lane
 
 * The edge clock buffer must see what the data one sees. Only the divider's two input inverters load it, so those
@@ -54,8 +54,9 @@ XMN1 ck1 ckb vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87
 XMP1 ck1 ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
 XMN2 ck1b ck vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMP2 ck1b ck vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
-* wire and flop load estimate, the divider's own figure for its ck1 net
-CWL1 ck1 vss 90f
-* wire and flop load estimate, two sampling flops on ck1b
-CWL1B ck1b vss 20f
+* load of the data divider's ck1 net (counter, two samplers, four retiming flops)
+* The value gives the same ck1 delay as the data divider at tt_027C_1v80 (39.2 ps after dck).
+CWL1 ck1 vss 18f
+* load of the data divider's ck1b net (two samplers), matched the same way (22.4 ps)
+CWL1B ck1b vss 5f
 .ends divider_load
