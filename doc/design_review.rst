@@ -337,5 +337,10 @@ or part stands in ``signoff/pending``.
      - The demultiplexers take over a third of each lane transient, because their shift flops toggle on
        the 1 GHz clock.
      - medium
-     - Clock less of the demultiplexer at 1 GHz, keeping its bit order and timing margins.
-     - Pending.
+     - Each demultiplexer retimes its sample on ck1 and holds it on a pair flop on ck2 and two hold flops
+       on ck4b until ck4 loads the word, so 8 flops of the lane run at 1 GHz instead of 20, with the same
+       95 transistors a cell and the same bit order. This cut the lane's energy but hardly its CPU time,
+       so the finding stays open.
+     - ``benches/demux_timing.sp`` at tt, ss and ff with the launches swept, and the lane bench at tt in
+       both modes, against the unchanged tree on the same cores (document "Demultiplexer timing", note
+       "Demultiplexer on slower clocks").
