@@ -92,7 +92,7 @@ The margins below come from benches/demux_timing.sp at each corner, built with i
 | ff_n40C_1v89 | se0 | 782 | −229 to 721 | 271 (321) | 329 (354) |
 | ff_n40C_1v89 | se1 | 768 | −229 to 721 | 271 (321) | 329 (354) |
 
-Every stream met the 450 ps and 100 ps launches with no error at all three corners. The thinnest margin is still the hold of sd0 against a 100 ps slicer, now 71 ps or more at ss against 41 ps with the shift registers. ck1 carries less gate than before and rises 22 to 28 ps earlier, so the instants on ck1 moved earlier by about one step of the sweep. The setup of sd0 and se0 at ss is therefore one step less than before (504 and 254 ps), and the edge streams keep the least setup margin, 254 ps at ss, as before.
+Every stream met the 450 ps and 100 ps launches with no error at all three corners, and also at the five crossed corners of `make crossed` (ss_n40C_1v71, ff_100C_1v71, ss_100C_1v71_rlow, ff_n40C_1v89_rhigh and ss_n40C_1v71_rlow), whose decks were built the same way but not run through `make crossed` itself. The thinnest margin is still the hold of sd0 against a 100 ps slicer, now 71 ps or more at ss against 41 ps with the shift registers. ck1 carries less gate than before and rises 22 to 28 ps earlier, so the instants on ck1 moved earlier by about one step of the sweep. The setup of sd0 and se0 at ss is therefore one step less than before (504 and 254 ps), and the edge streams keep the least setup margin, 254 ps at ss, as before.
 
 ## Internal paths
 
