@@ -279,8 +279,10 @@ or part stands in ``signoff/pending``.
        ``benches/deck_cache.py`` keeps deck results for later benches and for the planted faults' reruns,
        so a figure of one bench can come from another bench's simulation or from the design without a fault.
      - high
-     - Both go, and every bench characterises in its own run folder.
-     - Pending. Both are still in the tree.
+     - Both were removed with their tests. Every bench characterises in its own run folder, and a planted
+       fault's rerun simulates every deck again.
+     - The ledger of the clean-clone run, which gives each lane, logic, model and fault bench with its own
+       characterisation time (README, section CPU time).
    * - G2
      - The two interpolators hold 874 of the lane's 1,607 transistors, and in every cell 6 of the 8 input
        devices carry no current while their gates swing, which sets most of each lane transient's cost.
@@ -331,9 +333,14 @@ or part stands in ``signoff/pending``.
      - The interpolator's memory deck costs more CPU time than the characterisation, and its turn into
        code 0 cannot see a sign select's memory.
      - medium
-     - A deck of only the steps that the row needs, each ending on the first code that loads the newly
-       selected sign.
-     - Pending.
+     - Two decks of two copies each end every case on the first code that loads the newly selected sign:
+       codes 56 to 63, 0, 1 on the data interpolator and 8 to 15, 16, 17 on the edge one, and the steps
+       0 to 63 and 48 to 47 held a word, each against its code held from the operating point. The cases
+       see the sign selects, but four end codes need four reference codes, so the decks took 5 to 30 %
+       more CPU time than the old deck on the same core, and the cost finding stays open (note
+       "Interpolator code memory").
+     - The ``pi_memory`` row on the lane bench at every corner, the lane at two crossings in
+       ``make crossed``, and ``tests/test_pi_memory.sh``, which checks each case's codes and reading.
    * - G7
      - Documents quote figures at the wrong corner or from older runs.
      - medium
