@@ -26,7 +26,7 @@ or part stands in ``signoff/pending``.
      - ``ctle`` bench at ss on the extracted stage (``signoff/ctle.toml`` and ``signoff/rx.toml``), with each
        stage's hand-calculated zero, poles, peaking and boost beside the AC result and the extracted output
        node beside its estimate. The drawn stage keeps each output at 10.0 and 10.5 fF of wiring, and gives
-       −3.42 to 19.32 dB of boost at ss in the clean-clone sign-off run of commit fc1c9a0. Stage 1's hand
+       −3.44 to 19.31 dB of boost at ss in the clean-clone sign-off run of commit f602846. Stage 1's hand
        boost misses the AC figure by 1.2 dB (``doc/notes/ctle-hand-figures.md``).
    * - R2
      - A fixed tail current into poly loads moves each stage's output common mode from 0.94 V to 1.35 V over
@@ -47,9 +47,9 @@ or part stands in ``signoff/pending``.
        and ``lane_short_sample_offset`` hold each data slicer's sampling instant (its clock edge plus its
        characterised aperture) within ±0.1 UI of the transistor eye's centre at every corner. The channel
        test compares the ngspice pulse response with the inverse FFT of S21 without re-aligning them.
-       In the clean-clone sign-off run of commit fc1c9a0 every data slicer sampled 0.037 to 0.069 UI early
-       of the transistor eye's centre at the trained codes (schematic with the extracted CTLE stage, with
-       the characterised apertures).
+       In the clean-clone sign-off run of commit f602846 the worse data slicer sampled 0.020 to 0.053 UI
+       early of the transistor eye's centre at the trained codes in both modes at every corner (schematic
+       with the extracted CTLE stage, with the characterised apertures).
    * - R4
      - At ±200 ppm the PI code wraps every 625 words, and a model that cuts words on a fixed grid drops or
        repeats two bits at each wrap, so training times out on a good channel.
@@ -142,11 +142,11 @@ or part stands in ``signoff/pending``.
      - A latency of one word, a half-code proportional step with 20 fractional bits of phase, and the
        margin scan widened to ±0.15 UI. The tracking row on ``ber_decades`` is the gate. The registered
        logic (G3) has a latency of 2.5 words and 12 fractional bits of phase.
-     - ``model`` bench at the three corners, printing ``deviation_ui`` and the margin scan. In the
-       clean-clone sign-off run of commit fc1c9a0 the deviation was 0.102 to 0.109 UI, above the 0.09 UI
-       budget, most of it the loop's own dither, and the tracking row was met with 692 decades or more
-       and more than 100 decades left at a forced offset of ±0.15 UI (model, block tables from the
-       schematic with the extracted CTLE stage).
+     - ``lane`` bench at the three corners, printing ``deviation_ui`` and the margin scan. In the
+       clean-clone sign-off run of commit f602846, with the registered logic's 2.5 words of latency, the
+       deviation was 0.143 to 0.146 UI, above the 0.09 UI budget, most of it the loop's own dither, and
+       the tracking row was met with 468 decades or more and 74 decades or more left at a forced offset
+       of ±0.15 UI (model, block tables from the schematic with the extracted CTLE stage).
    * - R12
      - Nothing tied the model's word layout to the demultiplexer's, and a phase table taken modulo 1 ns
        slips 2 UI at a different code for each slicer.
@@ -156,7 +156,7 @@ or part stands in ``signoff/pending``.
      - ``tests/test_characterise.sh`` on the unwrapping, and the step check of every code in the
        characterisation. The ``lane`` bench feeds the transistor lane's demultiplexed
        words through the Verilated gearbox and PRBS7 checker, with project rows on its errors and on the
-       bits it compared while locked. In the clean-clone sign-off run of commit fc1c9a0 the checker
+       bits it compared while locked. In the clean-clone sign-off run of commit f602846 the checker
        counted no error at any corner, with 112 to 144 bits compared while locked (words of the schematic
        lane with the extracted CTLE stage, Verilated logic).
    * - R13
@@ -305,8 +305,8 @@ or part stands in ``signoff/pending``.
      - The ``flow`` bench's setup and hold rows at both corners, the project rows on the reset's recovery and
        removal slack, and the ``bathtub`` row on the lane bench at every corner. The bathtub at ss was
        0.5261 UI with the taken logic against 0.4990 UI with three words of latency, both from the model on
-       one set of ss tables (note "Loop latency of the registered logic"). The clean-clone run of 5786124
-       gave a setup slack of 0.2018 ns and a hold slack of 0.261 ns at ss_n40C_1v60, 1.3167 and 0.1727 ns
+       one set of ss tables (note "Loop latency of the registered logic"). The clean-clone run of f602846
+       gave a setup slack of 0.2069 ns and a hold slack of 0.3265 ns at ss_n40C_1v60, 1.3482 and 0.1771 ns
        at ff_n40C_1v95, and the bathtub's 0.5261 UI at ss.
    * - G4
      - The PI thermometer and signs, long mode and the CTLE bank codes left the logic through decoders of
@@ -327,8 +327,8 @@ or part stands in ``signoff/pending``.
        its falling edge and ck8's on its rising edge.
      - ``tools/netlist_rules.py``, which fails when an asynchronous reset pin is not driven by its own
        domain's synchroniser and which failed on the logic of commit bc4c704, and the ``flow`` bench's
-       recovery and removal slack at both corners (1.279 and 0.1447 ns at ss_n40C_1v60, 1.8072 and
-       0.1285 ns at ff_n40C_1v95 in the clean-clone run of 5786124).
+       recovery and removal slack at both corners (1.2724 and 0.1568 ns at ss_n40C_1v60, 1.8052 and
+       0.1313 ns at ff_n40C_1v95 in the clean-clone run of f602846).
    * - G6
      - The interpolator's memory deck costs more CPU time than the characterisation, and its turn into
        code 0 cannot see a sign select's memory.
@@ -344,8 +344,14 @@ or part stands in ``signoff/pending``.
    * - G7
      - Documents quote figures at the wrong corner or from older runs.
      - medium
-     - Quote every figure once, in the document that owns it, from the final clean-clone run.
-     - Pending.
+     - The README, the sign-off results, this table and the datasheet quote the clean-clone run of
+       f602846, each figure once, at its worst corner with the crossings of ``make crossed`` beside it. The
+       datasheet gives the slicer offset and code memory at the crossings, the eye range with them, the
+       spacing at the clock buffer outputs, model error rates as below 10⁻¹², the analog control ports, the
+       register bits and reset values, and the input and clock levels. The eye, margin, training and layout
+       plots were redrawn from that run.
+     - The README's table and the datasheet, read against ``build/signoff/rx/report.json`` and the bench
+       logs of that run.
    * - G8
      - The demultiplexers take over a third of each lane transient, because their shift flops toggle on
        the 1 GHz clock.

@@ -15,7 +15,7 @@ The bench supplies the 50 µA reference current, the four 1 GHz clock phases and
 
 ## Results
 
-Every figure below comes from the sign-off run inside the clean-clone `.ci/run` of commit 5786124, pinned to two cores with an empty HOME. The CTLE stage is the only block drawn. Every bench simulates its extraction (capacitance only, with its parallel fingers merged), and the other blocks come from the schematic with estimated wire loads. The interpolator rows come from the clock-path sweep of the characterisation, which has no CTLE. The model's figures come from the link model on block tables that the lane bench characterised at its corner. The flow's figures come from the logic's OpenROAD flow at its own slow (ss_n40C_1v60) and fast (ff_n40C_1v95) libraries, and signoff files them under the typical corner. The run ended `SIGNOFF PASS`, with 63 of its 63 spec items passed, and all three planted faults of the lane were caught. `signoff run signoff/ctle.toml` on the drawn stage alone also ended `SIGNOFF PASS`. Note that ngspice's devices are silent in transient, so a transistor run with no errors proves no low error rate.
+Every figure below comes from the sign-off run inside the clean-clone `.ci/run` of commit f602846, pinned to two cores with an empty HOME. The CTLE stage is the only block drawn. Every bench simulates its extraction (capacitance only, with its parallel fingers merged), and the other blocks come from the schematic with estimated wire loads. The interpolator rows come from the clock-path sweep of the characterisation, which has no CTLE. The model's figures come from the link model on block tables that the lane bench characterised at its corner, except tracking_typical, whose model bench characterised its own. The flow's figures come from the logic's OpenROAD flow at its own slow (ss_n40C_1v60) and fast (ff_n40C_1v95) libraries, and signoff files them under the typical corner. The run ended `SIGNOFF PASS`, with 63 of its 63 spec items passed, and all three planted faults of the lane were caught. `signoff run signoff/ctle.toml` on the drawn stage alone also ended `SIGNOFF PASS`. Note that ngspice's devices are silent in transient, so a transistor run with no errors proves no low error rate.
 
 | Row | Limit | Worst figure | Corner | Status and source |
 |---|---|---|---|---|
@@ -30,17 +30,17 @@ Every figure below comes from the sign-off run inside the clean-clone `.ci/run` 
 | prbs_typical_bits | ≥ 254 bits at tt | 256 bits | tt_027C_1v80 | met, schematic with the extracted CTLE stage |
 | prbs_long | 0 bits | 0 bits | tt_027C_1v80 | met, schematic with the extracted CTLE stage |
 | prbs_long_bits | ≥ 254 bits | 256 bits | tt_027C_1v80 | met, schematic with the extracted CTLE stage |
-| eye_height | ≥ 120 mV at ss | 777.07 mV | ss_100C_1v71 | met, schematic with the extracted CTLE stage |
-| eye_width | ≥ 0.45 UI at ss | 0.89599 UI | ss_100C_1v71 | met, schematic with the extracted CTLE stage |
-| energy | ≤ 24 pJ/bit at tt | 11.749 pJ/bit | tt_027C_1v80 | met, schematic with the extracted CTLE stage |
-| energy_stretch | ≤ 12 pJ/bit at tt (stretch) | 11.749 pJ/bit | tt_027C_1v80 | met, schematic with the extracted CTLE stage |
-| model_height_long | ≤ 20 % | 10.73 % | tt_027C_1v80 | met, model against the schematic with the extracted CTLE stage |
-| model_width_long | ≤ 20 % | 1.2 % | ff_n40C_1v89 | met, model against the schematic with the extracted CTLE stage |
+| eye_height | ≥ 120 mV at ss | 778.88 mV | ss_100C_1v71 | met, schematic with the extracted CTLE stage |
+| eye_width | ≥ 0.45 UI at ss | 0.89466 UI | ss_100C_1v71 | met, schematic with the extracted CTLE stage |
+| energy | ≤ 24 pJ/bit at tt | 11.54 pJ/bit | tt_027C_1v80 | met, schematic with the extracted CTLE stage |
+| energy_stretch | ≤ 12 pJ/bit at tt (stretch) | 11.54 pJ/bit | tt_027C_1v80 | met, schematic with the extracted CTLE stage |
+| model_height_long | ≤ 20 % | 10.22 % | tt_027C_1v80 | met, model against the schematic with the extracted CTLE stage |
+| model_width_long | ≤ 20 % | 1.11 % | ff_n40C_1v89 | met, model against the schematic with the extracted CTLE stage |
 | prbs_short | 0 bits | 0 bits | tt_027C_1v80 | met, schematic with the extracted CTLE stage |
 | prbs_short_bits | ≥ 254 bits | 272 bits | tt_027C_1v80 | met, schematic with the extracted CTLE stage |
-| model_height_short | ≤ 20 % | 17.97 % | ss_100C_1v71 | met, model against the schematic with the extracted CTLE stage |
-| model_width_short | ≤ 20 % | 0.83 % | tt_027C_1v80 | met, model against the schematic with the extracted CTLE stage |
-| energy_short | recorded at tt for the datasheet | 9.9702 pJ/bit | tt_027C_1v80 | measured, schematic with the extracted CTLE stage |
+| model_height_short | ≤ 20 % | 17.99 % | ss_100C_1v71 | met, model against the schematic with the extracted CTLE stage |
+| model_width_short | ≤ 20 % | 0.85 % | tt_027C_1v80 | met, model against the schematic with the extracted CTLE stage |
+| energy_short | recorded at tt for the datasheet | 9.7596 pJ/bit | tt_027C_1v80 | measured, schematic with the extracted CTLE stage |
 | tracking | ≥ 12 decades | 468.2 decades | ss_100C_1v71 | met, model on tables with the extracted CTLE stage |
 | eye_snr | ≥ 17 (stretch) | 14.18 | ss_100C_1v71 | missed, model on tables with the extracted CTLE stage |
 | logic_failures | 0 checks | 0 checks | tt_027C_1v80 | met, model on tables with the extracted CTLE stage |
@@ -50,10 +50,10 @@ Every figure below comes from the sign-off run inside the clean-clone `.ci/run` 
 | reset_checked | ≥ 1 output | 77 outputs | tt_027C_1v80 | met, Icarus |
 | route_violations | 0 violations | 0 violations | | met, OpenROAD flow |
 | antenna_violations | 0 violations | 0 violations | | met, OpenROAD flow |
-| setup_slow | ≥ 0 ns with a 5% derate | 0.2018 ns | ss_n40C_1v60 library | met, OpenROAD flow |
-| hold_slow | ≥ 0 ns with a 5% derate | 0.261 ns | ss_n40C_1v60 library | met, OpenROAD flow |
-| setup_fast | ≥ 0 ns with a 5% derate | 1.3167 ns | ff_n40C_1v95 library | met, OpenROAD flow |
-| hold_fast | ≥ 0 ns with a 5% derate | 0.1727 ns | ff_n40C_1v95 library | met, OpenROAD flow |
+| setup_slow | ≥ 0 ns with a 5% derate | 0.2069 ns | ss_n40C_1v60 library | met, OpenROAD flow |
+| hold_slow | ≥ 0 ns with a 5% derate | 0.3265 ns | ss_n40C_1v60 library | met, OpenROAD flow |
+| setup_fast | ≥ 0 ns with a 5% derate | 1.3482 ns | ff_n40C_1v95 library | met, OpenROAD flow |
+| hold_fast | ≥ 0 ns with a 5% derate | 0.1771 ns | ff_n40C_1v95 library | met, OpenROAD flow |
 | ctle_cm_out | 1.2 to 1.4 V | 1.2346 V | ss_100C_1v71 | met, schematic with the extracted CTLE stage |
 | ctle_pair_margin | ≥ 0 mV | 301.61 mV | ss_100C_1v71 | met, schematic with the extracted CTLE stage |
 | ctle_tail_margin | ≥ 150 mV | 168.62 mV | ss_100C_1v71 | met, schematic with the extracted CTLE stage |
@@ -69,20 +69,20 @@ Every figure below comes from the sign-off run inside the clean-clone `.ci/run` 
 | pi_cm_high | ≤ 1.6 V | 1.5019 V | ff_n40C_1v89 | met, schematic |
 | pi_supply | ≤ 2.7 mA | 2.547 mA | ff_n40C_1v89 | met, schematic |
 | lane_sample_offset | −0.1 to 0.1 UI | −0.0528 UI | ss_100C_1v71 | met, schematic with the extracted CTLE stage |
-| lane_short_sample_offset | −0.1 to 0.1 UI | −0.032 UI | ss_100C_1v71 | met, schematic with the extracted CTLE stage |
+| lane_short_sample_offset | −0.1 to 0.1 UI | −0.0321 UI | ss_100C_1v71 | met, schematic with the extracted CTLE stage |
 | lane_checker_errors | 0 bits | 0 bits | tt_027C_1v80 | met, Verilated logic on the transistor words |
 | lane_checker_bits | ≥ 96 bits | 112 bits | tt_027C_1v80 | met, Verilated logic on the transistor words |
 | lane_short_checker_errors | 0 bits | 0 bits | tt_027C_1v80 | met, Verilated logic on the transistor words |
 | lane_short_checker_bits | ≥ 96 bits | 128 bits | tt_027C_1v80 | met, Verilated logic on the transistor words |
-| pi_memory | ≤ 3 ps | 1.77 ps | ss_100C_1v71 | met, schematic |
+| pi_memory | ≤ 3 ps | 1.44 ps | ss_100C_1v71 | met, schematic |
 | bathtub | ≥ 0.5 UI | 0.5261 UI | ss_100C_1v71 | met, model on tables with the extracted CTLE stage |
 | tracking_typical | ≥ 12 decades at tt | 547 decades | tt_027C_1v80 | met, model on tables with the extracted CTLE stage |
-| reset_recovery_slow, reset_recovery_fast | ≥ 0 ns | 1.279 ns, 1.8072 ns | ss_n40C_1v60, ff_n40C_1v95 libraries | met, OpenROAD flow |
-| reset_removal_slow, reset_removal_fast | ≥ 0 ns | 0.1447 ns, 0.1285 ns | ss_n40C_1v60, ff_n40C_1v95 libraries | met, OpenROAD flow |
-| demux_crossing_setup_slow, demux_crossing_setup_fast | ≥ 0 ns | 0.6068 ns, 1.3167 ns | ss_n40C_1v60, ff_n40C_1v95 libraries | met, OpenROAD flow with the demultiplexer's simulated delays |
-| demux_crossing_hold_slow, demux_crossing_hold_fast | ≥ 0 ns | 1.0528 ns, 1.5618 ns | ss_n40C_1v60, ff_n40C_1v95 libraries | met, OpenROAD flow with the demultiplexer's simulated delays |
+| reset_recovery_slow, reset_recovery_fast | ≥ 0 ns | 1.2724 ns, 1.8052 ns | ss_n40C_1v60, ff_n40C_1v95 libraries | met, OpenROAD flow |
+| reset_removal_slow, reset_removal_fast | ≥ 0 ns | 0.1568 ns, 0.1313 ns | ss_n40C_1v60, ff_n40C_1v95 libraries | met, OpenROAD flow |
+| demux_crossing_setup_slow, demux_crossing_setup_fast | ≥ 0 ns | 0.6978 ns, 1.3482 ns | ss_n40C_1v60, ff_n40C_1v95 libraries | met, OpenROAD flow with the demultiplexer's simulated delays |
+| demux_crossing_hold_slow, demux_crossing_hold_fast | ≥ 0 ns | 1.077 ns, 1.5805 ns | ss_n40C_1v60, ff_n40C_1v95 libraries | met, OpenROAD flow with the demultiplexer's simulated delays |
 
-The rows from return_loss to hold_fast are the specification's, and the rest are the project's. The flow placed and routed 8,324 cells (taps included) in 62,208 µm² and reported 21.2 mW at the slow and 31.4 mW at the fast library with its default switching activity. "Sign-off results" gives signoff's own table of the same run, the lane and model figures at each corner, the logic bench, the crossed corners and the planted faults.
+The rows from return_loss to hold_fast are the specification's, and the rest are the project's. The flow placed and routed 8,345 cells (taps included) in 62,417 µm² and reported 21.1 mW at the slow and 31.2 mW at the fast library with its default switching activity. "Sign-off results" gives signoff's own table of the same run, the lane and model figures at each corner, the logic bench, the crossed corners and the planted faults.
 
 ## Running it
 
@@ -108,35 +108,35 @@ CI enters through `.ci/run`, which prints the cores it has (the affinity and any
 
 ## CPU time
 
-CI has 120 minutes, and the machine kind promises 2 cores. The whole `.ci/run` must therefore finish within 75 minutes when pinned to two cores on this machine (`taskset -c 0,1 bash .ci/run`), so that a machine 1.5 times slower still fits. The clean-clone run of commit 5786124 took 42.4 minutes that way, so the bar is met.
+CI has 120 minutes, and the machine kind promises 2 cores. The whole `.ci/run` must therefore finish within 75 minutes when pinned to two cores on this machine (`taskset -c 0,1 bash .ci/run`), so that a machine 1.5 times slower still fits. The clean-clone run of commit f602846 took 46.1 minutes that way, so the bar is met.
 
-CPU time on this machine moves by up to 1.9 times between sessions. `.ci/run` therefore times a fixed loop (`tools/speed_probe.sh`, 20 million steps of a Python loop on one core) at its start and end, and `make ledger` gives every part of the run in CPU minutes and in CPU minutes per second of that loop. The runs below were clean clones pinned to cores 0 and 1 with an empty HOME, and the loop was timed on both cores just before and after each one. The run of bc4c704, the last commit before the registered logic and its flow, had development jobs on the other six cores. The run of 5786124 had the other cores idle.
+CPU time on this machine moves by up to 1.9 times between sessions. `.ci/run` therefore times a fixed loop (`tools/speed_probe.sh`, 20 million steps of a Python loop on one core) at its start and end, and `make ledger` gives every part of the run in CPU minutes, with each bench's own characterisation, and in CPU minutes per second of that loop. The runs below were clean clones pinned to cores 0 and 1 with an empty HOME, and the same loop was also timed on both cores just before and after each run. The run of bc4c704, the last commit before the registered logic and its flow, had development jobs on the other six cores. The runs of 5786124 and f602846 had the other cores idle.
 
-| Part | bc4c704 | 5786124 |
-|---|---|---|
-| Speed probe, start and end (s, cores 0 and 1) | 2.260, 3.001 and 2.484, 2.387 | 1.474, 1.458 and 1.618, 1.490 |
-| Project tests and their builds (`make test`) | 1.5 | 1.0 |
-| Drawn CTLE stage (`signoff run signoff/ctle.toml`) | 0.4 | 0.2 |
-| lane, tt / ss / ff | 31.2 / 32.0 / 28.2 | 19.7 / 20.2 / 17.0 |
-| model, tt / ss / ff | 11.7 / 11.4 / 12.2 | 0.3 (tt alone) |
-| logic | 0.1 | 0.1 |
-| flow | not built | 17.2 |
-| Fault cdr_vote_swapped (logic bench) | 0.2 | 0.1 |
-| Fault slicer_pair_width (model bench at tt) | 1.6 | 1.3 |
-| Fault term_leg_length, deck benches, fault builds and signoff itself | 3.9 | 2.7 |
-| Whole `signoff run signoff/rx.toml` | 132.5 (68.8 minutes of wall time) | 78.5 (40.1 minutes of wall time) |
-| Sign-off CPU minutes per second of the mean probe | 52.4 | 52.0 |
-| Wall time of the whole `.ci/run` | 72.5 minutes | 42.4 minutes |
+| Part | bc4c704 | 5786124 | f602846 |
+|---|---|---|---|
+| Loop on cores 0 and 1 before and after the run (s) | 2.260, 3.001 and 2.484, 2.387 | 1.474, 1.458 and 1.618, 1.490 | 1.540, 1.541 and 1.546, 1.555 |
+| Project tests and their builds (`make test`) | 1.5 | 1.0 | 1.1 |
+| Drawn CTLE stage (`signoff run signoff/ctle.toml`) | 0.4 | 0.2 | 0.2 |
+| lane, tt / ss / ff | 31.2 / 32.0 / 28.2 | 19.7 / 20.2 / 17.0 | 17.0 / 21.0 / 18.2 |
+| model, tt / ss / ff | 11.7 / 11.4 / 12.2 | 0.3 (tt alone) | 2.3 (tt alone) |
+| logic | 0.1 | 0.1 | 2.0 |
+| flow | not built | 17.2 | 18.7 |
+| Fault cdr_vote_swapped (logic bench) | 0.2 | 0.1 | 2.0 |
+| Fault slicer_pair_width (model bench at tt) | 1.6 | 1.3 | 2.1 |
+| Fault term_leg_length, deck benches, fault builds and signoff itself | 3.9 | 2.7 | 2.7 |
+| Whole `signoff run signoff/rx.toml` | 132.5 (68.8 minutes of wall time) | 78.5 (40.1 minutes of wall time) | 86.1 (43.7 minutes of wall time) |
+| Sign-off CPU minutes per second of the loop's mean | 52.3 | 52.0 | 55.7 |
+| Wall time of the whole `.ci/run` | 72.5 minutes | 42.4 minutes | 46.1 minutes |
 
-In both runs the lane and logic benches copied the characterisation of another bench at the same corner, and the slicer fault's rerun took most of its decks from the deck cache of the run. The model bench ran at tt alone in 5786124 because its only row is tracking_typical, and the lane bench prints every other model figure. No `.ci/run` of either commit ran on 8 cores, so the specification's aim of 30 minutes for CI is not shown. "Run time" gives the earlier ledgers, the cuts and their checks.
+In the first two runs the lane and logic benches copied the characterisation of another bench at the same corner, and the slicer fault's rerun took most of its decks from a deck cache. From f602846 on, every bench characterises in its own run folder, which costs each of the model, logic and two fault benches about 2 CPU minutes. The leaner interpolator was tried and not taken, the new memory decks cost more than the old one, and the demultiplexer on slower clocks saved 1 to 3 % of a transient, so f602846 takes 7 % more CPU time per second of the loop and 3.7 minutes more wall time than 5786124. `signoff/pending` holds that miss. The loop that `.ci/run` timed itself on core 0 took 1.592 and 1.820 s in the f602846 run, which gives 50.4 sign-off CPU minutes per second, so single timings of the loop still scatter by about 15 %. "Run time" gives the earlier ledgers, the cuts and their checks.
 
 ## Layout
 
-The CTLE stage is the only block drawn. `layout/ctle_stage.py` draws it with gdstk into `build/gds/ctle_stage.gds` at build time, and both stages of `ctle` instantiate it. It measures 70.3 µm by 127.9 µm, 8996 µm² (signoff's `ctle_stage.area_um2` of 8995.7 µm², from `signoff run signoff/ctle.toml` in the clean-clone `.ci/run` of commit 5857e32). Its own configuration, `signoff/ctle.toml`, checks DRC and LVS and runs the ctle bench on the extraction. Every bench of `signoff/rx.toml` simulates the same extraction. "Drawn CTLE stage" describes the floorplan, the extraction and the finger merge.
+The CTLE stage is the only block drawn. `layout/ctle_stage.py` draws it with gdstk into `build/gds/ctle_stage.gds` at build time, and both stages of `ctle` instantiate it. It measures 70.3 µm by 127.9 µm, 8996 µm² (signoff's `ctle_stage.area_um2` of 8995.7 µm², from `signoff run signoff/ctle.toml` in the clean-clone `.ci/run` of commit f602846). Its own configuration, `signoff/ctle.toml`, checks DRC and LVS and runs the ctle bench on the extraction. Every bench of `signoff/rx.toml` simulates the same extraction. "Drawn CTLE stage" describes the floorplan, the extraction and the finger merge.
 
 ![CTLE stage layout](doc/plots/ctle_stage_layout.png)
 
-The plot was drawn by `make layout-png` from the layout at commit cc708a4, before the pair's dummy poly was tied to the guard ring, and has not been redrawn since.
+The plot was drawn by `make layout-png` from the layout of commit f602846.
 
 ## Logic
 

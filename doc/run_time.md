@@ -149,6 +149,20 @@ These figures were made by these commands, at commit 13fbaba, with other work on
 
 An earlier pass at commit 456ecc4, with a baseline run only after every fourth copy, gave the same iterations and is left out, since its baselines moved from 54.2 to 32.2 CPU s.
 
+## Every bench simulating what it prints
+
+Once the shared tables and the deck cache were removed, every model, logic and fault bench characterised for itself, which costs about 2 CPU minutes each. Three levers were tried to pay for it.
+
+| Lever | Result | Record |
+|---|---|---|
+| One quadrant select for each interpolator, ahead of or behind 16 cells of 11 devices | Not taken. Every variant missed pi_memory at tt (6 to 56 ps against 3 ps), because swapping the shared lines at a sign change kicks clk_in's outputs | note "Interpolator with one quadrant select" |
+| Memory decks whose cases end on the first code that loads a new sign | Taken for what they measure. Four end codes need four reference codes, so the two decks took 5 to 30 % more CPU time than the old deck on the same core | note "Interpolator code memory" |
+| Demultiplexer samples held on ck2 and ck4b, 8 flops of the lane at 1 GHz instead of 20 | Taken, for 0.21 pJ/bit less at tt. The transient's CPU time did not move | note "Demultiplexer on slower clocks" |
+
+`make transient-cost CORNER=tt_027C_1v80 BOOST=16 CODE=53` ran the long-mode transient at the trained codes on the tree before the demultiplexer change (e7fe778, whose circuits are those of 5786124) and on f602846, side by side on cores 0 and 1 with the other cores idle, then again with the cores swapped. Each pair gave the same time to within 0.2 %: 270.6 and 270.6 CPU s, then 292.0 and 292.5 CPU s, that is 1.06 and 1.14 CPU s a checked bit (record "Cost of one lane transient"). Every lane transient of the f602846 sign-off run took 1.10 to 1.74 CPU s a checked bit, under the aim of 2, on cores where the fixed loop took about 1.55 s.
+
+The clean-clone run of f602846 pinned to two cores with the other cores idle took 46.1 minutes, and its sign-off took 86.1 CPU minutes, 55.7 for each second of the fixed loop timed beside it. The run of 5786124, which still shared results, took 42.4 minutes and 52.0. The aim of no more CPU per second of the loop and no longer wall time is therefore missed, and `signoff/pending` holds it. The 75 minutes are met.
+
 ## Earlier work
 
 The note "Lane bench run time and resampling" records how the lane transient was profiled and which simulator settings were kept. The note "Run time of the characterisation" records the cuts to the characterisation, and "Interpolator bench run time" those to the clock-path sweep.
