@@ -100,8 +100,8 @@ class Process:
 
 
 class FakeRun:
-    def __init__(self, process, reused, log):
-        self.process, self.reused, self.name = process, reused, "sweep"
+    def __init__(self, process, log):
+        self.process, self.name = process, "sweep"
         with open(os.path.join(work, "sweep.log"), "w") as handle:
             handle.write(log)
 
@@ -109,11 +109,10 @@ class FakeRun:
         return os.path.join(work, name)
 
 
-check("clean_sweep_measured", pi_mismatch.sweep_problem(FakeRun(Process(0), False, "ok\n")) is None)
-check("reused_sweep_measured", pi_mismatch.sweep_problem(FakeRun(None, True, "ok\n")) is None)
-check("unrun_sweep_refused", pi_mismatch.sweep_problem(FakeRun(None, False, "ok\n")) is not None)
-check("failed_sweep_refused", "exit 1" in (pi_mismatch.sweep_problem(FakeRun(Process(1), False, "ok\n")) or ""))
-check("logged_error_refused", pi_mismatch.sweep_problem(FakeRun(Process(0), False, "Error: singular matrix\n"))
+check("clean_sweep_measured", pi_mismatch.sweep_problem(FakeRun(Process(0), "ok\n")) is None)
+check("unrun_sweep_refused", pi_mismatch.sweep_problem(FakeRun(None, "ok\n")) is not None)
+check("failed_sweep_refused", "exit 1" in (pi_mismatch.sweep_problem(FakeRun(Process(1), "ok\n")) or ""))
+check("logged_error_refused", pi_mismatch.sweep_problem(FakeRun(Process(0), "Error: singular matrix\n"))
       is not None)
 refuses("missing_table_refused", lambda: pi_mismatch.record("tt_027C_1v80", [1, 4], work, {}, "abc1234"))
 finish()

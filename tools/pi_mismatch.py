@@ -74,7 +74,7 @@ def sample_figures(folder):
 
 def sweep_problem(run):
     """Why a sample's sweep cannot be measured, or None"""
-    if run.process is None and not run.reused:
+    if run.process is None:
         return "the sweep was never run"
     if run.process is not None and run.process.returncode != 0:
         return f"ngspice exit {run.process.returncode}"

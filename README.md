@@ -128,7 +128,7 @@ CPU time on this machine moves by up to 1.9 times between sessions. `.ci/run` th
 | Sign-off CPU minutes per second of the loop's mean | 52.3 | 52.0 | 55.7 |
 | Wall time of the whole `.ci/run` | 72.5 minutes | 42.4 minutes | 46.1 minutes |
 
-In the first two runs the lane and logic benches copied the characterisation of another bench at the same corner, and the slicer fault's rerun took most of its decks from a deck cache. From f602846 on, every bench characterises in its own run folder, which costs each of the model, logic and two fault benches about 2 CPU minutes. The leaner interpolator was tried and not taken, the new memory decks cost more than the old one, and the demultiplexer on slower clocks saved 1 to 3 % of a transient, so f602846 takes 7 % more CPU time per second of the loop and 3.7 minutes more wall time than 5786124. `signoff/pending` holds that miss. The loop that `.ci/run` timed itself on core 0 took 1.592 and 1.820 s in the f602846 run, which gives 50.4 sign-off CPU minutes per second, so single timings of the loop still scatter by about 15 %. "Run time" gives the earlier ledgers, the cuts and their checks.
+In the first two runs the lane and logic benches copied the characterisation of another bench at the same corner, and the slicer fault's rerun took most of its decks from a deck cache. From f602846 on, every bench characterises in its own run folder, which costs each of the model, logic and two fault benches about 2 CPU minutes. The leaner interpolator was tried and not taken, the new memory decks cost more than the old one, and the demultiplexer on slower clocks left the transient's CPU time where it was, so f602846 takes 7 % more CPU time per second of the loop and 3.7 minutes more wall time than 5786124. `signoff/pending` holds that miss. The loop that `.ci/run` timed itself on core 0 took 1.592 and 1.820 s in the f602846 run, which gives 50.4 sign-off CPU minutes per second, so single timings of the loop still scatter by about 15 %. "Run time" gives the earlier ledgers, the cuts and their checks.
 
 ## Layout
 

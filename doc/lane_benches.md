@@ -22,7 +22,7 @@ The error rate is estimated for each data decision as Q(margin/σ), with σ from
 
 ## Lane bench
 
-The lane bench characterises the blocks once at its corner (or copies the tables that another bench made from the same inputs, see "Run time", section Shared characterisation) and trains the logic once on the model from reset, for both channels. For each mode it takes the boost setting that training kept and the PI code at which the loop settles. The loop dithers about its lock point, so the settled code is the median of the unwrapped code over the 512 words after training ends.
+The lane bench characterises the blocks once at its corner, in its own run folder, and trains the logic once on the model from reset, for both channels. For each mode it takes the boost setting that training kept and the PI code at which the loop settles. The loop dithers about its lock point, so the settled code is the median of the unwrapped code over the 512 words after training ends.
 
 It then runs the long-mode and short-mode transistor lanes side by side, each in its own run folder (`long` and `short` under the bench's folder) with one ngspice thread, and with the codes held. The long-mode figures are printed under their own names and the short-mode figures under `short_` names (`short_bit_errors`, `short_bits_checked`, `short_model_height_error_pct`, `short_model_width_error_pct`, `short_energy_pj_per_bit`, `short_sample_offset_ui`, `short_checker_errors` and `short_checker_bits`). Run outside signoff by `make lane`, the bench ends non-zero unless the logic's checker passed the words of both modes.
 
