@@ -12,13 +12,8 @@ sys.path.insert(0, "benches")
 import pi_memory
 from char_measure import MeasureError
 
-failed = 0
-
-
-def check(name, good, detail=""):
-    global failed
-    print(f"PASS {name}" if good else f"FAIL {name}: {detail}")
-    failed += not good
+sys.path.insert(0, "tests")
+from checks import check, finish  # noqa: E402
 
 
 def refused(name, action, fragment):
@@ -68,7 +63,7 @@ refused("refuses_nan", lambda: pi_memory.shift(late[:5] + [float("nan")], refere
 refused("refuses_no_shifts", lambda: pi_memory.worst([]), "no shifts")
 refused("refuses_no_cases", lambda: pi_memory.memory({}), "no memory cases")
 refused("refuses_nan_case", lambda: pi_memory.memory({"turn": {"dck": float("nan")}}), "not finite")
-sys.exit(1 if failed else 0)
+finish()
 PY
 
 # the cases and their schedules, from the logic's decode of each code
@@ -83,13 +78,8 @@ import codes
 import pi_memory
 from char_measure import MeasureError
 
-failed = 0
-
-
-def check(name, good, detail=""):
-    global failed
-    print(f"PASS {name}" if good else f"FAIL {name}: {detail}")
-    failed += not good
+sys.path.insert(0, "tests")
+from checks import check, finish  # noqa: E402
 
 
 def refused(name, sequence, fragment):
@@ -169,7 +159,7 @@ for deck in plan.decks:
                                                 for side, nets in wiring.items()))
     check(f"deck_{deck}_no_bypass", ".option method=trap bypass=0" in text
           and f"tran 5p {plan.stops[deck]}p 0 5p" in text)
-sys.exit(1 if failed else 0)
+finish()
 PY
 
 # the decks' crossings, read from written files with known delays at every clock of every copy
@@ -187,13 +177,8 @@ from char_measure import MeasureError
 
 folder = sys.argv[1]
 plan = characterise.Memory()
-failed = 0
-
-
-def check(name, good, detail=""):
-    global failed
-    print(f"PASS {name}" if good else f"FAIL {name}: {detail}")
-    failed += not good
+sys.path.insert(0, "tests")
+from checks import check, finish  # noqa: E402
 
 
 class Run:
@@ -332,7 +317,7 @@ try:
     check("deck_refuses_wrong_edge", False, "accepted")
 except characterise.Failure as error:
     check("deck_refuses_wrong_edge", "down_sq" in str(error) and "no reference crossing" in str(error), str(error))
-sys.exit(1 if failed else 0)
+finish()
 PY
 
 # only the lane bench runs the memory deck, since the model bench runs at tt for the tracking row alone
