@@ -1,6 +1,6 @@
 # Run time
 
-CI runs `.ci/run`, which installs the missing packages, runs `make check` and prints the CPU ledger. CI has 120 minutes, and the machine kind promises 2 cores. The whole `.ci/run` must therefore finish within 75 minutes when pinned to two cores on this machine, so that a machine 1.5 times slower still fits. The specification's aim of 30 minutes for CI can only be met on 8 cores if the run's longest bench allows it.
+CI runs `.ci/run`, which installs the missing packages, runs `make check` and prints the CPU ledger. CI has 120 minutes, and the machine kind promises 2 cores. The whole `.ci/run` must therefore finish within 75 minutes when pinned to two cores on this machine, so that a machine 1.5 times slower still fits. The specification aims CI at 30 minutes, which the run meets on eight cores (section Every bench simulating what it prints).
 
 ## Cores
 
@@ -161,7 +161,7 @@ Once the shared tables and the deck cache were removed, every model, logic and f
 
 `make transient-cost CORNER=tt_027C_1v80 BOOST=16 CODE=53` ran the long-mode transient at the trained codes on the tree before the demultiplexer change (e7fe778, whose circuits are those of 5786124) and on f602846, side by side on cores 0 and 1 with the other cores idle, then again with the cores swapped. Each pair gave the same time to within 0.2 %: 270.6 and 270.6 CPU s, then 292.0 and 292.5 CPU s, that is 1.06 and 1.14 CPU s a checked bit (record "Cost of one lane transient"). Every lane transient of the f602846 sign-off run took 1.10 to 1.74 CPU s a checked bit, under the aim of 2, on cores where the fixed loop took about 1.55 s.
 
-The clean-clone run of f602846 pinned to two cores with the other cores idle took 46.1 minutes, and its sign-off took 86.1 CPU minutes, 55.7 for each second of the fixed loop timed beside it. The run of 5786124, which still shared results, took 42.4 minutes and 52.0. The aim of no more CPU per second of the loop and no longer wall time is therefore missed, and `signoff/pending` holds it. The 75 minutes are met.
+The clean-clone run of f602846 pinned to two cores with the other cores idle took 46.1 minutes, and its sign-off took 86.1 CPU minutes, 55.7 for each second of the fixed loop timed beside it. The run of 5786124, which still shared results, took 42.4 minutes and 52.0. The aim of no more CPU per second of the loop and no longer wall time is therefore missed, and `signoff/pending` holds it. The 75 minutes are met. On all eight cores the clean-clone `.ci/run` of f602846 took 16.5 minutes, inside the specification's aim of 30 minutes, with its sign-off at 84.1 CPU minutes and 14.0 minutes of wall time.
 
 ## Earlier work
 
