@@ -7,12 +7,12 @@ KIT = re.compile(r"^sky130_fd_pr__\w+$")
 
 
 def logical_lines(text):
-    """Join continuation lines and drop comments"""
+    """Join continuation lines and drop comments, inline ones too"""
     lines = []
     for raw in text.splitlines():
-        stripped = raw.strip()
+        stripped = raw.split(";")[0].strip()
         if stripped.startswith("+") and lines:
-            lines[-1] += " " + stripped[1:]
+            lines[-1] += " " + stripped[1:].strip()
         elif stripped and not stripped.startswith("*"):
             lines.append(stripped)
     return lines
@@ -22,7 +22,7 @@ def problems(text):
     """Elements that are not kit devices, subcircuits or wire capacitors named CW"""
     found, subckts, instances = [], set(), []
     for line in logical_lines(text):
-        words = line.split(";")[0].split()
+        words = line.split()
         head = words[0].lower()
         if head == ".subckt":
             subckts.add(words[1].lower())

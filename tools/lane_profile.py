@@ -13,6 +13,7 @@ sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import lane  # noqa: E402
+from netlist_guard import logical_lines  # noqa: E402
 import transient_cost  # noqa: E402
 
 # blocks of rx_lane, their instances, and the nets that something else in the lane needs from them
@@ -47,20 +48,6 @@ class Failure(Exception):
 
 def say(text):
     print(f"lane_profile: {text}", file=sys.stderr, flush=True)
-
-
-def logical_lines(text):
-    """Netlist lines with comments dropped and continuation lines joined"""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line.strip())
-    return lines
 
 
 def read_subckts(text):
