@@ -108,7 +108,7 @@ CI enters through `.ci/run`, which prints the cores it has (the affinity and any
 
 ## CPU time
 
-CI has 120 minutes, and the machine kind promises 2 cores. The whole `.ci/run` must therefore finish within 75 minutes when pinned to two cores on this machine (`taskset -c 0,1 bash .ci/run`), so that a machine 1.5 times slower still fits. The clean-clone run of commit f602846 took 46.1 minutes that way, so the bar is met. The final head b646333, whose later commits change only documents, a tool outside sign-off and tests, ran the same way in 46.7 minutes, green, with 87.3 sign-off CPU minutes and the loop at 1.586, 1.470 and 1.510, 1.531 s (56.9 per second). The same commit's clean-clone `.ci/run` on all eight cores took 16.5 minutes (14.0 minutes of sign-off and 84.1 sign-off CPU minutes), inside the specification's aim of 30 minutes for CI.
+CI has 120 minutes, and the machine kind promises 2 cores. The whole `.ci/run` must therefore finish within 75 minutes when pinned to two cores on this machine (`taskset -c 0,1 bash .ci/run`), so that a machine 1.5 times slower still fits. The clean-clone run of commit f602846 took 46.1 minutes that way, so the bar is met. The final head b646333, whose later commits change only documents, a tool outside sign-off and tests, ran the same way in 46.7 minutes, green, with 87.3 sign-off CPU minutes and the loop at 1.586, 1.470 and 1.510, 1.531 s (57.3 per second). The same commit's clean-clone `.ci/run` on all eight cores took 16.5 minutes (14.0 minutes of sign-off and 84.1 sign-off CPU minutes), inside the specification's aim of 30 minutes for CI.
 
 CPU time on this machine moves by up to 1.9 times between sessions. `.ci/run` therefore times a fixed loop (`tools/speed_probe.sh`, 20 million steps of a Python loop on one core) at its start and end, and `make ledger` gives every part of the run in CPU minutes, with each bench's own characterisation, and in CPU minutes per second of that loop. The runs below were clean clones pinned to cores 0 and 1 with an empty HOME, and the same loop was also timed on both cores just before and after each run. The run of bc4c704, the last commit before the registered logic and its flow, had development jobs on the other six cores. The runs of 5786124 and f602846 had the other cores idle.
 
