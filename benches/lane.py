@@ -16,8 +16,8 @@ import stage_source  # noqa: E402
 ROOT = codes.ROOT
 UI = 500e-12
 TX_START = 2e-9
-# 304 UI leaves at least 32 demux words (256 bits) after the long channel's warm-up
-BITS = 304
+# UI a mode, each leaving at least 32 demux words (256 bits) after its channel's flight and settling
+BITS = {"long": 304, "short": 288}
 MEASURE = os.path.join(ROOT, "build", "bin", "rxmeasure")
 
 
@@ -88,10 +88,10 @@ def write_deck(path, args, ports, levels, row, channel, corner_vdd, options=ATTE
                             for other in ports if other.startswith(match.group(1) + "_"))
             levels.update(codes.bank_levels(match.group(1), row[match.group(1)], width))
 
-    stop = TX_START + BITS * UI
+    stop = TX_START + BITS[args.mode] * UI
     pwl = {}
     for side, invert in (("p", False), ("n", True)):
-        command = [MEASURE, "pwl", "--bits", str(BITS), "--ui", str(UI), "--edge", "20e-12",
+        command = [MEASURE, "pwl", "--bits", str(BITS[args.mode]), "--ui", str(UI), "--edge", "20e-12",
                    "--one", "1.3", "--zero", "0.5", "--idle", "0.9", "--start", str(TX_START)]
         if invert:
             command.append("--invert")
@@ -151,11 +151,11 @@ def write_deck(path, args, ports, levels, row, channel, corner_vdd, options=ATTE
     saved = [f"v(xlane.{name})" for name in observed if name not in ports]
     saved += [name for name in observed + outputs if name in ports]
 
-    # Cap the step at 10 ps and leave edges to the error control, since a 2 ps cap took twice as long.
+    # Cap the step at 20 ps and leave edges to the error control, since a 2 ps cap took twice as long.
     # Bypass skips transistors whose terminals have not moved, which cut the run by a third. A looser
     # reltol was faster but once lost convergence at a pad diode.
     lines += [f".options {options}",
-              f".tran 10p {stop:.6g}",
+              f".tran 20p {stop:.6g}",
               ".control",
               "set num_threads=1",
               "set wr_singlescale",
@@ -292,7 +292,7 @@ def main():
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     for attempt, options in enumerate(ATTEMPTS, start=1):
         stop = write_deck(deck, args, ports, levels, row, channel, vdd, options)
-        say(f"simulating {BITS} UI in ngspice, attempt {attempt} with .options {options}")
+        say(f"simulating {BITS[args.mode]} UI in ngspice, attempt {attempt} with .options {options}")
         if os.path.exists(wave):
             os.remove(wave)
         run = subprocess.run(["ngspice", "-b", "-o", "ngspice.log", "lane.sp"], cwd=workdir)

@@ -177,7 +177,7 @@ def trained_lane(mode, model, lane_figures, lane_cpu, tables, workdir):
     # measure the model's noiseless eye on the same bits and window
     wave = os.path.join(folder, "model_wave.txt")
     step(f"{mode} model wave", [MODEL, "wave", "--char", tables, "--channel", mode, "--boost", boost,
-                                "--bits", str(lane.BITS), "--out", wave], folder)
+                                "--bits", str(lane.BITS[mode]), "--out", wave], folder)
     eye, _ = step(f"{mode} model eye", [lane.MEASURE, "eye", "--wave", wave, "--pos", "vd", "--ui", str(lane.UI),
                                         "--start", str(lane.TX_START), "--from", lane_figures["eye_from_s"],
                                         "--to", lane_figures["eye_to_s"]], folder)
