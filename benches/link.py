@@ -129,13 +129,8 @@ def interpolator_figures(tables):
     return figures
 
 
-def memory_command(mode, workdir):
-    """Command of the interpolators' code memory in a bench mode, or None"""
-    # The lane bench runs at every corner and prints the pi_memory row's figure. The model bench
-    # runs at the typical corner for the tracking row alone, so it needs no memory deck. The deck
-    # runs apart from the characterisation, beside it.
-    if mode != "lane":
-        return None
+def memory_command(workdir):
+    """Command of the interpolators' code memory, which runs apart from the characterisation, beside it"""
     return ["python3", os.path.join(ROOT, "benches", "characterise.py"),
             "--out", os.path.join(workdir, "memory"), "--memory-only"]
 
@@ -195,7 +190,6 @@ def trained_lane(mode, model, lane_figures, lane_cpu, tables, workdir):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("mode", choices=["model", "lane"])
     parser.add_argument("--corner", help="run outside signoff at this corner")
     parser.add_argument("--workdir", help="run folder outside signoff")
     args = parser.parse_args()
@@ -211,21 +205,19 @@ def main():
 
     # characterise the blocks at this corner in this run folder
     tables = os.path.join(workdir, "char")
-    command = memory_command(args.mode, workdir)
-    memory = Step("memory", command, workdir) if command else None
+    memory = Step("memory", memory_command(workdir), workdir)
     char, char_cpu = step("characterise", ["python3", os.path.join(ROOT, "benches", "characterise.py"),
                                            "--out", tables], workdir)
     parts = []
-    if args.mode == "lane":
-        # the interpolator rows, from the characterisation's clock-path sweep and the memory deck
-        interpolators = interpolator_figures(tables)
-        interpolators.update({name: char[name] for name in pi_figures.FIGURES})
-        found, memory_cpu = memory.finish()
-        if "pi_memory_ps" not in found:
-            fail("the memory deck gave no pi_memory_ps")
-        interpolators["pi_memory_ps"] = found["pi_memory_ps"]
-        interpolators["memory_cpu_s"] = f"{memory_cpu:.1f}"
-        parts.append(("the interpolators", interpolators))
+    # the interpolator rows, from the characterisation's clock-path sweep and the memory deck
+    interpolators = interpolator_figures(tables)
+    interpolators.update({name: char[name] for name in pi_figures.FIGURES})
+    found, memory_cpu = memory.finish()
+    if "pi_memory_ps" not in found:
+        fail("the memory deck gave no pi_memory_ps")
+    interpolators["pi_memory_ps"] = found["pi_memory_ps"]
+    interpolators["memory_cpu_s"] = f"{memory_cpu:.1f}"
+    parts.append(("the interpolators", interpolators))
 
     # train and track on the model
     model_out = os.path.join(workdir, "model")
@@ -235,17 +227,16 @@ def main():
         f"{model.get('trained_code_short')}")
     parts.append(("the model", model))
 
-    if args.mode == "lane":
-        # run both transistor lanes side by side, each in its own folder
-        lanes = {mode: start_lane(mode, model, workdir) for mode in MODES}
-        broken = [f"{mode} lane (exit {run.wait()})" for mode, run in lanes.items() if run.wait() != 0]
-        if broken:
-            fail(f"{' and '.join(broken)} failed; see the run folders under {workdir}")
-        results = {}
-        for mode, run in lanes.items():
-            results[mode] = trained_lane(mode, model, *run.finish(), tables, workdir)
-            parts.append((f"the {mode} lane", {("" if mode == "long" else f"{mode}_") + name: value
-                                               for name, value in results[mode].items()}))
+    # run both transistor lanes side by side, each in its own folder
+    lanes = {mode: start_lane(mode, model, workdir) for mode in MODES}
+    broken = [f"{mode} lane (exit {run.wait()})" for mode, run in lanes.items() if run.wait() != 0]
+    if broken:
+        fail(f"{' and '.join(broken)} failed; see the run folders under {workdir}")
+    results = {}
+    for mode, run in lanes.items():
+        results[mode] = trained_lane(mode, model, *run.finish(), tables, workdir)
+        parts.append((f"the {mode} lane", {("" if mode == "long" else f"{mode}_") + name: value
+                                           for name, value in results[mode].items()}))
 
     # rxmodel prints model_cpu_s itself
     parts.append(("the bench", {"characterise_cpu_s": f"{char_cpu:.1f}", "bench_cpu_s": f"{children_cpu():.1f}"}))
@@ -254,7 +245,7 @@ def main():
         print(f"{name} = {value}")
 
     # outside signoff, end with the product checker's verdict on the transistor words of both modes
-    if args.corner and args.mode == "lane":
+    if args.corner:
         dirty = [mode for mode in MODES if not lane_carried_data(results[mode])]
         if dirty:
             fail(f"{corner}: the lane did not carry the PRBS7 cleanly in {' and '.join(dirty)} mode "

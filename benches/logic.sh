@@ -70,7 +70,14 @@ char_cpu=$cpu
 step rxmodel "$model" logic --char "$SIGNOFF_DIR/char" --out "$SIGNOFF_DIR/logic"
 require rxmodel failures cases timeout_flagged
 relay rxmodel
-model_cpu=$cpu
+logic_cpu=$cpu
+
+# Training and tracking on the model at this corner, its figures under model_
+step tracking "$model" model --char "$SIGNOFF_DIR/char" --out "$SIGNOFF_DIR/model"
+require tracking ber_decades bathtub_ui
+relay tracking | sed -e "s/^model_cpu_s = /tracking_cpu_s = /;t" -e "s/^/model_/" || stop "the tracking figures could not be relayed"
+tracking_cpu=$cpu
 echo "reset_test_cpu_s = $reset_cpu"
 echo "characterise_cpu_s = $char_cpu"
-awk -v a="$reset_cpu" -v b="$char_cpu" -v c="$model_cpu" 'BEGIN { printf "bench_cpu_s = %.1f\n", a + b + c }'
+awk -v a="$reset_cpu" -v b="$char_cpu" -v c="$logic_cpu" -v d="$tracking_cpu" \
+  'BEGIN { printf "bench_cpu_s = %.1f\n", a + b + c + d }'

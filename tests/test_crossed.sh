@@ -133,7 +133,7 @@ print("PASS pi_rows_no_extra" if not extra else f"FAIL pi_rows_no_extra: also {e
 failed += bool(extra)
 
 # judge the model's rows and the code memory, which the lane prints, on the lane at its crossings,
-# and leave the stretch row and the model bench's own row at tt out
+# and leave the stretch row and the logic bench's tracking row at tt out
 lane = {printed: (names, low, high) for printed, names, low, high, _ in crossed.rows_of("lane")}
 for figure, name, printed in [("lane.ber_decades", "tracking", "ber_decades"),
                               ("lane.bathtub_ui", "bathtub", "bathtub_ui"),
@@ -146,7 +146,7 @@ good = "lane.eye_snr_long" in limits and "eye_snr_long" not in lane
 print("PASS lane_stretch_eye_snr_not_judged" if good else "FAIL lane_stretch_eye_snr_not_judged: judged or not a row")
 failed += not good
 judged = {name for bench in crossed.BENCHES for _, names, *_ in crossed.rows_of(bench) for name in names.split(", ")}
-model_rows = sorted(row["name"] for row in rows if row["figure"].startswith("model."))
+model_rows = sorted(row["name"] for row in rows if row["figure"].startswith("logic.model_"))
 good = model_rows == ["tracking_typical"] and "tracking_typical" not in judged
 print("PASS model_rows_not_judged" if good else f"FAIL model_rows_not_judged: model rows {model_rows}")
 failed += not good

@@ -320,18 +320,17 @@ except characterise.Failure as error:
 finish()
 PY
 
-# only the lane bench runs the memory deck, since the model bench runs at tt for the tracking row alone
-echo "test_pi_memory: bench modes"
+# the lane bench runs the memory deck apart from its characterisation
+echo "test_pi_memory: memory command"
 python3 - <<'PY' || failures=$((failures + 1))
 import sys
 sys.dont_write_bytecode = True
 sys.path.insert(0, "benches")
 import link
 
-model = link.memory_command("model", "run")
-lane = link.memory_command("lane", "run")
-good = lane is not None and lane[-1] == "--memory-only" and model is None
-print("PASS memory_in_lane_mode_only" if good else f"FAIL memory_in_lane_mode_only: {lane} and {model}")
+command = link.memory_command("run")
+good = command[-1] == "--memory-only" and command[-2] == "run/memory"
+print("PASS memory_apart_from_characterisation" if good else f"FAIL memory_apart_from_characterisation: {command}")
 sys.exit(0 if good else 1)
 PY
 

@@ -34,7 +34,7 @@ CROSSINGS = [
 # corners are furthest from, since each run costs about as much as every block bench together.
 LANE_CROSSINGS = ["ss_n40C_1v71", "ff_100C_1v71"]
 BENCHES = {
-    "lane": {"command": "python3 benches/link.py lane", "cells": "library", "crossings": LANE_CROSSINGS},
+    "lane": {"command": "python3 benches/link.py", "cells": "library", "crossings": LANE_CROSSINGS},
     "pi": {"command": "bash benches/pi.sh", "cells": ["bias", "clk_in", "pi", "clkbuf"]},
     "slicer_offset": {"deck": "benches/slicer_offset.sp", "samples": 40},
     "demux_setup": {"deck": "benches/demux_timing.sp", "params": {"tres_d": "450p", "tres_e": "450p"}},

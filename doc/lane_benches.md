@@ -1,6 +1,6 @@
 # Lane and model benches
 
-The transistor lane runs the codes that the logic finds on the model. Three benches characterise the blocks at the corner that signoff gives them and then use the model. The `lane` bench runs at every corner: it trains and tracks the lane on the link model, prints the model's figures and the interpolator rows, and runs the whole transistor lane in both modes at the codes found. The `model` bench runs at the typical corner alone and does only the characterisation and the model, for the tracking_typical row and the planted slicer fault that aims at it. Both run through one script, `benches/link.py`. The `logic` bench runs the logic's cases around the model through `benches/logic.sh`.
+The transistor lane runs the codes that the logic finds on the model. Two benches characterise the blocks at the corner that signoff gives them and then use the model. The `lane` bench (`benches/link.py`) runs at every corner: it trains and tracks the lane on the link model, prints the model's figures and the interpolator rows, and runs the whole transistor lane in both modes at the codes found. The `logic` bench (`benches/logic.sh`) runs at the typical corner alone. It runs the logic's cases around the model, then trains and tracks on the model and prints those figures under `model_` names, for the tracking_typical row and the planted slicer fault that aims at it.
 
 ## Characterisation
 
@@ -12,13 +12,13 @@ The transistor lane runs the codes that the logic finds on the model. Three benc
 - each slicer's offset and aperture
 - the instant at which each slicer samples for every PI code
 
-The clock path is swept with 32 fF loads on the clock buffer outputs, which the pi bench measured within 2 ps of the real slicer and divider loads. The same sweep gives the interpolator and clock-buffer figures that the lane bench prints for signoff: INL, rising steps and data-to-edge spacing at both outputs, and the interpolators' swing at half steering, output common mode and supply current. The lane bench also runs the interpolators' code-memory deck beside its characterisation and prints its `pi_memory_ps`, which the model bench does not run. `make pi` still runs the pi bench's own sweep at `CORNER` outside sign-off, for design work. It has no mismatch option yet, so the mismatch samples of the PI spacing stay pending (`pi_mismatch_spacing`).
+The clock path is swept with 32 fF loads on the clock buffer outputs, which the pi bench measured within 2 ps of the real slicer and divider loads. The same sweep gives the interpolator and clock-buffer figures that the lane bench prints for signoff: INL, rising steps and data-to-edge spacing at both outputs, and the interpolators' swing at half steering, output common mode and supply current. The lane bench also runs the interpolators' code-memory deck beside its characterisation and prints its `pi_memory_ps`. `make pi` still runs the pi bench's own sweep at `CORNER` outside sign-off, for design work. It has no mismatch option yet, so the mismatch samples of the PI spacing stay pending (`pi_mismatch_spacing`).
 
 ## Model
 
 The model superposes, bit by bit, the pulse response of the transmitter, the channel, the pads and termination and the CTLE at the current boost setting. It samples that waveform at the instants that the characterisation measured for each slicer and PI code, plus jitter, and cuts the decisions into words on the recovered clock with the PI phase unwrapped. Each slicer carries its measured offset plus the specification's untrimmed 3σ bound of 36 mV in the worse direction.
 
-The error rate is estimated for each data decision as Q(margin/σ), with σ from 2 mV rms of input noise and 5 ps rms of random jitter times the local slope, and averaged in the log domain. A rate from the model is an estimate with those assumptions, never a measured one. The lane bench runs the model at every corner and prints its figures (`ber_decades` for the tracking row, `eye_snr_long` for the eye SNR stretch row, `bathtub_ui` for the bathtub row, the vertical margin and the rest) beside its own, none under a name that a lane figure uses. The tracking_typical row reads the model bench's `ber_decades` at the typical corner alone, so that the planted slicer fault reruns only the short model bench, once.
+The error rate is estimated for each data decision as Q(margin/σ), with σ from 2 mV rms of input noise and 5 ps rms of random jitter times the local slope, and averaged in the log domain. A rate from the model is an estimate with those assumptions, never a measured one. The lane bench runs the model at every corner and prints its figures (`ber_decades` for the tracking row, `eye_snr_long` for the eye SNR stretch row, `bathtub_ui` for the bathtub row, the vertical margin and the rest) beside its own, none under a name that a lane figure uses. The tracking_typical row reads the logic bench's `model_ber_decades` at the typical corner alone, so that the planted slicer fault reruns only the short logic bench, once.
 
 ## Lane bench
 
@@ -28,7 +28,7 @@ It then runs the long-mode and short-mode transistor lanes side by side, each in
 
 ## What the lane checks
 
-The bench compares the demultiplexed bits with the PRBS7 that was sent. It also requires every edge bit between two equal data bits to match them, so a slipped or dead edge path counts as bit errors. A run is 304 UI, of which 256 (long) or 272 to 280 (short) bits are compared after the channel flight and settling.
+The bench compares the demultiplexed bits with the PRBS7 that was sent. It also requires every edge bit between two equal data bits to match them, so a slipped or dead edge path counts as bit errors. A run is 304 UI in long mode and 288 UI in short mode, whose channel is 17 UI shorter in flight, so that each compares at least 256 bits after the channel flight and settling.
 
 The same demultiplexed words also go through the Verilated gearbox and PRBS7 checker of `rx_logic`, which is the only place where the logic meets words that the transistors made. The bench measures the model's noiseless eye on the same bits and window, and the slicers' sampling instant (the data clock's edge plus the slicer's characterised aperture) against the centre of the transistor eye.
 

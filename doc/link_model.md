@@ -2,7 +2,7 @@
 
 The link model is a bit-by-bit C++ model of the lane that closes the training and CDR loops through the real logic. It superposes the pulse response of the transmitter, channel, pads and CTLE for every bit that was sent, samples it at the instants that the PI table gives for the code in force, decides each sample in one of the four slicers with its own offset, noise and jitter, and feeds the decisions to `rx_logic`, which Verilator compiles from `rtl/`. The boost setting and PI code that the logic sets then change the response and the sampling instants. Every figure it prints comes from the model, with block data simulated on the schematic at one corner.
 
-`build/bin/rxmodel model` trains the lane from reset on the long and the short channel, tracks a frequency offset with sinusoidal jitter, and estimates the error rate. The `lane` bench runs it through `benches/link.py` at every corner, after `benches/characterise.py` has written the corner's tables, and prints its figures for the tracking, eye SNR and bathtub rows beside the transistor lane's. The `model` bench runs the same command at the typical corner alone, for the tracking_typical row.
+`build/bin/rxmodel model` trains the lane from reset on the long and the short channel, tracks a frequency offset with sinusoidal jitter, and estimates the error rate. The `lane` bench runs it through `benches/link.py` at every corner, after `benches/characterise.py` has written the corner's tables, and prints its figures for the tracking, eye SNR and bathtub rows beside the transistor lane's. The `logic` bench runs the same command at the typical corner alone after its own cases, for the tracking_typical row.
 
 ## Signal path
 
@@ -125,7 +125,7 @@ Every other figure of the tt run was the same as in a run of the same bench on t
 
 ## Agreement with the transistor lane
 
-The `lane` bench compares the model with the transistor lane on the same bits in both modes. After training, `rxmodel wave` writes the model's noiseless slicer input for the 304 PRBS7 bits that the transistor bench sends, at the trained boost setting, with the same start, the last bit held as the bench's source holds it, and no noise, jitter or frequency offset. `rxmeasure eye` then measures it over the transistor eye's window, and the bench prints the model's height and width error as a share of the transistor figure (`model_height_error_pct`, `model_width_error_pct`, and the same under `short_` names for short mode). "Sign-off results" (`doc/results.md`) gives the figures of the sign-off run.
+The `lane` bench compares the model with the transistor lane on the same bits in both modes. After training, `rxmodel wave` writes the model's noiseless slicer input for the PRBS7 bits that the transistor bench sends (304 in long mode, 288 in short mode), at the trained boost setting, with the same start, the last bit held as the bench's source holds it, and no noise, jitter or frequency offset. `rxmeasure eye` then measures it over the transistor eye's window, and the bench prints the model's height and width error as a share of the transistor figure (`model_height_error_pct`, `model_width_error_pct`, and the same under `short_` names for short mode). "Sign-off results" (`doc/results.md`) gives the figures of the sign-off run.
 
 The model's eye lies about 0.045 UI earlier than the transistor eye at tt and ss, and a code trained on the model therefore samples the transistor eye early, by 0.04 to 0.08 UI on the long channel (`doc/notes/lane-sampling-instant.md`). The model takes the delay of the pads, termination and CTLE from small-signal AC tables, while the transistor CTLE slews at the full swing, and the PI's dependence on the codes held before adds up to 9 ps in the same direction.
 
