@@ -31,3 +31,6 @@ The decks of the tt lane bench at its trained codes (long mode boost 16 and code
 | short | 20 ps | 300.7 | 20,725 (3,271) | 134,838 |
 
 The 20 ps cap saves 13 % in both modes. `signoff sim signoff/rx.toml lane` at tt, ss and ff with both changes met every row that the clean-clone run of f602846 met, and missed the same two that it missed (eye_snr at ss, energy_stretch at ff). Against that run, the eye heights moved by −6.7 to +1.1 mV (at most 0.9 %), the eye widths by at most 0.0026 UI, the sampling offsets by +0.0013 to +0.0042 UI, the energy per bit by at most 0.13 % and the model's agreement figures by less than one percentage point. The trained codes did not change. Every change is below the 1.8 ps (0.0036 UI) by which the characterisation's own sweep, run with a 20 ps cap and device bypass, moves the sampling instants, and far from every limit, so the cap was taken, and the 1 % rule of the first trial was dropped for it. No run needed a second attempt.
+
+At the crossing ff_100C_1v71 (`python3 tools/crossed.py --benches lane`, same tree) the short-mode run with the 20 ps cap stopped with "Timestep too small" at the pad's pd2nw diode, at 131 ns with gear and at 59 ns with gear and the 1e12 ohm shunts, and the third attempt, with the trapezoidal rule, finished. It took 695 CPU s for the three attempts. With the 10 ps cap that run had needed one attempt. The lane bench repeats a run that stops early for exactly this case, and its figures come from the attempt that finished (`short_transient_attempts` says which), so the cap was kept. Every check at both crossings was met. The three locked corners needed one attempt in both modes.
+
