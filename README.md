@@ -15,7 +15,7 @@ The bench supplies the 50 µA reference current, the four 1 GHz clock phases and
 
 ## Results
 
-Every figure below comes from the sign-off run inside the clean-clone `.ci/run` of commit f602846, pinned to two cores with an empty HOME. The CTLE stage is the only block drawn. Every bench simulates its extraction (capacitance only, with its parallel fingers merged), and the other blocks come from the schematic with estimated wire loads. The interpolator rows come from the clock-path sweep of the characterisation, which has no CTLE. The model's figures come from the link model on block tables that the lane bench characterised at its corner, except tracking_typical, whose model bench characterised its own. The flow's figures come from the logic's OpenROAD flow at its own slow (ss_n40C_1v60) and fast (ff_n40C_1v95) libraries, and signoff files them under the typical corner. The run ended `SIGNOFF PASS`, with 63 of its 63 spec items passed, and all three planted faults of the lane were caught. `signoff run signoff/ctle.toml` on the drawn stage alone also ended `SIGNOFF PASS`. Note that ngspice's devices are silent in transient, so a transistor run with no errors proves no low error rate.
+Every figure below comes from the sign-off run inside the clean-clone `.ci/run` of commit f602846, pinned to two cores with an empty HOME. The CTLE stage is the only block drawn. Every bench simulates its extraction (capacitance only, with its parallel fingers merged), and the other blocks come from the schematic with estimated wire loads. The interpolator rows come from the clock-path sweep of the characterisation, which has no CTLE. The model's figures come from the link model on block tables that the lane bench characterised at its corner, except tracking_typical, which the logic bench prints from its own characterisation at tt. The flow's figures come from the logic's OpenROAD flow at its own slow (ss_n40C_1v60) and fast (ff_n40C_1v95) libraries, and signoff files them under the typical corner. The run ended `SIGNOFF PASS`, with 63 of its 63 spec items passed, and all three planted faults of the lane were caught. `signoff run signoff/ctle.toml` on the drawn stage alone also ended `SIGNOFF PASS`. Note that ngspice's devices are silent in transient, so a transistor run with no errors proves no low error rate.
 
 | Row | Limit | Worst figure | Corner | Status and source |
 |---|---|---|---|---|

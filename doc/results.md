@@ -27,7 +27,7 @@ The plot shows the long-channel eye at ss at the trained boost 16 and code 43, d
 
 ## Model
 
-The lane bench of the same run trains each channel from reset on the link model with the Verilated logic, then tracks +200 and −200 ppm with 0.2 UIpp of sinusoidal jitter at 2 MHz over 1,048,576 bits on each channel with each offset direction (+36 and −36 mV added to every slicer's measured offset). The error rates are estimates that assume 2 mV rms of input noise and 5 ps rms of random jitter. The trained code is the median of the dithering code over the 512 words after training ends. No tracking run lost lock, and no data decision was wrong. The model bench runs the same model at tt alone for tracking_typical, on its own characterisation.
+The lane bench of the same run trains each channel from reset on the link model with the Verilated logic, then tracks +200 and −200 ppm with 0.2 UIpp of sinusoidal jitter at 2 MHz over 1,048,576 bits on each channel with each offset direction (+36 and −36 mV added to every slicer's measured offset). The error rates are estimates that assume 2 mV rms of input noise and 5 ps rms of random jitter. The trained code is the median of the dithering code over the 512 words after training ends. No tracking run lost lock, and no data decision was wrong. The logic bench runs the same model at tt alone for tracking_typical, on its own characterisation.
 
 | Corner | Long: boost, code, words to train | Long static eye (mV, UI) | Short: boost, code, words to train | Short static eye (mV, UI) | ber_decades (long, short) | Eye SNR, long | Deviation (UI) | Bathtub at 1e-12 (UI, edges) | Vertical margin (mV) | Code memory (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -35,7 +35,7 @@ The lane bench of the same run trains each channel from reset on the link model 
 | ss_100C_1v71 | 16, 43, 11,818 | 825, 0.91 | 4, 62, 3,940 | 779, 0.98 | 468.2, 643.3 | 14.18 | 0.1462 | 0.5261 (−0.271, +0.2548) | 272.5 | 1.44 |
 | ff_n40C_1v89 | 18, 59, 12,880 | 589, 0.93 | 6, 46, 5,002 | 691, 0.98 | 550.6, 1365 | 20.56 | 0.1449 | 0.5276 (−0.276, +0.2521) | 210 | 0.44 |
 
-The tracking row takes the worse of both channels, so its figure at tt is the long channel's 547 decades, and the tracking_typical row on the model bench at tt gave the same. A rate of 10 to the power of minus several hundred is what the model's Gaussian estimate gives, not a rate that the model can resolve, so the datasheet writes it as below 10⁻¹².
+The tracking row takes the worse of both channels, so its figure at tt is the long channel's 547 decades, and the tracking_typical row on the logic bench at tt gave the same. A rate of 10 to the power of minus several hundred is what the model's Gaussian estimate gives, not a rate that the model can resolve, so the datasheet writes it as below 10⁻¹².
 
 The sampling point's peak deviation from the eye centre under the tracking stimulus, lag and dither together, is 0.143 to 0.146 UI with the loop latency of 2.5 words that the registered logic has ("Lane logic registers", section CDR loop). The bathtub is the narrowest of the eight tracking runs, scanned in steps of 1/32 UI from the tracking point, and it stays open 0.526 to 0.538 UI at 10⁻¹², above the project's 0.5 UI. The vertical margin is the slicer offset that can be added to the 36 mV already assumed before the estimate reaches 10⁻¹². The code memory comes from the lane bench's memory decks on the schematic (note "Interpolator code memory"). The eye SNR stretch row (17) is missed at ss (14.18) and met at tt and ff.
 
@@ -66,4 +66,4 @@ Signoff can set the temperature and supply of a row but not the kit's passive co
 | Each termination half drawn at the length of the whole body, 188 Ω differential at tt | `tests/faults/term_leg_length.patch` | return_loss | yes, 7.67 dB at ss |
 | The via stacks on the CTLE tail drains stop at metal 3, so neither tail reaches its source trunk (`signoff/ctle.toml`) | `tests/faults/tail_drain_stack.patch` | lvs | yes |
 
-A planted fault reruns its row at each of the row's corners. The slicer fault therefore aims at tracking_typical, the tracking row at tt alone, which reruns the model bench once instead of three times. Every rerun characterises the faulted copy afresh.
+A planted fault reruns its row at each of the row's corners. The slicer fault therefore aims at tracking_typical, the tracking row at tt alone, which reruns the logic bench once instead of the lane bench three times. Every rerun characterises the faulted copy afresh.

@@ -35,11 +35,11 @@ Until 65a1057, every bench that trains on the model characterised the blocks at 
 
 - The lane bench runs both modes. It characterises once at its corner and trains once for both channels, then runs the two transistor lanes side by side, each in its own run folder with one ngspice thread. The two modes were separate benches, `lane` and `lane_short`, before.
 - The pi bench has left sign-off, and the model bench printed the interpolator rows from the characterisation's own clock-path sweep (note "Interpolator rows from the characterisation"). The lane bench prints them now, from its own characterisation at every corner.
-- The slicer fault aims at the project row tracking_typical, the tracking row at tt alone, so it reruns the model bench once instead of at three corners. The fault still moves a row of the model. Now that every other row of the model reads the lane bench, tracking_typical is the model bench's only row and the model bench runs at tt alone in the sign-off run too.
+- The slicer fault aims at the project row tracking_typical, the tracking row at tt alone, so it reruns one bench at tt instead of at three corners. The fault still moves a row of the model. Every other row of the model reads the lane bench, and tracking_typical was the model bench's only row until the logic bench, which characterises at tt anyway, took it over (section Every bench simulating what it prints).
 
 ## Every bench characterises for itself
 
-Benches share no results and write no cache. The model, lane and logic benches each characterise the blocks in their own run folder, and a planted fault's rerun simulates every deck again on the faulted copy. The lane bench runs the interpolators' memory deck (note "Interpolator code memory") beside its characterisation. Until commit 5786124, `benches/char_tables.py` copied one bench's tables into the others at the same corner, and `benches/deck_cache.py` kept each deck's results under `build/char_cache` for later benches and the faults' reruns. Both were removed because a figure of one bench then came in part from another bench's simulation, and a key that missed an input (a kit file replaced by one of the same size and time, a setting that ngspice reads from its environment) returned another design's results without a warning.
+Benches share no results and write no cache. The lane and logic benches each characterise the blocks in their own run folder, and a planted fault's rerun simulates every deck again on the faulted copy. The lane bench runs the interpolators' memory deck (note "Interpolator code memory") beside its characterisation. Until commit 5786124, `benches/char_tables.py` copied one bench's tables into the others at the same corner, and `benches/deck_cache.py` kept each deck's results under `build/char_cache` for later benches and the faults' reruns. Both were removed because a figure of one bench then came in part from another bench's simulation, and a key that missed an input (a kit file replaced by one of the same size and time, a setting that ngspice reads from its environment) returned another design's results without a warning.
 
 ## Checks of the cut
 
