@@ -55,3 +55,8 @@ export HOLD_SLACK_MARGIN = 0.1
 # are propagated through the built tree, and repairs timing then, in place of the flow's own repair.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(RX_ROOT)/flow/post_cts.tcl
+
+# Skip the second repair on global-route parasitics. The repair after the tree already leaves the
+# registered logic with positive setup slack at the slow library, and the second one cost about
+# 40 CPU seconds for 0.05 ns more of it.
+export SKIP_INCREMENTAL_REPAIR = 1
