@@ -39,10 +39,11 @@ rm -rf "$run/gen" "$run/orfs" "$run/rx_logic.sdc" "$run/corner_slow.rpt" "$run/c
 python3 tools/gen_tables.py --out "$run/gen" > "$run/gen.log" 2>&1 || { cat "$run/gen.log" >&2; stop "tools/gen_tables.py failed"; }
 python3 tools/flow_sdc.py --table flow/clock_timing.csv --out "$run/rx_logic.sdc" || stop "no SDC"
 
-# the stock flow, two cores
+# Run the stock flow on one thread. It gives the same result as two, and the threads' waiting cost
+# about 20 CPU seconds in placement and the clock tree, where CPU time counts on the shared CI cores.
 export RX_ROOT=$root RX_FLOW_GEN=$run/gen RX_FLOW_SDC=$run/rx_logic.sdc
 export TMPDIR=/tmp
-orfs=(make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$run/orfs" NUM_CORES=2)
+orfs=(make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$run/orfs" NUM_CORES=1)
 echo "flow: ${orfs[*]} synth floorplan place cts route finish" >&2
 start=$(date +%s.%N)
 /usr/bin/time -f '%U %S %e' -o "$run/orfs_time.txt" "${orfs[@]}" synth floorplan place cts route finish \
