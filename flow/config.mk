@@ -60,3 +60,8 @@ export POST_CTS_TCL = $(RX_ROOT)/flow/post_cts.tcl
 # registered logic with positive setup slack at the slow library, and the second one cost about
 # 40 CPU seconds for 0.05 ns more of it.
 export SKIP_INCREMENTAL_REPAIR = 1
+
+# Skip the stages' metric reports, about 20 CPU seconds that leave the result unchanged, and keep
+# the final report's (PRE_FINAL_REPORT_TCL), which holds the figures that the flow bench reads.
+export SKIP_REPORT_METRICS = 1
+export PRE_FINAL_REPORT_TCL = $(RX_ROOT)/flow/final_metrics.tcl
