@@ -6,7 +6,7 @@
 
 | Command | What it does |
 |---|---|
-| `make flow` | `tools/flow.sh build/flow` (or `FLOW_RUN=DIR`): writes the generated sources and the SDC into the run folder, runs `make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=build/flow/orfs NUM_CORES=2 synth floorplan place cts route finish`, then `flow/report_corner.tcl` at each corner, and prints `flow_cpu_s` and `flow_wall_s` |
+| `make flow` | `tools/flow.sh build/flow` (or `FLOW_RUN=DIR`): writes the generated sources and the SDC into the run folder, runs `make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=build/flow/orfs NUM_CORES=1 synth floorplan place cts route finish`, then `flow/report_corner.tcl` at each corner, and prints `flow_cpu_s` and `flow_wall_s` |
 | `python3 tools/flow_report.py build/flow` | Prints the bench's figures from that run's reports, and its worst setup paths on standard error |
 | `signoff sim signoff/rx.toml flow --corner tt_027C_1v80` | The flow bench: the same script in `$SIGNOFF_DIR/flow`, never an earlier run from `build/`, and the rows judged |
 | `make clock-timing` | Measures the divider and demultiplexer again and rewrites `flow/clock_timing.csv` (below) |
@@ -17,6 +17,7 @@ The flow needs `$FLOW_HOME` (ORFS's `flow` folder) and `$PDK_ROOT`, and writes o
 |---|---|
 | `flow/config.mk` | The ORFS design configuration |
 | `flow/post_cts.tcl` | POST_CTS_TCL: reads the SDC again with the tree built, repairs timing and legalises |
+| `flow/final_metrics.tcl` | PRE_FINAL_REPORT_TCL: turns the metric reports back on for the final report, whose power and area the flow bench reads |
 | `flow/report_corner.tcl` | Times the routed block at one library corner alone |
 | `flow/clock_timing.csv` | The divider's and demultiplexer's delays at four corners, written by `make clock-timing` |
 | `tools/clock_timing.py`, `benches/clock_timing.sp` | The bench that writes that table |
@@ -61,7 +62,7 @@ The flow's stock repair after the clock tree is off (`SKIP_CTS_REPAIR_TIMING = 1
 
 ## Other settings
 
-`SYNTH_ARGS = -noabc` leaves the mapping to the flow's own abc: the mapped netlist had −14.4 ns of setup slack at the slow corner before placement, against −19.8 ns with Yosys's abc pass in synth. `ADDER_MAP_FILE` is empty, so adders are mapped through the Kogge-Stone carry and abc rather than the kit's full-adder cells, whose carry takes 1.3 ns a stage at the slow library. `SYNTH_KEEP_MODULES` keeps `loop_candidates` a module of its own, because flattened, abc shares one adder behind the vote's select and the half word between the vote and the loop's step then holds an add. `CORE_UTILIZATION = 30` and `PLACE_DENSITY = 0.45` start detailed route from fewer violations. Detailed route finds its own pin access, since the access that global route stores misses the antenna diodes that its repair inserts (note "Flow run time").
+`SYNTH_ARGS = -noabc` leaves the mapping to the flow's own abc: the mapped netlist had −14.4 ns of setup slack at the slow corner before placement, against −19.8 ns with Yosys's abc pass in synth. `ADDER_MAP_FILE` is empty, so adders are mapped through the Kogge-Stone carry and abc rather than the kit's full-adder cells, whose carry takes 1.3 ns a stage at the slow library. `SYNTH_KEEP_MODULES` keeps `loop_candidates` a module of its own, because flattened, abc shares one adder behind the vote's select and the half word between the vote and the loop's step then holds an add. `CORE_UTILIZATION = 30` and `PLACE_DENSITY = 0.45` start detailed route from fewer violations. Detailed route finds its own pin access, since the access that global route stores misses the antenna diodes that its repair inserts (note "Flow run time"). The flow runs on one thread, skips the second repair on global-route parasitics (`SKIP_INCREMENTAL_REPAIR = 1`) and writes the metric reports of the final report alone (`SKIP_REPORT_METRICS = 1`, with `flow/final_metrics.tcl` turning them on again there), which together cut its CPU time by about a quarter with every flow row still met. A run whose detailed route ends on an antenna violation inserts a diode and routes again with fresh pin access, about 195 CPU seconds more.
 
 ## Figures
 

@@ -151,13 +151,16 @@ An earlier pass at commit 456ecc4, with a baseline run only after every fourth c
 
 ## Every bench simulating what it prints
 
-Once the shared tables and the deck cache were removed, every model, logic and fault bench characterised for itself, which costs about 2 CPU minutes each. Three levers were tried to pay for it.
+Once the shared tables and the deck cache were removed, every model, logic and fault bench characterised for itself, which costs about 2 CPU minutes each. Six levers were tried to pay for it.
 
 | Lever | Result | Record |
 |---|---|---|
 | One quadrant select for each interpolator, ahead of or behind 16 cells of 11 devices | Not taken. Every variant missed pi_memory at tt (6 to 56 ps against 3 ps), because swapping the shared lines at a sign change kicks clk_in's outputs | note "Interpolator with one quadrant select" |
 | Memory decks whose cases end on the first code that loads a new sign | Taken for what they measure. Four end codes need four reference codes, so the two decks took 5 to 30 % more CPU time than the old deck on the same core | note "Interpolator code memory" |
 | Demultiplexer samples held on ck2 and ck4b, 8 flops of the lane at 1 GHz instead of 20 | Taken, for 0.21 pJ/bit less at tt. The transient's CPU time did not move | note "Demultiplexer on slower clocks" |
+| The lane transient's step capped at 20 ps instead of 10 ps, and 288 UI instead of 304 in short mode | Taken. The cap saved 13 % of each transient in both modes at tt, side by side on idle cores, and the short run compares 256 bits instead of 272. Every row stayed met at the three corners and both crossings, with the eyes within 0.9 % and the sampling offsets within 0.0042 UI | note "Lane transient solver settings" |
+| tracking_typical read from the logic bench, which characterises at tt and now also trains and tracks on the model there, and no model bench | Taken. One characterisation fewer a run, about 2 CPU minutes, and the slicer fault reruns the logic bench, which it fails at 0 decades | this section |
+| The stock flow without its incremental repair after global route, on one thread, and with the metric reports of the final stage alone | Taken, every flow row met | note "Flow run time" |
 
 `make transient-cost CORNER=tt_027C_1v80 BOOST=16 CODE=53` ran the long-mode transient at the trained codes on the tree before the demultiplexer change (e7fe778, whose circuits are those of 5786124) and on f602846, side by side on cores 0 and 1 with the other cores idle, then again with the cores swapped. Each pair gave the same time to within 0.2 %: 270.6 and 270.6 CPU s, then 292.0 and 292.5 CPU s, that is 1.06 and 1.14 CPU s a checked bit (record "Cost of one lane transient"). Every lane transient of the f602846 sign-off run took 1.10 to 1.74 CPU s a checked bit, under the aim of 2, on cores where the fixed loop took about 1.55 s.
 

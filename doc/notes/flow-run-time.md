@@ -26,7 +26,7 @@ The kit's cells need about 280 CPU seconds of pin access on this machine for 238
 
 ## What remains
 
-With attempt 3, on the RTL of bc4c704, the run took 1419 CPU seconds (23.7 CPU minutes) and 13.6 minutes of wall time in `make flow`, and 1370 CPU seconds in the flow bench: synthesis 17, floorplan 32, placement 78, clock tree 203, global route 536 (pin access about 275, repair_timing about 220), detailed route 491, the rest 60. About 6 CPU minutes are the two repair_timing calls after the tree and after global route on setup paths that miss by 13 ns; they should shrink once the registered RTL lands. SKIP_INCREMENTAL_REPAIR = 1 would drop the second one and about 2.5 CPU minutes today, but it would also drop the repair on global-route parasitics that the registered RTL may need to close, so it stays on. The remaining pin access (about 4.6 CPU minutes) and detailed routing (8.2) are the kit's cost on this machine. The 15 CPU minutes of the budget are not met.
+With attempt 3, on the RTL of bc4c704, the run took 1419 CPU seconds (23.7 CPU minutes) and 13.6 minutes of wall time in `make flow`, and 1370 CPU seconds in the flow bench: synthesis 17, floorplan 32, placement 78, clock tree 203, global route 536 (pin access about 275, repair_timing about 220), detailed route 491, the rest 60. About 6 CPU minutes are the two repair_timing calls after the tree and after global route on setup paths that miss by 13 ns; they should shrink once the registered RTL lands. SKIP_INCREMENTAL_REPAIR = 1 would drop the second one and about 2.5 CPU minutes, but it would also drop the repair on global-route parasitics that the RTL of bc4c704 might have needed, so it stayed on then. The registered logic closes without it (attempt 5). The remaining pin access (about 4.6 CPU minutes) and detailed routing (8.2) are the kit's cost on this machine. The 15 CPU minutes of the budget are not met.
 
 ## Trials on the registered logic
 
