@@ -10,24 +10,24 @@ CPU time moves with the load on the machine, so a change in run time is judged b
 
 ## Ledger
 
-`make ledger` prints the ledger of the last test and sign-off run from the CPU times in `build/cpu/`. A command bench reports its own CPU time (`bench_cpu_s`), and the rest of the sign-off run is taken as the difference. `.ci/run` times a fixed loop (`tools/speed_probe.sh`) on the first core of its affinity at its start and end, and the ledger also gives each part per second of the loop's mean time, so that runs on different days can be compared. The README gives the ledgers of the last two clean-clone runs. The earlier ones, all pinned to two cores with an empty HOME, were these (CPU minutes):
+`make ledger` prints the ledger of the last test and sign-off run from the CPU times in `build/cpu/`. A command bench reports its own CPU time (`bench_cpu_s`), and the rest of the sign-off run is taken as the difference. `.ci/run` times a fixed loop (`tools/speed_probe.sh`) on the first core of its affinity at its start and end, and the ledger also gives each part per second of the loop's mean time, so that runs on different days can be compared. The README gives the ledgers of the runs that compare the shared results with their removal. The earlier ones, all pinned to two cores with an empty HOME, were these (CPU minutes):
 
-| Part | 2c7543c | b365ca3 | 65a1057 | 5857e32 |
-|---|---|---|---|---|
-| Project tests and their builds (`make test`) | 1.6 | 1.9 | 1.9 | 1.8 |
-| Drawn CTLE stage (`signoff run signoff/ctle.toml`) | 0.6 | 0.6 | 0.6 | 0.5 |
-| lane, tt / ss / ff (both modes from b365ca3 on) | 18.1 / 20.8 / 21.9 | 41.1 / 48.0 / 45.8 | 40.5 / 38.3 / 36.9 | 47.2 / 49.6 / 43.5 |
-| lane_short, tt / ss / ff | 24.8 / 27.7 / 26.1 | in lane | in lane | in lane |
-| model, tt / ss / ff | 6.6 / 6.3 / 5.1 | 6.8 / 6.7 / 7.4 | 21.1 / 20.7 / 21.2 | 18.9 / 18.8 / 20.2 |
-| logic | 5.7 | 6.6 | 0.1 | 0.2 |
-| pi, tt / ss / ff | 7.2 / 8.0 / 7.9 | outside sign-off | outside sign-off | outside sign-off |
-| Fault cdr_vote_swapped (logic bench) | 6.4 | 6.8 | 0.3 | 0.3 |
-| Fault slicer_pair_width (model bench) | 7.2 / 6.3 / 7.6 (tt / ss / ff) | 6.7 (tt alone) | 21.3 (tt alone) | 3.1 (tt alone) |
-| Fault term_leg_length, deck benches, fault builds and signoff itself | 6.4 | 6.6 | 6.0 | 6.2 |
-| Whole `signoff run signoff/rx.toml` | 220.0 | 182.5 | 206.5 | 208.0 |
-| Wall time of the whole `.ci/run` | 133.0 minutes | 98.8 minutes | 111.5 minutes | 113.0 minutes |
+| Part | 2c7543c | b365ca3 | 65a1057 | 5857e32 | bc4c704 |
+|---|---|---|---|---|---|
+| Project tests and their builds (`make test`) | 1.6 | 1.9 | 1.9 | 1.8 | 1.5 |
+| Drawn CTLE stage (`signoff run signoff/ctle.toml`) | 0.6 | 0.6 | 0.6 | 0.5 | 0.4 |
+| lane, tt / ss / ff (both modes from b365ca3 on) | 18.1 / 20.8 / 21.9 | 41.1 / 48.0 / 45.8 | 40.5 / 38.3 / 36.9 | 47.2 / 49.6 / 43.5 | 31.2 / 32.0 / 28.2 |
+| lane_short, tt / ss / ff | 24.8 / 27.7 / 26.1 | in lane | in lane | in lane | in lane |
+| model, tt / ss / ff | 6.6 / 6.3 / 5.1 | 6.8 / 6.7 / 7.4 | 21.1 / 20.7 / 21.2 | 18.9 / 18.8 / 20.2 | 11.7 / 11.4 / 12.2 |
+| logic | 5.7 | 6.6 | 0.1 | 0.2 | 0.1 |
+| pi, tt / ss / ff | 7.2 / 8.0 / 7.9 | outside sign-off | outside sign-off | outside sign-off | outside sign-off |
+| Fault cdr_vote_swapped (logic bench) | 6.4 | 6.8 | 0.3 | 0.3 | 0.2 |
+| Fault slicer_pair_width (model bench) | 7.2 / 6.3 / 7.6 (tt / ss / ff) | 6.7 (tt alone) | 21.3 (tt alone) | 3.1 (tt alone) | 1.6 (tt alone) |
+| Fault term_leg_length, deck benches, fault builds and signoff itself | 6.4 | 6.6 | 6.0 | 6.2 | 3.9 |
+| Whole `signoff run signoff/rx.toml` | 220.0 | 182.5 | 206.5 | 208.0 | 132.5 |
+| Wall time of the whole `.ci/run` | 133.0 minutes | 98.8 minutes | 111.5 minutes | 113.0 minutes | 72.5 minutes |
 
-The unchanged commit 2c7543c ran on cores 6 and 7 while the other six cores ran development jobs, and ended in `SIGNOFF FAIL` only because the moved figures of the lock were missing. Commit b365ca3 ran with the other cores idle. Commit 65a1057 ran while `make crossed` used four other cores for the first 45 minutes and one lane bench ran on six cores for about 25 minutes. Commit 5857e32 ran while OpenROAD runs of other work ran one at a time on core 7. None of these runs timed the fixed loop, and the loop took between 1.27 and 3.00 s on idle cores during that work, so their figures compare only roughly with later ones.
+The unchanged commit 2c7543c ran on cores 6 and 7 while the other six cores ran development jobs, and ended in `SIGNOFF FAIL` only because the moved figures of the lock were missing. Commit b365ca3 ran with the other cores idle. Commit 65a1057 ran while `make crossed` used four other cores for the first 45 minutes and one lane bench ran on six cores for about 25 minutes. Commit 5857e32 ran while OpenROAD runs of other work ran one at a time on core 7. Commit bc4c704, the last before the registered logic and its flow, ran beside development jobs on the other six cores, and the same loop timed on cores 0 and 1 took 2.260, 3.001 and 2.484, 2.387 s before and after it (52.3 sign-off CPU minutes per second of the loop). The first four runs did not time the fixed loop, and the loop took between 1.27 and 3.00 s on idle cores during that work, so their figures compare only roughly with later ones.
 
 ## Cuts to the run
 
