@@ -15,7 +15,7 @@ The bench supplies the 50 µA reference current, the four 1 GHz clock phases and
 
 ## Results
 
-Every figure below comes from the sign-off run inside the clean-clone `.ci/run` of commit f602846, pinned to two cores with an empty HOME. The CTLE stage is the only block drawn. Every bench simulates its extraction (capacitance only, with its parallel fingers merged), and the other blocks come from the schematic with estimated wire loads. The interpolator rows come from the clock-path sweep of the characterisation, which has no CTLE. The model's figures come from the link model on block tables that the lane bench characterised at its corner, except tracking_typical, which the logic bench prints from its own characterisation at tt. The flow's figures come from the logic's OpenROAD flow at its own slow (ss_n40C_1v60) and fast (ff_n40C_1v95) libraries, and signoff files them under the typical corner. The run ended `SIGNOFF PASS`, with 63 of its 63 spec items passed, and all three planted faults of the lane were caught. `signoff run signoff/ctle.toml` on the drawn stage alone also ended `SIGNOFF PASS`. Note that ngspice's devices are silent in transient, so a transistor run with no errors proves no low error rate.
+Every figure below comes from the sign-off run inside the clean-clone `.ci/run` of commit 0843df9, pinned to two cores with an empty HOME. The CTLE stage is the only block drawn. Every bench simulates its extraction (capacitance only, with its parallel fingers merged), and the other blocks come from the schematic with estimated wire loads. The interpolator rows come from the clock-path sweep of the characterisation, which has no CTLE. The model's figures come from the link model on block tables that the lane bench characterised at its corner, except tracking_typical, which the logic bench prints from its own characterisation at tt. The flow's figures come from the logic's OpenROAD flow at its own slow (ss_n40C_1v60) and fast (ff_n40C_1v95) libraries, and signoff files them under the typical corner. The run ended `SIGNOFF PASS`, with 63 of its 63 spec items passed, and all three planted faults of the lane were caught. `signoff run signoff/ctle.toml` on the drawn stage alone also ended `SIGNOFF PASS`. Note that ngspice's devices are silent in transient, so a transistor run with no errors proves no low error rate.
 
 | Row | Limit | Worst figure | Corner | Status and source |
 |---|---|---|---|---|
@@ -30,17 +30,17 @@ Every figure below comes from the sign-off run inside the clean-clone `.ci/run` 
 | prbs_typical_bits | ≥ 254 bits at tt | 256 bits | tt_027C_1v80 | met, schematic with the extracted CTLE stage |
 | prbs_long | 0 bits | 0 bits | tt_027C_1v80 | met, schematic with the extracted CTLE stage |
 | prbs_long_bits | ≥ 254 bits | 256 bits | tt_027C_1v80 | met, schematic with the extracted CTLE stage |
-| eye_height | ≥ 120 mV at ss | 778.88 mV | ss_100C_1v71 | met, schematic with the extracted CTLE stage |
-| eye_width | ≥ 0.45 UI at ss | 0.89466 UI | ss_100C_1v71 | met, schematic with the extracted CTLE stage |
-| energy | ≤ 24 pJ/bit at tt | 11.54 pJ/bit | tt_027C_1v80 | met, schematic with the extracted CTLE stage |
-| energy_stretch | ≤ 12 pJ/bit at tt (stretch) | 11.54 pJ/bit | tt_027C_1v80 | met, schematic with the extracted CTLE stage |
-| model_height_long | ≤ 20 % | 10.22 % | tt_027C_1v80 | met, model against the schematic with the extracted CTLE stage |
-| model_width_long | ≤ 20 % | 1.11 % | ff_n40C_1v89 | met, model against the schematic with the extracted CTLE stage |
+| eye_height | ≥ 120 mV at ss | 772.2 mV | ss_100C_1v71 | met, schematic with the extracted CTLE stage |
+| eye_width | ≥ 0.45 UI at ss | 0.89675 UI | ss_100C_1v71 | met, schematic with the extracted CTLE stage |
+| energy | ≤ 24 pJ/bit at tt | 11.525 pJ/bit | tt_027C_1v80 | met, schematic with the extracted CTLE stage |
+| energy_stretch | ≤ 12 pJ/bit at tt (stretch) | 11.525 pJ/bit | tt_027C_1v80 | met, schematic with the extracted CTLE stage |
+| model_height_long | ≤ 20 % | 10.61 % | tt_027C_1v80 | met, model against the schematic with the extracted CTLE stage |
+| model_width_long | ≤ 20 % | 1.22 % | ff_n40C_1v89 | met, model against the schematic with the extracted CTLE stage |
 | prbs_short | 0 bits | 0 bits | tt_027C_1v80 | met, schematic with the extracted CTLE stage |
-| prbs_short_bits | ≥ 254 bits | 272 bits | tt_027C_1v80 | met, schematic with the extracted CTLE stage |
-| model_height_short | ≤ 20 % | 17.99 % | ss_100C_1v71 | met, model against the schematic with the extracted CTLE stage |
-| model_width_short | ≤ 20 % | 0.85 % | tt_027C_1v80 | met, model against the schematic with the extracted CTLE stage |
-| energy_short | recorded at tt for the datasheet | 9.7596 pJ/bit | tt_027C_1v80 | measured, schematic with the extracted CTLE stage |
+| prbs_short_bits | ≥ 254 bits | 256 bits | tt_027C_1v80 | met, schematic with the extracted CTLE stage |
+| model_height_short | ≤ 20 % | 17.79 % | ss_100C_1v71 | met, model against the schematic with the extracted CTLE stage |
+| model_width_short | ≤ 20 % | 0.59 % | tt_027C_1v80 | met, model against the schematic with the extracted CTLE stage |
+| energy_short | recorded at tt for the datasheet | 9.7478 pJ/bit | tt_027C_1v80 | measured, schematic with the extracted CTLE stage |
 | tracking | ≥ 12 decades | 468.2 decades | ss_100C_1v71 | met, model on tables with the extracted CTLE stage |
 | eye_snr | ≥ 17 (stretch) | 14.18 | ss_100C_1v71 | missed, model on tables with the extracted CTLE stage |
 | logic_failures | 0 checks | 0 checks | tt_027C_1v80 | met, model on tables with the extracted CTLE stage |
@@ -50,10 +50,10 @@ Every figure below comes from the sign-off run inside the clean-clone `.ci/run` 
 | reset_checked | ≥ 1 output | 77 outputs | tt_027C_1v80 | met, Icarus |
 | route_violations | 0 violations | 0 violations | | met, OpenROAD flow |
 | antenna_violations | 0 violations | 0 violations | | met, OpenROAD flow |
-| setup_slow | ≥ 0 ns with a 5% derate | 0.2069 ns | ss_n40C_1v60 library | met, OpenROAD flow |
-| hold_slow | ≥ 0 ns with a 5% derate | 0.3265 ns | ss_n40C_1v60 library | met, OpenROAD flow |
-| setup_fast | ≥ 0 ns with a 5% derate | 1.3482 ns | ff_n40C_1v95 library | met, OpenROAD flow |
-| hold_fast | ≥ 0 ns with a 5% derate | 0.1771 ns | ff_n40C_1v95 library | met, OpenROAD flow |
+| setup_slow | ≥ 0 ns with a 5% derate | 0.1575 ns | ss_n40C_1v60 library | met, OpenROAD flow |
+| hold_slow | ≥ 0 ns with a 5% derate | 0.3227 ns | ss_n40C_1v60 library | met, OpenROAD flow |
+| setup_fast | ≥ 0 ns with a 5% derate | 1.3028 ns | ff_n40C_1v95 library | met, OpenROAD flow |
+| hold_fast | ≥ 0 ns with a 5% derate | 0.1774 ns | ff_n40C_1v95 library | met, OpenROAD flow |
 | ctle_cm_out | 1.2 to 1.4 V | 1.2346 V | ss_100C_1v71 | met, schematic with the extracted CTLE stage |
 | ctle_pair_margin | ≥ 0 mV | 301.61 mV | ss_100C_1v71 | met, schematic with the extracted CTLE stage |
 | ctle_tail_margin | ≥ 150 mV | 168.62 mV | ss_100C_1v71 | met, schematic with the extracted CTLE stage |
@@ -68,21 +68,21 @@ Every figure below comes from the sign-off run inside the clean-clone `.ci/run` 
 | pi_cm_low | ≥ 1.25 V | 1.3653 V | ss_100C_1v71 | met, schematic |
 | pi_cm_high | ≤ 1.6 V | 1.5019 V | ff_n40C_1v89 | met, schematic |
 | pi_supply | ≤ 2.7 mA | 2.547 mA | ff_n40C_1v89 | met, schematic |
-| lane_sample_offset | −0.1 to 0.1 UI | −0.0528 UI | ss_100C_1v71 | met, schematic with the extracted CTLE stage |
-| lane_short_sample_offset | −0.1 to 0.1 UI | −0.0321 UI | ss_100C_1v71 | met, schematic with the extracted CTLE stage |
+| lane_sample_offset | −0.1 to 0.1 UI | −0.0495 UI | ss_100C_1v71 | met, schematic with the extracted CTLE stage |
+| lane_short_sample_offset | −0.1 to 0.1 UI | −0.028 UI | ss_100C_1v71 | met, schematic with the extracted CTLE stage |
 | lane_checker_errors | 0 bits | 0 bits | tt_027C_1v80 | met, Verilated logic on the transistor words |
 | lane_checker_bits | ≥ 96 bits | 112 bits | tt_027C_1v80 | met, Verilated logic on the transistor words |
 | lane_short_checker_errors | 0 bits | 0 bits | tt_027C_1v80 | met, Verilated logic on the transistor words |
-| lane_short_checker_bits | ≥ 96 bits | 128 bits | tt_027C_1v80 | met, Verilated logic on the transistor words |
+| lane_short_checker_bits | ≥ 96 bits | 112 bits | tt_027C_1v80 | met, Verilated logic on the transistor words |
 | pi_memory | ≤ 3 ps | 1.44 ps | ss_100C_1v71 | met, schematic |
 | bathtub | ≥ 0.5 UI | 0.5261 UI | ss_100C_1v71 | met, model on tables with the extracted CTLE stage |
 | tracking_typical | ≥ 12 decades at tt | 547 decades | tt_027C_1v80 | met, model on tables with the extracted CTLE stage |
-| reset_recovery_slow, reset_recovery_fast | ≥ 0 ns | 1.2724 ns, 1.8052 ns | ss_n40C_1v60, ff_n40C_1v95 libraries | met, OpenROAD flow |
-| reset_removal_slow, reset_removal_fast | ≥ 0 ns | 0.1568 ns, 0.1313 ns | ss_n40C_1v60, ff_n40C_1v95 libraries | met, OpenROAD flow |
-| demux_crossing_setup_slow, demux_crossing_setup_fast | ≥ 0 ns | 0.6978 ns, 1.3482 ns | ss_n40C_1v60, ff_n40C_1v95 libraries | met, OpenROAD flow with the demultiplexer's simulated delays |
-| demux_crossing_hold_slow, demux_crossing_hold_fast | ≥ 0 ns | 1.077 ns, 1.5805 ns | ss_n40C_1v60, ff_n40C_1v95 libraries | met, OpenROAD flow with the demultiplexer's simulated delays |
+| reset_recovery_slow, reset_recovery_fast | ≥ 0 ns | 1.2724 ns, 1.8053 ns | ss_n40C_1v60, ff_n40C_1v95 libraries | met, OpenROAD flow |
+| reset_removal_slow, reset_removal_fast | ≥ 0 ns | 0.1563 ns, 0.1309 ns | ss_n40C_1v60, ff_n40C_1v95 libraries | met, OpenROAD flow |
+| demux_crossing_setup_slow, demux_crossing_setup_fast | ≥ 0 ns | 0.5876 ns, 1.3028 ns | ss_n40C_1v60, ff_n40C_1v95 libraries | met, OpenROAD flow with the demultiplexer's simulated delays |
+| demux_crossing_hold_slow, demux_crossing_hold_fast | ≥ 0 ns | 1.0906 ns, 1.5856 ns | ss_n40C_1v60, ff_n40C_1v95 libraries | met, OpenROAD flow with the demultiplexer's simulated delays |
 
-The rows from return_loss to hold_fast are the specification's, and the rest are the project's. The flow placed and routed 8,345 cells (taps included) in 62,417 µm² and reported 21.1 mW at the slow and 31.2 mW at the fast library with its default switching activity. "Sign-off results" gives signoff's own table of the same run, the lane and model figures at each corner, the logic bench, the crossed corners and the planted faults.
+The rows from return_loss to hold_fast are the specification's, and the rest are the project's. The flow placed and routed 8,301 cells (taps included) in 61,788 µm² and reported 20.9 mW at the slow and 31.0 mW at the fast library with its default switching activity. "Sign-off results" gives signoff's own table of the same run, the lane and model figures at each corner, the logic bench, the crossed corners and the planted faults.
 
 ## Running it
 
@@ -132,11 +132,11 @@ In the first two runs the lane and logic benches copied the characterisation of 
 
 ## Layout
 
-The CTLE stage is the only block drawn. `layout/ctle_stage.py` draws it with gdstk into `build/gds/ctle_stage.gds` at build time, and both stages of `ctle` instantiate it. It measures 70.3 µm by 127.9 µm, 8996 µm² (signoff's `ctle_stage.area_um2` of 8995.7 µm², from `signoff run signoff/ctle.toml` in the clean-clone `.ci/run` of commit f602846). Its own configuration, `signoff/ctle.toml`, checks DRC and LVS and runs the ctle bench on the extraction. Every bench of `signoff/rx.toml` simulates the same extraction. "Drawn CTLE stage" describes the floorplan, the extraction and the finger merge.
+The CTLE stage is the only block drawn. `layout/ctle_stage.py` draws it with gdstk into `build/gds/ctle_stage.gds` at build time, and both stages of `ctle` instantiate it. It measures 70.3 µm by 127.9 µm, 8996 µm² (signoff's `ctle_stage.area_um2` of 8995.7 µm², from `signoff run signoff/ctle.toml` in the clean-clone `.ci/run` of commit 0843df9). Its own configuration, `signoff/ctle.toml`, checks DRC and LVS and runs the ctle bench on the extraction. Every bench of `signoff/rx.toml` simulates the same extraction. "Drawn CTLE stage" describes the floorplan, the extraction and the finger merge.
 
 ![CTLE stage layout](doc/plots/ctle_stage_layout.png)
 
-The plot was drawn by `make layout-png` from the layout of commit f602846.
+The plot was drawn by `make layout-png` from the layout of commit 0843df9.
 
 ## Logic
 

@@ -1,6 +1,6 @@
 # Sign-off results
 
-Every figure here comes from the sign-off run inside the clean-clone `.ci/run` of commit f602846, pinned to two cores with an empty HOME, unless its paragraph names another run. The CTLE stage is the only block drawn. Every bench simulates its extraction (capacitance only, with its parallel fingers merged), and the other blocks come from the schematic with estimated wire loads. The model's figures come from the link model on block tables that each bench characterised in its own run folder at its corner.
+Every figure here comes from the sign-off run inside the clean-clone `.ci/run` of commit 0843df9, pinned to two cores with an empty HOME, unless its paragraph names another run. The CTLE stage is the only block drawn. Every bench simulates its extraction (capacitance only, with its parallel fingers merged), and the other blocks come from the schematic with estimated wire loads. The model's figures come from the link model on block tables that each bench characterised in its own run folder at its corner.
 
 The run ended `SIGNOFF PASS`, with 63 of 63 spec items passed, and all three planted faults of the lane were caught. `signoff run signoff/ctle.toml` on the drawn stage alone also ended `SIGNOFF PASS`. The README gives the worst figure of every row. signoff words every status as "on the schematic", because most blocks are, so the README's statuses name the real source.
 
@@ -10,14 +10,14 @@ The table gives the lane bench of the same run at every corner in both modes, ea
 
 | Mode | Corner | Boost, code (model) | Bit errors | Bits | Checker errors | Checker bits | Eye height (mV) | Eye width (UI) | Model height (mV) | Model width (UI) | Height error (%) | Width error (%) | Sampling offset (UI) | pJ/bit | Transient attempts |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| long | tt_027C_1v80 | 16, 53 | 0 | 256 | 0 | 112 | 582 | 0.92 | 642 | 0.92 | 10.2 | 0.5 | −0.042 | 11.54 | 1 |
-| long | ss_100C_1v71 | 16, 43 | 0 | 264 | 0 | 112 | 779 | 0.89 | 827 | 0.90 | 6.1 | 0.4 | −0.053 | 9.11 | 1 |
-| long | ff_n40C_1v89 | 18, 59 | 0 | 256 | 0 | 112 | 571 | 0.91 | 600 | 0.92 | 5.1 | 1.1 | −0.049 | 14.76 | 1 |
-| short | tt_027C_1v80 | 5, 7 | 0 | 272 | 0 | 128 | 657 | 0.98 | 745 | 0.97 | 13.4 | 0.8 | −0.020 | 9.76 | 1 |
-| short | ss_100C_1v71 | 4, 62 | 0 | 280 | 0 | 144 | 658 | 0.97 | 776 | 0.97 | 18.0 | 0.2 | −0.032 | 7.75 | 1 |
-| short | ff_n40C_1v89 | 6, 46 | 0 | 280 | 0 | 144 | 643 | 0.97 | 689 | 0.97 | 7.1 | 0.1 | −0.027 | 12.41 | 1 |
+| long | tt_027C_1v80 | 16, 53 | 0 | 256 | 0 | 112 | 580 | 0.92 | 642 | 0.92 | 10.61 | 0.54 | −0.0402 | 11.53 | 1 |
+| long | ss_100C_1v71 | 16, 43 | 0 | 264 | 0 | 112 | 772 | 0.90 | 827 | 0.90 | 7.05 | 0.16 | −0.0495 | 9.11 | 1 |
+| long | ff_n40C_1v89 | 18, 59 | 0 | 256 | 0 | 112 | 568 | 0.91 | 600 | 0.92 | 5.60 | 1.22 | −0.0465 | 14.76 | 1 |
+| short | tt_027C_1v80 | 5, 7 | 0 | 256 | 0 | 112 | 658 | 0.97 | 745 | 0.97 | 13.27 | 0.59 | −0.0180 | 9.75 | 1 |
+| short | ss_100C_1v71 | 4, 62 | 0 | 264 | 0 | 128 | 659 | 0.96 | 776 | 0.97 | 17.79 | 0.42 | −0.0280 | 7.75 | 1 |
+| short | ff_n40C_1v89 | 6, 46 | 0 | 264 | 0 | 128 | 644 | 0.97 | 689 | 0.97 | 6.92 | 0.21 | −0.0259 | 12.42 | 1 |
 
-Every code that the logic trained on the model samples the transistor eye early, by 0.020 to 0.053 UI, because the model's eye lies earlier than the transistor eye (note "Sampling instant of the trained lane"). The model's eye is taller than the transistor eye by 5 to 18 % (18.0 % at ss in short mode), and the widths agree within 1.1 %. Every run counted no bit error, and the Verilated checker locked on every transistor run's words and counted no error. Every transient finished in its first attempt. The README's ledger and "Run time" give their CPU time.
+Every code that the logic trained on the model samples the transistor eye early, by 0.0180 to 0.0495 UI, because the model's eye lies earlier than the transistor eye (note "Sampling instant of the trained lane"). The model's eye is taller than the transistor eye by 5.60 to 17.79 % (17.79 % at ss in short mode), and the widths agree within 1.22 %. Every run counted no bit error, and the Verilated checker locked on every transistor run's words and counted no error. Every transient finished in its first attempt. The README's ledger and "Run time" give their CPU time.
 
 The extracted stage spans −3.44 to 19.31 dB of boost at 1 GHz at ss (`ctle` bench of the same run).
 
@@ -31,9 +31,9 @@ The lane bench of the same run trains each channel from reset on the link model 
 
 | Corner | Long: boost, code, words to train | Long static eye (mV, UI) | Short: boost, code, words to train | Short static eye (mV, UI) | ber_decades (long, short) | Eye SNR, long | Deviation (UI) | Bathtub at 1e-12 (UI, edges) | Vertical margin (mV) | Code memory (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_027C_1v80 | 16, 53, 11,818 | 637, 0.92 | 5, 7, 4,471 | 746, 0.98 | 547, 783.5 | 22.96 | 0.1425 | 0.5382 (−0.288, +0.2497) | 223.1 | 0.77 |
-| ss_100C_1v71 | 16, 43, 11,818 | 825, 0.91 | 4, 62, 3,940 | 779, 0.98 | 468.2, 643.3 | 14.18 | 0.1462 | 0.5261 (−0.271, +0.2548) | 272.5 | 1.44 |
-| ff_n40C_1v89 | 18, 59, 12,880 | 589, 0.93 | 6, 46, 5,002 | 691, 0.98 | 550.6, 1365 | 20.56 | 0.1449 | 0.5276 (−0.276, +0.2521) | 210 | 0.44 |
+| tt_027C_1v80 | 16, 53, 11,818 | 637, 0.92 | 5, 7, 4,471 | 746, 0.98 | 547, 783.5 | 22.96 | 0.1425 | 0.5382 (−0.2885, +0.2497) | 223.1 | 0.77 |
+| ss_100C_1v71 | 16, 43, 11,818 | 825, 0.91 | 4, 62, 3,940 | 779, 0.98 | 468.2, 643.3 | 14.18 | 0.1462 | 0.5261 (−0.2713, +0.2548) | 272.5 | 1.44 |
+| ff_n40C_1v89 | 18, 59, 12,880 | 589, 0.93 | 6, 46, 5,002 | 691, 0.98 | 550.6, 1365 | 20.56 | 0.1449 | 0.5276 (−0.2755, +0.2521) | 210 | 0.44 |
 
 The tracking row takes the worse of both channels, so its figure at tt is the long channel's 547 decades, and the tracking_typical row on the logic bench at tt gave the same. A rate of 10 to the power of minus several hundred is what the model's Gaussian estimate gives, not a rate that the model can resolve, so the datasheet writes it as below 10⁻¹².
 
@@ -53,13 +53,13 @@ The `logic` bench of the same run (model with typical-corner tables from the sch
 
 The locked corners pair the slow process with 100 °C, 1.71 V and high-resistance passives, and the fast process with −40 °C, 1.89 V and low-resistance passives. `make crossed` runs every block bench once, outside CI, at five crossings that the specification's ranges allow: ss at −40 °C, ff at 100 °C and 1.71 V, each process with its passives at the other extreme, and ss at −40 °C with low passives. It also runs the whole lane bench at ss −40 °C 1.71 V and at ff 100 °C 1.71 V, the two crossings furthest from the locked corners: the characterisation, the training on the model, both modes on transistors, the model's eyes beside them and the checker.
 
-Every check was met on the schematic with the drawn CTLE stage extracted (record "Block benches and the trained lane at crossed corners", tree of commit 7c66fe4, whose circuits and benches are those of f602846, 73.1 CPU minutes and 12.3 minutes of wall time at eight jobs). The lane carried the PRBS7 with no bit error and no checker error in both modes at both crossings, at eyes of 756 mV and 0.90 UI (ss −40 °C) and 439 mV and 0.92 UI (ff 100 °C) in long mode. The model's eyes lay within 15.4 % in height and 0.5 % in width, the bathtub stayed open 0.541 and 0.510 UI, and the code memory was 2.21 and 0.72 ps. The record lists every figure that the lane bench printed at both crossings. The demultiplexer's setup and hold launches were error-free at every crossing.
+Every check was met on the schematic with the drawn CTLE stage extracted (record "Block benches and the trained lane at crossed corners", tree of commit c8d375a, whose circuits and benches are those of 0843df9, 66.5 CPU minutes and 19.5 minutes of wall time at three jobs). The lane carried the PRBS7 with no bit error and no checker error in both modes at both crossings, at eyes of 755 mV and 0.90 UI (ss −40 °C) and 438 mV and 0.92 UI (ff 100 °C) in long mode. The model's eyes lay within 16.27 % in height and 0.45 % in width, the bathtub stayed open 0.541 and 0.510 UI, and the code memory was 2.21 and 0.72 ps. The record lists every figure that the lane bench printed at both crossings. The demultiplexer's setup and hold launches were error-free at every crossing.
 
 Signoff can set the temperature and supply of a row but not the kit's passive corner, so those crossings are watched only by `make crossed`. The interpolator rows, which signoff reads from the lane bench, are judged there on the figures of the pi bench's own sweep at each crossing.
 
 ## Faults
 
-| Fault | Patch | Row | Caught in the f602846 run |
+| Fault | Patch | Row | Caught in the 0843df9 run |
 |---|---|---|---|
 | Phase detector's early and late votes swapped | `tests/faults/cdr_vote_swapped.patch` | logic_failures | yes, 16 failed checks |
 | One device of the slicer input pair at half width, about 170 mV of offset at tt | `tests/faults/slicer_pair_width.patch` | tracking_typical | yes, 0 decades at tt |
