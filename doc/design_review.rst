@@ -26,8 +26,8 @@ or part stands in ``signoff/pending``.
      - ``ctle`` bench at ss on the extracted stage (``signoff/ctle.toml`` and ``signoff/rx.toml``), with each
        stage's hand-calculated zero, poles, peaking and boost beside the AC result and the extracted output
        node beside its estimate. The drawn stage keeps each output at 10.0 and 10.5 fF of wiring, and gives
-       −3.44 to 19.31 dB of boost at ss in the clean-clone sign-off run of commit f602846. Stage 1's hand
-       boost misses the AC figure by 1.2 dB (``doc/notes/ctle-hand-figures.md``).
+       −3.44 to 19.31 dB of boost at ss in the clean-clone sign-off run of commit 0843df9. Stage 1's hand
+       boost misses the AC figure by 1.2 dB (note "CTLE hand figures against the extracted stage").
    * - R2
      - A fixed tail current into poly loads moves each stage's output common mode from 0.94 V to 1.35 V over
        corners, and stage 1's pair leaves saturation on the peaks of 800 mVppd.
@@ -47,7 +47,7 @@ or part stands in ``signoff/pending``.
        and ``lane_short_sample_offset`` hold each data slicer's sampling instant (its clock edge plus its
        characterised aperture) within ±0.1 UI of the transistor eye's centre at every corner. The channel
        test compares the ngspice pulse response with the inverse FFT of S21 without re-aligning them.
-       In the clean-clone sign-off run of commit f602846 the worse data slicer sampled 0.020 to 0.053 UI
+       In the clean-clone sign-off run of commit 0843df9 the worse data slicer sampled 0.0180 to 0.0495 UI
        early of the transistor eye's centre at the trained codes in both modes at every corner (schematic
        with the extracted CTLE stage, with the characterised apertures).
    * - R4
@@ -143,8 +143,8 @@ or part stands in ``signoff/pending``.
        margin scan widened to ±0.15 UI. The tracking row on ``ber_decades`` is the gate. The registered
        logic (G3) has a latency of 2.5 words and 12 fractional bits of phase.
      - ``lane`` bench at the three corners, printing ``deviation_ui`` and the margin scan. In the
-       clean-clone sign-off run of commit f602846, with the registered logic's 2.5 words of latency, the
-       deviation was 0.143 to 0.146 UI, above the 0.09 UI budget, most of it the loop's own dither, and
+       clean-clone sign-off run of commit 0843df9, with the registered logic's 2.5 words of latency, the
+       deviation was 0.1425 to 0.1462 UI, above the 0.09 UI budget, most of it the loop's own dither, and
        the tracking row was met with 468 decades or more and 74 decades or more left at a forced offset
        of ±0.15 UI (model, block tables from the schematic with the extracted CTLE stage).
    * - R12
@@ -156,8 +156,8 @@ or part stands in ``signoff/pending``.
      - ``tests/test_characterise.sh`` on the unwrapping, and the step check of every code in the
        characterisation. The ``lane`` bench feeds the transistor lane's demultiplexed
        words through the Verilated gearbox and PRBS7 checker, with project rows on its errors and on the
-       bits it compared while locked. In the clean-clone sign-off run of commit f602846 the checker
-       counted no error at any corner, with 112 to 144 bits compared while locked (words of the schematic
+       bits it compared while locked. In the clean-clone sign-off run of commit 0843df9 the checker
+       counted no error at any corner, with 112 to 128 bits compared while locked (words of the schematic
        lane with the extracted CTLE stage, Verilated logic).
    * - R13
      - Every ck8 edge falls on a falling edge of ck4, so a gearbox that moves a half-word into the ck8
@@ -305,8 +305,8 @@ or part stands in ``signoff/pending``.
      - The ``flow`` bench's setup and hold rows at both corners, the project rows on the reset's recovery and
        removal slack, and the ``bathtub`` row on the lane bench at every corner. The bathtub at ss was
        0.5261 UI with the taken logic against 0.4990 UI with three words of latency, both from the model on
-       one set of ss tables (note "Loop latency of the registered logic"). The clean-clone run of f602846
-       gave a setup slack of 0.2069 ns and a hold slack of 0.3265 ns at ss_n40C_1v60, 1.3482 and 0.1771 ns
+       one set of ss tables (note "Loop latency of the registered logic"). The clean-clone run of 0843df9
+       gave a setup slack of 0.1575 ns and a hold slack of 0.3227 ns at ss_n40C_1v60, 1.3028 and 0.1774 ns
        at ff_n40C_1v95, and the bathtub's 0.5261 UI at ss.
    * - G4
      - The PI thermometer and signs, long mode and the CTLE bank codes left the logic through decoders of
@@ -327,8 +327,8 @@ or part stands in ``signoff/pending``.
        its falling edge and ck8's on its rising edge.
      - ``tools/netlist_rules.py``, which fails when an asynchronous reset pin is not driven by its own
        domain's synchroniser and which failed on the logic of commit bc4c704, and the ``flow`` bench's
-       recovery and removal slack at both corners (1.2724 and 0.1568 ns at ss_n40C_1v60, 1.8052 and
-       0.1313 ns at ff_n40C_1v95 in the clean-clone run of f602846).
+       recovery and removal slack at both corners (1.2724 and 0.1563 ns at ss_n40C_1v60, 1.8053 and
+       0.1309 ns at ff_n40C_1v95 in the clean-clone run of 0843df9).
    * - G6
      - The interpolator's memory deck costs more CPU time than the characterisation, and its turn into
        code 0 cannot see a sign select's memory.
@@ -345,11 +345,11 @@ or part stands in ``signoff/pending``.
      - Documents quote figures at the wrong corner or from older runs.
      - medium
      - The README, the sign-off results, this table and the datasheet quote the clean-clone run of
-       f602846, each figure once, at its worst corner with the crossings of ``make crossed`` beside it. The
+       0843df9, each figure once, at its worst corner with the crossings of ``make crossed`` beside it. The
        datasheet gives the slicer offset and code memory at the crossings, the eye range with them, the
        spacing at the clock buffer outputs, model error rates as below 10⁻¹², the analog control ports, the
        register bits and reset values, and the input and clock levels. The eye, margin, training and layout
-       plots were redrawn from that run.
+       plots were redrawn from the run of f602846.
      - The README's table and the datasheet, read against ``build/signoff/rx/report.json`` and the bench
        logs of that run.
    * - G8

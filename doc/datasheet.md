@@ -2,7 +2,7 @@
 
 amity-rx receives 2 Gb/s NRZ on a 100 Ω differential pair and delivers 16-bit words at 125 MHz. It is built in SKY130 for 1.8 V ±5 % and a junction temperature of −40 to 100 °C. You choose the channel class by the boost setting. Settings 0 to 15 are the short mode, in which the second CTLE stage is bypassed, for a short trace to a nearby host. Settings 16 to 31 are the long mode, with both stages, for a long board route (14 dB of loss at 1 GHz). After reset the lane trains itself, so you need no register write to receive data.
 
-Unless a row names another run, every figure below comes from the sign-off run inside the clean-clone `.ci/run` of commit f602846 (two cores, empty HOME). The CTLE stage is drawn and every bench simulates its extraction (capacitance only). The other blocks are schematics with estimated wire loads. "Model" figures come from the link model on block tables characterised at the same corner from those netlists. The corners are tt_027C_1v80, ss_100C_1v71 (slow, hot, low supply, high passives) and ff_n40C_1v89 (fast, cold, high supply, low passives).
+Unless a row names another run, every figure below comes from the sign-off run inside the clean-clone `.ci/run` of commit 0843df9 (two cores, empty HOME). The CTLE stage is drawn and every bench simulates its extraction (capacitance only). The other blocks are schematics with estimated wire loads. "Model" figures come from the link model on block tables characterised at the same corner from those netlists. The corners are tt_027C_1v80, ss_100C_1v71 (slow, hot, low supply, high passives) and ff_n40C_1v89 (fast, cold, high supply, low passives).
 
 ## Operating conditions
 
@@ -23,18 +23,18 @@ Unless a row names another run, every figure below comes from the sign-off run i
 
 | Figure | Long mode | Short mode | Source |
 |---|---|---|---|
-| Bit errors through pads, channel and lane | 0 of 256 to 264 at every corner | 0 of 272 to 280 at every corner | schematic with the extracted CTLE stage |
-| Eye at the slicer inputs, height and width, locked corners | 571 to 779 mV, 0.89 to 0.92 UI | 643 to 658 mV, 0.97 to 0.98 UI | schematic with the extracted CTLE stage |
-| Eye at the slicer inputs, crossings ss −40 °C and ff 100 °C at 1.71 V | 756 and 439 mV, 0.90 and 0.92 UI | 689 and 552 mV, 0.98 and 0.97 UI | schematic with the extracted CTLE stage (`make crossed`, tree of 7c66fe4) |
-| Energy per bit, tt / ss / ff | 11.54 / 9.11 / 14.76 pJ | 9.76 / 7.75 / 12.41 pJ | schematic with the extracted CTLE stage |
-| Supply current, tt / ss / ff | 12.82 / 10.66 / 15.61 mA | 10.84 / 9.07 / 13.14 mA | schematic with the extracted CTLE stage |
+| Bit errors through pads, channel and lane | 0 of 256 to 264 at every corner | 0 of 256 to 264 at every corner | schematic with the extracted CTLE stage |
+| Eye at the slicer inputs, height and width, locked corners | 568 to 772 mV, 0.90 to 0.92 UI | 644 to 659 mV, 0.96 to 0.97 UI | schematic with the extracted CTLE stage |
+| Eye at the slicer inputs, crossings ss −40 °C and ff 100 °C at 1.71 V | 755 and 438 mV, 0.90 and 0.92 UI | 684 and 552 mV, 0.97 and 0.97 UI | schematic with the extracted CTLE stage (`make crossed`, tree of c8d375a) |
+| Energy per bit, tt / ss / ff | 11.53 / 9.11 / 14.76 pJ | 9.75 / 7.75 / 12.42 pJ | schematic with the extracted CTLE stage |
+| Supply current, tt / ss / ff | 12.81 / 10.66 / 15.62 mA | 10.83 / 9.07 / 13.15 mA | schematic with the extracted CTLE stage |
 | Error rate while tracking | below 10⁻¹² at every corner | below 10⁻¹² at every corner | model |
 | Bathtub opening at 10⁻¹², worst corner | 0.526 UI (ss), both modes together, 0.510 UI at ff 100 °C 1.71 V | | model |
 | Vertical margin beyond the 36 mV of offset | 210 mV (ff), both modes together | | model |
 | Words to train from reset, tt / ss / ff | 11,818 / 11,818 / 12,880 | 4,471 / 3,940 / 5,002 | model |
 | Trained boost and PI code, tt / ss / ff | 16, 53 / 16, 43 / 18, 59 | 5, 7 / 4, 62 / 6, 46 | model |
 
-The energy is the lane's whole supply current from the pads to the demultiplexer outputs, at the trained settings, divided by the bit rate. The logic's power is not in it. The flow reports 21.1 mW for the logic at its slow library and 31.2 mW at its fast one, with the flow's default switching activity rather than the lane's, so take these as a bound rather than a measurement. The model's error rates assume 2 mV rms of input noise, 5 ps rms of random jitter and 36 mV of slicer offset added in the worse direction, and ngspice's devices are silent in transient, so the transistor runs prove no low error rate on their own.
+The energy is the lane's whole supply current from the pads to the demultiplexer outputs, at the trained settings, divided by the bit rate. The logic's power is not in it. The flow reports 20.9 mW for the logic at its slow library and 31.0 mW at its fast one, with the flow's default switching activity rather than the lane's, so take these as a bound rather than a measurement. The model's error rates assume 2 mV rms of input noise, 5 ps rms of random jitter and 36 mV of slicer offset added in the worse direction, and ngspice's devices are silent in transient, so the transistor runs prove no low error rate on their own.
 
 | Block figure | Value | Corner | Source |
 |---|---|---|---|
@@ -43,15 +43,15 @@ The energy is the lane's whole supply current from the pads to the demultiplexer
 | Slicer resolution, 20 mV input | 267.4 ps | ss | schematic with the extracted CTLE stage |
 | PI INL, worse interpolator | 4.99° | ff | schematic (characterisation sweep) |
 | PI steps | 64 rising steps of 64 | every corner | schematic (characterisation sweep) |
-| PI code memory | 1.44 ps at ss, 2.21 ps at ss −40 °C 1.71 V (3 ps allowed) | ss, and the crossing from `make crossed` (tree of 7c66fe4) | schematic (lane bench's memory decks) |
+| PI code memory | 1.44 ps at ss, 2.21 ps at ss −40 °C 1.71 V (3 ps allowed) | ss, and the crossing from `make crossed` (tree of c8d375a) | schematic (lane bench's memory decks) |
 
 ## Offsets before trim
 
-No trim ships. Over 40 mismatch samples (seeds 1 to 40, `slicer_offset` bench) the slicer offset lies from −15.2 to +19.4 mV as mean ± 3σ at tt in this run. `make crossed` drew the same samples at the five crossings (tree of 7c66fe4), and the widest was −15.4 to +20.2 mV at ff −40 °C 1.89 V with high-resistance passives. Without mismatch the four slicers sit within 0.22 mV of zero at every corner (characterisation tables of this run). The link model carries 36 mV in the worse direction at every corner and still stays below 10⁻¹², with the vertical margin above to spare.
+No trim ships. Over 40 mismatch samples (seeds 1 to 40, `slicer_offset` bench) the slicer offset lies from −15.2 to +19.4 mV as mean ± 3σ at tt in this run. `make crossed` drew the same samples at the five crossings (tree of c8d375a), and the widest was −15.4 to +20.2 mV at ff −40 °C 1.89 V with high-resistance passives. Without mismatch the four slicers sit within 0.22 mV of zero at every corner (characterisation tables of this run). The link model carries 36 mV in the worse direction at every corner and still stays below 10⁻¹², with the vertical margin above to spare.
 
 ## Interpolator spacing
 
-The data and edge interpolators are meant to sit 90° apart at every code, and the slicers are clocked from the clock buffers that follow them. Without mismatch the spacing error at the clock buffer outputs is 0.46° at worst (ss, characterisation sweep of this run) and 1.75° at the crossings (ss −40 °C 1.71 V, `make crossed` of 7c66fe4). Mismatch moves it more, and `make pi-mismatch` ran the same sweep at tt with the kit's mismatch on, once for each of the seeds 1 to 10 (record "Interpolator spacing over mismatch samples", tree of commit bacc8a4, whose interpolator, clock input and clock buffers are those of f602846, schematic).
+The data and edge interpolators are meant to sit 90° apart at every code, and the slicers are clocked from the clock buffers that follow them. Without mismatch the spacing error at the clock buffer outputs is 0.46° at worst (ss, characterisation sweep of this run) and 1.75° at the crossings (ss −40 °C 1.71 V, `make crossed` of c8d375a). Mismatch moves it more, and `make pi-mismatch` ran the same sweep at tt with the kit's mismatch on, once for each of the seeds 1 to 10 (record "Interpolator spacing over mismatch samples", tree of commit bacc8a4, whose interpolator, clock input and clock buffers are those of 0843df9, schematic).
 
 | Figure over 10 samples at tt | Mean | σ | Largest |
 |---|---|---|---|
@@ -63,14 +63,14 @@ The CDR locks the edge samples to the data crossings, so a spacing error of 5.73
 
 ## Crossed corners
 
-`make crossed` ran every block bench at five crossings that the locked corners leave out (ss at −40 °C, ff at 100 °C and 1.71 V, each process with its passives at the other extreme, and ss at −40 °C with low passives), and the whole trained lane at ss −40 °C 1.71 V and ff 100 °C 1.71 V. Every check was met (record "Block benches and the trained lane at crossed corners", tree of commit 7c66fe4, schematic with the extracted CTLE stage). The lane carried the PRBS7 with no error in both modes at both crossings. The thinnest margins there are the bathtub's 0.510 UI against 0.5 UI at ff 100 °C 1.71 V and the code memory's 2.21 ps against 3 ps at ss −40 °C 1.71 V.
+`make crossed` ran every block bench at five crossings that the locked corners leave out (ss at −40 °C, ff at 100 °C and 1.71 V, each process with its passives at the other extreme, and ss at −40 °C with low passives), and the whole trained lane at ss −40 °C 1.71 V and ff 100 °C 1.71 V. Every check was met (record "Block benches and the trained lane at crossed corners", tree of commit c8d375a, whose circuits and benches are those of 0843df9, schematic with the extracted CTLE stage). The lane carried the PRBS7 with no error in both modes at both crossings. The thinnest margins there are the bathtub's 0.510 UI against 0.5 UI at ff 100 °C 1.71 V and the code memory's 2.21 ps against 3 ps at ss −40 °C 1.71 V.
 
 ## Area
 
 | Block | Area | Source |
 |---|---|---|
 | CTLE stage (two per lane) | 70.3 µm × 127.9 µm, 8996 µm² | drawn layout (`signoff run signoff/ctle.toml`) |
-| Lane logic | 62,417 µm² of design area, 8,345 cells with taps | OpenROAD flow on sky130hd (`flow` bench of this run) |
+| Lane logic | 61,788 µm² of design area, 8,301 cells with taps | OpenROAD flow on sky130hd (`flow` bench of this run) |
 
 The other analog blocks are not drawn.
 
@@ -137,4 +137,4 @@ After reset the sequencer steps the boost setting up from 0, waits for the CDR a
 
 ## What the model assumes
 
-The link model superposes the pulse response of the transmitter, channel, pads and CTLE at the boost in force, limits it by the CTLE's DC transfer, and samples it at the instants that the characterised clock path gives for each PI code. It assumes a transmitter of ±0.8 V behind 2 × 50 Ω with 20 ps edges, 2 mV rms of input noise, 5 ps rms of random jitter and 36 mV of extra slicer offset. It has no supply noise, no crosstalk and no duty-cycle error beyond the characterised clock path. Its eye was 5 to 18 % taller than the transistor eye and within 1.1 % as wide in every lane run, and it samples 0.020 to 0.053 UI earlier than the transistor eye centre ("Sign-off results", section Transistor lane).
+The link model superposes the pulse response of the transmitter, channel, pads and CTLE at the boost in force, limits it by the CTLE's DC transfer, and samples it at the instants that the characterised clock path gives for each PI code. It assumes a transmitter of ±0.8 V behind 2 × 50 Ω with 20 ps edges, 2 mV rms of input noise, 5 ps rms of random jitter and 36 mV of extra slicer offset. It has no supply noise, no crosstalk and no duty-cycle error beyond the characterised clock path. Its eye was 5.6 to 17.8 % taller than the transistor eye and within 1.22 % as wide in every lane run, and it samples 0.0180 to 0.0495 UI earlier than the transistor eye centre ("Sign-off results", section Transistor lane).

@@ -87,18 +87,18 @@ The rows on these figures: the six locked flow rows (`signoff/rx.limits.toml`) a
 
 ## The last run
 
-The flow bench of the clean-clone `.ci/run` of commit f602846, pinned to two cores beside the lane benches, gave these figures from the registered logic, with the input delays of the demultiplexer on slower clocks:
+The flow bench of the clean-clone `.ci/run` of commit 0843df9, pinned to two cores beside the lane benches, gave these figures from the registered logic, with the input delays of the demultiplexer on slower clocks:
 
 | Figure | slow (ss_n40C_1v60) | fast (ff_n40C_1v95) |
 |---|---|---|
-| setup slack | 0.2069 ns | 1.3482 ns |
-| hold slack | 0.3265 ns | 0.1771 ns |
-| recovery slack | 1.2724 ns | 1.8052 ns |
-| removal slack | 0.1568 ns | 0.1313 ns |
-| demux crossing, setup | 0.6978 ns | 1.3482 ns |
-| demux crossing, hold | 1.077 ns | 1.5805 ns |
-| power (default activity) | 21.1 mW | 31.2 mW |
+| setup slack | 0.1575 ns | 1.3028 ns |
+| hold slack | 0.3227 ns | 0.1774 ns |
+| recovery slack | 1.2724 ns | 1.8053 ns |
+| removal slack | 0.1563 ns | 0.1309 ns |
+| demux crossing, setup | 0.5876 ns | 1.3028 ns |
+| demux crossing, hold | 1.0906 ns | 1.5856 ns |
+| power (default activity) | 20.9 mW | 31.0 mW |
 
-No route or antenna violation, and 8,345 cells (taps included, fill left out) in 62,417 µm² of design area. The flow took 1120.9 CPU seconds (18.7 CPU minutes) and 16.0 minutes of wall time on the two cores that it shared with the lane benches, against the 15 CPU minutes of the budget (note "Flow run time"). The clean-clone runs of 29a5d41 and 5786124, with the demultiplexer's earlier delays, gave the same slack as each other to the last digit, and so did a run of `tools/flow.sh` alone on two cores on the first of those trees, so the flow repeats itself on this machine.
+No route or antenna violation, and 8,301 cells (taps included, fill left out) in 61,788 µm² of design area. Detailed route ran once, since its check found no antenna violation to repair. The flow took 911.2 CPU seconds (15.2 CPU minutes) and 19.1 minutes of wall time on the two cores that it shared with the lane benches, which misses the budget of 15 CPU minutes by 11 CPU seconds (note "Flow run time"). The clean-clone runs of 29a5d41 and 5786124, with the demultiplexer's earlier delays, gave the same slack as each other to the last digit, and so did a run of `tools/flow.sh` alone on two cores on the first of those trees, so the flow repeats itself on this machine.
 
-At the slow library the worst setup paths after the flow's repairs were the gearbox's ck8 sample into its load flag (0.21 ns, half a ck4 period), the register read from `reg_addr` to `reg_rdata` (0.23 ns) and the frequency's add after the integral gain (0.24 ns). The note "Loop latency of the registered logic" gives why the logic was registered as it was, and the note "Flow run time" the trials that led to the flow's settings.
+At the slow library the worst setup paths after the flow's repairs were the frequency's add after the integral gain (0.16 ns), the register read from `reg_addr` to `reg_rdata` (0.20 ns) and the gearbox's ck8 sample into its load flag (0.21 ns, half a ck4 period). The note "Loop latency of the registered logic" gives why the logic was registered as it was, and the note "Flow run time" the trials that led to the flow's settings.
