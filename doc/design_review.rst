@@ -179,7 +179,7 @@ or part stands in ``signoff/pending``.
      - The boost table leaves both Rs banks open at every setting, so they only load the source nodes and a
        drawn CTLE would carry dead devices.
      - medium
-     - Kept open, with the reason in ``doc/notes/ctle-rs-bank.md``. Every closed Rs code lowers the peaking,
+     - Kept open, with the reason in the note "Rs banks of the CTLE stages". Every closed Rs code lowers the peaking,
        costs 2.3 to 5.1 dB of DC gain per stage and compresses the long-mode gain by up to 4 dB at the
        800 mVppd input, where the model takes the CTLE from its small-signal response. The table already
        reaches −3.75 dB at ss, and neither channel falls in its one wide gap. The bank stays as the only
@@ -207,9 +207,9 @@ or part stands in ``signoff/pending``.
        the sweep's pace, and code 63 from its operating point stepped to code 0 and held one word. Because
        the copies share the time grid, the step sizes cannot move one copy against another. No run at a
        finer step was made to bound the deck's own error.
-     - Project row ``pi_memory`` (3 ps), now from the lane bench at every corner and from the model bench
-       in the runs quoted here: 1.10 ps at tt, 1.77 ps at ss
-       and 0.58 ps at ff, and 2.31 ps at ss −40 °C 1.71 V from the characterisation there, which now runs
+     - Project row ``pi_memory`` (3 ps), now from the lane bench at every corner on the two decks of G6,
+       which replaced this one: 0.77 ps at tt, 1.44 ps at ss and 0.44 ps at ff in the clean-clone run of
+       0843df9, and 2.21 ps at ss −40 °C 1.71 V in the crossed-corner record of the tree of c8d375a
        (note "Interpolator code memory", schematic). The interpolator outputs lie within 0.14 ps, and the
        rest comes from the clock buffer's AC-coupled input, so the 2 ps aim is missed at ss −40 °C and
        stands in ``signoff/pending`` as ``pi_memory_aim``. Every interpolator row stays met. The
@@ -349,7 +349,7 @@ or part stands in ``signoff/pending``.
        datasheet gives the slicer offset and code memory at the crossings, the eye range with them, the
        spacing at the clock buffer outputs, model error rates as below 10⁻¹², the analog control ports, the
        register bits and reset values, and the input and clock levels. The eye, margin, training and layout
-       plots were redrawn from the run of f602846.
+       plots were redrawn from the run of 0843df9 (the layout plot came out unchanged).
      - The README's table and the datasheet, read against ``build/signoff/rx/report.json`` and the bench
        logs of that run.
    * - G8

@@ -127,7 +127,7 @@ Every other figure of the tt run was the same as in a run of the same bench on t
 
 The `lane` bench compares the model with the transistor lane on the same bits in both modes. After training, `rxmodel wave` writes the model's noiseless slicer input for the PRBS7 bits that the transistor bench sends (304 in long mode, 288 in short mode), at the trained boost setting, with the same start, the last bit held as the bench's source holds it, and no noise, jitter or frequency offset. `rxmeasure eye` then measures it over the transistor eye's window, and the bench prints the model's height and width error as a share of the transistor figure (`model_height_error_pct`, `model_width_error_pct`, and the same under `short_` names for short mode). "Sign-off results" (`doc/results.md`) gives the figures of the sign-off run.
 
-The model's eye lies about 0.045 UI earlier than the transistor eye at tt and ss, and a code trained on the model therefore samples the transistor eye early, by 0.04 to 0.08 UI on the long channel (`doc/notes/lane-sampling-instant.md`). The model takes the delay of the pads, termination and CTLE from small-signal AC tables, while the transistor CTLE slews at the full swing, and the PI's dependence on the codes held before adds up to 9 ps in the same direction.
+The model's eye lies about 0.045 UI earlier than the transistor eye at tt and ss, and a code trained on the model therefore samples the transistor eye early, by 0.04 to 0.08 UI on the long channel (note "Sampling instant of the trained lane"). The model takes the delay of the pads, termination and CTLE from small-signal AC tables, while the transistor CTLE slews at the full swing, and the PI's dependence on the codes held before adds up to 9 ps in the same direction.
 
 ## Using the link in a bench
 
