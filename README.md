@@ -108,27 +108,29 @@ CI enters through `.ci/run`, which prints the cores it has (the affinity and any
 
 ## CPU time
 
-CI has 120 minutes, and the machine kind promises 2 cores. The whole `.ci/run` must therefore finish within 75 minutes when pinned to two cores on this machine (`taskset -c 0,1 bash .ci/run`), so that a machine 1.5 times slower still fits. The clean-clone run of commit f602846 took 46.1 minutes that way, so the bar is met. The final head b646333, whose later commits change only documents, a tool outside sign-off and tests, ran the same way in 46.7 minutes, green, with 87.3 sign-off CPU minutes and the loop at 1.586, 1.470 and 1.510, 1.531 s (57.3 per second). The same commit's clean-clone `.ci/run` on all eight cores took 16.5 minutes (14.0 minutes of sign-off and 84.1 sign-off CPU minutes), inside the specification's aim of 30 minutes for CI.
+CI has 120 minutes, and the machine kind promises 2 cores. The whole `.ci/run` must therefore finish within 75 minutes when pinned to two cores on this machine (`taskset -c 0,1 bash .ci/run`), so that a machine 1.5 times slower still fits. The clean-clone run of commit 0843df9 took 55.9 minutes that way, so the bar is met. The same commit's clean-clone `.ci/run` on all eight cores took EIGHT_WALL minutes (EIGHT_SIGNOFF minutes of sign-off and EIGHT_CPU sign-off CPU minutes), inside the specification's aim of 30 minutes for CI.
 
-CPU time on this machine moves by up to 1.9 times between sessions. `.ci/run` therefore times a fixed loop (`tools/speed_probe.sh`, 20 million steps of a Python loop on one core) at its start and end, and `make ledger` gives every part of the run in CPU minutes, with each bench's own characterisation, and in CPU minutes per second of that loop. The runs below were clean clones pinned to cores 0 and 1 with an empty HOME, and the same loop was also timed on both cores just before and after each run. The run of bc4c704, the last commit before the registered logic and its flow, had development jobs on the other six cores. The runs of 5786124 and f602846 had the other cores idle.
+CPU time on this machine moves by up to 1.9 times between sessions, and within a session by about a quarter between runs. `.ci/run` therefore times a fixed loop (`tools/speed_probe.sh`, 20 million steps of a Python loop on one core) at its start and end, and `make ledger` gives every part of the run in CPU minutes, with each bench's own characterisation, and in CPU minutes per second of that loop. The runs below were clean clones pinned to cores 0 and 1 with an empty HOME and the other cores idle, and the same loop was also timed on both cores just before and after each run. Commit 5786124 is the last whose benches shared results. It ran in an earlier session before f602846, and again in this session just before 0843df9.
 
-| Part | bc4c704 | 5786124 | f602846 |
-|---|---|---|---|
-| Loop on cores 0 and 1 before and after the run (s) | 2.260, 3.001 and 2.484, 2.387 | 1.474, 1.458 and 1.618, 1.490 | 1.540, 1.541 and 1.546, 1.555 |
-| Project tests and their builds (`make test`) | 1.5 | 1.0 | 1.1 |
-| Drawn CTLE stage (`signoff run signoff/ctle.toml`) | 0.4 | 0.2 | 0.2 |
-| lane, tt / ss / ff | 31.2 / 32.0 / 28.2 | 19.7 / 20.2 / 17.0 | 17.0 / 21.0 / 18.2 |
-| model, tt / ss / ff | 11.7 / 11.4 / 12.2 | 0.3 (tt alone) | 2.3 (tt alone) |
-| logic | 0.1 | 0.1 | 2.0 |
-| flow | not built | 17.2 | 18.7 |
-| Fault cdr_vote_swapped (logic bench) | 0.2 | 0.1 | 2.0 |
-| Fault slicer_pair_width (model bench at tt) | 1.6 | 1.3 | 2.1 |
-| Fault term_leg_length, deck benches, fault builds and signoff itself | 3.9 | 2.7 | 2.7 |
-| Whole `signoff run signoff/rx.toml` | 132.5 (68.8 minutes of wall time) | 78.5 (40.1 minutes of wall time) | 86.1 (43.7 minutes of wall time) |
-| Sign-off CPU minutes per second of the loop's mean | 52.3 | 52.0 | 55.7 |
-| Wall time of the whole `.ci/run` | 72.5 minutes | 42.4 minutes | 46.1 minutes |
+| Part | 5786124, earlier session | f602846, earlier session | 5786124, this session | 0843df9, this session |
+|---|---|---|---|---|
+| Loop on cores 0 and 1 before and after the run (s) | 1.474, 1.458 and 1.618, 1.490 | 1.540, 1.541 and 1.546, 1.555 | 1.601, 1.612 and 1.809, 2.026 | 2.741, 1.841 and 2.102, 2.021 |
+| Project tests and their builds (`make test`) | 1.0 | 1.1 | 1.0 | 1.2 |
+| Drawn CTLE stage (`signoff run signoff/ctle.toml`) | 0.2 | 0.2 | 0.2 | 0.2 |
+| lane, tt / ss / ff | 19.7 / 20.2 / 17.0 | 17.0 / 21.0 / 18.2 | 24.3 / 25.7 / 22.5 | 24.6 / 24.5 / 24.1 |
+| model at tt | 0.3 | 2.3 | 0.3 | not run (logic bench) |
+| logic | 0.1 | 2.0 | 0.1 | 3.0 |
+| flow | 17.2 | 18.7 | 18.9 | 15.2 |
+| Fault cdr_vote_swapped (logic bench) | 0.1 | 2.0 | 0.1 | 2.3 |
+| Fault slicer_pair_width (model bench, from 0843df9 on the logic bench) | 1.3 | 2.1 | 1.4 | 2.5 |
+| Fault term_leg_length, deck benches, fault builds and signoff itself | 2.7 | 2.7 | 2.8 | 2.8 |
+| Whole `signoff run signoff/rx.toml` | 78.5 (40.1 minutes of wall time) | 86.1 (43.7 minutes of wall time) | 96.1 (48.7 minutes of wall time) | 99.1 (53.2 minutes of wall time) |
+| Sign-off CPU minutes per second of the loop's mean | 52.0 | 55.7 | 54.5 | 45.5 |
+| Wall time of the whole `.ci/run` | 42.4 minutes | 46.1 minutes | 51.2 minutes | 55.9 minutes |
 
-In the first two runs the lane and logic benches copied the characterisation of another bench at the same corner, and the slicer fault's rerun took most of its decks from a deck cache. From f602846 on, every bench characterises in its own run folder, which costs each of the model, logic and two fault benches about 2 CPU minutes. The leaner interpolator was tried and not taken, the new memory decks cost more than the old one, and the demultiplexer on slower clocks left the transient's CPU time where it was, so f602846 takes 7 % more CPU time per second of the loop and 3.7 minutes more wall time than 5786124. `signoff/pending` holds that miss. The loop that `.ci/run` timed itself on core 0 took 1.592 and 1.820 s in the f602846 run, which gives 50.4 sign-off CPU minutes per second, so single timings of the loop still scatter by about 15 %. "Run time" gives the earlier ledgers, the cuts and their checks.
+In the runs of 5786124 the lane and logic benches copied the characterisation of another bench at the same corner, and the slicer fault's rerun took most of its decks from a deck cache. From f602846 on, every bench characterises in its own run folder, which costs each of the logic and two fault benches 2 to 3 CPU minutes. The lane transient's step cap of 20 ps with a shorter short-mode run, the tracking_typical row on the logic bench in place of a model bench, and the flow on one thread without its incremental repair pay for that, while the leaner interpolator was tried and not taken ("Run time", section Every bench simulating what it prints).
+
+Against the unchanged commit of this session, 0843df9 takes 17 % less sign-off CPU time per second of the loop, but its run took 4.7 minutes longer, on cores whose loop took 2.18 s on average against 1.76 s. The loop that `.ci/run` timed on core 0 gave 2.186 and 1.845 s, that is 49.2 sign-off CPU minutes per second, so single timings of the loop scatter by about 15 %. To compare the wall time on equal cores, both commits then ran again at the same time, 5786124 pinned to cores 0 and 1 and 0843df9 to cores 2 and 3, with cores 4 to 7 idle: 0843df9 took 62.7 minutes with 112.5 sign-off CPU minutes, and 5786124 took 65.8 minutes with 124.5. Both ended `SIGNOFF PASS`, and each printed the figures of its run above to the last digit. "Run time" gives the earlier ledgers, the cuts and their checks.
 
 ## Layout
 

@@ -99,6 +99,6 @@ The flow bench of the clean-clone `.ci/run` of commit 0843df9, pinned to two cor
 | demux crossing, hold | 1.0906 ns | 1.5856 ns |
 | power (default activity) | 20.9 mW | 31.0 mW |
 
-No route or antenna violation, and 8,301 cells (taps included, fill left out) in 61,788 µm² of design area. Detailed route ran once, since its check found no antenna violation to repair. The flow took 911.2 CPU seconds (15.2 CPU minutes) and 19.1 minutes of wall time on the two cores that it shared with the lane benches, which misses the budget of 15 CPU minutes by 11 CPU seconds (note "Flow run time"). The clean-clone runs of 29a5d41 and 5786124, with the demultiplexer's earlier delays, gave the same slack as each other to the last digit, and so did a run of `tools/flow.sh` alone on two cores on the first of those trees, so the flow repeats itself on this machine.
+No route or antenna violation, and 8,301 cells (taps included, fill left out) in 61,788 µm² of design area. Detailed route ran once, since its check found no antenna violation to repair. The flow took 911.2 CPU seconds (15.2 CPU minutes) and 19.1 minutes of wall time on the two cores that it shared with the lane benches, which misses the budget of 15 CPU minutes by 11 CPU seconds on cores whose fixed loop took 1.84 to 2.74 s. The same commit's run in an earlier session, with the loop at 1.49 to 1.74 s, took 794.0 CPU seconds (13.2 CPU minutes) for the same figures (note "Flow run time"). The clean-clone runs of 29a5d41 and 5786124, with the demultiplexer's earlier delays, gave the same slack as each other to the last digit, and so did a run of `tools/flow.sh` alone on two cores on the first of those trees, so the flow repeats itself on this machine.
 
 At the slow library the worst setup paths after the flow's repairs were the frequency's add after the integral gain (0.16 ns), the register read from `reg_addr` to `reg_rdata` (0.20 ns) and the gearbox's ck8 sample into its load flag (0.21 ns, half a ck4 period). The note "Loop latency of the registered logic" gives why the logic was registered as it was, and the note "Flow run time" the trials that led to the flow's settings.
