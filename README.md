@@ -110,9 +110,9 @@ CI enters through `.ci/run`, which prints the cores it has (the affinity and any
 
 CI has 120 minutes, and the machine kind promises 2 cores. The whole `.ci/run` must therefore finish within 75 minutes when pinned to two cores on this machine (`taskset -c 0,1 bash .ci/run`), so that a machine 1.5 times slower still fits. The clean-clone run of commit 0843df9 took 55.9 minutes that way, so the bar is met. The same commit's clean-clone `.ci/run` on all eight cores took 27.3 minutes (23.4 minutes of sign-off and 127.6 sign-off CPU minutes, with the loop at 1.872, 1.758 and 1.626, 2.887 s on cores 0 and 1 before and after), inside the specification's aim of 30 minutes for CI. There the flow, which now runs on one thread to save CPU time on two cores, is the longest bench (19.3 CPU minutes), and f602846, whose flow ran on two threads, took 16.5 minutes on eight cores in an earlier session.
 
-CPU time on this machine moves by up to 1.9 times between sessions, and within a session by about a quarter between runs. `.ci/run` therefore times a fixed loop (`tools/speed_probe.sh`, 20 million steps of a Python loop on one core) at its start and end, and `make ledger` gives every part of the run in CPU minutes, with each bench's own characterisation, and in CPU minutes per second of that loop. The runs below were clean clones pinned to cores 0 and 1 with an empty HOME and the other cores idle, and the same loop was also timed on both cores just before and after each run. Commit 5786124 is the last whose benches shared results. It ran in an earlier session before f602846, and again in this session just before 0843df9.
+CPU time on this machine moves by up to 1.9 times between sessions, and within a session by about a quarter between runs. `.ci/run` therefore times a fixed loop (`tools/speed_probe.sh`, 20 million steps of a Python loop on one core) at its start and end, and `make ledger` gives every part of the run in CPU minutes, with each bench's own characterisation, and in CPU minutes per second of that loop. The runs below were clean clones pinned to cores 0 and 1 with an empty HOME and the other cores idle, and the same loop was also timed on both cores just before and after each run. Commit 5786124 is the last whose benches shared results. It ran in an earlier session before f602846, and again in a later session just before 0843df9.
 
-| Part | 5786124, earlier session | f602846, earlier session | 5786124, this session | 0843df9, this session |
+| Part | 5786124, earlier session | f602846, earlier session | 5786124, later session | 0843df9, later session |
 |---|---|---|---|---|
 | Loop on cores 0 and 1 before and after the run (s) | 1.474, 1.458 and 1.618, 1.490 | 1.540, 1.541 and 1.546, 1.555 | 1.601, 1.612 and 1.809, 2.026 | 2.741, 1.841 and 2.102, 2.021 |
 | Project tests and their builds (`make test`) | 1.0 | 1.1 | 1.0 | 1.2 |
@@ -130,7 +130,7 @@ CPU time on this machine moves by up to 1.9 times between sessions, and within a
 
 In the runs of 5786124 the lane and logic benches copied the characterisation of another bench at the same corner, and the slicer fault's rerun took most of its decks from a deck cache. From f602846 on, every bench characterises in its own run folder, which costs each of the logic and two fault benches 2 to 3 CPU minutes. The lane transient's step cap of 20 ps with a shorter short-mode run, the tracking_typical row on the logic bench in place of a model bench, and the flow on one thread without its incremental repair pay for that, while the leaner interpolator was tried and not taken ("Run time", section Every bench simulating what it prints).
 
-Against the unchanged commit of this session, 0843df9 takes 17 % less sign-off CPU time per second of the loop, but its run took 4.7 minutes longer, on cores whose loop took 2.18 s on average against 1.76 s. The loop that `.ci/run` timed on core 0 gave 2.186 and 1.845 s, that is 49.2 sign-off CPU minutes per second, so single timings of the loop scatter by about 15 %. Run again at the same time on equal cores, 0843df9 took 3.1 minutes less wall time and 10 % less sign-off CPU time than 5786124 ("Run time", section Every bench simulating what it prints). "Run time" gives the earlier ledgers, the cuts and their checks.
+Against the unchanged commit of the later session, 0843df9 takes 17 % less sign-off CPU time per second of the loop, but its run took 4.7 minutes longer, on cores whose loop took 2.18 s on average against 1.76 s. The loop that `.ci/run` timed on core 0 gave 2.186 and 1.845 s, that is 49.2 sign-off CPU minutes per second, so single timings of the loop scatter by about 15 %. Run again at the same time on equal cores, 0843df9 took 3.1 minutes less wall time and 10 % less sign-off CPU time than 5786124 ("Run time", section Every bench simulating what it prints). "Run time" gives the earlier ledgers, the cuts and their checks.
 
 ## Layout
 

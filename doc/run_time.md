@@ -166,7 +166,7 @@ Once the shared tables and the deck cache were removed, every model, logic and f
 
 The clean-clone run of f602846, the first without shared results, took more sign-off CPU time per second of the fixed loop and more wall time than 5786124, which still shared them (README, section CPU time). The last three levers of the table came after it.
 
-Commit 0843df9 holds every lever that was taken. Its clean-clone run pinned to two cores with the other cores idle took 43.0 minutes in an earlier session, with 71.8 sign-off CPU minutes and the loop at 1.493, 1.547 and 1.628, 1.741 s before and after (44.8 CPU minutes per second of the loop), and its lane transients took 1.05 to 1.50 CPU s a checked bit. In this session the unchanged commit 5786124 and then 0843df9 ran the same way, one after the other, and the README gives both ledgers (section CPU time). 0843df9 took less sign-off CPU time per second of the loop than 5786124 but more wall time, with the loop 24 % slower on average during its run. Its lane transients took 1.64 to 2.16 CPU s a checked bit on those cores, the short-mode runs at ss and tt above the aim of 2.
+Commit 0843df9 holds every lever that was taken. Its clean-clone run pinned to two cores with the other cores idle took 43.0 minutes in an earlier session, with 71.8 sign-off CPU minutes and the loop at 1.493, 1.547 and 1.628, 1.741 s before and after (44.8 CPU minutes per second of the loop), and its lane transients took 1.05 to 1.50 CPU s a checked bit. In a later session the unchanged commit 5786124 and then 0843df9 ran the same way, one after the other, and the README gives both ledgers (section CPU time). 0843df9 took less sign-off CPU time per second of the loop than 5786124 but more wall time, with the loop 24 % slower on average during its run. Its lane transients took 1.64 to 2.16 CPU s a checked bit on those cores, the short-mode runs at ss and tt above the aim of 2.
 
 Two runs one after the other leave the wall time to the cores' speed at the time, so both commits then ran at the same time on equal cores: 5786124 on cores 0 and 1 and 0843df9 on cores 2 and 3, each a clean clone with an empty HOME, with cores 4 to 7 idle. 0843df9 took 62.7 minutes and 112.5 sign-off CPU minutes (59.6 minutes of sign-off), and 5786124 took 65.8 minutes and 124.5 (62.8 minutes of sign-off). Both ended `SIGNOFF PASS`, and each printed the same figures as its run alone. Side by side, the commit whose benches simulate everything they print is 3.1 minutes and 10 % of the sign-off CPU time faster than the one that shared results. The loop timed just before them took 2.429, 1.759 s on cores 0 and 1 and 1.778, 2.389 s on cores 2 and 3, and just after each run 1.768, 1.851 s and 3.114, 3.343 s, the last two while 5786124 still ran, so the loop alone cannot rank runs made minutes apart.
 

@@ -4,7 +4,7 @@ The characterisation sweeps the 64 codes as the pi bench does, but measures the 
 
 ## Code 0 before the clock path had settled
 
-With the pi bench's 5 ns of settling, the step from code 63 to code 64 (code 0 plus 1000 ps) came out at 8.2 ps for dck and -0.2 ps for dckb, while every other step lay between 12 and 19 ps. The clock buffer's delay at code 0 was still 3 to 5 ps off its value at the same code of the other quadrants. The sweep now holds code 0 for 20 ns before the first window. A run with 40 ns gave the same crossings within 0.1 ps.
+With the pi bench's 5 ns of settling, the step from code 63 to code 64 (code 0 plus 1000 ps) came out at 8.2 ps for dck and -0.2 ps for dckb, while every other step lay between 12 and 19 ps. The clock buffer's delay at code 0 was still 3 to 5 ps off its value at the same code of the other quadrants. The sweep now holds code 0 for 20 ns before the first window. A run with 40 ns gave the same crossings within 0.1 ps. A later trial with 10 ns of settling saved about 4 CPU seconds of the sweep, but the turn error grew to 1.3 ps, so the sweep keeps 20 ns.
 
 ## Time step
 
