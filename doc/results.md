@@ -37,7 +37,7 @@ The lane bench of the same run trains each channel from reset on the link model 
 
 The tracking row takes the worse of both channels, so its figure at tt is the long channel's 547 decades, and the tracking_typical row on the logic bench at tt gave the same. A rate of 10 to the power of minus several hundred is what the model's Gaussian estimate gives, not a rate that the model can resolve, so the datasheet writes it as below 10⁻¹².
 
-The sampling point's peak deviation from the eye centre under the tracking stimulus, lag and dither together, is 0.143 to 0.146 UI with the loop latency of 2.5 words that the registered logic has ("Lane logic registers", section CDR loop). The bathtub is the narrowest of the eight tracking runs, scanned in steps of 1/32 UI from the tracking point, and it stays open 0.526 to 0.538 UI at 10⁻¹², above the project's 0.5 UI. The vertical margin is the slicer offset that can be added to the 36 mV already assumed before the estimate reaches 10⁻¹². The code memory comes from the lane bench's memory decks on the schematic (note "Interpolator code memory"). The eye SNR stretch row (17) is missed at ss (14.18) and met at tt and ff.
+The sampling point's peak deviation from the eye centre under the tracking stimulus, lag and dither together, is 0.143 to 0.146 UI with the loop latency of 2.5 words that the registered logic has ("Lane logic registers", section CDR loop). The bathtub is the narrowest of the eight tracking runs, scanned in steps of 1/32 UI from the tracking point, and it stays open 0.526 to 0.538 UI at 10⁻¹², above the project's 0.5 UI. The vertical margin is the slicer offset that can be added to the 36 mV already assumed before the estimate reaches 10⁻¹². The code memory comes from the lane bench's memory decks on the schematic (note "Interpolator code memory"). The eye SNR stretch row (17) is missed at ss (14.18) and met at tt and ff. The note "Model eye SNR at ss" records three attempts at ss and finds 17 there out of reach of the CTLE as built.
 
 The two plots below are drawn with `make margin-plots` from the lane bench at ss_100C_1v71 in the same run (model on tables characterised from the schematic with the extracted CTLE stage). The bathtub is that of the narrowest tracking run, and the training trace gives the PI code unwrapped.
 
