@@ -30,7 +30,7 @@ XRP3 vdd o3p vss sky130_fd_pr__res_high_po w=0.35 l=2.5
 XRN3 vdd o3n vss sky130_fd_pr__res_high_po w=0.35 l=2.5
 
 * couple the limited swing
-XCP o3p gp sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; 128 fF, over 10x the inverter input with Miller
+XCP o3p gp sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; 128 fF, 9x or more the inverter input with Miller
 XCN o3n gn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * bias both inputs at the threshold of a shorted replica
@@ -38,15 +38,15 @@ XCN o3n gn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * does not, because its clipped output shifts the mean and with it the duty cycle.
 XRP gp vb vss sky130_fd_pr__res_xhigh_po w=0.35 l=3 ; 22 kohm, settles the coupling in 3 ns
 XRN gn vb vss sky130_fd_pr__res_xhigh_po w=0.35 l=3
-XMN0 vb vb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; the input inverter scaled by 0.42
+XMN0 vb vb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; the input inverter scaled by 0.21
 XMP0 vb vb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XCB vb vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * amplify each side
-XMN1 ap gp vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; n:p 1:4 puts the threshold at 0.87 V at all corners
-XMP1 ap gp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN2 an gn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP2 an gn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN1 ap gp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; n:p 1:4 puts the threshold at 0.87 V at all corners
+XMP1 ap gp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 2x, so that the level of gp moves its delay less (code memory)
+XMN2 an gn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP2 an gn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * restore full swing
 XMN3 bp ap vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
