@@ -150,6 +150,43 @@ The memory deck costs well above the sweep, not under it. The turn alone spans 1
 |---|---|---|
 | 1 | Ten PMOS switches to vdd a cell, and lvt side, sign and inverter NMOS | pi_memory_ps 1.10 (tt), 1.77 (ss), 0.58 (ff) and 2.31 (ss_n40C_1v71), every interpolator row met |
 | 2 | The clock buffer's input coupling resistors (`XRP`, `XRN` in `spice/clkbuf.sp`) at half their length, about 11 kohm, which halves the coupling time constant to about 1.4 ns | pi_memory_ps 1.37 (tt), 10.02 (ss), 0.72 (ff) and 1.25 (ss_n40C_1v71); the aim is met at ss −40 °C, but at ss_100C_1v71 dck came 10.02 ps early in the word case, over the 3 ps row, so the change was not taken |
+| 3 | The first inverter of each side of the clock buffer (`XMN1`, `XMP1`, `XMN2`, `XMP2` in `spice/clkbuf.sp`) at twice its width, 2/0.35 um nfet_01v8_lvt and 8/0.15 um pfet_01v8, with the coupling network unchanged | pi_memory_ps 0.69 (tt), 1.23 (ss), 0.40 (ff), 1.63 (ss_n40C_1v71) and 0.66 (ff_100C_1v71), with the clock buffer rows met at tt, ss, ff and ss_n40C_1v71; the aim is met at every corner run, and the change is committed on its own, to be taken after the whole sign-off reruns |
 
 Attempt 2 ran as `python3 benches/characterise.py --out build/char/CORNER --corner CORNER --memory --jobs 2` at each of the four corners on a tree of commit 37a2f43 with only the two resistors changed (schematic). Its interpolator rows stayed met at every corner (PI INL 2.49 to 5.00°, clock buffer INL 3.00 to 4.46° and spacing at most 0.68°, 64 rising steps, swing 179.7 mV at ss). The shorter time constant cut the turn case at every corner (2.31 to 1.11 ps at ss −40 °C) but made the word case worse, because the coupled mean now follows the step's longer period faster and further. At ss_100C_1v71 that shift reached 10.02 ps, which the run does not explain yet. The next attempt should keep the 22 kohm and hold the mean instead, for example with a DC-coupled first inverter biased from the replica.
 
+### Buffer's first inverter (attempt 3)
+
+A copy of the memory_turn deck at ss_n40C_1v71 that also saved the inner nodes of both copies' edge buffer showed where the up_si shift grows. The copy differs from the bench's deck only in the nodes that it saves, and it was run once, outside the bench. At the final code the differential crossings of the third limiting stage (o3p, o3n) lay within 0.1 ps of the reference copy's, so the limiter passes on no memory. The coupled inputs sat 2.1 mV above (gp) and 2.1 mV below (gn) the reference copy's levels, the residue of the turn's code steps. A step that moves the edges of a 0.66 V clock by 15.6 ps leaves the coupled mean off by about 1.4 mV a side, and it decays with the coupling's time constant, which is 3.8 ns at ss (25.2 kohm and 152 fF) against 2.9 ns at tt. The offset moved the crossings of gp and gn through vb by only 0.2 to 0.9 ps, because gp passes vb at 4.1 mV/ps rising and 8.2 mV/ps falling. The first inverters' outputs (ap, an) moved by 0.6 to 2.0 ps, and the later stages passed this on to eckb (2.21 ps). So each mV of offset cost about 1 ps there. This fits a first inverter (1/0.35 um and 4/0.15 um, loaded by the restoring stage) whose output is still swinging when gp levels off at the top of its 0.63 V swing, so that its delay follows the level of gp. The cold slow corner has the weakest inverter, which is why the aim was missed there alone.
+
+The first inverter of each side is now twice as wide (2/0.35 um and 8/0.15 um). The n:p ratio is kept, so its threshold still matches the replica, which was left at its size. Twice the drive into the same load makes the output complete its swing while gp still ramps, so the offset should cost nearer to the 0.2 to 0.9 ps of gp's own crossing, and the figure at ss −40 °C should fall by about a third. The residue at the coupled inputs is not changed, because the time constant is not. The larger gates add 4 to 7 fF to gp (5.6 to 9.6 fF at ss −40 °C and 6.9 to 14.0 fF at tt, small-signal at the threshold with the restoring stage as load), which takes 2.5 to 5% of the swing that the coupling passes.
+
+A larger coupling capacitor was also run, 256 fF (w=8 l=16) with the same 22 kohm, because the residue of a single step falls as the time constant grows. At ss_n40C_1v71 the step cases fell from -1.04 to -0.75 ps, but up_si rose from 2.21 to 3.59 ps, over the 3 ps row. The time constant is then 7.6 ns at ss, and the turn is read 14 ns after the phases come on, with its nine steps 1.55 ns apart, so less of the start and of the earlier steps has decayed by then. That change was not taken.
+
+Each figure below comes from `taskset -c CORE python3 benches/characterise.py --out build/mem/VERSION/CORNER --corner CORNER --memory-only` (one ngspice run at a time, one thread, schematic). The rows without a label ran on the tree of commit 9dd3fd4 with only the four widths changed, as in commit 9668f43. The row before the change ran on commit 9dd3fd4, and the 256 fF row on that commit with only the two capacitors changed. Each cell gives the case's worst shift in ps at the interpolator outputs and then at its buffer outputs.
+
+| Corner | up_sq | up_si | down_sq | down_si | pi_memory_ps | pi_memory_at |
+|---|---|---|---|---|---|---|
+| ss_n40C_1v71, before | -0.08, 2.18 | -0.07, 2.21 | -0.07, -1.02 | -0.08, -1.04 | 2.21 | up_si_eckb |
+| ss_n40C_1v71, 256 fF | -0.08, 3.56 | -0.07, 3.59 | -0.07, -0.74 | -0.08, -0.75 | 3.59 | up_si_eckb |
+| ss_n40C_1v71 | -0.08, 1.60 | -0.07, 1.63 | -0.07, -0.76 | -0.08, -0.79 | 1.63 | up_si_eckb |
+| tt_027C_1v80 | -0.05, 0.68 | -0.05, 0.69 | -0.07, -0.51 | -0.08, -0.52 | 0.69 | up_si_eckb |
+| ss_100C_1v71 | 0.03, 1.22 | 0.03, 1.23 | -0.15, -0.78 | -0.16, -0.81 | 1.23 | up_si_eckb |
+| ff_n40C_1v89 | -0.07, 0.39 | -0.06, 0.40 | -0.04, -0.37 | -0.04, -0.38 | 0.40 | up_si_eckb |
+| ff_100C_1v71 | 0.01, 0.65 | 0.01, 0.66 | -0.10, -0.59 | -0.10, -0.60 | 0.66 | up_si_eckb |
+
+The figure fell at every corner, from 0.77 to 0.69 ps at tt, 1.44 to 1.23 ps at ss_100C_1v71 and 0.44 to 0.40 ps at ff against the Results table, and by a quarter at ss −40 °C. At ff_100C_1v71, where the lane bench of make crossed also runs, it gave 0.66 ps against that record's 0.72 ps.
+
+The clock path was characterised with `python3 benches/characterise.py --out build/char/VERSION/CORNER --corner CORNER` before and after the change, and its rows were read from the phase tables with `link.interpolator_figures`, as the lane bench reads them. The rows hold the INL at 15° or less, 64 rising steps and the spacing error at 9° or less. The duty cycle has no row. It is the mean over the sweep from 20 ns on of the high time of dck through vdd/2, read from the sweep's waveforms outside the bench (dckb, eck and eckb agree within 0.03%).
+
+| Corner | Buffer | clkbuf_inl_deg | clkbuf_rising_steps | clkbuf_spacing_error_deg | clkbuf_dnl_deg | dck duty cycle (%) | clkbuf_delay_ps_sd0 |
+|---|---|---|---|---|---|---|---|
+| tt_027C_1v80 | before | 3.21 | 64 | 0.34 | 1.53 | 51.72 | 418.6 |
+| tt_027C_1v80 | after | 3.18 | 64 | 0.31 | 1.50 | 50.59 | 398.8 |
+| ss_100C_1v71 | before | 2.82 | 64 | 0.46 | 1.97 | 51.75 | 542.6 |
+| ss_100C_1v71 | after | 2.99 | 64 | 0.48 | 1.86 | 50.22 | 513.4 |
+| ss_n40C_1v71 | before | 3.02 | 64 | 0.40 | 1.78 | 55.50 | 516.9 |
+| ss_n40C_1v71 | after | 3.01 | 64 | 0.37 | 1.49 | 52.12 | 480.2 |
+| ff_n40C_1v89 | before | 4.35 | 64 | 0.40 | 1.96 | 51.38 | 318.1 |
+| ff_n40C_1v89 | after | 4.36 | 64 | 0.37 | 2.03 | 50.64 | 305.9 |
+
+Every clock buffer row stays met, and the INL moves by at most 0.17°. The interpolators and the buffer's input stages are unchanged, and their figures differ by at most 0.02° in INL, 0.10° in spacing and 0.7 mV in swing, which is the sweep's own scatter. The stronger inverter also brings the duty cycle nearer to 50%, most at ss −40 °C, and shortens the buffer's delay by 12 to 37 ps. The slicer and lane figures that follow from that delay were not rerun, so the change is taken only after the whole sign-off run.
