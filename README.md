@@ -84,6 +84,26 @@ Every figure below comes from the sign-off run inside the clean-clone `.ci/run` 
 
 The rows from return_loss to hold_fast are the specification's, and the rest are the project's. The flow placed and routed 8,301 cells (taps included) in 61,788 µm² and reported 20.9 mW at the slow and 31.0 mW at the fast library with its default switching activity. "Sign-off results" gives signoff's own table of the same run, the lane and model figures at each corner, the logic bench, the crossed corners and the planted faults.
 
+## Release
+
+The specification's lane is released at commit 9dd3fd4. Its circuits, benches, logic and model are those of 0843df9, whose run the results above quote, and only documents and `signoff/pending` changed between the two. A clean clone of 9dd3fd4 ran `make all` and then both configurations with `--release`, unpinned on eight cores of this machine:
+
+| Run | Verdict | Items | Wall time |
+|---|---|---|---|
+| `signoff run signoff/ctle.toml --release` | SIGNOFF PASS | lock, pex, lvs, drc, 3 spec items and 1 fault passed | 9.4 s |
+| `signoff run signoff/rx.toml --release` | SIGNOFF PASS | lock, 63 of 63 spec items and 3 of 3 faults passed | 24.6 minutes (111.4 CPU minutes) |
+
+Every figure of that release run equals the one in the results table to the last printed digit, and the eye SNR stretch row is printed as missed (14.18 at ss), which gates nothing. Four project rows stood in `signoff/pending` at the release, none of them a row of the specification or the lock. Each now has its attempts recorded in `doc/notes/`:
+
+| Pending row | Best figure | Attempts |
+|---|---|---|
+| eye_snr_stretch | 14.49 at ss with the sampling instant moved 15 ps early, 14.18 where the loop locks (model) | three, in "Model eye SNR at ss" |
+| pi_memory_aim | 2.21 ps against the aim of 2 ps at ss, −40 °C, 1.71 V at the release, 1.63 ps there with the third attempt (memory decks alone, schematic), which the lane took after the release | three, in "Interpolator code memory" |
+| flow_cpu_aim | 794.0 CPU s against 15 minutes on the faster cores, 911.2 CPU s on the slower | eleven, in "Flow run time" |
+| ci_two_core_own_results | 45.5 against 54.5 sign-off CPU minutes a second of the fixed loop (met), 55.9 against 51.2 minutes of wall time one run after the other (missed) | six levers, in "Run time" |
+
+The work after the release grows the lane beyond the specification, and every locked row stays as it is.
+
 ## Running it
 
 On a fresh machine, run `make setup` first. It reads `packages.txt`, which lists every Debian and PyPI package the build needs with pinned versions, and installs whatever is missing with apt-get or pip. When everything is already present it finishes in about a second and installs nothing. `make lane`, the single-bench targets that run through signoff and `make check` run it before they build, and `tools/setup.sh --check packages.txt` lists what is missing without installing anything.
