@@ -156,7 +156,7 @@ def ctle_levels(boost):
     """Level (0 or 1) of every control port of the CTLE at one boost setting"""
     row = codes.ctle_bits(boost)
     ports = ctle_ports()
-    levels = {"long": int(row["long"])}
+    levels = {"long": int(row["long"]), "cal": 0}
     for bank in ("rs1", "cs1", "rs2", "cs2"):
         width = sum(1 for port in ports if re.fullmatch(rf"{bank}_\d+", port))
         if width == 0:

@@ -64,6 +64,8 @@ def control_levels(boost, code):
     levels["si"], levels["sq"] = sign_i, sign_q
     row = codes.ctle_bits(boost)
     levels["long"] = int(row["long"])
+    # calibration is off for every lane run
+    levels["cal"] = 0
     return levels, row
 
 

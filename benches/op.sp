@@ -19,7 +19,10 @@ RSIGN sign inn 50
 
 * equaliser under test
 .include spice/ctle.sp
-XCTLE inp inn outp outn long rs1_0 rs1_1 cs1_0 cs1_1 cs1_2 cs1_3 rs2_0 rs2_1 cs2_0 cs2_1 cs2_2 cs2_3 ib1 ib2 vdd 0 ctle
+XCTLE inp inn outp outn long cal rs1_0 rs1_1 cs1_0 cs1_1 cs1_2 cs1_3 rs2_0 rs2_1 cs2_0 cs2_1 cs2_2 cs2_3 ib1 ib2 vdd 0 ctle
+
+* calibration off
+VCAL cal 0 0
 
 * top setting of the boost table
 VLONG long 0 {vdd}

@@ -3,7 +3,7 @@
 .subckt rx_lane padp padn i0 i90 i180 i270 iref long
 + rs1_0 rs1_1 cs1_0 cs1_1 cs1_2 cs1_3 rs2_0 rs2_1 cs2_0 cs2_1 cs2_2 cs2_3
 + t_0 t_1 t_2 t_3 t_4 t_5 t_6 t_7 t_8 t_9 t_10 t_11 t_12 t_13 t_14 t_15 si sq
-+ d0 d1 d2 d3 d4 d5 d6 d7 e0 e1 e2 e3 e4 e5 e6 e7 ck4 ck8 vdd vss
++ d0 d1 d2 d3 d4 d5 d6 d7 e0 e1 e2 e3 e4 e5 e6 e7 ck4 ck8 cal vdd vss
 
 * pads, termination and bias
 Xpadp padp padp_core vdd vss rx_pad
@@ -12,7 +12,7 @@ Xterm padp_core padn_core inp inn vcm vdd vss rx_term
 Xbias iref vcm ib_ctle1 ib_ctle2 ib_pid ib_pie ib_clkin vdd vss bias
 
 * equaliser into the slicer inputs
-Xctle inp inn slp sln long rs1_0 rs1_1 cs1_0 cs1_1 cs1_2 cs1_3 rs2_0 rs2_1 cs2_0 cs2_1 cs2_2 cs2_3
+Xctle inp inn slp sln long cal rs1_0 rs1_1 cs1_0 cs1_1 cs1_2 cs1_3 rs2_0 rs2_1 cs2_0 cs2_1 cs2_2 cs2_3
 + ib_ctle1 ib_ctle2 vdd vss ctle
 * wire estimate, slicer input bus across four slicers
 CWSLP slp vss 15f

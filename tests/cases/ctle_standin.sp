@@ -3,7 +3,7 @@
 * The levels come from global parameters that the testbench sets (s1_cm, s1_gain,
 * s1_source, s1_follow, s1_gate and the same for s2). This is a test fixture, so
 * its sources are ideal.
-.subckt ctle inp inn outp outn long rs1_0 rs1_1 cs1_0 cs1_1 cs1_2 cs1_3 rs2_0 rs2_1 cs2_0 cs2_1 cs2_2 cs2_3 ibias1 ibias2 vdd vss
+.subckt ctle inp inn outp outn long cal rs1_0 rs1_1 cs1_0 cs1_1 cs1_2 cs1_3 rs2_0 rs2_1 cs2_0 cs2_1 cs2_2 cs2_3 ibias1 ibias2 vdd vss
 
 * load the bias mirrors
 Rbias1 ibias1 vss 10k
