@@ -84,6 +84,7 @@ The other analog blocks are not drawn.
 | `d0` to `d7`, `e0` to `e7` | out | Data and edge half-words at 250 MHz, d0 the earliest bit |
 | `ck4`, `ck8` | out | 250 MHz and 125 MHz clocks from the data divider, ck8 changing on falling edges of ck4 |
 | `long` | in | Long mode, from the logic's `ctle_long` |
+| `cal` | in | Calibration. While it is high, the slicer inputs see zero differential at their working common mode in either mode. The logic has no output for it yet, and the benches tie it low |
 | `rs1_*`, `cs1_*`, `rs2_*`, `cs2_*` | in | CTLE resistor and capacitor banks, from the logic's `rs1`, `cs1`, `rs2`, `cs2` |
 | `t_0` to `t_15`, `si`, `sq` | in | PI thermometer and sign selects, from the logic's `pi_therm`, `pi_si`, `pi_sq` |
 | `vdd`, `vss` | supply | 1.8 V and ground |

@@ -26,6 +26,10 @@ The lane bench characterises the blocks once at its corner, in its own run folde
 
 It then runs the long-mode and short-mode transistor lanes side by side, each in its own run folder (`long` and `short` under the bench's folder) with one ngspice thread, and with the codes held. The long-mode figures are printed under their own names and the short-mode figures under `short_` names (`short_bit_errors`, `short_bits_checked`, `short_model_height_error_pct`, `short_model_width_error_pct`, `short_energy_pj_per_bit`, `short_sample_offset_ui`, `short_checker_errors` and `short_checker_bits`). Run outside signoff by `make lane`, the bench ends non-zero unless the logic's checker passed the words of both modes.
 
+## Calibration residual
+
+The `cal` bench (`benches/cal.py`) holds the lane's `cal` input high and checks that the slicer inputs see zero differential whatever the pads carry. It runs the pads, termination, bias and CTLE with four slicers clocked at 1 GHz as their load, once on the long line at boost 16 and once on the short line at boost 5, both side by side. Each run starts from the operating point with the line idle and sends PRBS7 from the bench transmitter. `benches/cal_residual.py` then reads both waveforms from 10 ns after the data reaches the pads, over two PRBS7 periods, and prints the largest absolute mean differential of four instants 0.25 UI apart (`cal_residual_mean_mv`), the largest rms differential (`cal_residual_rms_mv`) and the lower and higher common mode of the two lines (`cal_cm_low_v`, `cal_cm_high_v`). The bench takes about 70 CPU s a corner. The note "Lane calibration input" gives the design and its figures.
+
 ## What the lane checks
 
 The bench compares the demultiplexed bits with the PRBS7 that was sent. It also requires every edge bit between two equal data bits to match them, so a slipped or dead edge path counts as bit errors. A run is 304 UI in long mode and 288 UI in short mode, whose channel is 17 UI shorter in flight, so that each compares at least 256 bits after the channel flight and settling.
