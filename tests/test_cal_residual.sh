@@ -106,5 +106,38 @@ expect_failure cal_short_row "fields" --line a "$work/short_row.txt" "$start"
 expect_failure cal_wave_too_short "window" --line a "$work/short.txt" "$start"
 expect_failure cal_start_not_number "not a number" --line a "$work/a.txt" twenty
 
+# refuse to run the bench outside signoff, on a slicer without trim ports or on a stand-in
+echo "test_cal_residual: bench refusals"
+bench_refuses() {
+    local name=$1 word=$2 netlist=$3
+    mkdir -p "$work/$name"
+    if SIGNOFF_HEADER="$work/header.sp" SIGNOFF_NETLIST="$netlist" SIGNOFF_DIR="$work/$name" SIGNOFF_VDD=1.8 \
+            python3 benches/cal.py > "$work/$name.out" 2> "$work/$name.err"; then
+        fail "$name" "the bench ran: $(head -1 "$work/$name.out")"
+    elif ! grep -qi -- "$word" "$work/$name.err"; then
+        fail "$name" "message lacks '$word': $(tail -1 "$work/$name.err")"
+    elif ls "$work/$name"/*.txt > /dev/null 2>&1; then
+        fail "$name" "a simulation ran before the refusal"
+    else
+        pass "$name: $(tail -1 "$work/$name.err")"
+    fi
+}
+echo "* header" > "$work/header.sp"
+device="XM1 q inp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15"
+{ cat spice/ctle_stage.sp; printf '.subckt slicer inp inn clk q qb vdd vss\n%s\n.ends slicer\n' "$device"; } \
+    > "$work/old_slicer.spice"
+{ cat spice/ctle_stage.sp; printf '.subckt slicer inp inn clk q qb trim_0 trim_1 trim_2 trim_3 trim_4 trim_5 vdd vss\n%s\n.ends slicer\n' "$device"; } \
+    > "$work/trimmed.spice"
+printf '.subckt standin a b\nRstand a b 1k\n.ends standin\n' >> "$work/trimmed.spice"
+if env -u SIGNOFF_HEADER -u SIGNOFF_NETLIST python3 benches/cal.py > "$work/unset.out" 2> "$work/unset.err"; then
+    fail cal_bench_outside_signoff "the bench ran without SIGNOFF_HEADER"
+elif grep -q "is not set" "$work/unset.err"; then
+    pass "cal_bench_outside_signoff: $(tail -1 "$work/unset.err")"
+else
+    fail cal_bench_outside_signoff "message: $(tail -1 "$work/unset.err")"
+fi
+bench_refuses cal_bench_untrimmed_slicer "the slicer's ports" "$work/old_slicer.spice"
+bench_refuses cal_bench_stand_in "not a kit device" "$work/trimmed.spice"
+
 echo "test_cal_residual.sh: $failures failures"
 [ "$failures" -eq 0 ]
