@@ -54,7 +54,7 @@ These come from `signoff sim signoff/rx.toml cal --corner CORNER` on commit cce1
 
 With zero differential at their inputs the slicers do not resolve within their clock phase. Each StrongARM's internal nodes part by 0.1 to 0.2 V over about 200 ps before precharge, and that difference kicks back through the input pair's overlap as a differential of ±5 mV at the slicer inputs. The sign of each slicer's drift is set by the kickback of the slicer before it, so the whole pattern repeats every UI and does not average out at a fixed instant. With the slicer clocks held low the mean falls to 0.004 mV at every corner. With the line idle and `cal` low, the same deck shows the same ±5 mV pattern, so it belongs to the slicers and not to the calibration path.
 
-The pattern is decided by the simulator's rounding. At tt with the step cap at 10 ps in place of 20 ps, the four long-line means changed from 0.41, −2.03, −2.14 and 2.32 mV to −1.96, 2.19, 0.36 and −1.48 mV, while the rms moved from 2.69 to 2.74 mV and the common mode by 0.1 mV. At ss the pad edges decide the slicers instead, and the mean stays small. In silicon the input noise would decide each near-balanced slicer at random, and its kickback would then average out, but the deck holds no noise.
+The pattern is decided by the simulator's rounding. At tt with the step cap at 10 ps in place of 20 ps, the four long-line means changed from 0.41, −2.03, −2.14 and 2.32 mV to −1.96, 2.19, 0.36 and −1.48 mV, while the rms moved from 2.69 to 2.74 mV and the common mode by 0.1 mV. With the clocks held low, the same change of step cap moved the largest mean from 0.003 to 0.004 mV and the rms from 0.321 to 0.322 mV, so the calibration path itself is resolved at 20 ps. At ss the pad edges decide the slicers instead, and the mean stays small. In silicon the input noise would decide each near-balanced slicer at random, and its kickback would then average out, but the deck holds no noise.
 
 One attempt was made in the CTLE. A 20 µm lvt PMOS across the slicer inputs, on only in calibration, left the mean at 2.52 mV at tt and would have loaded each input with about 9 fF in normal operation, by estimate, so it was not kept. A fix belongs to the slicer's kickback or to a bench that decides the slicers, and neither is part of this change.
 
