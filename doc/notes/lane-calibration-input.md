@@ -1,6 +1,6 @@
 # Lane calibration input
 
-While `cal` is high, both CTLE stages keep their loads but lose their tails, and a cascoded mirror in the `ctle` parent sinks the stage 2 load current. The slicer inputs then sit at the long-mode common mode with no path from the pads to them but device overlap. The devices sit in `spice/ctle.sp`, and the drawn `ctle_stage` is unchanged.
+While `cal` is high, both CTLE stages keep their loads but lose their tails, and a cascoded mirror in the `ctle` parent sinks the stage 2 load current. The slicer inputs then sit within 10 mV of the long-mode common mode, with no path from the pads to them but device overlap. The devices sit in `spice/ctle.sp`, and the drawn `ctle_stage` is unchanged.
 
 | Part | With cal low | With cal high |
 |---|---|---|
@@ -52,7 +52,7 @@ These come from `signoff sim signoff/rx.toml cal --corner CORNER` on commit cce1
 
 ## Slicer kickback at zero input
 
-With zero differential at their inputs the slicers do not resolve within their clock phase. Each StrongARM's internal nodes part by 0.1 to 0.2 V over about 200 ps before precharge, and that difference kicks back through the input pair's overlap as a differential of ±5 mV at the slicer inputs. The sign of each slicer's drift is set by the kickback of the slicer before it, so the whole pattern repeats every UI and does not average out at a fixed instant. With the slicer clocks held low the mean falls to 0.004 mV at every corner. With the line idle and `cal` low, the same deck shows the same ±5 mV pattern, so it belongs to the slicers and not to the calibration path.
+With zero differential at their inputs the slicers do not resolve within their clock phase. In a 60 ns run of the long-line deck at tt with a 5 ps step cap that saved the slicers' internal nodes, each StrongARM's internal nodes parted by 0.1 to 0.2 V over about 200 ps before precharge, and that difference kicked back through the input pair's overlap as a differential of ±5 mV at the slicer inputs. Nothing in the deck decides the slicers at random, so the pattern of their drifts repeats every UI and does not average out at a fixed instant. With the slicer clocks held low the mean falls to 0.004 mV at every corner. With the line idle and `cal` low, the same deck shows the same ±5 mV pattern, so it belongs to the slicers and not to the calibration path.
 
 The pattern is decided by the simulator's rounding. At tt with the step cap at 10 ps in place of 20 ps, the four long-line means changed from 0.41, −2.03, −2.14 and 2.32 mV to −1.96, 2.19, 0.36 and −1.48 mV, while the rms moved from 2.69 to 2.74 mV and the common mode by 0.1 mV. With the clocks held low, the same change of step cap moved the largest mean from 0.003 to 0.004 mV and the rms from 0.321 to 0.322 mV, so the calibration path itself is resolved at 20 ps. At ss the pad edges decide the slicers instead, and the mean stays small. In silicon the input noise would decide each near-balanced slicer at random, and its kickback would then average out, but the deck holds no noise.
 
