@@ -240,7 +240,7 @@ def ctle_block(corner, boost, bias):
               "* four slicers in precharge and the bus wire, as in the lane",
               "Vclk clksrc 0 0",
               "Rclk clksrc clk 50",
-              *[f"X{name} slp sln clk q{name} qb{name} vdd 0 slicer" for name, _ in SLICERS],
+              *[f"X{name} slp sln clk q{name} qb{name} 0 0 0 0 0 0 vdd 0 slicer" for name, _ in SLICERS],
               "CWSLP slp 0 15f",
               "CWSLN sln 0 15f"]
     return lines
@@ -781,10 +781,10 @@ def slicer_deck(corner, bias, pair, edges):
              "Bclkb clkb vss v = v(waveb) * v(enb)",
              "",
              "* slicers under test, and the other two held in precharge",
-             f"X{first} slp sln clka qa qba vdd vss slicer",
-             f"X{second} slp sln clkb qb qbb vdd vss slicer",
-             "Xidle1 slp sln vss qi1 qbi1 vdd vss slicer",
-             "Xidle2 slp sln vss qi2 qbi2 vdd vss slicer",
+             f"X{first} slp sln clka qa qba vss vss vss vss vss vss vdd vss slicer",
+             f"X{second} slp sln clkb qb qbb vss vss vss vss vss vss vdd vss slicer",
+             "Xidle1 slp sln vss qi1 qbi1 vss vss vss vss vss vss vdd vss slicer",
+             "Xidle2 slp sln vss qi2 qbi2 vss vss vss vss vss vss vdd vss slicer",
              "",
              "* demultiplexer sampling flops as the latch load, clocks held low",
              "Xsamplea qa vss sa vdd vss demux_sample",

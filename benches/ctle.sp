@@ -43,10 +43,10 @@ VCS23 cs2_3 0 0
 .include spice/slicer.sp
 VCLK clksrc 0 0
 RCLK clksrc clk 50
-XSD0 outp outn clk qd0 qbd0 vdd 0 slicer
-XSD1 outp outn clk qd1 qbd1 vdd 0 slicer
-XSE0 outp outn clk qe0 qbe0 vdd 0 slicer
-XSE1 outp outn clk qe1 qbe1 vdd 0 slicer
+XSD0 outp outn clk qd0 qbd0 0 0 0 0 0 0 vdd 0 slicer
+XSD1 outp outn clk qd1 qbd1 0 0 0 0 0 0 vdd 0 slicer
+XSE0 outp outn clk qe0 qbe0 0 0 0 0 0 0 vdd 0 slicer
+XSE1 outp outn clk qe1 qbe1 0 0 0 0 0 0 vdd 0 slicer
 
 * component replicas for the hand figures
 * Each is biased or driven on its own, so its value at this corner is read without device probes.

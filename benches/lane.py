@@ -64,6 +64,9 @@ def control_levels(boost, code):
     levels["si"], levels["sq"] = sign_i, sign_q
     row = codes.ctle_bits(boost)
     levels["long"] = int(row["long"])
+
+    # hold every slicer's trim at code 0 until the lane runs at the codes of a calibration on the model
+    levels.update({f"{slicer}_{bit}": 0 for slicer in ("trd0", "trd1", "tre0", "tre1") for bit in range(6)})
     return levels, row
 
 

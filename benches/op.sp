@@ -39,10 +39,10 @@ VCS23 cs2_3 0 {vdd}
 * four slicers as the load, clock held low through 50 ohm
 VCLK clksrc 0 0
 RCLK clksrc clk 50
-XSD0 outp outn clk qd0 qbd0 vdd 0 slicer
-XSD1 outp outn clk qd1 qbd1 vdd 0 slicer
-XSE0 outp outn clk qe0 qbe0 vdd 0 slicer
-XSE1 outp outn clk qe1 qbe1 vdd 0 slicer
+XSD0 outp outn clk qd0 qbd0 0 0 0 0 0 0 vdd 0 slicer
+XSD1 outp outn clk qd1 qbd1 0 0 0 0 0 0 vdd 0 slicer
+XSE0 outp outn clk qe0 qbe0 0 0 0 0 0 0 vdd 0 slicer
+XSE1 outp outn clk qe1 qbe1 0 0 0 0 0 0 vdd 0 slicer
 
 * device replicas, moved onto each probed device's terminal voltages
 * Stage devices are renumbered in a sign-off run, so vdsat is read from these copies.

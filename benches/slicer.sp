@@ -22,14 +22,14 @@ Rclk clocksource clk 50
 
 * keep the device under test on its own supply branch
 Vsense vdd vdd_dut 0
-Xdut inp inn clk q qb vdd_dut vss slicer
+Xdut inp inn clk q qb vss vss vss vss vss vss vdd_dut vss slicer
 
 * load the CTLE stage with the other three slicers, held in precharge
 * Their clocks are held low so that their kickback does not blur the 20 mV
 * that the device under test sees.
-Xdata1 inp inn vss q1 qb1 vdd vss slicer
-Xedge0 inp inn vss qe0 qbe0 vdd vss slicer
-Xedge1 inp inn vss qe1 qbe1 vdd vss slicer
+Xdata1 inp inn vss q1 qb1 vss vss vss vss vss vss vdd vss slicer
+Xedge0 inp inn vss qe0 qbe0 vss vss vss vss vss vss vdd vss slicer
+Xedge1 inp inn vss qe1 qbe1 vss vss vss vss vss vss vdd vss slicer
 
 * load q with the demultiplexer, clocks held low
 * wire estimate

@@ -17,7 +17,21 @@ Xctle ctlep ctlen inp inn vdd vss vss vss vss vss vss ib_ctle vdd vss ctle_stage
 * clock the slicer through 50 ohm with 20 ps edges
 Vclk clocksource 0 pulse(0 {vdd} 0.49n 20p 20p 480p 1n)
 Rclk clocksource clk 50
-Xdut inp inn clk q qb vdd vss slicer
+
+* trim code, each bit a fraction of vdd set by its level source, all low for the untrimmed search
+Vlevel0 level0 0 dc 0
+Vlevel1 level1 0 dc 0
+Vlevel2 level2 0 dc 0
+Vlevel3 level3 0 dc 0
+Vlevel4 level4 0 dc 0
+Vlevel5 level5 0 dc 0
+Btrim0 trim_0 0 v = v(vdd) * v(level0)
+Btrim1 trim_1 0 v = v(vdd) * v(level1)
+Btrim2 trim_2 0 v = v(vdd) * v(level2)
+Btrim3 trim_3 0 v = v(vdd) * v(level3)
+Btrim4 trim_4 0 v = v(vdd) * v(level4)
+Btrim5 trim_5 0 v = v(vdd) * v(level5)
+Xdut inp inn clk q qb trim_0 trim_1 trim_2 trim_3 trim_4 trim_5 vdd vss slicer
 
 * load q with a wire estimate alone
 * The demultiplexer and the other slicers are left out to keep each search
@@ -40,6 +54,15 @@ let pin_low = low
 let pin_high = high
 let step = 0
 let valid = 1
+let gain = 0
+let zero_drive = 0
+let half_drive = 0
+let majority = 0
+let trim_code = 0
+let magnitude_code = 0
+let trimmed_offset_mv = 0
+let bit_weight = 16
+let trim_valid = 1
 
 * halve the interval until it spans less than 0.25 mV at the pins, at most 12 times
 while step < 12
@@ -86,6 +109,99 @@ if valid > 0
   echo "offset_mv = $&offset_mv"
 else
   echo "search failed: offset not bracketed within $&low_start to $&high_start V"
+end
+
+* find the CTLE stage input that puts zero at the pins, from two operating points
+alterparam vid = 0
+reset
+op
+let zero_drive = v(inp) - v(inn)
+alterparam vid = 0.02
+reset
+op
+let gain = (v(inp) - v(inn) - zero_drive) / 0.02
+let zero_drive = -zero_drive / gain
+alterparam vid = $&zero_drive
+reset
+echo "CTLE stage gain to the pins $&gain, zero at the pins for $&zero_drive V"
+
+* Search the code as the calibration does, one decision per bit at zero input: the sign
+* at magnitude 0, then trim_4 down to trim_0, each bit kept while the decision keeps the
+* sign's majority. Six decisions set the six bits.
+tran 5p 2n
+let output_difference = v(xdut.outp) - v(xdut.outn)
+meas tran decision find output_difference at=1.95n
+let majority = 0
+if decision > 0
+  let majority = 1
+end
+if majority = 0
+  alter vlevel5 dc = 1
+end
+foreach source vlevel4 vlevel3 vlevel2 vlevel1 vlevel0
+  alter $source dc = 1
+  tran 5p 2n
+  let output_difference = v(xdut.outp) - v(xdut.outn)
+  meas tran decision find output_difference at=1.95n
+  if (decision > 0) = majority
+    let magnitude_code = magnitude_code + bit_weight
+  else
+    alter $source dc = 0
+  end
+  let bit_weight = bit_weight / 2
+end
+let trim_code = magnitude_code
+if majority = 0
+  let trim_code = -magnitude_code
+end
+echo "trim_code = $&trim_code"
+
+* Measure the residual at that code over +-128 mV at the CTLE stage input, twice the
+* untrimmed span, so that a DAC that moves the wrong way still gives a figure. Ten
+* halvings end on a 0.25 mV grid, as the untrimmed search does.
+let low = -0.128
+let high = 0.128
+let low_start = low
+let high_start = high
+let pin_low = -1
+let pin_high = 1
+let step = 0
+while step < 12
+  let middle = (low + high) / 2
+  let half_drive = middle / 2
+  alter vstimp dc = $&half_drive
+  let half_drive = -middle / 2
+  alter vstimn dc = $&half_drive
+  tran 5p 2n
+  let pin_difference = v(inp) - v(inn)
+  let output_difference = v(xdut.outp) - v(xdut.outn)
+  meas tran pin find pin_difference at=1.45n
+  meas tran decision find output_difference at=1.95n
+  echo "trimmed step $&step: input $&middle V, pins $&pin V, decision $&decision V"
+  if decision > 0
+    let high = middle
+    let pin_high = pin
+  else
+    let low = middle
+    let pin_low = pin
+  end
+  let step = step + 1
+  if pin_high - pin_low < 0.25m
+    break
+  end
+end
+if low = low_start
+  let trim_valid = 0
+end
+if high = high_start
+  let trim_valid = 0
+end
+
+if trim_valid > 0
+  let trimmed_offset_mv = (pin_low + pin_high) / 2 * 1000
+  echo "trimmed_offset_mv = $&trimmed_offset_mv"
+else
+  echo "trimmed search failed: offset not bracketed within $&low_start to $&high_start V"
 end
 .endc
 

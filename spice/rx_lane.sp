@@ -3,6 +3,8 @@
 .subckt rx_lane padp padn i0 i90 i180 i270 iref long
 + rs1_0 rs1_1 cs1_0 cs1_1 cs1_2 cs1_3 rs2_0 rs2_1 cs2_0 cs2_1 cs2_2 cs2_3
 + t_0 t_1 t_2 t_3 t_4 t_5 t_6 t_7 t_8 t_9 t_10 t_11 t_12 t_13 t_14 t_15 si sq
++ trd0_0 trd0_1 trd0_2 trd0_3 trd0_4 trd0_5 trd1_0 trd1_1 trd1_2 trd1_3 trd1_4 trd1_5
++ tre0_0 tre0_1 tre0_2 tre0_3 tre0_4 tre0_5 tre1_0 tre1_1 tre1_2 tre1_3 tre1_4 tre1_5
 + d0 d1 d2 d3 d4 d5 d6 d7 e0 e1 e2 e3 e4 e5 e6 e7 ck4 ck8 vdd vss
 
 * pads, termination and bias
@@ -31,10 +33,10 @@ Xcbd pdp pdn dck dckb vdd vss clkbuf
 Xcbe pep pen eck eckb vdd vss clkbuf
 
 * slicers, data on dck and dckb, edges 0.5 UI later
-Xsd0 slp sln dck qd0 qd0b vdd vss slicer
-Xsd1 slp sln dckb qd1 qd1b vdd vss slicer
-Xse0 slp sln eck qe0 qe0b vdd vss slicer
-Xse1 slp sln eckb qe1 qe1b vdd vss slicer
+Xsd0 slp sln dck qd0 qd0b trd0_0 trd0_1 trd0_2 trd0_3 trd0_4 trd0_5 vdd vss slicer
+Xsd1 slp sln dckb qd1 qd1b trd1_0 trd1_1 trd1_2 trd1_3 trd1_4 trd1_5 vdd vss slicer
+Xse0 slp sln eck qe0 qe0b tre0_0 tre0_1 tre0_2 tre0_3 tre0_4 tre0_5 vdd vss slicer
+Xse1 slp sln eckb qe1 qe1b tre1_0 tre1_1 tre1_2 tre1_3 tre1_4 tre1_5 vdd vss slicer
 
 * data divider, and its input stage as the edge clock's matching load
 Xdivd dck dckb ck2 ck4 ck4b ck8 ck1 ck1b vdd vss divider

@@ -29,7 +29,7 @@ echo "test_characterise: inputs refused"
 refuses script_no_header "SIGNOFF_HEADER is not set" \
   env -u SIGNOFF_HEADER -u SIGNOFF_NETLIST python3 benches/characterise.py --out "$work/none"
 printf '* nokit\n.temp 27\n' > "$work/header.spice"
-printf '.subckt slicer inp inn clk q qb vdd vss\n.ends slicer\n' > "$work/cells.spice"
+printf '.subckt slicer inp inn clk q qb trim_0 trim_1 trim_2 trim_3 trim_4 trim_5 vdd vss\n.ends slicer\n' > "$work/cells.spice"
 refuses script_no_vdd "sets no .param vdd" \
   env SIGNOFF_HEADER="$work/header.spice" SIGNOFF_NETLIST="$work/cells.spice" \
   python3 benches/characterise.py --out "$work/novdd"
