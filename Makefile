@@ -12,7 +12,7 @@ TOOL_BINS := $(addprefix $(BIN)/,$(TOOLS))
 TEST_BINS := $(addprefix $(BIN)/test_,$(TOOLS))
 
 .PHONY: all tools tables channels test lane benches clean \
-        term ctle op slicer slicer_offset logic
+        term ctle op slicer slicer_offset slicer_trim logic
 
 all: tools channels tables extract
 
@@ -72,7 +72,7 @@ test: tools channels $(TEST_BINS)
 	/usr/bin/time -f '%U %S %e' -o build/cpu/test.txt bash tests/run_all.sh
 
 # one bench at one corner while designing
-term ctle op slicer slicer_offset logic: setup .WAIT all
+term ctle op slicer slicer_offset slicer_trim logic: setup .WAIT all
 	$(SIGNOFF) sim signoff/rx.toml $@ --corner $(CORNER)
 
 # the trained lane in both modes at one corner, ending non-zero unless the logic's checker

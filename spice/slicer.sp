@@ -57,7 +57,7 @@ XM27 stackqb resetb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 
 * side early, as a higher inn or inp would.
 
 * reference current, set by a resistor so that the DAC gain follows the pair across corners
-XRREF vdd vref vss sky130_fd_pr__res_xhigh_po_0p35 l=51 ; 3.3 uA at tt, about 51 mV of range at the largest code
+XRREF vdd vref vss sky130_fd_pr__res_xhigh_po_0p35 l=51 ; 2.9 uA at tt, for 49 mV of range at code 31
 XMREF vref vref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=4 ; four units, so one unit carries a quarter of the reference
 
 * decode sign and magnitude into one enable for each side and bit

@@ -26,6 +26,10 @@ The lane bench characterises the blocks once at its corner, in its own run folde
 
 It then runs the long-mode and short-mode transistor lanes side by side, each in its own run folder (`long` and `short` under the bench's folder) with one ngspice thread, and with the codes held. The long-mode figures are printed under their own names and the short-mode figures under `short_` names (`short_bit_errors`, `short_bits_checked`, `short_model_height_error_pct`, `short_model_width_error_pct`, `short_energy_pj_per_bit`, `short_sample_offset_ui`, `short_checker_errors` and `short_checker_bits`). Run outside signoff by `make lane`, the bench ends non-zero unless the logic's checker passed the words of both modes.
 
+## Slicer trim
+
+Each slicer has a 6-bit sign-magnitude offset trim (note "Slicer trim DAC"). The lane gives every slicer its own trim ports, and the lane bench ties all of them to code 0, so the transistor lane still runs untrimmed. Two block benches cover the trim. The `slicer_trim` bench finds the threshold at every code from −31 to +31 at each corner and prints the range, the largest step, the rising steps and the resolve time at the largest codes. The `slicer_offset` bench, after its untrimmed search, searches the code as the calibration does over its 40 mismatch samples and prints the code and the offset left at it.
+
 ## What the lane checks
 
 The bench compares the demultiplexed bits with the PRBS7 that was sent. It also requires every edge bit between two equal data bits to match them, so a slipped or dead edge path counts as bit errors. A run is 304 UI in long mode and 288 UI in short mode, whose channel is 17 UI shorter in flight, so that each compares at least 256 bits after the channel flight and settling.

@@ -4,7 +4,7 @@
 
 ## Benches
 
-`make term`, `make ctle`, `make op`, `make slicer`, `make slicer_offset` and `make logic` each run one bench at `CORNER` through signoff, after `make setup`. They print signoff's verdict on the rows that the bench measures.
+`make term`, `make ctle`, `make op`, `make slicer`, `make slicer_offset`, `make slicer_trim` and `make logic` each run one bench at `CORNER` through signoff, after `make setup`. They print signoff's verdict on the rows that the bench measures.
 
 `make pi` runs the 64-code clock-path sweep of `benches/pi.sh` at `CORNER` outside sign-off, in `build/pi/CORNER`. It prints the interpolator and clock-buffer figures with no verdict, and is kept for design work. It has no mismatch option yet, so the mismatch samples of the PI spacing that the datasheet needs are still to be run (`pi_mismatch_spacing` in `signoff/pending`). Signoff reads the same rows from the lane bench, which prints them from its own characterisation's sweep at every corner.
 
