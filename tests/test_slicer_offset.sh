@@ -102,6 +102,26 @@ for net in inn inp; do
   fi
 done
 
+# trim each shifted slicer as the calibration does
+# A threshold above zero needs a negative code, and the residual must lie within one 2.5 mV step.
+for net in inn inp; do
+  name=trimmed_shift_$net
+  log="$work/offset_shift_$net.log"
+  code=$(awk '$1 == "trim_code" && $2 == "=" { value = $3 } END { print value }' "$log")
+  residual=$(awk '$1 == "trimmed_offset_mv" && $2 == "=" { value = $3 } END { print value }' "$log")
+  if ! [[ "$code" =~ ^-?[0-9]+$ && "$residual" =~ ^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$ ]]; then
+    fail "$name" "no trim_code or trimmed_offset_mv printed"
+    continue
+  fi
+  if [ "$net" = inn ]; then want_sign=-1; else want_sign=1; fi
+  if awk -v code="$code" -v sign="$want_sign" -v residual="$residual" \
+       'BEGIN { exit !(code * sign > 0 && residual <= 2.5 && residual >= -2.5) }'; then
+    pass "$name: code $code, $residual mV left"
+  else
+    fail "$name" "code $code and $residual mV left, expected a code of sign $want_sign and at most 2.5 mV"
+  fi
+done
+
 # push the offset past each search limit, which must print no figure
 for net in inn inp; do
   name=offset_out_of_range_$net
