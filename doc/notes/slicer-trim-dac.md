@@ -33,21 +33,27 @@ The units' drains and overlaps add the same load to xn and xp at every code. At 
 
 ## Design failures
 
+The trials below ran outside signoff, in ngspice on a copy of the offset search with the schematic slicer and the extracted CTLE stage, at the corner named.
+
 ### A capacitor DAC needs steps below the kit's smallest capacitor
 
-A plain 2 fF capacitor on xn moved the threshold by 36 mV at tt (the same on outn), so a 2.5 mV step needs about 0.11 fF. A minimum switched MOS capacitor changes by about 0.35 fF between its states, so the capacitor form was dropped.
+A plain 2 fF capacitor on xn moved the threshold by 36 mV at tt (the same on outn), so a 2.5 mV step needs about 0.11 fF. A minimum switched MOS capacitor changes by an estimated 0.35 fF between its states (8.3 fF/µm² over a channel of 0.42 by about 0.1 µm), so the capacitor form was dropped.
 
 ### Long current units load x with their channel
 
-Units of 0.42/8 µm gated from the sign line, with a magnitude switch between them and xp, moved the threshold the wrong way at code +1 (−10.8 mV), because the switch passed the long channel's charge onto xp. Units tied straight to x and gated at vdd sat in triode for most of the decision and did the same. The units now sit in saturation at a low overdrive from the reference, with the switches at their sources.
+Units of 0.42/8 µm gated from the sign line, with a magnitude switch between them and xp, moved the threshold the wrong way at code +1 (−10.8 mV at tt), because the switch passed the long channel's charge onto xp. The units now sit in saturation at a low overdrive from the reference, with the switches at their sources.
 
 ### A cascode that floats at code 0
 
-A cascode on each side, gated by the sign, gave ±12 mV at code 0 with the two signs, because the node under the on cascode floated and emptied into x as x fell. The sign then moved to the decoded enables.
+A cascode on each side, gated by the sign, gave −12.1 and +13.2 mV at code 0 with the two signs at tt, because the node under the on cascode floated and emptied into x as x fell. The sign then moved to the decoded enables.
 
 ### Stacked and long units are not binary
 
-The low bits were first built as stacks of 4 and 2 units, and then as single units of 4 and 2 µm length. Code 1 gave −0.7 mV at ss with the stacks, whose upper devices sit in triode, and +6.4 mV at ff with the long unit, whose channel charge reached x. Every bit is now 2^k parallel units of one size, which gave 2.1 mV at code 1 and 55 mV at code 31 at ss.
+The low bits were first built as stacks of 4 and 2 units, and then as single units of 4 and 2 µm length. Code 1 gave −0.7 mV at ss with the stacks, whose upper devices sit in triode, and +6.4 mV at ff with the long unit, whose channel charge reached x. Every bit is now 2^k parallel units of one size, which gave 2.1 mV at code 1 and 55 mV at code 31 at ss with a 45 µm resistor.
+
+### A fault that moved code 0
+
+The first planted fault put the drains of the xn units on xp. That gave xp all 62 units of drain load and xn none, so code 0 itself moved beyond the search's ±64 mV, and neither offset figure was printed in any sample. A fault that yields no figure is not a catch, so the fault now miswires the sign select alone and leaves code 0 as it is.
 
 ## Trimmed offset
 
@@ -60,4 +66,4 @@ The slicer_offset bench searches the code as the calibration does, at zero diffe
 
 The command took 572 CPU s for the 40 samples.
 
-The planted fault `tests/faults/slicer_trim_sign.patch` puts the drains of the xn units on xp, so negative codes move the threshold up. FAULT_RESULT
+The planted fault `tests/faults/slicer_trim_sign.patch` decodes the xn half's enables from trim_5 instead of its inverse, so a positive code turns on both halves and a negative code neither. The same command on a patched copy of commit 4a82a16 left the untrimmed figure as it was (−14.97 to +18.72 mV) and gave −14.51 to +18.45 mV for the trimmed figure, which misses its 5 mV row. Every sample's code ended at −31 or +31.
