@@ -18,7 +18,10 @@ Rstimn stimn ctlen 50
 Xctle ctlep ctlen inp inn vdd vss vss vss vss vss vss ib_ctle vdd vss ctle_stage
 
 * clock the slicer through 50 ohm with 20 ps edges
-Vclk clocksource 0 pulse(0 {vdd} 0.49n 20p 20p 480p 1n)
+* The searches read the second decision, because a decision taken straight from the operating
+* point reads up to 0.4 mV off that of a slicer already clocked. The resolve runs move the
+* first edge back to 0.49 ns.
+Vclk clocksource 0 pulse(0 {vdd} 0.1n 20p 20p 480p 1n)
 Rclk clocksource clk 50
 
 * trim code, each bit a fraction of vdd set by its level source
@@ -77,11 +80,14 @@ let part_pos = 0
 let part_neg = 0
 let clock_rise_pos = 1
 let clock_rise_neg = 1
+let clock_high = 0
 
-* Each code's search starts from a 6 mV bracket just past the last code's threshold at the
-* CTLE stage input, about three nominal steps wide, and halves it 5 times to 0.19 mV. A
-* bracket that the threshold leaves is moved on by its own width, at most 8 times.
-* Code 0 is searched over +-64 mV in 11 halvings, as the offset bench searches.
+* Each code's search starts from a 3 mV bracket at the CTLE stage input, from 0.5 mV below
+* the last code's threshold to 2.5 mV beyond it, and halves it 4 times to 0.19 mV. Adjacent
+* codes lie 1.2 to 1.7 mV apart there at tt. A bracket that the threshold leaves is moved on by
+* its own width, at most 8 times. Code 0 is searched over +-64 mV in 10 halvings, to 0.125 mV,
+* which is finer than the grid of the other codes.
+* Keep every run's step at 5 ps. A limit of 15 ps moved the threshold at code 31 by 0.3 mV at tt.
 let sweep_index = 0
 while sweep_index < 63
   * visit 0, then +1 to +31, then -1 to -31
@@ -116,11 +122,11 @@ while sweep_index < 63
     let low = -0.064
     let high = 0.064
   else
-    let low = last_drive - 0.001
-    let high = last_drive + 0.005
+    let low = last_drive - 0.0005
+    let high = last_drive + 0.0025
     if direction < 0
-      let low = last_drive - 0.005
-      let high = last_drive + 0.001
+      let low = last_drive - 0.0025
+      let high = last_drive + 0.0005
     end
   end
 
@@ -130,17 +136,17 @@ while sweep_index < 63
     let low_moved = 0
     let high_moved = 0
     let step = 0
-    while step < 11
+    while step < 10
       let middle = (low + high) / 2
       let half_drive = middle / 2
       alter vstimp dc = $&half_drive
       let half_drive = -middle / 2
       alter vstimn dc = $&half_drive
-      tran 5p 2n
+      tran 5p 1.57n
       let pin_difference = v(inp) - v(inn)
       let output_difference = v(xdut.outp) - v(xdut.outn)
-      meas tran pin find pin_difference at=1.45n
-      meas tran decision find output_difference at=1.95n
+      meas tran pin find pin_difference at=1.06n
+      meas tran decision find output_difference at=1.56n
       if decision > 0
         let high = middle
         let pin_high = pin
@@ -151,7 +157,7 @@ while sweep_index < 63
         let low_moved = 1
       end
       let step = step + 1
-      if code <> 0 & step = 5
+      if code <> 0 & step = 4
         break
       end
     end
@@ -160,13 +166,13 @@ while sweep_index < 63
     let settled = 1
     if low_moved = 0
       let settled = 0
-      let high = low + 0.001
-      let low = low - 0.006
+      let high = low + 0.0005
+      let low = low - 0.0025
     end
     if high_moved = 0
       let settled = 0
-      let low = high - 0.001
-      let high = high + 0.006
+      let low = high - 0.0005
+      let high = high + 0.0025
     end
     let attempt = attempt + 1
     if settled = 0 & attempt > 8
@@ -216,6 +222,8 @@ let swing = 0.02 / gain / 2
 echo "CTLE stage gain to the pins $&gain, swing $&swing V a side"
 
 * time the split of the StrongARM outputs at 20 mV beyond each end's threshold
+let clock_high = v(vdd)[0]
+alter @vclk[pulse] = [ 0 $&clock_high 0.49n 20p 20p 480p 1n ]
 foreach end_code 31 -31
   let code = $end_code
   let index = code + 31
