@@ -122,6 +122,29 @@ for net in inn inp; do
   fi
 done
 
+# cut the DAC's reference on the shifted inn slicer
+# Every code then leaves the threshold where it was, so the residual lies outside the first
+# bracket of the trimmed search, which must widen and read the untrimmed offset again.
+name=trimmed_without_dac
+if ! sed 's/^XRREF vdd vref /XRREF vss vref /' "$work/slicer_inn.sp" > "$work/slicer_nodac.sp" \
+     || ! grep -q '^XRREF vss vref ' "$work/slicer_nodac.sp"; then
+  fail "$name" "no XRREF from vdd to vref in spice/slicer.sp"
+else
+  echo "running the search with $shift_inn_mv mV on the inn gate and the DAC's reference cut"
+  run_search "$name" slicer_nodac.sp yes
+  if offset_of "$name" $?; then
+    residual=$(awk '$1 == "trimmed_offset_mv" && $2 == "=" { value = $3 } END { print value }' "$work/$name.log")
+    if ! [[ "$residual" =~ ^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$ ]]; then
+      fail "$name" "no trimmed_offset_mv printed ($(grep -m 1 'trimmed search failed' "$work/$name.log"))"
+    elif awk -v residual="$residual" -v offset="$offset" \
+           'BEGIN { exit !(residual - offset <= 0.5 && offset - residual <= 0.5 && (offset > 3 || offset < -3)) }'; then
+      pass "$name: $residual mV left of $offset mV"
+    else
+      fail "$name" "$residual mV left of $offset mV, expected the same to 0.5 mV and beyond 3 mV"
+    fi
+  fi
+fi
+
 # push the offset past each search limit, which must print no figure
 for net in inn inp; do
   name=offset_out_of_range_$net
