@@ -63,6 +63,13 @@ expect trim_steep_negative trim_range_mv 43.4 0.4
 expect trim_steep_negative trim_step_mv 1.6 0.3
 expect trim_steep_negative trim_resolve_ps 104 8
 
+# A 3 mV jump at code 16 puts that code's threshold past the first bracket of its search,
+# which must move on and still find the step.
+echo "running the sweep on a stand-in with a 3 mV jump"
+run_sweep trim_wide_jump "gain_positive=1.6 gain_negative=1.4 jump_mv=3 tau_positive=100p tau_negative=150p" yes
+expect trim_wide_jump trim_step_mv 4.6 0.3
+expect trim_wide_jump trim_rising_steps 62 0
+
 # A DAC whose positive codes move the threshold down leaves only the negative side rising.
 echo "running the sweep on a stand-in whose positive half has the wrong sign"
 run_sweep trim_wrong_half "gain_positive=-1.5 gain_negative=1.5 jump_mv=0 tau_positive=100p tau_negative=100p" yes
