@@ -203,6 +203,11 @@ while attempt < 5
     if low_known > 0 & high_known > 0 & pin_high - pin_low < 0.25m
       break
     end
+
+    * stop early at a side that no decision has reached
+    if low_known * high_known = 0 & (high - low) * abs(gain) < 0.25m
+      break
+    end
   end
   if low_known > 0 & high_known > 0
     break
