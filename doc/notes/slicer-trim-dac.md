@@ -67,3 +67,26 @@ The slicer_offset bench searches the code as the calibration does, at zero diffe
 The command took 572 CPU s for the 40 samples.
 
 The planted fault `tests/faults/slicer_trim_sign.patch` decodes the xn half's enables from trim_5 instead of its inverse, so a positive code turns on both halves and a negative code neither. The same command on a patched copy of commit 4a82a16 left the untrimmed figure as it was (−14.97 to +18.72 mV) and gave −14.51 to +18.45 mV for the trimmed figure, which misses its 5 mV row. Every sample's code ended at −31 or +31.
+
+## Cost of the decks
+
+Both decks keep their searches and their figures but simulate less. Every run of a search now starts its first clock edge at 100 ps instead of 490 ps and stops at 1.57 ns, so the decision is still read 460 ps after the second edge and the pins 40 ps before it. The first decision is thrown away, but you must keep it. A run that takes its only decision straight from the operating point read thresholds up to 0.4 mV off at tt, because the precharge after a real decision does not leave the slicer in its DC state. The search inputs are set with `alter` on the stimulus sources instead of `alterparam` and `reset`, which reloads the circuit and the kit's models before every run.
+
+The residual of the offset bench is searched from a bracket of ±3 mV around the input that puts zero at the pins, which takes 5 halvings instead of 11. The search gives up on a side that no decision reaches once the bracket is below 0.25 mV at the pins, and moves that side out to four times the last width, up to ±128 mV at the CTLE stage input. A DAC that moves the threshold the wrong way therefore still gives a figure, after about 12 runs instead of 5. The code search is the calibration's, unchanged. The trim sweep starts each code from a 3 mV bracket (0.5 mV below the last code's threshold to 2.5 mV beyond it) and halves it 4 times to the same 0.19 mV grid as before. Code 0 takes 10 halvings instead of 11.
+
+The time step must stay at 5 ps. A limit of 15 ps or 20 ps halved the CPU time, but it moved the threshold at code 31 by 0.3 to 0.65 mV at tt and that of one mismatch sample by 0.24 mV.
+
+Every run below was pinned with `taskset` to cores among 4 to 7 and timed with `/usr/bin/time`, with at most two simulations at once. The old decks are those of commit 8856a58, and the new ones those of commit ec9f3b0 (the trim sweep's deck is the same in commit fc66ef6, on which its runs were made). The slicer and bias are schematics and the CTLE stage is extracted. The offset bench was run as `taskset -c 4,5 signoff sim signoff/rx.toml slicer_offset --corner tt_027C_1v80` and the trim sweep as `taskset -c 4 signoff sim signoff/rx.toml slicer_trim --corner C` (tt and ss side by side, one core each).
+
+| Run | CPU before (s) | CPU after (s) | Figures before | Figures after |
+|---|---|---|---|---|
+| slicer_offset, tt | 507 | 372 to 421 | offset −14.97 to +18.72 mV, trimmed −2.91 to +3.51 mV | offset −14.97 to +18.72 mV, trimmed −2.95 to +3.53 mV |
+| slicer_trim, tt | 190 | 157 | range 48.99 mV, step 1.93 mV, 62 rising, resolve 219.6 ps | range 48.92 mV, step 1.86 mV, 62 rising, resolve 219.7 ps |
+| slicer_trim, ss | 209 | 149 | range 46.77 mV, step 1.73 mV, 62 rising, resolve 292.5 ps | range 46.71 mV, step 1.66 mV, 62 rising, resolve 292.6 ps |
+
+The two offset runs on the new deck gave the same figures and differ in CPU time only with the load of the machine. The untrimmed offset of every sample is the same as before, and every sample keeps its code. The residuals moved by at most 0.16 mV, the search's grid. The ff corner was not run.
+
+The planted fault was run with the same command on a patched copy of the new decks. Every sample printed trimmed_offset_mv, and the row missed with −14.49 to +18.45 mV (untrimmed −14.97 to +18.72 mV). The run took 452 CPU s. The fault's run on the old decks was not timed here.
+
+The decks now cost 73 to 83% (offset) and 71 to 82% (trim) of their old CPU time, short of half. The ideas left untried are a narrower first bracket for the untrimmed search, which widens the way the residual's does, and reading the decision earlier than 460 ps after the edge.
+
