@@ -5,7 +5,8 @@ Each finding below comes from a review of the plan, made before design work from
 plan alone, and was worked as a concrete failing case at the worst corner. A second review of the plan added
 S1 to S3, a review of the logic and model plan added R11 to R14, a review of the first lane added L1
 and L2, a review of the drawn lane and the release plan added F1 to F5, and a review of the crossings, the
-shared characterisation and the first flow trial added G1 to G8. "Pending" means that the test or run which covers the finding is not built yet, and the matching row
+shared characterisation and the first flow trial added G1 to G8, a review of the registered logic, its flow and the
+benches added H1 to H3, and a review of the plan beyond the specification added H4 to H8. "Pending" means that the test or run which covers the finding is not built yet, and the matching row
 or part stands in ``signoff/pending``.
 
 .. list-table::
@@ -363,3 +364,71 @@ or part stands in ``signoff/pending``.
      - ``benches/demux_timing.sp`` at tt, ss and ff with the launches swept, and the lane bench at tt in
        both modes, against the unchanged tree on the same cores (document "Demultiplexer timing", note
        "Demultiplexer on slower clocks").
+   * - H1
+     - Each limit compare of the training describes the previous word's count, so with a time-out register
+       at 0xFFFF the count wraps to 0 on the word on which the compare first holds. Training then stays in
+       its wait with no flag, for the settle, the lock and the check limits alike.
+     - high
+     - Every word count of the training holds at its top instead of wrapping.
+     - Pending. The fix and three cases of the training's Icarus bench, one for each limit at 0xFFFF, were
+       built beside the offset calibration and wait for its flow (note "Flow setup with the offset
+       calibration").
+   * - H2
+     - ck4 and ck8 are divided from the interpolated clock, so a step of d codes shortens one of their cycles
+       by d × 15.6 ps. Manual mode loads MANUAL_CODE straight into the phase (32 codes from 40 to 8), and
+       PROP_GAIN at its largest steps 17 codes a vote.
+     - high
+     - The phase moves at most one code a word in every mode, and the SDC carries one code plus the PI's
+       INL bound (0.0573 ns) as setup uncertainty on ck4 and ck8.
+     - Pending, built beside the offset calibration with its cases (manual code 40 then 8, both gains at
+       0xFFFF). With the calibration, the uncertainty and this step the flow missed setup at ss_n40C_1v60
+       in four runs, by 0.22 ns at best.
+   * - H3
+     - The flow document quoted clock latencies and input delays of an older clock timing table, and the
+       datasheet said that 1,024 error-free words end the training where the logic counts 1,025.
+     - medium
+     - The flow document leaves the table's values to the SDC, the datasheet gives 1,025 words, and the flow
+       bench prints the routed logic's slew, capacitance and fanout violations at both library corners.
+     - Pending with the calibration logic, beside which the document fixes and the flow bench's three
+       violation rows were built.
+   * - H4
+     - A calibration on the model with a random draw of offsets sets trim codes that cancel offsets which
+       the transistor lane, having no mismatch, does not have. A draw of +8.6 mV on sd0 would give the
+       transistor lane −7.5 mV of offset where it has +1.5 mV, and no eye row sees it.
+     - medium
+     - The lane runs at the codes of a second calibration on the model with the systematic offsets alone,
+       and prints both sets.
+     - Pending (``trim_lane_codes``). The lane runs every slicer at code 0 until the calibration logic and
+       the model's trim come in.
+   * - H5
+     - With h1 at 0 and zero input, each speculative pair's selected stream is one slicer or the other as
+       the other phase decides, so a majority vote cannot trim either slicer alone.
+     - high
+     - The calibration forces the selects and trims the speculative slicers one at a time.
+     - Pending until the DFE tap is built.
+   * - H6
+     - At ss the untrimmed slicer resolves 20 mV in 267 ps and its latch output follows 396 ps after the
+       clock. A trim allowed 400 ps of resolve time would leave the DFE's select too little of the UI.
+     - high
+     - The largest trim code of either sign keeps the resolve time at 20 mV beyond the threshold within
+       300 ps at ss, and a select deck prints the setup margin at the demultiplexer's sampling flop.
+     - The ``trim_resolve`` row of the ``slicer_trim`` bench at every corner (292.6 ps at ss on the
+       schematic, note "Slicer trim DAC"). The select deck is pending until the DFE tap is built.
+   * - H7
+     - With an input pair turned off, its gate-drain overlap passes stage 1's steps as 25 to 35 mV pulses,
+       and an unlocked CDR samples them anywhere, so a 1 mV rms residual row fails by five times although
+       the pulses average to zero.
+     - medium
+     - The PI code is held during calibration, the mean residual over whole PRBS7 periods is held to
+       0.5 mV at four instants across the UI, and its rms to 4 mV.
+     - The ``cal`` bench's rows at every corner (note "Lane calibration input"). The calibration path keeps
+       the mean within 0.004 mV with the slicer clocks held, but with the four slicers clocked at zero
+       input their own kickback leaves 2.3 mV at tt and 4.9 mV at ff, so ``cal_residual_mean`` stands
+       pending. The held PI code comes with the calibration logic.
+   * - H8
+     - signoff reruns a planted fault's bench at every corner of its row, so a fault on a lane row would
+       rerun the ss lane bench, about 29 CPU minutes, and break the two-core bar.
+     - high
+     - Every planted fault aims at a short deck's row, and each step gives the CPU time of its additions.
+     - ``slicer_trim_sign`` aims at ``slicer_offset_trimmed``, a deck at tt alone, and the README's ledger
+       gives the CPU time of the trim and cal benches and of that fault.
