@@ -230,7 +230,14 @@ module cdr_bb
       .lines_down     (lines_down)
   );
 
-  pi_decode decode_manual (.code(held_code), .therm(lines_manual[17:2]), .si(lines_manual[1]), .sq(lines_manual[0]));
+  // Move toward the manual code one code a word, the shorter way round
+  logic [5:0] manual_distance;
+  logic [5:0] manual_next;
+
+  assign manual_distance = held_code - code;
+  assign manual_next     = manual_distance == 6'd0 ? code : manual_distance[5] ? code - 6'd1 : code + 6'd1;
+
+  pi_decode decode_manual (.code(manual_next), .therm(lines_manual[17:2]), .si(lines_manual[1]), .sq(lines_manual[0]));
 
   // Step the phase and frequency by the registered vote, and load the interpolator lines
   // with the new phase. The selects are one-hot flops, so each register takes one AND-OR
@@ -241,7 +248,7 @@ module cdr_bb
       frequency       <= '0;
       {therm, si, sq} <= '0;
     end else begin
-      phase <= ({PHASE_BITS{step_manual}} & {held_code, FRACTION'(0)})
+      phase <= ({PHASE_BITS{step_manual}} & {manual_next, FRACTION'(0)})
                | ({PHASE_BITS{step_up}} & phase_up)
                | ({PHASE_BITS{step_down}} & phase_down)
                | ({PHASE_BITS{step_hold}} & phase_hold)
