@@ -16,7 +16,18 @@ namespace {
 constexpr int kEyeSteps = 200;     // a UI
 constexpr double kTwoPi = 6.283185307179586;
 
+// A nominal step of 1.5 mV a code, the same for every slicer and corner. It stands in until the
+// characterisation's trim sweep gives each slicer's own shift.
+constexpr double kTrimStepPlaceholder = 1.5e-3;
+
+// Second word of the calibration stream's seed, so it never shares the sampling's draws
+constexpr unsigned long kCalibrationStream = 0x63616c;
+
 }  // namespace
+
+double trim_shift(Slicer, int code) {
+    return kTrimStepPlaceholder * code;
+}
 
 // At 0 Hz the pads are taken at the first grid point's impedance, where the
 // termination alone sets it.
@@ -65,6 +76,8 @@ const StaticEye& ChannelResponses::eye(int boost) {
 Receiver::Receiver(const Characterisation& data, std::shared_ptr<ChannelResponses> responses,
                    const ReceiverOptions& options)
     : responses_(std::move(responses)), options_(options), random_(options.seed) {
+    std::seed_seq calibration_seed{options.seed, kCalibrationStream};
+    calibration_random_.seed(calibration_seed);
     for (int s = 0; s < kSlicers; ++s) offset_[s] = data.slicers.offset[s] + options.extra_offset;
 }
 
@@ -148,6 +161,11 @@ Sample Receiver::sample(const Transmitter& transmitter, Slicer slicer, double in
     const double noise = options_.noise_rms * normal_(random_);
     result.decision = result.value + result.slope * jitter + noise > offset_[slicer] ? 1 : 0;
     return result;
+}
+
+int Receiver::calibration_decision(Slicer slicer, int code) {
+    const double noise = options_.noise_rms * calibration_normal_(calibration_random_);
+    return noise > offset_[slicer] + trim_shift(slicer, code) ? 1 : 0;
 }
 
 StaticEye static_eye(const PulseResponse& pulse, const Limiter& limiter, long prbs_seed) {

@@ -34,6 +34,9 @@ struct StaticEye {
     double width = 0;       // s, open at the zero threshold
 };
 
+// Threshold shift of a slicer's signed trim code, V
+double trim_shift(Slicer slicer, int code);
+
 // Transfer from the EMF to the slicer inputs without the coupling high-pass, on
 // bins k * kGridStep for k = 0..kGridPoints
 std::vector<Complex> flat_transfer(const Characterisation& data, const ChannelPath& path, int boost);
@@ -87,6 +90,10 @@ public:
     // A decision at the nominal instant plus random jitter, with input noise
     Sample sample(const Transmitter& transmitter, Slicer slicer, double instant);
 
+    // A decision at zero differential input while cal is high, with the trim code's shift
+    // added to the slicer's offset and noise from the calibration's own stream
+    int calibration_decision(Slicer slicer, int code);
+
 private:
     std::shared_ptr<ChannelResponses> responses_;
     ReceiverOptions options_;
@@ -100,6 +107,8 @@ private:
 
     std::mt19937_64 random_;
     std::normal_distribution<double> normal_{0.0, 1.0};
+    std::mt19937_64 calibration_random_;
+    std::normal_distribution<double> calibration_normal_{0.0, 1.0};
 
     void advance_baseline(const Transmitter& transmitter, double time);
 };
