@@ -70,8 +70,7 @@ void test_bound() {
 }
 
 void test_code_distance() {
-    std::printf("code distance
-");
+    std::printf("code distance\n");
     check_equal("distance_one_up", code_distance(8, 9), 1);
     check_equal("distance_one_down", code_distance(9, 8), 1);
     check_equal("distance_across_the_wrap", code_distance(63, 0), 1);

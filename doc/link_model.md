@@ -12,11 +12,15 @@ The link model is a bit-by-bit C++ model of the lane that closes the training an
 | Channel | The ngspice subcircuit's own network (T line and RLGC ladder) for the short and long channels, so the absolute delay is the deck's. The channel beyond the CTLE's reach is the analytic stripline cut to 50 dB at 1 GHz. | `tools/channel` |
 | Pads and termination | The pads' differential input impedance loads the line | `term_zin.txt` |
 | CTLE | The pads-to-slicer response of the boost setting in force, then a static limit taken from the DC transfer of the same mode | `ctle_ac.txt`, `ctle_dc.txt` |
-| Slicers | A decision on the noiseless input plus the slope times the random jitter plus the input noise, against the slicer's offset | `slicers.txt` |
+| Slicers | A decision on the noiseless input plus the slope times the random jitter plus the input noise, against the slicer's offset. While `cal` is high, a decision on zero input plus noise, against the offset plus the trim code's shift. | `slicers.txt`, and a nominal 1.5 mV a trim code |
 | PI and clock path | The absolute instant at which each slicer samples for each code, measured from the bench phase i0 | `sample_instants.txt` |
 | Demultiplexer and gearbox | Half-words in the order of `build/gen/word_layout.h`, loaded on ck4 and handed to `rx_logic` on its own clocks | "Demultiplexer timing", section Connections and bit order |
 
 For each boost setting, the pulse response is one inverse FFT of the bit's spectrum times V(pad)/V(EMF) times the CTLE response, on the tables' 15.625 MHz grid up to 16 GHz with 0.98 ps steps. It is kept from its first to its last sample above 10⁻³ of its peak. The coupling capacitors put a high-pass at about 0.8 MHz, far below the grid's first point, so the model fits that corner from the phase of the three lowest points and applies it in time as a first-order low-pass of the sent levels that is taken from every sample. The large-signal limit maps each sample of the linear model through the DC transfer curve, scaled to unit small-signal gain, so compression shows only on large inputs.
+
+## Offset calibration
+
+While the logic holds `cal` high, every slicer decides on zero input plus 2 mV rms of noise against its own offset (with the added offset of the run) and the shift of its trim code. The noise comes from a stream of its own, seeded from the link's seed, so the draws of the sampling after the calibration are those that a run without it would take. `trim_shift` in `model/receiver.cpp` gives the shift of a signed code, a nominal 1.5 mV a code for every slicer and corner, until the characterisation sweeps the slicer's trim. When `cal` falls the trim codes are left out, so every figure of the training and tracking is taken at the untrimmed offsets, the 36 mV of the tracking runs included. The calibration still delays the training by 260 words, which moves the transmitter's pattern and jitter against the noise.
 
 ## Clocks and loop timing
 
