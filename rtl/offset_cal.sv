@@ -110,14 +110,15 @@ module offset_cal #(
       out_of_range <= '0;
       cal          <= 1'b0;
     end else if (restart) begin
-      state        <= WAIT;
+      if (manual_trim) state <= DONE;
+      else             state <= WAIT;
       settled      <= 1'b0;
       wait_words   <= '0;
       sample_words <= '0;
       step         <= '0;
       codes        <= '0;
       out_of_range <= '0;
-      cal          <= 1'b1;
+      cal          <= !manual_trim;
     end else if (manual_trim) begin
       state <= DONE;
       cal   <= 1'b0;

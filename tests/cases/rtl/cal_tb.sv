@@ -134,11 +134,12 @@ module cal_tb;
     @(posedge clk) #1;
     report("cal_manual_ends_search", done && !cal && trim == manual_codes,
            $sformatf("done %0b cal %0b trim %h", done, cal, trim));
+    cal_words = 0;
     @(negedge clk) restart = 1'b1;
     @(negedge clk) restart = 1'b0;
     repeat (4) @(posedge clk);
-    #1 report("cal_restart_skipped_in_manual", done && !cal && trim == manual_codes,
-              $sformatf("done %0b cal %0b trim %h", done, cal, trim));
+    #3 report("cal_restart_skipped_in_manual", done && cal_words == 0 && trim == manual_codes,
+              $sformatf("done %0b, cal high for %0d words, trim %h", done, cal_words, trim));
     manual_trim = 1'b0;
     @(negedge clk) restart = 1'b1;
     @(negedge clk) restart = 1'b0;

@@ -15,3 +15,5 @@ The first `manual_code_step` case wrote MANUAL_CODE at the first rising edge of 
 The count of each step starts 6 words after the codes change. By the link model's timing of the demultiplexer and gearbox, a code change reaches the word register two or three words later, and the ones of a word are registered once more before they are added. Six words leave two words of margin for the DAC's and the lane's settling.
 
 The settling wait after `cal` rises is a fixed 32 words and not SETTLE_WORDS, whose reset value of 256 is set for the CDR after a boost change and would double the calibration.
+
+A restart written while the manual-trim bit was set restarted the search for one word before the bit ended it, so `cal` pulsed high for a word and the PI code was held for it. `cal_tb` now counts the words with `cal` high after such a restart, which found 1 on that logic, and a restart under manual trim now goes straight to the end of the search.
