@@ -5,7 +5,8 @@ Each finding below comes from a review of the plan, made before design work from
 plan alone, and was worked as a concrete failing case at the worst corner. A second review of the plan added
 S1 to S3, a review of the logic and model plan added R11 to R14, a review of the first lane added L1
 and L2, a review of the drawn lane and the release plan added F1 to F5, and a review of the crossings, the
-shared characterisation and the first flow trial added G1 to G8. "Pending" means that the test or run which covers the finding is not built yet, and the matching row
+shared characterisation and the first flow trial added G1 to G8, and a review of the registered logic, its flow and
+the benches added H1 to H3. "Pending" means that the test or run which covers the finding is not built yet, and the matching row
 or part stands in ``signoff/pending``.
 
 .. list-table::
@@ -363,3 +364,30 @@ or part stands in ``signoff/pending``.
      - ``benches/demux_timing.sp`` at tt, ss and ff with the launches swept, and the lane bench at tt in
        both modes, against the unchanged tree on the same cores (document "Demultiplexer timing", note
        "Demultiplexer on slower clocks").
+   * - H1
+     - Each limit compare of the training describes the previous word's count, so with a time-out register
+       at 0xFFFF the count wrapped to 0 on the word on which the compare first held. Training then stayed in
+       its wait with no flag, for the settle, the lock and the check limits alike.
+     - high
+     - Every word count of the training holds at 0xFFFF instead of wrapping.
+     - Three cases of ``train_tb`` with each limit at 0xFFFF, which ran to 400,000 words without a flag on
+       the logic before the fix and now end within the bound of "Lane logic registers" (note "Training word
+       counts at 0xFFFF").
+   * - H2
+     - ck4 and ck8 are divided from the interpolated clock, so a step of d codes shortens one of their cycles
+       by d × 15.6 ps. Manual mode loaded MANUAL_CODE straight into the phase (32 codes from 40 to 8), and
+       PROP_GAIN at its largest stepped 17 codes a vote.
+     - high
+     - The phase's step is held to one code, manual mode walks one code a word toward MANUAL_CODE, and the
+       SDC carries one code plus the PI's INL bound (0.0573 ns) as setup uncertainty on ck4 and ck8.
+     - ``cdr_tb`` (40 to 8 in manual mode, and both gains at 0xFFFF), the logic bench's ``manual_code_step``
+       case, ``tests/test_flow_sdc.sh``, and the flow rows with the uncertainty (note "PI code steps of
+       more than one code").
+   * - H3
+     - "Logic flow" quoted clock latencies and input delays of an older clock timing table, and the
+       datasheet said that 1,024 error-free words end the training where the logic counts 1,025.
+     - medium
+     - "Logic flow" leaves the table's values to the SDC, and the datasheet gives 1,025 words. The flow bench
+       also prints the routed logic's slew, capacitance and fanout violations at both library corners, each
+       held at 0 by a project row.
+     - ``tests/test_flow_report.sh`` and the ``flow`` bench's three violation rows.
