@@ -700,9 +700,6 @@ void case_cal_range(Bench& bench, CaseLog& log, bool& flagged) {
                   sign + "60 mV gives codes " + codes_text(cal.codes));
         const bool set = (cal.status & 0x8000) != 0;
         log.check(set, sign + "60 mV leaves cal_range clear, STATUS " + hex(cal.status));
-        log.check((cal.trim_data & 0x8080) == 0x8080 && (cal.trim_edge & 0x8080) == 0x8080,
-                  sign + "60 mV: TRIM_DATA " + hex(cal.trim_data) + " and TRIM_EDGE " + hex(cal.trim_edge)
-                      + " do not flag every slicer");
         flagged = flagged || set;
         if (offset < 0) continue;
 

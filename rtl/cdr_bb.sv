@@ -102,10 +102,13 @@ module cdr_bb
     return 2'(bits[2*pair]) + 2'(bits[2*pair + 1]);
   endfunction
 
-  // Count votes as adder trees, and register the vote, together with the one-hot select of
-  // the step that it makes. A crossing that comes after the edge sample means the clock is early.
-  logic [COUNT_BITS-1:0] early_count;
-  logic [COUNT_BITS-1:0] late_count;
+  // Count the votes as one tree of early less late, and register the vote, together with the
+  // one-hot select of the step that it makes. A crossing that comes after the edge sample means
+  // the clock is early. The vote's sign comes out of the tree's last add, because a compare of two
+  // counts after their trees took one add too many for the word at the slow corner.
+  localparam int NET_BITS = COUNT_BITS + 1;
+
+  logic signed [NET_BITS-1:0] net_count;
   logic                  vote_up;
   logic                  vote_down;
   logic                  voted_up;
@@ -118,10 +121,9 @@ module cdr_bb
   logic                  held_manual;
   logic                  held_enable;
 
-  assign early_count = count_pairs(early_pairs);
-  assign late_count  = count_pairs(late_pairs);
-  assign vote_up     = early_count > late_count;
-  assign vote_down   = late_count > early_count;
+  assign net_count = net_pairs(early_pairs, late_pairs);
+  assign vote_up   = !net_count[NET_BITS-1] && net_count != '0;
+  assign vote_down = net_count[NET_BITS-1];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -142,6 +144,16 @@ module cdr_bb
       step_none   <= !held_manual && !held_enable;
     end
   end
+
+  function automatic logic signed [NET_BITS-1:0] net_pairs(input logic [PAIRS-1:0][1:0] early,
+                                                           input logic [PAIRS-1:0][1:0] late);
+    logic signed [NET_BITS-1:0] sums [2*PAIRS];
+    for (int pair = 0; pair < PAIRS; pair++)
+      sums[PAIRS + pair] = NET_BITS'(early[pair]) - NET_BITS'(late[pair]);
+    for (int node = PAIRS - 1; node >= 1; node--)
+      sums[node] = sums[2*node] + sums[2*node + 1];
+    return sums[1];
+  endfunction
 
   function automatic logic [COUNT_BITS-1:0] count_pairs(input logic [PAIRS-1:0][1:0] pairs);
     logic [COUNT_BITS-1:0] sums [2*PAIRS];

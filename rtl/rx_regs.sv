@@ -117,8 +117,8 @@ module rx_regs (
   logic [15:0] trim_edge;
 
   assign cal_range = |out_of_range;
-  assign trim_data = {out_of_range[1], 1'b0, trim[1], out_of_range[0], 1'b0, trim[0]};
-  assign trim_edge = {out_of_range[3], 1'b0, trim[3], out_of_range[2], 1'b0, trim[2]};
+  assign trim_data = {2'b0, trim[1], 2'b0, trim[0]};
+  assign trim_edge = {2'b0, trim[3], 2'b0, trim[2]};
 
   always_comb begin
     case (addr)

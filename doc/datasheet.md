@@ -133,13 +133,9 @@ The registers sit on a synchronous bus clocked by ck8, with 4-bit addresses. A w
 | 0xA | QUALIFIED_SHORT | 15:0 | 0 | Bit b is set when setting b (0 to 15) qualified (read only) |
 | 0xB | QUALIFIED_LONG | 15:0 | 0 | Bit b − 16 is set when setting b (16 to 31) qualified (read only) |
 | 0xC | TRIM_DATA | 5:0 | 0 | Trim code of sd0. Reads the code in force, and a write sets the code for manual trim. |
-| | | 7 | 0 | sd0 beyond the trim's range (read only) |
 | | | 13:8 | 0 | Trim code of sd1, as bits 5:0 |
-| | | 15 | 0 | sd1 beyond the trim's range (read only) |
 | 0xD | TRIM_EDGE | 5:0 | 0 | Trim code of se0, as in TRIM_DATA |
-| | | 7 | 0 | se0 beyond the trim's range (read only) |
 | | | 13:8 | 0 | Trim code of se1 |
-| | | 15 | 0 | se1 beyond the trim's range (read only) |
 
 "Lane logic registers" describes the training, the CDR loop and the checker that these registers control.
 

@@ -56,7 +56,7 @@ In `manual_code_step` MANUAL_CODE is written with 40 and CONTROL with 0x7 right 
 
 In `calibration` every slicer carries its own offset from the tables plus 20 mV. `cal` must fall within 262 words of the reset's release, and no code may change more than six times. Each slicer's offset plus the threshold shift of its code must then lie within 2.25 mV (one and a half steps) of zero, STATUS must not flag cal_range, and TRIM_DATA and TRIM_EDGE must read the codes at the trim outputs. With the manual-trim bit set (CONTROL 0x15), the outputs must take the codes written to TRIM_DATA and TRIM_EDGE, and with it cleared the searched codes again. The lane must then train with zero checker errors, with the slicers at their untrimmed offsets.
 
-In `cal_range` every slicer carries 60 mV more, then 60 mV less, which lies beyond the 31 codes of the trim. Every code must end at full scale (−31, then +31), and STATUS bit 15 and the four range flags of TRIM_DATA and TRIM_EDGE must be set. The training after +60 mV must still end, with either flag.
+In `cal_range` every slicer carries 60 mV more, then 60 mV less, which lies beyond the 31 codes of the trim. Every code must end at full scale (−31, then +31), and STATUS bit 15 must be set. The training after +60 mV must still end, with either flag.
 
 While `cal` is high the model gives every slicer zero input, its own offset and 2 mV rms of noise from a stream of its own, and shifts its threshold by the trim code at a nominal 1.5 mV a code (`trim_shift` in `model/receiver.cpp`), which stands in until the characterisation sweeps the trim. Outside the calibration the trim codes are left out, so training and tracking run at the untrimmed offsets.
 

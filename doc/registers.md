@@ -15,7 +15,7 @@ The logic raises `cal` at the first rising edge of ck8 after its reset synchroni
 
 Each step counts each slicer's ones over 256 of its samples (32 words at 8 samples a word) and decides by majority. The count starts 6 words after the codes change, because the samples of the codes before are still in the demultiplexers and the gearbox. Each step changes each code once, and the codes leave the logic through flip-flops.
 
-`cal` falls at the 262nd rising edge of ck8 after `rst_n` rises, whatever the offsets, and the boost training starts at the next edge. A restart (CONTROL bit 3) runs the search again before the training. A slicer whose final magnitude is 31 and whose ones in the last count were still above 224 or below 32 (7/8 or 1/8 of 256) lies beyond the trim's range. Its flag in TRIM_DATA or TRIM_EDGE and the cal_range bit of STATUS are then set, and training goes on.
+`cal` falls at the 262nd rising edge of ck8 after `rst_n` rises, whatever the offsets, and the boost training starts at the next edge. A restart (CONTROL bit 3) runs the search again before the training. A slicer whose final magnitude is 31 and whose ones in the last count were still above 224 or below 32 (7/8 or 1/8 of 256) lies beyond the trim's range. The cal_range bit of STATUS is then set, and training goes on.
 
 TRIM_DATA and TRIM_EDGE read the codes that the slicers get. While the manual-trim bit of CONTROL is set, the slicers get the codes last written to those two registers, a search in progress ends at once, and a restart does not search. Clearing the bit gives the slicers the searched codes again. A search that manual trim cut short leaves the codes that it had reached, so write a restart to search again.
 
