@@ -105,3 +105,20 @@ The flow bench of the clean-clone `.ci/run` of commit 0843df9, pinned to two cor
 No route or antenna violation, and 8,301 cells (taps included, fill left out) in 61,788 µm² of design area. Detailed route ran once, since its check found no antenna violation to repair. The flow took 911.2 CPU seconds (15.2 CPU minutes) and 19.1 minutes of wall time on the two cores that it shared with the lane benches, which misses the budget of 15 CPU minutes by 11 CPU seconds on cores whose fixed loop took 1.84 to 2.74 s. The same commit's run in an earlier session, with the loop at 1.49 to 1.74 s, took 794.0 CPU seconds (13.2 CPU minutes) for the same figures (note "Flow run time"). The clean-clone runs of 29a5d41 and 5786124, with the demultiplexer's earlier delays, gave the same slack as each other to the last digit, and so did a run of `tools/flow.sh` alone on two cores on the first of those trees, so the flow repeats itself on this machine.
 
 At the slow library the worst setup paths after the flow's repairs were the frequency's add after the integral gain (0.16 ns), the register read from `reg_addr` to `reg_rdata` (0.20 ns) and the gearbox's ck8 sample into its load flag (0.21 ns, half a ck4 period). The note "Loop latency of the registered logic" gives why the logic was registered as it was, and the note "Flow run time" the trials that led to the flow's settings.
+
+## The logic with the offset calibration
+
+The flow bench on commit fa816c8 (`signoff sim signoff/rx.toml flow --corner tt_027C_1v80`), with the offset calibration, the one-code step and the PI's setup uncertainty, misses setup at the slow library, and every other flow row is met:
+
+| Figure | slow (ss_n40C_1v60) | fast (ff_n40C_1v95) |
+|---|---|---|
+| setup slack | −0.5259 ns | 1.2452 ns |
+| hold slack | 0.3345 ns | 0.1723 ns |
+| recovery slack | 1.2253 ns | 1.7527 ns |
+| removal slack | 0.1183 ns | 0.1130 ns |
+| demux crossing, setup | 0.6762 ns | 1.2452 ns |
+| demux crossing, hold | 1.0707 ns | 1.5810 ns |
+| power (default activity) | 26.4 mW | 39.0 mW |
+
+No route, antenna, slew, capacitance or fanout violation, and 9,965 cells in 74,050 µm² of design area. The flow took 1,401 CPU seconds. The worst setup paths at the slow library were the CDR's vote into its step selects (−0.53 ns), the sequencer's add into `run_late_scaled` (−0.48 ns) and the register read into `reg_rdata[15]` (−0.47 ns). The miss stands in `signoff/pending`, and the note "Flow setup with the offset calibration" gives the two attempts.
+
