@@ -382,7 +382,8 @@ or part stands in ``signoff/pending``.
        SDC carries one code plus the PI's INL bound (0.0573 ns) as setup uncertainty on ck4 and ck8.
      - ``cdr_tb`` (40 to 8 in manual mode, and both gains at 0xFFFF), the logic bench's ``manual_code_step``
        case, ``tests/test_flow_sdc.sh``, and the flow rows with the uncertainty (note "PI code steps of
-       more than one code").
+       more than one code"). Pending: with the offset calibration the flow misses setup at ss_n40C_1v60 by
+       0.5259 ns on commit fa816c8 (note "Flow setup with the offset calibration").
    * - H3
      - "Logic flow" quoted clock latencies and input delays of an older clock timing table, and the
        datasheet said that 1,024 error-free words end the training where the logic counts 1,025.

@@ -87,7 +87,7 @@ Three altered copies of the logic were built outside the project and run through
 
 ## Results at the typical corner
 
-The run `signoff sim signoff/rx.toml logic --corner tt_027C_1v80` on commit d40cbe1 (model, with block tables from the schematic) passed every case, with 0 failures, 13 cases, the time-out flag on the beyond-reach channel and cal_range set beyond the trim's range. The cases took 4.7 CPU seconds, the characterisation 141.1 and the reset test 0.3. The reset test left 0 of 102 output bits unknown.
+The run `signoff sim signoff/rx.toml logic --corner tt_027C_1v80` on commit fa816c8 (model, with block tables from the schematic) passed every case, with 0 failures, 13 cases, the time-out flag on the beyond-reach channel and cal_range set beyond the trim's range. The cases took 4.4 CPU seconds, the characterisation 123.9 and the reset test 0.3. The reset test left 0 of 102 output bits unknown.
 
 | Case | Words to train | Boost | Code |
 |---|---|---|---|
