@@ -120,5 +120,5 @@ The flow bench on commit fa816c8 (`signoff sim signoff/rx.toml flow --corner tt_
 | demux crossing, hold | 1.0707 ns | 1.5810 ns |
 | power (default activity) | 26.4 mW | 39.0 mW |
 
-No route, antenna, slew, capacitance or fanout violation, and 9,965 cells in 74,050 µm² of design area. The flow took 1,401 CPU seconds. The worst setup paths at the slow library were the CDR's vote into its step selects (−0.53 ns), the sequencer's add into `run_late_scaled` (−0.48 ns) and the register read into `reg_rdata[15]` (−0.47 ns). The miss stands in `signoff/pending`, and the note "Flow setup with the offset calibration" gives the two attempts.
+No route, antenna, slew, capacitance or fanout violation, and 9,965 cells in 74,050 µm² of design area. The flow took 1,401 CPU seconds. The worst setup paths at the slow library were the CDR's vote into its step selects (−0.53 ns), the sequencer's add into `run_late_scaled` (−0.48 ns) and the register read into `reg_rdata[15]` (−0.47 ns). The miss stands in `signoff/pending`. The note "Flow setup with the offset calibration" gives the two attempts, and two later trials on uncommitted trees that brought the miss to −0.4391 and −0.2165 ns but were not taken.
 
