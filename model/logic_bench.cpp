@@ -51,6 +51,8 @@ constexpr int kSecondManualCode = 8;
 constexpr double kCalOffset = 20e-3;        // V added to every slicer, within the trim's range
 constexpr double kBeyondTrim = 60e-3;       // V, beyond the 31 codes of the trim
 constexpr double kCalTolerance = 2.25e-3;   // V, one and a half steps of the trim
+constexpr double kTrimmedLimit = 5e-3;      // V, the trimmed offset row
+constexpr unsigned long kWideDrawSeed = 3;
 constexpr std::uint16_t kManualTrimData = (0x25 << 8) | 0x0b;  // sd1 -5, sd0 +11
 constexpr std::uint16_t kManualTrimEdge = (0x1f << 8) | 0x3f;  // se1 +31, se0 -31
 
@@ -647,7 +649,7 @@ void case_calibration(Bench& bench, CaseLog& log) {
     double worst = 0;
     for (int s = 0; s < kSlicers; ++s) {
         const Slicer slicer = static_cast<Slicer>(s);
-        const double residual = link.receiver().offset(slicer) + trim_shift(slicer, cal.codes[s]);
+        const double residual = link.receiver().offset(slicer) + link.receiver().trim_shift(slicer, cal.codes[s]);
         worst = std::max(worst, std::fabs(residual));
         bench.figure(std::string("cal_code_") + kSlicerNames[s], cal.codes[s]);
     }
@@ -711,6 +713,48 @@ void case_cal_range(Bench& bench, CaseLog& log, bool& flagged) {
         log.check(watch.ending() == Ending::kTrained || watch.ending() == Ending::kTimedOut,
                   "training after cal_range ended in " + std::string(ending_name(watch.ending())));
     }
+    log.finish();
+}
+
+// Offsets drawn at three times the slicer_offset bench's sigma, each left within the trimmed row
+void case_cal_wide_draw(Bench& bench, CaseLog& log) {
+    LinkOptions options = plain_options(bench);
+    options.receiver.drawn_offset = draw_offsets(kWideDrawSeed, 3 * kSlicerOffsetSigma);
+    Link link(bench.data, bench.channel("short"), options);
+    const Calibration cal = run_calibration(link);
+    log.check(cal.words >= 0 && cal.words <= kCalibrationWords,
+              "cal fell after " + std::to_string(cal.words) + " words, bound " + std::to_string(kCalibrationWords));
+
+    double worst = 0;
+    for (int s = 0; s < kSlicers; ++s) {
+        const Slicer slicer = static_cast<Slicer>(s);
+        const double offset = link.receiver().offset(slicer);
+        const double residual = offset + link.receiver().trim_shift(slicer, cal.codes[s]);
+        log.note(std::string(kSlicerNames[s]) + ": offset " + format("%+.2f", offset * 1e3) + " mV, code "
+                 + std::to_string(cal.codes[s]) + ", residual " + format("%+.2f", residual * 1e3) + " mV");
+        worst = std::max(worst, std::fabs(residual));
+    }
+    bench.figure("wide_draw_residual_mv", worst * 1e3);
+    log.check(worst <= kTrimmedLimit, "a slicer is left " + format("%.2f", worst * 1e3) + " mV from its threshold");
+    log.check((cal.status & 0x8000) == 0, "STATUS " + hex(cal.status) + " flags cal_range within the range");
+    log.finish();
+}
+
+// One slicer beyond the trim's range sets cal_range, and the lane still trains on its trimmed slicers
+void case_cal_one_beyond(Bench& bench, CaseLog& log) {
+    LinkOptions options = plain_options(bench);
+    options.receiver.drawn_offset[kSd1] = kBeyondTrim;
+    options.receiver.keep_trim = true;
+    Link link(bench.data, bench.channel("short"), options);
+    const Calibration cal = run_calibration(link);
+    log.note("sd1 at +60 mV: codes " + codes_text(cal.codes) + ", STATUS " + hex(cal.status));
+    log.check(cal.codes[kSd1] == -31, "sd1 ends at code " + std::to_string(cal.codes[kSd1]) + ", not -31");
+    log.check((cal.status & 0x8000) != 0, "cal_range is clear, STATUS " + hex(cal.status));
+
+    const Training training = run_training(link, bound_from_registers(link));
+    record_training(bench, "one_beyond", training);
+    if (!check_trained(log, training, "training with sd1 beyond the range")) return;
+    check_clean(log, run_checked(link, kCheckedWords, false));
     log.finish();
 }
 
@@ -786,6 +830,8 @@ int run_logic_bench(const std::vector<std::string>& args, std::ostream& out, std
     run_case(bench, "manual_code_step", [&](CaseLog& c) { case_manual_code_step(bench, c); });
     run_case(bench, "calibration", [&](CaseLog& c) { case_calibration(bench, c); });
     run_case(bench, "cal_range", [&](CaseLog& c) { case_cal_range(bench, c, range_flagged); });
+    run_case(bench, "cal_wide_draw", [&](CaseLog& c) { case_cal_wide_draw(bench, c); });
+    run_case(bench, "cal_one_beyond", [&](CaseLog& c) { case_cal_one_beyond(bench, c); });
 
     // write the case table and code traces
     int status = bench.crashed ? 1 : 0;

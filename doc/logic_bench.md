@@ -58,7 +58,11 @@ In `calibration` every slicer carries its own offset from the tables plus 20 mV.
 
 In `cal_range` every slicer carries 60 mV more, then 60 mV less, which lies beyond the 31 codes of the trim. Every code must end at full scale (−31, then +31), and STATUS bit 15 must be set. The training after +60 mV must still end, with either flag.
 
-While `cal` is high the model gives every slicer zero input, its own offset and 2 mV rms of noise from a stream of its own, and shifts its threshold by the trim code at a nominal 1.5 mV a code (`trim_shift` in `model/receiver.cpp`), which stands in until the characterisation sweeps the trim. Outside the calibration the trim codes are left out, so training and tracking run at the untrimmed offsets.
+In `cal_wide_draw` every slicer carries its own offset plus a seeded draw with three times the σ of the link model (17.3 mV). `cal` must fall within 262 words, each slicer's offset plus the shift of its code must lie within the 5 mV of the trimmed offset row, and STATUS must not flag cal_range.
+
+In `cal_one_beyond` sd1 alone carries 60 mV more, and the slicers keep their codes after the calibration. sd1 must end at −31 with STATUS bit 15 set, the lane must still train, and the 8,192 words after training must pass the checks of `short_from_reset`.
+
+While `cal` is high the model gives every slicer zero input, its own offset and 2 mV rms of noise from a stream of its own, and shifts its threshold by the trim code's shift from the characterisation's sweep ("Link model", section Offsets and trim). Outside the calibration the trim codes are left out, except in `cal_one_beyond`, so training and tracking run at the untrimmed offsets.
 
 In `clock_skew` each of the eight divider power-up states is run with coincident ck4 and ck8 edges until 256 words after `trained`. The state modulo 4 sets the phase of ck4 against the data clock, and states 4 to 7 start with ck8 high. The same state is then run with ck8 a little early and with ck8 a little late, with the same noise seed and for the same number of words. Every word must equal the word with coincident edges, and the lane must be trained at the end.
 
@@ -77,6 +81,8 @@ In `clock_skew` each of the eight divider power-up states is run with coincident
 | `manual_walk_words`, `pi_step_largest_codes` | Words from the write of MANUAL_CODE 8 to its arrival, and the largest step of the code in `manual_code_step` |
 | `calibration_words` | Words from the reset's release to the fall of `cal` in `calibration` |
 | `cal_code_sd0`, `cal_code_sd1`, `cal_code_se0`, `cal_code_se1`, `cal_residual_mv` | The signed codes that `calibration` found, and the largest offset that they leave |
+| `wide_draw_residual_mv` | The largest offset that `cal_wide_draw` leaves |
+| `train_words_one_beyond`, `trained_boost_one_beyond`, `trained_code_one_beyond` | Training of `cal_one_beyond` |
 | `cal_range_flagged` | 1 when `cal_range` found cal_range set |
 | `reset_unknown_outputs`, `reset_outputs_checked` | Output bits of `rx_logic` left unknown after reset in Icarus, and the bits checked |
 | `logic_cpu_s`, `reset_test_cpu_s`, `characterise_cpu_s` | CPU seconds of each step |
