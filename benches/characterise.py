@@ -849,12 +849,18 @@ def slicer_deck(corner, bias, pair, edges):
     return "\n".join(lines)
 
 
-# Trim codes swept on sd0 and se0, each standing for the other slicer on its clock buffer. Each code is
-# searched over +-64 mV at the stage input in 10 halvings (0.125 mV).
+# Trim codes swept on sd0 and se0, each standing for the other slicer on its clock buffer. Code 0 is
+# searched as the offset is, and every other code over +-64 mV about it at the stage input in 10
+# halvings (0.125 mV), so a slicer with a large offset still gives its shifts.
 TRIM_CODES = (-31, -16, -8, -4, 0, 4, 8, 16, 31)
 TRIM_SWEPT = {"sd0": ("sd0", "sd1"), "se0": ("se0", "se1")}
 TRIM_SPAN = 0.064
 TRIM_STEPS = 10
+
+
+def trim_search(code):
+    """Half-width of the search (V) and its halvings at one code"""
+    return (Aperture.search_span, Aperture.search_steps) if code == 0 else (TRIM_SPAN, TRIM_STEPS)
 
 
 def trim_deck(corner, bias, name, edges):
@@ -894,14 +900,15 @@ def trim_deck(corner, bias, name, edges):
              f".save v(slp) v(sln) v(x{name}.outp) v(x{name}.outn)",
              ".control",
              "setplot const",
-             *[f"let {variable} = 0" for variable in ("low", "high", "middle", "sidep", "siden", "round")]]
-    for code in TRIM_CODES:
+             *[f"let {variable} = 0" for variable in ("low", "high", "middle", "sidep", "siden", "round", "centre")]]
+    for code in sorted(TRIM_CODES, key=abs):
+        span, steps = trim_search(code)
         lines += ["", f"* code {code:+d}"]
         lines += [f"alter vtrim{bit} dc = {corner.vdd * level:g}" for bit, level in enumerate(codes.trim_bits(code))]
-        lines += [f"let const.low = {-TRIM_SPAN}",
-                  f"let const.high = {TRIM_SPAN}",
+        lines += [f"let const.low = const.centre - {span}",
+                  f"let const.high = const.centre + {span}",
                   "let const.round = 0",
-                  f"while const.round < {TRIM_STEPS}",
+                  f"while const.round < {steps}",
                   "  let const.middle = (const.low + const.high) / 2",
                   "  let const.sidep = const.middle / 2",
                   "  let const.siden = -const.middle / 2",
@@ -921,6 +928,8 @@ def trim_deck(corner, bias, name, edges):
                   "  let const.round = const.round + 1",
                   "  destroy all",
                   "end"]
+        if code == 0:
+            lines.append("let const.centre = const.middle")
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -944,9 +953,10 @@ def trim_thresholds(log, name):
     thresholds = {}
     for code in TRIM_CODES:
         found = rows.get(code, [])
-        if [step for step, _, _ in found] != list(range(TRIM_STEPS)):
+        steps = trim_search(code)[1]
+        if [step for step, _, _ in found] != list(range(steps)):
             raise MeasureError(f"{log}: the trim search of {name} at code {code} gave {len(found)} of "
-                               f"{TRIM_STEPS} steps")
+                               f"{steps} steps")
         thresholds[code], _ = measure.flip([pin for _, pin, _ in found], [decision < 0 for _, _, decision in found])
     extra = sorted(set(rows) - set(TRIM_CODES))
     if extra:

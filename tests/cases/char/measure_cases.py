@@ -330,12 +330,15 @@ report("periodic_pwl_thinned", len(times) < 120 and times[-1] == 1000.0 and leve
 print("measure_cases: trim sweep", flush=True)
 
 
-def trim_log(name, thresholds, steps=characterise.TRIM_STEPS, extra=""):
-    """Echo lines of a trim deck whose search at each code converges on the given threshold (V)"""
+def trim_log(name, thresholds, short=0, extra=""):
+    """Echo lines of a trim deck whose search at each code converges on the given threshold (V),
+    code 0 first and the others about it"""
     lines = []
-    for code in characterise.TRIM_CODES:
-        low, high = -characterise.TRIM_SPAN, characterise.TRIM_SPAN
-        for step in range(steps):
+    centre = 0.0
+    for code in sorted(characterise.TRIM_CODES, key=abs):
+        span, steps = characterise.trim_search(code)
+        low, high = centre - span, centre + span
+        for step in range(steps - (short if code == 8 else 0)):
             middle = (low + high) / 2
             pin = 1.1 * middle
             decision = 1.7 if pin > thresholds[code] else -1.6
@@ -344,6 +347,8 @@ def trim_log(name, thresholds, steps=characterise.TRIM_STEPS, extra=""):
                 high = middle
             else:
                 low = middle
+        if code == 0:
+            centre = middle
     return write(f"trim_{name}.log", "\n".join(lines) + "\n" + extra)
 
 
@@ -362,7 +367,13 @@ expect("trim_shift_plus_8", shifts[8], 12.8e-3, 2 * resolution)
 # a sweep whose threshold falls with the code, a missing step, a garbled line and a missing code
 refused("trim_falling", lambda: characterise.trim_shifts({code: -value for code, value in truth.items()}),
         "does not lie above")
-refused("trim_short", lambda: characterise.trim_thresholds(trim_log("se0", truth, steps=9), "se0"), "9 of")
+refused("trim_short", lambda: characterise.trim_thresholds(trim_log("se0", truth, short=1), "se0"), "9 of")
+
+# a slicer 170 mV off still gives its shifts, since the codes are searched about code 0
+far = {code: -0.17 + 1.6e-3 * code for code in characterise.TRIM_CODES}
+shifts = characterise.trim_shifts(characterise.trim_thresholds(trim_log("far", far), "far"))
+expect("trim_far_offset_plus_31", shifts[31], 49.6e-3, 2 * resolution)
+expect("trim_far_offset_minus_16", shifts[-16], -25.6e-3, 2 * resolution)
 refused("trim_garbled", lambda: characterise.trim_thresholds(trim_log("sd1", truth, extra="trim sd1 4 3 x y z\n"), "sd1"),
         "garbled")
 refused("trim_no_zero", lambda: characterise.trim_shifts({code: value for code, value in truth.items() if code}),
