@@ -36,6 +36,17 @@ The 36 mV is the specification's untrimmed 3σ, so the locked rows still carry i
 
 The transistor lane has no mismatch, so codes that cancel a draw would give it an offset that it does not have. The lane bench therefore runs it at the codes of a calibration with the systematic offsets alone, and prints both sets of codes.
 
+The lane bench of `signoff sim signoff/rx.toml lane --corner tt_027C_1v80` on commit d1b38dc gave the figures below (model on tables that the bench characterised from the schematic blocks with the extracted CTLE stage). The systematic offsets of 0.07 to 0.21 mV lie within a step, so the transistor lane ran with every code at 0. The sweep gave −47.51 and +47.37 mV at codes −31 and +31 on sd0, and −47.37 and +47.23 mV on se0.
+
+| Slicer | Systematic code | Drawn offset (mV) | Drawn code | Left after the drawn calibration (mV) |
+|---|---|---|---|---|
+| sd0 | 0 | −0.07 | 0 | +0.14 |
+| sd1 | 0 | −2.01 | +1 | −0.30 |
+| se0 | 0 | +4.85 | −3 | +0.13 |
+| se1 | 0 | +7.13 | −4 | +0.63 |
+
+`bathtub_trimmed_ui` was 0.6046 UI against 0.548 UI for `bathtub_ui` with the 36 mV in the same run, and the command took 29.4 CPU s.
+
 ## Clocks and loop timing
 
 Time runs in periods of the recovered data clock. In period n the slicers sample data bit 2n (sd0), edge 2n (se0), data bit 2n + 1 (sd1) and edge 2n + 1 (se1) at t(code) + n ns, where t is the table's instant plus 10 ps for the bench's i0 crossing. The code is kept unwrapped: code c + 64 samples exactly one period after code c, so each turn of the code moves the word boundary by 2 UI and no bit is dropped or repeated at ±200 ppm.
