@@ -40,7 +40,9 @@ Each slicer has a 6-bit sign-magnitude offset trim (note "Slicer trim DAC"), and
 
 Port 5 is the sign (high for a negative code) and ports 4 to 0 the magnitude. Outside the lane bench, `benches/lane.py --trim SD0 SD1 SE0 SE1` sets the four codes, which are 0 by default, and the deck's title line names them.
 
-The characterisation sweeps the trim of sd0 and se0 at nine codes with the stage input searched in 10 halvings of ±64 mV, on the slicer alone with the clock of its own buffer. The three idle slicers of the offset decks are left out, because they took most of the sweep's CPU time. Two block benches cover the trim. The `slicer_trim` bench finds the threshold at every code from −31 to +31 at each corner and prints the range, the largest step, the rising steps and the resolve time at the largest codes. The `slicer_offset` bench, after its untrimmed search, searches the code as the calibration does over its 40 mismatch samples and prints the code and the offset left at it.
+The characterisation sweeps the trim of sd0 and se0 at nine codes with the stage input searched in 10 halvings of ±64 mV, on the slicer alone with the clock of its own buffer. The three idle slicers of the offset decks are left out, because they took most of the sweep's CPU time.
+
+In `signoff sim signoff/rx.toml lane --corner tt_027C_1v80` on commit d1b38dc (schematic with the extracted CTLE stage), the systematic calibration gave code 0 for all four slicers and the drawn one gave 0, +1, −3 and −4. Both transistor lanes therefore ran at code 0, with no bit error and every lane row of the bench met. The long lane gave an eye of 580.6 mV and 0.919 UI and the short lane 658.7 mV and 0.976 UI. The bench took 2,166.5 CPU s, of which 622.7 and 814.9 s were the two transients and 385.8 s the characterisation. Two block benches cover the trim. The `slicer_trim` bench finds the threshold at every code from −31 to +31 at each corner and prints the range, the largest step, the rising steps and the resolve time at the largest codes. The `slicer_offset` bench, after its untrimmed search, searches the code as the calibration does over its 40 mismatch samples and prints the code and the offset left at it.
 
 ## Calibration residual
 
