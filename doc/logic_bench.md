@@ -93,6 +93,8 @@ Three altered copies of the logic were built outside the project and run through
 
 ## Results at the typical corner
 
+The run `signoff sim signoff/rx.toml logic --corner tt_027C_1v80` on commit d1b38dc (model, with block tables from the schematic and the extracted CTLE stage, and the trim shifts of the characterisation's own sweep) passed all 15 cases with 0 failures. The calibration found −12 for every slicer against 20.2 mV of offset, which leaves 1.20 mV. In `cal_wide_draw` the offsets of +14.06, +24.90, −4.51 and +25.54 mV got codes −8, −15, +2 and −16 and were left within 1.29 mV. In `cal_one_beyond` sd1 ended at −31 with STATUS 0x8008 (cal_range set), and the lane trained in 4,469 words at boost 5 and code 8. The cases took 4.9 CPU seconds, the characterisation 466.9 and the model's tracking 34.9. The run below is the one before the trim sweep.
+
 The run `signoff sim signoff/rx.toml logic --corner tt_027C_1v80` on commit d40cbe1 (model, with block tables from the schematic) passed every case, with 0 failures, 13 cases, the time-out flag on the beyond-reach channel and cal_range set beyond the trim's range. The cases took 4.7 CPU seconds, the characterisation 141.1 and the reset test 0.3. The reset test left 0 of 102 output bits unknown.
 
 | Case | Words to train | Boost | Code |
