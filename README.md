@@ -104,6 +104,25 @@ Every figure of that release run equals the one in the results table to the last
 
 The work after the release grows the lane beyond the specification, and every locked row stays as it is.
 
+## Offset trim and calibration input
+
+After the release the lane grows its offset trim, the first step beyond the specification. Each slicer has a 6-bit sign-magnitude trim (`trim_5` the sign, `trim_4` to `trim_0` the magnitude, and a positive code raises the threshold). The DAC is a small current DAC on the integration nodes xn and xp, because a capacitor DAC would need units of about 0.1 fF ("Slicer trim DAC"). The lane has a `cal` input, and while it is high both CTLE stages' tails are off with their loads kept, so the slicer inputs sit at zero differential at their working common mode in either mode ("Lane calibration input"). The logic does not drive either yet. The lane bench holds `cal` low and every slicer at code 0, so the locked untrimmed rows are measured exactly as before. The calibration sequencer, the model's trim and the review's logic repairs were built beside this step but missed setup at the slow library in the flow, and they stand in `signoff/pending` ("Flow setup with the offset calibration").
+
+The rows below are project rows in `signoff/rx.toml`. Each figure names its run, all on the schematic slicer and bias with the extracted CTLE stage, each run at one corner with `signoff sim signoff/rx.toml BENCH --corner C`.
+
+| Row | Limit | Worst figure | Corner | Run | Status |
+|---|---|---|---|---|---|
+| trim_range | ≥ 45 mV | 46.71 mV (48.92 at tt, 53.32 at ff) | ss_100C_1v71 | slicer_trim on the tree of fc66ef6 (ss, tt), ea6d198 (ff) | met |
+| trim_step | ≤ 2.5 mV | 2.26 mV | ff_n40C_1v89 | slicer_trim on the tree of ea6d198 | met |
+| trim_rising_steps | ≥ 62 steps | 62 steps | every corner run | slicer_trim as above | met |
+| trim_resolve | ≤ 300 ps at ss | 292.6 ps | ss_100C_1v71 | slicer_trim on the tree of fc66ef6 | met |
+| slicer_offset_trimmed | −5 to 5 mV | −2.95 to +3.53 mV (untrimmed −14.97 to +18.72 mV, same 40 samples) | tt_027C_1v80 | slicer_offset on ec9f3b0 | met |
+| cal_residual_mean | ≤ 0.5 mV | 4.926 mV (2.321 at tt, 0.286 at ss) | ff_n40C_1v89 | cal on cce1712 | missed, in `signoff/pending` |
+| cal_residual_rms | ≤ 4 mV | 3.087 mV | ff_n40C_1v89 | cal on cce1712 | met |
+| cal_cm_low, cal_cm_high | 1.2 to 1.4 V | 1.2381 V, 1.3551 V | ss_100C_1v71, ff_n40C_1v89 | cal on cce1712 | met |
+
+The cal mean is the kickback of the four slicers, which sit unresolved at zero input in a deck with no noise ("Lane calibration input").
+
 ## Running it
 
 On a fresh machine, run `make setup` first. It reads `packages.txt`, which lists every Debian and PyPI package the build needs with pinned versions, and installs whatever is missing with apt-get or pip. When everything is already present it finishes in about a second and installs nothing. `make lane`, the single-bench targets that run through signoff and `make check` run it before they build, and `tools/setup.sh --check packages.txt` lists what is missing without installing anything.

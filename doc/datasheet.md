@@ -85,6 +85,7 @@ The other analog blocks are not drawn.
 | `ck4`, `ck8` | out | 250 MHz and 125 MHz clocks from the data divider, ck8 changing on falling edges of ck4 |
 | `long` | in | Long mode, from the logic's `ctle_long` |
 | `cal` | in | Calibration. While it is high, the slicer inputs see zero differential at their working common mode in either mode. The logic has no output for it yet, and the benches tie it low |
+| `trd0_0` to `trd0_5`, `trd1_*`, `tre0_*`, `tre1_*` | in | Offset trim of slicers sd0, sd1, se0 and se1. Bit 5 is the sign and bits 4 to 0 the magnitude, and a positive code raises the threshold. The logic has no output for them yet, and the lane bench holds every slicer at code 0 |
 | `rs1_*`, `cs1_*`, `rs2_*`, `cs2_*` | in | CTLE resistor and capacitor banks, from the logic's `rs1`, `cs1`, `rs2`, `cs2` |
 | `t_0` to `t_15`, `si`, `sq` | in | PI thermometer and sign selects, from the logic's `pi_therm`, `pi_si`, `pi_sq` |
 | `vdd`, `vss` | supply | 1.8 V and ground |
