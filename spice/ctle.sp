@@ -56,9 +56,4 @@ XMCALTN calsrcn caldiode vss vss sky130_fd_pr__nfet_01v8 w=168 l=0.5 nf=12 ad=24
 XMCALCP outp cal calsrcp vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; shared drain halves the junction on each output
 XMCALCN outn cal calsrcn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
 
-* short the slicer inputs together during calibration
-* Two halves with drain and source swapped, so both outputs see the same junction.
-XMCALSA outp calb outn vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
-XMCALSB outn calb outp vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
-
 .ends ctle
