@@ -117,11 +117,11 @@ The rows below are project rows in `signoff/rx.toml`. Each figure names its run,
 | trim_rising_steps | ≥ 62 steps | 62 steps | every corner run | slicer_trim as above | met |
 | trim_resolve | ≤ 300 ps at ss | 292.6 ps | ss_100C_1v71 | slicer_trim on the tree of fc66ef6 | met |
 | slicer_offset_trimmed | −5 to 5 mV | −2.95 to +3.53 mV (untrimmed −14.97 to +18.72 mV, same 40 samples) | tt_027C_1v80 | slicer_offset on ec9f3b0 | met |
-| cal_residual_mean | ≤ 0.5 mV | 4.926 mV (2.321 at tt, 0.286 at ss) | ff_n40C_1v89 | cal on cce1712 | missed, in `signoff/pending` |
-| cal_residual_rms | ≤ 4 mV | 3.087 mV | ff_n40C_1v89 | cal on cce1712 | met |
-| cal_cm_low, cal_cm_high | 1.2 to 1.4 V | 1.2381 V, 1.3551 V | ss_100C_1v71, ff_n40C_1v89 | cal on cce1712 | met |
+| cal_residual_mean | ≤ 0.5 mV | 3.920 mV (1.331 at tt, 0.154 at ss) | ff_n40C_1v89 | cal on 6fd92c1 | missed, in `signoff/pending` |
+| cal_residual_rms | ≤ 4 mV | 2.784 mV | ff_n40C_1v89 | cal on 6fd92c1 | met |
+| cal_cm_low, cal_cm_high | 1.2 to 1.4 V | 1.2380 V, 1.3548 V | ss_100C_1v71, ff_n40C_1v89 | cal on 6fd92c1 | met |
 
-The cal mean is the kickback of the four slicers, which sit unresolved at zero input in a deck with no noise ("Lane calibration input").
+The cal mean is the kickback of the four slicers, whose decisions at zero input lock into a repeating pattern. A 60 µm clamp across the slicer inputs meets the row at every corner but costs 0.14 to 0.38 dB of boost, and seeded noise of the slicers' own size does not unlock the pattern ("Lane calibration input").
 
 ## Running it
 
