@@ -10,6 +10,7 @@ import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+import bench_inputs  # noqa: E402
 import codes  # noqa: E402
 import netlist_guard  # noqa: E402
 
@@ -38,22 +39,17 @@ def fail(text):
 
 
 def channel_delay(name):
-    path = os.path.join(ROOT, "build", "channel", "channels.txt")
-    if not os.path.exists(path):
-        fail(f"{path} is missing; run make channels")
-    for line in open(path):
-        fields = line.split()
-        if fields and fields[0] == name:
-            return float(fields[2]) * 1e-9
-    fail(f"no channel {name} in {path}")
+    try:
+        return bench_inputs.channel_delay(name)
+    except bench_inputs.InputError as error:
+        fail(str(error))
 
 
 def subckt_ports(path, name):
-    text = open(path).read().replace("\n+", " ")
-    match = re.search(rf"^\.subckt\s+{name}\s+(.*)$", text, re.M | re.I)
-    if not match:
-        fail(f"{path} has no .subckt {name} line")
-    return [port for port in match.group(1).split() if "=" not in port]
+    try:
+        return bench_inputs.subckt_ports(path, name)
+    except bench_inputs.InputError as error:
+        fail(str(error))
 
 
 def ctle_levels(boost, ports):

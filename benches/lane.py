@@ -9,6 +9,7 @@ import sys
 import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import bench_inputs  # noqa: E402
 import codes  # noqa: E402
 import netlist_guard  # noqa: E402
 import stage_source  # noqa: E402
@@ -36,24 +37,18 @@ def fail(text):
 
 def channel_delay(name):
     """Absolute delay of a channel from the channel tool's summary"""
-    path = os.path.join(ROOT, "build", "channel", "channels.txt")
-    if not os.path.exists(path):
-        fail(f"{path} is missing; run make channels")
-    with open(path) as handle:
-        for line in handle:
-            fields = line.split()
-            if fields and fields[0] == name.removeprefix("chan_"):
-                return float(fields[2]) * 1e-9
-    fail(f"no channel {name} in {path}")
+    try:
+        return bench_inputs.channel_delay(name)
+    except bench_inputs.InputError as error:
+        fail(str(error))
 
 
 def lane_ports():
     """Port list of rx_lane, read from its subcircuit line"""
-    text = open(os.path.join(ROOT, "spice", "rx_lane.sp")).read().replace("\n+", " ")
-    match = re.search(r"^\.subckt\s+rx_lane\s+(.*)$", text, re.M | re.I)
-    if not match:
-        fail("spice/rx_lane.sp has no .subckt rx_lane line")
-    return match.group(1).split()
+    try:
+        return bench_inputs.subckt_ports(os.path.join(ROOT, "spice", "rx_lane.sp"), "rx_lane")
+    except bench_inputs.InputError as error:
+        fail(str(error))
 
 
 def control_levels(boost, code):
