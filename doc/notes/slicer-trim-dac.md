@@ -55,6 +55,32 @@ The low bits were first built as stacks of 4 and 2 units, and then as single uni
 
 The first planted fault put the drains of the xn units on xp. That gave xp all 62 units of drain load and xn none, so code 0 itself moved beyond the search's ±64 mV, and neither offset figure was printed in any sample. A fault that yields no figure is not a catch, so the fault now miswires the sign select alone and leaves code 0 as it is.
 
+### A DAC without the decoder loses range at ss
+
+The DAC is 74 of the slicer's 102 devices, and the lane holds four slicers, so a form with fewer devices was tried. Each bit's switch took trim_k straight, the switches of one half met on a node of their own, and one lvt switch of 32 µm (nf=16, 0.5 mV at 31 units) took that node to vss, gated by the inverse of trim_5 on the xp half and by trim_5 on the xn half. Only the sign inverter was left of the decoder, which made 26 DAC devices and a slicer of 54. It was run with `signoff sim signoff/rx.toml slicer_trim --corner C` on the tree of commit 6fd92c1 with that DAC in spice/slicer.sp (schematic slicer and bias, extracted CTLE stage), and with the same command on commit 6fd92c1 itself for the old DAC. Every run was pinned to one core with `taskset`.
+
+| Corner | DAC | Range (mV) | Largest step (mV) | Rising steps | Resolve at ±31 (ps) | CPU of the command (s) |
+|---|---|---|---|---|---|---|
+| tt_027C_1v80 | decoded, 74 devices | 48.92 | 1.86 | 62 | 219.7 | 145 |
+| tt_027C_1v80 | shared sign switch, 26 devices | 47.87 | 1.86 | 62 | 220.9 | 85 |
+| ss_100C_1v71 | shared sign switch, 26 devices | 44.60 | 1.86 | 62 | 292.3 | 83 |
+
+The range at ss missed its 45 mV row (46.71 mV with the decoded DAC, in Cost of the decks below), so the form was not kept, and its ff, slicer and offset runs were not made. The loss is not the sign switch's drop, since a 64 µm switch gained only 0.4 mV over a 16 µm one at code 31 at tt, and the 16 µm form lost 4.7% of the shift at code 15 at ss against 4.5% at code 31. It points to the idle half instead, where every set bit joins its unit sources to the floating node under the sign switch. The units fill that node from x while x is high and empty it into x late in each decision, so the idle half sinks current early and the range shrinks at the high codes. The same floating node also moves code 0 between the two signs, because the off switches leak into a grounded node on one half and into a floating one on the other.
+
+Two more forms were run through a search of the threshold at ten codes (12 halvings over ±64 mV at the CTLE stage input, code 0 with both signs) in ngspice on a copy of the trim deck. The figures are at the pins, from the schematic slicer with the extracted CTLE stage.
+
+| Form | DAC devices | Code 0 between the signs, tt / ss (mV) | Range at ss (mV) |
+|---|---|---|---|
+| Decoded (commit 6fd92c1) | 74 | 0.00 / 0.02 | 46.82 |
+| Shared sign switch of 16 µm | 26 | 0.11 / 0.16 | 44.72 |
+| Shared sign switch of 32 µm | 26 | not run / 0.10 | 44.65 |
+| A sign switch under each bit's switch, both 0.84 µm | 34 | 0.21 / 0.58 | 45.56 |
+| Idle half's node driven to vdd by two inverters | 26 | 0.17 / 0.74 | 49.29 |
+
+A sign switch for each bit keeps the idle nodes small, but its wider switches leak more into the nodes under them, and code 0 moved by 0.58 mV at ss. Driving the idle node to vdd stops the early sinking, but the idle units then source current into x once x falls below about 0.2 V, which raised the step of code 1 by about 6%, and the off switches leak from vdd into the unit sources at 100 °C. The decoded DAC is kept, because only it leaves both halves identical at code 0.
+
+The saving was measured on the lane deck of the CI run at tt (long mode, 154 ns stopped at 30.8 ns), with the old slicer and with the 16 µm form, run side by side on cores 0 and 1. The old deck took 112.5 CPU s and the new one 87.8 CPU s (22% less), at 3789 and 3742 time points. The 32 µm form stopped at 3.9 ps with "Timestep too small" at the pad's diode, the solver path that the lane bench retries (Aborted lane transient, section Pad diode at typical, short mode).
+
 ## Trimmed offset
 
 The slicer_offset bench searches the code as the calibration does, at zero differential input at the pins, and then measures the residual at that code. The run of `signoff sim signoff/rx.toml slicer_offset --corner tt_027C_1v80` on the tree of commit ea6d198 (schematic slicer, extracted CTLE stage) gave the following over its 40 mismatch samples. The untrimmed figure comes from a different draw than before the trim, because the new devices change how the kit's random draws fall.
