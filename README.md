@@ -112,11 +112,11 @@ The rows below are project rows in `signoff/rx.toml`. Each figure names its run,
 
 | Row | Limit | Worst figure | Corner | Run | Status |
 |---|---|---|---|---|---|
-| trim_range | ≥ 45 mV | 46.71 mV (48.92 at tt, 53.32 at ff) | ss_100C_1v71 | slicer_trim on the tree of fc66ef6 (ss, tt), ea6d198 (ff) | met |
-| trim_step | ≤ 2.5 mV | 2.26 mV | ff_n40C_1v89 | slicer_trim on the tree of ea6d198 | met |
-| trim_rising_steps | ≥ 62 steps | 62 steps | every corner run | slicer_trim as above | met |
-| trim_resolve | ≤ 300 ps at ss | 292.6 ps | ss_100C_1v71 | slicer_trim on the tree of fc66ef6 | met |
-| slicer_offset_trimmed | −5 to 5 mV | −2.95 to +3.53 mV (untrimmed −14.97 to +18.72 mV, same 40 samples) | tt_027C_1v80 | slicer_offset on ec9f3b0 | met |
+| trim_range | ≥ 45 mV | 46.50 mV (49.76 at tt, 54.58 at ff) | ss_100C_1v71 | slicer_trim with the slicer of 0c74b2c | met |
+| trim_step | ≤ 2.5 mV | 2.18 mV | ff_n40C_1v89 | slicer_trim with the slicer of 0c74b2c | met |
+| trim_rising_steps | ≥ 62 steps | 62 steps | every corner | slicer_trim as above | met |
+| trim_resolve | ≤ 300 ps at ss | 294.6 ps | ss_100C_1v71 | slicer_trim with the slicer of 0c74b2c | met |
+| slicer_offset_trimmed | −5 to 5 mV | −2.52 to +3.24 mV (untrimmed −14.92 to +18.69 mV, same 40 samples) | tt_027C_1v80 | slicer_offset on 0c74b2c | met |
 | cal_residual_mean | ≤ 0.5 mV | 4.926 mV (2.321 at tt, 0.286 at ss) | ff_n40C_1v89 | cal on cce1712 | missed, in `signoff/pending` |
 | cal_residual_rms | ≤ 4 mV | 3.087 mV | ff_n40C_1v89 | cal on cce1712 | met |
 | cal_cm_low, cal_cm_high | 1.2 to 1.4 V | 1.2381 V, 1.3551 V | ss_100C_1v71, ff_n40C_1v89 | cal on cce1712 | met |

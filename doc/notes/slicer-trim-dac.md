@@ -7,29 +7,31 @@ The slicer's offset is trimmed by a current DAC on the integration nodes xn and 
 | trim_5 | Sign, high for a negative code |
 | trim_4 to trim_0 | Magnitude, trim_4 the MSB |
 
-Code 0 (every magnitude bit low) adds nothing, whatever the sign, because every enable is then low and both sides are identical. The lane gives each slicer its own six ports (`trd0_*`, `trd1_*`, `tre0_*`, `tre1_*` for sd0, sd1, se0 and se1), and the lane bench holds them at code 0 until the lane runs at the codes of a calibration on the model.
+Code 0 (every magnitude bit low) adds nothing, whatever the sign, because every bit switch is then off. The lane gives each slicer its own six ports (`trd0_*`, `trd1_*`, `tre0_*`, `tre1_*` for sd0, sd1, se0 and se1), and the lane bench holds them at code 0 until the lane runs at the codes of a calibration on the model.
 
 ## Design
 
-Each unit is an nfet_01v8 of 0.42/1 µm with its drain on xn or xp and its gate on a shared reference, switched at its source by a minimum lvt switch. The reference is a diode of four units fed from vdd through 51 µm of res_xhigh_po_0p35, so one unit carries a quarter of the reference current. The resistor sets the current, and the mirror removes the mobility, so the DAC current rises with vdd and falls with the resistor corner while the pair's sensitivity to it moves the other way. The range at code 31 is 2.2 mV smaller at ss than at tt.
+Each unit is an nfet_01v8 of 0.42/1 µm with its drain on xn or xp and its gate on a shared reference, switched at its source by a minimum lvt switch that trim_k drives directly. The switches of one half meet on a node of their own, and one lvt sign switch of 32 µm (nf=16) takes that node to vss. The sign switch is gated by the inverse of trim_5 on the xp half and by trim_5 on the xn half. Only a sign inverter is left of logic, so the DAC is 26 devices and the slicer 54 (it was 102 with the decoder).
 
-Sign and magnitude are decoded into one enable per side and bit by static CMOS (an inverter per bit and a NOR2 per side and bit), so no node of an idle side differs between the two signs of code 0.
+The reference is a diode of four units fed from vdd through 48 µm of res_xhigh_po_0p35, so one unit carries a quarter of the reference current. The resistor sets the current, and the mirror removes the mobility, so the DAC current rises with vdd and falls with the resistor corner while the pair's sensitivity to it moves the other way. The range at code 31 is 3.3 mV smaller at ss than at tt.
 
-The reference draws 2.9 µA from vdd in every slicer at tt. The DAC itself draws up to 24.8 µA at the largest code (0.8 µA a unit), in both clock phases, through the precharge devices while clk is low.
+The idle half's node floats. Its set bits still join their unit sources to it, which fill it from x while x is high and empty it into x late in each decision, so the idle half takes back part of the range at the high codes. The resistor is 48 µm rather than the decoder's 51 µm to make up that loss at ss. The same node makes code 0 differ slightly between its two signs (0.10 mV at ss with 51 µm, in "A DAC without the decoder loses range at ss"), well under one step.
+
+The reference draws 3.1 µA from vdd in every slicer at tt. The DAC itself draws up to 26 µA at the largest code (0.84 µA a unit), in both clock phases, through the precharge devices while clk is low.
 
 ## Results
 
-Every figure is from `signoff sim signoff/rx.toml slicer_trim --corner C` on the schematic of the slicer and bias with the extracted CTLE stage. The ss and ff runs were on the tree of commit ea6d198. The tt run was on the same tree before commit, with 6 halvings a code instead of 5.
+Every figure is from `signoff sim signoff/rx.toml slicer_trim --corner C` on the schematic of the slicer and bias with the extracted CTLE stage. The runs were made on a copy of the tree of commit d5dd79b with a slicer that differs from that of commit 0c74b2c in comments only. Each run was pinned to one core with `taskset`, four at once.
 
 | Corner | Range (mV) | Largest step (mV) | Rising steps | Resolve at ±31 (ps) | CPU of the command (s) |
 |---|---|---|---|---|---|
-| tt_027C_1v80 | 48.94 | 1.88 | 62 | 219.8 | 271 |
-| ss_100C_1v71 | 46.77 | 1.73 | 62 | 292.5 | 201 |
-| ff_n40C_1v89 | 53.32 | 2.26 | 62 | 161.1 | 222 |
+| tt_027C_1v80 | 49.76 | 1.86 | 62 | 223.5 | 86 |
+| ss_100C_1v71 | 46.50 | 1.86 | 62 | 294.6 | 90 |
+| ff_n40C_1v89 | 54.58 | 2.18 | 62 | 164.6 | 96 |
 
-The range is the smaller of the shifts from code 0 to +31 and to −31 at the slicer pins. The resolve time is that of the slicer bench, taken with the input 20 mV beyond the threshold of code +31 or −31. The ss range keeps only 1.8 mV over the row, and the ss resolve 7.5 ps under it.
+The range is the smaller of the shifts from code 0 to +31 and to −31 at the slicer pins. The resolve time is that of the slicer bench, taken with the input 20 mV beyond the threshold of code +31 or −31. The ss range keeps 1.5 mV over the row, the ss resolve 5.4 ps under it, and the ff step 0.32 mV under it.
 
-The units' drains and overlaps add the same load to xn and xp at every code. At code 0 the slicer bench at ss (`signoff sim signoff/rx.toml slicer --corner ss_100C_1v71`, tree of commit ea6d198) gave a resolve time of 271.1 ps against 267.4 ps before the trim, and a clock-to-q delay of 409.9 ps against 396.1 ps.
+The units' drains and overlaps add the same load to xn and xp at every code. At code 0 the slicer bench at ss (`signoff sim signoff/rx.toml slicer --corner ss_100C_1v71`, tree of commit 0c74b2c) gave a resolve time of 271.3 ps and a clock-to-q delay of 409.8 ps, against 271.1 ps and 409.9 ps with the decoded DAC and 267.4 ps and 396.1 ps before the trim.
 
 ## Design failures
 
@@ -77,22 +79,38 @@ Two more forms were run through a search of the threshold at ten codes (12 halvi
 | A sign switch under each bit's switch, both 0.84 µm | 34 | 0.21 / 0.58 | 45.56 |
 | Idle half's node driven to vdd by two inverters | 26 | 0.17 / 0.74 | 49.29 |
 
-A sign switch for each bit keeps the idle nodes small, but its wider switches leak more into the nodes under them, and code 0 moved by 0.58 mV at ss. Driving the idle node to vdd stops the early sinking, but the idle units then source current into x once x falls below about 0.2 V, which raised the step of code 1 by about 6%, and the off switches leak from vdd into the unit sources at 100 °C. The decoded DAC is kept, because only it leaves both halves identical at code 0.
+A sign switch for each bit keeps the idle nodes small, but its wider switches leak more into the nodes under them, and code 0 moved by 0.58 mV at ss. Driving the idle node to vdd stops the early sinking, but the idle units then source current into x once x falls below about 0.2 V, which raised the step of code 1 by about 6%, and the off switches leak from vdd into the unit sources at 100 °C. The decoded DAC was kept at that point, because only it left both halves identical at code 0. The next section trades that for the resistor.
 
 The saving was measured on the lane deck of the CI run at tt (long mode, 154 ns stopped at 30.8 ns), with the old slicer and with the 16 µm form, run side by side on cores 0 and 1. The old deck took 112.5 CPU s and the new one 87.8 CPU s (22% less), at 3789 and 3742 time points. The 32 µm form stopped at 3.9 ps with "Timestep too small" at the pad's diode, the solver path that the lane bench retries (Aborted lane transient, section Pad diode at typical, short mode).
 
+### A shorter resistor or two-device enables
+
+Two smaller forms were then run side by side. Form A is the shared sign switch above with the reference resistor cut from 51 µm to 48 µm, which raises the DAC current by about 6%. Form B keeps the decoded enables and the 51 µm resistor but builds each enable from two nfet_01v8 of 0.42/0.15 µm. A pass device feeds trim_k to the enable, gated by the inverse of trim_5 on the xp half and by trim_5 on the xn half, and a pull-down gated by the opposite holds it low. Every enable is driven low at code 0 whatever the sign, and rises to vdd less a threshold when set. Form B has 22 decode devices and a slicer of 72.
+
+Both ran with `signoff sim signoff/rx.toml slicer_trim --corner C` on copies of the tree of commit d5dd79b, with the schematic slicer and bias and the extracted CTLE stage, each pinned to one core and four at once. Form A's figures are those under Results, and form B's are below.
+
+| Form | Corner | Range (mV) | Largest step (mV) | Rising steps | Resolve at ±31 (ps) | CPU of the command (s) |
+|---|---|---|---|---|---|---|
+| B, two-device enables | tt_027C_1v80 | 48.50 | 1.86 | 62 | 219.2 | 102 |
+| B, two-device enables | ss_100C_1v71 | 46.08 | 1.65 | 62 | 291.9 | 111 |
+| B, two-device enables | ff_n40C_1v89 | 53.02 | 2.18 | 62 | 160.6 | 107 |
+
+Both forms meet every row. In form B the set enable sits at 1.10 V at ss, 1.71 V and −40 °C, and at 1.29 V at 100 °C (operating point of the slicer alone in ngspice, clk low, code +31). The bit switch then drops 2.7 mV where the decoder's full-swing enable gives 1.3 mV, and the units lose 2.9% of their current. At 100 °C they lose 1.4%, which is the 0.6 mV that form B gives up against the decoded DAC at ss_100C_1v71.
+
+Form A is kept. Its trim deck took 10 to 19% less CPU than form B's at each corner, its slicer is 18 devices smaller, and it keeps 1.5 mV over the range row at ss against 1.1 mV. The price is the small difference of code 0 between its two signs, which form B does not have.
+
 ## Trimmed offset
 
-The slicer_offset bench searches the code as the calibration does, at zero differential input at the pins, and then measures the residual at that code. The run of `signoff sim signoff/rx.toml slicer_offset --corner tt_027C_1v80` on the tree of commit ea6d198 (schematic slicer, extracted CTLE stage) gave the following over its 40 mismatch samples. The untrimmed figure comes from a different draw than before the trim, because the new devices change how the kit's random draws fall.
+The slicer_offset bench searches the code as the calibration does, at zero differential input at the pins, and then measures the residual at that code. The run of `taskset -c 0,1 signoff sim signoff/rx.toml slicer_offset --corner tt_027C_1v80` on the tree of commit 0c74b2c (schematic slicer, extracted CTLE stage) gave the following over its 40 mismatch samples. The untrimmed figure is within 0.05 mV of the decoded DAC's (−14.97 to +18.72 mV).
 
 | Figure | Mean ± 3σ (mV) | Codes |
 |---|---|---|
-| offset_mv, code 0 | −14.97 to +18.72 | |
-| trimmed_offset_mv | −2.91 to +3.51 | −6 to +5 |
+| offset_mv, code 0 | −14.92 to +18.69 | |
+| trimmed_offset_mv | −2.52 to +3.24 | −6 to +5 |
 
-The command took 572 CPU s for the 40 samples.
+The command took 276 CPU s (141 s of wall time) for the 40 samples.
 
-The planted fault `tests/faults/slicer_trim_sign.patch` decodes the xn half's enables from trim_5 instead of its inverse, so a positive code turns on both halves and a negative code neither. The same command on a patched copy of commit 4a82a16 left the untrimmed figure as it was (−14.97 to +18.72 mV) and gave −14.51 to +18.45 mV for the trimmed figure, which misses its 5 mV row. Every sample's code ended at −31 or +31.
+The planted fault `tests/faults/slicer_trim_sign.patch` gates the xn half's sign switch by the inverse of trim_5 instead of trim_5, so a positive code turns on both halves and a negative code neither. The same command on a patched copy of commit 0c74b2c gave −16.15 to +19.23 mV for the trimmed figure, which misses its 5 mV row, with codes out to −31 and +31. The untrimmed figure was −14.93 to +18.62 mV, within 0.07 mV of the clean run, since code 0 turns no unit on in either. The run took 329 CPU s.
 
 ## Cost of the decks
 
@@ -116,3 +134,7 @@ The planted fault was run with the same command on a patched copy of the new dec
 
 The decks now cost 73 to 83% (offset) and 71 to 82% (trim) of their old CPU time, short of half. The ideas left untried are a narrower first bracket for the untrimmed search, which widens the way the residual's does, and reading the decision earlier than 460 ps after the edge.
 
+
+With the kept DAC (commit 0c74b2c), the trim sweep took 86, 90 and 96 CPU s at tt, ss and ff (Results, four runs at once), and the offset bench 276 CPU s. The slicer bench at ss took 23 CPU s.
+
+The lane deck of the CI run at tt was copied with only the slicer in its cells.spice replaced, stopped at 30.8 ns of its 154 ns (long mode), and run with ngspice side by side on cores 4 and 5. It took 144.7 CPU s with the decoded slicer and 114.1 CPU s with the kept one (21% less), at 3309 and 3373 time points. The kept form ran through to 30.8 ns, where the first round's 32 µm form with a 51 µm resistor had stopped at 3.9 ps with "Timestep too small".
