@@ -849,6 +849,133 @@ def slicer_deck(corner, bias, pair, edges):
     return "\n".join(lines)
 
 
+# Trim codes swept on sd0 and se0, each standing for the other slicer on its clock buffer. Code 0 is
+# searched as the offset is, and every other code over +-64 mV about it at the stage input in 10
+# halvings (0.125 mV), so a slicer with a large offset still gives its shifts.
+TRIM_CODES = (-31, -16, -8, -4, 0, 4, 8, 16, 31)
+TRIM_SWEPT = {"sd0": ("sd0", "sd1"), "se0": ("se0", "se1")}
+TRIM_SPAN = 0.064
+TRIM_STEPS = 10
+
+
+def trim_search(code):
+    """Half-width of the search (V) and its halvings at one code"""
+    return (Aperture.search_span, Aperture.search_steps) if code == 0 else (TRIM_SPAN, TRIM_STEPS)
+
+
+def trim_deck(corner, bias, name, edges):
+    """One slicer with its trim ports driven, its threshold searched at each code of TRIM_CODES"""
+    plan = Aperture()
+    edge = plan.edges[0]
+    lines = [f"Slicer trim sweep, {name}, {corner.name}", *corner.includes(),
+             "",
+             "* supply",
+             "Vdd vdd 0 {vdd}",
+             "Vss vss 0 0",
+             *bias_sources(bias),
+             "",
+             "* static input around vcm through 50 ohm into a CTLE stage",
+             "Vinp ctlesp vcm dc 0",
+             "Vinn ctlesn vcm dc 0",
+             "Rinp ctlesp ctlep 50",
+             "Rinn ctlesn ctlen 50",
+             "Xstage ctlep ctlen slp sln vdd vss vss vss vss vss vss ib_ctle1 vdd vss ctle_stage",
+             "CWSLP slp vss 15f",
+             "CWSLN sln vss 15f",
+             "",
+             "* clock buffer output as measured in the sweep",
+             f"Vclk clk vss {periodic_pwl(edges[name], edge - CLOCK_LEAD)}",
+             "",
+             "* trim ports of the slicer under test",
+             *[f"Vtrim{bit} trim{bit} vss dc 0" for bit in range(6)],
+             "",
+             "* Leave out the three idle slicers of the offset decks, which took 78% of the run's CPU time.",
+             "* Without them the shift at +-31 came out 0.4 to 0.6 mV (1.2%) larger at tt.",
+             f"X{name} slp sln clk q qb {' '.join(f'trim{bit}' for bit in range(6))} vdd vss slicer",
+             "",
+             "* demultiplexer sampling flop as the latch load, clock held low",
+             "Xsample q vss s vdd vss demux_sample",
+             "CWQ q vss 3f",
+             "",
+             f".save v(slp) v(sln) v(x{name}.outp) v(x{name}.outn)",
+             ".control",
+             "setplot const",
+             *[f"let {variable} = 0" for variable in ("low", "high", "middle", "sidep", "siden", "round", "centre")]]
+    for code in sorted(TRIM_CODES, key=abs):
+        span, steps = trim_search(code)
+        lines += ["", f"* code {code:+d}"]
+        lines += [f"alter vtrim{bit} dc = {corner.vdd * level:g}" for bit, level in enumerate(codes.trim_bits(code))]
+        lines += [f"let const.low = const.centre - {span}",
+                  f"let const.high = const.centre + {span}",
+                  "let const.round = 0",
+                  f"while const.round < {steps}",
+                  "  let const.middle = (const.low + const.high) / 2",
+                  "  let const.sidep = const.middle / 2",
+                  "  let const.siden = -const.middle / 2",
+                  "  alter vinp dc = $&const.sidep",
+                  "  alter vinn dc = $&const.siden",
+                  f"  tran 2p {edge + 500:g}p 0 10p",
+                  "  let pins = v(slp) - v(sln)",
+                  f"  let split = v(x{name}.outp) - v(x{name}.outn)",
+                  "  let pin = pins[0]",
+                  f"  meas tran decision find split at={edge + 450:g}p",
+                  f'  echo "trim {name} {code} $&const.round $&const.middle $&pin $&decision"',
+                  "  if decision > 0",
+                  "    let const.high = const.middle",
+                  "  else",
+                  "    let const.low = const.middle",
+                  "  end",
+                  "  let const.round = const.round + 1",
+                  "  destroy all",
+                  "end"]
+        if code == 0:
+            lines.append("let const.centre = const.middle")
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def trim_thresholds(log, name):
+    """Threshold at the slicer pins (V) of each swept code, from the echo lines of the log"""
+    if not os.path.isfile(log):
+        raise MeasureError(f"{log} is missing")
+    rows = {}
+    for line in open(log, errors="replace"):
+        fields = line.split()
+        if len(fields) >= 2 and fields[0] == "trim" and fields[1] == name:
+            try:
+                if len(fields) != 7:
+                    raise ValueError
+                code, step = int(fields[2]), int(float(fields[3]))
+                pin, decision = float(fields[5]), float(fields[6])
+            except ValueError:
+                raise MeasureError(f"{log}: garbled trim line '{line.strip()}'") from None
+            rows.setdefault(code, []).append((step, pin, decision))
+    thresholds = {}
+    for code in TRIM_CODES:
+        found = rows.get(code, [])
+        steps = trim_search(code)[1]
+        if [step for step, _, _ in found] != list(range(steps)):
+            raise MeasureError(f"{log}: the trim search of {name} at code {code} gave {len(found)} of "
+                               f"{steps} steps")
+        thresholds[code], _ = measure.flip([pin for _, pin, _ in found], [decision < 0 for _, _, decision in found])
+    extra = sorted(set(rows) - set(TRIM_CODES))
+    if extra:
+        raise MeasureError(f"{log}: trim searches at codes {extra} that the sweep does not hold")
+    return thresholds
+
+
+def trim_shifts(thresholds):
+    """Shift of each code's threshold from code 0, refusing a sweep whose threshold does not rise with the code"""
+    if 0 not in thresholds or -31 not in thresholds or 31 not in thresholds:
+        raise MeasureError("the trim sweep lacks code 0, -31 or +31")
+    codes_swept = sorted(thresholds)
+    for low, high in zip(codes_swept, codes_swept[1:]):
+        if not thresholds[high] > thresholds[low]:
+            raise MeasureError(f"the threshold at code {high:+d} ({thresholds[high] * 1e3:.2f} mV) does not lie "
+                               f"above that at code {low:+d} ({thresholds[low] * 1e3:.2f} mV)")
+    return {code: thresholds[code] - thresholds[0] for code in codes_swept}
+
+
 def search_rows(log, name):
     """Offset search steps of one slicer from the echo lines of the log"""
     rows = []
@@ -1079,11 +1206,14 @@ def main():
         say("reading the code memory")
         summary += memory_summary(memory_figures(memory, corner))
 
-    # offsets and apertures, data pair and edge pair
+    # offsets and apertures, data pair and edge pair, and the trim sweeps
     slicer_runs = [Run(os.path.join(work, f"slicer_{pair[0]}_{pair[1]}"), f"slicer_{pair[0]}_{pair[1]}",
                        slicer_deck(corner, bias, pair, clocks["edge"])) for pair in (("sd0", "sd1"), ("se0", "se1"))]
-    run_all(slicer_runs, args.jobs)
+    trim_runs = {name: Run(os.path.join(work, f"trim_{name}"), f"trim_{name}",
+                           trim_deck(corner, bias, name, clocks["edge"])) for name in TRIM_SWEPT}
+    run_all(slicer_runs + list(trim_runs.values()), args.jobs)
     cpu["slicers"] = sum(run.cpu for run in slicer_runs)
+    cpu["trim"] = sum(run.cpu for run in trim_runs.values())
     slicers = {}
     for run, pair in zip(slicer_runs, (("sd0", "sd1"), ("se0", "se1"))):
         slicers.update(slicer_figures(run, pair, corner))
@@ -1098,6 +1228,24 @@ def main():
         summary += [(f"offset_mv_{name}", f"{figures['offset_mv']:.3f}"),
                     (f"aperture_ps_{name}", f"{figures['aperture_ps']:.2f}"),
                     (f"aperture_bracket_ps_{name}", f"{figures['aperture_bracket_ps']:.2f}")]
+
+    # trim shifts, swept on one slicer of each clock pair
+    shifts = {}
+    for name, run in trim_runs.items():
+        try:
+            swept = trim_shifts(trim_thresholds(run.path(f"{run.name}.log"), name))
+        except MeasureError as error:
+            raise Failure(f"trim of {name}: {error}") from None
+        for slicer in TRIM_SWEPT[name]:
+            shifts[slicer] = swept
+        summary += [(f"trim_low_mv_{name}", f"{swept[-31] * 1e3:.3f}"), (f"trim_high_mv_{name}", f"{swept[31] * 1e3:.3f}")]
+    rows = [(str(index), str(code), f"{shifts[name][code] * 1e3:.3f}")
+            for index, (name, _) in enumerate(SLICERS) for code in TRIM_CODES]
+    write_table(os.path.join(out, "trim.txt"), corner,
+                ["0 sd0 (dck), 1 sd1 (dckb), 2 se0 (eck), 3 se1 (eckb)",
+                 "shift_mv: threshold at the slicer pins at the signed trim code less that at code 0",
+                 "swept on sd0 and se0, and sd1 and se1 take the sweep of the slicer on their clock buffer"],
+                "slicer code shift_mv", rows)
 
     # sampling instants
     instants = {name: [t + slicers[name]["aperture_ps"] for t in clocks["tables"][name]] for name, _ in SLICERS}

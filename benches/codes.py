@@ -23,6 +23,13 @@ def pi_decode(code):
     return therm, sign_i, sign_q
 
 
+def trim_bits(code):
+    """Signed trim code to the levels of trim_0 to trim_5, trim_5 high for a negative code"""
+    if not -31 <= code <= 31:
+        raise ValueError(f"trim code {code} is outside -31..+31")
+    return [(abs(code) >> bit) & 1 for bit in range(5)] + [1 if code < 0 else 0]
+
+
 def ctle_bits(boost, path=os.path.join(ROOT, "spice", "ctle_map.csv")):
     """Bank bits of both stages for boost setting b, from the published map"""
     if not 0 <= boost <= 31:

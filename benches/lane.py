@@ -56,8 +56,11 @@ def lane_ports():
     return match.group(1).split()
 
 
-def control_levels(boost, code):
-    """Static control levels for every control port of the lane"""
+TRIM_PORTS = ("trd0", "trd1", "tre0", "tre1")
+
+
+def control_levels(boost, code, trims=(0, 0, 0, 0)):
+    """Static control levels for every control port of the lane, trims being the signed codes of sd0, sd1, se0, se1"""
     levels = {}
     therm, sign_i, sign_q = codes.pi_decode(code)
     levels.update({f"t_{j}": bit for j, bit in enumerate(therm)})
@@ -67,8 +70,11 @@ def control_levels(boost, code):
     # calibration is off for every lane run
     levels["cal"] = 0
 
-    # hold every slicer's trim at code 0 until the lane runs at the codes of a calibration on the model
-    levels.update({f"{slicer}_{bit}": 0 for slicer in ("trd0", "trd1", "tre0", "tre1") for bit in range(6)})
+    # each slicer's trim code
+    if len(trims) != len(TRIM_PORTS):
+        raise ValueError(f"{len(trims)} trim codes for {len(TRIM_PORTS)} slicers")
+    for slicer, trim in zip(TRIM_PORTS, trims):
+        levels.update({f"{slicer}_{bit}": level for bit, level in enumerate(codes.trim_bits(trim))})
     return levels, row
 
 
@@ -104,7 +110,8 @@ def write_deck(path, args, ports, levels, row, channel, corner_vdd, options=ATTE
         pairs = [" ".join(points[index:index + 16]) for index in range(0, len(points), 16)]
         pwl[side] = "\n+ ".join(pairs)
 
-    lines = [f"amity-rx lane, {args.mode} mode, boost {args.boost}, PI code {args.code}",
+    lines = [f"amity-rx lane, {args.mode} mode, boost {args.boost}, PI code {args.code}, "
+             f"trim {' '.join(f'{trim:+d}' for trim in args.trim)}",
              f".include {header}",
              f".include {netlist}",
              f".include {ROOT}/spice/ctle.sp",
@@ -263,6 +270,8 @@ def main():
     parser.add_argument("mode", choices=["long", "short"])
     parser.add_argument("--boost", type=int, required=True)
     parser.add_argument("--code", type=int, required=True)
+    parser.add_argument("--trim", type=int, nargs=4, default=[0, 0, 0, 0], metavar=("SD0", "SD1", "SE0", "SE1"),
+                        help="signed trim codes of the four slicers (default 0)")
     parser.add_argument("--corner", help="run outside signoff at this corner, for design sweeps")
     parser.add_argument("--workdir", help="run folder outside signoff")
     args = parser.parse_args()
@@ -274,7 +283,8 @@ def main():
     channel = "chan_long" if args.mode == "long" else "chan_short"
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     workdir = os.environ.get("SIGNOFF_DIR", os.getcwd())
-    say(f"{os.environ.get('SIGNOFF_CORNER', 'no corner')}: {args.mode} mode, boost {args.boost}, PI code {args.code}")
+    say(f"{os.environ.get('SIGNOFF_CORNER', 'no corner')}: {args.mode} mode, boost {args.boost}, PI code {args.code}, "
+        f"trim codes {' '.join(f'{trim:+d}' for trim in args.trim)}")
 
     # refuse any stand-in in the blocks or the top, and a schematic CTLE stage
     check_transistors()
@@ -286,7 +296,10 @@ def main():
 
     # write and run the deck
     ports = lane_ports()
-    levels, row = control_levels(args.boost, args.code)
+    try:
+        levels, row = control_levels(args.boost, args.code, args.trim)
+    except ValueError as error:
+        fail(str(error))
     if int(row["long"]) != (args.mode == "long"):
         fail(f"boost {args.boost} is not a {args.mode}-mode setting")
     deck = os.path.join(workdir, "lane.sp")

@@ -147,13 +147,36 @@ def joined(parts):
     return printed
 
 
+TRIM_SLICERS = ("sd0", "sd1", "se0", "se1")
+
+
+def trim_codes(model):
+    """Signed trim codes of the model's calibration with the systematic offsets alone, sd0 to se1"""
+    found = []
+    for slicer in TRIM_SLICERS:
+        text = model.get(f"trim_code_{slicer}")
+        try:
+            code = float(text)
+        except (TypeError, ValueError):
+            raise ValueError(f"the model printed no usable trim_code_{slicer} ({text})") from None
+        if code != int(code) or not -31 <= code <= 31:
+            raise ValueError(f"trim_code_{slicer} = {text} is not a code from -31 to +31")
+        found.append(int(code))
+    return found
+
+
 def start_lane(mode, model, workdir):
-    """The transistor lane of one mode at the model's trained codes, started in its own folder"""
+    """The transistor lane of one mode at the model's trained codes and trim codes, started in its own folder"""
     if model.get(f"trained_{mode}") != "1":
         fail(f"the logic did not train on the model in {mode} mode, so the lane has no codes to run")
+    try:
+        trims = trim_codes(model)
+    except ValueError as error:
+        fail(str(error))
     folder = os.path.join(workdir, mode)
     command = ["python3", os.path.join(ROOT, "benches", "lane.py"), mode,
-               "--boost", model[f"trained_boost_{mode}"], "--code", model[f"trained_code_{mode}"]]
+               "--boost", model[f"trained_boost_{mode}"], "--code", model[f"trained_code_{mode}"],
+               "--trim", *[str(trim) for trim in trims]]
     return Step(f"{mode} lane", command, folder, env=dict(os.environ, SIGNOFF_DIR=folder))
 
 
@@ -224,7 +247,8 @@ def main():
     model, _ = step("model", [MODEL, "model", "--char", tables, "--out", model_out], workdir)
     say(f"{corner}: model trained long boost {model.get('trained_boost_long')} code "
         f"{model.get('trained_code_long')}, short boost {model.get('trained_boost_short')} code "
-        f"{model.get('trained_code_short')}")
+        f"{model.get('trained_code_short')}, trim codes "
+        f"{' '.join(str(model.get('trim_code_' + slicer)) for slicer in TRIM_SLICERS)}")
     parts.append(("the model", model))
 
     # run both transistor lanes side by side, each in its own folder

@@ -19,14 +19,16 @@ module reset_bench;
   logic        ctle_long;
   logic [1:0]  rs1, rs2;
   logic [3:0]  cs1, cs2;
+  logic        cal;
+  logic [5:0]  trim_d0, trim_d1, trim_e0, trim_e1;
   logic        prbs_lock, trained, timeout;
 
   rx_logic dut (.*);
 
   // Every output, in one vector
-  logic [76:0] outputs;
+  logic [101:0] outputs;
   assign outputs = {reg_rdata, word, pi_code, pi_therm, pi_si, pi_sq, boost, ctle_long, rs1, rs2, cs1, cs2,
-                    prbs_lock, trained, timeout};
+                    cal, trim_d0, trim_d1, trim_e0, trim_e1, prbs_lock, trained, timeout};
 
   always #2000 ck4 = ~ck4;
   always @(negedge ck4) ck8 = ~ck8;

@@ -65,7 +65,9 @@ std::uint8_t Link::half_word(const std::array<std::uint8_t, kHistory>& bits, lon
     return word;
 }
 
-// Slicers in time order: sd0, se0 a quarter period later, sd1, se1
+// Slicers in time order: sd0, se0 a quarter period later, sd1, se1. While cal is high they see
+// zero input, and the trim codes shift their thresholds. Otherwise the codes are left out unless
+// the receiver keeps the trim, so by default every slicer keeps its untrimmed offset.
 void Link::sample_period(long period) {
     static const Slicer order[kSlicers] = {kSd0, kSe0, kSd1, kSe1};
     for (Slicer slicer : order) {
@@ -73,15 +75,18 @@ void Link::sample_period(long period) {
         apply_changes(instant);
         instant = phases_.instant(slicer, code_, period);
 
-        const Sample sample = receiver_.sample(transmitter_, slicer, instant);
         const long bit = 2 * period + (slicer == kSd1 || slicer == kSe1 ? 1 : 0);
         const std::size_t slot = static_cast<std::size_t>(bit % kHistory);
-        if (slicer == kSd0 || slicer == kSd1) {
-            data_bits_[slot] = static_cast<std::uint8_t>(sample.decision);
-            if (observer_) observer_({bit, slicer, receiver_.offset(slicer), sample});
+        const bool data_slicer = slicer == kSd0 || slicer == kSd1;
+        int decision = 0;
+        if (calibrating_) {
+            decision = receiver_.calibration_decision(slicer, signed_trim(trim_[slicer]));
         } else {
-            edge_bits_[slot] = static_cast<std::uint8_t>(sample.decision);
+            const Sample sample = receiver_.sample(transmitter_, slicer, instant);
+            decision = sample.decision;
+            if (data_slicer && observer_) observer_({bit, slicer, receiver_.threshold(slicer), sample});
         }
+        (data_slicer ? data_bits_ : edge_bits_)[slot] = static_cast<std::uint8_t>(decision);
     }
 }
 
@@ -103,6 +108,13 @@ void Link::clock_period(long period, const std::function<void(const WordReport&)
     report.period = period;
     report.time = phases_.instant(kSd0, code_, period) - data_.slicers.aperture[kSd0];
     report.logic = logic_.outputs();
+    calibrating_ = report.logic.cal;
+    if (report.logic.trim != trim_) {
+        trim_ = report.logic.trim;
+        std::array<int, kSlicers> codes{};
+        for (int s = 0; s < kSlicers; ++s) codes[s] = signed_trim(trim_[s]);
+        receiver_.set_trim(codes);
+    }
     if (report.logic.pi_code != wrap_code(requested_code_) || report.logic.boost != requested_boost_) {
         requested_code_ = unwrap_code(requested_code_, report.logic.pi_code);
         requested_boost_ = report.logic.boost;

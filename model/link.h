@@ -88,6 +88,8 @@ private:
     long requested_code_ = 0;       // last code the logic asked for, unwrapped
     int requested_boost_ = 0;
     std::deque<Change> changes_;
+    bool calibrating_ = false;      // cal and trim as the logic last drove them
+    std::array<int, kSlicers> trim_{};
 
     // decisions of recent periods, indexed by bit number
     static constexpr long kHistory = 64;

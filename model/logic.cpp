@@ -98,6 +98,8 @@ LogicOutputs Logic::outputs() const {
     out.cs1 = top_->cs1;
     out.rs2 = top_->rs2;
     out.cs2 = top_->cs2;
+    out.cal = top_->cal != 0;
+    out.trim = {top_->trim_d0, top_->trim_d1, top_->trim_e0, top_->trim_e1};
     out.prbs_lock = top_->prbs_lock != 0;
     out.trained = top_->trained != 0;
     out.timeout = top_->timeout != 0;

@@ -1,6 +1,7 @@
 // Verilated rx_logic harness
 #pragma once
 
+#include <array>
 #include <cstdint>
 #include <deque>
 #include <memory>
@@ -16,11 +17,18 @@ struct LogicOutputs {
     int boost = 0;
     bool ctle_long = false;
     int rs1 = 0, cs1 = 0, rs2 = 0, cs2 = 0;
+    bool cal = false;
+    std::array<int, 4> trim{};      // sd0, sd1, se0, se1 as the logic drives them
     bool prbs_lock = false;
     bool trained = false;
     bool timeout = false;
     std::uint16_t word = 0;
 };
+
+// Signed value of a trim code: bit 5 the sign, bits 4 to 0 the magnitude
+constexpr int signed_trim(int code) {
+    return (code & 0x20) ? -(code & 0x1f) : (code & 0x1f);
+}
 
 // rx_regs addresses
 enum Register {
@@ -36,6 +44,8 @@ enum Register {
     kSettleWords = 0x9,
     kQualifiedShort = 0xa,
     kQualifiedLong = 0xb,
+    kTrimData = 0xc,
+    kTrimEdge = 0xd,
 };
 
 // Clock order at a ck4 falling edge that coincides with a ck8 edge

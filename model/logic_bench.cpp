@@ -3,6 +3,7 @@
 #include "logic_bench.h"
 
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -44,20 +45,33 @@ constexpr long kFreezeDelay = 20;
 constexpr int kResetAtBoost = 4;
 constexpr std::uint16_t kChangedCheckTimeout = 5000;
 constexpr std::uint16_t kChangedCode = 17;
+constexpr long kManualArrival = kCodes / 2 + kManualLatency;   // words, a half turn at one code a word
+constexpr int kFirstManualCode = 40;
+constexpr int kSecondManualCode = 8;
+constexpr double kCalOffset = 20e-3;        // V added to every slicer, within the trim's range
+constexpr double kBeyondTrim = 60e-3;       // V, beyond the 31 codes of the trim
+constexpr double kCalTolerance = 2.25e-3;   // V, one and a half steps of the trim
+constexpr double kTrimmedLimit = 5e-3;      // V, the trimmed offset row
+constexpr unsigned long kWideDrawSeed = 3;
+constexpr std::uint16_t kManualTrimData = (0x25 << 8) | 0x0b;  // sd1 -5, sd0 +11
+constexpr std::uint16_t kManualTrimEdge = (0x1f << 8) | 0x3f;  // se1 +31, se0 -31
 
 // CONTROL values
 constexpr std::uint16_t kControlReset = 0x5;
 constexpr std::uint16_t kControlManual = 0x7;
 constexpr std::uint16_t kControlRestart = 0xd;
+constexpr std::uint16_t kControlManualTrim = 0x15;
 
 // Register values after reset ("Lane logic registers")
 const std::map<int, std::uint16_t> kResetValues = {
     {kControl, kControlReset}, {kManualBoost, 0}, {kManualCode, 0}, {kStatus, 0},
     {kErrorCount, 0}, {kProportionalGain, 2048}, {kIntegralGain, 128}, {kLockTimeout, 1024},
     {kCheckTimeout, 4096}, {kSettleWords, 256}, {kQualifiedShort, 0}, {kQualifiedLong, 0},
+    {kTrimData, 0}, {kTrimEdge, 0},
 };
 
 const char* kUsage = "usage: rxmodel logic --char DIR [--out DIR]\n";
+const char* kSlicerNames[kSlicers] = {"sd0", "sd1", "se0", "se1"};
 
 double cpu_seconds() {
     return static_cast<double>(std::clock()) / CLOCKS_PER_SEC;
@@ -274,6 +288,32 @@ void case_tracking(Bench& bench, CaseLog& log, const std::string& tag, double pp
     log.finish();
 }
 
+// Run until the logic's code reaches a target, checking that neither the logic's code nor the
+// code at the slicers moves by more than one code in a word; returns the words taken or -1
+long follow_code(Link& link, CaseLog& log, int target, long limit, int& largest_step) {
+    int logic_code = link.logic().outputs().pi_code;
+    int slicer_code = wrap_code(link.code());
+    long words = 0;
+    bool arrived = logic_code == target;
+    while (!arrived && words < limit) {
+        link.run_words(1, [&](const WordReport& report) {
+            const int logic_step = code_distance(logic_code, report.logic.pi_code);
+            const int slicer_step = code_distance(slicer_code, wrap_code(report.code));
+            largest_step = std::max({largest_step, logic_step, slicer_step});
+            log.check(logic_step <= 1 && slicer_step <= 1,
+                      "word " + std::to_string(report.word) + ": the code stepped from " + std::to_string(logic_code)
+                          + " to " + std::to_string(report.logic.pi_code) + " in the logic and from "
+                          + std::to_string(slicer_code) + " to " + std::to_string(wrap_code(report.code))
+                          + " at the slicers");
+            logic_code = report.logic.pi_code;
+            slicer_code = wrap_code(report.code);
+            arrived = logic_code == target;
+        });
+        ++words;
+    }
+    return arrived ? words : -1;
+}
+
 // Enter manual mode in the middle of training, leave it, then restart
 void case_manual(Bench& bench, CaseLog& log) {
     Link link(bench.data, bench.channel("long"), plain_options(bench));
@@ -303,9 +343,14 @@ void case_manual(Bench& bench, CaseLog& log) {
     logic.queue_write(kManualBoost, kForcedBoost);
     logic.queue_write(kManualCode, static_cast<std::uint16_t>(manual_code));
     logic.queue_write(kControl, kControlManual);
+    int largest_step = 0;
+    const long arrival = follow_code(link, log, manual_code, kManualArrival, largest_step);
+    log.check(arrival >= 0, "the code did not reach " + std::to_string(manual_code) + " within "
+                                + std::to_string(kManualArrival) + " words");
     link.run_words(kManualLatency);
     log.note("manual boost " + std::to_string(kForcedBoost) + " and code " + std::to_string(manual_code)
-             + " written at boost " + std::to_string(frozen_boost));
+             + " written at boost " + std::to_string(frozen_boost) + ", code there after " + std::to_string(arrival)
+             + " words");
 
     // hold them while the sequencer would otherwise have moved on
     long wrong_outputs = 0, wrong_slicers = 0, flags = 0, wrong_status = 0;
@@ -405,7 +450,7 @@ void case_reset(Bench& bench, CaseLog& log) {
         const bool at_reset = out.word == 0 && out.pi_code == 0 && out.boost == 0 && !out.prbs_lock
                            && !out.trained && !out.timeout && out.ctle_long == initial.ctle_long
                            && out.rs1 == initial.rs1 && out.cs1 == initial.cs1 && out.rs2 == initial.rs2
-                           && out.cs2 == initial.cs2;
+                           && out.cs2 == initial.cs2 && !out.cal && out.trim == std::array<int, 4>{};
         if (!at_reset && first_wrong.empty()) {
             first_wrong = ", first at word " + std::to_string(report.word) + " (boost " + std::to_string(out.boost)
                         + ", code " + std::to_string(out.pi_code) + ", word " + hex(out.word) + ")";
@@ -506,6 +551,213 @@ void case_beyond(Bench& bench, CaseLog& log, bool& flagged) {
     log.finish();
 }
 
+// Write MANUAL_CODE 40 and then 8 in manual mode: the code walks there one code a word
+void case_manual_code_step(Bench& bench, CaseLog& log) {
+    Link link(bench.data, bench.channel("short"), plain_options(bench));
+    Logic& logic = link.logic();
+    reset_link(link);
+    link.run_words(kResetWords);
+    logic.queue_write(kManualCode, kFirstManualCode);
+    logic.queue_write(kControl, kControlManual);
+    int largest_step = 0;
+    const long first = follow_code(link, log, kFirstManualCode, kCalibrationWords + kManualArrival, largest_step);
+    if (!log.check(first >= 0, "the code did not reach " + std::to_string(kFirstManualCode))) return;
+    link.run_words(kManualLatency);
+
+    logic.queue_write(kManualCode, kSecondManualCode);
+    const long second = follow_code(link, log, kSecondManualCode, kManualArrival, largest_step);
+    log.note("code at " + std::to_string(kFirstManualCode) + " after " + std::to_string(first) + " words, then at "
+             + std::to_string(kSecondManualCode) + " after " + std::to_string(second) + " words, largest step "
+             + std::to_string(largest_step) + " code");
+    log.check(second >= 0, "the code did not reach " + std::to_string(kSecondManualCode) + " within "
+                               + std::to_string(kManualArrival) + " words");
+    bench.figure("manual_walk_words", static_cast<double>(second));
+    bench.figure("pi_step_largest_codes", largest_step);
+
+    // the code then stays there
+    long moved = 0;
+    link.run_words(kManualArrival, [&](const WordReport& report) {
+        moved += report.logic.pi_code != kSecondManualCode || wrap_code(report.code) != kSecondManualCode;
+    });
+    log.check(moved == 0, std::to_string(moved) + " words off code " + std::to_string(kSecondManualCode)
+                              + " after it arrived");
+    log.finish();
+}
+
+struct Calibration {
+    long words = -1;                // from the reset's release to cal falling
+    long cal_words = 0;             // words reported with cal high
+    long trim_changes = 0;          // largest number of changes of one slicer's code
+    std::array<int, kSlicers> codes{};
+    std::uint16_t status = 0;
+    std::uint16_t trim_data = 0;
+    std::uint16_t trim_edge = 0;
+};
+
+// Run from reset to the end of the offset search
+Calibration run_calibration(Link& link) {
+    Calibration result;
+    reset_link(link);
+    std::array<int, kSlicers> previous{};
+    std::array<long, kSlicers> changes{};
+    long words = 0;
+    bool ended = false;
+    while (!ended && words < 2 * kCalibrationWords) {
+        link.run_words(1, [&](const WordReport& report) {
+            ++words;
+            if (report.logic.cal) ++result.cal_words;
+            for (int s = 0; s < kSlicers; ++s) {
+                changes[s] += report.logic.trim[s] != previous[s];
+                previous[s] = report.logic.trim[s];
+            }
+            ended = !report.logic.cal && result.cal_words > 0;
+        });
+    }
+    if (ended) result.words = words;
+    for (int s = 0; s < kSlicers; ++s) {
+        result.codes[s] = signed_trim(previous[s]);
+        result.trim_changes = std::max(result.trim_changes, changes[s]);
+    }
+    result.status = link.logic().read(kStatus);
+    result.trim_data = link.logic().read(kTrimData);
+    result.trim_edge = link.logic().read(kTrimEdge);
+    return result;
+}
+
+std::string codes_text(const std::array<int, kSlicers>& codes) {
+    std::string text;
+    for (int s = 0; s < kSlicers; ++s) text += (s ? ", " : "") + std::to_string(codes[s]);
+    return text;
+}
+
+// Search the trim codes with an offset within the range, read them back, override them by hand,
+// then train with the untrimmed slicers
+void case_calibration(Bench& bench, CaseLog& log) {
+    LinkOptions options = plain_options(bench);
+    options.receiver.extra_offset = kCalOffset;
+    Link link(bench.data, bench.channel("short"), options);
+    Logic& logic = link.logic();
+    const Calibration cal = run_calibration(link);
+    bench.figure("calibration_words", static_cast<double>(cal.words));
+    log.note("codes " + codes_text(cal.codes) + " after " + std::to_string(cal.words) + " words, cal high for "
+             + std::to_string(cal.cal_words));
+    log.check(cal.words >= 0 && cal.words <= kCalibrationWords,
+              "cal fell after " + std::to_string(cal.words) + " words, bound " + std::to_string(kCalibrationWords));
+    log.check(cal.trim_changes <= 6, "a code changed " + std::to_string(cal.trim_changes) + " times in six steps");
+
+    // each code cancels its slicer's offset within the tolerance
+    double worst = 0;
+    for (int s = 0; s < kSlicers; ++s) {
+        const Slicer slicer = static_cast<Slicer>(s);
+        const double residual = link.receiver().offset(slicer) + link.receiver().trim_shift(slicer, cal.codes[s]);
+        worst = std::max(worst, std::fabs(residual));
+        bench.figure(std::string("cal_code_") + kSlicerNames[s], cal.codes[s]);
+    }
+    bench.figure("cal_residual_mv", worst * 1e3);
+    log.check(worst <= kCalTolerance, "a slicer is left " + format("%.2f", worst * 1e3) + " mV from its threshold");
+    log.check((cal.status & 0x8000) == 0, "STATUS " + hex(cal.status) + " flags cal_range within the range");
+
+    // the registers read back the codes that the slicers get
+    const LogicOutputs out = logic.outputs();
+    const std::uint16_t expected_data = static_cast<std::uint16_t>((out.trim[kSd1] << 8) | out.trim[kSd0]);
+    const std::uint16_t expected_edge = static_cast<std::uint16_t>((out.trim[kSe1] << 8) | out.trim[kSe0]);
+    log.check(cal.trim_data == expected_data && cal.trim_edge == expected_edge,
+              "TRIM_DATA " + hex(cal.trim_data) + " and TRIM_EDGE " + hex(cal.trim_edge) + ", expected "
+                  + hex(expected_data) + " and " + hex(expected_edge));
+
+    // manual trim drives the written codes, and clearing it restores the searched ones
+    logic.queue_write(kTrimData, kManualTrimData);
+    logic.queue_write(kTrimEdge, kManualTrimEdge);
+    logic.queue_write(kControl, kControlManualTrim);
+    link.run_words(kManualLatency);
+    const std::array<int, 4> manual = logic.outputs().trim;
+    log.check(manual == std::array<int, 4>{0x0b, 0x25, 0x3f, 0x1f} && logic.read(kTrimData) == kManualTrimData
+                  && logic.read(kTrimEdge) == kManualTrimEdge && logic.read(kControl) == kControlManualTrim,
+              "manual trim gives codes " + codes_text(manual) + ", TRIM_DATA " + hex(logic.read(kTrimData))
+                  + ", CONTROL " + hex(logic.read(kControl)));
+    logic.queue_write(kControl, kControlReset);
+    link.run_words(kManualLatency);
+    log.check(logic.outputs().trim == out.trim, "the searched codes did not return after manual trim");
+
+    // training goes on with the untrimmed slicers
+    const Training training = run_training(link, bound_from_registers(link));
+    record_training(bench, "calibrated", training);
+    if (!check_trained(log, training, "training after calibration")) return;
+    check_clean(log, run_checked(link, kCheckedWords, false));
+    log.finish();
+}
+
+// An offset beyond the trim's range runs the codes to full scale and sets cal_range, and training
+// goes on
+void case_cal_range(Bench& bench, CaseLog& log, bool& flagged) {
+    for (const double offset : {kBeyondTrim, -kBeyondTrim}) {
+        const std::string sign = offset > 0 ? "+" : "-";
+        LinkOptions options = plain_options(bench);
+        options.receiver.extra_offset = offset;
+        Link link(bench.data, bench.channel("short"), options);
+        const Calibration cal = run_calibration(link);
+        const int full_scale = offset > 0 ? -31 : 31;
+        log.note(sign + "60 mV: codes " + codes_text(cal.codes) + ", STATUS " + hex(cal.status));
+        log.check(cal.codes == std::array<int, 4>{full_scale, full_scale, full_scale, full_scale},
+                  sign + "60 mV gives codes " + codes_text(cal.codes));
+        const bool set = (cal.status & 0x8000) != 0;
+        log.check(set, sign + "60 mV leaves cal_range clear, STATUS " + hex(cal.status));
+        flagged = flagged || set;
+        if (offset < 0) continue;
+
+        // the training still runs to its end
+        TrainingWatch watch(bound_from_registers(link));
+        while (watch.running()) {
+            link.run_words(1, [&](const WordReport& report) { watch.step(report.logic.trained, report.logic.timeout); });
+        }
+        log.check(watch.ending() == Ending::kTrained || watch.ending() == Ending::kTimedOut,
+                  "training after cal_range ended in " + std::string(ending_name(watch.ending())));
+    }
+    log.finish();
+}
+
+// Offsets drawn at three times the slicer_offset bench's sigma, each left within the trimmed row
+void case_cal_wide_draw(Bench& bench, CaseLog& log) {
+    LinkOptions options = plain_options(bench);
+    options.receiver.drawn_offset = draw_offsets(kWideDrawSeed, 3 * kSlicerOffsetSigma);
+    Link link(bench.data, bench.channel("short"), options);
+    const Calibration cal = run_calibration(link);
+    log.check(cal.words >= 0 && cal.words <= kCalibrationWords,
+              "cal fell after " + std::to_string(cal.words) + " words, bound " + std::to_string(kCalibrationWords));
+
+    double worst = 0;
+    for (int s = 0; s < kSlicers; ++s) {
+        const Slicer slicer = static_cast<Slicer>(s);
+        const double offset = link.receiver().offset(slicer);
+        const double residual = offset + link.receiver().trim_shift(slicer, cal.codes[s]);
+        log.note(std::string(kSlicerNames[s]) + ": offset " + format("%+.2f", offset * 1e3) + " mV, code "
+                 + std::to_string(cal.codes[s]) + ", residual " + format("%+.2f", residual * 1e3) + " mV");
+        worst = std::max(worst, std::fabs(residual));
+    }
+    bench.figure("wide_draw_residual_mv", worst * 1e3);
+    log.check(worst <= kTrimmedLimit, "a slicer is left " + format("%.2f", worst * 1e3) + " mV from its threshold");
+    log.check((cal.status & 0x8000) == 0, "STATUS " + hex(cal.status) + " flags cal_range within the range");
+    log.finish();
+}
+
+// One slicer beyond the trim's range sets cal_range, and the lane still trains on its trimmed slicers
+void case_cal_one_beyond(Bench& bench, CaseLog& log) {
+    LinkOptions options = plain_options(bench);
+    options.receiver.drawn_offset[kSd1] = kBeyondTrim;
+    options.receiver.keep_trim = true;
+    Link link(bench.data, bench.channel("short"), options);
+    const Calibration cal = run_calibration(link);
+    log.note("sd1 at +60 mV: codes " + codes_text(cal.codes) + ", STATUS " + hex(cal.status));
+    log.check(cal.codes[kSd1] == -31, "sd1 ends at code " + std::to_string(cal.codes[kSd1]) + ", not -31");
+    log.check((cal.status & 0x8000) != 0, "cal_range is clear, STATUS " + hex(cal.status));
+
+    const Training training = run_training(link, bound_from_registers(link));
+    record_training(bench, "one_beyond", training);
+    if (!check_trained(log, training, "training with sd1 beyond the range")) return;
+    check_clean(log, run_checked(link, kCheckedWords, false));
+    log.finish();
+}
+
 // Run one case, counting a crash as a failed check
 void run_case(Bench& bench, const std::string& name, const std::function<void(CaseLog&)>& body) {
     CaseLog log(name, bench.log, bench.failures);
@@ -563,6 +815,7 @@ int run_logic_bench(const std::vector<std::string>& args, std::ostream& out, std
     // run the cases
     Bench bench(*data, log);
     bool flagged = false;
+    bool range_flagged = false;
     run_case(bench, "short_from_reset", [&](CaseLog& c) { case_from_reset(bench, c, "short"); });
     run_case(bench, "long_from_reset", [&](CaseLog& c) { case_from_reset(bench, c, "long"); });
     run_case(bench, "ppm_plus_200", [&](CaseLog& c) { case_tracking(bench, c, "ppm_plus", kPpm, 0); });
@@ -574,6 +827,11 @@ int run_logic_bench(const std::vector<std::string>& args, std::ostream& out, std
     run_case(bench, "reset_mid_training", [&](CaseLog& c) { case_reset(bench, c); });
     run_case(bench, "clock_skew", [&](CaseLog& c) { case_clock_skew(bench, c); });
     run_case(bench, "beyond_reach", [&](CaseLog& c) { case_beyond(bench, c, flagged); });
+    run_case(bench, "manual_code_step", [&](CaseLog& c) { case_manual_code_step(bench, c); });
+    run_case(bench, "calibration", [&](CaseLog& c) { case_calibration(bench, c); });
+    run_case(bench, "cal_range", [&](CaseLog& c) { case_cal_range(bench, c, range_flagged); });
+    run_case(bench, "cal_wide_draw", [&](CaseLog& c) { case_cal_wide_draw(bench, c); });
+    run_case(bench, "cal_one_beyond", [&](CaseLog& c) { case_cal_one_beyond(bench, c); });
 
     // write the case table and code traces
     int status = bench.crashed ? 1 : 0;
@@ -596,6 +854,7 @@ int run_logic_bench(const std::vector<std::string>& args, std::ostream& out, std
     out << "failures = " << bench.failures << "\n";
     out << "cases = " << ended << "\n";
     out << "timeout_flagged = " << (flagged ? 1 : 0) << "\n";
+    out << "cal_range_flagged = " << (range_flagged ? 1 : 0) << "\n";
     for (const auto& [name, value] : bench.figures) out << name << " = " << format("%.6g", value) << "\n";
     out << "logic_cpu_s = " << format("%.1f", cpu_seconds() - start) << "\n";
     return status;

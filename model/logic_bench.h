@@ -13,10 +13,19 @@ namespace rxmodel {
 // rxmodel logic --char DIR [--out DIR]; returns the exit status
 int run_logic_bench(const std::vector<std::string>& args, std::ostream& out, std::ostream& log);
 
-// Most words from the start of training to trained or time-out, for the
-// settle, lock and check time-out registers ("Lane logic registers", Training)
+// Words from the reset's release to the fall of cal ("Lane logic registers", Calibration)
+constexpr long kCalibrationWords = 262;
+
+// Most words from the reset's release to trained or time-out, for the settle, lock and
+// check time-out registers ("Lane logic registers", Training)
 constexpr long training_bound(long settle_words, long lock_timeout, long check_timeout) {
-    return 32 * (settle_words + lock_timeout + 277) + settle_words + check_timeout + 4;
+    return 32 * (settle_words + lock_timeout + 277) + settle_words + check_timeout + 264;
+}
+
+// Codes between two PI codes, the shorter way round
+constexpr int code_distance(int from, int to) {
+    const int step = ((to - from) % 64 + 64) % 64;
+    return step > 32 ? 64 - step : step;
 }
 
 // Code movement of a transmitter offset: 16 UI a word at 32 codes a UI. A

@@ -8,6 +8,7 @@
 #include <ctime>
 #include <filesystem>
 #include <fstream>
+#include <map>
 #include <memory>
 
 #include "channel_path.h"
@@ -35,6 +36,10 @@ constexpr int kBathtubSteps = 16;           // 1/32 UI each, out to 0.5 UI on ea
 constexpr double kTargetDecades = 12;
 constexpr double kVerticalBound = 0.5;      // V beyond the added offset, past any slicer input
 constexpr double kVerticalStep = 0.5e-3;
+constexpr unsigned long kDrawSeed = 1;
+constexpr unsigned long kCalibrationSeed = 1000;
+constexpr long kCalibrationLimit = 1000;    // words, beyond the search's 262
+const char* kSlicerNames[kSlicers] = {"sd0", "sd1", "se0", "se1"};
 
 const char* kUsage =
     "usage: rxmodel model --char DIR [--out DIR] [--words N] [--prop-gain N] [--int-gain N]\n";
@@ -141,12 +146,21 @@ Training train(Link& link, const Gains& gains, std::vector<TraceRow>* trace) {
     return result;
 }
 
-Tracking track(const Characterisation& data, std::shared_ptr<ChannelResponses> responses, double offset,
+// Offsets of a tracking run: the specification's untrimmed bound added to every slicer, or the
+// drawn offsets trimmed by the logic's own calibration
+struct Offsets {
+    double bound = 0;
+    bool trimmed = false;
+    std::array<double, kSlicers> drawn{};
+};
+
+Tracking track(const Characterisation& data, std::shared_ptr<ChannelResponses> responses, const Offsets& offsets,
                double ppm, long words, const Gains& gains, unsigned long seed, std::ostream& log) {
     const std::string& channel = responses->path().name;
     Tracking run;
     run.channel = channel;
-    run.name = channel + (offset > 0 ? " +" : " ") + format("%.0f mV", offset * 1e3)
+    const double offset = offsets.bound;
+    run.name = channel + (offsets.trimmed ? std::string(" trimmed") : (offset > 0 ? " +" : " ") + format("%.0f mV", offset * 1e3))
              + (ppm > 0 ? " +" : " ") + format("%.0f ppm", ppm);
     const double start = cpu_seconds();
 
@@ -154,6 +168,8 @@ Tracking track(const Characterisation& data, std::shared_ptr<ChannelResponses> r
     options.stimulus.ppm = ppm;
     options.stimulus.sj_amplitude_ui = kSjAmplitude;
     options.receiver.extra_offset = offset;
+    options.receiver.drawn_offset = offsets.drawn;
+    options.receiver.keep_trim = offsets.trimmed;
     options.receiver.seed = seed;
     Link link(data, responses, options);
 
@@ -201,6 +217,36 @@ Tracking track(const Characterisation& data, std::shared_ptr<ChannelResponses> r
                   run.vertical.reached ? "" : " (not reached)");
     log << text;
     return run;
+}
+
+struct Calibration {
+    bool ended = false;
+    std::array<int, kSlicers> codes{};
+    std::array<double, kSlicers> residual{};    // V, offset plus the shift of its code
+};
+
+// Run the logic from reset until cal falls, with the slicers at their systematic offsets plus drawn
+Calibration calibrate(const Characterisation& data, std::shared_ptr<ChannelResponses> responses,
+                      const std::array<double, kSlicers>& drawn, const Gains& gains) {
+    LinkOptions options;
+    options.receiver.drawn_offset = drawn;
+    options.receiver.seed = kCalibrationSeed;
+    Link link(data, responses, options);
+    reset_link(link, gains);
+    Calibration result;
+    bool seen = false;
+    for (long word = 0; word < kCalibrationLimit && !result.ended; ++word) {
+        link.run_words(1, [&](const WordReport& report) {
+            seen = seen || report.logic.cal;
+            result.ended = seen && !report.logic.cal;
+            for (int s = 0; s < kSlicers; ++s) result.codes[s] = signed_trim(report.logic.trim[s]);
+        });
+    }
+    for (int s = 0; s < kSlicers; ++s) {
+        const Slicer slicer = static_cast<Slicer>(s);
+        result.residual[s] = link.receiver().offset(slicer) + link.receiver().trim_shift(slicer, result.codes[s]);
+    }
+    return result;
 }
 
 void write_trace(const fs::path& path, const std::vector<TraceRow>& trace) {
@@ -298,12 +344,15 @@ int run_model_bench(const std::vector<std::string>& args, std::ostream& out, std
     int status = 0;
     std::vector<Tracking> runs;
     std::vector<TraceRow> trace;
+    std::vector<Tracking> trimmed_runs;
+    std::map<std::string, std::shared_ptr<ChannelResponses>> channels;
     std::vector<std::pair<std::string, double>> figures;
     unsigned long seed = 1;
     try {
         fs::create_directories(out_folder);
         for (const std::string name : {"long", "short"}) {
             auto responses = std::make_shared<ChannelResponses>(*data, project_channel(name));
+            channels[name] = responses;
 
             // train from reset with no frequency offset or jitter
             log << "rxmodel: " << name << ": training from reset\n";
@@ -321,7 +370,7 @@ int run_model_bench(const std::vector<std::string>& args, std::ostream& out, std
             if (!training.trained) {
                 for (double offset : {kOffsetBound, -kOffsetBound}) {
                     for (double ppm : {kPpm, -kPpm}) {
-                        runs.push_back(track(*data, responses, offset, ppm, words, gains, seed++, log));
+                        runs.push_back(track(*data, responses, {offset}, ppm, words, gains, seed++, log));
                     }
                 }
                 continue;
@@ -343,8 +392,42 @@ int run_model_bench(const std::vector<std::string>& args, std::ostream& out, std
             // track both frequency offsets with each offset direction
             for (double offset : {kOffsetBound, -kOffsetBound}) {
                 for (double ppm : {kPpm, -kPpm}) {
-                    runs.push_back(track(*data, responses, offset, ppm, words, gains, seed++, log));
+                    runs.push_back(track(*data, responses, {offset}, ppm, words, gains, seed++, log));
                 }
+            }
+        }
+
+        // calibrate with the systematic offsets alone, for the transistor lane, and with the draw
+        log << "rxmodel: calibrating with the systematic offsets alone and with the drawn offsets\n";
+        const std::array<double, kSlicers> drawn = draw_offsets(kDrawSeed, kSlicerOffsetSigma);
+        const Calibration systematic = calibrate(*data, channels["short"], {}, gains);
+        const Calibration trimmed = calibrate(*data, channels["short"], drawn, gains);
+        if (!systematic.ended || !trimmed.ended) {
+            log << "rxmodel: a calibration did not end within " << kCalibrationLimit << " words\n";
+            status = 1;
+        }
+        double worst_residual = 0;
+        for (int s = 0; s < kSlicers; ++s) {
+            figures.push_back({std::string("trim_code_") + kSlicerNames[s], systematic.codes[s]});
+        }
+        for (int s = 0; s < kSlicers; ++s) {
+            figures.push_back({std::string("trim_code_drawn_") + kSlicerNames[s], trimmed.codes[s]});
+            figures.push_back({std::string("drawn_offset_mv_") + kSlicerNames[s], drawn[s] * 1e3});
+            worst_residual = std::max(worst_residual, std::fabs(trimmed.residual[s]));
+            char text[160];
+            std::snprintf(text, sizeof text, "rxmodel: %s: drawn %+.2f mV, code %+d, residual %+.2f mV\n",
+                          kSlicerNames[s], drawn[s] * 1e3, trimmed.codes[s], trimmed.residual[s] * 1e3);
+            log << text;
+        }
+        figures.push_back({"trimmed_residual_mv", worst_residual * 1e3});
+
+        // track each channel at the drawn offsets, trimmed by the calibration of each run
+        Offsets offsets;
+        offsets.trimmed = true;
+        offsets.drawn = drawn;
+        for (const std::string name : {"long", "short"}) {
+            for (double ppm : {kPpm, -kPpm}) {
+                trimmed_runs.push_back(track(*data, channels[name], offsets, ppm, words, gains, seed++, log));
             }
         }
         if (!trace.empty()) write_trace(fs::path(out_folder) / "training_long.csv", trace);
@@ -424,6 +507,22 @@ int run_model_bench(const std::vector<std::string>& args, std::ostream& out, std
         const Figure vertical = worst_of(verticals);
         log << "rxmodel: least vertical margin in " << vertical.name << "\n";
         print(out, "vertical_margin_mv", vertical.value * 1e3);
+    }
+
+    // the trimmed bathtub, a run that did not train or lost lock counting as closed
+    std::vector<Figure> trimmed_openings;
+    for (const Tracking& run : trimmed_runs) {
+        const bool carried = run.training.trained && !run.lost_lock && run.estimate && run.estimate->bits() > 0;
+        if (!carried) log << "rxmodel: " << run.name << ": counted as closed\n";
+        trimmed_openings.push_back({run.name, carried ? run.bathtub.opening() : 0.0});
+    }
+    if (trimmed_runs.size() != 4) {
+        log << "rxmodel: " << trimmed_runs.size() << " of 4 trimmed runs gave a figure\n";
+        status = 1;
+    } else {
+        const Figure narrowest = worst_of(trimmed_openings);
+        log << "rxmodel: narrowest trimmed bathtub in " << narrowest.name << "\n";
+        print(out, "bathtub_trimmed_ui", narrowest.value);
     }
     print(out, "model_cpu_s", cpu_seconds() - start, "%.1f");
     return status;

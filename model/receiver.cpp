@@ -16,7 +16,20 @@ namespace {
 constexpr int kEyeSteps = 200;     // a UI
 constexpr double kTwoPi = 6.283185307179586;
 
+// Second words of the calibration's and the offset draw's seeds, so neither shares the sampling's draws
+constexpr unsigned long kCalibrationStream = 0x63616c;
+constexpr unsigned long kDrawStream = 0x647277;
+
 }  // namespace
+
+std::array<double, kSlicers> draw_offsets(unsigned long seed, double sigma) {
+    std::seed_seq sequence{seed, kDrawStream};
+    std::mt19937_64 random(sequence);
+    std::normal_distribution<double> normal(0.0, 1.0);
+    std::array<double, kSlicers> offsets{};
+    for (double& offset : offsets) offset = sigma * normal(random);
+    return offsets;
+}
 
 // At 0 Hz the pads are taken at the first grid point's impedance, where the
 // termination alone sets it.
@@ -64,8 +77,18 @@ const StaticEye& ChannelResponses::eye(int boost) {
 
 Receiver::Receiver(const Characterisation& data, std::shared_ptr<ChannelResponses> responses,
                    const ReceiverOptions& options)
-    : responses_(std::move(responses)), options_(options), random_(options.seed) {
-    for (int s = 0; s < kSlicers; ++s) offset_[s] = data.slicers.offset[s] + options.extra_offset;
+    : responses_(std::move(responses)), options_(options), trim_(data.trim), random_(options.seed) {
+    std::seed_seq calibration_seed{options.seed, kCalibrationStream};
+    calibration_random_.seed(calibration_seed);
+    for (int s = 0; s < kSlicers; ++s) {
+        offset_[s] = data.slicers.offset[s] + options.drawn_offset[s] + options.extra_offset;
+    }
+    threshold_ = offset_;
+}
+
+void Receiver::set_trim(const std::array<int, kSlicers>& codes) {
+    if (!options_.keep_trim) return;
+    for (int s = 0; s < kSlicers; ++s) threshold_[s] = offset_[s] + trim_.at(static_cast<Slicer>(s), codes[s]);
 }
 
 void Receiver::set_boost(int boost) {
@@ -146,8 +169,13 @@ Sample Receiver::sample(const Transmitter& transmitter, Slicer slicer, double in
     evaluate(transmitter, instant, result.value, result.slope);
     const double jitter = options_.jitter_rms * normal_(random_);
     const double noise = options_.noise_rms * normal_(random_);
-    result.decision = result.value + result.slope * jitter + noise > offset_[slicer] ? 1 : 0;
+    result.decision = result.value + result.slope * jitter + noise > threshold_[slicer] ? 1 : 0;
     return result;
+}
+
+int Receiver::calibration_decision(Slicer slicer, int code) {
+    const double noise = options_.noise_rms * calibration_normal_(calibration_random_);
+    return noise > offset_[slicer] + trim_.at(slicer, code) ? 1 : 0;
 }
 
 StaticEye static_eye(const PulseResponse& pulse, const Limiter& limiter, long prbs_seed) {

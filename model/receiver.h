@@ -14,8 +14,14 @@
 
 namespace rxmodel {
 
+// Sigma of a slicer's random offset. The slicer_offset bench gave mean +- 3 sigma of -15.2 to
+// +19.35 mV over its 40 samples at tt_027C_1v80 in the release run of 9dd3fd4.
+constexpr double kSlicerOffsetSigma = 5.76e-3;
+
 struct ReceiverOptions {
     double extra_offset = 0;        // V, added to every slicer's own offset
+    std::array<double, kSlicers> drawn_offset{};    // V, each slicer's random part
+    bool keep_trim = false;         // trim codes shift the thresholds after cal falls too
     double noise_rms = 2e-3;        // V at the slicer input
     double jitter_rms = 5e-12;      // s on every sampling instant
     unsigned long seed = 1;
@@ -33,6 +39,9 @@ struct StaticEye {
     double height = 0;      // V at the centre
     double width = 0;       // s, open at the zero threshold
 };
+
+// Random offsets of the four slicers, normal with the given sigma, from a stream of their own
+std::array<double, kSlicers> draw_offsets(unsigned long seed, double sigma);
 
 // Transfer from the EMF to the slicer inputs without the coupling high-pass, on
 // bins k * kGridStep for k = 0..kGridPoints
@@ -75,6 +84,11 @@ public:
     int boost() const { return boost_; }
     ChannelResponses& responses() { return *responses_; }
     double offset(Slicer slicer) const { return offset_[slicer]; }
+    double trim_shift(Slicer slicer, int code) const { return trim_.at(slicer, code); }
+
+    // Threshold in force outside calibration, with the trim's shift only under keep_trim
+    double threshold(Slicer slicer) const { return threshold_[slicer]; }
+    void set_trim(const std::array<int, kSlicers>& codes);
 
     // Noiseless slicer input and its slope at a time
     void evaluate(const Transmitter& transmitter, double time, double& value, double& slope);
@@ -87,10 +101,16 @@ public:
     // A decision at the nominal instant plus random jitter, with input noise
     Sample sample(const Transmitter& transmitter, Slicer slicer, double instant);
 
+    // A decision at zero differential input while cal is high, with the trim code's shift
+    // added to the slicer's offset and noise from the calibration's own stream
+    int calibration_decision(Slicer slicer, int code);
+
 private:
     std::shared_ptr<ChannelResponses> responses_;
     ReceiverOptions options_;
+    TrimData trim_;
     std::array<double, kSlicers> offset_{};
+    std::array<double, kSlicers> threshold_{};
     int boost_ = -1;
     const ChannelResponses::Boosted* current_ = nullptr;
 
@@ -100,6 +120,8 @@ private:
 
     std::mt19937_64 random_;
     std::normal_distribution<double> normal_{0.0, 1.0};
+    std::mt19937_64 calibration_random_;
+    std::normal_distribution<double> calibration_normal_{0.0, 1.0};
 
     void advance_baseline(const Transmitter& transmitter, double time);
 };

@@ -2,6 +2,7 @@
 
 #include "tables.h"
 
+#include <algorithm>
 #include <cctype>
 #include <cerrno>
 #include <cmath>
@@ -184,6 +185,49 @@ SlicerData read_slicers(const std::string& path) {
     return table;
 }
 
+double TrimData::at(Slicer slicer, int code) const {
+    const std::vector<int>& swept = codes[slicer];
+    const std::vector<double>& value = shift[slicer];
+    if (code < -kLargestCode || code > kLargestCode || swept.empty()) {
+        throw std::out_of_range("trim code " + std::to_string(code) + " outside the swept range");
+    }
+    std::size_t i = 1;
+    while (i + 1 < swept.size() && swept[i] < code) ++i;
+    const double fraction = static_cast<double>(code - swept[i - 1]) / (swept[i] - swept[i - 1]);
+    return value[i - 1] + fraction * (value[i] - value[i - 1]);
+}
+
+TrimData read_trim(const std::string& path) {
+    TrimData table;
+    const auto rows = read_rows(path, 3);
+    for (std::size_t i = 0; i < rows.size(); ++i) {
+        const std::string context = path + " row " + std::to_string(i + 1) + ": ";
+        const int slicer = whole_number(rows[i][0], 0, kSlicers - 1, context);
+        const int code = whole_number(rows[i][1], -TrimData::kLargestCode, TrimData::kLargestCode, context);
+        if (!table.codes[slicer].empty() && code <= table.codes[slicer].back()) {
+            throw TableError(context + "codes of a slicer must rise");
+        }
+        table.codes[slicer].push_back(code);
+        table.shift[slicer].push_back(rows[i][2] * 1e-3);
+    }
+
+    // every slicer needs both ends and code 0, and a threshold that rises with the code
+    for (int s = 0; s < kSlicers; ++s) {
+        const std::string name = path + ": slicer " + std::to_string(s);
+        const std::vector<int>& swept = table.codes[s];
+        if (swept.empty()) throw TableError(name + " is missing");
+        if (swept.front() != -TrimData::kLargestCode || swept.back() != TrimData::kLargestCode) {
+            throw TableError(name + " does not reach codes -31 and +31");
+        }
+        const auto zero = std::find(swept.begin(), swept.end(), 0);
+        if (zero == swept.end() || table.shift[s][static_cast<std::size_t>(zero - swept.begin())] != 0) {
+            throw TableError(name + " lacks code 0 at zero shift");
+        }
+        require_monotonic(table.shift[s], name + " shift");
+    }
+    return table;
+}
+
 SampleInstants read_sample_instants(const std::string& path) {
     SampleInstants table;
     std::array<bool, kCodes> seen{};
@@ -223,6 +267,7 @@ Characterisation read_characterisation(const std::string& folder) {
     data.term_zin = read_term_zin(folder + "/term_zin.txt");
     data.ctle_dc = read_ctle_dc(folder + "/ctle_dc.txt");
     data.slicers = read_slicers(folder + "/slicers.txt");
+    data.trim = read_trim(folder + "/trim.txt");
     data.instants = read_sample_instants(folder + "/sample_instants.txt");
     return data;
 }

@@ -47,6 +47,16 @@ struct SlicerData {
     std::array<double, kSlicers> aperture{};   // s, after the clock's 50 % rising crossing
 };
 
+// Threshold shift of each slicer's trim code from the characterisation's sweep, interpolated
+// linearly between the swept codes
+struct TrimData {
+    static constexpr int kLargestCode = 31;
+    std::array<std::vector<int>, kSlicers> codes;
+    std::array<std::vector<double>, kSlicers> shift;    // V at the slicer pins, 0 at code 0
+
+    double at(Slicer slicer, int code) const;
+};
+
 // Absolute sampling instants from the rising edge of bench phase i0, s
 struct SampleInstants {
     std::array<std::array<double, kSlicers>, kCodes> instant{};
@@ -58,6 +68,7 @@ struct Characterisation {
     TermZin term_zin;
     CtleDc ctle_dc;
     SlicerData slicers;
+    TrimData trim;
     SampleInstants instants;
 };
 
@@ -69,6 +80,7 @@ TermZin read_term_zin(const std::string& path);
 CtleDc read_ctle_dc(const std::string& path);
 SlicerData read_slicers(const std::string& path);
 SampleInstants read_sample_instants(const std::string& path);
+TrimData read_trim(const std::string& path);
 
 Characterisation read_characterisation(const std::string& folder);
 

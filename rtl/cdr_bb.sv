@@ -102,10 +102,13 @@ module cdr_bb
     return 2'(bits[2*pair]) + 2'(bits[2*pair + 1]);
   endfunction
 
-  // Count votes as adder trees, and register the vote, together with the one-hot select of
-  // the step that it makes. A crossing that comes after the edge sample means the clock is early.
-  logic [COUNT_BITS-1:0] early_count;
-  logic [COUNT_BITS-1:0] late_count;
+  // Count the votes as one tree of early less late, and register the vote, together with the
+  // one-hot select of the step that it makes. A crossing that comes after the edge sample means
+  // the clock is early. The vote's sign comes out of the tree's last add, because a compare of two
+  // counts after their trees took one add too many for the word at the slow corner.
+  localparam int NET_BITS = COUNT_BITS + 1;
+
+  logic signed [NET_BITS-1:0] net_count;
   logic                  vote_up;
   logic                  vote_down;
   logic                  voted_up;
@@ -118,10 +121,9 @@ module cdr_bb
   logic                  held_manual;
   logic                  held_enable;
 
-  assign early_count = count_pairs(early_pairs);
-  assign late_count  = count_pairs(late_pairs);
-  assign vote_up     = early_count > late_count;
-  assign vote_down   = late_count > early_count;
+  assign net_count = net_pairs(early_pairs, late_pairs);
+  assign vote_up   = !net_count[NET_BITS-1] && net_count != '0;
+  assign vote_down = net_count[NET_BITS-1];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -142,6 +144,16 @@ module cdr_bb
       step_none   <= !held_manual && !held_enable;
     end
   end
+
+  function automatic logic signed [NET_BITS-1:0] net_pairs(input logic [PAIRS-1:0][1:0] early,
+                                                           input logic [PAIRS-1:0][1:0] late);
+    logic signed [NET_BITS-1:0] sums [2*PAIRS];
+    for (int pair = 0; pair < PAIRS; pair++)
+      sums[PAIRS + pair] = NET_BITS'(early[pair]) - NET_BITS'(late[pair]);
+    for (int node = PAIRS - 1; node >= 1; node--)
+      sums[node] = sums[2*node] + sums[2*node + 1];
+    return sums[1];
+  endfunction
 
   function automatic logic [COUNT_BITS-1:0] count_pairs(input logic [PAIRS-1:0][1:0] pairs);
     logic [COUNT_BITS-1:0] sums [2*PAIRS];
@@ -230,7 +242,14 @@ module cdr_bb
       .lines_down     (lines_down)
   );
 
-  pi_decode decode_manual (.code(held_code), .therm(lines_manual[17:2]), .si(lines_manual[1]), .sq(lines_manual[0]));
+  // Move toward the manual code one code a word, the shorter way round
+  logic [5:0] manual_distance;
+  logic [5:0] manual_next;
+
+  assign manual_distance = held_code - code;
+  assign manual_next     = manual_distance == 6'd0 ? code : manual_distance[5] ? code - 6'd1 : code + 6'd1;
+
+  pi_decode decode_manual (.code(manual_next), .therm(lines_manual[17:2]), .si(lines_manual[1]), .sq(lines_manual[0]));
 
   // Step the phase and frequency by the registered vote, and load the interpolator lines
   // with the new phase. The selects are one-hot flops, so each register takes one AND-OR
@@ -241,7 +260,7 @@ module cdr_bb
       frequency       <= '0;
       {therm, si, sq} <= '0;
     end else begin
-      phase <= ({PHASE_BITS{step_manual}} & {held_code, FRACTION'(0)})
+      phase <= ({PHASE_BITS{step_manual}} & {manual_next, FRACTION'(0)})
                | ({PHASE_BITS{step_up}} & phase_up)
                | ({PHASE_BITS{step_down}} & phase_down)
                | ({PHASE_BITS{step_hold}} & phase_hold)

@@ -20,6 +20,11 @@ module rx_logic (
     output logic [1:0]  rs2,
     output logic [3:0]  cs1,
     output logic [3:0]  cs2,
+    output logic        cal,
+    output logic [5:0]  trim_d0,
+    output logic [5:0]  trim_d1,
+    output logic [5:0]  trim_e0,
+    output logic [5:0]  trim_e1,
     output logic        prbs_lock,
     output logic        trained,
     output logic        timeout
@@ -56,6 +61,11 @@ module rx_logic (
   logic [1:0]  rs2_next;
   logic [3:0]  cs1_next;
   logic [3:0]  cs2_next;
+  logic        manual_trim;
+  logic [3:0][5:0] manual_trims;
+  logic [3:0][5:0] trim;
+  logic [3:0]  out_of_range;
+  logic        calibrated;
 
   // Release the reset in each clock domain through its own synchroniser.
   // The ck4 domain's flops capture on its falling edge, so its synchroniser does too.
@@ -97,14 +107,31 @@ module rx_logic (
       .error_count (error_count)
   );
 
+  // Trim the slicers before training, with the interpolator held
+  offset_cal calibration (
+      .clk          (ck8),
+      .rst_n        (rst8_n),
+      .restart      (restart),
+      .manual_trim  (manual_trim),
+      .manual_codes (manual_trims),
+      .data         (pair_data),
+      .edges        (pair_edges),
+      .cal          (cal),
+      .done         (calibrated),
+      .trim         (trim),
+      .out_of_range (out_of_range)
+  );
+
+  assign {trim_e1, trim_e0, trim_d1, trim_d0} = trim;
+
   // The loop scores the pair's edges at the edge that takes it and steps one word later
   cdr_bb cdr (
       .clk          (ck8),
       .rst_n        (rst8_n),
       .data         (pair_data),
       .edges        (pair_edges),
-      .enable       (cdr_enable),
-      .manual       (manual),
+      .enable       (cdr_enable && calibrated),
+      .manual       (manual && calibrated),
       .manual_code  (manual_code),
       .prop_gain    (prop_gain),
       .int_gain     (int_gain),
@@ -122,7 +149,7 @@ module rx_logic (
   train_seq sequencer (
       .clk           (ck8),
       .rst_n         (rst8_n),
-      .run           (train_enable && !manual),
+      .run           (train_enable && !manual && calibrated),
       .restart       (restart),
       .cdr_lock      (cdr_lock),
       .prbs_lock     (prbs_lock),
@@ -199,7 +226,11 @@ module rx_logic (
       .boost         (boost),
       .code          (pi_code),
       .error_count   (error_count),
-      .qualified     (qualified)
+      .qualified     (qualified),
+      .manual_trim   (manual_trim),
+      .manual_trims  (manual_trims),
+      .trim          (trim),
+      .out_of_range  (out_of_range)
   );
 
 endmodule

@@ -19,6 +19,8 @@ module rx_regs (
     output logic [15:0] check_timeout,
     output logic [15:0] settle_words,
     output logic        clear_errors,
+    output logic        manual_trim,
+    output logic [3:0][5:0] manual_trims,
 
     input  logic        trained,
     input  logic        timeout,
@@ -27,7 +29,9 @@ module rx_regs (
     input  logic [4:0]  boost,
     input  logic [5:0]  code,
     input  logic [15:0] error_count,
-    input  logic [31:0] qualified
+    input  logic [31:0] qualified,
+    input  logic [3:0][5:0] trim,
+    input  logic [3:0]  out_of_range
 );
 
   localparam logic [3:0] CONTROL         = 4'h0;
@@ -42,6 +46,8 @@ module rx_regs (
   localparam logic [3:0] SETTLE_WORDS    = 4'h9;
   localparam logic [3:0] QUALIFIED_SHORT = 4'ha;
   localparam logic [3:0] QUALIFIED_LONG  = 4'hb;
+  localparam logic [3:0] TRIM_DATA       = 4'hc;
+  localparam logic [3:0] TRIM_EDGE       = 4'hd;
 
   localparam logic [15:0] PROP_GAIN_RESET     = 16'd2048;
   localparam logic [15:0] INT_GAIN_RESET      = 16'd128;
@@ -64,12 +70,17 @@ module rx_regs (
       check_timeout <= CHECK_TIMEOUT_RESET;
       settle_words  <= SETTLE_WORDS_RESET;
       clear_errors  <= 1'b0;
+      manual_trim   <= 1'b0;
+      manual_trims  <= '0;
     end else begin
       restart      <= write && addr == CONTROL && wdata[3];
       clear_errors <= write && addr == ERROR_COUNT;
       if (write) begin
         case (addr)
-          CONTROL:       {cdr_enable, manual, train_enable} <= wdata[2:0];
+          CONTROL: begin
+            {cdr_enable, manual, train_enable} <= wdata[2:0];
+            manual_trim <= wdata[4];
+          end
           MANUAL_BOOST:  manual_boost  <= wdata[4:0];
           MANUAL_CODE:   manual_code   <= wdata[5:0];
           PROP_GAIN:     prop_gain     <= wdata;
@@ -77,6 +88,8 @@ module rx_regs (
           LOCK_TIMEOUT:  lock_timeout  <= wdata;
           CHECK_TIMEOUT: check_timeout <= wdata;
           SETTLE_WORDS:  settle_words  <= wdata;
+          TRIM_DATA:     {manual_trims[1], manual_trims[0]} <= {wdata[13:8], wdata[5:0]};
+          TRIM_EDGE:     {manual_trims[3], manual_trims[2]} <= {wdata[13:8], wdata[5:0]};
           default: ;
         endcase
       end
@@ -99,12 +112,20 @@ module rx_regs (
   assign qualified_short = qualified[15:0];
   assign qualified_long  = qualified[31:16];
 
+  logic        cal_range;
+  logic [15:0] trim_data;
+  logic [15:0] trim_edge;
+
+  assign cal_range = |out_of_range;
+  assign trim_data = {2'b0, trim[1], 2'b0, trim[0]};
+  assign trim_edge = {2'b0, trim[3], 2'b0, trim[2]};
+
   always_comb begin
     case (addr)
-      CONTROL:         rdata = {13'd0, cdr_enable, manual, train_enable};
+      CONTROL:         rdata = {11'd0, manual_trim, 1'b0, cdr_enable, manual, train_enable};
       MANUAL_BOOST:    rdata = {11'd0, manual_boost};
       MANUAL_CODE:     rdata = {10'd0, manual_code};
-      STATUS:          rdata = {1'b0, status_code, boost, cdr_lock, prbs_lock, timeout, trained};
+      STATUS:          rdata = {cal_range, status_code, boost, cdr_lock, prbs_lock, timeout, trained};
       ERROR_COUNT:     rdata = error_count;
       PROP_GAIN:       rdata = prop_gain;
       INT_GAIN:        rdata = int_gain;
@@ -113,6 +134,8 @@ module rx_regs (
       SETTLE_WORDS:    rdata = settle_words;
       QUALIFIED_SHORT: rdata = qualified_short;
       QUALIFIED_LONG:  rdata = qualified_long;
+      TRIM_DATA:       rdata = trim_data;
+      TRIM_EDGE:       rdata = trim_edge;
       default:         rdata = '0;
     endcase
   end

@@ -114,6 +114,11 @@ module train_seq #(
     return {count[15:8] > limit[15:8], count[15:8] == limit[15:8], count[7:0] >= limit[7:0]};
   endfunction
 
+  // Hold a word count at its top, so a limit of 0xFFFF is still reached
+  function automatic logic [15:0] count_up(input logic [15:0] count);
+    return &count ? count : count + 1'b1;
+  endfunction
+
   assign settle_done    = settle_parts[2] || (settle_parts[1] && settle_parts[0]);
   assign lock_given_up  = lock_parts[2] || (lock_parts[1] && lock_parts[0]);
   assign check_given_up = check_parts[2] || (check_parts[1] && check_parts[0]);
@@ -156,7 +161,7 @@ module train_seq #(
 
         // Let the CDR settle after a boost change
         SETTLE, FINAL_SETTLE: begin
-          words <= words + 1'b1;
+          words <= count_up(words);
           if (settle_done && counting) begin
             if (state == SETTLE) state <= WAIT_LOCK;
             else                 state <= CHECK;
@@ -167,7 +172,7 @@ module train_seq #(
 
         // Wait for both locks, or give up on this setting
         WAIT_LOCK: begin
-          words <= words + 1'b1;
+          words <= count_up(words);
           if (cdr_lock && prbs_lock) begin
             state           <= MEASURE;
             words           <= '0;
@@ -192,7 +197,7 @@ module train_seq #(
 
         // Collect crossings, then load the multipliers
         MEASURE: begin
-          words <= words + 1'b1;
+          words <= count_up(words);
           if (words < 16'(MEASURE_WORDS)) begin
             run_late_sum    <= run_late_sum + SUM_BITS'(run_late);
             run_sum         <= run_sum + SUM_BITS'(run_total);
@@ -238,7 +243,7 @@ module train_seq #(
 
         // Require a long error-free run of the checker
         CHECK: begin
-          words <= words + 1'b1;
+          words <= count_up(words);
           if (prbs_lock && !word_error && check_passed && clean_counting) begin
             state   <= DONE;
             trained <= 1'b1;
@@ -246,7 +251,7 @@ module train_seq #(
             state   <= DONE;
             timeout <= 1'b1;
           end else if (prbs_lock && !word_error) begin
-            clean_words <= clean_words + 1'b1;
+            clean_words <= count_up(clean_words);
           end else begin
             clean_words <= '0;
           end

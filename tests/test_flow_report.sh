@@ -15,7 +15,7 @@ make_run() {
     rm -rf "$work/run"
     mkdir -p "$base/reports/sky130hd/rx_logic/base" "$base/logs/sky130hd/rx_logic/base"
     cp "$cases/5_route_drc.rpt" "$cases/drt_antennas.log" "$cases/6_finish.rpt" "$base/reports/sky130hd/rx_logic/base/"
-    cp "$cases/5_2_route.log" "$cases/6_report.log" "$base/logs/sky130hd/rx_logic/base/"
+    cp "$cases/5_2_route.log" "$cases/6_report.log" "$cases/6_report.json" "$base/logs/sky130hd/rx_logic/base/"
     cp "$cases/$slow" "$work/run/corner_slow.rpt"
     cp "$cases/$fast" "$work/run/corner_fast.rpt"
     cp "$cases/flow_time.txt" "$work/run/"
@@ -56,11 +56,12 @@ else
         "demux_setup_slack_slow_ns 0.4712" "demux_hold_slack_slow_ns 1.2731" \
         "demux_setup_slack_fast_ns 0.4712" "demux_hold_slack_fast_ns 1.2731" \
         "cell_count 7132" "area_um2 58977" "power_slow_mw 84.8" "power_fast_mw 125" \
+        "max_slew_violations 3" "max_cap_violations 1" "max_fanout_violations 2" \
         "flow_cpu_s 1727.4" "flow_wall_s 971.7"; do
         read -r name value <<< "$pair"
         expect "$name" "$value" || missing="$missing $name=$value"
     done
-    if [ -z "$missing" ] && [ "$(wc -l < "$work/out")" -eq 20 ]; then
+    if [ -z "$missing" ] && [ "$(wc -l < "$work/out")" -eq 23 ]; then
         pass flow_report_known_run
     else
         fail flow_report_known_run "missing or wrong:$missing; got $(tr '\n' ' ' < "$work/out")"
@@ -113,5 +114,21 @@ refused flow_report_garbled_cells "can't read the cell type line"
 make_run corner_worst_first.rpt corner_worst_first.rpt
 sed -i '/ANT-0002/d' "$work/run/orfs/logs/sky130hd/rx_logic/base/5_2_route.log"
 refused flow_report_no_antenna_check "prints no antenna net violations"
+metrics=$work/run/orfs/logs/sky130hd/rx_logic/base/6_report.json
+make_run corner_worst_first.rpt corner_worst_first.rpt
+sed -i '/"finish__timing__drv__max_cap"/d' "$metrics"
+refused flow_report_no_cap_count "has no finish__timing__drv__max_cap"
+make_run corner_worst_first.rpt corner_worst_first.rpt
+sed -i 's/"finish__timing__drv__max_fanout": 2/"finish__timing__drv__max_fanout": "N\/A"/' "$metrics"
+refused flow_report_garbled_fanout_count "finish__timing__drv__max_fanout is 'N/A', not a count"
+make_run corner_worst_first.rpt corner_worst_first.rpt
+sed -i 's/"finish__timing__drv__max_slew": 3/"finish__timing__drv__max_slew": 3.5/' "$metrics"
+refused flow_report_fractional_slew_count "finish__timing__drv__max_slew is 3.5, not a count"
+make_run corner_worst_first.rpt corner_worst_first.rpt
+head -c 60 "$metrics" > "$metrics.cut" && mv "$metrics.cut" "$metrics"
+refused flow_report_cut_metrics "6_report.json is not JSON"
+make_run corner_worst_first.rpt corner_worst_first.rpt
+rm "$metrics"
+refused flow_report_no_metrics "6_report.json is missing"
 
 [ "$failures" -eq 0 ]

@@ -37,6 +37,15 @@ else
     fail flow_sdc_from_table "$(cat "$work/err")"
 fi
 
+# The PI's step and INL as setup uncertainty on both clocks: 1/64 + 15/360 ns
+want=$(python3 -c 'print(f"{1 / 64 + 15 / 360:.4f}")')
+if [ "$want" = 0.0573 ] && grep -qx "set_clock_uncertainty -setup $want \[get_clocks {ck4 ck8}\]" "$work/rx_logic.sdc" \
+    && [ "$(grep -c '^set_clock_uncertainty' "$work/rx_logic.sdc")" = 1 ]; then
+    pass flow_sdc_pi_uncertainty
+else
+    fail flow_sdc_pi_uncertainty "no one line 'set_clock_uncertainty -setup $want' on ck4 and ck8: $(grep uncertainty "$work/rx_logic.sdc")"
+fi
+
 # The loop's lines are timed from the falling edge, rst_n only reaches the synchronisers, and the
 # pair's hold is taken a ck8 period earlier
 if [ -s "$work/rx_logic.sdc" ] \

@@ -61,11 +61,22 @@ std::uint16_t reversed(std::uint16_t word) {
 
 void test_bound() {
     std::printf("training bound\n");
-    check_equal("bound_reset_values", training_bound(256, 1024, 4096), 54180);
+    check_equal("bound_reset_values", training_bound(256, 1024, 4096), 54440);
     check_equal("bound_settle_counts_33_times", training_bound(257, 1024, 4096) - training_bound(256, 1024, 4096), 33);
     check_equal("bound_lock_counts_32_times", training_bound(256, 1025, 4096) - training_bound(256, 1024, 4096), 32);
     check_equal("bound_check_counts_once", training_bound(256, 1024, 4097) - training_bound(256, 1024, 4096), 1);
-    check_equal("bound_zero_registers", training_bound(0, 0, 0), 32 * 277 + 4);
+    check_equal("bound_zero_registers", training_bound(0, 0, 0), 32 * 277 + 264);
+    check_equal("bound_top_registers", training_bound(65535, 65535, 65535), 4334438);
+}
+
+void test_code_distance() {
+    std::printf("code distance\n");
+    check_equal("distance_one_up", code_distance(8, 9), 1);
+    check_equal("distance_one_down", code_distance(9, 8), 1);
+    check_equal("distance_across_the_wrap", code_distance(63, 0), 1);
+    check_equal("distance_across_the_wrap_down", code_distance(1, 62), 3);
+    check_equal("distance_half_turn", code_distance(40, 8), 32);
+    check_equal("distance_none", code_distance(17, 17), 0);
 }
 
 void test_drift() {
@@ -244,6 +255,7 @@ int main() {
     std::printf("logic bench tests\n");
     try {
         test_bound();
+        test_code_distance();
         test_drift();
         test_checker();
         test_watch();

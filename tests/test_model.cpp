@@ -372,6 +372,103 @@ void test_margins() {
     });
 }
 
+// Shift of the synthetic sweep (tests/cases/model/synthetic_tables.py), V
+double synthetic_trim(double step_mv, int code) {
+    return (step_mv * code + 0.1 * code * std::abs(code) / 31.0) * 1e-3;
+}
+
+void test_trim_table(const Characterisation& data) {
+    // swept codes read back in volts and with their sign, within the table's 1e-6 mV
+    check_near("trim_sd0_plus_31", data.trim.at(kSd0, 31), synthetic_trim(1.6, 31), 1e-9);
+    check_near("trim_sd0_minus_31", data.trim.at(kSd0, -31), synthetic_trim(1.6, -31), 1e-9);
+    check_near("trim_se1_plus_8", data.trim.at(kSe1, 8), synthetic_trim(1.5, 8), 1e-9);
+    check_near("trim_code_0", data.trim.at(kSe0, 0), 0.0, 0.0);
+
+    // codes between the swept ones lie on the chord
+    const double chord = synthetic_trim(1.6, 8) + (synthetic_trim(1.6, 16) - synthetic_trim(1.6, 8)) * 5.0 / 8.0;
+    check_near("trim_between_8_and_16", data.trim.at(kSd1, 13), chord, 1e-9);
+    const double chord_low = synthetic_trim(1.5, -4) * 0.75;
+    check_near("trim_between_minus_4_and_0", data.trim.at(kSe0, -3), chord_low, 1e-9);
+    check_table_error("trim_code_beyond_31", [&] {
+        try {
+            data.trim.at(kSd0, 32);
+        } catch (const std::out_of_range& error) {
+            throw TableError(error.what());
+        }
+    });
+
+    // the receiver's calibration sees the table's shift
+    ReceiverOptions options;
+    Receiver receiver(data, std::make_shared<ChannelResponses>(data, project_channel("short")), options);
+    check_near("receiver_trim_shift", receiver.trim_shift(kSd1, -16), synthetic_trim(1.6, -16), 1e-9);
+
+    // codes move the thresholds after calibration only under keep_trim, on top of the drawn offsets
+    receiver.set_trim({10, -10, 4, 0});
+    check_near("untrimmed_threshold", receiver.threshold(kSd0), 1.5e-3, 1e-9);
+    options.keep_trim = true;
+    options.drawn_offset = {1e-3, -2e-3, 0.0, 0.0};
+    Receiver trimmed(data, std::make_shared<ChannelResponses>(data, project_channel("short")), options);
+    check_near("drawn_offset_added", trimmed.offset(kSd1), -4e-3, 1e-9);
+    trimmed.set_trim({10, -10, 4, 0});
+    const double ten = synthetic_trim(1.6, 8) + (synthetic_trim(1.6, 16) - synthetic_trim(1.6, 8)) * 2.0 / 8.0;
+    check_near("trimmed_threshold_plus", trimmed.threshold(kSd0), 2.5e-3 + ten, 1e-9);
+    check_near("trimmed_threshold_minus", trimmed.threshold(kSd1), -4e-3 - ten, 1e-9);
+    check_near("trimmed_threshold_edge", trimmed.threshold(kSe0), 0.8e-3 + synthetic_trim(1.5, 4), 1e-9);
+
+    // missing, garbled, falling and incomplete sweeps are refused
+    const std::string trim = read_text(kSynthetic / "trim.txt");
+    const std::string trim_path = "/trim.txt";
+    check_table_error("missing_trim.txt", [&] { read_characterisation(variant("missing", "trim.txt", nullptr).string()); });
+    const std::string garbled = trim + "2 5 x\n";
+    check_table_error("trim_garbled", [&] { read_trim(variant("tgarble", "trim.txt", &garbled).string() + trim_path); });
+    const std::string two_fields = trim + "2 5\n";
+    check_table_error("trim_two_fields", [&] { read_trim(variant("tfields", "trim.txt", &two_fields).string() + trim_path); });
+    std::string falling;
+    for (int s = 0; s < kSlicers; ++s) {
+        for (int code : {-31, 0, 31}) falling += std::to_string(s) + " " + std::to_string(code) + " " + std::to_string(-1.5 * code) + "\n";
+    }
+    check_table_error("trim_falling", [&] { read_trim(variant("tfall", "trim.txt", &falling).string() + trim_path); });
+    std::string no_zero, short_range, three_slicers, off_zero;
+    for (int s = 0; s < kSlicers; ++s) {
+        for (int code : {-31, -8, 8, 31}) no_zero += std::to_string(s) + " " + std::to_string(code) + " " + std::to_string(1.5 * code) + "\n";
+        for (int code : {-16, 0, 31}) short_range += std::to_string(s) + " " + std::to_string(code) + " " + std::to_string(1.5 * code) + "\n";
+        for (int code : {-31, 0, 31}) off_zero += std::to_string(s) + " " + std::to_string(code) + " " + std::to_string(1.5 * code + 0.2) + "\n";
+        if (s < 3) {
+            for (int code : {-31, 0, 31}) three_slicers += std::to_string(s) + " " + std::to_string(code) + " " + std::to_string(1.5 * code) + "\n";
+        }
+    }
+    check_table_error("trim_lacks_code_0", [&] { read_trim(variant("tzero", "trim.txt", &no_zero).string() + trim_path); });
+    check_table_error("trim_code_0_shifted", [&] { read_trim(variant("toff", "trim.txt", &off_zero).string() + trim_path); });
+    check_table_error("trim_short_of_31", [&] { read_trim(variant("trange", "trim.txt", &short_range).string() + trim_path); });
+    check_table_error("trim_lacks_a_slicer", [&] { read_trim(variant("tthree", "trim.txt", &three_slicers).string() + trim_path); });
+    const std::string repeated = trim + "0 31 50\n";
+    check_table_error("trim_repeats_a_code", [&] { read_trim(variant("trepeat", "trim.txt", &repeated).string() + trim_path); });
+    const std::string beyond = "0 -32 -48\n" + trim;
+    check_table_error("trim_code_beyond_range", [&] { read_trim(variant("tbeyond", "trim.txt", &beyond).string() + trim_path); });
+}
+
+void test_offset_draw() {
+    std::printf("offset draw\n");
+
+    // the same seed gives the same draw, a new seed another, and the spread follows sigma
+    const auto first = draw_offsets(1, kSlicerOffsetSigma);
+    report("draw_repeats", first == draw_offsets(1, kSlicerOffsetSigma), "");
+    report("draw_differs_by_seed", first != draw_offsets(2, kSlicerOffsetSigma), "");
+    const auto doubled = draw_offsets(1, 2 * kSlicerOffsetSigma);
+    check_near("draw_scales_with_sigma", doubled[2], 2 * first[2], 1e-15);
+    double sum = 0, squares = 0;
+    const int seeds = 2000;
+    for (int seed = 1; seed <= seeds; ++seed) {
+        for (double offset : draw_offsets(static_cast<unsigned long>(seed), kSlicerOffsetSigma)) {
+            sum += offset;
+            squares += offset * offset;
+        }
+    }
+    const double count = 4.0 * seeds;
+    check_near("draw_mean", sum / count, 0.0, 0.2e-3);
+    check_near("draw_sigma", std::sqrt(squares / count - (sum / count) * (sum / count)), kSlicerOffsetSigma, 0.15e-3);
+}
+
 void test_tables() {
     std::printf("tables\n");
     if (!fs::exists(kSynthetic / "ctle_ac.txt")) {
@@ -430,6 +527,7 @@ void test_tables() {
     check_table_error("instants_folded", [&] { read_sample_instants(variant("fold", "sample_instants.txt", &folded_text).string() + "/sample_instants.txt"); });
     const std::string repeated = instants + "5 240 757 491 1007\n";
     check_table_error("instants_repeat_a_code", [&] { read_sample_instants(variant("repeat", "sample_instants.txt", &repeated).string() + "/sample_instants.txt"); });
+    test_trim_table(data);
 }
 
 void test_receiver() {
@@ -562,6 +660,7 @@ int main() {
         test_error_rate();
         test_margins();
         test_tables();
+        test_offset_draw();
         test_receiver();
         test_command();
     } catch (const std::exception& error) {

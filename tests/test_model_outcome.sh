@@ -31,6 +31,12 @@ else
     fail untrained_lane_counts_zero_decades "ber_decades $(figure ber_decades "$work/dead.out"), failed_runs $(figure failed_runs "$work/dead.out")"
 fi
 
+if [ "$(figure bathtub_trimmed_ui "$work/dead.out")" = 0 ]; then
+    pass untrained_lane_closes_trimmed_bathtub
+else
+    fail untrained_lane_closes_trimmed_bathtub "bathtub_trimmed_ui $(figure bathtub_trimmed_ui "$work/dead.out")"
+fi
+
 # a garbled slicer table must stop the command
 echo "test_model_outcome: garbled slicer table"
 cp -r "$tables" "$work/garbled"
@@ -42,5 +48,23 @@ if [ "$status" -eq 2 ] && ! grep -q '^ber_decades' "$work/garbled.out"; then
 else
     fail garbled_table_stops "exit $status"
 fi
+
+# a garbled or missing trim sweep must stop the command
+for kind in garbled missing; do
+    echo "test_model_outcome: $kind trim table"
+    cp -r "$tables" "$work/trim_$kind"
+    if [ "$kind" = garbled ]; then
+        sed -i 's/^2 8 .*/2 8 steep/' "$work/trim_$kind/trim.txt"
+    else
+        rm "$work/trim_$kind/trim.txt"
+    fi
+    "$model" model --char "$work/trim_$kind" --out "$work/trim_${kind}_out" --words 256 > "$work/trim_$kind.out" 2>&1
+    status=$?
+    if [ "$status" -eq 2 ] && ! grep -q '^ber_decades' "$work/trim_$kind.out" && grep -q 'trim.txt' "$work/trim_$kind.out"; then
+        pass "${kind}_trim_table_stops"
+    else
+        fail "${kind}_trim_table_stops" "exit $status"
+    fi
+done
 
 [ "$failures" -eq 0 ]

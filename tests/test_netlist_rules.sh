@@ -74,24 +74,26 @@ echo "test_netlist_rules: cases that break a rule"
 expect decoder_after_flop "$work/decoder_after_flop.json" broken 2 0 \
   "output pi_therm[1] offends: driven by gate" "output pi_therm[3] offends: driven by gate"
 expect missing_output "$work/missing_output.json" broken 1 0 "output cs2 not found"
+expect trim_select_after_flop "$work/trim_select_after_flop.json" broken 2 0 \
+  "output trim_d0[0] offends: driven by gate" "output trim_d0[1] offends: driven by gate"
 expect reset_from_rst_n "$work/reset_from_rst_n.json" broken 0 1 \
   "flop ck8_high (ck4 rising) offends: pin R driven by rst_n directly"
 expect reset_from_other_domain "$work/reset_from_other_domain.json" broken 0 1 \
   "flop ck8_high (ck4 rising) offends: pin R driven by the ck8 synchroniser"
-expect one_flop_synchroniser "$work/one_flop_synchroniser.json" broken 0 14 \
+expect one_flop_synchroniser "$work/one_flop_synchroniser.json" broken 0 24 \
   "flop ck8_reset_n (ck8 rising) offends: pin R driven by rst_n directly" \
   "flop pi_si (ck8 rising) offends: pin R driven by flop ck8_reset_n"
 expect synchroniser_rising_ck4 "$work/synchroniser_rising_ck4.json" broken 0 11 \
   "refused: on the rising edge of ck4, which is served on the falling edge" \
   "flop held[0] (ck4 falling) offends: pin R driven by flop ck4_reset_n"
-expect synchroniser_falling_ck8 "$work/synchroniser_falling_ck8.json" broken 0 15 \
+expect synchroniser_falling_ck8 "$work/synchroniser_falling_ck8.json" broken 0 25 \
   "refused: on the falling edge of ck8, which is served on the rising edge" \
   "flop word[0] (ck8 rising) offends: pin R driven by flop ck8_reset_n"
-expect synchroniser_split_edges "$work/synchroniser_split_edges.json" broken 0 15 \
+expect synchroniser_split_edges "$work/synchroniser_split_edges.json" broken 0 25 \
   "ck8_first -> ck8_reset_n refused: its stages are on different clocks or edges"
-expect synchroniser_first_stage_untied "$work/synchroniser_first_stage_untied.json" broken 0 15 \
+expect synchroniser_first_stage_untied "$work/synchroniser_first_stage_untied.json" broken 0 25 \
   "flop ck8_first (ck8 rising) offends: pin R driven by rst_n directly"
-expect synchroniser_reset_by_ck4 "$work/synchroniser_reset_by_ck4.json" broken 0 15 \
+expect synchroniser_reset_by_ck4 "$work/synchroniser_reset_by_ck4.json" broken 0 25 \
   "flop ck8_first (ck8 rising) offends: pin R driven by the ck4 synchroniser"
 expect no_synchroniser "$work/no_synchroniser.json" broken 0 1 "no synchroniser found"
 

@@ -86,6 +86,7 @@ fi
 run_bench prbs_chk_tb
 run_bench cdr_tb
 run_bench train_tb
+run_bench cal_tb
 run_bench logic_tb
 
 # The reset test, on the logic and on a copy with one output left out of reset
@@ -95,8 +96,8 @@ if bash benches/reset_test.sh > "$work/reset.log" 2> "$work/reset.err"; then
   checked=$(sed -n 's/^reset_outputs_checked = //p' "$work/reset.log")
   [ "$unknown" = 0 ] && pass "reset_test_all_outputs_defined" \
     || fail "reset_test_all_outputs_defined" "$unknown unknown outputs"
-  [ "$checked" = 77 ] && pass "reset_test_checks_every_output_bit" \
-    || fail "reset_test_checks_every_output_bit" "$checked bits checked, 77 expected"
+  [ "$checked" = 102 ] && pass "reset_test_checks_every_output_bit" \
+    || fail "reset_test_checks_every_output_bit" "$checked bits checked, 102 expected"
 else
   fail "reset_test_runs" "$(tail -1 "$work/reset.err")"
 fi

@@ -14,10 +14,13 @@ Prints one 'name = value' line a figure. Each figure comes from one report of th
   demux_hold_slack_{corner}_ns  corner_{corner}.rpt, worst hold check of a path from din or ein
   cell_count, area_um2          the final report's log (6_report.log): instances and design area, fill cells
                                 left out, taps counted
+  max_slew_violations, max_cap_violations, max_fanout_violations
+                                the final report's metrics (6_report.json), counted over both library corners
   power_{slow,fast}_mw          the final report (6_finish.rpt), total power of each corner
   flow_cpu_s, flow_wall_s       flow_time.txt, written by tools/flow.sh
 A report or section that is missing, or a line in it that can't be read, stops with a message.
 """
+import json
 import os
 import re
 import sys
@@ -209,6 +212,30 @@ def power(path):
     return found
 
 
+DRV_METRICS = {"max_slew_violations": "finish__timing__drv__max_slew",
+               "max_cap_violations": "finish__timing__drv__max_cap",
+               "max_fanout_violations": "finish__timing__drv__max_fanout"}
+
+
+def drv_counts(path):
+    """Slew, capacitance and fanout violations of the final report, whose session loads both corners"""
+    try:
+        metrics = json.loads(read(path))
+    except ValueError as error:
+        raise ReportError(f"{path} is not JSON: {error}") from None
+    if not isinstance(metrics, dict):
+        raise ReportError(f"{path} holds no metrics")
+    found = {}
+    for name, key in DRV_METRICS.items():
+        if key not in metrics:
+            raise ReportError(f"{path} has no {key}")
+        value = metrics[key]
+        if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+            raise ReportError(f"{path}: {key} is {value!r}, not a count")
+        found[name] = value
+    return found
+
+
 def flow_time(path):
     text = read(path)
     found = {}
@@ -233,6 +260,7 @@ def figures(run):
         found.update(corner_found)
     cells, area = cell_count_and_area(os.path.join(logs, "6_report.log"))
     found["cell_count"], found["area_um2"] = cells, area
+    found.update(drv_counts(os.path.join(logs, "6_report.json")))
     for corner, value in power(os.path.join(reports, "6_finish.rpt")).items():
         if corner in CORNERS:
             found[f"power_{corner}_mw"] = value

@@ -7,7 +7,8 @@ corner in the table, the least and the greatest of each figure:
     latencies, rising and falling;
   - din and ein carry the demultiplexer outputs' least and greatest delay from ck4's rise as their
     min and max input delays;
-  - the clock ports and din and ein get the greatest 20-80 % transition measured on those nets.
+  - the clock ports and din and ein get the greatest 20-80 % transition measured on those nets;
+  - ck4 and ck8 carry the PI's step and INL as setup uncertainty.
 The table is refused when any file it was measured from has changed since (its sources_sha256).
 """
 import argparse
@@ -18,6 +19,14 @@ import sys
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import clock_timing  # noqa: E402
+
+# The divided clocks come from the interpolated clock, so a code step moves their next edge. The
+# logic steps the PI by one code (15.625 ps) at most, and the interpolator may lie a further 15
+# degrees of the 1 GHz clock (41.667 ps, its INL bound in the specification) from where the step
+# should put it.
+PI_STEP_NS = 1.0 / 64
+PI_INL_NS = 15.0 / 360
+PI_UNCERTAINTY_NS = PI_STEP_NS + PI_INL_NS
 
 FIGURES = ["ck4_rise_latency", "ck4_fall_latency", "ck8_rise_latency", "ck8_fall_latency", "q_delay",
            "ck4_rise_transition", "ck4_fall_transition", "ck8_rise_transition", "ck8_fall_transition",
@@ -112,6 +121,12 @@ set_clock_latency -source -fall -late {f(ck8_fall[1])} [get_clocks ck8]
 # the divider's output edges, 20-80 %, greatest over the corners
 set_input_transition {f(clock_slew)} [get_ports {{ck4 ck8}}]
 
+# A PI step of one code (0.0156) plus the PI's INL bound of 15 degrees at 1 GHz (0.0417) can shorten
+# a cycle of ck4 and ck8, which the divider makes from the stepped clock. It is taken for setup
+# alone: every hold check but the pair's compares an edge with itself, and the pair loads 4 ns after
+# the ck8 edge that its hold is checked against.
+set_clock_uncertainty -setup {f(PI_UNCERTAINTY_NS)} [get_clocks {{ck4 ck8}}]
+
 if {{$::clock_tree_built}} {{
   set_propagated_clock [all_clocks]
 }}
@@ -139,7 +154,8 @@ set_input_delay -clock ck8 -min 0.5 $bus_inputs
 set_input_delay -clock ck8 -max 2.0 $bus_inputs
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X $bus_inputs
 set falling_outputs [get_ports {{pi_therm[*] pi_si pi_sq pi_code[*]}}]
-set rising_outputs [get_ports {{reg_rdata[*] word[*] boost[*] ctle_long rs1[*] rs2[*] cs1[*] cs2[*] prbs_lock trained timeout}}]
+set rising_outputs [get_ports {{reg_rdata[*] word[*] boost[*] ctle_long rs1[*] rs2[*] cs1[*] cs2[*] cal trim_d0[*] trim_d1[*]
+  trim_e0[*] trim_e1[*] prbs_lock trained timeout}}]
 set_output_delay -clock ck8 -min 0.0 $rising_outputs
 set_output_delay -clock ck8 -max 2.0 $rising_outputs
 set_output_delay -clock ck8 -clock_fall -min 0.0 $falling_outputs

@@ -5,7 +5,8 @@ import json
 import re
 import sys
 
-ANALOG_OUTPUTS = ("pi_therm", "pi_si", "pi_sq", "ctle_long", "rs1", "rs2", "cs1", "cs2")
+ANALOG_OUTPUTS = ("pi_therm", "pi_si", "pi_sq", "ctle_long", "rs1", "rs2", "cs1", "cs2",
+                  "cal", "trim_d0", "trim_d1", "trim_e0", "trim_e1")
 RESET = "rst_n"
 
 GATES = {

@@ -326,6 +326,61 @@ expect("periodic_pwl_fall", measure.first_after(measure.crossings(times, levels,
 report("periodic_pwl_thinned", len(times) < 120 and times[-1] == 1000.0 and levels[-1] == levels[0],
        f"{len(times)} corners, last at {times[-1]} ps")
 
+# ---------------------------------------------------------------- trim sweep
+print("measure_cases: trim sweep", flush=True)
+
+
+def trim_log(name, thresholds, short=0, extra=""):
+    """Echo lines of a trim deck whose search at each code converges on the given threshold (V),
+    code 0 first and the others about it"""
+    lines = []
+    centre = 0.0
+    for code in sorted(characterise.TRIM_CODES, key=abs):
+        span, steps = characterise.trim_search(code)
+        low, high = centre - span, centre + span
+        for step in range(steps - (short if code == 8 else 0)):
+            middle = (low + high) / 2
+            pin = 1.1 * middle
+            decision = 1.7 if pin > thresholds[code] else -1.6
+            lines.append(f"trim {name} {code} {step} {middle:.9g} {pin:.9g} {decision}")
+            if decision > 0:
+                high = middle
+            else:
+                low = middle
+        if code == 0:
+            centre = middle
+    return write(f"trim_{name}.log", "\n".join(lines) + "\n" + extra)
+
+
+# a step of 1.6 mV a code about an offset of +3 mV, found within the search's resolution
+truth = {code: 3e-3 + 1.6e-3 * code for code in characterise.TRIM_CODES}
+found = characterise.trim_thresholds(trim_log("sd0", truth), "sd0")
+resolution = 1.1 * 2 * characterise.TRIM_SPAN / 2 ** characterise.TRIM_STEPS
+report("trim_threshold_known", all(abs(found[code] - truth[code]) <= resolution for code in truth),
+       f"{ {code: round(value * 1e3, 3) for code, value in found.items()} }")
+shifts = characterise.trim_shifts(found)
+expect("trim_shift_plus_31", shifts[31], 49.6e-3, 2 * resolution)
+expect("trim_shift_minus_31", shifts[-31], -49.6e-3, 2 * resolution)
+expect("trim_shift_code_0", shifts[0], 0.0, 0.0)
+expect("trim_shift_plus_8", shifts[8], 12.8e-3, 2 * resolution)
+
+# a sweep whose threshold falls with the code, a missing step, a garbled line and a missing code
+refused("trim_falling", lambda: characterise.trim_shifts({code: -value for code, value in truth.items()}),
+        "does not lie above")
+refused("trim_short", lambda: characterise.trim_thresholds(trim_log("se0", truth, short=1), "se0"), "9 of")
+
+# a slicer 170 mV off still gives its shifts, since the codes are searched about code 0
+far = {code: -0.17 + 1.6e-3 * code for code in characterise.TRIM_CODES}
+shifts = characterise.trim_shifts(characterise.trim_thresholds(trim_log("far", far), "far"))
+expect("trim_far_offset_plus_31", shifts[31], 49.6e-3, 2 * resolution)
+expect("trim_far_offset_minus_16", shifts[-16], -25.6e-3, 2 * resolution)
+refused("trim_garbled", lambda: characterise.trim_thresholds(trim_log("sd1", truth, extra="trim sd1 4 3 x y z\n"), "sd1"),
+        "garbled")
+refused("trim_no_zero", lambda: characterise.trim_shifts({code: value for code, value in truth.items() if code}),
+        "lacks code 0")
+refused("trim_other_slicer", lambda: characterise.trim_thresholds(trim_log("sd0", truth), "se1"), "0 of")
+refused("trim_missing_log", lambda: characterise.trim_thresholds(os.path.join(work, "no.log"), "sd0"), "missing")
+
 # ---------------------------------------------------------------- simulator runs
 print("measure_cases: failed simulator runs", flush=True)
 

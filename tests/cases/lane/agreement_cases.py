@@ -86,4 +86,26 @@ try:
 except SystemExit as stop:
     check("joined_repeat_refused", stop.code != 0, f"exit {stop.code}")
 
+# the model's systematic trim codes reach the lane's ports, sign in trim_5 and magnitude LSB first
+model = {"trim_code_sd0": "-1", "trim_code_sd1": "2", "trim_code_se0": "0", "trim_code_se1": "31",
+         "trim_code_drawn_sd0": "-9"}
+check("trim_codes_read", link.trim_codes(model) == [-1, 2, 0, 31], link.trim_codes(model))
+levels, _ = lane.control_levels(5, 6, link.trim_codes(model))
+check("trim_sd0_negative_one", [levels[f"trd0_{bit}"] for bit in range(6)] == [1, 0, 0, 0, 0, 1],
+      [levels[f"trd0_{bit}"] for bit in range(6)])
+check("trim_sd1_plus_two", [levels[f"trd1_{bit}"] for bit in range(6)] == [0, 1, 0, 0, 0, 0],
+      [levels[f"trd1_{bit}"] for bit in range(6)])
+check("trim_se0_zero", [levels[f"tre0_{bit}"] for bit in range(6)] == [0] * 6, [levels[f"tre0_{bit}"] for bit in range(6)])
+check("trim_se1_full_scale", [levels[f"tre1_{bit}"] for bit in range(6)] == [1, 1, 1, 1, 1, 0],
+      [levels[f"tre1_{bit}"] for bit in range(6)])
+levels, _ = lane.control_levels(5, 6)
+check("trim_default_zero", all(levels[f"{port}_{bit}"] == 0 for port in lane.TRIM_PORTS for bit in range(6)))
+check("trim_every_port_driven", set(f"{port}_{bit}" for port in lane.TRIM_PORTS for bit in range(6))
+      <= set(lane.lane_ports()), "a trim port is missing from rx_lane")
+check("trim_missing_refused", raises(link.trim_codes, {key: value for key, value in model.items() if key != "trim_code_se0"}))
+check("trim_garbled_refused", raises(link.trim_codes, dict(model, trim_code_sd1="x")))
+check("trim_fraction_refused", raises(link.trim_codes, dict(model, trim_code_sd1="1.5")))
+check("trim_beyond_refused", raises(link.trim_codes, dict(model, trim_code_sd1="32")))
+check("trim_three_codes_refused", raises(lane.control_levels, 5, 6, [0, 0, 0]))
+
 sys.exit(1 if failures else 0)

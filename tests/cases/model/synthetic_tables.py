@@ -15,6 +15,15 @@ STAGE_GAIN = 2.0          # gm RD, the gain above the zero
 PAD_CAPACITANCE = 110e-15  # differential
 
 
+TRIM_CODES = (-31, -16, -8, -4, 0, 4, 8, 16, 31)
+TRIM_STEPS = (1.6, 1.6, 1.5, 1.5)   # mV a code
+TRIM_BEND = 0.1                     # mV at code 31 beyond the straight line
+
+
+def trim_shift_mv(step, code):
+    return step * code + TRIM_BEND * code * abs(code) / 31
+
+
 def stage(f, peaking):
     """One degenerated stage: DC gain gm RD / peaking, zero, two poles and a delay"""
     s = 2j * math.pi * f
@@ -84,6 +93,14 @@ def main():
     # write slicers and sampling instants
     write(os.path.join(folder, "slicers.txt"), "slicer offset_mv aperture_ps",
           [("0", "1.5", "25.0"), ("1", "-2.0", "25.0"), ("2", "0.8", "25.0"), ("3", "-1.2", "25.0")])
+
+    # write a trim sweep that bends away from a straight line, so interpolation shows
+    rows = []
+    for slicer, step in enumerate(TRIM_STEPS):
+        for code in TRIM_CODES:
+            rows.append((str(slicer), str(code), f"{trim_shift_mv(step, code):.6f}"))
+    write(os.path.join(folder, "trim.txt"), "slicer code shift_mv", rows)
+
     rows = []
     for code in range(64):
         sd0 = 160.0 + 15.625 * code + 3.0 * math.sin(2 * math.pi * code / 16)

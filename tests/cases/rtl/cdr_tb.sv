@@ -73,7 +73,7 @@ module cdr_tb;
 
   initial begin
     logic [5:0] start_code;
-    int total, first_half, second_half;
+    int total, first_half, second_half, step, largest_step;
 
     // Edges that still hold the earlier bit mean the clock is early
     $display("cdr_tb: early clock on an alternating pattern");
@@ -153,7 +153,7 @@ module cdr_tb;
     $display("cdr_tb: manual code");
     manual_code = 6'd41;
     manual = 1'b1;
-    repeat (4) send(ALTERNATE, ALTERNATE);
+    repeat (36) send(ALTERNATE, ALTERNATE);
     report("cdr_manual_holds_code", code == 6'd41, $sformatf("code %0d in manual mode", code));
     manual = 1'b0;
     send(ALTERNATE, ALTERNATE);
@@ -164,6 +164,53 @@ module cdr_tb;
     repeat (8) send(ALTERNATE, ALTERNATE);
     report("cdr_disabled_holds", code == start_code, $sformatf("code %0d from %0d while disabled", code, start_code));
     enable = 1'b1;
+
+    // Every step is at most one code, in manual mode and at the largest gains
+    $display("cdr_tb: manual code from 40 to 8");
+    manual_code = 6'd40;
+    manual = 1'b1;
+    repeat (36) send(ALTERNATE, ALTERNATE);
+    manual_code = 6'd8;
+    largest_step = 0;
+    total = 0;
+    start_code = code;
+    while (code != 6'd8 && total < 40) begin
+      send(ALTERNATE, ALTERNATE);
+      step = code_step(start_code, code);
+      if (step < 0) step = -step;
+      if (step > largest_step) largest_step = step;
+      start_code = code;
+      total++;
+    end
+    // The new code reaches the loop half a word after it changes, so the walk takes 32 steps and a word
+    report("cdr_manual_walks_one_code_a_word", code == 6'd8 && largest_step == 1 && total == 33,
+           $sformatf("code %0d after %0d words, largest step %0d", code, total, largest_step));
+    manual = 1'b0;
+
+    $display("cdr_tb: largest gains");
+    restart_loop();
+    prop_gain = 16'hffff;
+    int_gain = 16'hffff;
+    largest_step = 0;
+    start_code = code;
+    repeat (64) begin
+      send(ALTERNATE, ALTERNATE);
+      step = code_step(start_code, code);
+      if (step < 0) step = -step;
+      if (step > largest_step) largest_step = step;
+      start_code = code;
+    end
+    repeat (64) begin
+      send(ALTERNATE, ~ALTERNATE);
+      step = code_step(start_code, code);
+      if (step < 0) step = -step;
+      if (step > largest_step) largest_step = step;
+      start_code = code;
+    end
+    report("cdr_largest_gains_step_one_code", largest_step == 1,
+           $sformatf("largest step %0d codes a word", largest_step));
+    prop_gain = 16'd2048;
+    int_gain = 16'd0;
 
     $display("cdr_tb: lock indication");
     restart_loop();

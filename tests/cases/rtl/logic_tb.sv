@@ -20,6 +20,8 @@ module logic_tb;
   logic        ctle_long;
   logic [1:0]  rs1, rs2;
   logic [3:0]  cs1, cs2;
+  logic        cal;
+  logic [5:0]  trim_d0, trim_d1, trim_e0, trim_e1;
   logic        prbs_lock, trained, timeout;
 
   rx_logic dut (.*);
@@ -118,7 +120,7 @@ module logic_tb;
 
   initial begin
     logic [15:0] value;
-    int words, codes_seen, lowest, highest;
+    int words, codes_seen, lowest, highest, cal_high;
 
     $display("logic_tb: register reset values");
     reset_lane();
@@ -129,6 +131,17 @@ module logic_tb;
 
     $display("logic_tb: training from reset on a PRBS7 channel");
     reset_lane();
+    cal_high = 0;
+    words = 0;
+    while ((cal || cal_high == 0) && words < 400) begin
+      @(posedge ck8) #1;
+      cal_high += cal;
+      words++;
+      if (boost != 0 || pi_code != 0) break;
+    end
+    report("logic_calibrates_first", !cal && cal_high > 0 && words <= 260 && boost == 0 && pi_code == 0,
+           $sformatf("cal high for %0d words, low after %0d, boost %0d and code %0d by then", cal_high, words, boost,
+                     pi_code));
     wait_flags(40000, words);
     $display("logic_tb: trained %0b, timeout %0b, boost %0d, code %0d after %0d words", trained, timeout, boost,
              pi_code, words);
@@ -154,7 +167,7 @@ module logic_tb;
     write_register(4'h1, 16'd17);
     write_register(4'h2, 16'd33);
     write_register(4'h0, 16'h0007);
-    repeat (3) @(posedge ck8);
+    repeat (36) @(posedge ck8);
     #1;
     report("logic_manual_outputs", boost == 5'd17 && pi_code == 6'd33 && ctle_long && cs1 == 4'd9 && cs2 == 4'd0
            && pi_therm == 16'h0001 && pi_si && pi_sq,

@@ -56,7 +56,7 @@ module train_tb;
     #1 rst_n = 1'b0;
     #10 rst_n = 1'b1;
     words = 0;
-    while (!trained && !timeout && words < 200000) begin
+    while (!trained && !timeout && words < 400000) begin
       @(posedge clk) #1;
       words++;
     end
@@ -64,6 +64,31 @@ module train_tb;
 
   // Bound on words: every setting times out, then the final check times out
   localparam int BOUND = 32 * (SETTLE + LOCK + 260) + SETTLE + CHECK + 40;
+
+  // The documented bound from the start of training, for the registers' values. The sequencer
+  // starts when the calibration has ended, so the calibration's words are left out.
+  function automatic int training_bound(input int settle, input int lock, input int check);
+    return 32 * (settle + lock + 277) + settle + check + 2;
+  endfunction
+
+  // Run with the time-out registers at the given values, and report the ending and the bound
+  task automatic limit_case(input string name, input logic [31:0] locking, input bit errors, input int settle,
+                            input int lock, input int check, input bit want_trained, input int want_boost);
+    int words, bound;
+    settle_words  = 16'(settle);
+    lock_timeout  = 16'(lock);
+    check_timeout = 16'(check);
+    bound = training_bound(settle, lock, check);
+    train(locking, 0, errors, words);
+    $display("train_tb: %s ended with trained %0b, timeout %0b at boost %0d after %0d words, bound %0d", name,
+             trained, timeout, boost, words, bound);
+    report({name, "_ends"}, trained == want_trained && timeout == !want_trained && int'(boost) == want_boost,
+           $sformatf("trained %0b timeout %0b boost %0d after %0d words", trained, timeout, boost, words));
+    report({name, "_bounded"}, words <= bound, $sformatf("%0d words against a bound of %0d", words, bound));
+    settle_words  = 16'(SETTLE);
+    lock_timeout  = 16'(LOCK);
+    check_timeout = 16'(CHECK);
+  endtask
 
   initial begin
     int words;
@@ -100,6 +125,14 @@ module train_tb;
     report("train_final_check_times_out", timeout && !trained && boost == 5'd8,
            $sformatf("trained %0b timeout %0b boost %0d after %0d words", trained, timeout, boost, words));
     report("train_final_check_bounded", words <= BOUND, $sformatf("%0d words against a bound of %0d", words, BOUND));
+
+    // Each limit at 0xFFFF, where a wrapping count never reaches it
+    $display("train_tb: settle limit at 0xFFFF, locks at 0 and 1");
+    limit_case("train_settle_limit_top", 32'h0000_0003, 1'b0, 65535, LOCK, CHECK, 1'b1, 0);
+    $display("train_tb: lock limit at 0xFFFF, locks at 1 only");
+    limit_case("train_lock_limit_top", 32'h0000_0002, 1'b0, SETTLE, 65535, CHECK, 1'b1, 1);
+    $display("train_tb: check limit at 0xFFFF, errors after lock");
+    limit_case("train_check_limit_top", 32'h0000_0001, 1'b1, SETTLE, LOCK, 65535, 1'b0, 0);
 
     $display("train_tb: hold and restart");
     locks_at = 32'h0;

@@ -7,6 +7,11 @@ module rx_logic (
     input  logic [1:0] code,
     input  logic [1:0] bank,
     output logic [3:0] word,
+    output logic       cal,
+    output logic [1:0] trim_d0,
+    output logic [1:0] trim_d1,
+    output logic [1:0] trim_e0,
+    output logic [1:0] trim_e1,
     output logic [3:0] pi_therm,
     output logic       pi_si,
     output logic       pi_sq,
@@ -80,6 +85,27 @@ module rx_logic (
       ctle_long <= bank[1];
       cs1       <= {bank, bank};
       cs2       <= {bank[0], bank[1], bank[0] & bank[1], bank[0] | bank[1]};
+    end
+  end
+
+  // Load the trim codes, written or searched, into their output flops
+  logic [1:0] searched;
+
+  always_ff @(posedge ck8 or negedge ck8_reset_n) begin
+    if (!ck8_reset_n) begin
+      searched <= '0;
+      cal      <= 1'b0;
+      trim_d0  <= '0;
+      trim_d1  <= '0;
+      trim_e0  <= '0;
+      trim_e1  <= '0;
+    end else begin
+      searched <= searched + 1'b1;
+      cal      <= searched != 2'd3;
+      trim_d0  <= bank[0] ? code : searched;
+      trim_d1  <= bank[0] ? code : ~searched;
+      trim_e0  <= searched;
+      trim_e1  <= ~searched;
     end
   end
 

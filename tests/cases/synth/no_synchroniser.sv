@@ -11,7 +11,12 @@ module rx_logic (
     output logic [1:0] rs1,
     output logic [1:0] rs2,
     output logic [3:0] cs1,
-    output logic [3:0] cs2
+    output logic [3:0] cs2,
+    output logic       cal,
+    output logic [1:0] trim_d0,
+    output logic [1:0] trim_d1,
+    output logic [1:0] trim_e0,
+    output logic [1:0] trim_e1
 );
 
   // Register every line without a reset
@@ -24,6 +29,11 @@ module rx_logic (
     rs2       <= ~bank;
     cs1       <= {bank, bank};
     cs2       <= {bank[0], bank[1], bank[0] & bank[1], bank[0] | bank[1]};
+    cal       <= bank[0];
+    trim_d0   <= code;
+    trim_d1   <= ~code;
+    trim_e0   <= bank;
+    trim_e1   <= ~bank;
   end
 
 endmodule

@@ -11,7 +11,7 @@ amity-rx is the host-side receive lane of a CDR chip for the electrical side of 
                                           data clock ── divider ── 500, 250, 125 MHz   ── PI code, boost
 ```
 
-The bench supplies the 50 µA reference current, the four 1 GHz clock phases and the transmitter. The SystemVerilog logic in `rtl/` gathers two 250 MHz half-words into one 125 MHz word, trains the CTLE's boost setting, checks PRBS7 and closes a second-order bang-bang loop on the PI code. A C++ link model in `model/` wraps the Verilated logic with the channel, the pads and termination, the CTLE, the slicers and the sampling instants of every PI code, all taken from block simulations at the same corner. The model trains and tracks the lane at every corner, and the transistor lane then runs at the boost setting and PI code that the logic found on the model. "Lane and model benches" describes how each bench reaches its figures.
+The bench supplies the 50 µA reference current, the four 1 GHz clock phases and the transmitter. The SystemVerilog logic in `rtl/` gathers two 250 MHz half-words into one 125 MHz word, trains the CTLE's boost setting, checks PRBS7 and closes a second-order bang-bang loop on the PI code. A C++ link model in `model/` wraps the Verilated logic with the channel, the pads and termination, the CTLE, the slicers and the sampling instants of every PI code, all taken from block simulations at the same corner. The model trains and tracks the lane at every corner, and the transistor lane then runs at the boost setting and PI code that the logic found on the model, with each slicer's trim at the code that the logic's calibration found on the model's systematic offsets. "Lane and model benches" describes how each bench reaches its figures.
 
 ## Results
 

@@ -47,7 +47,7 @@ The energy is the lane's whole supply current from the pads to the demultiplexer
 
 ## Offsets before trim
 
-No trim ships. Over 40 mismatch samples (seeds 1 to 40, `slicer_offset` bench) the slicer offset lies from −15.2 to +19.4 mV as mean ± 3σ at tt in this run. `make crossed` drew the same samples at the five crossings (tree of c8d375a), and the widest was −15.4 to +20.2 mV at ff −40 °C 1.89 V with high-resistance passives. Without mismatch the four slicers sit within 0.22 mV of zero at every corner (characterisation tables of this run). The link model carries 36 mV in the worse direction at every corner and still stays below 10⁻¹², with the vertical margin above to spare.
+The logic searches a trim code for each slicer ("Lane logic registers", section Offset calibration), but the slicers have no trim yet and the lane no cal input, so no offset is trimmed. Over 40 mismatch samples (seeds 1 to 40, `slicer_offset` bench) the slicer offset lies from −15.2 to +19.4 mV as mean ± 3σ at tt in this run. `make crossed` drew the same samples at the five crossings (tree of c8d375a), and the widest was −15.4 to +20.2 mV at ff −40 °C 1.89 V with high-resistance passives. Without mismatch the four slicers sit within 0.22 mV of zero at every corner (characterisation tables of this run). The link model carries 36 mV in the worse direction at every corner and still stays below 10⁻¹², with the vertical margin above to spare.
 
 ## Interpolator spacing
 
@@ -101,8 +101,10 @@ The other analog blocks are not drawn.
 | `pi_therm[15:0]`, `pi_si`, `pi_sq` | out | Interpolator thermometer and sign selects, to the lane's `t_0` to `t_15`, `si` and `sq` |
 | `ctle_long` | out | Long mode, to the lane's `long` |
 | `rs1[1:0]`, `cs1[3:0]`, `rs2[1:0]`, `cs2[3:0]` | out | CTLE resistor and capacitor bank codes, to the lane's `rs1_*`, `cs1_*`, `rs2_*` and `cs2_*` |
+| `cal` | out | Offset calibration, for the lane's cal input. While it is high the slicers must see zero differential input. |
+| `trim_d0[5:0]`, `trim_d1[5:0]`, `trim_e0[5:0]`, `trim_e1[5:0]` | out | Trim codes of the slicers sd0, sd1, se0 and se1, bit 5 the sign and bits 4:0 the magnitude. A positive code moves the threshold positive. |
 
-Every output that reaches the lane is driven by a flip-flop, so a code step changes each line once. The interpolator lines load on the falling edge of ck8 with the phase, and the CTLE codes on the rising edge with the boost.
+Every output that reaches the lane is driven by a flip-flop, so a code step changes each line once. The interpolator lines load on the falling edge of ck8 with the phase, and the CTLE codes, `cal` and the trim codes on the rising edge.
 
 ## Registers
 
@@ -113,29 +115,35 @@ The registers sit on a synchronous bus clocked by ck8, with 4-bit addresses. A w
 | 0x0 | CONTROL | 0 | 1 | Training enable. While it is 0 the training sequencer stops where it is and keeps its boost and flags. |
 | | | 1 | 0 | Manual mode. The lane applies MANUAL_BOOST and MANUAL_CODE, and the sequencer stops as above. |
 | | | 2 | 1 | CDR enable. While it is 0 (and manual mode is off) the PI code holds. |
-| | | 3 | 0 | Restart. Writing 1 restarts training from boost setting 0 and clears the flags and the qualified settings. Reads 0. |
+| | | 3 | 0 | Restart. Writing 1 calibrates again, restarts training from boost setting 0 and clears the flags and the qualified settings. Reads 0. |
+| | | 4 | 0 | Manual trim. The slicers get the codes written to TRIM_DATA and TRIM_EDGE, and no offset search runs. |
 | 0x1 | MANUAL_BOOST | 4:0 | 0 | Boost setting applied in manual mode |
-| 0x2 | MANUAL_CODE | 5:0 | 0 | PI code applied in manual mode |
+| 0x2 | MANUAL_CODE | 5:0 | 0 | PI code applied in manual mode, which the code reaches one code a word |
 | 0x3 | STATUS | 0 | 0 | Trained (read only) |
 | | | 1 | 0 | Time-out (read only) |
 | | | 2 | 0 | PRBS7 checker locked (read only) |
 | | | 3 | 0 | CDR locked (read only) |
 | | | 8:4 | 0 | Boost setting applied to the CTLE (read only) |
 | | | 14:9 | 0 | PI code applied to the interpolators, as it stood at the last rising edge of ck8 (read only) |
+| | | 15 | 0 | cal_range: the last search left a slicer beyond the trim's range (read only) |
 | 0x4 | ERROR_COUNT | 15:0 | 0 | Bit errors counted by the PRBS7 checker, saturating at 65535. Any write clears it. |
-| 0x5 | PROP_GAIN | 15:0 | 2048 | CDR proportional step in 1/4096 code (2048 is half a code) |
+| 0x5 | PROP_GAIN | 15:0 | 2048 | CDR proportional step in 1/4096 code (2048 is half a code). The step with the frequency's drift is held to one code. |
 | 0x6 | INT_GAIN | 15:0 | 128 | CDR integral step in 2^-20 code a word |
 | 0x7 | LOCK_TIMEOUT | 15:0 | 1024 | Words that the sequencer waits for both locks at one setting |
 | 0x8 | CHECK_TIMEOUT | 15:0 | 4096 | Words allowed for the final error-free run |
 | 0x9 | SETTLE_WORDS | 15:0 | 256 | Words that the CDR is given to settle after each boost change |
 | 0xA | QUALIFIED_SHORT | 15:0 | 0 | Bit b is set when setting b (0 to 15) qualified (read only) |
 | 0xB | QUALIFIED_LONG | 15:0 | 0 | Bit b − 16 is set when setting b (16 to 31) qualified (read only) |
+| 0xC | TRIM_DATA | 5:0 | 0 | Trim code of sd0. Reads the code in force, and a write sets the code for manual trim. |
+| | | 13:8 | 0 | Trim code of sd1, as bits 5:0 |
+| 0xD | TRIM_EDGE | 5:0 | 0 | Trim code of se0, as in TRIM_DATA |
+| | | 13:8 | 0 | Trim code of se1 |
 
 "Lane logic registers" describes the training, the CDR loop and the checker that these registers control.
 
 ## Training
 
-After reset the sequencer steps the boost setting up from 0, waits for the CDR and the PRBS7 checker to lock at each setting, and keeps the first qualified setting whose late crossings after a run of equal bits are fewer than after a single bit. It then needs 1,024 error-free words in a row before it raises `trained`. With the reset values training ends within 54,180 words (0.43 ms), with `trained` or with `timeout`. A channel beyond the CTLE's reach (the stripline cut to 50 dB at 1 GHz) ended in `timeout` after 41,090 words in the logic bench of this run (model). Writing 1 to CONTROL bit 3 trains again from setting 0.
+After reset the logic first searches the slicers' trim codes with `cal` high and the PI code held, which ends at the 262nd rising edge of ck8 after `rst_n` rises. The sequencer then steps the boost setting up from 0, waits for the CDR and the PRBS7 checker to lock at each setting, and keeps the first qualified setting whose late crossings after a run of equal bits are fewer than after a single bit. It then needs 1,025 error-free words in a row before it raises `trained`. With the reset values training ends within 54,440 words (0.44 ms) of the reset's release, the calibration included, with `trained` or with `timeout`. A channel beyond the CTLE's reach (the stripline cut to 50 dB at 1 GHz) ended in `timeout` after 41,090 words in the logic bench of this run (model). Writing 1 to CONTROL bit 3 calibrates and trains again from setting 0.
 
 ## What the model assumes
 

@@ -10,6 +10,7 @@ The transistor lane runs the codes that the logic finds on the model. Two benche
 - the termination's input impedance
 - the CTLE's large-signal transfer
 - each slicer's offset and aperture
+- the threshold shift of nine trim codes of sd0 and se0
 - the instant at which each slicer samples for every PI code
 
 The clock path is swept with 32 fF loads on the clock buffer outputs, which the pi bench measured within 2 ps of the real slicer and divider loads. The same sweep gives the interpolator and clock-buffer figures that the lane bench prints for signoff: INL, rising steps and data-to-edge spacing at both outputs, and the interpolators' swing at half steering, output common mode and supply current. The lane bench also runs the interpolators' code-memory deck beside its characterisation and prints its `pi_memory_ps`. `make pi` still runs the pi bench's own sweep at `CORNER` outside sign-off, for design work. It has no mismatch option yet, so the mismatch samples of the PI spacing stay pending (`pi_mismatch_spacing`).
@@ -28,7 +29,20 @@ It then runs the long-mode and short-mode transistor lanes side by side, each in
 
 ## Slicer trim
 
-Each slicer has a 6-bit sign-magnitude offset trim (note "Slicer trim DAC"). The lane gives every slicer its own trim ports, and the lane bench ties all of them to code 0, so the transistor lane still runs untrimmed. Two block benches cover the trim. The `slicer_trim` bench finds the threshold at every code from −31 to +31 at each corner and prints the range, the largest step, the rising steps and the resolve time at the largest codes. The `slicer_offset` bench, after its untrimmed search, searches the code as the calibration does over its 40 mismatch samples and prints the code and the offset left at it.
+Each slicer has a 6-bit sign-magnitude offset trim (note "Slicer trim DAC"), and the lane gives every slicer its own trim ports. The lane bench drives them at the codes of a calibration on the model with the systematic offsets alone, which the model prints as `trim_code_sd0` to `trim_code_se1`. The model also calibrates with a seeded draw added to each offset and prints those codes as `trim_code_drawn_sd0` to `trim_code_drawn_se1`. These codes carry no row. The transistor lane has no mismatch, so it is never run at the drawn codes, which would give it offsets that it does not have ("Link model", section Offsets and trim).
+
+| Slicer | Ports of rx_lane | Code from |
+|---|---|---|
+| sd0 | `trd0_0` to `trd0_5` | `trim_code_sd0` |
+| sd1 | `trd1_0` to `trd1_5` | `trim_code_sd1` |
+| se0 | `tre0_0` to `tre0_5` | `trim_code_se0` |
+| se1 | `tre1_0` to `tre1_5` | `trim_code_se1` |
+
+Port 5 is the sign (high for a negative code) and ports 4 to 0 the magnitude. Outside the lane bench, `benches/lane.py --trim SD0 SD1 SE0 SE1` sets the four codes, which are 0 by default, and the deck's title line names them.
+
+The characterisation sweeps the trim of sd0 and se0 at nine codes with the stage input searched in 10 halvings of ±64 mV, on the slicer alone with the clock of its own buffer. The three idle slicers of the offset decks are left out, because they took most of the sweep's CPU time.
+
+In `signoff sim signoff/rx.toml lane --corner tt_027C_1v80` on commit d1b38dc (schematic with the extracted CTLE stage), the systematic calibration gave code 0 for all four slicers and the drawn one gave 0, +1, −3 and −4. Both transistor lanes therefore ran at code 0, with no bit error and every lane row of the bench met. The long lane gave an eye of 580.6 mV and 0.919 UI and the short lane 658.7 mV and 0.976 UI. The bench took 2,166.5 CPU s, of which 622.7 and 814.9 s were the two transients and 385.8 s the characterisation. Two block benches cover the trim. The `slicer_trim` bench finds the threshold at every code from −31 to +31 at each corner and prints the range, the largest step, the rising steps and the resolve time at the largest codes. The `slicer_offset` bench, after its untrimmed search, searches the code as the calibration does over its 40 mismatch samples and prints the code and the offset left at it.
 
 ## Calibration residual
 

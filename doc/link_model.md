@@ -12,11 +12,40 @@ The link model is a bit-by-bit C++ model of the lane that closes the training an
 | Channel | The ngspice subcircuit's own network (T line and RLGC ladder) for the short and long channels, so the absolute delay is the deck's. The channel beyond the CTLE's reach is the analytic stripline cut to 50 dB at 1 GHz. | `tools/channel` |
 | Pads and termination | The pads' differential input impedance loads the line | `term_zin.txt` |
 | CTLE | The pads-to-slicer response of the boost setting in force, then a static limit taken from the DC transfer of the same mode | `ctle_ac.txt`, `ctle_dc.txt` |
-| Slicers | A decision on the noiseless input plus the slope times the random jitter plus the input noise, against the slicer's offset | `slicers.txt` |
+| Slicers | A decision on the noiseless input plus the slope times the random jitter plus the input noise, against the slicer's offset. While `cal` is high, a decision on zero input plus noise, against the offset plus the trim code's shift. | `slicers.txt`, `trim.txt` |
 | PI and clock path | The absolute instant at which each slicer samples for each code, measured from the bench phase i0 | `sample_instants.txt` |
 | Demultiplexer and gearbox | Half-words in the order of `build/gen/word_layout.h`, loaded on ck4 and handed to `rx_logic` on its own clocks | "Demultiplexer timing", section Connections and bit order |
 
 For each boost setting, the pulse response is one inverse FFT of the bit's spectrum times V(pad)/V(EMF) times the CTLE response, on the tables' 15.625 MHz grid up to 16 GHz with 0.98 ps steps. It is kept from its first to its last sample above 10⁻³ of its peak. The coupling capacitors put a high-pass at about 0.8 MHz, far below the grid's first point, so the model fits that corner from the phase of the three lowest points and applies it in time as a first-order low-pass of the sent levels that is taken from every sample. The large-signal limit maps each sample of the linear model through the DC transfer curve, scaled to unit small-signal gain, so compression shows only on large inputs.
+
+## Offsets and trim
+
+Each slicer's offset is the systematic offset that the characterisation found for it, with no mismatch in the decks. The trim codes shift it by the amounts in `trim.txt`, which the characterisation measures on sd0 and se0 at codes −31, −16, −8, −4, 0, +4, +8, +16 and +31 and gives to the other slicer on the same clock buffer. The model interpolates linearly between the swept codes. The table must give every slicer codes −31, 0 and +31, with zero shift at code 0 and a shift that rises with the code, or the command refuses it like any other table.
+
+While the logic holds `cal` high, every slicer decides on zero input plus 2 mV rms of noise against its offset and the shift of its trim code. The noise comes from a stream of its own, seeded from the link's seed, so the draws of the sampling after the calibration are those that a run without it would take. The calibration delays the training by 262 words whatever its codes.
+
+The model runs three kinds of offsets:
+
+| Runs | Slicer offsets | Trim after `cal` falls |
+|---|---|---|
+| Eight tracking runs (tracking, eye SNR, bathtub and vertical margin rows) | Systematic plus 36 mV, once in each direction | Left out |
+| Four trimmed runs (`bathtub_trimmed_ui`) | Systematic plus a seeded draw | Kept at the codes of each run's own calibration |
+| Calibration for the transistor lane (`trim_code_SLICER`) | Systematic alone | Not run on |
+
+The 36 mV is the specification's untrimmed 3σ, so the locked rows still carry it in full. The draw is normal with σ = 5.76 mV (`kSlicerOffsetSigma` in `model/receiver.h`), from the 40 samples of the slicer_offset bench at tt_027C_1v80 in the release run of 9dd3fd4 (mean ± 3σ of −15.2 to +19.35 mV). It comes from a stream of its own with a fixed seed, so every trimmed run and the printed calibration see the same four offsets. The trimmed runs track as the other runs do, on both channels at +200 and −200 ppm with 0.2 UIpp of sinusoidal jitter at 2 MHz, and `bathtub_trimmed_ui` is the narrowest of their four bathtubs.
+
+The transistor lane has no mismatch, so codes that cancel a draw would give it an offset that it does not have. The lane bench therefore runs it at the codes of a calibration with the systematic offsets alone, and prints both sets of codes.
+
+The lane bench of `signoff sim signoff/rx.toml lane --corner tt_027C_1v80` on commit d1b38dc gave the figures below (model on tables that the bench characterised from the schematic blocks with the extracted CTLE stage). The systematic offsets of 0.07 to 0.21 mV lie within a step, so the transistor lane ran with every code at 0. The sweep gave −47.51 and +47.37 mV at codes −31 and +31 on sd0, and −47.37 and +47.23 mV on se0.
+
+| Slicer | Systematic code | Drawn offset (mV) | Drawn code | Left after the drawn calibration (mV) |
+|---|---|---|---|---|
+| sd0 | 0 | −0.07 | 0 | +0.14 |
+| sd1 | 0 | −2.01 | +1 | −0.30 |
+| se0 | 0 | +4.85 | −3 | +0.13 |
+| se1 | 0 | +7.13 | −4 | +0.63 |
+
+`bathtub_trimmed_ui` was 0.6046 UI against 0.548 UI for `bathtub_ui` with the 36 mV in the same run, and the command took 29.4 CPU s.
 
 ## Clocks and loop timing
 
@@ -68,6 +97,10 @@ It prints progress on stderr and its figures as `name = value` lines on stdout. 
 | `bathtub_ui` | Opening of the bathtub at 10⁻¹², narrowest of the eight runs |
 | `bathtub_left_ui`, `bathtub_right_ui` | Edges of that run's opening, the early one negative |
 | `vertical_margin_mv` | Slicer offset beyond the 36 mV at which the estimate at the tracking point reaches 10⁻¹², least of the eight runs |
+| `bathtub_trimmed_ui` | Opening of the bathtub at 10⁻¹², narrowest of the four trimmed runs, 0 for a run that did not train or lost lock |
+| `trim_code_SLICER` | Code of each slicer (sd0, sd1, se0, se1) after a calibration with the systematic offsets alone |
+| `trim_code_drawn_SLICER`, `drawn_offset_mv_SLICER` | Code after a calibration with the drawn offsets, and the drawn part of each offset |
+| `trimmed_residual_mv` | Largest offset left after that calibration, offset plus the shift of its code |
 | `tracking_bits` | Data decisions scored in the shortest tracking run |
 | `decision_errors` | Data decisions that differed from the sent bit in all tracking runs |
 | `model_cpu_s` | CPU seconds of the whole command |
@@ -140,6 +173,8 @@ The model's eye lies about 0.045 UI earlier than the transistor eye at tt and ss
 ## Tests
 
 `build/bin/test_model` checks the pulse responses of a flat and a single-pole transfer against their known shapes, the channels' length, loss, group delay and pulse edge against the channel tool, the unwrapping of the code through 63 and 0, ln Q against known values and its log-domain mean far below 10⁻³⁰⁰, the eye SNR of a known two-level set, the worst-of choice in both orders, the receiver's decisions against the sent bits, the bathtub and vertical margin (below), and the refusal of missing and garbled tables by the readers and by the command. The tables it reads are synthetic, written by `tests/cases/model/synthetic_tables.py` into `build/model/synthetic`.
+
+The trim cases read a synthetic sweep that bends away from a straight line, check the swept codes in volts and with their sign, a code between two swept codes on the chord, and the thresholds that a receiver keeps only when it keeps the trim. They refuse a missing or garbled table, a falling shift, a shifted code 0, a sweep short of ±31 and a missing slicer. The offset draw is checked for repeatability, its scaling with σ, and its mean and σ over 2,000 seeds.
 
 The bathtub cases draw curves that are linear in decades with known edges at −0.25 and +0.34 UI and mirrored, so a lost factor of 2, a swapped side or a lost sign fails. They also check the placement between two steps (18/24 of a step), an open side, a curve that never reaches 10⁻¹², a closed centre, the narrower of two openings in both orders, and the refusal of an empty scan, a NaN, unequal lengths, a scan without offset 0 and falling offsets. The vertical margin cases use a one 100 mV and a zero 60 mV from the threshold with 2 mV rms, whose mean reaches 10⁻¹² at 86.13 mV (46.13 mV with the bits exchanged), the bound and the zero, the mean with terms left out against the full mean, and the refusal of no decisions, a NaN and a zero σ.
 

@@ -22,7 +22,7 @@ Each case prints `PASS case` or one `FAIL case: reason` line for every failed ch
 
 ## Common rules
 
-Every case starts from 4 words of reset with the clocks running. Every training run is bounded by the longest training that the registers allow, 32 (S + L + 277) + S + C + 4 words with S, L and C read back from SETTLE_WORDS, LOCK_TIMEOUT and CHECK_TIMEOUT (54,180 words at their reset values). A training that reaches this bound with neither flag fails, and so does one that raises both.
+Every case starts from 4 words of reset with the clocks running. Every training run is bounded by the longest training that the registers allow, 32 (S + L + 277) + S + C + 264 words with S, L and C read back from SETTLE_WORDS, LOCK_TIMEOUT and CHECK_TIMEOUT (54,440 words at their reset values), which includes the 262 words of the offset calibration. A training that reaches this bound with neither flag fails, and so does one that raises both.
 
 Zero checker errors after training means three things over the words that follow the rise of `trained`:
 
@@ -42,12 +42,27 @@ Zero checker errors after training means three things over the words that follow
 | reset_mid_training | Long channel | See below |
 | clock_skew | Short channel, every divider power-up state | See below |
 | beyond_reach | The model's channel beyond the CTLE's reach | The time-out flag within the bound. Trained, or the bound without a flag, fails. |
+| manual_code_step | Short channel | See below |
+| calibration | Short channel, 20 mV added to every slicer | See below |
+| cal_range | Short channel, 60 mV added to every slicer, then −60 mV | See below |
 
 The 6,250 tracked words are 100 cycles of the 2 MHz jitter and 640 codes (ten turns of the PI) at 200 ppm.
 
-In `manual_mode` the lane is put in manual mode 20 words after its first boost step, while the sequencer is settling. MANUAL_BOOST is written with 27, MANUAL_CODE with the loop's code plus 32 (modulo 64), and CONTROL with 0x7. From the fourth word on and for 2,000 words, the boost and PI code outputs, the settings at the CTLE and slicers, and STATUS bits 8:4 and 14:9 must equal the written values, `ctle_long` must be high, and neither flag may rise. The QUALIFIED registers must not change. When CONTROL is written with 0x5, the boost must return to the setting at which the sequencer stopped within 2 words, and training must then complete in long mode. A restart (CONTROL 0xD) must clear `trained`, the boost and the QUALIFIED registers within 4 words, and the lane must train again in long mode with zero checker errors.
+In `manual_mode` the lane is put in manual mode 20 words after its first boost step, while the sequencer is settling. MANUAL_BOOST is written with 27, MANUAL_CODE with the loop's code plus 32 (modulo 64), and CONTROL with 0x7. The code must arrive within 36 words, moving by at most one code a word both in the logic and at the slicers. From the fourth word after its arrival and for 2,000 words, the boost and PI code outputs, the settings at the CTLE and slicers, and STATUS bits 8:4 and 14:9 must equal the written values, `ctle_long` must be high, and neither flag may rise. The QUALIFIED registers must not change. When CONTROL is written with 0x5, the boost must return to the setting at which the sequencer stopped within 2 words, and training must then complete in long mode. A restart (CONTROL 0xD) must clear `trained`, the boost and the QUALIFIED registers within 4 words, and the lane must train again in long mode with zero checker errors.
 
 In `reset_mid_training` the reset is asserted when the boost reaches 4, after CHECK_TIMEOUT is written with 5000 and MANUAL_CODE with 17. During 4 words of reset the word, PI code, boost, locks and flags must read 0, the CTLE bank bits must be those of setting 0, and every register must read its reset value ("Lane logic registers"). Training must then complete in long mode with zero checker errors.
+
+In `manual_code_step` MANUAL_CODE is written with 40 and CONTROL with 0x7 right after reset. Once the calibration has ended, the code must reach 40, then MANUAL_CODE is written with 8. In every word the PI code of the logic and the code at the slicers may move by one code at most, the code must reach 8 within 36 words, and it must then stay there for 36 words.
+
+In `calibration` every slicer carries its own offset from the tables plus 20 mV. `cal` must fall within 262 words of the reset's release, and no code may change more than six times. Each slicer's offset plus the threshold shift of its code must then lie within 2.25 mV (one and a half steps) of zero, STATUS must not flag cal_range, and TRIM_DATA and TRIM_EDGE must read the codes at the trim outputs. With the manual-trim bit set (CONTROL 0x15), the outputs must take the codes written to TRIM_DATA and TRIM_EDGE, and with it cleared the searched codes again. The lane must then train with zero checker errors, with the slicers at their untrimmed offsets.
+
+In `cal_range` every slicer carries 60 mV more, then 60 mV less, which lies beyond the 31 codes of the trim. Every code must end at full scale (−31, then +31), and STATUS bit 15 must be set. The training after +60 mV must still end, with either flag.
+
+In `cal_wide_draw` every slicer carries its own offset plus a seeded draw with three times the σ of the link model (17.3 mV). `cal` must fall within 262 words, each slicer's offset plus the shift of its code must lie within the 5 mV of the trimmed offset row, and STATUS must not flag cal_range.
+
+In `cal_one_beyond` sd1 alone carries 60 mV more, and the slicers keep their codes after the calibration. sd1 must end at −31 with STATUS bit 15 set, the lane must still train, and the 8,192 words after training must pass the checks of `short_from_reset`.
+
+While `cal` is high the model gives every slicer zero input, its own offset and 2 mV rms of noise from a stream of its own, and shifts its threshold by the trim code's shift from the characterisation's sweep ("Link model", section Offsets and trim). Outside the calibration the trim codes are left out, except in `cal_one_beyond`, so training and tracking run at the untrimmed offsets.
 
 In `clock_skew` each of the eight divider power-up states is run with coincident ck4 and ck8 edges until 256 words after `trained`. The state modulo 4 sets the phase of ck4 against the data clock, and states 4 to 7 start with ck8 high. The same state is then run with ck8 a little early and with ck8 a little late, with the same noise seed and for the same number of words. Every word must equal the word with coincident edges, and the lane must be trained at the end.
 
@@ -63,6 +78,12 @@ In `clock_skew` each of the eight divider power-up states is run with coincident
 | `sj_code_amplitude_CASE` | Peak amplitude of the code at 2 MHz |
 | `train_words_skew_longest` | Longest training of the clock-skew reference runs |
 | `beyond_end_words`, `training_bound_words` | Words to the end of training on the beyond-reach channel, and the bound |
+| `manual_walk_words`, `pi_step_largest_codes` | Words from the write of MANUAL_CODE 8 to its arrival, and the largest step of the code in `manual_code_step` |
+| `calibration_words` | Words from the reset's release to the fall of `cal` in `calibration` |
+| `cal_code_sd0`, `cal_code_sd1`, `cal_code_se0`, `cal_code_se1`, `cal_residual_mv` | The signed codes that `calibration` found, and the largest offset that they leave |
+| `wide_draw_residual_mv` | The largest offset that `cal_wide_draw` leaves |
+| `train_words_one_beyond`, `trained_boost_one_beyond`, `trained_code_one_beyond` | Training of `cal_one_beyond` |
+| `cal_range_flagged` | 1 when `cal_range` found cal_range set |
 | `reset_unknown_outputs`, `reset_outputs_checked` | Output bits of `rx_logic` left unknown after reset in Icarus, and the bits checked |
 | `logic_cpu_s`, `reset_test_cpu_s`, `characterise_cpu_s` | CPU seconds of each step |
 
@@ -72,20 +93,25 @@ Three altered copies of the logic were built outside the project and run through
 
 ## Results at the typical corner
 
-The run `signoff sim signoff/rx.toml logic --corner tt_027C_1v80` (model, with block tables from the schematic) passed every case, with 0 failures, 10 cases and the time-out flag on the beyond-reach channel. The cases took 10.8 CPU seconds, the characterisation 474 and the reset test 0.3. The reset test left 0 of 77 output bits unknown.
+The run `signoff sim signoff/rx.toml logic --corner tt_027C_1v80` on commit d1b38dc (model, with block tables from the schematic and the extracted CTLE stage, and the trim shifts of the characterisation's own sweep) passed all 15 cases with 0 failures. The calibration found −12 for every slicer against 20.2 mV of offset, which leaves 1.20 mV. In `cal_wide_draw` the offsets of +14.06, +24.90, −4.51 and +25.54 mV got codes −8, −15, +2 and −16 and were left within 1.29 mV. In `cal_one_beyond` sd1 ended at −31 with STATUS 0x8008 (cal_range set), and the lane trained in 4,469 words at boost 5 and code 8. The cases took 4.9 CPU seconds, the characterisation 466.9 and the model's tracking 34.9. The run below is the one before the trim sweep.
+
+The run `signoff sim signoff/rx.toml logic --corner tt_027C_1v80` on commit d40cbe1 (model, with block tables from the schematic) passed every case, with 0 failures, 13 cases, the time-out flag on the beyond-reach channel and cal_range set beyond the trim's range. The cases took 4.7 CPU seconds, the characterisation 141.1 and the reset test 0.3. The reset test left 0 of 102 output bits unknown.
 
 | Case | Words to train | Boost | Code |
 |---|---|---|---|
-| short_from_reset | 4,371 | 5 | 5 |
-| long_from_reset | 12,085 | 17 | 53 |
-| ppm_plus_200 | 12,085 | 17 | 31 |
-| ppm_minus_200 | 12,085 | 17 | 10 |
-| sj_ppm_plus_200 | 12,085 | 17 | 34 |
-| sj_ppm_minus_200 | 12,085 | 17 | 12 |
-| manual_mode, after leaving manual mode | 10,778 | 17 | 20 |
-| manual_mode, after the restart | 12,083 | 17 | 21 |
-| reset_mid_training, after the reset | 12,085 | 17 | 52 |
-| clock_skew, every divider state | 4,371 | | |
-| beyond_reach | time-out flag after 41,024 of 53,632 | | |
+| short_from_reset | 4,731 | 5 | 5 |
+| long_from_reset | 12,078 | 16 | 53 |
+| ppm_plus_200 | 12,078 | 16 | 0 |
+| ppm_minus_200 | 12,078 | 16 | 40 |
+| sj_ppm_plus_200 | 12,078 | 16 | 2 |
+| sj_ppm_minus_200 | 12,078 | 16 | 47 |
+| manual_mode, after leaving manual mode | 10,507 | 16 | 22 |
+| manual_mode, after the restart | 12,074 | 16 | 19 |
+| reset_mid_training, after the reset | 12,078 | 16 | 52 |
+| calibration | 4,461 after the calibration | 5 | 5 |
+| clock_skew, every divider state | 4,731 | | |
+| beyond_reach | time-out flag after 41,350 of 54,440 | | |
 
-The four tracking cases moved the code by ten turns at 0.1024 codes a word within 0.05%, and followed the jitter with 3.22 and 3.26 codes against 3.2.
+The four tracking cases moved the code by ten turns at 0.1024 codes a word within 0.02%, and followed the jitter with 3.37 and 3.36 codes against 3.2. The calibration found −13 for every slicer against 20.2 mV of offset, which leaves 0.705 mV, in 262 words. MANUAL_CODE 8 arrived 34 words after its write, in steps of one code.
+
+Against the same bench on commit 9dd3fd4, before the calibration, every training took 260 words longer, the length of the search. The trained boosts, and the boosts and codes of the model's own training, are unchanged. The tracking figures moved a little although the slicers keep their untrimmed offsets, because training now starts 260 words later in the transmitter's pattern and jitter: tracking_typical (`model_ber_decades`) went from 547 to 545.8 decades, the bathtub from 0.5382 to 0.5442 UI and the vertical margin from 223.1 to 219.2 mV.

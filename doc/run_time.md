@@ -172,6 +172,10 @@ Two runs one after the other leave the wall time to the cores' speed at the time
 
 The 75 minutes are met in every run, and the README gives the eight-core run of 0843df9 beside the specification's aim of 30 minutes.
 
+## Trim sweep and trimmed runs
+
+The trim sweep adds two decks to every characterisation, and the trimmed bathtub adds two calibrations and four tracking runs to every `rxmodel model`. In the lane bench of `signoff sim signoff/rx.toml lane --corner tt_027C_1v80` on commit d1b38dc, the sweep took 42.6 of the characterisation's 385.7 CPU s and the model command 29.4 CPU s. On the same tables the model command took 25.4 CPU s against 17.5 s for the command before the trimmed runs (note "Trim sweep in the characterisation"). A sign-off run characterises at the lane's three corners, in the logic bench and in the two faults that rerun the logic bench, and runs the model command in each of those benches, so it costs about 5 CPU minutes more.
+
 ## Earlier work
 
 The note "Lane bench run time and resampling" records how the lane transient was profiled and which simulator settings were kept. The note "Run time of the characterisation" records the cuts to the characterisation, and "Interpolator bench run time" those to the clock-path sweep.
