@@ -58,14 +58,14 @@ module cdr_bb
   end
 
   // Register the scored edges at the edge that takes the pair, already summed in pairs of
-  // edges. The pair is loaded on the falling edge of ck4 only 4 ns before this edge, so the
-  // scoring and one half adder lie between them, and the rest of each count has a whole word.
+  // edges, and the vote as early less late for each pair. The pair is loaded on the falling
+  // edge of ck4 only 4 ns before this edge, so the scoring and one add of two edges lie between
+  // them, and the rest of each count has a whole word.
   localparam int PAIRS = WORD_BITS / 2;
 
   logic [WORD_BITS-1:0] early_edge;
   logic [WORD_BITS-1:0] late_edge;
-  logic [PAIRS-1:0][1:0] early_pairs;
-  logic [PAIRS-1:0][1:0] late_pairs;
+  logic [PAIRS-1:0][2:0] net_pairs;
   logic [PAIRS-1:0][1:0] run_early_pairs;
   logic [PAIRS-1:0][1:0] run_crossing_pairs;
   logic [PAIRS-1:0][1:0] single_early_pairs;
@@ -78,8 +78,7 @@ module cdr_bb
     if (!rst_n) begin
       held_data  <= '0;
       held_edges <= '0;
-      early_pairs           <= '0;
-      late_pairs            <= '0;
+      net_pairs             <= '0;
       run_early_pairs       <= '0;
       run_crossing_pairs    <= '0;
       single_early_pairs    <= '0;
@@ -88,8 +87,7 @@ module cdr_bb
       held_data  <= data;
       held_edges <= edges;
       for (int pair = 0; pair < PAIRS; pair++) begin
-        early_pairs[pair]           <= pair_sum(early_edge, pair);
-        late_pairs[pair]            <= pair_sum(late_edge, pair);
+        net_pairs[pair]             <= pair_net(early_edge, late_edge, pair);
         run_early_pairs[pair]       <= pair_sum(early_edge & after_run, pair);
         run_crossing_pairs[pair]    <= pair_sum(crossing & after_run, pair);
         single_early_pairs[pair]    <= pair_sum(early_edge & ~after_run, pair);
@@ -102,13 +100,18 @@ module cdr_bb
     return 2'(bits[2*pair]) + 2'(bits[2*pair + 1]);
   endfunction
 
+  function automatic logic [2:0] pair_net(input logic [WORD_BITS-1:0] early, input logic [WORD_BITS-1:0] late,
+                                          input int pair);
+    return 3'(early[2*pair]) + 3'(early[2*pair + 1]) - 3'(late[2*pair]) - 3'(late[2*pair + 1]);
+  endfunction
+
   // Count the votes as one tree of early less late, and register the vote, together with the
   // one-hot select of the step that it makes. A crossing that comes after the edge sample means
   // the clock is early. The vote's sign comes out of the tree's last add, because a compare of two
-  // counts after their trees took one add too many for the word at the slow corner.
+  // counts after their trees took one add too many for the word at the slow corner. Synthesis
+  // keeps the tree whole, so abc maps it for its own depth and not that of the loop around it.
   localparam int NET_BITS = COUNT_BITS + 1;
 
-  logic signed [NET_BITS-1:0] net_count;
   logic                  vote_up;
   logic                  vote_down;
   logic                  voted_up;
@@ -118,12 +121,18 @@ module cdr_bb
   logic                  step_down;
   logic                  step_hold;
   logic                  step_none;
+  logic                  step_keep;
   logic                  held_manual;
   logic                  held_enable;
 
-  assign net_count = net_pairs(early_pairs, late_pairs);
-  assign vote_up   = !net_count[NET_BITS-1] && net_count != '0;
-  assign vote_down = net_count[NET_BITS-1];
+  cdr_vote #(
+      .PAIRS    (PAIRS),
+      .NET_BITS (NET_BITS)
+  ) vote (
+      .net_pairs (net_pairs),
+      .vote_up   (vote_up),
+      .vote_down (vote_down)
+  );
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -134,6 +143,7 @@ module cdr_bb
       step_down   <= 1'b0;
       step_hold   <= 1'b0;
       step_none   <= 1'b1;
+      step_keep   <= 1'b1;
     end else begin
       voted_up    <= vote_up;
       voted_down  <= vote_down;
@@ -142,18 +152,9 @@ module cdr_bb
       step_down   <= !held_manual && held_enable && vote_down;
       step_hold   <= !held_manual && held_enable && !vote_up && !vote_down;
       step_none   <= !held_manual && !held_enable;
+      step_keep   <= !held_manual && (!held_enable || (!vote_up && !vote_down));
     end
   end
-
-  function automatic logic signed [NET_BITS-1:0] net_pairs(input logic [PAIRS-1:0][1:0] early,
-                                                           input logic [PAIRS-1:0][1:0] late);
-    logic signed [NET_BITS-1:0] sums [2*PAIRS];
-    for (int pair = 0; pair < PAIRS; pair++)
-      sums[PAIRS + pair] = NET_BITS'(early[pair]) - NET_BITS'(late[pair]);
-    for (int node = PAIRS - 1; node >= 1; node--)
-      sums[node] = sums[2*node] + sums[2*node + 1];
-    return sums[1];
-  endfunction
 
   function automatic logic [COUNT_BITS-1:0] count_pairs(input logic [PAIRS-1:0][1:0] pairs);
     logic [COUNT_BITS-1:0] sums [2*PAIRS];
@@ -242,14 +243,26 @@ module cdr_bb
       .lines_down     (lines_down)
   );
 
-  // Move toward the manual code one code a word, the shorter way round
-  logic [5:0] manual_distance;
-  logic [5:0] manual_next;
+  // Move toward the manual code one code a word, the shorter way round. The code and both its
+  // neighbours are decoded beside the distance, so only a select follows it.
+  logic [5:0]  manual_distance;
+  logic [5:0]  manual_next;
+  logic [5:0]  code_up;
+  logic [5:0]  code_down;
+  logic [17:0] lines_code;
+  logic [17:0] lines_code_up;
+  logic [17:0] lines_code_down;
 
   assign manual_distance = held_code - code;
-  assign manual_next     = manual_distance == 6'd0 ? code : manual_distance[5] ? code - 6'd1 : code + 6'd1;
+  assign code_up         = code + 6'd1;
+  assign code_down       = code - 6'd1;
+  assign manual_next     = manual_distance == 6'd0 ? code : manual_distance[5] ? code_down : code_up;
+  assign lines_manual    = manual_distance == 6'd0 ? lines_code : manual_distance[5] ? lines_code_down : lines_code_up;
 
-  pi_decode decode_manual (.code(manual_next), .therm(lines_manual[17:2]), .si(lines_manual[1]), .sq(lines_manual[0]));
+  pi_decode decode_code (.code(code), .therm(lines_code[17:2]), .si(lines_code[1]), .sq(lines_code[0]));
+  pi_decode decode_up (.code(code_up), .therm(lines_code_up[17:2]), .si(lines_code_up[1]), .sq(lines_code_up[0]));
+  pi_decode decode_down (.code(code_down), .therm(lines_code_down[17:2]), .si(lines_code_down[1]),
+                         .sq(lines_code_down[0]));
 
   // Step the phase and frequency by the registered vote, and load the interpolator lines
   // with the new phase. The selects are one-hot flops, so each register takes one AND-OR
@@ -267,7 +280,7 @@ module cdr_bb
                | ({PHASE_BITS{step_none}} & phase);
       frequency <= ({FREQ_BITS{step_up}} & frequency_up)
                    | ({FREQ_BITS{step_down}} & frequency_down)
-                   | ({FREQ_BITS{step_hold || step_none}} & frequency);
+                   | ({FREQ_BITS{step_keep}} & frequency);
       {therm, si, sq} <= ({18{step_manual}} & lines_manual)
                          | ({18{step_up}} & lines_up)
                          | ({18{step_down}} & lines_down)

@@ -105,6 +105,15 @@ module rx_regs (
     else        status_code <= code;
   end
 
+  // Flag a trim at the end of its range from a flop of its own. The OR of the four flags
+  // ahead of the read's multiplexer missed setup at the slow library.
+  logic cal_range;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) cal_range <= 1'b0;
+    else        cal_range <= |out_of_range;
+  end
+
   // Read
   logic [15:0] qualified_short;
   logic [15:0] qualified_long;
@@ -112,11 +121,9 @@ module rx_regs (
   assign qualified_short = qualified[15:0];
   assign qualified_long  = qualified[31:16];
 
-  logic        cal_range;
   logic [15:0] trim_data;
   logic [15:0] trim_edge;
 
-  assign cal_range = |out_of_range;
   assign trim_data = {2'b0, trim[1], 2'b0, trim[0]};
   assign trim_edge = {2'b0, trim[3], 2'b0, trim[2]};
 

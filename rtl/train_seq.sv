@@ -64,6 +64,24 @@ module train_seq #(
   logic [SCALED_BITS+SUM_BITS-1:0] single_late_next;
   logic [STEP_BITS-1:0]            multiply_step;
 
+  // Compare the two products a byte at a time into flops, and decide from the bytes a word later
+  localparam int SHARE_BYTES = (SCALED_BITS + SUM_BITS + 7) / 8;
+
+  logic [8*SHARE_BYTES-1:0] run_share_bytes;
+  logic [8*SHARE_BYTES-1:0] single_share_bytes;
+  logic [SHARE_BYTES-1:0]   share_below;
+  logic [SHARE_BYTES-1:0]   share_equal;
+  logic                     runs_not_late;
+
+  assign run_share_bytes    = (8*SHARE_BYTES)'(run_late_share);
+  assign single_share_bytes = (8*SHARE_BYTES)'(single_late_share);
+
+  always_comb begin
+    runs_not_late = 1'b1;
+    for (int part = 0; part < SHARE_BYTES; part++)
+      runs_not_late = share_below[part] || (share_equal[part] && runs_not_late);
+  end
+
   // Each step is a module that synthesis keeps whole, so that its add is mapped for its own
   // depth and not relaxed to the depth of the vote's tree
   train_product #(.MULTIPLICAND_BITS(SCALED_BITS), .MULTIPLIER_BITS(SUM_BITS)) run_product (
@@ -91,7 +109,6 @@ module train_seq #(
   logic       lock_given_up;
   logic       check_given_up;
   logic       check_passed;
-  logic       runs_not_late;
   logic       counting;
   logic       clean_counting;
 
@@ -145,7 +162,8 @@ module train_seq #(
       run_late_share     <= '0;
       single_late_share  <= '0;
       multiply_step      <= '0;
-      runs_not_late     <= 1'b0;
+      share_below        <= '0;
+      share_equal        <= '0;
     end else if (restart) begin
       state       <= SETTLE;
       words       <= '0;
@@ -223,8 +241,11 @@ module train_seq #(
         end
 
         COMPARE: begin
-          runs_not_late <= run_late_share <= single_late_share;
-          state         <= DECIDE;
+          for (int part = 0; part < SHARE_BYTES; part++) begin
+            share_below[part] <= run_share_bytes[8*part +: 8] < single_share_bytes[8*part +: 8];
+            share_equal[part] <= run_share_bytes[8*part +: 8] == single_share_bytes[8*part +: 8];
+          end
+          state <= DECIDE;
         end
 
         // Keep the first setting where runs no longer cross late.
