@@ -14,7 +14,8 @@ module offset_cal #(
     output logic                 cal,
     output logic                 done,
     output logic [3:0][5:0]      trim,
-    output logic [3:0]           out_of_range
+    output logic [3:0]           out_of_range,
+    output logic                 range_flag
 );
 
   // Slicers in the order of trim: sd0, sd1, se0, se1
@@ -108,6 +109,7 @@ module offset_cal #(
       sums         <= '0;
       codes        <= '0;
       out_of_range <= '0;
+      range_flag   <= 1'b0;
       cal          <= 1'b0;
     end else if (restart) begin
       if (manual_trim) state <= DONE;
@@ -118,6 +120,7 @@ module offset_cal #(
       step         <= '0;
       codes        <= '0;
       out_of_range <= '0;
+      range_flag   <= 1'b0;
       cal          <= !manual_trim;
     end else if (manual_trim) begin
       state <= DONE;
@@ -151,6 +154,7 @@ module offset_cal #(
           if (step == 3'd5) begin
             state        <= DONE;
             out_of_range <= range_next;
+            range_flag   <= |range_next;
           end else begin
             state <= WAIT;
           end

@@ -64,7 +64,7 @@ module rx_logic (
   logic        manual_trim;
   logic [3:0][5:0] manual_trims;
   logic [3:0][5:0] trim;
-  logic [3:0]  out_of_range;
+  logic        cal_range;
   logic        calibrated;
 
   // Release the reset in each clock domain through its own synchroniser.
@@ -119,7 +119,8 @@ module rx_logic (
       .cal          (cal),
       .done         (calibrated),
       .trim         (trim),
-      .out_of_range (out_of_range)
+      .out_of_range (),
+      .range_flag   (cal_range)
   );
 
   assign {trim_e1, trim_e0, trim_d1, trim_d0} = trim;
@@ -230,7 +231,7 @@ module rx_logic (
       .manual_trim   (manual_trim),
       .manual_trims  (manual_trims),
       .trim          (trim),
-      .out_of_range  (out_of_range)
+      .cal_range     (cal_range)
   );
 
 endmodule

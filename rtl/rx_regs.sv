@@ -31,7 +31,7 @@ module rx_regs (
     input  logic [15:0] error_count,
     input  logic [31:0] qualified,
     input  logic [3:0][5:0] trim,
-    input  logic [3:0]  out_of_range
+    input  logic        cal_range
 );
 
   localparam logic [3:0] CONTROL         = 4'h0;
@@ -103,15 +103,6 @@ module rx_regs (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) status_code <= '0;
     else        status_code <= code;
-  end
-
-  // Flag a trim at the end of its range from a flop of its own. The OR of the four flags
-  // ahead of the read's multiplexer missed setup at the slow library.
-  logic cal_range;
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) cal_range <= 1'b0;
-    else        cal_range <= |out_of_range;
   end
 
   // Read
