@@ -10,8 +10,9 @@ The logic in `rtl/` takes the demultiplexer's 250 MHz half-words, gathers them i
 | prbs7_gen, prbs7_chk | `rtl/prbs7_gen.sv`, `rtl/prbs7_chk.sv` | x⁷ + x⁶ + 1, 16 bits a cycle in the bit order of `rxmeasure`. The checker predicts each bit from the seven before it, counts each flipped bit once and refuses seven zeros in a row. The flipped bits and their count are registered before the add into the error count. |
 | rx_regs | `rtl/rx_regs.sv` | Fourteen 16-bit registers on a bus clocked by ck8 |
 | offset_cal | `rtl/offset_cal.sv` | Raises `cal` after reset and searches the four slicers' trim codes from the sign bit down, with a majority of 256 samples a step. It counts each slicer's ones from a registered copy of the pair, and loads the trim outputs from the searched or the written codes. |
-| train_seq | `rtl/train_seq.sv` | Steps b up from 0 once the calibration has ended. A setting whose lock times out is skipped, and the first qualified setting at which crossings after a run come earlier than those after a single bit by 1/32 is kept. The two cross products of that test are formed one multiplier bit a word, and every word count holds at its top and is compared with its limit into a flop. |
-| cdr_bb | `rtl/cdr_bb.sv` | Scores the 16 edges of a word at the ck8 edge that takes it, counts the majority vote as one adder tree of early less late votes into a flop at the next, and steps the phase and frequency on the falling edge half a word later. The phase has 12 fractional bits and the frequency 20. The interpolator lines are decoded from the step's candidates into flops that load with the phase. In manual mode the code walks one code a word toward MANUAL_CODE. |
+| train_seq | `rtl/train_seq.sv` | Steps b up from 0 once the calibration has ended. A setting whose lock times out is skipped, and the first qualified setting at which crossings after a run come earlier than those after a single bit by 1/32 is kept. The two cross products of that test are formed one multiplier bit a word and compared a byte at a time into flops, and every word count holds at its top and is compared with its limit into a flop. |
+| cdr_bb | `rtl/cdr_bb.sv` | Scores the 16 edges of a word at the ck8 edge that takes it, each pair of edges into its early less late vote, counts the majority vote into a flop at the next edge, and steps the phase and frequency on the falling edge half a word later. The phase has 12 fractional bits and the frequency 20. The interpolator lines are decoded from the step's candidates into flops that load with the phase. In manual mode the code walks one code a word toward MANUAL_CODE, from the code and both its neighbours decoded beside the distance. |
+| cdr_vote | `rtl/cdr_vote.sv` | The vote of one word as one adder tree of the pairs' votes, kept whole in synthesis |
 | loop_candidates, phase_candidate, drift_terms | `rtl/loop_candidates.sv`, `rtl/phase_candidate.sv`, `rtl/drift_terms.sv` | Every candidate of the loop's step (phase held, up and down, frequency up and down, their drift terms and the decoded interpolator lines), formed from registers in parallel so that only the select follows the vote. The drift terms hold each step to one code. Each phase candidate adds the fraction and the code apart and decodes the code for both carries. Synthesis keeps each of these modules whole. |
 | train_product | `rtl/train_product.sv` | One shift-add step of the training's cross products, kept whole in synthesis |
 | reset_sync | `rtl/reset_sync.sv` | Asserts the reset at once and releases it after two edges of one clock. ck4's runs on its falling edge and ck8's on its rising edge. |

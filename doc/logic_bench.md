@@ -93,6 +93,8 @@ Three altered copies of the logic were built outside the project and run through
 
 ## Results at the typical corner
 
+The run `taskset -c 6,7 signoff sim signoff/rx.toml logic --corner tt_027C_1v80` on commit cff5643 (model, with block tables from the schematic and the extracted CTLE stage), with the pair votes, the manual walk's parallel decode, the training's byte compare and cal_range flagged by the calibration, passed all 15 cases with 0 failures and met every row of the bench: tracking_typical at 549.3 decades, calibration_words at 262 and cal_range_flagged at 1. Every training took the same words to the same boost as in the run of d1b38dc (4,731 words on the short channel, 12,078 on the long one and in the four tracking cases, 41,350 words to the time-out flag beyond reach). The tracking cases moved the code by ten turns at 0.1024 codes a word and followed the jitter with 3.34 and 3.38 codes. MANUAL_CODE 8 arrived 34 words after its write, with no step larger than one code. The calibration found −12 for every slicer and left 1.20 mV, `cal_wide_draw` left 1.29 mV, and `cal_one_beyond` set cal_range and trained in 4,469 words at boost 5 and code 8. The model's own tracking in the same run gave a bathtub of 0.548 UI, 0.6046 UI with the trimmed offsets, and a deviation of 0.1388 UI, at tt alone. The cases took 5.0 CPU seconds, the characterisation 355.4 and the model's tracking 28.3.
+
 The run `signoff sim signoff/rx.toml logic --corner tt_027C_1v80` on commit d1b38dc (model, with block tables from the schematic and the extracted CTLE stage, and the trim shifts of the characterisation's own sweep) passed all 15 cases with 0 failures. The calibration found −12 for every slicer against 20.2 mV of offset, which leaves 1.20 mV. In `cal_wide_draw` the offsets of +14.06, +24.90, −4.51 and +25.54 mV got codes −8, −15, +2 and −16 and were left within 1.29 mV. In `cal_one_beyond` sd1 ended at −31 with STATUS 0x8008 (cal_range set), and the lane trained in 4,469 words at boost 5 and code 8. The cases took 4.9 CPU seconds, the characterisation 466.9 and the model's tracking 34.9. The run below is the one before the trim sweep.
 
 The run `signoff sim signoff/rx.toml logic --corner tt_027C_1v80` on commit d40cbe1 (model, with block tables from the schematic) passed every case, with 0 failures, 13 cases, the time-out flag on the beyond-reach channel and cal_range set beyond the trim's range. The cases took 4.7 CPU seconds, the characterisation 141.1 and the reset test 0.3. The reset test left 0 of 102 output bits unknown.
