@@ -123,6 +123,17 @@ module cdr_bb
   logic                  step_none;
   logic                  step_keep;
   logic                  held_manual;
+
+  // Copies of the selects for the interpolator lines and the frequency. Each select drives
+  // about 56 loads at the half word, so each register group gets its own flops, and keep
+  // stops synthesis from merging them back.
+  (* keep *) logic       lines_manual_select;
+  (* keep *) logic       lines_up_select;
+  (* keep *) logic       lines_down_select;
+  (* keep *) logic       lines_hold_select;
+  (* keep *) logic       lines_none_select;
+  (* keep *) logic       frequency_up_select;
+  (* keep *) logic       frequency_down_select;
   logic                  held_enable;
 
   cdr_vote #(
@@ -144,6 +155,13 @@ module cdr_bb
       step_hold   <= 1'b0;
       step_none   <= 1'b1;
       step_keep   <= 1'b1;
+      lines_manual_select   <= 1'b0;
+      lines_up_select       <= 1'b0;
+      lines_down_select     <= 1'b0;
+      lines_hold_select     <= 1'b0;
+      lines_none_select     <= 1'b1;
+      frequency_up_select   <= 1'b0;
+      frequency_down_select <= 1'b0;
     end else begin
       voted_up    <= vote_up;
       voted_down  <= vote_down;
@@ -153,6 +171,13 @@ module cdr_bb
       step_hold   <= !held_manual && held_enable && !vote_up && !vote_down;
       step_none   <= !held_manual && !held_enable;
       step_keep   <= !held_manual && (!held_enable || (!vote_up && !vote_down));
+      lines_manual_select   <= held_manual;
+      lines_up_select       <= !held_manual && held_enable && vote_up;
+      lines_down_select     <= !held_manual && held_enable && vote_down;
+      lines_hold_select     <= !held_manual && held_enable && !vote_up && !vote_down;
+      lines_none_select     <= !held_manual && !held_enable;
+      frequency_up_select   <= !held_manual && held_enable && vote_up;
+      frequency_down_select <= !held_manual && held_enable && vote_down;
     end
   end
 
@@ -278,14 +303,14 @@ module cdr_bb
                | ({PHASE_BITS{step_down}} & phase_down)
                | ({PHASE_BITS{step_hold}} & phase_hold)
                | ({PHASE_BITS{step_none}} & phase);
-      frequency <= ({FREQ_BITS{step_up}} & frequency_up)
-                   | ({FREQ_BITS{step_down}} & frequency_down)
+      frequency <= ({FREQ_BITS{frequency_up_select}} & frequency_up)
+                   | ({FREQ_BITS{frequency_down_select}} & frequency_down)
                    | ({FREQ_BITS{step_keep}} & frequency);
-      {therm, si, sq} <= ({18{step_manual}} & lines_manual)
-                         | ({18{step_up}} & lines_up)
-                         | ({18{step_down}} & lines_down)
-                         | ({18{step_hold}} & lines_hold)
-                         | ({18{step_none}} & {therm, si, sq});
+      {therm, si, sq} <= ({18{lines_manual_select}} & lines_manual)
+                         | ({18{lines_up_select}} & lines_up)
+                         | ({18{lines_down_select}} & lines_down)
+                         | ({18{lines_hold_select}} & lines_hold)
+                         | ({18{lines_none_select}} & {therm, si, sq});
     end
   end
 
