@@ -67,14 +67,17 @@ def control_levels(boost, code):
     return levels, row
 
 
-# Solver settings of each attempt. The kit's pd2nw pad diode can stop a run with "Timestep too
-# small" (tt short mode, boost 5, code 6, at 6.5 ns), and a shunt of 1e12 ohm on every node,
-# 1 pA at 1 V, carried the same deck past that point, so a run that stops early is repeated
-# with it and then with the trapezoidal rule.
-ATTEMPTS = ["method=gear klu bypass=1", "method=gear klu bypass=1 rshunt=1e12", "method=trap klu bypass=1 rshunt=1e12"]
+# Solver settings and step cap of each attempt. The kit's pd2nw pad diode can stop a run with
+# "Timestep too small" (tt short mode, boost 5, code 6, at 6.5 ns), and a shunt of 1e12 ohm on
+# every node, 1 pA at 1 V, carried the same deck past that point, so a run that stops early is
+# repeated with it, then with the trapezoidal rule, and last with the 10 ps cap that the lane
+# used before the 20 ps cap, which carried the tt long-mode run past 0.05 ns where the first
+# three stopped.
+ATTEMPTS = [("method=gear klu bypass=1", "20p"), ("method=gear klu bypass=1 rshunt=1e12", "20p"),
+            ("method=trap klu bypass=1 rshunt=1e12", "20p"), ("method=gear klu bypass=1", "10p")]
 
 
-def write_deck(path, args, ports, levels, row, channel, corner_vdd, options=ATTEMPTS[0]):
+def write_deck(path, args, ports, levels, row, channel, corner_vdd, options=ATTEMPTS[0][0], step=ATTEMPTS[0][1]):
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
@@ -155,7 +158,7 @@ def write_deck(path, args, ports, levels, row, channel, corner_vdd, options=ATTE
     # Bypass skips transistors whose terminals have not moved, which cut the run by a third. A looser
     # reltol was faster but once lost convergence at a pad diode.
     lines += [f".options {options}",
-              f".tran 20p {stop:.6g}",
+              f".tran {step} {stop:.6g}",
               ".control",
               "set num_threads=1",
               "set wr_singlescale",
@@ -290,9 +293,9 @@ def main():
         handle.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     wave = os.path.join(workdir, "lane.txt")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    for attempt, options in enumerate(ATTEMPTS, start=1):
-        stop = write_deck(deck, args, ports, levels, row, channel, vdd, options)
-        say(f"simulating {BITS[args.mode]} UI in ngspice, attempt {attempt} with .options {options}")
+    for attempt, (options, step) in enumerate(ATTEMPTS, start=1):
+        stop = write_deck(deck, args, ports, levels, row, channel, vdd, options, step)
+        say(f"simulating {BITS[args.mode]} UI in ngspice, attempt {attempt} with .options {options} and a {step}s cap")
         if os.path.exists(wave):
             os.remove(wave)
         run = subprocess.run(["ngspice", "-b", "-o", "ngspice.log", "lane.sp"], cwd=workdir)
