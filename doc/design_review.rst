@@ -412,8 +412,8 @@ or part stands in ``signoff/pending``.
      - high
      - The largest trim code of either sign keeps the resolve time at 20 mV beyond the threshold within
        300 ps at ss, and a select deck prints the setup margin at the demultiplexer's sampling flop.
-     - The ``trim_resolve`` row of the ``slicer_trim`` bench at every corner (292.6 ps at ss on the
-       schematic, note "Slicer trim DAC"). The select deck is pending until the DFE tap is built.
+     - The ``trim_resolve`` row of the ``slicer_trim`` bench at every corner (294.6 ps at ss on the
+       schematic with the DAC without its decoder, note "Slicer trim DAC"). The select deck is pending until the DFE tap is built.
    * - H7
      - With an input pair turned off, its gate-drain overlap passes stage 1's steps as 25 to 35 mV pulses,
        and an unlocked CDR samples them anywhere, so a 1 mV rms residual row fails by five times although
@@ -423,8 +423,8 @@ or part stands in ``signoff/pending``.
        0.5 mV at four instants across the UI, and its rms to 4 mV.
      - The ``cal`` bench's rows at every corner (note "Lane calibration input"). The calibration path keeps
        the mean within 0.004 mV with the slicer clocks held, but with the four slicers clocked at zero
-       input their own kickback leaves 2.3 mV at tt and 4.9 mV at ff, so ``cal_residual_mean`` stands
-       pending. The held PI code comes with the calibration logic.
+       input their own kickback leaves up to 3.9 mV at ff, so ``cal_residual_mean`` stands pending with
+       five recorded attempts. The held PI code comes with the calibration logic.
    * - H8
      - signoff reruns a planted fault's bench at every corner of its row, so a fault on a lane row would
        rerun the ss lane bench, about 29 CPU minutes, and break the two-core bar.

@@ -34,3 +34,7 @@ The 20 ps cap saves 13 % in both modes. `signoff sim signoff/rx.toml lane` at tt
 
 At the crossing ff_100C_1v71 (`python3 tools/crossed.py --benches lane`, same tree) the short-mode run with the 20 ps cap stopped with "Timestep too small" at the pad's pd2nw diode, at 131 ns with gear and at 59 ns with gear and the 1e12 ohm shunts, and the third attempt, with the trapezoidal rule, finished. It took 695 CPU s for the three attempts. With the 10 ps cap that run had needed one attempt. The lane bench repeats a run that stops early for exactly this case, and its figures come from the attempt that finished (`short_transient_attempts` says which), so the cap was kept. Every check at both crossings was met. The three locked corners needed one attempt in both modes.
 
+
+## A fourth attempt with the 10 ps cap
+
+With the trim DAC without its decoder (commit 0c74b2c), the long-mode run of the lane bench at tt in the clean-clone `.ci/run` of e23e7cc (boost 16, code 54) stopped with "Timestep too small" at the pad's pd2nw diode in all three attempts, at 0.051 ns and 0.048 ns with gear and at 12.25 ns with the trapezoidal rule, so the lane's tt rows were not measured. Its deck was run again with six other settings, each on its own core at once. Gear with a second-order limit stopped at the same 0.051 ns. Gear with the 10 ps cap ran through in 458 CPU s, and so did gear with gmin at 1e-14 (407 CPU s). The other three were stopped before their end once the 10 ps cap had run through. The bench now repeats a run that stops early a fourth time with gear and the 10 ps cap, the setting that the lane used before the 20 ps cap, so a run that needs it is measured at a setting whose figures were already compared. `transient_attempts` says which attempt a figure comes from.
