@@ -38,3 +38,5 @@ At the crossing ff_100C_1v71 (`python3 tools/crossed.py --benches lane`, same tr
 ## A fourth attempt with the 10 ps cap
 
 With the trim DAC without its decoder (commit 0c74b2c), the long-mode run of the lane bench at tt in the clean-clone `.ci/run` of e23e7cc (boost 16, code 54) stopped with "Timestep too small" at the pad's pd2nw diode in all three attempts, at 0.051 ns and 0.048 ns with gear and at 12.25 ns with the trapezoidal rule, so the lane's tt rows were not measured. Its deck was run again with six other settings, each on its own core at once. Gear with a second-order limit stopped at the same 0.051 ns. Gear with the 10 ps cap ran through in 458 CPU s, and so did gear with gmin at 1e-14 (407 CPU s). The other three were stopped before their end once the 10 ps cap had run through. The bench now repeats a run that stops early a fourth time with gear and the 10 ps cap, the setting that the lane used before the 20 ps cap, so a run that needs it is measured at a setting whose figures were already compared. `transient_attempts` says which attempt a figure comes from.
+
+In the same clean-clone run the ff short-mode transient (boost and code as the model trained them) had not finished after 54 minutes on one core, where the ff runs of 6fd92c1 with the decoded DAC took about 9 CPU minutes. Its deck, copied and run again on idle cores with the 20 ps cap and with the 10 ps cap, had not finished either after 15 minutes each, so the slow run is the deck's own and not the machine's load. Why the slimmer DAC slows that deck so far is not known yet, and no lane run at ff has finished with it.
