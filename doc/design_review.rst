@@ -412,8 +412,8 @@ or part stands in ``signoff/pending``.
      - high
      - The largest trim code of either sign keeps the resolve time at 20 mV beyond the threshold within
        300 ps at ss, and a select deck prints the setup margin at the demultiplexer's sampling flop.
-     - The ``trim_resolve`` row of the ``slicer_trim`` bench at every corner (294.6 ps at ss on the
-       schematic with the DAC without its decoder, note "Slicer trim DAC"). The select deck is pending until the DFE tap is built.
+     - The ``trim_resolve`` row of the ``slicer_trim`` bench at every corner (292.6 ps at ss on the
+       schematic in the clean-clone run of 6fd92c1, note "Slicer trim DAC"). The select deck is pending until the DFE tap is built.
    * - H7
      - With an input pair turned off, its gate-drain overlap passes stage 1's steps as 25 to 35 mV pulses,
        and an unlocked CDR samples them anywhere, so a 1 mV rms residual row fails by five times although

@@ -112,11 +112,11 @@ The rows below are project rows in `signoff/rx.toml`. Each figure names its run,
 
 | Row | Limit | Worst figure | Corner | Run | Status |
 |---|---|---|---|---|---|
-| trim_range | ≥ 45 mV | 46.50 mV (49.76 at tt, 54.58 at ff) | ss_100C_1v71 | slicer_trim with the slicer of 0c74b2c | met |
-| trim_step | ≤ 2.5 mV | 2.18 mV | ff_n40C_1v89 | slicer_trim with the slicer of 0c74b2c | met |
-| trim_rising_steps | ≥ 62 steps | 62 steps | every corner | slicer_trim as above | met |
-| trim_resolve | ≤ 300 ps at ss | 294.6 ps | ss_100C_1v71 | slicer_trim with the slicer of 0c74b2c | met |
-| slicer_offset_trimmed | −5 to 5 mV | −2.52 to +3.24 mV (untrimmed −14.92 to +18.69 mV, same 40 samples) | tt_027C_1v80 | slicer_offset on 0c74b2c | met |
+| trim_range | ≥ 45 mV | 46.71 mV | ss_100C_1v71 | sign-off run of the clean-clone `.ci/run` of 6fd92c1 | met |
+| trim_step | ≤ 2.5 mV | 2.18 mV | ff_n40C_1v89 | the same run | met |
+| trim_rising_steps | ≥ 62 steps | 62 steps | every corner | the same run | met |
+| trim_resolve | ≤ 300 ps at ss | 292.6 ps | ss_100C_1v71 | the same run | met |
+| slicer_offset_trimmed | −5 to 5 mV | −2.95 to +3.53 mV (untrimmed −14.97 to +18.72 mV, same 40 samples) | tt_027C_1v80 | the same run | met |
 | cal_residual_mean | ≤ 0.5 mV | 3.920 mV (1.331 at tt, 0.154 at ss) | ff_n40C_1v89 | cal on 6fd92c1 | missed, in `signoff/pending` |
 | cal_residual_rms | ≤ 4 mV | 2.784 mV | ff_n40C_1v89 | cal on 6fd92c1 | met |
 | cal_cm_low, cal_cm_high | 1.2 to 1.4 V | 1.2380 V, 1.3548 V | ss_100C_1v71, ff_n40C_1v89 | cal on 6fd92c1 | met |
@@ -171,7 +171,7 @@ In the runs of 5786124 the lane and logic benches copied the characterisation of
 
 Against the unchanged commit of the later session, 0843df9 takes 17 % less sign-off CPU time per second of the loop, but its run took 4.7 minutes longer, on cores whose loop took 2.18 s on average against 1.76 s. The loop that `.ci/run` timed on core 0 gave 2.186 and 1.845 s, that is 49.2 sign-off CPU minutes per second, so single timings of the loop scatter by about 15 %. Run again at the same time on equal cores, 0843df9 took 3.1 minutes less wall time and 10 % less sign-off CPU time than 5786124 ("Run time", section Every bench simulating what it prints). "Run time" gives the earlier ledgers, the cuts and their checks.
 
-The offset trim broke the bar. The clean-clone run of 6fd92c1, pinned the same way but with the other six cores busy, took 91.6 minutes (163.9 sign-off CPU minutes, loop 1.812 and 2.141 s on core 0). Its lane benches took 32.7 to 34.5 CPU minutes each, because the trim DAC's static decoder had made every slicer 102 devices, and its new decks (the trimmed offset search, the rerun of its planted fault, the trim sweep and the cal bench) took about 28 CPU minutes. The DAC without its decoder (commit 0c74b2c) cuts a lane transient by about 21 % ("Slicer trim DAC"). The clean-clone run of e23e7cc with that DAC lost its tt long-mode transient at the pad diode in all three attempts, and was still in its ff short-mode transient after 98 minutes, a deck that also ran past 15 minutes alone on an idle core, so it gave no verdict in this session and no lane run at ff has finished with that DAC. The lane bench now makes a fourth attempt with the 10 ps cap, with which `signoff sim signoff/rx.toml lane --corner tt_027C_1v80` on 301e449 met every row (long mode in its fourth attempt, 27.5 CPU minutes on cores 2 to 5). The bar stands missed in `signoff/pending` (ci_two_core_bar).
+The offset trim broke the bar. The clean-clone run of 6fd92c1, pinned the same way but with the other six cores busy, took 91.6 minutes (163.9 sign-off CPU minutes, loop 1.812 and 2.141 s on core 0). Its lane benches took 32.7 to 34.5 CPU minutes each, because the trim DAC's static decoder had made every slicer 102 devices, and its new decks (the trimmed offset search, the rerun of its planted fault, the trim sweep and the cal bench) took about 28 CPU minutes. The DAC without its decoder (commit 0c74b2c) cuts a lane transient by about 21 % ("Slicer trim DAC"), but was taken out again for the two runs below. The clean-clone run of e23e7cc with that DAC lost its tt long-mode transient at the pad diode in all three attempts, and was still in its ff short-mode transient after 98 minutes, a deck that also ran past 15 minutes alone on an idle core, so it gave no verdict in this session and no lane run at ff has finished with that DAC. The tree keeps the decoded DAC of 6fd92c1. The lane bench now makes a fourth attempt with the 10 ps cap, with which `signoff sim signoff/rx.toml lane --corner tt_027C_1v80` on 301e449 met every row (long mode in its fourth attempt, 27.5 CPU minutes on cores 2 to 5). The bar stands missed in `signoff/pending` (ci_two_core_bar).
 
 ## Layout
 

@@ -49,17 +49,17 @@ The energy is the lane's whole supply current from the pads to the demultiplexer
 
 Each slicer has a 6-bit sign-magnitude offset trim (pins `trd0_*` to `tre1_*`), but the logic does not drive it yet, so the lane ships at code 0 and the figures of the release hold. Over 40 mismatch samples (seeds 1 to 40, `slicer_offset` bench) the untrimmed offset lies from −15.2 to +19.4 mV as mean ± 3σ at tt in this run. `make crossed` drew the same samples at the five crossings (tree of c8d375a), and the widest was −15.4 to +20.2 mV at ff −40 °C 1.89 V with high-resistance passives. Without mismatch the four slicers sit within 0.22 mV of zero at every corner (characterisation tables of this run). The link model carries 36 mV in the worse direction at every corner and still stays below 10⁻¹², with the vertical margin above to spare.
 
-The trim figures below come from the slicer with its DAC, which changed the kit's draws, so its untrimmed figure differs slightly from the one above. Each was run as `signoff sim signoff/rx.toml BENCH --corner C` on the slicer of commit 0c74b2c (schematic slicer, extracted CTLE stage).
+The trim figures below come from the slicer with its DAC, which changed the kit's draws, so its untrimmed figure differs slightly from the one above. Each comes from the sign-off run inside the clean-clone `.ci/run` of commit 6fd92c1 (schematic slicer, extracted CTLE stage).
 
 | Figure | Value | Corner | Bench |
 |---|---|---|---|
-| Offset, untrimmed, mean ± 3σ of 40 samples | −14.92 to +18.69 mV | tt | slicer_offset |
-| Offset after the calibration's search, same samples | −2.52 to +3.24 mV | tt | slicer_offset |
-| Trim range, the smaller of code +31 and −31 | 46.50 mV (49.76 at tt, 54.58 at ff) | ss | slicer_trim |
+| Offset, untrimmed, mean ± 3σ of 40 samples | −14.97 to +18.72 mV | tt | slicer_offset |
+| Offset after the calibration's search, same samples | −2.95 to +3.53 mV | tt | slicer_offset |
+| Trim range, the smaller of code +31 and −31 | 46.71 mV (53.25 at ff) | ss | slicer_trim |
 | Largest step between adjacent codes | 2.18 mV, 62 rising steps of 62 | ff | slicer_trim |
-| Resolve time at 20 mV beyond the threshold of code ±31 | 294.6 ps | ss | slicer_trim |
+| Resolve time at 20 mV beyond the threshold of code ±31 | 292.6 ps | ss | slicer_trim |
 
-While `cal` is high the CTLE's tails are off and the slicer inputs sit at zero differential at their working common mode. The residual averaged over whole PRBS7 periods is up to 3.92 mV at ff (1.33 mV at tt, 0.15 mV at ss) against the aim of 0.5 mV, and its rms is up to 2.78 mV (cal bench on commit 6fd92c1, decoded DAC). Most of it is the slicers' own kickback at zero input ("Lane calibration input").
+While `cal` is high the CTLE's tails are off and the slicer inputs sit at zero differential at their working common mode. The residual averaged over whole PRBS7 periods is up to 3.92 mV at ff (1.33 mV at tt, 0.15 mV at ss) against the aim of 0.5 mV, and its rms is up to 2.78 mV (cal bench of the same run). Most of it is the slicers' own kickback at zero input ("Lane calibration input").
 
 ## Interpolator spacing
 

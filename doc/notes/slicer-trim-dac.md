@@ -138,3 +138,7 @@ The decks now cost 73 to 83% (offset) and 71 to 82% (trim) of their old CPU time
 With the kept DAC (commit 0c74b2c), the trim sweep took 86, 90 and 96 CPU s at tt, ss and ff (Results, four runs at once), and the offset bench 276 CPU s. The slicer bench at ss took 23 CPU s.
 
 The lane deck of the CI run at tt was copied with only the slicer in its cells.spice replaced, stopped at 30.8 ns of its 154 ns (long mode), and run with ngspice side by side on cores 4 and 5. It took 144.7 CPU s with the decoded slicer and 114.1 CPU s with the kept one (21% less), at 3309 and 3373 time points. The kept form ran through to 30.8 ns, where the first round's 32 µm form with a 51 µm resistor had stopped at 3.9 ps with "Timestep too small".
+
+## The decoder-free DAC taken out again
+
+The DAC without its decoder (commit 0c74b2c) met every trim row, but in the clean-clone `.ci/run` of e23e7cc the lane's tt long-mode transient stopped at the pad diode in all three attempts, and its ff short-mode transient had not finished after 54 minutes, where it took about 9 CPU minutes with the decoded DAC (note "Lane transient solver settings"). The decoded DAC of 8856a58, whose clean-clone run of 6fd92c1 finished every lane transient in its first attempt, is therefore back in the tree until the lane's transients with the slimmer DAC are understood. The figures of the decoded DAC in the README and the datasheet come from that run.
